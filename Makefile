@@ -1,0 +1,21 @@
+PYTHON ?= python3
+LEAVES := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(LEAVES))
+
+.PHONY: all netlists channel test lane clean
+
+all: netlists channel
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch flow/leaf_netlist.py xschemrc $(wildcard sym/*.sym)
+	$(PYTHON) flow/leaf_netlist.py $< build/xschem
+
+lane: all
+	signoff sim signoff/slice.toml lane6 --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
