@@ -8,6 +8,11 @@ all: netlists channel
 
 netlists: $(NETLISTS)
 
+channel: build/spice/chan_6mm.sp build/spice/chan_1p5mm.sp
+
+build/spice/chan_6mm.sp build/spice/chan_1p5mm.sp &: flow/channel.py
+	$(PYTHON) flow/channel.py build/spice
+
 build/xschem/%.spice: cells/%.sch flow/leaf_netlist.py xschemrc $(wildcard sym/*.sym)
 	$(PYTHON) flow/leaf_netlist.py $< build/xschem
 

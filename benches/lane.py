@@ -1,0 +1,384 @@
+#!/usr/bin/env python3
+"""Transistor lane benches: lane6 (PRBS7 over the 6 mm route) and lane15 (overshoot on the 1.5 mm route)."""
+
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import spicerun  # noqa: E402
+from flow import line_code  # noqa: E402
+from measure import compare, energy, eye, overshoot, prbs, waveform, words  # noqa: E402
+
+UI = 125e-12
+WORD = 8 * UI
+CK4_DELAY = 100e-12
+RESET_RELEASE = 400e-12
+EDGE = 20e-12
+
+# bench source impedances
+WORD_SOURCE_OHMS = 200
+CLOCK_SOURCE_OHMS = 25
+CODE_SOURCE_OHMS = 1000
+
+# driver legs for each route, measured impedance in the transmitter's datasheet table
+ROUTES = {
+    "6mm": {"channel": "chan_6mm", "enables": (1, 1, 1, 1), "source_ohms": 43},
+    "1p5mm": {"channel": "chan_1p5mm", "enables": (0, 1, 1, 1), "source_ohms": 55},
+}
+
+# rx_bit nets probed by the bench
+SAMPLER_CLOCK_RISE = "xrx.ck_rise"
+SAMPLER_CLOCK_FALL = "xrx.ck_fall"
+WORD_SAMPLE_DELAY = 300e-12
+
+PREAMBLE_WORDS = 3
+PRBS_BITS = 144
+
+SUPPLIES = ("ser", "drv", "stb", "rxs", "rx")
+
+
+def includes(corner, *names):
+    lines = [f".include {corner['header']}", f".include {corner['netlist']}"]
+    lines += [f".include {ROOT / 'spice' / name}.sp" for name in names if not name.startswith("chan_")]
+    lines += [f".include {ROOT / 'build' / 'spice' / name}.sp" for name in names if name.startswith("chan_")]
+    return lines
+
+
+def pwl(name, node, edges, high, start_level=0, rise=EDGE, ohms=WORD_SOURCE_OHMS):
+    """A PWL source behind a resistor; edges is a list of (time, level 0/1)."""
+    points = [(0.0, start_level * high)]
+    level = start_level
+    for moment, new in edges:
+        if new == level:
+            continue
+        begin = max(moment - rise / 2, points[-1][0] + 1e-15)
+        points += [(begin, level * high), (begin + rise, new * high)]
+        level = new
+    text = " ".join(f"{moment:.4e} {value:.4f}" for moment, value in points)
+    return [f"v{name} {node}_src 0 pwl({text})", f"r{name} {node}_src {node} {ohms}"]
+
+
+def bit_edges(bits, first_time):
+    """(time, level) at each bit boundary of a serial stream that starts at first_time."""
+    return [(first_time + index * UI, bit) for index, bit in enumerate(bits)]
+
+
+def clock_sources(vdd):
+    period = 2 * UI
+    return [
+        f"vck4 ck4_src 0 pulse(0 {vdd} {CK4_DELAY:.4e} 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})",
+        f"rck4 ck4_src ck4 {CLOCK_SOURCE_OHMS}",
+        f"vck4b ck4b_src 0 pulse({vdd} 0 {CK4_DELAY:.4e} 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})",
+        f"rck4b ck4b_src ck4b {CLOCK_SOURCE_OHMS}",
+    ] + pwl("rstb", "rstb", [(RESET_RELEASE, 1)], vdd)
+
+
+def supplies(vdd):
+    return [f"vdd_{name} vdd_{name} 0 {vdd}" for name in SUPPLIES]
+
+
+def word_sources(words_sent, change_times, vdd):
+    lines = []
+    for bit in range(8):
+        edges = [(moment, (word >> bit) & 1) for word, moment in zip(words_sent, change_times)]
+        lines += pwl(f"d{bit}", f"d{bit}", edges, vdd, start_level=(words_sent[0] >> bit) & 1)
+    return lines
+
+
+def enables(route, vdd, prefix):
+    lines = []
+    for leg, level in enumerate(ROUTES[route]["enables"]):
+        lines += [f"v{prefix}en{leg} {prefix}en{leg} 0 {level * vdd}"]
+    return lines
+
+
+def code_sources(code, vdd):
+    lines = []
+    for port, level in line_code.controls(code).items():
+        lines += [f"vc_{port} c_{port}_src 0 {level * vdd}", f"rc_{port} c_{port}_src c_{port} {CODE_SOURCE_OHMS}"]
+    lines += [f"vc_load c_load_src 0 {vdd}", f"rc_load c_load_src c_load {CODE_SOURCE_OHMS}"]
+    return lines
+
+
+def code_ports():
+    return " ".join(f"c_{port}" for port in line_code.controls(0))
+
+
+def control(vectors, tstop, maxstep, output):
+    return [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(vectors),
+        f"tran 0.5p {tstop:.4e} 0 {maxstep:.4e}",
+        f"wrdata {output} " + " ".join(vectors),
+        spicerun.FINISHED,
+        ".endc",
+        ".end",
+    ]
+
+
+def crossings(t, v, level, rising=None):
+    direction = "both" if rising is None else ("rise" if rising else "fall")
+    return list(waveform.crossings(t, v, level, direction))
+
+
+# ck1 phase after reset
+def ck1_edges(corner, folder, tstop=3.5e-9):
+    vdd = corner["vdd"]
+    deck = ["* ck1 phase of tx_ser8 after reset"] + includes(corner, "tx_ser8") + supplies(vdd) + clock_sources(vdd)
+    deck += [f"vd{bit} d{bit} 0 0" for bit in range(8)]
+    deck += ["xser d0 d1 d2 d3 d4 d5 d6 d7 ck4 ck4b rstb ck1 ser_out vdd_ser 0 tx_ser8",
+             "cser ser_out 0 1f"]
+    deck += control(["v(ck1)"], tstop, 2e-12, "ck1.txt")
+    path = spicerun.run("ck1", "\n".join(deck) + "\n", folder)
+    data = waveform.read_wrdata(path / "ck1.txt")
+    edges = [moment for moment in crossings(data["time"], data["v(ck1)"], vdd / 2, rising=True) if moment > RESET_RELEASE]
+    if len(edges) < 2:
+        raise spicerun.SimulationError("ck1 did not toggle after reset")
+    return edges[0], edges[1] - edges[0]
+
+
+def word_change_times(first_ck1, count):
+    # words change half a word clock away from the capturing ck1 rising edge
+    return [first_ck1 + (index - 0.5) * WORD for index in range(count)]
+
+
+def transmit_side(route, vdd, neighbour_edges, strobe=True):
+    lines = [f"xser d0 d1 d2 d3 d4 d5 d6 d7 ck4 ck4b rstb ck1 ser_out vdd_ser 0 tx_ser8",
+             f"xdrv ser_out den0 den1 den2 den3 dq_tx vdd_drv 0 tx_driver"]
+    lines += enables(route, vdd, "d")
+    ohms = ROUTES[route]["source_ohms"]
+    for side, edges in zip("ab", neighbour_edges):
+        lines += pwl(f"nb{side}", f"nb{side}_tx", edges, vdd, start_level=edges[0][1] if edges else 0,
+                     rise=30e-12, ohms=ohms)
+    channel = ROUTES[route]["channel"]
+    lines += [f"xch nba_tx dq_tx nbb_tx nba_rx dq_rx nbb_rx {channel}"]
+    if strobe:
+        lines += ["xstb ck4 ck4b sen0 sen1 sen2 sen3 dqs_t_tx dqs_c_tx vdd_stb 0 tx_strobe"]
+        lines += enables(route, vdd, "s")
+        lines += ["rshield shield_tx 0 43", f"xchs dqs_t_tx dqs_c_tx shield_tx dqs_t_rx dqs_c_rx shield_rx {channel}"]
+    return lines
+
+
+# transmit timing: where each bit of the stream leaves the pad
+def transmit_timing(corner, folder, route, first_ck1):
+    vdd = corner["vdd"]
+    count = 8
+    sent = [0x00] * 4 + [0xFF] + [0x00] * 3
+    changes = word_change_times(first_ck1, count)
+    deck = [f"* transmit timing over the {route} route"] + includes(corner, "tx_ser8", "tx_strobe",
+                                                                      ROUTES[route]["channel"])
+    deck += supplies(vdd) + clock_sources(vdd) + word_sources(sent, changes, vdd)
+    deck += transmit_side(route, vdd, ([(0, 0)], [(0, 0)]))
+    tstop = changes[-1] + 4 * WORD
+    deck += control(["v(dq_tx)", "v(dq_rx)", "v(dqs_t_rx)", "v(dqs_c_rx)"], tstop, 2e-12, "timing.txt")
+    path = spicerun.run("timing", "\n".join(deck) + "\n", folder)
+    data = waveform.read_wrdata(path / "timing.txt")
+    t = data["time"]
+    rise_tx = crossings(t, data["v(dq_tx)"], vdd / 2, rising=True)
+    fall_tx = crossings(t, data["v(dq_tx)"], vdd / 2, rising=False)
+    rise_rx = crossings(t, data["v(dq_rx)"], vdd / 2, rising=True)
+    if not rise_tx or not fall_tx or not rise_rx:
+        raise spicerun.SimulationError("no data edge at the pads in the timing run")
+    # the 0xFF word is bits 32..39 of the stream
+    first_bit_tx = rise_tx[0] - 32 * UI
+    flight = rise_rx[0] - rise_tx[0]
+    strobe = data["v(dqs_t_rx)"] - data["v(dqs_c_rx)"]
+    strobe_edges = crossings(t, strobe, 0.0)
+    nearest = min(strobe_edges, key=lambda moment: abs(moment - rise_rx[0]))
+    return {"first_bit_tx": first_bit_tx, "flight": flight, "data_minus_strobe": rise_rx[0] - nearest,
+            "width_tx": fall_tx[0] - rise_tx[0] if fall_tx[0] > rise_tx[0] else float("nan")}
+
+
+# strobe path: pad crossing to the rising sampler clock, against code
+def strobe_path(corner, folder, route, codes):
+    vdd = corner["vdd"]
+    results = {}
+    for code in codes:
+        deck = [f"* strobe path at code {code}"] + includes(corner, "delay_line", "rx_bit")
+        deck += supplies(vdd) + pwl("rstb", "rstb", [(RESET_RELEASE, 1)], vdd)
+        swing = 0.35 * vdd
+        period = 2 * UI
+        deck += [f"vsp sp_src 0 pulse({vdd / 2 - swing / 2:.4f} {vdd / 2 + swing / 2:.4f} 200p 40p 40p "
+                 f"{UI - 40e-12:.4e} {period:.4e})", "rsp sp_src dqs_t_rx 43",
+                 f"vsn sn_src 0 pulse({vdd / 2 + swing / 2:.4f} {vdd / 2 - swing / 2:.4f} 200p 40p 40p "
+                 f"{UI - 40e-12:.4e} {period:.4e})", "rsn sn_src dqs_c_rx 43",
+                 f"vvref vref_src 0 {vdd / 2}", "rvref vref_src vref 200", "cvref vref 0 200f",
+                 f"vpad pad_src 0 {vdd / 2 + 0.1}", "rpad pad_src dq_rx 43"]
+        deck += code_sources(code, vdd)
+        deck += ["xrxs dqs_t_rx dqs_c_rx dqs dqsb vdd_rxs 0 rx_strobe",
+                 f"xrx dq_rx vref dqs rstb {code_ports()} c_load " + " ".join(f"w{i}" for i in range(8))
+                 + " wck vdd_rx 0 rx_bit"]
+        deck += control(["v(dqs_t_rx)", "v(dqs_c_rx)", f"v({SAMPLER_CLOCK_RISE})"], 2.2e-9, 2e-12, "path.txt")
+        path = spicerun.run(f"path{code}", "\n".join(deck) + "\n", folder)
+        data = waveform.read_wrdata(path / "path.txt")
+        t = data["time"]
+        strobe = data["v(dqs_t_rx)"] - data["v(dqs_c_rx)"]
+        pad = [moment for moment in crossings(t, strobe, 0.0, rising=True) if moment > 1.2e-9]
+        clock = [moment for moment in crossings(t, data[f"v({SAMPLER_CLOCK_RISE})"], vdd / 2, rising=True)
+                 if moment > 1.2e-9]
+        if not pad or not clock:
+            raise spicerun.SimulationError(f"no strobe edge in the strobe-path run at code {code}")
+        results[code] = (clock[0] - pad[0]) % (2 * UI)
+    return results
+
+
+def choose_code(path_delays, data_minus_strobe):
+    """Slave code whose rising sampler clock lands at mid-UI, with the line delay kept in a quarter to three
+    quarters of the strobe period as training does."""
+    zero = path_delays[0]
+    codes = sorted(path_delays)
+    best = None
+    for turns in range(0, 4):
+        target = zero + ((UI / 2 + data_minus_strobe - zero) % UI) + turns * UI
+        line = target - zero
+        if not (UI / 2 <= line <= 1.5 * UI):
+            continue
+        for low, high in zip(codes, codes[1:]):
+            a, b = path_delays[low], path_delays[high]
+            if a <= target <= b and b > a:
+                best = round(low + (target - a) / (b - a) * (high - low))
+                break
+        if best is not None:
+            break
+    if best is None:
+        raise spicerun.SimulationError("no measured code reaches the eye centre")
+    return best
+
+
+def lane6(corner, folder):
+    vdd = corner["vdd"]
+    first_ck1, period = ck1_edges(corner, folder)
+    timing = transmit_timing(corner, folder, "6mm", first_ck1)
+    coarse = [32 * step for step in range(0, 9)]
+    delays = strobe_path(corner, folder, "6mm", coarse)
+    code = choose_code(delays, timing["data_minus_strobe"])
+
+    preamble = [0, 1] * (4 * PREAMBLE_WORDS)
+    victim = preamble + prbs.prbs(7, PRBS_BITS)
+    victim += [0] * (-len(victim) % 8) + [0] * 16
+    sent_words = [sum(bit << index for index, bit in enumerate(victim[k:k + 8])) for k in range(0, len(victim), 8)]
+    changes = word_change_times(first_ck1, len(sent_words))
+    first_bit = timing["first_bit_tx"]
+    neighbours = (prbs.prbs(9, len(victim), seed=0x1A5), prbs.prbs(15, len(victim), seed=0x3C3C))
+
+    deck = ["* lane over the 6 mm route"] + includes(corner, "tx_ser8", "tx_strobe", "delay_line", "rx_bit", "chan_6mm")
+    deck += supplies(vdd) + clock_sources(vdd) + word_sources(sent_words, changes, vdd)
+    deck += transmit_side("6mm", vdd, [bit_edges(pattern, first_bit) for pattern in neighbours])
+    deck += [f"vvref vref_src 0 {vdd / 2}", "rvref vref_src vref 200", "cvref vref 0 200f"]
+    deck += code_sources(code, vdd)
+    deck += ["xrxs dqs_t_rx dqs_c_rx dqs dqsb vdd_rxs 0 rx_strobe",
+             f"xrx dq_rx vref dqs rstb {code_ports()} c_load " + " ".join(f"w{i}" for i in range(8))
+             + " wck vdd_rx 0 rx_bit"]
+    last_bit_rx = first_bit + len(victim) * UI + timing["flight"]
+    tstop = last_bit_rx + 2 * WORD
+    vectors = ["v(dq_rx)", "v(vref)", f"v({SAMPLER_CLOCK_RISE})", f"v({SAMPLER_CLOCK_FALL})", "v(wck)"]
+    vectors += [f"v(w{i})" for i in range(8)] + [f"i(vdd_{name})" for name in SUPPLIES]
+    deck += control(vectors, tstop, 2e-12, "lane.txt")
+    started = time.time()
+    path = spicerun.run("lane6", "\n".join(deck) + "\n", folder, minutes=85)
+    data = waveform.read_wrdata(path / "lane.txt")
+    t = data["time"]
+
+    # words against the bits sent
+    clock_edges = [moment for moment in crossings(t, data["v(wck)"], vdd / 2, rising=True) if moment > 2e-9]
+    # words from before the first stream bit reached the pad would carry reset junk
+    first_useful = first_bit + timing["flight"] + 2 * WORD
+    edges = [moment for moment in clock_edges if first_useful <= moment <= t[-1] - WORD_SAMPLE_DELAY]
+    received_words = words.sample_words(t, [data[f"v(w{i})"] for i in range(8)], vdd, WORD_SAMPLE_DELAY,
+                                        edge_times=edges)
+    received = compare.bits_from_words(received_words)
+    errors, compared, offset = compare.compare(victim, received, max_shift=len(preamble) + 24)
+    prbs_compared = min(len(preamble) + PRBS_BITS, offset + compared) - max(offset, len(preamble))
+
+    # eye at the sampler input over the PRBS bits
+    start = first_bit + len(preamble) * UI + timing["flight"]
+    window = (t >= start) & (t <= last_bit_rx)
+    origin = first_bit + timing["flight"]
+    width = eye.eye_width(t[window], data["v(dq_rx)"][window], UI, vdd / 2, origin)
+    height, best_phase = eye.eye_height(t[window], data["v(dq_rx)"][window], UI, vdd / 2, origin)
+    sampling = sorted(m for m in crossings(t, data[f"v({SAMPLER_CLOCK_RISE})"], vdd / 2, rising=True)
+                      + crossings(t, data[f"v({SAMPLER_CLOCK_FALL})"], vdd / 2, rising=True) if start <= m <= last_bit_rx)
+    phase = (sampling[0] - origin) % UI
+    height_at_sampling, _ = eye.eye_height(t[window], data["v(dq_rx)"][window], UI, vdd / 2, origin, phase=phase)
+    margin = eye.sampling_margin(t[window], data["v(dq_rx)"][window], vdd / 2, sampling)
+
+    # supply energy over the PRBS bits
+    bits_in_window = (last_bit_rx - start) / UI
+    shares = {}
+    for name in SUPPLIES:
+        shares[name] = energy.energy(t[window], data[f"i(vdd_{name})"][window], vdd) / bits_in_window
+    data_path = shares["ser"] + shares["drv"] + shares["rx"]
+    strobe_share = (shares["stb"] + shares["rxs"]) / 16
+
+    figures = {
+        "errors": errors, "bits": prbs_compared, "bits_all": compared,
+        "eye_width_ps": width * 1e12, "eye_height_mv": height * 1e3,
+        "eye_height_at_sampling_mv": height_at_sampling * 1e3, "best_phase_ps": best_phase * 1e12,
+        "sampling_phase_ps": phase * 1e12, "sampling_margin_ps": margin * 1e12,
+        "slave_code": code, "zero_code_path_ps": delays[0] * 1e12,
+        "data_minus_strobe_ps": timing["data_minus_strobe"] * 1e12, "flight_ps": timing["flight"] * 1e12,
+        "ck1_period_ps": period * 1e12,
+        "energy_without_master_pj_per_bit": (data_path + strobe_share) * 1e12,
+        "lane_sim_wall_s": time.time() - started,
+    }
+    for name in SUPPLIES:
+        figures[f"energy_{name}_pj_per_bit"] = shares[name] * 1e12
+    for code_value, delay in delays.items():
+        figures[f"path_code{code_value}_ps"] = delay * 1e12
+    return figures
+
+
+def lane15(corner, folder):
+    vdd = corner["vdd"]
+    first_ck1, _ = ck1_edges(corner, folder)
+    timing = transmit_timing(corner, folder, "1p5mm", first_ck1)
+    # victim and both neighbours rise together after a long run of zeros
+    sent_words = [0x00] * 3 + [0xFF] * 3 + [0x00] * 3 + [0xFF] * 3 + [0x00] * 2
+    victim = [(word >> index) & 1 for word in sent_words for index in range(8)]
+    changes = word_change_times(first_ck1, len(sent_words))
+    first_bit = timing["first_bit_tx"]
+    deck = ["* overshoot over the 1.5 mm route"] + includes(corner, "tx_ser8", "chan_1p5mm")
+    deck += supplies(vdd) + clock_sources(vdd) + word_sources(sent_words, changes, vdd)
+    deck += transmit_side("1p5mm", vdd, [bit_edges(victim, first_bit)] * 2, strobe=False)
+    deck += [f"vvref vref_src 0 {vdd / 2}", "rvref vref_src vref 200", "cvref vref 0 200f",
+             "vsck sck_src 0 0", "rsck sck_src sck 1k",
+             "xsa sck dq_rx vref qa qab vdd_rx 0 rx_sampler", "xsb sck dq_rx vref qb qbb vdd_rx 0 rx_sampler"]
+    tstop = first_bit + len(victim) * UI + timing["flight"] + WORD
+    deck += control(["v(dq_rx)"], tstop, 2e-12, "lane15.txt")
+    path = spicerun.run("lane15", "\n".join(deck) + "\n", folder, minutes=25)
+    data = waveform.read_wrdata(path / "lane15.txt")
+    t, v = data["time"], data["v(dq_rx)"]
+    settle = first_bit + timing["flight"]
+    low_at = settle + 24 * UI - 5e-12
+    high_at = settle + 48 * UI - 5e-12
+    v_low = float(np.interp(low_at, t, v))
+    v_high = float(np.interp(high_at, t, v))
+    window = t >= settle + 20 * UI
+    return {"overshoot_pct": overshoot.overshoot_pct(t[window], v[window], v_low, v_high),
+            "settled_low_mv": v_low * 1e3, "settled_high_mv": v_high * 1e3}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("lane6", "lane15"):
+        sys.exit("usage: lane.py lane6|lane15")
+    bench = sys.argv[1]
+    corner = spicerun.environment()
+    started = time.time()
+    figures = (lane6 if bench == "lane6" else lane15)(corner, corner["dir"])
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["wall_s"] = time.time() - started
+    for name, value in figures.items():
+        print(f"{bench}.{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
