@@ -43,8 +43,6 @@ def deck(header, netlist, vdd, state):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'tx_ser8.sp'}",
-        # without a shunt the operating point of the latch loops fails below about -20 C
-        ".option rshunt=1e10",
         f"vdd vdd 0 {vdd}",
         "vss vss 0 0",
         f"vck4 ck4_src 0 pulse(0 {vdd} {CK4_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {half - EDGE:.4e} {CK4_PERIOD:.4e})",

@@ -13,31 +13,34 @@ C {opin.sym} -300 200 0 0 {name=p6 lab=pad}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=vss}
 T {legs 0 to 2 equal, leg 3 smaller} -400 360 0 0 0.25 0.25 {}
+T {a leg with en low has both output gates off} -400 390 0 0 0.25 0.25 {}
+T {the stack nodes of a disabled leg are tied, because a node between two} -400 420 0 0 0.25 0.25 {}
+T {off devices stops the operating point at -40 C} -400 450 0 0 0.25 0.25 {}
 T {predriver} -20 -120 0 0 0.3 0.3 {}
 C {pfet.sym} 0 0 0 0 {name=Npre1p model=pmos_rvt l=20n nfin=4 m=1}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {4 fins: light load on the mux} 110 -10 0 0 0.2 0.2 {}
+T {4 fins: fanout 4, light load on the mux} 110 -10 0 0 0.2 0.2 {}
 C {nfet.sym} 0 140 0 0 {name=Npre1n model=nmos_rvt l=20n nfin=4 m=1}
 C {lab_pin.sym} -20 140 0 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 110 0 1 {name=l6 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 20 170 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 140 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {4 fins: light load on the mux} 110 130 0 0 0.2 0.2 {}
+T {4 fins: fanout 4, light load on the mux} 110 130 0 0 0.2 0.2 {}
 C {pfet.sym} 0 280 0 0 {name=Npre2p model=pmos_rvt l=20n nfin=16 m=1}
 C {lab_pin.sym} -20 280 0 0 {name=l9 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 20 250 0 1 {name=l10 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 20 310 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 280 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {16 fins: fanout 4 into the leg gates} 110 270 0 0 0.2 0.2 {}
+T {16 fins: about fanout 5 into the leg gates} 110 270 0 0 0.2 0.2 {}
 C {nfet.sym} 0 420 0 0 {name=Npre2n model=nmos_rvt l=20n nfin=16 m=1}
 C {lab_pin.sym} -20 420 0 0 {name=l13 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 20 390 0 1 {name=l14 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 20 450 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 420 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {16 fins: fanout 4 into the leg gates} 110 410 0 0 0.2 0.2 {}
+T {16 fins: about fanout 5 into the leg gates} 110 410 0 0 0.2 0.2 {}
 T {leg 0} 500 -120 0 0 0.3 0.3 {}
 C {pfet.sym} 520 0 0 0 {name=Nenb0p model=pmos_rvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 500 0 0 0 {name=l17 sig_type=std_logic lab=en0}
@@ -63,286 +66,334 @@ C {lab_pin.sym} 540 390 0 1 {name=l30 sig_type=std_logic lab=gp0}
 C {lab_pin.sym} 540 450 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 420 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {1 fin: holds a disabled leg off} 630 410 0 0 0.2 0.2 {}
-C {nfet.sym} 520 560 0 0 {name=Ngp0na model=nmos_rvt l=20n nfin=12 m=1}
+C {nfet.sym} 520 560 0 0 {name=Ngp0na model=nmos_rvt l=20n nfin=9 m=1}
 C {lab_pin.sym} 500 560 0 0 {name=l33 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 540 530 0 1 {name=l34 sig_type=std_logic lab=gp0}
 C {lab_pin.sym} 540 590 0 1 {name=l35 sig_type=std_logic lab=gp0_s}
 C {lab_pin.sym} 540 560 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {12 fins: fanout 4 into the pull-up} 630 550 0 0 0.2 0.2 {}
-C {nfet.sym} 520 700 0 0 {name=Ngp0nb model=nmos_rvt l=20n nfin=12 m=1}
+T {9 fins: sized so that pad rise and fall delays match} 630 550 0 0 0.2 0.2 {}
+C {nfet.sym} 520 700 0 0 {name=Ngp0nb model=nmos_rvt l=20n nfin=9 m=1}
 C {lab_pin.sym} 500 700 0 0 {name=l37 sig_type=std_logic lab=en0}
 C {lab_pin.sym} 540 670 0 1 {name=l38 sig_type=std_logic lab=gp0_s}
 C {lab_pin.sym} 540 730 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 700 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {12 fins: in series, same as above} 630 690 0 0 0.2 0.2 {}
-C {pfet.sym} 520 840 0 0 {name=Ngn0pa model=pmos_rvt l=20n nfin=12 m=1}
-C {lab_pin.sym} 500 840 0 0 {name=l41 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 540 810 0 1 {name=l42 sig_type=std_logic lab=gn0_s}
+T {9 fins: in series, same as above} 630 690 0 0 0.2 0.2 {}
+C {pfet.sym} 520 840 0 0 {name=Ngp0ph model=pmos_rvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 500 840 0 0 {name=l41 sig_type=std_logic lab=en0}
+C {lab_pin.sym} 540 810 0 1 {name=l42 sig_type=std_logic lab=gp0_s}
 C {lab_pin.sym} 540 870 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 840 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {12 fins: fanout 4 into the pull-down} 630 830 0 0 0.2 0.2 {}
-C {pfet.sym} 520 980 0 0 {name=Ngn0pb model=pmos_rvt l=20n nfin=12 m=1}
-C {lab_pin.sym} 500 980 0 0 {name=l45 sig_type=std_logic lab=en0_b}
-C {lab_pin.sym} 540 950 0 1 {name=l46 sig_type=std_logic lab=gn0}
-C {lab_pin.sym} 540 1010 0 1 {name=l47 sig_type=std_logic lab=gn0_s}
+T {1 fin: ties the stack node of a disabled leg high} 630 830 0 0 0.2 0.2 {}
+C {pfet.sym} 520 980 0 0 {name=Ngn0pa model=pmos_rvt l=20n nfin=16 m=1}
+C {lab_pin.sym} 500 980 0 0 {name=l45 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 540 950 0 1 {name=l46 sig_type=std_logic lab=gn0_s}
+C {lab_pin.sym} 540 1010 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 980 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {12 fins: in series, same as above} 630 970 0 0 0.2 0.2 {}
-C {nfet.sym} 520 1120 0 0 {name=Ngn0na model=nmos_rvt l=20n nfin=8 m=1}
-C {lab_pin.sym} 500 1120 0 0 {name=l49 sig_type=std_logic lab=drive}
+T {16 fins: drives the pull-down gates} 630 970 0 0 0.2 0.2 {}
+C {pfet.sym} 520 1120 0 0 {name=Ngn0pb model=pmos_rvt l=20n nfin=16 m=1}
+C {lab_pin.sym} 500 1120 0 0 {name=l49 sig_type=std_logic lab=en0_b}
 C {lab_pin.sym} 540 1090 0 1 {name=l50 sig_type=std_logic lab=gn0}
-C {lab_pin.sym} 540 1150 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 1120 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {8 fins: turns the pull-down off} 630 1110 0 0 0.2 0.2 {}
-C {nfet.sym} 520 1260 0 0 {name=Ngn0nb model=nmos_rvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 500 1260 0 0 {name=l53 sig_type=std_logic lab=en0_b}
+C {lab_pin.sym} 540 1150 0 1 {name=l51 sig_type=std_logic lab=gn0_s}
+C {lab_pin.sym} 540 1120 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {16 fins: in series, same as above} 630 1110 0 0 0.2 0.2 {}
+C {nfet.sym} 520 1260 0 0 {name=Ngn0na model=nmos_rvt l=20n nfin=8 m=1}
+C {lab_pin.sym} 500 1260 0 0 {name=l53 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 540 1230 0 1 {name=l54 sig_type=std_logic lab=gn0}
 C {lab_pin.sym} 540 1290 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1260 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {1 fin: holds a disabled leg off} 630 1250 0 0 0.2 0.2 {}
-C {pfet.sym} 520 1400 0 0 {name=Nleg0p model=pmos_rvt l=20n nfin=5 m=33}
-C {lab_pin.sym} 500 1400 0 0 {name=l57 sig_type=std_logic lab=gp0}
-C {lab_pin.sym} 540 1370 0 1 {name=l58 sig_type=std_logic lab=leg0}
-C {lab_pin.sym} 540 1430 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 1400 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {165 fins: a third of the main leg resistance} 630 1390 0 0 0.2 0.2 {}
-C {nfet.sym} 520 1540 0 0 {name=Nleg0n model=nmos_rvt l=20n nfin=5 m=24}
-C {lab_pin.sym} 500 1540 0 0 {name=l61 sig_type=std_logic lab=gn0}
-C {lab_pin.sym} 540 1510 0 1 {name=l62 sig_type=std_logic lab=leg0}
-C {lab_pin.sym} 540 1570 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 1540 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {120 fins: a third of the main leg resistance} 630 1530 0 0 0.2 0.2 {}
-C {res.sym} 540 1680 0 0 {name=Rleg0 value="'106*res_scale'" m=1}
-C {lab_pin.sym} 540 1650 0 1 {name=l65 sig_type=std_logic lab=leg0}
-C {lab_pin.sym} 540 1710 0 1 {name=l66 sig_type=std_logic lab=pad}
-T {106 ohm: sets the main leg impedance} 630 1670 0 0 0.2 0.2 {}
+T {8 fins: turns the pull-down off} 630 1250 0 0 0.2 0.2 {}
+C {nfet.sym} 520 1400 0 0 {name=Ngn0nb model=nmos_rvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 500 1400 0 0 {name=l57 sig_type=std_logic lab=en0_b}
+C {lab_pin.sym} 540 1370 0 1 {name=l58 sig_type=std_logic lab=gn0}
+C {lab_pin.sym} 540 1430 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1400 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {1 fin: holds a disabled leg off} 630 1390 0 0 0.2 0.2 {}
+C {pfet.sym} 520 1540 0 0 {name=Ngn0ph model=pmos_rvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 500 1540 0 0 {name=l61 sig_type=std_logic lab=en0}
+C {lab_pin.sym} 540 1510 0 1 {name=l62 sig_type=std_logic lab=gn0_s}
+C {lab_pin.sym} 540 1570 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1540 0 1 {name=l64 sig_type=std_logic lab=vdd}
+T {1 fin: ties the stack node of a disabled leg high} 630 1530 0 0 0.2 0.2 {}
+C {pfet.sym} 520 1680 0 0 {name=Nleg0p model=pmos_rvt l=20n nfin=5 m=33}
+C {lab_pin.sym} 500 1680 0 0 {name=l65 sig_type=std_logic lab=gp0}
+C {lab_pin.sym} 540 1650 0 1 {name=l66 sig_type=std_logic lab=leg0}
+C {lab_pin.sym} 540 1710 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1680 0 1 {name=l68 sig_type=std_logic lab=vdd}
+T {165 fins: a third of the leg impedance, rest in the resistor} 630 1670 0 0 0.2 0.2 {}
+C {nfet.sym} 520 1820 0 0 {name=Nleg0n model=nmos_rvt l=20n nfin=5 m=24}
+C {lab_pin.sym} 500 1820 0 0 {name=l69 sig_type=std_logic lab=gn0}
+C {lab_pin.sym} 540 1790 0 1 {name=l70 sig_type=std_logic lab=leg0}
+C {lab_pin.sym} 540 1850 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1820 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {120 fins: matches the pull-up impedance} 630 1810 0 0 0.2 0.2 {}
+C {res.sym} 540 1960 0 0 {name=Rleg0 value="'106*res_scale'" m=1}
+C {lab_pin.sym} 540 1930 0 1 {name=l73 sig_type=std_logic lab=leg0}
+C {lab_pin.sym} 540 1990 0 1 {name=l74 sig_type=std_logic lab=pad}
+T {three main legs give about 55 ohm (1.5 mm route)} 630 1950 0 0 0.2 0.2 {}
 T {leg 1} 1020 -120 0 0 0.3 0.3 {}
 C {pfet.sym} 1040 0 0 0 {name=Nenb1p model=pmos_rvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 1020 0 0 0 {name=l67 sig_type=std_logic lab=en1}
-C {lab_pin.sym} 1060 -30 0 1 {name=l68 sig_type=std_logic lab=en1_b}
-C {lab_pin.sym} 1060 30 0 1 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 0 0 1 {name=l70 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 0 0 0 {name=l75 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 1060 -30 0 1 {name=l76 sig_type=std_logic lab=en1_b}
+C {lab_pin.sym} 1060 30 0 1 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 0 0 1 {name=l78 sig_type=std_logic lab=vdd}
 T {1 fin: static enable} 1150 -10 0 0 0.2 0.2 {}
 C {nfet.sym} 1040 140 0 0 {name=Nenb1n model=nmos_rvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 1020 140 0 0 {name=l71 sig_type=std_logic lab=en1}
-C {lab_pin.sym} 1060 110 0 1 {name=l72 sig_type=std_logic lab=en1_b}
-C {lab_pin.sym} 1060 170 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 140 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 140 0 0 {name=l79 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 1060 110 0 1 {name=l80 sig_type=std_logic lab=en1_b}
+C {lab_pin.sym} 1060 170 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 140 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {1 fin: static enable} 1150 130 0 0 0.2 0.2 {}
 C {pfet.sym} 1040 280 0 0 {name=Ngp1pa model=pmos_rvt l=20n nfin=8 m=1}
-C {lab_pin.sym} 1020 280 0 0 {name=l75 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 1060 250 0 1 {name=l76 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 1060 310 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 280 0 1 {name=l78 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 280 0 0 {name=l83 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1060 250 0 1 {name=l84 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} 1060 310 0 1 {name=l85 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 280 0 1 {name=l86 sig_type=std_logic lab=vdd}
 T {8 fins: turns the pull-up off} 1150 270 0 0 0.2 0.2 {}
 C {pfet.sym} 1040 420 0 0 {name=Ngp1pb model=pmos_rvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 1020 420 0 0 {name=l79 sig_type=std_logic lab=en1}
-C {lab_pin.sym} 1060 390 0 1 {name=l80 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 1060 450 0 1 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 420 0 1 {name=l82 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 420 0 0 {name=l87 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 1060 390 0 1 {name=l88 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} 1060 450 0 1 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 420 0 1 {name=l90 sig_type=std_logic lab=vdd}
 T {1 fin: holds a disabled leg off} 1150 410 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 560 0 0 {name=Ngp1na model=nmos_rvt l=20n nfin=12 m=1}
-C {lab_pin.sym} 1020 560 0 0 {name=l83 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 1060 530 0 1 {name=l84 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 1060 590 0 1 {name=l85 sig_type=std_logic lab=gp1_s}
-C {lab_pin.sym} 1060 560 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {12 fins: fanout 4 into the pull-up} 1150 550 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 700 0 0 {name=Ngp1nb model=nmos_rvt l=20n nfin=12 m=1}
-C {lab_pin.sym} 1020 700 0 0 {name=l87 sig_type=std_logic lab=en1}
-C {lab_pin.sym} 1060 670 0 1 {name=l88 sig_type=std_logic lab=gp1_s}
-C {lab_pin.sym} 1060 730 0 1 {name=l89 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 700 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {12 fins: in series, same as above} 1150 690 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 840 0 0 {name=Ngn1pa model=pmos_rvt l=20n nfin=12 m=1}
-C {lab_pin.sym} 1020 840 0 0 {name=l91 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 1060 810 0 1 {name=l92 sig_type=std_logic lab=gn1_s}
-C {lab_pin.sym} 1060 870 0 1 {name=l93 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 840 0 1 {name=l94 sig_type=std_logic lab=vdd}
-T {12 fins: fanout 4 into the pull-down} 1150 830 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 980 0 0 {name=Ngn1pb model=pmos_rvt l=20n nfin=12 m=1}
-C {lab_pin.sym} 1020 980 0 0 {name=l95 sig_type=std_logic lab=en1_b}
-C {lab_pin.sym} 1060 950 0 1 {name=l96 sig_type=std_logic lab=gn1}
-C {lab_pin.sym} 1060 1010 0 1 {name=l97 sig_type=std_logic lab=gn1_s}
-C {lab_pin.sym} 1060 980 0 1 {name=l98 sig_type=std_logic lab=vdd}
-T {12 fins: in series, same as above} 1150 970 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 1120 0 0 {name=Ngn1na model=nmos_rvt l=20n nfin=8 m=1}
-C {lab_pin.sym} 1020 1120 0 0 {name=l99 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 1060 1090 0 1 {name=l100 sig_type=std_logic lab=gn1}
-C {lab_pin.sym} 1060 1150 0 1 {name=l101 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1120 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {8 fins: turns the pull-down off} 1150 1110 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 1260 0 0 {name=Ngn1nb model=nmos_rvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 1020 1260 0 0 {name=l103 sig_type=std_logic lab=en1_b}
-C {lab_pin.sym} 1060 1230 0 1 {name=l104 sig_type=std_logic lab=gn1}
-C {lab_pin.sym} 1060 1290 0 1 {name=l105 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1260 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {1 fin: holds a disabled leg off} 1150 1250 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 1400 0 0 {name=Nleg1p model=pmos_rvt l=20n nfin=5 m=33}
-C {lab_pin.sym} 1020 1400 0 0 {name=l107 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 1060 1370 0 1 {name=l108 sig_type=std_logic lab=leg1}
-C {lab_pin.sym} 1060 1430 0 1 {name=l109 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 1400 0 1 {name=l110 sig_type=std_logic lab=vdd}
-T {165 fins: a third of the main leg resistance} 1150 1390 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 1540 0 0 {name=Nleg1n model=nmos_rvt l=20n nfin=5 m=24}
-C {lab_pin.sym} 1020 1540 0 0 {name=l111 sig_type=std_logic lab=gn1}
-C {lab_pin.sym} 1060 1510 0 1 {name=l112 sig_type=std_logic lab=leg1}
-C {lab_pin.sym} 1060 1570 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1540 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {120 fins: a third of the main leg resistance} 1150 1530 0 0 0.2 0.2 {}
-C {res.sym} 1060 1680 0 0 {name=Rleg1 value="'106*res_scale'" m=1}
-C {lab_pin.sym} 1060 1650 0 1 {name=l115 sig_type=std_logic lab=leg1}
-C {lab_pin.sym} 1060 1710 0 1 {name=l116 sig_type=std_logic lab=pad}
-T {106 ohm: sets the main leg impedance} 1150 1670 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 560 0 0 {name=Ngp1na model=nmos_rvt l=20n nfin=9 m=1}
+C {lab_pin.sym} 1020 560 0 0 {name=l91 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1060 530 0 1 {name=l92 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} 1060 590 0 1 {name=l93 sig_type=std_logic lab=gp1_s}
+C {lab_pin.sym} 1060 560 0 1 {name=l94 sig_type=std_logic lab=vss}
+T {9 fins: sized so that pad rise and fall delays match} 1150 550 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 700 0 0 {name=Ngp1nb model=nmos_rvt l=20n nfin=9 m=1}
+C {lab_pin.sym} 1020 700 0 0 {name=l95 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 1060 670 0 1 {name=l96 sig_type=std_logic lab=gp1_s}
+C {lab_pin.sym} 1060 730 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 700 0 1 {name=l98 sig_type=std_logic lab=vss}
+T {9 fins: in series, same as above} 1150 690 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 840 0 0 {name=Ngp1ph model=pmos_rvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 1020 840 0 0 {name=l99 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 1060 810 0 1 {name=l100 sig_type=std_logic lab=gp1_s}
+C {lab_pin.sym} 1060 870 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 840 0 1 {name=l102 sig_type=std_logic lab=vdd}
+T {1 fin: ties the stack node of a disabled leg high} 1150 830 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 980 0 0 {name=Ngn1pa model=pmos_rvt l=20n nfin=16 m=1}
+C {lab_pin.sym} 1020 980 0 0 {name=l103 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1060 950 0 1 {name=l104 sig_type=std_logic lab=gn1_s}
+C {lab_pin.sym} 1060 1010 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 980 0 1 {name=l106 sig_type=std_logic lab=vdd}
+T {16 fins: drives the pull-down gates} 1150 970 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 1120 0 0 {name=Ngn1pb model=pmos_rvt l=20n nfin=16 m=1}
+C {lab_pin.sym} 1020 1120 0 0 {name=l107 sig_type=std_logic lab=en1_b}
+C {lab_pin.sym} 1060 1090 0 1 {name=l108 sig_type=std_logic lab=gn1}
+C {lab_pin.sym} 1060 1150 0 1 {name=l109 sig_type=std_logic lab=gn1_s}
+C {lab_pin.sym} 1060 1120 0 1 {name=l110 sig_type=std_logic lab=vdd}
+T {16 fins: in series, same as above} 1150 1110 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 1260 0 0 {name=Ngn1na model=nmos_rvt l=20n nfin=8 m=1}
+C {lab_pin.sym} 1020 1260 0 0 {name=l111 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1060 1230 0 1 {name=l112 sig_type=std_logic lab=gn1}
+C {lab_pin.sym} 1060 1290 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1260 0 1 {name=l114 sig_type=std_logic lab=vss}
+T {8 fins: turns the pull-down off} 1150 1250 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 1400 0 0 {name=Ngn1nb model=nmos_rvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 1020 1400 0 0 {name=l115 sig_type=std_logic lab=en1_b}
+C {lab_pin.sym} 1060 1370 0 1 {name=l116 sig_type=std_logic lab=gn1}
+C {lab_pin.sym} 1060 1430 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1400 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {1 fin: holds a disabled leg off} 1150 1390 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 1540 0 0 {name=Ngn1ph model=pmos_rvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 1020 1540 0 0 {name=l119 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 1060 1510 0 1 {name=l120 sig_type=std_logic lab=gn1_s}
+C {lab_pin.sym} 1060 1570 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1540 0 1 {name=l122 sig_type=std_logic lab=vdd}
+T {1 fin: ties the stack node of a disabled leg high} 1150 1530 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 1680 0 0 {name=Nleg1p model=pmos_rvt l=20n nfin=5 m=33}
+C {lab_pin.sym} 1020 1680 0 0 {name=l123 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} 1060 1650 0 1 {name=l124 sig_type=std_logic lab=leg1}
+C {lab_pin.sym} 1060 1710 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1680 0 1 {name=l126 sig_type=std_logic lab=vdd}
+T {165 fins: a third of the leg impedance, rest in the resistor} 1150 1670 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 1820 0 0 {name=Nleg1n model=nmos_rvt l=20n nfin=5 m=24}
+C {lab_pin.sym} 1020 1820 0 0 {name=l127 sig_type=std_logic lab=gn1}
+C {lab_pin.sym} 1060 1790 0 1 {name=l128 sig_type=std_logic lab=leg1}
+C {lab_pin.sym} 1060 1850 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1820 0 1 {name=l130 sig_type=std_logic lab=vss}
+T {120 fins: matches the pull-up impedance} 1150 1810 0 0 0.2 0.2 {}
+C {res.sym} 1060 1960 0 0 {name=Rleg1 value="'106*res_scale'" m=1}
+C {lab_pin.sym} 1060 1930 0 1 {name=l131 sig_type=std_logic lab=leg1}
+C {lab_pin.sym} 1060 1990 0 1 {name=l132 sig_type=std_logic lab=pad}
+T {three main legs give about 55 ohm (1.5 mm route)} 1150 1950 0 0 0.2 0.2 {}
 T {leg 2} 1540 -120 0 0 0.3 0.3 {}
 C {pfet.sym} 1560 0 0 0 {name=Nenb2p model=pmos_rvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 1540 0 0 0 {name=l117 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 1580 -30 0 1 {name=l118 sig_type=std_logic lab=en2_b}
-C {lab_pin.sym} 1580 30 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 0 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 0 0 0 {name=l133 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 1580 -30 0 1 {name=l134 sig_type=std_logic lab=en2_b}
+C {lab_pin.sym} 1580 30 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 0 0 1 {name=l136 sig_type=std_logic lab=vdd}
 T {1 fin: static enable} 1670 -10 0 0 0.2 0.2 {}
 C {nfet.sym} 1560 140 0 0 {name=Nenb2n model=nmos_rvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 1540 140 0 0 {name=l121 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 1580 110 0 1 {name=l122 sig_type=std_logic lab=en2_b}
-C {lab_pin.sym} 1580 170 0 1 {name=l123 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 140 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 140 0 0 {name=l137 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 1580 110 0 1 {name=l138 sig_type=std_logic lab=en2_b}
+C {lab_pin.sym} 1580 170 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 140 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {1 fin: static enable} 1670 130 0 0 0.2 0.2 {}
 C {pfet.sym} 1560 280 0 0 {name=Ngp2pa model=pmos_rvt l=20n nfin=8 m=1}
-C {lab_pin.sym} 1540 280 0 0 {name=l125 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 1580 250 0 1 {name=l126 sig_type=std_logic lab=gp2}
-C {lab_pin.sym} 1580 310 0 1 {name=l127 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 280 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 280 0 0 {name=l141 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1580 250 0 1 {name=l142 sig_type=std_logic lab=gp2}
+C {lab_pin.sym} 1580 310 0 1 {name=l143 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 280 0 1 {name=l144 sig_type=std_logic lab=vdd}
 T {8 fins: turns the pull-up off} 1670 270 0 0 0.2 0.2 {}
 C {pfet.sym} 1560 420 0 0 {name=Ngp2pb model=pmos_rvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 1540 420 0 0 {name=l129 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 1580 390 0 1 {name=l130 sig_type=std_logic lab=gp2}
-C {lab_pin.sym} 1580 450 0 1 {name=l131 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 420 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 420 0 0 {name=l145 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 1580 390 0 1 {name=l146 sig_type=std_logic lab=gp2}
+C {lab_pin.sym} 1580 450 0 1 {name=l147 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 420 0 1 {name=l148 sig_type=std_logic lab=vdd}
 T {1 fin: holds a disabled leg off} 1670 410 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 560 0 0 {name=Ngp2na model=nmos_rvt l=20n nfin=12 m=1}
-C {lab_pin.sym} 1540 560 0 0 {name=l133 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 1580 530 0 1 {name=l134 sig_type=std_logic lab=gp2}
-C {lab_pin.sym} 1580 590 0 1 {name=l135 sig_type=std_logic lab=gp2_s}
-C {lab_pin.sym} 1580 560 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {12 fins: fanout 4 into the pull-up} 1670 550 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 700 0 0 {name=Ngp2nb model=nmos_rvt l=20n nfin=12 m=1}
-C {lab_pin.sym} 1540 700 0 0 {name=l137 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 1580 670 0 1 {name=l138 sig_type=std_logic lab=gp2_s}
-C {lab_pin.sym} 1580 730 0 1 {name=l139 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 700 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {12 fins: in series, same as above} 1670 690 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 840 0 0 {name=Ngn2pa model=pmos_rvt l=20n nfin=12 m=1}
-C {lab_pin.sym} 1540 840 0 0 {name=l141 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 1580 810 0 1 {name=l142 sig_type=std_logic lab=gn2_s}
-C {lab_pin.sym} 1580 870 0 1 {name=l143 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 840 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {12 fins: fanout 4 into the pull-down} 1670 830 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 980 0 0 {name=Ngn2pb model=pmos_rvt l=20n nfin=12 m=1}
-C {lab_pin.sym} 1540 980 0 0 {name=l145 sig_type=std_logic lab=en2_b}
-C {lab_pin.sym} 1580 950 0 1 {name=l146 sig_type=std_logic lab=gn2}
-C {lab_pin.sym} 1580 1010 0 1 {name=l147 sig_type=std_logic lab=gn2_s}
-C {lab_pin.sym} 1580 980 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {12 fins: in series, same as above} 1670 970 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 1120 0 0 {name=Ngn2na model=nmos_rvt l=20n nfin=8 m=1}
-C {lab_pin.sym} 1540 1120 0 0 {name=l149 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 1580 1090 0 1 {name=l150 sig_type=std_logic lab=gn2}
-C {lab_pin.sym} 1580 1150 0 1 {name=l151 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 1120 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {8 fins: turns the pull-down off} 1670 1110 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 1260 0 0 {name=Ngn2nb model=nmos_rvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 1540 1260 0 0 {name=l153 sig_type=std_logic lab=en2_b}
-C {lab_pin.sym} 1580 1230 0 1 {name=l154 sig_type=std_logic lab=gn2}
-C {lab_pin.sym} 1580 1290 0 1 {name=l155 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 1260 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {1 fin: holds a disabled leg off} 1670 1250 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 1400 0 0 {name=Nleg2p model=pmos_rvt l=20n nfin=5 m=33}
-C {lab_pin.sym} 1540 1400 0 0 {name=l157 sig_type=std_logic lab=gp2}
-C {lab_pin.sym} 1580 1370 0 1 {name=l158 sig_type=std_logic lab=leg2}
-C {lab_pin.sym} 1580 1430 0 1 {name=l159 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1400 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {165 fins: a third of the main leg resistance} 1670 1390 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 1540 0 0 {name=Nleg2n model=nmos_rvt l=20n nfin=5 m=24}
-C {lab_pin.sym} 1540 1540 0 0 {name=l161 sig_type=std_logic lab=gn2}
-C {lab_pin.sym} 1580 1510 0 1 {name=l162 sig_type=std_logic lab=leg2}
-C {lab_pin.sym} 1580 1570 0 1 {name=l163 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 1540 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {120 fins: a third of the main leg resistance} 1670 1530 0 0 0.2 0.2 {}
-C {res.sym} 1580 1680 0 0 {name=Rleg2 value="'106*res_scale'" m=1}
-C {lab_pin.sym} 1580 1650 0 1 {name=l165 sig_type=std_logic lab=leg2}
-C {lab_pin.sym} 1580 1710 0 1 {name=l166 sig_type=std_logic lab=pad}
-T {106 ohm: sets the main leg impedance} 1670 1670 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 560 0 0 {name=Ngp2na model=nmos_rvt l=20n nfin=9 m=1}
+C {lab_pin.sym} 1540 560 0 0 {name=l149 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1580 530 0 1 {name=l150 sig_type=std_logic lab=gp2}
+C {lab_pin.sym} 1580 590 0 1 {name=l151 sig_type=std_logic lab=gp2_s}
+C {lab_pin.sym} 1580 560 0 1 {name=l152 sig_type=std_logic lab=vss}
+T {9 fins: sized so that pad rise and fall delays match} 1670 550 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 700 0 0 {name=Ngp2nb model=nmos_rvt l=20n nfin=9 m=1}
+C {lab_pin.sym} 1540 700 0 0 {name=l153 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 1580 670 0 1 {name=l154 sig_type=std_logic lab=gp2_s}
+C {lab_pin.sym} 1580 730 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 700 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {9 fins: in series, same as above} 1670 690 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 840 0 0 {name=Ngp2ph model=pmos_rvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 1540 840 0 0 {name=l157 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 1580 810 0 1 {name=l158 sig_type=std_logic lab=gp2_s}
+C {lab_pin.sym} 1580 870 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 840 0 1 {name=l160 sig_type=std_logic lab=vdd}
+T {1 fin: ties the stack node of a disabled leg high} 1670 830 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 980 0 0 {name=Ngn2pa model=pmos_rvt l=20n nfin=16 m=1}
+C {lab_pin.sym} 1540 980 0 0 {name=l161 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1580 950 0 1 {name=l162 sig_type=std_logic lab=gn2_s}
+C {lab_pin.sym} 1580 1010 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 980 0 1 {name=l164 sig_type=std_logic lab=vdd}
+T {16 fins: drives the pull-down gates} 1670 970 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 1120 0 0 {name=Ngn2pb model=pmos_rvt l=20n nfin=16 m=1}
+C {lab_pin.sym} 1540 1120 0 0 {name=l165 sig_type=std_logic lab=en2_b}
+C {lab_pin.sym} 1580 1090 0 1 {name=l166 sig_type=std_logic lab=gn2}
+C {lab_pin.sym} 1580 1150 0 1 {name=l167 sig_type=std_logic lab=gn2_s}
+C {lab_pin.sym} 1580 1120 0 1 {name=l168 sig_type=std_logic lab=vdd}
+T {16 fins: in series, same as above} 1670 1110 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 1260 0 0 {name=Ngn2na model=nmos_rvt l=20n nfin=8 m=1}
+C {lab_pin.sym} 1540 1260 0 0 {name=l169 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1580 1230 0 1 {name=l170 sig_type=std_logic lab=gn2}
+C {lab_pin.sym} 1580 1290 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1260 0 1 {name=l172 sig_type=std_logic lab=vss}
+T {8 fins: turns the pull-down off} 1670 1250 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 1400 0 0 {name=Ngn2nb model=nmos_rvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 1540 1400 0 0 {name=l173 sig_type=std_logic lab=en2_b}
+C {lab_pin.sym} 1580 1370 0 1 {name=l174 sig_type=std_logic lab=gn2}
+C {lab_pin.sym} 1580 1430 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1400 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {1 fin: holds a disabled leg off} 1670 1390 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 1540 0 0 {name=Ngn2ph model=pmos_rvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 1540 1540 0 0 {name=l177 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 1580 1510 0 1 {name=l178 sig_type=std_logic lab=gn2_s}
+C {lab_pin.sym} 1580 1570 0 1 {name=l179 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 1540 0 1 {name=l180 sig_type=std_logic lab=vdd}
+T {1 fin: ties the stack node of a disabled leg high} 1670 1530 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 1680 0 0 {name=Nleg2p model=pmos_rvt l=20n nfin=5 m=33}
+C {lab_pin.sym} 1540 1680 0 0 {name=l181 sig_type=std_logic lab=gp2}
+C {lab_pin.sym} 1580 1650 0 1 {name=l182 sig_type=std_logic lab=leg2}
+C {lab_pin.sym} 1580 1710 0 1 {name=l183 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 1680 0 1 {name=l184 sig_type=std_logic lab=vdd}
+T {165 fins: a third of the leg impedance, rest in the resistor} 1670 1670 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 1820 0 0 {name=Nleg2n model=nmos_rvt l=20n nfin=5 m=24}
+C {lab_pin.sym} 1540 1820 0 0 {name=l185 sig_type=std_logic lab=gn2}
+C {lab_pin.sym} 1580 1790 0 1 {name=l186 sig_type=std_logic lab=leg2}
+C {lab_pin.sym} 1580 1850 0 1 {name=l187 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1820 0 1 {name=l188 sig_type=std_logic lab=vss}
+T {120 fins: matches the pull-up impedance} 1670 1810 0 0 0.2 0.2 {}
+C {res.sym} 1580 1960 0 0 {name=Rleg2 value="'106*res_scale'" m=1}
+C {lab_pin.sym} 1580 1930 0 1 {name=l189 sig_type=std_logic lab=leg2}
+C {lab_pin.sym} 1580 1990 0 1 {name=l190 sig_type=std_logic lab=pad}
+T {three main legs give about 55 ohm (1.5 mm route)} 1670 1950 0 0 0.2 0.2 {}
 T {leg 3} 2060 -120 0 0 0.3 0.3 {}
 C {pfet.sym} 2080 0 0 0 {name=Nenb3p model=pmos_rvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2060 0 0 0 {name=l167 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 2100 -30 0 1 {name=l168 sig_type=std_logic lab=en3_b}
-C {lab_pin.sym} 2100 30 0 1 {name=l169 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 0 0 1 {name=l170 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2060 0 0 0 {name=l191 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 2100 -30 0 1 {name=l192 sig_type=std_logic lab=en3_b}
+C {lab_pin.sym} 2100 30 0 1 {name=l193 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 0 0 1 {name=l194 sig_type=std_logic lab=vdd}
 T {1 fin: static enable} 2190 -10 0 0 0.2 0.2 {}
 C {nfet.sym} 2080 140 0 0 {name=Nenb3n model=nmos_rvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2060 140 0 0 {name=l171 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 2100 110 0 1 {name=l172 sig_type=std_logic lab=en3_b}
-C {lab_pin.sym} 2100 170 0 1 {name=l173 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 140 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 140 0 0 {name=l195 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 2100 110 0 1 {name=l196 sig_type=std_logic lab=en3_b}
+C {lab_pin.sym} 2100 170 0 1 {name=l197 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 140 0 1 {name=l198 sig_type=std_logic lab=vss}
 T {1 fin: static enable} 2190 130 0 0 0.2 0.2 {}
 C {pfet.sym} 2080 280 0 0 {name=Ngp3pa model=pmos_rvt l=20n nfin=8 m=1}
-C {lab_pin.sym} 2060 280 0 0 {name=l175 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 2100 250 0 1 {name=l176 sig_type=std_logic lab=gp3}
-C {lab_pin.sym} 2100 310 0 1 {name=l177 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 280 0 1 {name=l178 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2060 280 0 0 {name=l199 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 2100 250 0 1 {name=l200 sig_type=std_logic lab=gp3}
+C {lab_pin.sym} 2100 310 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 280 0 1 {name=l202 sig_type=std_logic lab=vdd}
 T {8 fins: turns the pull-up off} 2190 270 0 0 0.2 0.2 {}
 C {pfet.sym} 2080 420 0 0 {name=Ngp3pb model=pmos_rvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2060 420 0 0 {name=l179 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 2100 390 0 1 {name=l180 sig_type=std_logic lab=gp3}
-C {lab_pin.sym} 2100 450 0 1 {name=l181 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 420 0 1 {name=l182 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2060 420 0 0 {name=l203 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 2100 390 0 1 {name=l204 sig_type=std_logic lab=gp3}
+C {lab_pin.sym} 2100 450 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 420 0 1 {name=l206 sig_type=std_logic lab=vdd}
 T {1 fin: holds a disabled leg off} 2190 410 0 0 0.2 0.2 {}
-C {nfet.sym} 2080 560 0 0 {name=Ngp3na model=nmos_rvt l=20n nfin=12 m=1}
-C {lab_pin.sym} 2060 560 0 0 {name=l183 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 2100 530 0 1 {name=l184 sig_type=std_logic lab=gp3}
-C {lab_pin.sym} 2100 590 0 1 {name=l185 sig_type=std_logic lab=gp3_s}
-C {lab_pin.sym} 2100 560 0 1 {name=l186 sig_type=std_logic lab=vss}
-T {12 fins: fanout 4 into the pull-up} 2190 550 0 0 0.2 0.2 {}
-C {nfet.sym} 2080 700 0 0 {name=Ngp3nb model=nmos_rvt l=20n nfin=12 m=1}
-C {lab_pin.sym} 2060 700 0 0 {name=l187 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 2100 670 0 1 {name=l188 sig_type=std_logic lab=gp3_s}
-C {lab_pin.sym} 2100 730 0 1 {name=l189 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 700 0 1 {name=l190 sig_type=std_logic lab=vss}
-T {12 fins: in series, same as above} 2190 690 0 0 0.2 0.2 {}
-C {pfet.sym} 2080 840 0 0 {name=Ngn3pa model=pmos_rvt l=20n nfin=12 m=1}
-C {lab_pin.sym} 2060 840 0 0 {name=l191 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 2100 810 0 1 {name=l192 sig_type=std_logic lab=gn3_s}
-C {lab_pin.sym} 2100 870 0 1 {name=l193 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 840 0 1 {name=l194 sig_type=std_logic lab=vdd}
-T {12 fins: fanout 4 into the pull-down} 2190 830 0 0 0.2 0.2 {}
-C {pfet.sym} 2080 980 0 0 {name=Ngn3pb model=pmos_rvt l=20n nfin=12 m=1}
-C {lab_pin.sym} 2060 980 0 0 {name=l195 sig_type=std_logic lab=en3_b}
-C {lab_pin.sym} 2100 950 0 1 {name=l196 sig_type=std_logic lab=gn3}
-C {lab_pin.sym} 2100 1010 0 1 {name=l197 sig_type=std_logic lab=gn3_s}
-C {lab_pin.sym} 2100 980 0 1 {name=l198 sig_type=std_logic lab=vdd}
-T {12 fins: in series, same as above} 2190 970 0 0 0.2 0.2 {}
-C {nfet.sym} 2080 1120 0 0 {name=Ngn3na model=nmos_rvt l=20n nfin=8 m=1}
-C {lab_pin.sym} 2060 1120 0 0 {name=l199 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 2100 1090 0 1 {name=l200 sig_type=std_logic lab=gn3}
-C {lab_pin.sym} 2100 1150 0 1 {name=l201 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 1120 0 1 {name=l202 sig_type=std_logic lab=vss}
-T {8 fins: turns the pull-down off} 2190 1110 0 0 0.2 0.2 {}
-C {nfet.sym} 2080 1260 0 0 {name=Ngn3nb model=nmos_rvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2060 1260 0 0 {name=l203 sig_type=std_logic lab=en3_b}
-C {lab_pin.sym} 2100 1230 0 1 {name=l204 sig_type=std_logic lab=gn3}
-C {lab_pin.sym} 2100 1290 0 1 {name=l205 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 1260 0 1 {name=l206 sig_type=std_logic lab=vss}
-T {1 fin: holds a disabled leg off} 2190 1250 0 0 0.2 0.2 {}
-C {pfet.sym} 2080 1400 0 0 {name=Nleg3p model=pmos_rvt l=20n nfin=5 m=27}
-C {lab_pin.sym} 2060 1400 0 0 {name=l207 sig_type=std_logic lab=gp3}
-C {lab_pin.sym} 2100 1370 0 1 {name=l208 sig_type=std_logic lab=leg3}
-C {lab_pin.sym} 2100 1430 0 1 {name=l209 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100 1400 0 1 {name=l210 sig_type=std_logic lab=vdd}
-T {135 fins: a third of the trim leg resistance} 2190 1390 0 0 0.2 0.2 {}
-C {nfet.sym} 2080 1540 0 0 {name=Nleg3n model=nmos_rvt l=20n nfin=5 m=20}
-C {lab_pin.sym} 2060 1540 0 0 {name=l211 sig_type=std_logic lab=gn3}
-C {lab_pin.sym} 2100 1510 0 1 {name=l212 sig_type=std_logic lab=leg3}
-C {lab_pin.sym} 2100 1570 0 1 {name=l213 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 1540 0 1 {name=l214 sig_type=std_logic lab=vss}
-T {100 fins: a third of the trim leg resistance} 2190 1530 0 0 0.2 0.2 {}
-C {res.sym} 2100 1680 0 0 {name=Rleg3 value="'137*res_scale'" m=1}
-C {lab_pin.sym} 2100 1650 0 1 {name=l215 sig_type=std_logic lab=leg3}
-C {lab_pin.sym} 2100 1710 0 1 {name=l216 sig_type=std_logic lab=pad}
-T {137 ohm: sets the trim leg impedance} 2190 1670 0 0 0.2 0.2 {}
+C {nfet.sym} 2080 560 0 0 {name=Ngp3na model=nmos_rvt l=20n nfin=9 m=1}
+C {lab_pin.sym} 2060 560 0 0 {name=l207 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 2100 530 0 1 {name=l208 sig_type=std_logic lab=gp3}
+C {lab_pin.sym} 2100 590 0 1 {name=l209 sig_type=std_logic lab=gp3_s}
+C {lab_pin.sym} 2100 560 0 1 {name=l210 sig_type=std_logic lab=vss}
+T {9 fins: sized so that pad rise and fall delays match} 2190 550 0 0 0.2 0.2 {}
+C {nfet.sym} 2080 700 0 0 {name=Ngp3nb model=nmos_rvt l=20n nfin=9 m=1}
+C {lab_pin.sym} 2060 700 0 0 {name=l211 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 2100 670 0 1 {name=l212 sig_type=std_logic lab=gp3_s}
+C {lab_pin.sym} 2100 730 0 1 {name=l213 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 700 0 1 {name=l214 sig_type=std_logic lab=vss}
+T {9 fins: in series, same as above} 2190 690 0 0 0.2 0.2 {}
+C {pfet.sym} 2080 840 0 0 {name=Ngp3ph model=pmos_rvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 2060 840 0 0 {name=l215 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 2100 810 0 1 {name=l216 sig_type=std_logic lab=gp3_s}
+C {lab_pin.sym} 2100 870 0 1 {name=l217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 840 0 1 {name=l218 sig_type=std_logic lab=vdd}
+T {1 fin: ties the stack node of a disabled leg high} 2190 830 0 0 0.2 0.2 {}
+C {pfet.sym} 2080 980 0 0 {name=Ngn3pa model=pmos_rvt l=20n nfin=16 m=1}
+C {lab_pin.sym} 2060 980 0 0 {name=l219 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 2100 950 0 1 {name=l220 sig_type=std_logic lab=gn3_s}
+C {lab_pin.sym} 2100 1010 0 1 {name=l221 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 980 0 1 {name=l222 sig_type=std_logic lab=vdd}
+T {16 fins: drives the pull-down gates} 2190 970 0 0 0.2 0.2 {}
+C {pfet.sym} 2080 1120 0 0 {name=Ngn3pb model=pmos_rvt l=20n nfin=16 m=1}
+C {lab_pin.sym} 2060 1120 0 0 {name=l223 sig_type=std_logic lab=en3_b}
+C {lab_pin.sym} 2100 1090 0 1 {name=l224 sig_type=std_logic lab=gn3}
+C {lab_pin.sym} 2100 1150 0 1 {name=l225 sig_type=std_logic lab=gn3_s}
+C {lab_pin.sym} 2100 1120 0 1 {name=l226 sig_type=std_logic lab=vdd}
+T {16 fins: in series, same as above} 2190 1110 0 0 0.2 0.2 {}
+C {nfet.sym} 2080 1260 0 0 {name=Ngn3na model=nmos_rvt l=20n nfin=8 m=1}
+C {lab_pin.sym} 2060 1260 0 0 {name=l227 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 2100 1230 0 1 {name=l228 sig_type=std_logic lab=gn3}
+C {lab_pin.sym} 2100 1290 0 1 {name=l229 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 1260 0 1 {name=l230 sig_type=std_logic lab=vss}
+T {8 fins: turns the pull-down off} 2190 1250 0 0 0.2 0.2 {}
+C {nfet.sym} 2080 1400 0 0 {name=Ngn3nb model=nmos_rvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 2060 1400 0 0 {name=l231 sig_type=std_logic lab=en3_b}
+C {lab_pin.sym} 2100 1370 0 1 {name=l232 sig_type=std_logic lab=gn3}
+C {lab_pin.sym} 2100 1430 0 1 {name=l233 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 1400 0 1 {name=l234 sig_type=std_logic lab=vss}
+T {1 fin: holds a disabled leg off} 2190 1390 0 0 0.2 0.2 {}
+C {pfet.sym} 2080 1540 0 0 {name=Ngn3ph model=pmos_rvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 2060 1540 0 0 {name=l235 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 2100 1510 0 1 {name=l236 sig_type=std_logic lab=gn3_s}
+C {lab_pin.sym} 2100 1570 0 1 {name=l237 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 1540 0 1 {name=l238 sig_type=std_logic lab=vdd}
+T {1 fin: ties the stack node of a disabled leg high} 2190 1530 0 0 0.2 0.2 {}
+C {pfet.sym} 2080 1680 0 0 {name=Nleg3p model=pmos_rvt l=20n nfin=5 m=27}
+C {lab_pin.sym} 2060 1680 0 0 {name=l239 sig_type=std_logic lab=gp3}
+C {lab_pin.sym} 2100 1650 0 1 {name=l240 sig_type=std_logic lab=leg3}
+C {lab_pin.sym} 2100 1710 0 1 {name=l241 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 1680 0 1 {name=l242 sig_type=std_logic lab=vdd}
+T {135 fins: a third of the leg impedance, rest in the resistor} 2190 1670 0 0 0.2 0.2 {}
+C {nfet.sym} 2080 1820 0 0 {name=Nleg3n model=nmos_rvt l=20n nfin=5 m=20}
+C {lab_pin.sym} 2060 1820 0 0 {name=l243 sig_type=std_logic lab=gn3}
+C {lab_pin.sym} 2100 1790 0 1 {name=l244 sig_type=std_logic lab=leg3}
+C {lab_pin.sym} 2100 1850 0 1 {name=l245 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 1820 0 1 {name=l246 sig_type=std_logic lab=vss}
+T {100 fins: matches the pull-up impedance} 2190 1810 0 0 0.2 0.2 {}
+C {res.sym} 2100 1960 0 0 {name=Rleg3 value="'137*res_scale'" m=1}
+C {lab_pin.sym} 2100 1930 0 1 {name=l247 sig_type=std_logic lab=leg3}
+C {lab_pin.sym} 2100 1990 0 1 {name=l248 sig_type=std_logic lab=pad}
+T {with the main legs, about 43 ohm (6 mm route)} 2190 1950 0 0 0.2 0.2 {}

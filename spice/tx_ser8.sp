@@ -1,11 +1,12 @@
-* tx_ser8: 8:1 serialiser, d0 first
+* tx_ser8: 8:1 serialiser, d0 sent first
 *
-* The word is captured on the rising edge of ck1 and must be stable around it.
-* Setup and hold at that edge are given in the table below, measured with the
-* word switching through 50 ohm with 15 ps edges and tx_driver on out. Word
-* sources switch on the falling edge of ck1, half a period from the capture
-* edge. The word captured at ck1 rising edge n leaves out with d0 starting
-* about 400 ps after that edge.
+* The rising edge of ck1 captures the word. Measured at the pins, with the word
+* switching through 50 ohm in 15 ps, the word must be stable from 50 ps before
+* that edge until the edge. Setup was 28 ps at tt, 48 ps at ss and 22 ps at ff,
+* and hold was below zero at every corner (the old word was still taken when the
+* new one arrived 13 ps before the edge). Word sources switch half a ck1 period
+* away from the capturing edge. The first bit of a word leaves out 410 ps (ss)
+* to 460 ps (ff) after that edge.
 
 .subckt tx_ser8 d0 d1 d2 d3 d4 d5 d6 d7 ck4 ck4b rstb ck1 out vdd vss
 
