@@ -13,6 +13,7 @@ OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 CK4_DELAY = 100e-12
 CK4_PERIOD = 250e-12
 EDGE = 15e-12
+# release in the middle of a low phase of ck4, clear of the edge that starts the dividers
 RESET_RELEASE = 1.04e-9
 STOP = RESET_RELEASE + 3e-9
 FULL_SWING = 0.9

@@ -14,10 +14,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {3 fins: one 4 GHz stage of latches, mux or divider} 110 -10 0 0 0.2 0.2 {}
+T {3 fins: one 4 GHz stage of latches, mux or divider} 160 -10 0 0 0.2 0.2 {}
 C {nfet.sym} 0 140 0 0 {name=Nckn model=nmos_rvt l=20n nfin=3 m=1}
 C {lab_pin.sym} -20 140 0 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 110 0 1 {name=l6 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 170 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 140 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {3 fins: one 4 GHz stage of latches, mux or divider} 110 130 0 0 0.2 0.2 {}
+T {3 fins: one 4 GHz stage of latches, mux or divider} 160 130 0 0 0.2 0.2 {}
