@@ -26,10 +26,10 @@ WORD_SOURCE_OHMS = 200
 CLOCK_SOURCE_OHMS = 25
 CODE_SOURCE_OHMS = 1000
 
-# driver legs for each route, measured impedance in the transmitter's datasheet table
+# driver legs en0..en3 for each route and the tt impedance that they give, which the neighbours copy
 ROUTES = {
     "6mm": {"channel": "chan_6mm", "enables": (1, 1, 1, 1), "source_ohms": 43},
-    "1p5mm": {"channel": "chan_1p5mm", "enables": (0, 1, 1, 1), "source_ohms": 55},
+    "1p5mm": {"channel": "chan_1p5mm", "enables": (0, 1, 1, 1), "source_ohms": 59},
 }
 
 # rx_bit nets probed by the bench
@@ -37,8 +37,8 @@ SAMPLER_CLOCK_RISE = "xrx.ck_rise"
 SAMPLER_CLOCK_FALL = "xrx.ck_fall"
 WORD_SAMPLE_DELAY = 300e-12
 
-PREAMBLE_WORDS = 3
-PRBS_BITS = 144
+PREAMBLE_WORDS = 2
+PRBS_BITS = 140
 
 SUPPLIES = ("ser", "drv", "stb", "rxs", "rx")
 
@@ -170,31 +170,28 @@ def transmit_side(route, vdd, neighbour_edges, strobe=True):
 # transmit timing: where each bit of the stream leaves the pad
 def transmit_timing(corner, folder, route, first_ck1):
     vdd = corner["vdd"]
-    count = 8
-    sent = [0x00] * 4 + [0xFF] + [0x00] * 3
-    changes = word_change_times(first_ck1, count)
+    sent = [0x00, 0x00, 0xFF, 0x00]
+    changes = word_change_times(first_ck1, len(sent))
     deck = [f"* transmit timing over the {route} route"] + includes(corner, "tx_ser8", "tx_strobe",
                                                                       ROUTES[route]["channel"])
     deck += supplies(vdd) + clock_sources(vdd) + word_sources(sent, changes, vdd)
     deck += transmit_side(route, vdd, ([(0, 0)], [(0, 0)]))
-    tstop = changes[-1] + 4 * WORD
+    tstop = first_ck1 + 3 * WORD + 1.5e-9
     deck += control(["v(dq_tx)", "v(dq_rx)", "v(dqs_t_rx)", "v(dqs_c_rx)"], tstop, 2e-12, "timing.txt")
     path = spicerun.run("timing", "\n".join(deck) + "\n", folder)
     data = waveform.read_wrdata(path / "timing.txt")
     t = data["time"]
     rise_tx = crossings(t, data["v(dq_tx)"], vdd / 2, rising=True)
-    fall_tx = crossings(t, data["v(dq_tx)"], vdd / 2, rising=False)
     rise_rx = crossings(t, data["v(dq_rx)"], vdd / 2, rising=True)
-    if not rise_tx or not fall_tx or not rise_rx:
+    if not rise_tx or not rise_rx:
         raise spicerun.SimulationError("no data edge at the pads in the timing run")
-    # the 0xFF word is bits 32..39 of the stream
-    first_bit_tx = rise_tx[0] - 32 * UI
+    # the 0xFF word is bits 16..23 of the stream
+    first_bit_tx = rise_tx[0] - 16 * UI
     flight = rise_rx[0] - rise_tx[0]
     strobe = data["v(dqs_t_rx)"] - data["v(dqs_c_rx)"]
     strobe_edges = crossings(t, strobe, 0.0)
     nearest = min(strobe_edges, key=lambda moment: abs(moment - rise_rx[0]))
-    return {"first_bit_tx": first_bit_tx, "flight": flight, "data_minus_strobe": rise_rx[0] - nearest,
-            "width_tx": fall_tx[0] - rise_tx[0] if fall_tx[0] > rise_tx[0] else float("nan")}
+    return {"first_bit_tx": first_bit_tx, "flight": flight, "data_minus_strobe": rise_rx[0] - nearest}
 
 
 # strobe path: pad crossing to the rising sampler clock, against code
@@ -263,7 +260,7 @@ def lane6(corner, folder):
 
     preamble = [0, 1] * (4 * PREAMBLE_WORDS)
     victim = preamble + prbs.prbs(7, PRBS_BITS)
-    victim += [0] * (-len(victim) % 8) + [0] * 16
+    victim += [0] * (-len(victim) % 8) + [0] * 8
     sent_words = [sum(bit << index for index, bit in enumerate(victim[k:k + 8])) for k in range(0, len(victim), 8)]
     changes = word_change_times(first_ck1, len(sent_words))
     first_bit = timing["first_bit_tx"]
@@ -277,8 +274,8 @@ def lane6(corner, folder):
     deck += ["xrxs dqs_t_rx dqs_c_rx dqs dqsb vdd_rxs 0 rx_strobe",
              f"xrx dq_rx vref dqs rstb {code_ports()} c_load " + " ".join(f"w{i}" for i in range(8))
              + " wck vdd_rx 0 rx_bit"]
-    last_bit_rx = first_bit + len(victim) * UI + timing["flight"]
-    tstop = last_bit_rx + 2 * WORD
+    last_bit_rx = first_bit + (len(preamble) + PRBS_BITS) * UI + timing["flight"]
+    tstop = last_bit_rx + 2.5 * WORD
     vectors = ["v(dq_rx)", "v(vref)", f"v({SAMPLER_CLOCK_RISE})", f"v({SAMPLER_CLOCK_FALL})", "v(wck)"]
     vectors += [f"v(w{i})" for i in range(8)] + [f"i(vdd_{name})" for name in SUPPLIES]
     deck += control(vectors, tstop, 2e-12, "lane.txt")
