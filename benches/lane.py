@@ -373,8 +373,9 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     figures["wall_s"] = time.time() - started
+    # signoff prefixes each figure with the bench's name
     for name, value in figures.items():
-        print(f"{bench}.{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -3,8 +3,10 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -137,6 +139,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
 
+    started = time.time()
     cases = {}
     try:
         for name, state in CASES.items():
@@ -153,10 +156,14 @@ def main():
         print(f"# {name}: ck1 {case['ck1_start'] * 1e3:.0f} mV at t=0, first rise {(case['ck1_rise'] - case['release']) * 1e12:.1f} ps after release, "
               f"swing {case['ck1_min'] * 1e3:.0f} to {case['ck1_max'] * 1e3:.0f} mV "
               f"{', '.join(faults(case, vdd)) or 'clean'}")
-    print(f"tx_reset.cases = {len(cases)}")
-    print(f"tx_reset.phase_spread_ps = {spread * 1e12:.3f}")
-    print(f"tx_reset.bad_cases = {bad}")
-    print(f"tx_reset.ck1_first_rise_ps = {(cases['free']['ck1_rise'] - cases['free']['release']) * 1e12:.3f}")
+    # signoff prefixes each figure with the bench's name
+    print(f"cases = {len(cases)}")
+    print(f"phase_spread_ps = {spread * 1e12:.3f}")
+    print(f"bad_cases = {bad}")
+    print(f"ck1_first_rise_ps = {(cases['free']['ck1_rise'] - cases['free']['release']) * 1e12:.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
     return 0
 
 

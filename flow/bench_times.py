@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^(\w+)\.(cpu_s|wall_s)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^(cpu_s|wall_s)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def main():
@@ -20,7 +20,7 @@ def main():
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE.match(line.strip())
             if match:
-                times[match.group(2)] = float(match.group(3))
+                times[match.group(1)] = float(match.group(2))
         bench, corner = log.parent.parent.name, log.parent.name
         cpu = f"{times['cpu_s']:9.1f}" if "cpu_s" in times else "  missing"
         wall = f"{times['wall_s']:9.1f}" if "wall_s" in times else "  missing"
