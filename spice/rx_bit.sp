@@ -21,7 +21,8 @@ xfall2 fall1 ck_fall fall2 vdd vss des_dff
 xfall3 fall2 ck_fall fall3 vdd vss des_dff
 
 * word clock
-* wck is the complement of ck1, so a word is centred on the rising edge of wck
+* wck is the complement of ck1. Every bit of a word is stable from 370 ps before to 510 ps after the
+* rising edge of wck at tt, ss and ff, so the word is taken on that edge.
 xdiv_ck2 ck_rise rstb ck2 ck2_b vdd vss clk_div2
 xdiv_ck1 ck2 rstb ck1 wck vdd vss clk_div2
 xretime ck1 ck_fall ck1_late vdd vss des_dff
