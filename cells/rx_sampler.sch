@@ -53,7 +53,7 @@ C {lab_pin.sym} 20 770 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} -20 800 0 0 {name=l26 lab=ck}
 C {lab_pin.sym} 20 830 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l28 lab=vss}
-T {10 fins: resolves a 1 mV input at ss} 60 790 0 0 0.2 0.2 {}
+T {10 fins: 45 ps clock-to-q at 1 mV input, ss} 60 790 0 0 0.2 0.2 {}
 T {reset while ck is low} 1180 100 0 0 0.3 0.3 {}
 C {pfet.sym} 1200 200 0 0 {name=Npre_p model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1220 170 0 0 {name=l29 lab=out_p}
