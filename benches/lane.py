@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Transistor lane benches: lane6 (PRBS7 over the 6 mm route) and lane15 (overshoot on the 1.5 mm route)."""
 
+import json
 import resource
 import sys
 import time
@@ -35,12 +36,14 @@ ROUTES = {
 # rx_bit nets probed by the bench
 SAMPLER_CLOCK_RISE = "xrx.ck_rise"
 SAMPLER_CLOCK_FALL = "xrx.ck_fall"
-WORD_SAMPLE_DELAY = 300e-12
+# words are stable from 370 ps before to 510 ps after the rising edge of wck
+WORD_SAMPLE_DELAY = 70e-12
 
 PREAMBLE_WORDS = 2
-PRBS_BITS = 140
+PRBS_BITS = 144
 
 SUPPLIES = ("ser", "drv", "stb", "rxs", "rx")
+SUPPLY_RAMP = 50e-12
 
 
 def includes(corner, *names):
@@ -80,7 +83,9 @@ def clock_sources(vdd):
 
 
 def supplies(vdd):
-    return [f"vdd_{name} vdd_{name} 0 {vdd}" for name in SUPPLIES]
+    # supplies ramp up from zero and the transient starts without an operating point, because the
+    # latches and the line's register have no unique dc solution
+    return [f"vdd_{name} vdd_{name} 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})" for name in SUPPLIES]
 
 
 def word_sources(words_sent, change_times, vdd):
@@ -111,12 +116,14 @@ def code_ports():
 
 
 def control(vectors, tstop, maxstep, output):
+    # gear, because the trapezoidal rule rings to a time-step failure in rx_bit at ff
     return [
+        ".options method=gear",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(vectors),
-        f"tran 0.5p {tstop:.4e} 0 {maxstep:.4e}",
+        f"tran 0.5p {tstop:.4e} 0 {maxstep:.4e} uic",
         f"wrdata {output} " + " ".join(vectors),
         spicerun.FINISHED,
         ".endc",
@@ -181,8 +188,9 @@ def transmit_timing(corner, folder, route, first_ck1):
     path = spicerun.run("timing", "\n".join(deck) + "\n", folder)
     data = waveform.read_wrdata(path / "timing.txt")
     t = data["time"]
-    rise_tx = crossings(t, data["v(dq_tx)"], vdd / 2, rising=True)
-    rise_rx = crossings(t, data["v(dq_rx)"], vdd / 2, rising=True)
+    # the driver pulses while the supplies ramp, so edges before the 0xFF word are ignored
+    rise_tx = [m for m in crossings(t, data["v(dq_tx)"], vdd / 2, rising=True) if m > first_ck1 + 2 * WORD]
+    rise_rx = [m for m in crossings(t, data["v(dq_rx)"], vdd / 2, rising=True) if rise_tx and m > rise_tx[0]]
     if not rise_tx or not rise_rx:
         raise spicerun.SimulationError("no data edge at the pads in the timing run")
     # the 0xFF word is bits 16..23 of the stream
@@ -194,69 +202,73 @@ def transmit_timing(corner, folder, route, first_ck1):
     return {"first_bit_tx": first_bit_tx, "flight": flight, "data_minus_strobe": rise_rx[0] - nearest}
 
 
-# strobe path: pad crossing to the rising sampler clock, against code
-def strobe_path(corner, folder, route, codes):
+# strobe path: pad crossing to the rising sampler clock
+def strobe_path(corner, folder, code):
     vdd = corner["vdd"]
-    results = {}
-    for code in codes:
-        deck = [f"* strobe path at code {code}"] + includes(corner, "delay_line", "rx_bit")
-        deck += supplies(vdd) + pwl("rstb", "rstb", [(RESET_RELEASE, 1)], vdd)
-        swing = 0.35 * vdd
-        period = 2 * UI
-        deck += [f"vsp sp_src 0 pulse({vdd / 2 - swing / 2:.4f} {vdd / 2 + swing / 2:.4f} 200p 40p 40p "
-                 f"{UI - 40e-12:.4e} {period:.4e})", "rsp sp_src dqs_t_rx 43",
-                 f"vsn sn_src 0 pulse({vdd / 2 + swing / 2:.4f} {vdd / 2 - swing / 2:.4f} 200p 40p 40p "
-                 f"{UI - 40e-12:.4e} {period:.4e})", "rsn sn_src dqs_c_rx 43",
-                 f"vvref vref_src 0 {vdd / 2}", "rvref vref_src vref 200", "cvref vref 0 200f",
-                 f"vpad pad_src 0 {vdd / 2 + 0.1}", "rpad pad_src dq_rx 43"]
-        deck += code_sources(code, vdd)
-        deck += ["xrxs dqs_t_rx dqs_c_rx dqs dqsb vdd_rxs 0 rx_strobe",
-                 f"xrx dq_rx vref dqs rstb {code_ports()} c_load " + " ".join(f"w{i}" for i in range(8))
-                 + " wck vdd_rx 0 rx_bit"]
-        deck += control(["v(dqs_t_rx)", "v(dqs_c_rx)", f"v({SAMPLER_CLOCK_RISE})"], 2.2e-9, 2e-12, "path.txt")
-        path = spicerun.run(f"path{code}", "\n".join(deck) + "\n", folder)
-        data = waveform.read_wrdata(path / "path.txt")
-        t = data["time"]
-        strobe = data["v(dqs_t_rx)"] - data["v(dqs_c_rx)"]
-        pad = [moment for moment in crossings(t, strobe, 0.0, rising=True) if moment > 1.2e-9]
-        clock = [moment for moment in crossings(t, data[f"v({SAMPLER_CLOCK_RISE})"], vdd / 2, rising=True)
-                 if moment > 1.2e-9]
-        if not pad or not clock:
-            raise spicerun.SimulationError(f"no strobe edge in the strobe-path run at code {code}")
-        results[code] = (clock[0] - pad[0]) % (2 * UI)
-    return results
+    deck = [f"* strobe path at code {code}"] + includes(corner, "delay_line", "rx_bit")
+    deck += supplies(vdd) + pwl("rstb", "rstb", [(RESET_RELEASE, 1)], vdd)
+    swing = 0.35 * vdd
+    period = 2 * UI
+    deck += [f"vsp sp_src 0 pulse({vdd / 2 - swing / 2:.4f} {vdd / 2 + swing / 2:.4f} 200p 40p 40p "
+             f"{UI - 40e-12:.4e} {period:.4e})", "rsp sp_src dqs_t_rx 43",
+             f"vsn sn_src 0 pulse({vdd / 2 + swing / 2:.4f} {vdd / 2 - swing / 2:.4f} 200p 40p 40p "
+             f"{UI - 40e-12:.4e} {period:.4e})", "rsn sn_src dqs_c_rx 43",
+             f"vvref vref_src 0 {vdd / 2}", "rvref vref_src vref 200", "cvref vref 0 200f",
+             f"vpad pad_src 0 {vdd / 2 + 0.1}", "rpad pad_src dq_rx 43"]
+    deck += code_sources(code, vdd)
+    deck += ["xrxs dqs_t_rx dqs_c_rx dqs dqsb vdd_rxs 0 rx_strobe",
+             f"xrx dq_rx vref dqs rstb {code_ports()} c_load " + " ".join(f"w{i}" for i in range(8))
+             + " wck vdd_rx 0 rx_bit"]
+    deck += control(["v(dqs_t_rx)", "v(dqs_c_rx)", f"v({SAMPLER_CLOCK_RISE})"], 2.0e-9, 2e-12, "path.txt")
+    path = spicerun.run(f"path{code}", "\n".join(deck) + "\n", folder)
+    data = waveform.read_wrdata(path / "path.txt")
+    t = data["time"]
+    strobe = data["v(dqs_t_rx)"] - data["v(dqs_c_rx)"]
+    pad = [moment for moment in crossings(t, strobe, 0.0, rising=True) if 1.2e-9 < moment < 1.6e-9]
+    clock = [moment for moment in crossings(t, data[f"v({SAMPLER_CLOCK_RISE})"], vdd / 2, rising=True)
+             if pad and moment > pad[0]]
+    if not pad or not clock:
+        raise spicerun.SimulationError(f"no strobe edge in the strobe-path run at code {code}")
+    # the delay is known only modulo the strobe period, and the line's own range is far below three periods
+    return clock[0] - pad[0]
 
 
-def choose_code(path_delays, data_minus_strobe):
-    """Slave code whose rising sampler clock lands at mid-UI, with the line delay kept in a quarter to three
-    quarters of the strobe period as training does."""
-    zero = path_delays[0]
-    codes = sorted(path_delays)
-    best = None
-    for turns in range(0, 4):
+def target_delay(zero, data_minus_strobe):
+    """Path delay that puts the rising sampler clock at mid-UI, with the line's share kept in a quarter to
+    three quarters of the strobe period, as training does."""
+    for turns in range(4):
         target = zero + ((UI / 2 + data_minus_strobe - zero) % UI) + turns * UI
-        line = target - zero
-        if not (UI / 2 <= line <= 1.5 * UI):
-            continue
-        for low, high in zip(codes, codes[1:]):
-            a, b = path_delays[low], path_delays[high]
-            if a <= target <= b and b > a:
-                best = round(low + (target - a) / (b - a) * (high - low))
-                break
-        if best is not None:
+        if UI / 2 <= target - zero <= 1.5 * UI:
+            return target
+    raise spicerun.SimulationError("no path delay in range reaches the eye centre")
+
+
+def choose_code(corner, folder, data_minus_strobe):
+    """Slave code from the line's measured transfer: two points, then one correction at the chosen code."""
+    period = 2 * UI
+    measured = {0: strobe_path(corner, folder, 0)}
+    measured[128] = measured[0] + (strobe_path(corner, folder, 128) - measured[0]) % period
+    target = target_delay(measured[0], data_minus_strobe)
+    slope = (measured[128] - measured[0]) / 128
+    code = int(round(128 + (target - measured[128]) / slope))
+    for _ in range(2):
+        if code in measured or not 0 <= code < line_code.CODES:
             break
-    if best is None:
-        raise spicerun.SimulationError("no measured code reaches the eye centre")
-    return best
+        measured[code] = measured[0] + (strobe_path(corner, folder, code) - measured[0]) % period
+        better = int(round(code + (target - measured[code]) / slope))
+        if better == code:
+            break
+        code = better
+    if code not in measured:
+        measured[code] = measured[0] + (strobe_path(corner, folder, code) - measured[0]) % period
+    return code, measured, target
 
 
 def lane6(corner, folder):
     vdd = corner["vdd"]
     first_ck1, period = ck1_edges(corner, folder)
     timing = transmit_timing(corner, folder, "6mm", first_ck1)
-    coarse = [32 * step for step in range(0, 9)]
-    delays = strobe_path(corner, folder, "6mm", coarse)
-    code = choose_code(delays, timing["data_minus_strobe"])
+    code, delays, target = choose_code(corner, folder, timing["data_minus_strobe"])
 
     preamble = [0, 1] * (4 * PREAMBLE_WORDS)
     victim = preamble + prbs.prbs(7, PRBS_BITS)
@@ -275,7 +287,7 @@ def lane6(corner, folder):
              f"xrx dq_rx vref dqs rstb {code_ports()} c_load " + " ".join(f"w{i}" for i in range(8))
              + " wck vdd_rx 0 rx_bit"]
     last_bit_rx = first_bit + (len(preamble) + PRBS_BITS) * UI + timing["flight"]
-    tstop = last_bit_rx + 2.5 * WORD
+    tstop = last_bit_rx + 3.5 * WORD
     vectors = ["v(dq_rx)", "v(vref)", f"v({SAMPLER_CLOCK_RISE})", f"v({SAMPLER_CLOCK_FALL})", "v(wck)"]
     vectors += [f"v(w{i})" for i in range(8)] + [f"i(vdd_{name})" for name in SUPPLIES]
     deck += control(vectors, tstop, 2e-12, "lane.txt")
@@ -306,6 +318,8 @@ def lane6(corner, folder):
     phase = (sampling[0] - origin) % UI
     height_at_sampling, _ = eye.eye_height(t[window], data["v(dq_rx)"][window], UI, vdd / 2, origin, phase=phase)
     margin = eye.sampling_margin(t[window], data["v(dq_rx)"][window], vdd / 2, sampling)
+    (path / "eye.json").write_text(json.dumps({"corner": corner["corner"], "vdd": vdd, "origin": origin,
+                                               "start": start, "stop": last_bit_rx, "sampling_phase": phase}))
 
     # supply energy over the PRBS bits
     bits_in_window = (last_bit_rx - start) / UI
@@ -320,7 +334,8 @@ def lane6(corner, folder):
         "eye_width_ps": width * 1e12, "eye_height_mv": height * 1e3,
         "eye_height_at_sampling_mv": height_at_sampling * 1e3, "best_phase_ps": best_phase * 1e12,
         "sampling_phase_ps": phase * 1e12, "sampling_margin_ps": margin * 1e12,
-        "slave_code": code, "zero_code_path_ps": delays[0] * 1e12,
+        "slave_code": code, "zero_code_path_ps": delays[0] * 1e12, "slave_path_ps": delays[code] * 1e12,
+        "target_path_ps": target * 1e12,
         "data_minus_strobe_ps": timing["data_minus_strobe"] * 1e12, "flight_ps": timing["flight"] * 1e12,
         "ck1_period_ps": period * 1e12,
         "energy_without_master_pj_per_bit": (data_path + strobe_share) * 1e12,
@@ -328,8 +343,6 @@ def lane6(corner, folder):
     }
     for name in SUPPLIES:
         figures[f"energy_{name}_pj_per_bit"] = shares[name] * 1e12
-    for code_value, delay in delays.items():
-        figures[f"path_code{code_value}_ps"] = delay * 1e12
     return figures
 
 
@@ -354,8 +367,9 @@ def lane15(corner, folder):
     data = waveform.read_wrdata(path / "lane15.txt")
     t, v = data["time"], data["v(dq_rx)"]
     settle = first_bit + timing["flight"]
-    low_at = settle + 24 * UI - 5e-12
-    high_at = settle + 48 * UI - 5e-12
+    # settled levels two bits before the end of each long run
+    low_at = settle + 22 * UI
+    high_at = settle + 46 * UI
     v_low = float(np.interp(low_at, t, v))
     v_high = float(np.interp(high_at, t, v))
     window = t >= settle + 20 * UI
