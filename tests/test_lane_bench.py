@@ -1,0 +1,63 @@
+import pytest
+
+from benches import lane, spicerun
+
+UI = lane.UI
+
+
+def test_target_delay_lands_mid_ui_in_range():
+    # zero-code path 111.3 ps and data 3.5 ps after the strobe: the line adds 79.7 ps
+    target = lane.target_delay(111.3e-12, 3.5e-12)
+    assert target == pytest.approx(191.0e-12, abs=1e-15)
+    assert UI / 2 <= target - 111.3e-12 <= 1.5 * UI
+
+
+def test_target_delay_moves_one_ui_when_the_line_share_is_short():
+    # a zero-code path of 60 ps needs only 2.5 ps of line, below a quarter period, so one UI is added
+    target = lane.target_delay(60e-12, 0.0)
+    assert target - 60e-12 == pytest.approx(127.5e-12, abs=1e-15)
+
+
+def test_target_delay_follows_the_sign_of_the_data_offset():
+    early = lane.target_delay(100e-12, -10e-12)
+    late = lane.target_delay(100e-12, 10e-12)
+    assert late - early == pytest.approx(20e-12, abs=1e-15)
+
+
+def test_word_changes_sit_half_a_word_before_each_capture():
+    changes = lane.word_change_times(700e-12, 3)
+    assert changes == pytest.approx([200e-12, 1200e-12, 2200e-12])
+
+
+def test_pwl_source_keeps_levels_and_edges():
+    lines = lane.pwl("x", "n", [(100e-12, 1), (100e-12 + UI, 1), (100e-12 + 2 * UI, 0)], 0.7)
+    points = [float(word) for word in lines[0].split("pwl(")[1].rstrip(")").split()]
+    times, levels = points[0::2], points[1::2]
+    assert levels == [0, 0, 0.7, 0.7, 0]
+    assert times[1] == pytest.approx(90e-12) and times[2] == pytest.approx(110e-12)
+    assert times[3] == pytest.approx(100e-12 + 2 * UI - 10e-12)
+    assert lines[1] == "rx n_src n 200"
+
+
+def test_environment_fails_without_signoff_variables(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit):
+        spicerun.environment()
+
+
+def test_run_fails_on_a_deck_that_stops_early(tmp_path):
+    deck = "early stop\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run("early", deck, tmp_path)
+
+
+def test_run_fails_on_an_ngspice_error(tmp_path):
+    deck = "bad\nv1 a 0 1\nxmissing a 0 nosuchcell\n.control\nop\n" + spicerun.FINISHED + "\n.endc\n.end\n"
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run("bad", deck, tmp_path)
+
+
+def test_run_passes_a_complete_deck(tmp_path):
+    deck = "good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n" + spicerun.FINISHED + "\n.endc\n.end\n"
+    assert (spicerun.run("good", deck, tmp_path) / "status").read_text().strip() == "done"
