@@ -244,14 +244,14 @@ def target_delay(zero, data_minus_strobe):
 
 
 def choose_code(corner, folder, data_minus_strobe):
-    """Slave code from the line's measured transfer: two points, then one correction at the chosen code."""
+    """Slave code from the line's measured transfer: two points, one correction, then the chosen code."""
     period = 2 * UI
     measured = {0: strobe_path(corner, folder, 0)}
     measured[128] = measured[0] + (strobe_path(corner, folder, 128) - measured[0]) % period
     target = target_delay(measured[0], data_minus_strobe)
     slope = (measured[128] - measured[0]) / 128
     code = int(round(128 + (target - measured[128]) / slope))
-    for _ in range(2):
+    for _ in range(1):
         if code in measured or not 0 <= code < line_code.CODES:
             break
         measured[code] = measured[0] + (strobe_path(corner, folder, code) - measured[0]) % period

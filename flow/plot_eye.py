@@ -30,15 +30,16 @@ def main(argv):
     t, v = t[inside], v[inside]
 
     # two unit intervals, centred on the eye
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
     first = int(np.floor((t[0] - facts["origin"]) / UI))
     last = int(np.ceil((t[-1] - facts["origin"]) / UI))
     for index in range(first, last):
         begin = facts["origin"] + index * UI - UI / 2
-        part = (t >= begin) & (t <= begin + 2 * UI)
-        if np.count_nonzero(part) > 2:
-            axes.plot((t[part] - begin) * 1e12 - UI / 2 * 1e12, v[part] * 1e3, color="tab:blue", alpha=0.25,
-                      linewidth=0.8)
+        if begin < t[0] or begin + 2 * UI > t[-1]:
+            continue
+        grid = begin + np.linspace(0, 2 * UI, 126)
+        axes.plot((grid - begin - UI / 2) * 1e12, np.interp(grid, t, v) * 1e3, color="tab:blue", alpha=0.25,
+                  linewidth=0.8)
     for shift in (0, 1):
         axes.axvline((facts["sampling_phase"] + shift * UI) * 1e12, color="tab:red", linestyle="--", linewidth=1)
     axes.axhline(facts["vdd"] / 2 * 1e3, color="grey", linewidth=0.8)
