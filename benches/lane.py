@@ -115,10 +115,11 @@ def code_ports():
     return " ".join(f"c_{port}" for port in line_code.controls(0))
 
 
-def control(vectors, tstop, maxstep, output):
-    # gear, because the trapezoidal rule rings to a time-step failure in rx_bit at ff
+def control(vectors, tstop, maxstep, output, method="gear"):
+    # short block decks use gear, because the trapezoidal rule rings to a time-step failure in rx_bit at
+    # ff; the long lane decks use trap, because gear stops on a ck4 edge at ff after about 13 ns
     return [
-        ".options method=gear",
+        f".options method={method}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -290,7 +291,7 @@ def lane6(corner, folder):
     tstop = last_bit_rx + 3.5 * WORD
     vectors = ["v(dq_rx)", "v(vref)", f"v({SAMPLER_CLOCK_RISE})", f"v({SAMPLER_CLOCK_FALL})", "v(wck)"]
     vectors += [f"v(w{i})" for i in range(8)] + [f"i(vdd_{name})" for name in SUPPLIES]
-    deck += control(vectors, tstop, 2e-12, "lane.txt")
+    deck += control(vectors, tstop, 2e-12, "lane.txt", method="trap")
     started = time.time()
     path = spicerun.run("lane6", "\n".join(deck) + "\n", folder, minutes=85)
     data = waveform.read_wrdata(path / "lane.txt")
@@ -362,7 +363,7 @@ def lane15(corner, folder):
              "vsck sck_src 0 0", "rsck sck_src sck 1k",
              "xsa sck dq_rx vref qa qab vdd_rx 0 rx_sampler", "xsb sck dq_rx vref qb qbb vdd_rx 0 rx_sampler"]
     tstop = first_bit + len(victim) * UI + timing["flight"] + WORD
-    deck += control(["v(dq_rx)"], tstop, 2e-12, "lane15.txt")
+    deck += control(["v(dq_rx)"], tstop, 2e-12, "lane15.txt", method="trap")
     path = spicerun.run("lane15", "\n".join(deck) + "\n", folder, minutes=25)
     data = waveform.read_wrdata(path / "lane15.txt")
     t, v = data["time"], data["v(dq_rx)"]
