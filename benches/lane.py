@@ -191,7 +191,8 @@ def transmit_timing(corner, folder, route, first_ck1):
     t = data["time"]
     # the driver pulses while the supplies ramp, so edges before the 0xFF word are ignored
     rise_tx = [m for m in crossings(t, data["v(dq_tx)"], vdd / 2, rising=True) if m > first_ck1 + 2 * WORD]
-    rise_rx = [m for m in crossings(t, data["v(dq_rx)"], vdd / 2, rising=True) if rise_tx and m > rise_tx[0]]
+    # a weak driver on the short route can cross mid-swing at the far end first, so no order is assumed
+    rise_rx = [m for m in crossings(t, data["v(dq_rx)"], vdd / 2, rising=True) if m > first_ck1 + 2 * WORD]
     if not rise_tx or not rise_rx:
         raise spicerun.SimulationError("no data edge at the pads in the timing run")
     # the 0xFF word is bits 16..23 of the stream
