@@ -40,8 +40,9 @@ built yet, the row names the part that will bring it, and the part stands in sig
        edge, read a transient code or lose an edge, which slips the deserialiser by two bits.
      - Each line registers its controls on a clock taken from its own output, the fine code is a
        thermometer so one step moves one wire, and offsets change one code an update.
-     - The delay line is built with the register and the thermometer fine code. The transistor run
-       that steps codes under a running strobe comes with the logic and is pending.
+     - The delay line is built with a latch register opened by its own output while load is high, and
+       with the thermometer fine code. The transistor run that steps codes under a running strobe
+       comes with the logic and is pending.
    * - DR4
      - medium
      - A trained offset that held the one-UI move and the untracked path in fixed codes drifted
@@ -55,8 +56,9 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - The second divider of tx_ser8 got no clock edge during a synchronous reset, so ck1 could leave
        reset in either of two phases and the word source would hit the capture edge.
      - clk_div2 has an asynchronous reset, and the lane times its word sources from the simulated ck1.
-     - Bench tx_reset at every corner, with .ic forcing each state of the second divider and with
-       none (goal tx_reset.bad_cases = 0). The lane benches take ck1 from a simulation of tx_ser8.
+     - Bench tx_reset at every corner, with .ic forcing every state of both dividers and with none
+       (rows tx_reset_phase and tx_reset_cases: 0 of 5 cases in the wrong phase at tt, ss and ff).
+       The lane benches take ck1 from a simulation of tx_ser8.
    * - DR6
      - medium
      - The slave bench's CPU allowance was a third of what the full lock sequence needs on the
@@ -71,12 +73,13 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - The driver has four legs set per route, and the near route uses an impedance between the odd-
        and even-mode impedance.
      - Bench lane15 at every corner, with the victim and both neighbours rising together after a long
-       run of zeros.
+       run of zeros: 2.9% at tt, 0.4% at ss and 5.5% at ff with the near-route legs (58.8 ohm at tt).
    * - DR8
      - low
      - The energy budget charged the victim line on half the bits instead of a quarter.
      - Budget corrected to 0.50 pJ a bit.
-     - Bench lane6 prints the energy of each block beside the total.
+     - Bench lane6 prints the energy of each block beside the total. At tt the driver with the victim
+       line takes 0.137 pJ a bit.
    * - R1
      - high
      - A control register clocked from the line's output switches a fixed time after an output edge,
@@ -114,3 +117,9 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - Reduce the step to one code before declaring lock and keep it at one while locked.
      - Logic bench drifting the delay after an early in-window hit, checking that no slave moves more
        than one code. Comes with the logic.
+
+Noted since the plan: the untracked strobe path from the receiver pads to the rising sampler clock at
+code 0 measures 115.7 ps at tt, 165.1 ps at ss and 84.2 ps at ff (signoff run, bench lane6), against
+about 90 ps at ss in the plan. The lane still places every slave between a quarter and three quarters of
+the strobe period, but the supply-jitter line of the timing budget scales with this path and is to be
+taken from the strobe-path block simulation when the model is built.
