@@ -4,7 +4,11 @@ NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(LEAVES))
 
 .PHONY: all netlists channel test lane clean
 
-all: netlists channel
+all: build/.packages netlists channel
+
+build/.packages: requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build && touch $@
 
 netlists: $(NETLISTS)
 
