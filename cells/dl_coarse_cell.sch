@@ -51,10 +51,10 @@ C {capa.sym} 200 460 0 0 {name=C1 m=1 value="'1f*cap_scale'"}
 C {lab_pin.sym} 200 430 0 0 {name=l25 lab=turn_en}
 C {lab_pin.sym} 200 490 0 0 {name=l26 lab=vss}
 T {1 fF, holds the turn gate open} 160 505 0 0 0.2 0.2 {}
-C {capa.sym} 620 460 0 0 {name=C2 m=1 value="'0.04f*cap_scale'"}
+C {capa.sym} 620 460 0 0 {name=C2 m=1 value="'0.07f*cap_scale'"}
 C {lab_pin.sym} 620 430 0 0 {name=l27 lab=fwd_out}
 C {lab_pin.sym} 620 490 0 0 {name=l28 lab=vss}
-T {0.04 fF, keeps the step longer than the late phase} 580 505 0 0 0.2 0.2 {}
+T {0.07 fF, keeps the step longer than the late phase} 580 505 0 0 0.2 0.2 {}
 C {pfet.sym} 1040 460 0 0 {name=N7a model=pmos_rvt nfin=2}
 C {lab_pin.sym} 1060 430 0 0 {name=l29 lab=turn}
 C {lab_pin.sym} 1020 460 0 0 {name=l30 lab=fwd_in}

@@ -22,3 +22,8 @@ With 16-fin shared devices the first legs of a half moved the delay unevenly at 
 edges the step from code 483 to 484 measured -0.002 ps in the full line with a 1 ps time step and
 -0.01 ps with 0.25 ps, after a first step of 1.0 ps. With 24-fin shared devices the smallest step in
 the interpolator testbench became 0.13 ps at ff, 0.21 ps at tt and 0.35 ps at ss.
+
+The coarse boundary then depended on the late phase staying shorter than a ladder step. With 0.04 fF
+on each forward output the step from code 63 to code 64 at ff measured +0.05 ps on rising edges in
+the full line, so the capacitor was raised to 0.07 fF, which gives at least +0.23 ps at ff and at
+most 2.8 ps at ss.
