@@ -14,11 +14,11 @@ netlists: $(NETLISTS)
 
 channel: build/spice/chan_6mm.sp build/spice/chan_1p5mm.sp
 
-build/spice/chan_6mm.sp build/spice/chan_1p5mm.sp &: flow/channel.py
-	$(PYTHON) flow/channel.py build/spice
+build/spice/chan_6mm.sp build/spice/chan_1p5mm.sp &: scripts/channel.py
+	$(PYTHON) scripts/channel.py build/spice
 
-build/xschem/%.spice: cells/%.sch flow/leaf_netlist.py xschemrc $(wildcard sym/*.sym)
-	$(PYTHON) flow/leaf_netlist.py $< build/xschem
+build/xschem/%.spice: cells/%.sch scripts/leaf_netlist.py xschemrc $(wildcard sym/*.sym)
+	$(PYTHON) scripts/leaf_netlist.py $< build/xschem
 
 lane: all
 	signoff sim signoff/slice.toml lane6 --corner tt

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import spicerun  # noqa: E402
-from flow import line_code  # noqa: E402
+from scripts import line_code  # noqa: E402
 from measure import compare, energy, eye, overshoot, prbs, waveform, words  # noqa: E402
 
 UI = 125e-12

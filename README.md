@@ -46,8 +46,8 @@ no low error rate. ngspice adds no device noise in transient, so the eye carries
 
 The master DLL, the SystemVerilog logic, the peak-distortion model, the delay-line, slave, logic and flow
 benches and the planted faults are not built yet. Every row and part that is open is listed in
-signoff/pending, which CI prints. The eye at tt is plotted in doc/plots/eye_6mm_tt.png (flow/plot_eye.py
-on the lane6 run folder) and the channel loss in doc/plots/channel_loss.png (flow/plot_channel.py). The
+signoff/pending, which CI prints. The eye at tt is plotted in doc/plots/eye_6mm_tt.png (scripts/plot_eye.py
+on the lane6 run folder) and the channel loss in doc/plots/channel_loss.png (scripts/plot_channel.py). The
 datasheet is doc/datasheet.rst, the design review doc/design_review.rst, and the notes on design failures
 are in doc/failures/.
 
@@ -79,7 +79,7 @@ Layout of the repository
 | cells/ | xschem leaf schematics, one cell a file |
 | sym/ | FinFET symbols for the ASAP7 BSIM-CMG models |
 | spice/ | hand-written SPICE levels above the leaves |
-| flow/ | leaf netlister with wire loads, channel generator, plot scripts |
+| scripts/ | leaf netlister with wire loads, channel generator, plot scripts |
 | benches/ | command benches run by `signoff` (lane6, lane15, tx_reset) |
 | measure/ | measurement code of the benches (PRBS, bit comparison, eye, overshoot, energy) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
