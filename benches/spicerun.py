@@ -38,7 +38,7 @@ def run(name, deck, folder, minutes=60):
     """Run one deck in its own folder; return the folder. Raises on any sign of a failed run."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {OSDI}\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi {OSDI}\n")
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     (folder / "status").unlink(missing_ok=True)

@@ -4,13 +4,14 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+sys.path.insert(0, str(ROOT))
+
+from benches import spicerun  # noqa: E402
 
 CK4_DELAY = 100e-12
 CK4_PERIOD = 250e-12
@@ -30,12 +31,6 @@ CASES = {"free": None, "ck2_low_ck1_low": (0, 0), "ck2_low_ck1_high": (0, 1), "c
          "ck2_high_ck1_high": (1, 1)}
 
 MEASURES = ("ck1_start", "release", "ck4_rise", "ck1_rise", "ck1_rise2", "ck1_reset_max", "ck1_max", "ck1_min")
-FAILURE = re.compile(r"(^error|\berror:|fatal|aborted|singular matrix|timestep too small|could not find|"
-                     r"unknown (model|subckt|parameter)|no such vector)", re.IGNORECASE | re.MULTILINE)
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def deck(header, netlist, vdd, state):
@@ -78,7 +73,7 @@ def deck(header, netlist, vdd, state):
         f".tran 1p {STOP:.4e} 0 2p",
         ".control",
         "run",
-        "echo done > status",
+        spicerun.FINISHED,
         ".endc",
         ".end",
     ]
@@ -86,28 +81,16 @@ def deck(header, netlist, vdd, state):
 
 
 def simulate(folder, name, text, vdd, start):
-    (folder / f"{name}.sp").write_text(text)
-    status = folder / "status"
-    status.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, timeout=1800)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}")
-    match = FAILURE.search(log)
-    if match:
-        raise BenchError(f"{name}: '{match.group(0).strip()}' in {name}.log")
-    if not status.exists():
-        raise BenchError(f"{name}: the run did not reach its end")
+    path = spicerun.run(name, text, folder, minutes=30)
+    log = (path / f"{name}.log").read_text(errors="replace")
     values = {}
     for measure in MEASURES:
         found = re.search(rf"^{measure}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
         if not found:
-            raise BenchError(f"{name}: measure {measure} missing")
+            raise spicerun.SimulationError(f"{name}: measure {measure} missing")
         values[measure] = float(found.group(1))
     if start is not None and abs(values["ck1_start"] - start * vdd) > (1 - FULL_SWING) * vdd:
-        raise BenchError(f"{name}: the forced divider state did not hold at t=0")
+        raise spicerun.SimulationError(f"{name}: the forced divider state did not hold at t=0")
     return values
 
 
@@ -137,7 +120,6 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
 
     started = time.time()
     cases = {}
@@ -145,7 +127,7 @@ def main():
         for name, state in CASES.items():
             start = state[1] if state else None
             cases[name] = simulate(folder, f"tx_reset_{name}", deck(header, netlist, vdd, state), vdd, start)
-    except (BenchError, subprocess.TimeoutExpired) as error:
+    except spicerun.SimulationError as error:
         print(f"tx_reset: {error}", file=sys.stderr)
         return 1
 

@@ -260,6 +260,31 @@ def victim_loss(include, name, folder, frequencies=(LOSS_FREQUENCY, LOSS_FREQUEN
     return frequency, image_attenuation(y11 - bump_admittance, y12, y21, y22 - bump_admittance)
 
 
+def transmission(y11, y12, y21, y22, impedance):
+    """S21 in dB between ports of a fixed real impedance."""
+    z11, z12, z21, z22 = (impedance * y for y in (y11, y12, y21, y22))
+    s21 = -2 * z21 / ((1 + z11) * (1 + z22) - z12 * z21)
+    return 20 * np.log10(np.abs(s21))
+
+
+def victim_insertion_loss(include, name, folder, frequencies=(LOSS_FREQUENCY, LOSS_FREQUENCY, 1),
+                          bump=BUMP_FARAD):
+    """-S21 of the victim in dB between terminations of its lossless impedance, bumps removed.
+
+    The image attenuation of victim_loss is the specified loss. This is the figure that a reader
+    compares with an insertion loss, and it differs by the mismatch of the lossy line to 42.8 ohm.
+    """
+    route = ROUTES[name]
+    folder = Path(folder)
+    termination = reference_impedance(route)
+    run_ngspice(admittance_deck(include, name, frequencies, termination), folder, f"s21_{name}")
+    frequency, y11, y12, y21, y22 = read_admittance(folder / f"admittance_{name}.txt")
+    if len(frequency) != frequencies[2]:
+        raise RuntimeError(f"ngspice gave {len(frequency)} of {frequencies[2]} frequencies")
+    bump_admittance = 2j * np.pi * frequency * bump
+    return frequency, -transmission(y11 - bump_admittance, y12, y21, y22 - bump_admittance, termination)
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: channel.py OUTPUT_FOLDER")

@@ -99,6 +99,36 @@ def test_loss_at_4ghz(routes, tmp_path, name):
     assert loss[0] == pytest.approx(LOSS_TARGET[name], abs=LOSS_TOLERANCE)
 
 
+# insertion loss at 4 GHz, stated in the datasheet beside the image attenuation
+
+INSERTION_LOSS = {"chan_6mm": 3.22, "chan_1p5mm": 1.36}
+
+
+@pytest.mark.parametrize("loss", [3.0, 1.0])
+def test_insertion_loss_measurement_on_pad(tmp_path, loss):
+    name = "chan_6mm"
+    impedance = channel.reference_impedance(channel.ROUTES[name])
+    (tmp_path / "pad.sp").write_text(pad_subckt(name, loss, impedance))
+    _, measured = channel.victim_insertion_loss(tmp_path / "pad.sp", name, tmp_path)
+    assert measured[0] == pytest.approx(loss, abs=1e-3)
+
+
+def test_insertion_loss_of_a_mismatched_pad_exceeds_its_attenuation(tmp_path):
+    name = "chan_6mm"
+    impedance = channel.reference_impedance(channel.ROUTES[name])
+    (tmp_path / "pad.sp").write_text(pad_subckt(name, 3.0, 2 * impedance))
+    _, image = channel.victim_loss(tmp_path / "pad.sp", name, tmp_path)
+    _, insertion = channel.victim_insertion_loss(tmp_path / "pad.sp", name, tmp_path)
+    assert insertion[0] > image[0] + 0.1
+
+
+@pytest.mark.parametrize("name", list(INSERTION_LOSS))
+def test_insertion_loss_at_4ghz(routes, tmp_path, name):
+    frequency, loss = channel.victim_insertion_loss(routes / f"{name}.sp", name, tmp_path)
+    print(f"{name}: insertion loss {loss[0]:.3f} dB at {frequency[0] / 1e9:g} GHz")
+    assert loss[0] == pytest.approx(INSERTION_LOSS[name], abs=0.02)
+
+
 # dc resistance
 
 @pytest.mark.parametrize("name", list(channel.ROUTES))
