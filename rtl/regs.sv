@@ -1,0 +1,102 @@
+module regs #(
+    parameter int PINS = 18,
+    parameter logic [9:0] U_RESET = 10'd193
+) (
+    input  logic               ck,
+    input  logic               rst_n,
+    input  logic [6:0]         address,
+    // only the low ten bits are register contents
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [31:0]        write_data,
+    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic               write,
+    output logic [31:0]        read_data,
+
+    output logic               dll_enable,
+    output logic               auto_train,
+    output logic               dbi_enable,
+    output logic [1:0]         prbs_select,
+    output logic               send_prbs,
+    output logic [9:0]         u,
+    output logic               train_start,
+    output logic               retrain_grant,
+    output logic               error_clear,
+    output logic               resync,
+
+    input  logic [15:0]        status,
+    input  logic [9:0]         master,
+    input  logic [9:0]         master_trained,
+    input  logic [PINS-1:0]    fail,
+    input  logic [PINS-1:0]    moved,
+    input  logic [PINS-1:0]    checker_locked,
+    input  logic [15:0]        lock_clocks,
+    input  logic [15:0]        train_clocks,
+    input  logic [10*PINS-1:0] line_code,
+    input  logic [2*PINS-1:0]  k,
+    input  logic [12*PINS-1:0] offset,
+    input  logic [4*PINS-1:0]  slip,
+    input  logic [2*PINS-1:0]  word_delay,
+    input  logic [16*PINS-1:0] errors
+);
+
+    localparam logic [6:0] CONTROL = 7'h00, COMMAND = 7'h01, STATUS = 7'h02, MASTER = 7'h03, U_CODES = 7'h04,
+                           FAILED = 7'h05, LOCK_CLOCKS = 7'h06, TRAIN_CLOCKS = 7'h07, MOVED = 7'h08,
+                           SYNCED = 7'h09, PIN_CODE = 7'h20,
+                           PIN_ERRORS = 7'h40;
+
+    logic [6:0] control;
+    logic [4:0] pin;
+
+    assign pin = address[4:0];
+
+    assign dll_enable  = control[0];
+    assign auto_train  = control[1];
+    assign dbi_enable  = control[2];
+    assign prbs_select = control[4:3];
+    assign send_prbs   = control[5];
+
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n) begin
+            control       <= '0;
+            u             <= U_RESET;
+            train_start   <= 1'b0;
+            retrain_grant <= 1'b0;
+            error_clear   <= 1'b0;
+            resync        <= 1'b0;
+        end else begin
+            train_start   <= write && address == COMMAND && write_data[0];
+            retrain_grant <= write && address == COMMAND && write_data[1];
+            error_clear   <= write && address == COMMAND && write_data[2];
+            resync        <= write && address == COMMAND && write_data[3];
+            if (write && address == CONTROL)
+                control <= write_data[6:0];
+            if (write && address == U_CODES)
+                u <= write_data[9:0];
+        end
+
+    // read back
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n) begin
+            read_data <= '0;
+        end else begin
+            read_data <= '0;
+            case (address)
+                CONTROL:      read_data <= {25'd0, control};
+                STATUS:       read_data <= {16'd0, status};
+                MASTER:       read_data <= {6'd0, master_trained, 6'd0, master};
+                U_CODES:      read_data <= {22'd0, u};
+                FAILED:       read_data <= 32'(fail);
+                MOVED:        read_data <= 32'(moved);
+                SYNCED:       read_data <= 32'(checker_locked);
+                LOCK_CLOCKS:  read_data <= {16'd0, lock_clocks};
+                TRAIN_CLOCKS: read_data <= {16'd0, train_clocks};
+                default:
+                    if (address[6:5] == PIN_CODE[6:5] && 32'(pin) < PINS)
+                        read_data <= {2'd0, word_delay[2 * pin +: 2], slip[4 * pin +: 4], offset[12 * pin +: 12],
+                                      k[2 * pin +: 2], line_code[10 * pin +: 10]};
+                    else if (address[6:5] == PIN_ERRORS[6:5] && 32'(pin) < PINS)
+                        read_data <= {16'd0, errors[16 * pin +: 16]};
+            endcase
+        end
+
+endmodule

@@ -1,0 +1,391 @@
+module train #(
+    parameter int PINS         = 18,
+    parameter int LAT          = 6,
+    parameter int MIN_WIDTH    = 6,
+    parameter int REFIND_LIMIT = 2047,
+    parameter int TRAIN_LIMIT  = 8191,
+    parameter logic [15:0] MARKER = 16'hb5a7
+) (
+    input  logic               ck,
+    input  logic               rst_n,
+    input  logic               start,
+    input  logic               master_valid,
+    input  logic [9:0]         master,
+    input  logic [39:0]        tracked,
+    input  logic [9:0]         u,
+    input  logic [10*PINS-1:0] line_code,
+    input  logic [PINS-1:0]    word_error,
+    input  logic [16*PINS-1:0] rx_word,
+    output logic [2*PINS-1:0]  k,
+    output logic [12*PINS-1:0] offset,
+    output logic [4*PINS-1:0]  slip,
+    output logic [2*PINS-1:0]  word_delay,
+    output logic [1:0]         tx_mode,
+    output logic [1:0]         frame,
+    output logic [2:0]         phase,
+    output logic               busy,
+    output logic               done,
+    output logic [PINS-1:0]    fail,
+    output logic [PINS-1:0]    moved,
+    output logic [15:0]        clocks
+);
+
+    localparam logic [2:0] IDLE = 3'd0, WALK = 3'd1, SWEEP = 3'd2, MOVE = 3'd3, REFIND = 3'd4,
+                           ALIGN = 3'd5, FINISH = 3'd6;
+    localparam logic [1:0] MODE_DATA = 2'd0, MODE_PRBS = 2'd1, MODE_FRAME = 2'd2;
+    localparam int FLUSH = LAT + 3;
+    localparam int ALIGN_WAIT = LAT + 6;
+
+    logic [9:0]  period_code, quarter_code, ui_code;
+    logic [9:0]  sweep_code;
+    logic [4:0]  wait_count;
+    logic [13:0] elapsed;
+    logic [PINS-1:0] settled, finished, aligned, found_eye;
+    logic [1:0]  reference_phase;
+    logic        reference_valid;
+    logic [PINS*2-1:0] marker_phase;
+    logic [9:0]  t0, ui_live;
+    logic [8:0]  ui_half;
+
+    assign t0      = tracked[9:0];
+    assign ui_live = tracked[19:10] - tracked[9:0];
+    assign ui_half = ui_live[9:1];
+
+    assign busy = phase != IDLE;
+    assign tx_mode = phase == ALIGN ? MODE_FRAME : (phase == IDLE ? MODE_DATA : MODE_PRBS);
+
+    // reference pin for the word delay: the lowest pin that saw the marker
+    always_comb begin
+        reference_valid = 1'b0;
+        reference_phase = '0;
+        for (int pin = PINS - 1; pin >= 0; pin--)
+            if (aligned[pin] && !fail[pin]) begin
+                reference_valid = 1'b1;
+                reference_phase = marker_phase[2 * pin +: 2];
+            end
+    end
+
+    // sequence
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n) begin
+            phase        <= IDLE;
+            done         <= 1'b0;
+            clocks       <= '0;
+            elapsed      <= '0;
+            wait_count   <= '0;
+            sweep_code   <= '0;
+            period_code  <= '0;
+            quarter_code <= '0;
+            ui_code      <= '0;
+            frame        <= '0;
+        end else begin
+            frame <= frame + 2'd1;
+            if (phase != IDLE) begin
+                elapsed <= elapsed + 14'd1;
+                clocks  <= clocks + 16'd1;
+            end
+
+            case (phase)
+                IDLE:
+                    if (start && master_valid) begin
+                        phase        <= WALK;
+                        done         <= 1'b0;
+                        clocks       <= '0;
+                        elapsed      <= '0;
+                        wait_count   <= '0;
+                        sweep_code   <= '0;
+                        period_code  <= master;
+                        quarter_code <= 10'((11'(master) + 11'd2) >> 2);
+                        ui_code      <= 10'((11'(master) + 11'd1) >> 1);
+                    end
+                WALK:
+                    if (&settled) begin
+                        if (wait_count == 5'(FLUSH)) begin
+                            phase      <= SWEEP;
+                            wait_count <= '0;
+                        end else begin
+                            wait_count <= wait_count + 5'd1;
+                        end
+                    end
+                SWEEP:
+                    if (sweep_code != period_code) begin
+                        sweep_code <= sweep_code + 10'd1;
+                    end else if (wait_count == 5'(FLUSH)) begin
+                        phase      <= MOVE;
+                        wait_count <= '0;
+                    end else begin
+                        wait_count <= wait_count + 5'd1;
+                    end
+                MOVE:
+                    if (&settled) begin
+                        if (wait_count == 5'(FLUSH)) begin
+                            phase      <= REFIND;
+                            wait_count <= '0;
+                        end else begin
+                            wait_count <= wait_count + 5'd1;
+                        end
+                    end
+                REFIND:
+                    if (&finished)
+                        phase <= ALIGN;
+                ALIGN:
+                    if (&finished)
+                        phase <= FINISH;
+                FINISH: begin
+                    phase <= IDLE;
+                    done  <= 1'b1;
+                end
+                default: phase <= IDLE;
+            endcase
+
+            if (phase != IDLE && phase != FINISH && elapsed == 14'(TRAIN_LIMIT))
+                phase <= FINISH;
+        end
+
+    // each pin
+    for (genvar pin = 0; pin < PINS; pin++) begin : bit_train
+        localparam logic [2:0] P_IDLE = 3'd0, P_LEFT = 3'd1, P_RIGHT = 3'd2, P_CENTRE = 3'd3, P_DONE = 3'd4,
+                               P_FAIL = 3'd5;
+
+        logic [9:0]  history [LAT];
+        logic [9:0]  seen, seen_last;
+        logic [9:0]  line;
+        logic [9:0]  target;
+        logic [9:0]  left_edge, found_left, found_right;
+        logic        started, saw_fail;
+        logic [2:0]  state;
+        logic [11:0] timer;
+        logic [1:0]  k_held, k_old;
+        logic [11:0] offset_held, offset_old;
+        logic [3:0]  slip_held, slip_old;
+        logic [1:0]  delay_held, delay_old;
+        logic        direct;
+        logic [3:0]  align_wait;
+        logic [2:0]  align_watch;
+        logic        align_found;
+        logic [1:0]  phase_seen;
+        logic signed [12:0] excess;
+        logic [1:0]  k_choice;
+        logic [9:0]  tracked_choice;
+        logic [10:0] edge_sum;
+
+        assign line = line_code[10 * pin +: 10];
+        assign seen = history[LAT - 1];
+
+        // line code of the word that the checker judges now
+        always_ff @(posedge ck or negedge rst_n)
+            if (!rst_n)
+                for (int stage = 0; stage < LAT; stage++)
+                    history[stage] <= '0;
+            else begin
+                history[0] <= line;
+                for (int stage = 1; stage < LAT; stage++)
+                    history[stage] <= history[stage - 1];
+            end
+
+        assign settled[pin]  = fail[pin] || line == target;
+        assign finished[pin] = phase == REFIND ? (state == P_DONE || state == P_FAIL) :
+                               (fail[pin] || align_found);
+
+        // k is the whole number of UIs nearest to (centre + u - tracked quarter) / UI
+        always_comb begin
+            excess = $signed({3'b0, target}) + $signed({3'b0, u}) - $signed({3'b0, t0});
+            if (excess < $signed({4'b0, ui_half}))
+                k_choice = 2'd0;
+            else if (excess < $signed({3'b0, ui_live}) + $signed({4'b0, ui_half}))
+                k_choice = 2'd1;
+            else if (excess < $signed({2'b0, ui_live, 1'b0}) + $signed({4'b0, ui_half}))
+                k_choice = 2'd2;
+            else
+                k_choice = 2'd3;
+            tracked_choice = tracked[10 * k_choice +: 10];
+            edge_sum       = 11'(found_left) + 11'(found_right) + 11'd1;
+        end
+
+        assign k[2 * pin +: 2]          = direct ? 2'd0 : k_held;
+        assign offset[12 * pin +: 12]   = direct ? 12'(target) - 12'(t0) : offset_held;
+        assign slip[4 * pin +: 4]       = slip_held;
+        assign word_delay[2 * pin +: 2] = delay_held;
+        assign found_eye[pin]           = found_right != 10'd0 || found_left != 10'd0;
+        assign marker_phase[2 * pin +: 2] = phase_seen;
+        assign aligned[pin]             = align_found;
+
+        always_ff @(posedge ck or negedge rst_n)
+            if (!rst_n) begin
+                target       <= '0;
+                direct       <= 1'b0;
+                k_held       <= '0;
+                offset_held  <= '0;
+                slip_held    <= '0;
+                delay_held   <= '0;
+                k_old        <= '0;
+                offset_old   <= '0;
+                slip_old     <= '0;
+                delay_old    <= '0;
+                fail[pin]    <= 1'b0;
+                moved[pin]   <= 1'b0;
+                state        <= P_IDLE;
+                timer        <= '0;
+                seen_last    <= '0;
+                started      <= 1'b0;
+                saw_fail     <= 1'b0;
+                left_edge    <= '0;
+                found_left   <= '0;
+                found_right  <= '0;
+                align_wait   <= '0;
+                align_watch  <= '0;
+                align_found  <= 1'b0;
+                phase_seen   <= '0;
+            end else begin
+                case (phase)
+                    IDLE:
+                        if (start && master_valid) begin
+                            k_old       <= k_held;
+                            offset_old  <= offset_held;
+                            slip_old    <= slip_held;
+                            delay_old   <= delay_held;
+                            direct      <= 1'b1;
+                            target      <= '0;
+                            fail[pin]   <= 1'b0;
+                            moved[pin]  <= 1'b0;
+                            state       <= P_IDLE;
+                            started     <= 1'b0;
+                            saw_fail    <= 1'b0;
+                            found_left  <= '0;
+                            found_right <= '0;
+                            seen_last   <= 10'd1023;
+                            align_found <= 1'b0;
+                        end
+
+                    // sweep one strobe period and keep the first whole eye
+                    SWEEP: begin
+                        target <= sweep_code;
+                        if (seen != seen_last && found_right == 10'd0) begin
+                            seen_last <= seen;
+                            if (word_error[pin]) begin
+                                saw_fail <= 1'b1;
+                                if (started) begin
+                                    if (seen - 10'd1 - left_edge >= 10'(MIN_WIDTH)) begin
+                                        found_left  <= left_edge;
+                                        found_right <= seen - 10'd1;
+                                    end
+                                    started <= 1'b0;
+                                end
+                            end else if (!started && saw_fail) begin
+                                started   <= 1'b1;
+                                left_edge <= seen;
+                            end
+                        end
+                    end
+
+                    // centre between a quarter and three quarters of the master code, one UI away if needed
+                    MOVE:
+                        if (state == P_IDLE) begin
+                            state <= P_LEFT;
+                            if (!found_eye[pin]) begin
+                                fail[pin] <= 1'b1;
+                                state     <= P_FAIL;
+                            end else if (10'(edge_sum >> 1) < quarter_code) begin
+                                target     <= 10'(edge_sum >> 1) + ui_code;
+                                moved[pin] <= 1'b1;
+                            end else if (10'(edge_sum >> 1) >= quarter_code + ui_code) begin
+                                target     <= 10'(edge_sum >> 1) - ui_code;
+                                moved[pin] <= 1'b1;
+                            end else begin
+                                target <= 10'(edge_sum >> 1);
+                            end
+                            timer        <= '0;
+                        end
+
+                    // find both edges again from the new centre, walking out to the left and then right
+                    REFIND: begin
+                        timer <= timer + 12'd1;
+                        if (timer == 12'(REFIND_LIMIT) && state != P_DONE && state != P_FAIL) begin
+                            state     <= P_FAIL;
+                            fail[pin] <= 1'b1;
+                        end else
+                            case (state)
+                                P_LEFT:
+                                    if (word_error[pin]) begin
+                                        left_edge <= seen + 10'd1;
+                                        target    <= line;
+                                        state     <= P_RIGHT;
+                                    end else if (target == 10'd0) begin
+                                        state     <= P_FAIL;
+                                        fail[pin] <= 1'b1;
+                                    end else begin
+                                        target <= target - 10'd1;
+                                    end
+                                P_RIGHT:
+                                    if (word_error[pin] && seen >= left_edge + 10'(MIN_WIDTH)) begin
+                                        if (seen - 10'd1 < left_edge + 10'(MIN_WIDTH)) begin
+                                            state     <= P_FAIL;
+                                            fail[pin] <= 1'b1;
+                                        end else begin
+                                            target     <= 10'((11'(left_edge) + 11'(seen)) >> 1);
+                                            state      <= P_CENTRE;
+                                        end
+                                    end else if (target == 10'd1023) begin
+                                        state     <= P_FAIL;
+                                        fail[pin] <= 1'b1;
+                                    end else begin
+                                        target <= target + 10'd1;
+                                    end
+                                P_CENTRE:
+                                    if (line == target)
+                                        state <= P_DONE;
+                                default: ;
+                            endcase
+                    end
+
+                    // slip by bits until the marker word shows, then note the frame phase it came in
+                    ALIGN:
+                        if (!fail[pin] && !align_found) begin
+                            if (align_wait != 4'(ALIGN_WAIT)) begin
+                                align_wait  <= align_wait + 4'd1;
+                                align_watch <= '0;
+                            end else if (rx_word[16 * pin +: 16] == MARKER) begin
+                                align_found <= 1'b1;
+                                phase_seen  <= frame;
+                            end else if (align_watch == 3'd4) begin
+                                align_wait  <= '0;
+                                if (slip_held == 4'd15) begin
+                                    fail[pin] <= 1'b1;
+                                end else begin
+                                    slip_held <= slip_held + 4'd1;
+                                end
+                            end else begin
+                                align_watch <= align_watch + 3'd1;
+                            end
+                        end
+
+                    // hand the centre to k and offset in one update that keeps their sum, or restore
+                    FINISH: begin
+                        direct <= 1'b0;
+                        if (fail[pin] || state != P_DONE || !align_found) begin
+                            fail[pin]   <= 1'b1;
+                            k_held      <= k_old;
+                            offset_held <= offset_old;
+                            slip_held   <= slip_old;
+                            delay_held  <= delay_old;
+                        end else begin
+                            k_held      <= k_choice;
+                            offset_held <= 12'(target) - 12'(tracked_choice);
+                            delay_held  <= reference_valid ? reference_phase + 2'd2 - phase_seen : 2'd0;
+                        end
+                        state <= P_IDLE;
+                    end
+
+                    default: ;
+                endcase
+
+                if (phase == REFIND) begin
+                    align_wait  <= '0;
+                    align_watch <= '0;
+                    if (!fail[pin])
+                        slip_held <= '0;
+                end
+            end
+    end
+
+endmodule

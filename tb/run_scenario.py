@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Build slice_top with its testbench once and run scenarios on it."""
+
+import argparse
+import json
+import os
+import shutil
+import sys
+import tempfile
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+
+import line_model  # noqa: E402
+
+SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [HERE / "slice_tb.sv"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def build(folder):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    runner.build(sources=SOURCES, hdl_toplevel="slice_tb", build_dir=folder, timescale=("1ns", "1ps"),
+                 log_file=Path(folder) / "build.log")
+    return runner
+
+
+def run(runner, folder, scenario_path, result_path, name="scenario"):
+    """Run one scenario file; return the result. Raises SimulationError on any failure."""
+    test_dir = Path(folder) / name
+    test_dir.mkdir(parents=True, exist_ok=True)
+    result_path = Path(result_path).resolve()
+    result_path.unlink(missing_ok=True)
+    environment = {"SCENARIO_FILE": str(Path(scenario_path).resolve()), "RESULT_FILE": str(result_path),
+                   "PYTHONPATH": str(HERE) + os.pathsep + os.environ.get("PYTHONPATH", "")}
+    try:
+        xml = runner.test(test_module="scenario_bench", hdl_toplevel="slice_tb", testcase="scenario",
+                          extra_env=environment, build_dir=folder, test_dir=test_dir, seed=1,
+                          timescale=("1ns", "1ps"), log_file=test_dir / "sim.log")
+    except Exception as error:  # the runner raises on a simulator that exits badly
+        raise SimulationError(f"{name}: simulation failed: {error}") from error
+    failures = [case for case in ElementTree.parse(xml).iter("testcase")
+                if case.find("failure") is not None or case.find("error") is not None]
+    cases = list(ElementTree.parse(xml).iter("testcase"))
+    if not cases or failures:
+        raise SimulationError(f"{name}: the cocotb test failed, see {test_dir / 'sim.log'}")
+    if not result_path.exists():
+        raise SimulationError(f"{name}: no result written")
+    return json.loads(result_path.read_text())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("scenario", type=Path)
+    parser.add_argument("result", type=Path)
+    parser.add_argument("--build", type=Path, help="build folder, kept and reused (default: a temporary one)")
+    arguments = parser.parse_args(argv)
+    try:
+        line_model.check(json.loads(arguments.scenario.read_text()))
+    except (OSError, ValueError) as error:
+        print(f"bad scenario: {error}", file=sys.stderr)
+        return 2
+    folder = arguments.build or Path(tempfile.mkdtemp(prefix="slice_logic_"))
+    try:
+        runner = build(folder.resolve())
+        run(runner, folder.resolve(), arguments.scenario, arguments.result)
+    except SimulationError as error:
+        print(error, file=sys.stderr)
+        return 1
+    finally:
+        if arguments.build is None:
+            shutil.rmtree(folder, ignore_errors=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,294 @@
+"""cocotb test that runs one scenario on slice_top inside slice_tb."""
+
+import json
+import os
+import random
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+
+import line_model
+
+CONTROL, COMMAND, STATUS, MASTER, U_CODES, FAILED, LOCK_CLOCKS, TRAIN_CLOCKS, MOVED, SYNCED = range(10)
+PIN_CODE, PIN_ERRORS = 0x20, 0x40
+DLL_ENABLE, AUTO_TRAIN, DBI_ENABLE, SEND_PRBS = 1, 2, 4, 32
+TRAIN_START, RETRAIN_GRANT, ERROR_CLEAR, RESYNC = 1, 2, 4, 8
+PRBS_SELECT = {7: 0, 15: 1, 31: 2}
+REFIND = 4
+LOCK_WAIT_NS = 6000
+TRAIN_WAIT_NS = 14000
+
+
+async def write_register(dut, address, value):
+    dut.reg_address.value = address
+    dut.reg_write_data.value = value
+    dut.reg_write.value = 1
+    await RisingEdge(dut.ck)
+    dut.reg_write.value = 0
+    await FallingEdge(dut.ck)
+
+
+async def read_register(dut, address):
+    dut.reg_address.value = address
+    await RisingEdge(dut.ck)
+    await FallingEdge(dut.ck)
+    return int(dut.reg_read_data.value)
+
+
+def load_model(dut, scenario):
+    Path("pin_model.hex").write_text("\n".join(line_model.pin_model_lines(scenario)) + "\n")
+    Path("master_model.hex").write_text("\n".join(line_model.master_model_lines(scenario)) + "\n")
+    dut.reload.value = 1 - int(dut.reload.value)
+
+
+def signed12(value):
+    return value - 4096 if value & 2048 else value
+
+
+async def pins_now(dut, scenario):
+    pins = []
+    for pin in range(line_model.PINS):
+        word = await read_register(dut, PIN_CODE + pin)
+        code = word & 1023
+        pins.append({"code": code, "k": (word >> 10) & 3, "offset": signed12((word >> 12) & 4095),
+                     "slip": (word >> 24) & 15, "word_delay": (word >> 28) & 3,
+                     "centre_error_ps": round(line_model.centre_error_ps(scenario, pin, code), 3)})
+    failed = await read_register(dut, FAILED)
+    moved = await read_register(dut, MOVED)
+    for pin, entry in enumerate(pins):
+        entry["failed"] = bool(failed >> pin & 1)
+        entry["moved"] = bool(moved >> pin & 1)
+    return pins
+
+
+def controls_match(dut):
+    """Slave control lines against the code map, for every pin."""
+    csel = int(dut.slave_csel.value)
+    fsel = int(dut.slave_fsel.value)
+    fine = int(dut.slave_f.value)
+    codes = [int(dut.top.decoder.slave[pin].current.value) for pin in range(line_model.PINS)]
+    for pin, code in enumerate(codes):
+        coarse_lines = (csel >> (32 * pin)) & 0xffffffff
+        fine_lines = (fine >> (16 * pin)) & 0xffff
+        if coarse_lines != (1 << (code >> 5)) - 1 or fine_lines != (1 << (code & 15)) - 1:
+            return False
+        if (fsel >> pin & 1) != (code >> 4 & 1):
+            return False
+    return True
+
+
+def inversion_faults(sent_data, encoded, enabled):
+    """UIs where the encoder's choice is not the one with fewest transitions on the nine wires of a byte."""
+    faults = 0
+    previous = [(0, 0), (0, 0)]
+    for data, pins in zip(sent_data, encoded):
+        for ui in range(16):
+            for lane in range(2):
+                raw = sum(((data >> (16 * (8 * lane + bit) + ui)) & 1) << bit for bit in range(8))
+                wires = sum(((pins >> (16 * (8 * lane + bit) + ui)) & 1) << bit for bit in range(8))
+                flag = (pins >> (16 * (16 + lane) + ui)) & 1
+                last_wires, last_flag = previous[lane]
+                if enabled:
+                    keep = bin(raw ^ last_wires).count("1") + (last_flag != 0)
+                    invert = bin((raw ^ 0xff) ^ last_wires).count("1") + (last_flag != 1)
+                    best = 1 if invert < keep else 0
+                else:
+                    best = 0
+                if flag != best or wires != raw ^ (0xff * best):
+                    faults += 1
+                previous[lane] = (wires, flag)
+    return faults
+
+
+async def traffic(dut, words, enabled, seed):
+    """Random words through the trained slice; returns (aligned, latency, inversion faults)."""
+    generator = random.Random(seed)
+    sent, encoded, received = [], [], []
+    for _ in range(words):
+        value = generator.getrandbits(256)
+        dut.tx_data.value = value
+        await RisingEdge(dut.ck)
+        await FallingEdge(dut.ck)
+        sent.append(value)
+        encoded.append(int(dut.top.encoded.value))
+        received.append(int(dut.rx_data.value) if dut.rx_valid.value == 1 else None)
+    faults = inversion_faults(sent[:-1], encoded[:-1], enabled) if len(sent) > 1 else 0
+    for latency in range(1, words // 2):
+        pairs = list(zip(sent, received[latency:]))
+        if pairs and all(word == seen for word, seen in pairs):
+            return True, latency, faults
+    return False, None, faults
+
+
+async def count_injected(dut, injections, prbs):
+    """Inject single-bit errors and read the checkers; returns a list of (pin, injected, counted, others)."""
+    outcome = []
+    control = await read_register(dut, CONTROL)
+    await write_register(dut, CONTROL, (control & ~(3 << 3)) | SEND_PRBS | (PRBS_SELECT[prbs] << 3))
+    for _ in range(8):
+        await RisingEdge(dut.ck)
+    await write_register(dut, COMMAND, RESYNC)
+    for _ in range(16):
+        await RisingEdge(dut.ck)
+    await write_register(dut, COMMAND, ERROR_CLEAR)
+    for entry in injections:
+        for count in range(entry["count"]):
+            dut.inject_pin.value = entry["pin"]
+            dut.inject_bit.value = count % 8
+            dut.inject_request.value = 1 - int(dut.inject_request.value)
+            for _ in range(24):
+                await RisingEdge(dut.ck)
+    for _ in range(16):
+        await RisingEdge(dut.ck)
+    synced = await read_register(dut, SYNCED)
+    counts = [await read_register(dut, PIN_ERRORS + pin) for pin in range(line_model.PINS)]
+    for entry in injections:
+        others = sum(count for pin, count in enumerate(counts) if pin != entry["pin"])
+        outcome.append({"pin": entry["pin"], "injected": entry["count"], "counted": counts[entry["pin"]],
+                        "other_pins": others, "synced": synced == (1 << line_model.PINS) - 1})
+    await write_register(dut, CONTROL, control)
+    return outcome
+
+
+async def register_checks(dut):
+    """Write and read back the writable registers; returns a list of mismatches."""
+    misses = []
+    control = await read_register(dut, CONTROL)
+    u_value = await read_register(dut, U_CODES)
+    for value in (0x55, 0x2a):
+        await write_register(dut, U_CODES, value)
+        if await read_register(dut, U_CODES) != value:
+            misses.append(f"u {value}")
+    await write_register(dut, U_CODES, 0xffffffff)
+    if await read_register(dut, U_CODES) != 1023:
+        misses.append("u keeps bits above 9")
+    await write_register(dut, U_CODES, u_value)
+    status = await read_register(dut, STATUS)
+    await write_register(dut, STATUS, ~status & 0xffff)
+    if await read_register(dut, STATUS) != status:
+        misses.append("status took a write")
+    await write_register(dut, CONTROL, control ^ (DBI_ENABLE | SEND_PRBS))
+    if await read_register(dut, CONTROL) != control ^ (DBI_ENABLE | SEND_PRBS):
+        misses.append("control")
+    await write_register(dut, CONTROL, control)
+    for pin in (0, 9, 17):
+        word = await read_register(dut, PIN_CODE + pin)
+        if word & 1023 != int(dut.top.decoder.slave[pin].current.value):
+            misses.append(f"code of pin {pin}")
+    if await read_register(dut, PIN_CODE + 18) != 0:
+        misses.append("pin 18 reads non-zero")
+    return misses
+
+
+async def run(dut, scenario):
+    result = {"locked": False, "lock_failed": False, "master_code": None, "lock_word_clocks": None,
+              "train_word_clocks": None, "train_done": False, "stages": {}}
+    dut.strobe_running.value = int(scenario["strobe_running"])
+    load_model(dut, scenario)
+    dut.rst_n.value = 0
+    await Timer(20, "ns")
+    dut.rst_n.value = 1
+    await Timer(10, "ns")
+    await FallingEdge(dut.ck)
+
+    await write_register(dut, U_CODES, scenario["u_codes"])
+    prbs = scenario.get("prbs", 7)
+    control = DLL_ENABLE | (PRBS_SELECT[prbs] << 3) | (DBI_ENABLE if scenario.get("dbi", False) else 0)
+    if scenario.get("train", True):
+        control |= AUTO_TRAIN
+    await write_register(dut, CONTROL, control)
+
+    # lock
+    await First(RisingEdge(dut.locked), RisingEdge(dut.lock_failed), Timer(LOCK_WAIT_NS, "ns"))
+    await FallingEdge(dut.ck)
+    status = await read_register(dut, STATUS)
+    result["locked"] = bool(status & 1)
+    result["lock_failed"] = bool(status & 2)
+    if not result["locked"]:
+        # a failed calibration must stay failed
+        await Timer(scenario.get("hold_ns", 1000), "ns")
+        status = await read_register(dut, STATUS)
+        result["locked"] = bool(status & 1)
+        result["lock_failed"] = bool(status & 2)
+        result["master_code"] = int(dut.top.dll_code.value)
+        return result
+    result["lock_word_clocks"] = await read_register(dut, LOCK_CLOCKS)
+    result["master_code"] = (await read_register(dut, MASTER)) & 1023
+    result["lock_error_ps"] = round(line_model.lock_error_ps(scenario, result["master_code"]), 3)
+    moves_at_lock = int(dut.master_moves.value)
+
+    if not scenario.get("train", True):
+        await Timer(scenario.get("hold_ns", 2000), "ns")
+        result["master_moves_after_lock"] = int(dut.master_moves.value) - moves_at_lock
+        result["master_code_after_hold"] = int(dut.top.master.value)
+        return result
+
+    # training
+    await First(RisingEdge(dut.train_done), Timer(TRAIN_WAIT_NS, "ns"))
+    await FallingEdge(dut.ck)
+    result["train_done"] = dut.train_done.value == 1
+    result["train_word_clocks"] = await read_register(dut, TRAIN_CLOCKS)
+    result["master_moves_after_lock"] = int(dut.master_moves.value) - moves_at_lock
+    for _ in range(8):
+        await RisingEdge(dut.ck)
+    await FallingEdge(dut.ck)
+    result["stages"]["train"] = {"pins": await pins_now(dut, scenario)}
+    result["controls_match_codes"] = controls_match(dut)
+    aligned, latency, faults = await traffic(dut, scenario.get("data_words", 40), scenario.get("dbi", False), 1)
+    result["stages"]["train"].update({"aligned": aligned, "latency_words": latency, "inversion_faults": faults})
+
+    # events after training
+    model = scenario
+    for index, event in enumerate(scenario["events"]):
+        name = f"{event['type']}_{index}"
+        if event["type"] == "drift":
+            model = line_model.scaled(model, event.get("factor", 1.045))
+            load_model(dut, model)
+            await Timer(event.get("settle_ns", 3000), "ns")
+            await FallingEdge(dut.ck)
+        else:
+            await write_register(dut, COMMAND, RETRAIN_GRANT)
+            started = dut.top.train_busy.value == 1
+            if "close_pin" in event:
+                await First(RisingEdge(dut.top.trainer.phase[2]), Timer(TRAIN_WAIT_NS, "ns"))
+                while int(dut.top.trainer.phase.value) != REFIND and dut.top.train_busy.value == 1:
+                    await RisingEdge(dut.ck)
+                result["closed_in_phase"] = int(dut.top.trainer.phase.value)
+                load_model(dut, line_model.closed(model, event["close_pin"]))
+            await First(RisingEdge(dut.train_done), Timer(TRAIN_WAIT_NS, "ns"))
+            for _ in range(600):
+                await RisingEdge(dut.ck)
+            await FallingEdge(dut.ck)
+            if "close_pin" in event:
+                load_model(dut, model)
+                for _ in range(64):
+                    await RisingEdge(dut.ck)
+                await FallingEdge(dut.ck)
+            result.setdefault("retrain_started", []).append(started)
+        status = await read_register(dut, STATUS)
+        stage = {"pins": await pins_now(dut, model), "master_code": (await read_register(dut, MASTER)) & 1023,
+                 "retrain_request": bool(status & 32), "train_word_clocks": await read_register(dut, TRAIN_CLOCKS)}
+        aligned, latency, faults = await traffic(dut, scenario.get("data_words", 40), scenario.get("dbi", False),
+                                                 2 + index)
+        stage.update({"aligned": aligned, "latency_words": latency, "inversion_faults": faults})
+        result["stages"][name] = stage
+
+    if scenario.get("prbs_inject"):
+        result["prbs_counts"] = await count_injected(dut, scenario["prbs_inject"], prbs)
+    if scenario.get("register_check"):
+        result["register_misses"] = await register_checks(dut)
+
+    result["master_max_step_after_lock"] = int(dut.master_step.value)
+    final = result["stages"][list(result["stages"])[-1]]["pins"]
+    for pin, entry in enumerate(final):
+        entry["largest_step"] = int(dut.slave_step[pin].value)
+    result["pins"] = final
+    return result
+
+
+@cocotb.test()
+async def scenario(dut):
+    loaded = line_model.check(json.loads(Path(os.environ["SCENARIO_FILE"]).read_text()))
+    result = await run(dut, loaded)
+    Path(os.environ["RESULT_FILE"]).write_text(json.dumps(result, indent=1) + "\n")
