@@ -1,0 +1,467 @@
+"""Delay of delay_core against its 10-bit code, measured on transistors with the strobe running."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import spicerun  # noqa: E402
+from measure import waveform  # noqa: E402
+from scripts import line_code  # noqa: E402
+
+STAGES = line_code.STAGES
+SEGMENT = 32
+# the input is high for half a strobe period, and low for as long as the control changes need
+HIGH = 125e-12
+FIRST_EDGE = 250e-12
+SUPPLY_RAMP = 50e-12
+
+# input edge, through a clock buffer as strong as the output stage of rx_strobe
+SOURCE_EDGE = 30e-12
+SOURCE_OHMS = 100
+
+CONTROL_OHMS = 1000
+CONTROL_EDGE = 10e-12
+LOAD_CAP = "1f"
+
+# integration
+METHOD = "trap"
+MAX_STEP = 4e-12
+
+# timing run: four stages pass, so that the forward and return delay of a stage can be read
+TIMING_CODE = 4 * SEGMENT
+TIMING_STOP = FIRST_EDGE + 0.7e-9
+
+# control changes sit GUARD after the last edge of a code was due at the stage that changes, and the
+# next edge must reach that stage no sooner than the settling time after it
+GUARD = 20e-12
+COARSE_SETTLE = 30e-12
+FINE_SETTLE = 35e-12
+QUIET_BEFORE = 5e-12
+TOLERANCE = 30e-12
+SETTLED = 120e-12
+
+CODES_PER_RUN = 160
+TABLE_SEGMENT = 13
+
+
+def core_ports():
+    return [f"pass{stage}" for stage in range(STAGES - 1)] + ["fsel_q"] + [f"f{leg}_q" for leg in range(16)]
+
+
+def levels(code):
+    """Control levels (0 or 1) on the delay_core ports for one code."""
+    lines = line_code.controls(code)
+    result = {f"pass{stage}": lines[f"csel{stage}"] for stage in range(STAGES - 1)}
+    result["fsel_q"] = lines["fsel"]
+    result.update({f"f{leg}_q": lines[f"f{leg}"] for leg in range(16)})
+    return result
+
+
+def sequence(codes):
+    """Codes in the order that one run steps through, lowest first, with every coarse step between two
+    of them added. Opening two stages at once sends a false edge down the line, so the coarse part moves
+    by one stage at most from one period to the next."""
+    wanted = sorted({_check_code(code) for code in codes})
+    if not wanted:
+        raise ValueError("no codes to sweep")
+    order = [wanted[0]]
+    for code in wanted[1:]:
+        previous = order[-1] >> 5
+        for coarse in range(previous + 1, code >> 5):
+            order.append(coarse * SEGMENT)
+        order.append(code)
+    return order
+
+
+def _check_code(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < line_code.CODES:
+        raise ValueError(f"code must be an integer from 0 to {line_code.CODES - 1}, got {code!r}")
+    return int(code)
+
+
+# edge timing from the timing run
+class Timing:
+    """Where an edge entering delay_core is expected, for each code, from one run at TIMING_CODE.
+
+    Times are measured from the crossing at the core's input and kept for a rising and a falling input
+    edge. Stages beyond the fourth are extrapolated, which is only used to place control changes; every
+    change is checked against the waveforms afterwards.
+    """
+
+    def __init__(self, figures):
+        self.figures = figures
+
+    def forward(self, edge, stage):
+        figure = self.figures[edge]
+        if stage == 0:
+            return 0.0
+        return figure["fwd1"] + (stage - 1) * figure["forward_stage"]
+
+    def returned(self, edge, code, stage):
+        """Time at which an edge leaves stage `stage` on its way back (ret{stage}, early for stage 0)."""
+        figure = self.figures[edge]
+        coarse = code >> 5
+        if stage > coarse:
+            raise ValueError(f"an edge at code {code} never reaches stage {stage}")
+        turned = self.forward(edge, coarse) + figure["turn"]
+        if stage > 0:
+            return turned + (coarse - stage) * figure["return_stage"]
+        return turned + coarse * figure["return_stage"] + figure["early_extra"]
+
+    def early(self, edge, code):
+        return self.returned(edge, code, 0)
+
+    def late(self, edge, code):
+        return self.early(edge, code) + self.figures[edge]["late"]
+
+    def out(self, edge, code):
+        figure = self.figures[edge]
+        return self.early(edge, code) + figure["mix"] + (code % SEGMENT) / SEGMENT * figure["late"]
+
+    def source_to_input(self, edge):
+        return self.figures[edge]["input"]
+
+
+def timing_from_crossings(crossings, first_rise, first_fall):
+    """Timing figures from the first crossing of each probed node after each input edge.
+
+    crossings maps a node name (in, fwd1..fwd4, ret1..ret4, early, late, out) to its crossing times.
+    first_rise and first_fall are the times at which the source's rising and falling edges were centred.
+    """
+    figures = {}
+    names = ["fwd1", "fwd2", "fwd3", "fwd4", "ret4", "ret3", "ret2", "ret1", "early", "late", "out"]
+    for edge, source in (("rise", first_rise), ("fall", first_fall)):
+        entered = [moment for moment in crossings["in"] if moment > source - SOURCE_EDGE]
+        if not entered:
+            raise spicerun.SimulationError(f"timing run: no {edge} edge at the core's input")
+        start = entered[0]
+        seen = {}
+        previous = start
+        for name in names:
+            later = [moment for moment in crossings[name] if moment > previous]
+            if name == "late":
+                later = [moment for moment in crossings[name] if moment > seen["early"]]
+            if not later:
+                raise spicerun.SimulationError(f"timing run: the {edge} edge never reached {name}")
+            seen[name] = later[0]
+            if name != "late":
+                previous = later[0]
+        relative = {name: moment - start for name, moment in seen.items()}
+        figure = {
+            "input": start - source,
+            "fwd1": relative["fwd1"],
+            "forward_stage": (relative["fwd4"] - relative["fwd1"]) / 3,
+            "turn": relative["ret4"] - relative["fwd4"],
+            "return_stage": (relative["ret1"] - relative["ret4"]) / 3,
+            "late": relative["late"] - relative["early"],
+            "mix": relative["out"] - relative["early"],
+        }
+        figure["early_extra"] = relative["early"] - relative["ret1"] - figure["return_stage"]
+        for name in ("fwd1", "forward_stage", "turn", "return_stage", "late", "mix"):
+            if not 0 < figure[name] < HIGH:
+                raise spicerun.SimulationError(f"timing run: {name} of the {edge} edge is "
+                                               f"{figure[name] * 1e12:.1f} ps")
+        figures[edge] = figure
+    return Timing(figures)
+
+
+# control schedule
+def low_time(order, timing):
+    """Low phase of the input that lets every control change of `order` settle between the last edge
+    of one code and the first edge of the next, rounded up to 5 ps and never under HIGH."""
+    need = HIGH
+    offset = timing.source_to_input("fall") - timing.source_to_input("rise")
+    for old, new in zip(order, order[1:]):
+        if old >> 5 != new >> 5:
+            stage = min(old >> 5, new >> 5)
+            need = max(need, timing.returned("fall", old, stage) + GUARD + COARSE_SETTLE
+                       - timing.forward("rise", stage) + offset)
+        if old % SEGMENT != new % SEGMENT:
+            need = max(need, timing.out("fall", old) + GUARD + FINE_SETTLE - timing.early("rise", new) + offset)
+    return float(np.ceil(need / 5e-12 - 1e-9) * 5e-12)
+
+
+def schedule(order, timing, low):
+    """Control changes between the periods of a run whose input is low for `low` in each period.
+
+    Returns a list of (time, period, kind, stage) with kind "coarse" (stage is the stage whose control
+    changes) or "fine" (stage is None), and raises if an edge of the next code would reach the changing
+    stage before the new control has settled.
+    """
+    changes = []
+    for period, (old, new) in enumerate(zip(order, order[1:])):
+        fall_in = source_edge(period, "fall", low) + timing.source_to_input("fall")
+        rise_in = source_edge(period + 1, "rise", low) + timing.source_to_input("rise")
+        if old >> 5 != new >> 5:
+            stage = min(old >> 5, new >> 5)
+            moment = fall_in + timing.returned("fall", old, stage) + GUARD
+            arrival = rise_in + timing.forward("rise", stage)
+            if arrival < moment + COARSE_SETTLE - 1e-15:
+                raise spicerun.SimulationError(f"code {old} to {new}: the next edge reaches stage {stage} "
+                                               f"{(arrival - moment) * 1e12:.0f} ps after the change")
+            changes.append((moment, period, "coarse", stage))
+        if old % SEGMENT != new % SEGMENT:
+            moment = fall_in + timing.out("fall", old) + GUARD
+            arrival = rise_in + timing.early("rise", new)
+            if arrival < moment + FINE_SETTLE - 1e-15:
+                raise spicerun.SimulationError(f"code {old} to {new}: the next edge reaches the interpolator "
+                                               f"{(arrival - moment) * 1e12:.0f} ps after the change")
+            changes.append((moment, period, "fine", None))
+    return changes
+
+
+def source_edge(period, edge, low=None):
+    """Centre of an edge of the strobe source in a run whose input is low for `low` in each period."""
+    length = HIGH + (HIGH if low is None else low)
+    return FIRST_EDGE + period * length + SOURCE_EDGE / 2 + (HIGH if edge == "fall" else 0.0)
+
+
+def control_sources(order, changes, vdd):
+    """One PWL source behind CONTROL_OHMS for every control port."""
+    when = {}
+    for moment, period, kind, stage in changes:
+        when[(period, kind)] = moment
+    lines = []
+    for port in core_ports():
+        level = levels(order[0])[port]
+        points = [(0.0, 0), (SUPPLY_RAMP, level)]
+        for period, new in enumerate(order[1:]):
+            target = levels(new)[port]
+            if target == level:
+                continue
+            kind = "fine" if port.startswith("f") else "coarse"
+            moment = when[(period, kind)]
+            points += [(moment, level), (moment + CONTROL_EDGE, target)]
+            level = target
+        text = " ".join(f"{moment:.5e} {value * vdd:.4f}" for moment, value in points)
+        lines += [f"vc_{port} c_{port}_src 0 pwl({text})", f"rc_{port} c_{port}_src c_{port} {CONTROL_OHMS}"]
+    return lines
+
+
+def deck(corner, order, changes, low, tstop, probes, output, title):
+    vdd = corner["vdd"]
+    width = HIGH - SOURCE_EDGE
+    length = HIGH + low
+    lines = [
+        f"* {title}",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        f".include {ROOT / 'spice' / 'delay_line.sp'}",
+        f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})",
+        f"vstrobe strobe_src 0 pulse(0 {vdd} {FIRST_EDGE:.4e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} {width:.4e} {length:.4e})",
+        f"rstrobe strobe_src strobe {SOURCE_OHMS}",
+        "xdrive strobe in vdd 0 ck_buf",
+    ]
+    lines += control_sources(order, changes, vdd)
+    lines += ["xcore in out " + " ".join(f"c_{port}" for port in core_ports()) + " vdd 0 delay_core"]
+
+    # register clock gate and the clock splitter of rx_bit on the output
+    lines += [
+        "vload load_src 0 0",
+        f"rload load_src load {CONTROL_OHMS}",
+        "xgate out load open openb vdd 0 dl_load_gate",
+        "copen open 0 10f",
+        "copenb openb 0 10f",
+        "xsplit out split_ck split_ckb vdd 0 ck_split",
+        f"csplit_ck split_ck 0 {LOAD_CAP}",
+        f"csplit_ckb split_ckb 0 {LOAD_CAP}",
+    ]
+
+    vectors = [f"v({node})" for node in probes]
+    lines += [
+        f".options method={METHOD}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(vectors),
+        f"tran 0.5p {tstop:.5e} 0 {MAX_STEP:.4e} uic",
+        f"wrdata {output} " + " ".join(vectors),
+        spicerun.FINISHED,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _node(name):
+    return name if name in ("in", "out") else f"xcore.{name}"
+
+
+def _crossings(data, names, vdd):
+    result = {}
+    for name in names:
+        vector = f"v({_node(name)})"
+        if vector not in data:
+            raise spicerun.SimulationError(f"no vector {vector} in the run's output")
+        result[name] = list(waveform.crossings(data["time"], data[vector], vdd / 2))
+    return result
+
+
+def measure_timing(corner, folder, name):
+    probes = ["in", "fwd1", "fwd2", "fwd3", "fwd4", "ret4", "ret3", "ret2", "ret1", "early", "late", "out"]
+    text = deck(corner, [TIMING_CODE], [], HIGH, TIMING_STOP, [_node(probe) for probe in probes], "timing.txt",
+                f"delay_core edge timing at code {TIMING_CODE}")
+    path = spicerun.run(name, text, folder, minutes=10)
+    data = waveform.read_wrdata(path / "timing.txt")
+    crossings = _crossings(data, probes, corner["vdd"])
+    return timing_from_crossings(crossings, source_edge(0, "rise"), source_edge(0, "fall"))
+
+
+# one run over part of the order
+def run_codes(corner, folder, order, timing, name):
+    """Rise and fall delay of every code in `order`, which must already be a valid sequence."""
+    vdd = corner["vdd"]
+    low = low_time(order, timing)
+    changes = schedule(order, timing, low)
+    stages = sorted({stage for _, _, kind, stage in changes if kind == "coarse"})
+    probes = ["in", "out", "early", "late"]
+    for stage in stages:
+        probes += [f"fwd{stage}", f"ret{stage}"] if stage > 0 else []
+    last = len(order) - 1
+    tstop = source_edge(last, "fall", low) + timing.source_to_input("fall") + timing.out("fall", order[-1]) + 100e-12
+    text = deck(corner, order, changes, low, tstop, [_node(probe) for probe in probes], "sweep.txt",
+                f"delay_core at {len(order)} codes, {order[0]} down to {order[-1]}")
+    path = spicerun.run(name, text, folder, minutes=max(10, len(order) // 4))
+    data = waveform.read_wrdata(path / "sweep.txt")
+    crossings = _crossings(data, probes, vdd)
+    check_changes(crossings, order, changes, timing, low)
+    return delays_from_crossings(data["time"], data["v(in)"], data["v(out)"], vdd, order, timing)
+
+
+def check_changes(crossings, order, changes, timing, low):
+    """Every control change must fall where the stage it moves is quiet, after the last edge of the old
+    code has left that stage, so that no edge saw a control move under it."""
+    for moment, period, kind, stage in changes:
+        old = order[period]
+        fall_in = source_edge(period, "fall", low) + timing.source_to_input("fall")
+        if kind == "coarse":
+            due = {("in" if stage == 0 else f"fwd{stage}"): timing.forward("fall", stage),
+                   ("early" if stage == 0 else f"ret{stage}"): timing.returned("fall", old, stage)}
+            settle = COARSE_SETTLE
+        else:
+            due = {"early": timing.early("fall", old), "late": timing.late("fall", old),
+                   "out": timing.out("fall", old)}
+            settle = FINE_SETTLE
+        for node, expected in due.items():
+            times = np.asarray(crossings[node])
+            before = times[(times >= fall_in + expected - TOLERANCE) & (times < moment - QUIET_BEFORE)]
+            inside = times[(times >= moment - QUIET_BEFORE) & (times <= moment + settle)]
+            if len(before) != 1 or len(inside):
+                raise spicerun.SimulationError(
+                    f"code {old} to {order[period + 1]}: {kind} change at {moment * 1e12:.1f} ps is not clear "
+                    f"of the edges at {node} ({len(before)} edge(s) before it, {len(inside)} inside)")
+
+
+def delays_from_crossings(t, v_in, v_out, vdd, order, timing):
+    """{code: (rise_s, fall_s)} from the input and output of a run that held each code for one period.
+
+    The line settles from power-up in a ripple that runs ahead of the first edge, so output crossings
+    earlier than SETTLED before the first edge is due are left out. After that the k-th rising (falling)
+    output crossing belongs to the k-th rising (falling) input crossing, and each must lie within
+    TOLERANCE of the expected delay, so that a lost or extra edge fails the run.
+    """
+    count = len(order)
+    inputs = {edge: waveform.crossings(t, v_in, vdd / 2, edge) for edge in ("rise", "fall")}
+    if not len(inputs["rise"]) or not len(inputs["fall"]) or inputs["fall"][0] < inputs["rise"][0]:
+        raise spicerun.SimulationError("the input does not start with a rising edge")
+    start = inputs["rise"][0] + timing.out("rise", order[0]) - SETTLED
+    edges = {}
+    for edge in ("rise", "fall"):
+        outputs = waveform.crossings(t, v_out, vdd / 2, edge)
+        outputs = outputs[outputs > start]
+        if len(inputs[edge]) < count or len(outputs) < count:
+            raise spicerun.SimulationError(f"{len(inputs[edge])} {edge} edges in and {len(outputs)} out for "
+                                           f"{count} codes")
+        delays = outputs[:count] - inputs[edge][:count]
+        for index, code in enumerate(order):
+            expected = timing.out(edge, code)
+            if abs(delays[index] - expected) > TOLERANCE + 0.1 * expected:
+                raise spicerun.SimulationError(
+                    f"code {code}: {edge} delay {delays[index] * 1e12:.1f} ps, expected about "
+                    f"{expected * 1e12:.1f} ps, so an edge was lost or added")
+        edges[edge] = delays
+    return {code: (float(edges["rise"][index]), float(edges["fall"][index])) for index, code in enumerate(order)}
+
+
+def _measure(corner, folder, codes, name):
+    order = sequence(codes)
+    timing = measure_timing(corner, folder, f"{name}_timing")
+    measured = {}
+    start = 0
+    part = 0
+    while start < len(order):
+        piece = order[start:start + CODES_PER_RUN]
+        measured.update(run_codes(corner, folder, piece, timing, f"{name}_{part}"))
+        start += len(piece)
+        part += 1
+    return measured
+
+
+def sweep(corner, folder, codes, name="sweep"):
+    """Rise and fall delay of delay_core at each code, in seconds, as {code: (rise_s, fall_s)}.
+
+    The delay runs from the 50% crossing at the core's input to the 50% crossing at its output. The
+    input comes from a ck_buf fed by a 4 GHz strobe behind SOURCE_OHMS, and the output carries
+    the register's clock gate and the ck_split of rx_bit. Controls are static levels behind
+    CONTROL_OHMS on the core's ports, past the register. Every code is held for one strobe period and
+    measured on both of its edges, and the controls move between periods where no edge is inside the
+    stage that changes, as the register does in the slice.
+    """
+    wanted = {_check_code(code) for code in codes}
+    measured = _measure(corner, folder, wanted, name)
+    return {code: measured[code] for code in sorted(wanted)}
+
+
+def table_codes(segment=TABLE_SEGMENT):
+    return sorted({coarse * SEGMENT for coarse in range(STAGES)} | {segment * SEGMENT + fine for fine in range(SEGMENT)})
+
+
+def build_table(rise, segment=TABLE_SEGMENT):
+    """1024 rising-edge delays above code 0 from the coarse codes and one full segment.
+
+    rise maps code to rising delay and must hold every coarse code and every code of `segment`. Each
+    segment takes the measured segment's shape, as a share of its own coarse step, on its own coarse
+    step. The last segment has no coarse code above it, so it takes the step below it.
+    """
+    needed = table_codes(segment)
+    missing = [code for code in needed if code not in rise]
+    if missing:
+        raise ValueError(f"codes {missing[:8]} are missing from the measured delays")
+    if not 0 <= segment < STAGES - 1:
+        raise ValueError(f"segment {segment} has no coarse code above it")
+    values = {code: float(rise[code]) for code in needed}
+    bad = [code for code, value in values.items() if not np.isfinite(value)]
+    if bad:
+        raise ValueError(f"delay at code {bad[0]} is not finite")
+
+    coarse = np.array([values[stage * SEGMENT] for stage in range(STAGES)])
+    steps = np.diff(coarse)
+    steps = np.append(steps, steps[-1])
+    base = segment * SEGMENT
+    span = values[base + SEGMENT] - values[base]
+    if span <= 0:
+        raise ValueError(f"coarse step of segment {segment} is {span * 1e12:.2f} ps, so it has no shape")
+    shape = np.array([(values[base + fine] - values[base]) / span for fine in range(SEGMENT)])
+
+    table = (coarse[:, None] + steps[:, None] * shape[None, :]).reshape(-1)
+    return table - values[0]
+
+
+def code_table(corner, folder, name="table"):
+    """Rising-edge delay of delay_core above code 0 at all 1024 codes, and the codes really simulated.
+
+    Measured on transistors: every coarse code (c*32) and every code of segment TABLE_SEGMENT
+    (codes 416 to 447), as in sweep(). Interpolated: the other 31 codes of each segment, which take the
+    measured segment's shape as a share of the coarse step and scale it to their own coarse step. The
+    last segment (992 to 1023) uses the step from 960 to 992. Returns (table, measured), where table
+    is a numpy array of 1024 delays in seconds and measured is {code: (rise_s, fall_s)} of every code
+    simulated, as absolute delays.
+    """
+    measured = _measure(corner, folder, table_codes(), name)
+    table = build_table({code: rise for code, (rise, _) in measured.items()})
+    return table, measured

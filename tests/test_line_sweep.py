@@ -1,0 +1,264 @@
+import numpy as np
+import pytest
+
+from benches import line_sweep, spicerun
+
+PS = 1e-12
+
+
+def linear_line(zero=60 * PS, coarse_step=20 * PS):
+    """Rising delays of a line whose every code adds coarse_step / 32."""
+    return {code: zero + code * coarse_step / 32 for code in range(1024)}
+
+
+# sweep order
+def test_sequence_runs_lowest_first_and_fills_coarse_gaps():
+    order = line_sweep.sequence([130, 5, 0, 97])
+    assert order == [0, 5, 32, 64, 97, 130]
+
+
+def test_sequence_moves_one_coarse_stage_at_most():
+    order = line_sweep.sequence([1023, 0])
+    assert order[0] == 0 and order[-1] == 1023
+    assert all(abs((a >> 5) - (b >> 5)) <= 1 for a, b in zip(order, order[1:]))
+
+
+@pytest.mark.parametrize("codes", [[], [1024], [-1], [3.0], [True]])
+def test_sequence_rejects_bad_codes(codes):
+    with pytest.raises(ValueError):
+        line_sweep.sequence(codes)
+
+
+def test_levels_follow_the_code_map():
+    lines = line_sweep.levels(32 * 3 + 16 + 5)
+    assert [lines[f"pass{stage}"] for stage in range(5)] == [1, 1, 1, 0, 0]
+    assert lines["fsel_q"] == 1
+    assert [lines[f"f{leg}_q"] for leg in range(7)] == [1, 1, 1, 1, 1, 0, 0]
+    assert "pass31" not in lines
+
+
+# table from coarse codes and one segment
+def test_table_of_a_linear_line_is_linear():
+    rise = linear_line()
+    table = line_sweep.build_table({code: rise[code] for code in line_sweep.table_codes()})
+    assert table.shape == (1024,)
+    assert table[0] == 0
+    assert table[1023] == pytest.approx(1023 * 20 * PS / 32, abs=1e-18)
+    assert np.allclose(np.diff(table), 20 * PS / 32, atol=1e-18)
+
+
+def test_table_scales_the_segment_shape_to_each_coarse_step():
+    # coarse steps of 20 ps, then 30 ps from code 64; the measured segment has all of its
+    # step in the upper half
+    rise = {coarse * 32: coarse * 20 * PS for coarse in range(3)}
+    rise.update({coarse * 32: 40 * PS + (coarse - 2) * 30 * PS for coarse in range(3, 32)})
+    base = line_sweep.TABLE_SEGMENT * 32
+    for fine in range(1, 32):
+        rise[base + fine] = rise[base] + (0 if fine < 16 else 30 * PS * (fine - 15) / 17)
+    table = line_sweep.build_table(rise)
+    assert table[16] == pytest.approx(20 * PS / 17, rel=1e-9)
+    assert table[64 + 16] == pytest.approx(40 * PS + 30 * PS / 17, rel=1e-9)
+    assert table[15] == pytest.approx(0, abs=1e-18)
+    # last segment takes the step below it
+    assert table[992 + 31] == pytest.approx(rise[992] + 30 * PS * 16 / 17, rel=1e-9)
+
+
+def test_table_is_relative_to_code_zero():
+    rise = linear_line(zero=100 * PS)
+    table = line_sweep.build_table({code: rise[code] for code in line_sweep.table_codes()})
+    assert table[32] == pytest.approx(20 * PS, rel=1e-9)
+
+
+def test_table_fails_on_a_missing_or_garbled_code():
+    rise = linear_line()
+    partial = {code: rise[code] for code in line_sweep.table_codes() if code != 64}
+    with pytest.raises(ValueError):
+        line_sweep.build_table(partial)
+    garbled = {code: rise[code] for code in line_sweep.table_codes()}
+    garbled[line_sweep.TABLE_SEGMENT * 32 + 3] = float("nan")
+    with pytest.raises(ValueError):
+        line_sweep.build_table(garbled)
+
+
+def test_table_fails_on_a_segment_without_a_coarse_step():
+    rise = linear_line()
+    base = line_sweep.TABLE_SEGMENT * 32
+    rise[base + 32] = rise[base]
+    with pytest.raises(ValueError):
+        line_sweep.build_table({code: rise[code] for code in line_sweep.table_codes()})
+
+
+# timing run
+def chain_crossings(start, forward, turn, back, early_extra, late, mix, stages=4):
+    """Crossings of the probed nodes for one edge entering at `start`."""
+    times = {"in": start}
+    for stage in range(1, stages + 1):
+        times[f"fwd{stage}"] = start + forward * stage
+    times[f"ret{stages}"] = times[f"fwd{stages}"] + turn
+    for stage in range(stages - 1, 0, -1):
+        times[f"ret{stage}"] = times[f"ret{stage + 1}"] + back
+    times["early"] = times["ret1"] + back + early_extra
+    times["late"] = times["early"] + late
+    times["out"] = times["early"] + mix
+    return times
+
+
+def timing_crossings(rise_start=300 * PS, fall_start=425 * PS, mix=30 * PS):
+    rise = chain_crossings(rise_start, 10 * PS, 16 * PS, 8 * PS, 4 * PS, 20 * PS, mix)
+    fall = chain_crossings(fall_start, 11 * PS, 18 * PS, 9 * PS, 6 * PS, 21 * PS, mix + 2 * PS)
+    return {name: sorted([rise[name], fall[name]]) for name in rise}
+
+
+def test_timing_reads_stage_delays_and_predicts_other_codes():
+    source_rise, source_fall = 280 * PS, 405 * PS
+    timing = line_sweep.timing_from_crossings(timing_crossings(), source_rise, source_fall)
+    assert timing.source_to_input("rise") == pytest.approx(20 * PS)
+    assert timing.forward("rise", 7) == pytest.approx(70 * PS)
+    assert timing.forward("fall", 7) == pytest.approx(77 * PS)
+    # code 0 turns at the first stage: turn, then the early extra and the interpolator
+    assert timing.out("rise", 0) == pytest.approx(16 * PS + 4 * PS + 30 * PS)
+    # each coarse step adds a forward and a return stage
+    assert timing.out("rise", 64) - timing.out("rise", 32) == pytest.approx(18 * PS)
+    assert timing.out("rise", 16) - timing.out("rise", 0) == pytest.approx(10 * PS)
+    assert timing.returned("fall", 96, 1) == pytest.approx(33 * PS + 18 * PS + 2 * 9 * PS)
+
+
+def test_timing_fails_when_an_edge_does_not_arrive():
+    crossings = timing_crossings()
+    crossings["ret2"] = crossings["ret2"][:1]
+    with pytest.raises(spicerun.SimulationError):
+        line_sweep.timing_from_crossings(crossings, 280 * PS, 405 * PS)
+
+
+def test_timing_fails_on_a_negative_stage_delay():
+    crossings = timing_crossings()
+    crossings["fwd4"] = [moment - 40 * PS for moment in crossings["fwd4"]]
+    with pytest.raises(spicerun.SimulationError):
+        line_sweep.timing_from_crossings(crossings, 280 * PS, 405 * PS)
+
+
+def test_an_edge_never_returns_from_a_stage_it_did_not_reach():
+    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    with pytest.raises(ValueError):
+        timing.returned("rise", 64, 3)
+
+
+# schedule of control changes
+def test_schedule_places_changes_after_the_old_code_and_before_the_new():
+    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    order = [64, 95, 96, 97]
+    low = line_sweep.low_time(order, timing)
+    changes = line_sweep.schedule(order, timing, low)
+    kinds = [(period, kind, stage) for _, period, kind, stage in changes]
+    assert kinds == [(0, "fine", None), (1, "coarse", 2), (1, "fine", None), (2, "fine", None)]
+    for moment, period, kind, stage in changes:
+        fall_in = line_sweep.source_edge(period, "fall", low) + timing.source_to_input("fall")
+        rise_in = line_sweep.source_edge(period + 1, "rise", low) + timing.source_to_input("rise")
+        if kind == "fine":
+            assert moment > fall_in + timing.out("fall", order[period])
+            assert moment + line_sweep.FINE_SETTLE <= rise_in + timing.early("rise", order[period + 1])
+        else:
+            assert moment > fall_in + timing.returned("fall", order[period], stage)
+            assert moment + line_sweep.COARSE_SETTLE <= rise_in + timing.forward("rise", stage)
+
+
+def test_low_phase_grows_with_the_interpolator_delay():
+    fast = line_sweep.timing_from_crossings(timing_crossings(mix=30 * PS), 280 * PS, 405 * PS)
+    slow = line_sweep.timing_from_crossings(timing_crossings(mix=110 * PS), 280 * PS, 405 * PS)
+    order = [95, 96]
+    assert line_sweep.low_time(order, fast) == pytest.approx(line_sweep.HIGH)
+    low = line_sweep.low_time(order, slow)
+    assert low > line_sweep.HIGH
+    line_sweep.schedule(order, slow, low)
+    with pytest.raises(spicerun.SimulationError):
+        line_sweep.schedule(order, slow, line_sweep.HIGH)
+
+
+def test_control_sources_step_at_the_scheduled_times():
+    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    order = [31, 32, 33]
+    changes = line_sweep.schedule(order, timing, line_sweep.low_time(order, timing))
+    lines = line_sweep.control_sources(order, changes, 0.7)
+    pass0 = next(line for line in lines if line.startswith("vc_pass0 "))
+    values = [float(word) for word in pass0.split("pwl(")[1].rstrip(")").split()]
+    coarse_moment = next(moment for moment, _, kind, _ in changes if kind == "coarse")
+    assert values[1::2] == [0, 0, 0, 0.7]
+    assert values[4] == pytest.approx(coarse_moment, abs=1e-16)
+    f0 = next(line for line in lines if line.startswith("vc_f0_q "))
+    values = [float(word) for word in f0.split("pwl(")[1].rstrip(")").split()]
+    assert values[1::2] == [0, 0.7, 0.7, 0, 0, 0.7]
+
+
+# delays from the waveforms
+def square(t, edges, vdd, slope=10 * PS):
+    """A waveform that starts low and toggles at each of `edges` with a linear ramp."""
+    v = np.zeros_like(t)
+    level = 0
+    for moment in edges:
+        target = vdd - level
+        ramp = np.clip((t - moment) / slope + 0.5, 0, 1)
+        v = np.where(t >= moment - slope / 2, level + (target - level) * ramp, v)
+        level = target
+    return v
+
+
+def fake_run(order, timing, shift=None):
+    vdd = 0.7
+    t = np.arange(0, 3e-9, 0.25 * PS)
+    ins, outs = [], []
+    for period, code in enumerate(order):
+        for edge in ("rise", "fall"):
+            entered = line_sweep.source_edge(period, edge) + timing.source_to_input(edge)
+            ins.append(entered)
+            delay = timing.out(edge, code) + (shift or {}).get((code, edge), 0.0)
+            outs.append(entered + delay)
+    return t, square(t, ins, vdd), square(t, sorted(outs), vdd), vdd
+
+
+def test_delays_pair_each_output_edge_with_its_input_edge():
+    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    order = [160, 199, 200]
+    shift = {(199, "rise"): 3 * PS, (160, "fall"): -2 * PS}
+    t, v_in, v_out, vdd = fake_run(order, timing, shift)
+    delays = line_sweep.delays_from_crossings(t, v_in, v_out, vdd, order, timing)
+    assert set(delays) == set(order)
+    for code in order:
+        for index, edge in enumerate(("rise", "fall")):
+            expected = timing.out(edge, code) + shift.get((code, edge), 0.0)
+            assert delays[code][index] == pytest.approx(expected, abs=0.05 * PS)
+
+
+def test_delays_fail_on_a_lost_edge():
+    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    order = [160, 199, 200]
+    t, v_in, v_out, vdd = fake_run(order, timing)
+    # the output misses the first pulse
+    v_out[t < line_sweep.source_edge(1, "rise")] = 0
+    with pytest.raises(spicerun.SimulationError):
+        line_sweep.delays_from_crossings(t, v_in, v_out, vdd, order, timing)
+
+
+def test_delays_fail_when_the_output_is_far_from_the_expected_delay():
+    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    order = [160, 199, 200]
+    t, v_in, v_out, vdd = fake_run(order, timing, {(199, "rise"): 80 * PS})
+    with pytest.raises(spicerun.SimulationError):
+        line_sweep.delays_from_crossings(t, v_in, v_out, vdd, order, timing)
+
+
+def test_change_check_catches_an_edge_under_a_control_change():
+    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    order = [96, 97]
+    low = line_sweep.low_time(order, timing)
+    changes = line_sweep.schedule(order, timing, low)
+    moment = changes[0][0]
+    fall_in = line_sweep.source_edge(0, "fall", low) + timing.source_to_input("fall")
+    good = {"early": [fall_in + timing.early("fall", 96)], "late": [fall_in + timing.late("fall", 96)],
+            "out": [fall_in + timing.out("fall", 96)]}
+    line_sweep.check_changes(good, order, changes, timing, low)
+    late_edge = dict(good, out=[moment + 2 * PS])
+    with pytest.raises(spicerun.SimulationError):
+        line_sweep.check_changes(late_edge, order, changes, timing, low)
+    missing = dict(good, late=[])
+    with pytest.raises(spicerun.SimulationError):
+        line_sweep.check_changes(missing, order, changes, timing, low)
