@@ -25,14 +25,13 @@ module code_dec #(
     output logic [PINS-1:0]   slave_load
 );
 
+    // thermometer codes, so that one code step moves one wire
     function automatic logic [31:0] coarse_lines(input logic [4:0] coarse);
-        for (int stage = 0; stage < 32; stage++)
-            coarse_lines[stage] = stage < int'(coarse);
+        return (32'd1 << coarse) - 32'd1;
     endfunction
 
     function automatic logic [15:0] fine_lines(input logic [3:0] fine);
-        for (int leg = 0; leg < 16; leg++)
-            fine_lines[leg] = leg < int'(fine);
+        return (16'd1 << fine) - 16'd1;
     endfunction
 
     // master controls

@@ -4,9 +4,8 @@ module dbi_dec (
     output logic [255:0] data
 );
 
-    always_comb
-        for (int pin = 0; pin < 16; pin++)
-            for (int ui = 0; ui < 16; ui++)
-                data[16 * pin + ui] = pins[16 * pin + ui] ^ (enable & pins[16 * (16 + pin / 8) + ui]);
+    for (genvar pin = 0; pin < 16; pin++) begin : lane
+        assign data[16 * pin +: 16] = pins[16 * pin +: 16] ^ ({16{enable}} & pins[16 * (16 + pin / 8) +: 16]);
+    end
 
 endmodule

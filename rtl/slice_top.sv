@@ -1,7 +1,7 @@
 module slice_top #(
     parameter int PINS = 18,
     parameter logic [9:0] U_RESET = 10'd193,
-    parameter int LOCK_TIMEOUT = 2048,
+    parameter int LOCK_TIMEOUT = 1024,
     parameter logic [15:0] MARKER = 16'hb5a7
 ) (
     input  logic               ck1,
@@ -280,13 +280,21 @@ module slice_top #(
 
     dbi_dec decoder_dbi (.enable(dbi_enable), .pins(aligned_flat), .data(decoded));
 
+    // data stay valid after a failed retraining, whose pins are back on their old codes
+    logic trained;
+
     always_ff @(posedge ck or negedge rst_core_n)
         if (!rst_core_n) begin
+            trained  <= 1'b0;
             rx_data  <= '0;
             rx_valid <= 1'b0;
         end else begin
+            if (!dll_enable)
+                trained <= 1'b0;
+            else if (train_done && !train_busy && !(|train_fail))
+                trained <= 1'b1;
             rx_data  <= decoded;
-            rx_valid <= train_done && !train_busy && !(|train_fail) && master_valid;
+            rx_valid <= trained && !train_busy && master_valid;
         end
 
 endmodule

@@ -379,7 +379,9 @@ module train #(
                     default: ;
                 endcase
 
-                if (phase == REFIND) begin
+                // the slip search starts from zero, set only once the edges are found because a new slip
+                // breaks the stream that the checker follows
+                if (phase == REFIND && &finished) begin
                     align_wait  <= '0;
                     align_watch <= '0;
                     if (!fail[pin])

@@ -28,22 +28,25 @@ def build(folder):
 
     runner = get_runner("icarus")
     runner.build(sources=SOURCES, hdl_toplevel="slice_tb", build_dir=folder, timescale=("1ns", "1ps"),
-                 log_file=Path(folder) / "build.log")
-    return runner
+                 log_file=Path(folder) / "build.log", always=True)
 
 
-def run(runner, folder, scenario_path, result_path, name="scenario"):
-    """Run one scenario file; return the result. Raises SimulationError on any failure."""
+def run(folder, scenario_path, result_path, name="scenario"):
+    """Run one scenario file on a build; return the result. Raises SimulationError on any failure."""
+    from cocotb_tools.runner import get_runner
+
     test_dir = Path(folder) / name
     test_dir.mkdir(parents=True, exist_ok=True)
     result_path = Path(result_path).resolve()
     result_path.unlink(missing_ok=True)
     environment = {"SCENARIO_FILE": str(Path(scenario_path).resolve()), "RESULT_FILE": str(result_path),
                    "PYTHONPATH": str(HERE) + os.pathsep + os.environ.get("PYTHONPATH", "")}
+    # a runner a run, because a runner keeps the state of its last run
+    runner = get_runner("icarus")
     try:
-        xml = runner.test(test_module="scenario_bench", hdl_toplevel="slice_tb", testcase="scenario",
-                          extra_env=environment, build_dir=folder, test_dir=test_dir, seed=1,
-                          timescale=("1ns", "1ps"), log_file=test_dir / "sim.log")
+        xml = runner.test(test_module="scenario_bench", hdl_toplevel="slice_tb", hdl_toplevel_lang="verilog",
+                          testcase="scenario", extra_env=environment, build_dir=folder, test_dir=test_dir, seed=1,
+                          timescale=("1ns", "1ps"), log_file=test_dir / "sim.log", results_xml="results.xml")
     except Exception as error:  # the runner raises on a simulator that exits badly
         raise SimulationError(f"{name}: simulation failed: {error}") from error
     failures = [case for case in ElementTree.parse(xml).iter("testcase")
@@ -69,8 +72,8 @@ def main(argv=None):
         return 2
     folder = arguments.build or Path(tempfile.mkdtemp(prefix="slice_logic_"))
     try:
-        runner = build(folder.resolve())
-        run(runner, folder.resolve(), arguments.scenario, arguments.result)
+        build(folder.resolve())
+        run(folder.resolve(), arguments.scenario, arguments.result)
     except SimulationError as error:
         print(error, file=sys.stderr)
         return 1

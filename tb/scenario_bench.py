@@ -16,7 +16,7 @@ DLL_ENABLE, AUTO_TRAIN, DBI_ENABLE, SEND_PRBS = 1, 2, 4, 32
 TRAIN_START, RETRAIN_GRANT, ERROR_CLEAR, RESYNC = 1, 2, 4, 8
 PRBS_SELECT = {7: 0, 15: 1, 31: 2}
 REFIND = 4
-LOCK_WAIT_NS = 6000
+LOCK_WAIT_NS = 3000
 TRAIN_WAIT_NS = 14000
 
 
@@ -121,33 +121,37 @@ async def traffic(dut, words, enabled, seed):
     return False, None, faults
 
 
-async def count_injected(dut, injections, prbs):
-    """Inject single-bit errors and read the checkers; returns a list of (pin, injected, counted, others)."""
+async def count_injected(dut, request):
+    """Inject single-bit errors on one pin under each polynomial and read every checker back."""
     outcome = []
     control = await read_register(dut, CONTROL)
-    await write_register(dut, CONTROL, (control & ~(3 << 3)) | SEND_PRBS | (PRBS_SELECT[prbs] << 3))
-    for _ in range(8):
-        await RisingEdge(dut.ck)
-    await write_register(dut, COMMAND, RESYNC)
-    for _ in range(16):
-        await RisingEdge(dut.ck)
-    await write_register(dut, COMMAND, ERROR_CLEAR)
-    for entry in injections:
-        for count in range(entry["count"]):
-            dut.inject_pin.value = entry["pin"]
+    for prbs in request.get("polys", [7, 15, 31]):
+        await write_register(dut, CONTROL, (control & ~(3 << 3)) | SEND_PRBS | (PRBS_SELECT[prbs] << 3))
+        for _ in range(8):
+            await RisingEdge(dut.ck)
+        await write_register(dut, COMMAND, RESYNC)
+        for _ in range(16):
+            await RisingEdge(dut.ck)
+        await write_register(dut, COMMAND, ERROR_CLEAR)
+        for count in range(request["count"]):
+            dut.inject_pin.value = request["pin"]
             dut.inject_bit.value = count % 8
             dut.inject_request.value = 1 - int(dut.inject_request.value)
             for _ in range(24):
                 await RisingEdge(dut.ck)
-    for _ in range(16):
-        await RisingEdge(dut.ck)
-    synced = await read_register(dut, SYNCED)
-    counts = [await read_register(dut, PIN_ERRORS + pin) for pin in range(line_model.PINS)]
-    for entry in injections:
-        others = sum(count for pin, count in enumerate(counts) if pin != entry["pin"])
-        outcome.append({"pin": entry["pin"], "injected": entry["count"], "counted": counts[entry["pin"]],
-                        "other_pins": others, "synced": synced == (1 << line_model.PINS) - 1})
+        for _ in range(16):
+            await RisingEdge(dut.ck)
+        await FallingEdge(dut.ck)
+        synced = await read_register(dut, SYNCED)
+        counts = [await read_register(dut, PIN_ERRORS + pin) for pin in range(line_model.PINS)]
+        outcome.append({"prbs": prbs, "pin": request["pin"], "injected": request["count"],
+                        "counted": counts[request["pin"]],
+                        "other_pins": sum(count for pin, count in enumerate(counts) if pin != request["pin"]),
+                        "synced": synced == (1 << line_model.PINS) - 1})
     await write_register(dut, CONTROL, control)
+    for _ in range(8):
+        await RisingEdge(dut.ck)
+    await FallingEdge(dut.ck)
     return outcome
 
 
@@ -249,10 +253,15 @@ async def run(dut, scenario):
             await FallingEdge(dut.ck)
         else:
             await write_register(dut, COMMAND, RETRAIN_GRANT)
-            started = dut.top.train_busy.value == 1
+            started = False
+            for _ in range(8):
+                started = started or dut.top.train_busy.value == 1
+                await RisingEdge(dut.ck)
             if "close_pin" in event:
-                await First(RisingEdge(dut.top.trainer.phase[2]), Timer(TRAIN_WAIT_NS, "ns"))
-                while int(dut.top.trainer.phase.value) != REFIND and dut.top.train_busy.value == 1:
+                # shut the pin's eye once the one-UI moves are done and the edges are searched again
+                for _ in range(TRAIN_WAIT_NS // 2):
+                    if int(dut.top.trainer.phase.value) == REFIND or dut.top.train_busy.value == 0:
+                        break
                     await RisingEdge(dut.ck)
                 result["closed_in_phase"] = int(dut.top.trainer.phase.value)
                 load_model(dut, line_model.closed(model, event["close_pin"]))
@@ -275,7 +284,7 @@ async def run(dut, scenario):
         result["stages"][name] = stage
 
     if scenario.get("prbs_inject"):
-        result["prbs_counts"] = await count_injected(dut, scenario["prbs_inject"], prbs)
+        result["prbs_counts"] = await count_injected(dut, scenario["prbs_inject"])
     if scenario.get("register_check"):
         result["register_misses"] = await register_checks(dut)
 

@@ -5,7 +5,7 @@ module slice_tb;
     localparam int PINS = 18;
 
     logic ck1 = 1'b0, ck = 1'b0, ck_dll = 1'b0, wck = 1'b0;
-    logic rst_n = 1'b0;
+    logic rst_n = 1'b1;
     logic strobe_running = 1'b1;
 
     // ck1 and the core clock rise together; wck trails ck1
@@ -56,12 +56,7 @@ module slice_tb;
     end
 
     function automatic logic [9:0] line_code(input logic [31:0] csel, input logic fsel, input logic [15:0] f);
-        int coarse, fine;
-        coarse = 0;
-        fine = 0;
-        for (int i = 0; i < 32; i++) coarse += csel[i];
-        for (int i = 0; i < 16; i++) fine += f[i];
-        return 10'(coarse * 32 + fsel * 16 + fine);
+        return 10'($countones(csel) * 32 + fsel * 16 + $countones(f));
     endfunction
 
     // detector: the master line takes its controls one cycle late, the detector answers one cycle later
@@ -85,7 +80,8 @@ module slice_tb;
         noise <= {noise[30:0], noise[31] ^ noise[21] ^ noise[1] ^ noise[0]};
         for (int pin = 0; pin < PINS; pin++) begin
             sent[pin]      <= {tx_word[8 * pin +: 8], sent[pin][63:8]};
-            pin_code[pin]  <= line_code(slave_csel[32 * pin +: 32], slave_fsel[pin], slave_f[16 * pin +: 16]);
+            if (slave_load[pin])
+                pin_code[pin] <= line_code(slave_csel[32 * pin +: 32], slave_fsel[pin], slave_f[16 * pin +: 16]);
             pin_state[pin] <= pin_model[pin * 1024 + pin_code[pin]];
         end
     end
@@ -115,10 +111,11 @@ module slice_tb;
         for (int pin = 0; pin < PINS; pin++) begin
             slave_last[pin] = '0;
             slave_step[pin] = '0;
+            pin_code[pin]   = '0;
         end
 
     always @(posedge ck) begin
-        for (int pin = 0; pin < PINS; pin++) begin
+        for (int pin = 0; pin < PINS; pin++) if (slave_load[pin]) begin
             logic [9:0] now, change;
             now = line_code(slave_csel[32 * pin +: 32], slave_fsel[pin], slave_f[16 * pin +: 16]);
             change = now > slave_last[pin] ? now - slave_last[pin] : slave_last[pin] - now;

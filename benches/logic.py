@@ -1,0 +1,327 @@
+#!/usr/bin/env python3
+"""Self-checking bench of the logic: slice_top in Icarus, closed around the line and detector model."""
+
+import json
+import math
+import os
+import random
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+
+import line_model  # noqa: E402
+import run_scenario  # noqa: E402
+
+PERIOD = 250.0
+UI = 125.0
+LOCK_TIMEOUT = 1024
+TRAIN_LIMIT = 5000
+CENTRE_LIMIT = 6.0
+DRIFT_LIMIT = 3.0
+WORKERS = 2
+
+# corners as the first lane measured them: mean fine step, lock code and fraction, untracked strobe path
+CORNERS = {
+    "ss": {"step": 0.9, "lock": 278, "fraction": 0.4, "untracked": 165.0},
+    "tt": {"step": 0.6, "lock": 420, "fraction": 0.3, "untracked": 116.0},
+    "ff": {"step": 0.4, "lock": 620, "fraction": 0.5, "untracked": 84.0},
+}
+
+
+def table(corner, **changes):
+    spec = CORNERS[corner]
+    return line_model.line_table(spec["step"], spec["lock"], spec["fraction"], PERIOD, **changes)
+
+
+def scenario(corner="ss", seed=1, dead_zone_codes=1.5, untracked=None, lines=None, eye=90.0, slips=None, **extra):
+    spec = CORNERS[corner]
+    lines = lines or table(corner)
+    untracked = spec["untracked"] if untracked is None else untracked
+    generator = random.Random(seed)
+    skews = [round(generator.uniform(-40.0, 40.0), 2) for _ in range(line_model.PINS)]
+    slips = slips or [generator.randrange(16) for _ in range(line_model.PINS)]
+    pins = [{"skew_ps": skew, "eye_width_ps": eye, "word_slip": slip, "dbi": pin in line_model.BUS_INVERSION_PINS}
+            for pin, (skew, slip) in enumerate(zip(skews, slips))]
+    result = {"period_ps": PERIOD, "ui_ps": UI, "master_table_ps": lines, "replica_mismatch_ps": 0.0,
+              "dead_zone_ps": dead_zone_codes * spec["step"], "untracked_ps": untracked,
+              "u_codes": round(untracked / spec["step"]), "strobe_running": True, "pins": pins}
+    result.update(extra)
+    return result
+
+
+def first_eye_moves(model, pin, master):
+    """Whether training's sweep from code 0 finds this pin's first whole eye outside the middle UI."""
+    quarter, ui = (master + 2) // 4, (master + 1) // 2
+    outside = [line_model.pin_state(model, pin, code)[0] for code in range(master + 1)]
+    for left in range(1, master + 1):
+        if outside[left - 1] and not outside[left]:
+            right = left
+            while right + 1 <= master and not outside[right + 1]:
+                right += 1
+            if right < master:
+                centre = (left + right + 1) // 2
+                return centre < quarter or centre >= quarter + ui
+    return False
+
+
+# checks, each returning a list of misses
+def lock_misses(model, result, hold=True):
+    misses = []
+    if not result["locked"] or result["lock_failed"]:
+        return [f"no lock (locked {result['locked']}, failed {result['lock_failed']})"]
+    if result["lock_word_clocks"] is None or result["lock_word_clocks"] > LOCK_TIMEOUT:
+        misses.append(f"lock took {result['lock_word_clocks']} clocks")
+    code = result["master_code"]
+    lines = model["master_table_ps"]
+    allowed = max(line_model.step_ps(lines, code), line_model.step_ps(lines, max(code - 1, 0))) + model[
+        "dead_zone_ps"] / 2
+    if abs(line_model.lock_error_ps(model, code)) > allowed + 1e-9:
+        misses.append(f"locked {result['lock_error_ps']} ps from one period at code {code}")
+    if hold and result.get("master_moves_after_lock") != 0:
+        misses.append(f"master moved {result.get('master_moves_after_lock')} times after lock")
+    return misses
+
+
+def training_misses(model, result, stage="train", centre_limit=CENTRE_LIMIT):
+    misses = []
+    if not result["train_done"]:
+        return ["training did not finish"]
+    total = (result["lock_word_clocks"] or 0) + (result["train_word_clocks"] or 0)
+    if total > TRAIN_LIMIT:
+        misses.append(f"lock and training took {total} word clocks")
+    master = result["master_code"]
+    low, high = round(master / 4) - 1, round(3 * master / 4) + 1
+    entries = result["stages"][stage]["pins"]
+    for pin, entry in enumerate(entries):
+        if entry["failed"]:
+            misses.append(f"pin {pin} failed")
+        elif abs(entry["centre_error_ps"]) > centre_limit:
+            misses.append(f"pin {pin} {entry['centre_error_ps']} ps from its centre")
+        if stage == "train" and not low <= entry["code"] <= high:
+            misses.append(f"pin {pin} code {entry['code']} outside {low}..{high}")
+    if not result["stages"][stage]["aligned"]:
+        misses.append("received words not aligned to the sent words")
+    if result["stages"][stage]["inversion_faults"]:
+        misses.append(f"{result['stages'][stage]['inversion_faults']} bus-inversion choices not minimal")
+    return misses
+
+
+def step_misses(result):
+    misses = [f"pin {pin} moved {entry['largest_step']} codes in one update"
+              for pin, entry in enumerate(result.get("pins", [])) if entry["largest_step"] > 1]
+    if result.get("master_max_step_after_lock", 0) > 1:
+        misses.append(f"master moved {result['master_max_step_after_lock']} codes in one update after lock")
+    return misses
+
+
+# cases: each is a list of (scenario, check) pairs
+def case_dead_zone():
+    runs = []
+    for corner in ("ss", "ff"):
+        for codes in (0.5, 1.5, 3.0):
+            runs.append((scenario(corner, dead_zone_codes=codes, train=False, hold_ns=1000), lock_misses))
+    stepped = table("ss", step_at_lock_ps=4.0)
+    runs.append((scenario("ss", lines=stepped, dead_zone_codes=1.5, train=False, hold_ns=1000), lock_misses))
+    return runs
+
+
+def case_unreachable():
+    def failed_flag(model, result):
+        return [] if result["lock_failed"] and not result["locked"] else [
+            f"locked {result['locked']}, failure flag {result['lock_failed']}"]
+    short = [code * 0.19 for code in range(line_model.CODES)]
+    return [(scenario("tt", strobe_running=False, hold_ns=1000), failed_flag),
+            (scenario("tt", lines=short, hold_ns=1000), failed_flag)]
+
+
+def case_untracked_through_ui():
+    runs = []
+    for step in range(4):
+        runs.append((scenario("ss", seed=10 + step, untracked=165.0 + step * UI / 4), training_misses))
+    # a nominal centre at 12 ps: untracked 90.5 ps and a skew of +40 ps on pin 0
+    directed = scenario("ss", seed=14, untracked=90.5)
+    directed["pins"][0]["skew_ps"] = 40.0
+    runs.append((directed, training_misses))
+    return runs
+
+
+def case_drift():
+    def centres_hold(model, result):
+        misses = training_misses(model, result)
+        if "drift_0" not in result["stages"]:
+            return misses + ["no drift stage"]
+        before = result["stages"]["train"]["pins"]
+        after = result["stages"]["drift_0"]["pins"]
+        for pin, (old, new) in enumerate(zip(before, after)):
+            move = new["centre_error_ps"] - old["centre_error_ps"]
+            if abs(move) > DRIFT_LIMIT:
+                misses.append(f"pin {pin} centre moved {move:.2f} ps")
+        if result["stages"]["drift_0"]["master_code"] >= result["master_code"]:
+            misses.append("master did not follow the drift")
+        return misses + step_misses(result)
+    return [(scenario("ss", seed=21, events=[{"type": "drift", "factor": 1.045, "settle_ns": 3000}]), centres_hold)]
+
+
+def case_word_alignment():
+    slips = [(pin * 7) % 16 for pin in range(line_model.PINS)]
+    slips[16], slips[17] = 0, 15
+
+    def aligned(model, result):
+        misses = training_misses(model, result)
+        seen = {entry["slip"] for entry in result["stages"].get("train", {}).get("pins", [])}
+        if len(seen) < 4:
+            misses.append(f"only {len(seen)} different slips found")
+        return misses
+    return [(scenario("tt", seed=31, slips=slips, dbi=True, data_words=80), aligned)]
+
+
+def case_retrain_failure():
+    model = scenario("ss", seed=41)
+    drifted = line_model.scaled(line_model.check(model), 1.045)
+    master = CORNERS["ss"]["lock"]
+    relocked = min(range(line_model.CODES), key=lambda code: abs(line_model.lock_error_ps(drifted, code)))
+    moving = [pin for pin in range(line_model.PINS) if first_eye_moves(drifted, pin, relocked)]
+    closed = moving[0] if moving else 0
+    model["events"] = [{"type": "drift", "factor": 1.045, "settle_ns": 3000},
+                       {"type": "retrain", "close_pin": closed}]
+
+    def restored(model_checked, result):
+        misses = training_misses(model_checked, result)
+        stages = result["stages"]
+        if "retrain_1" not in stages:
+            return misses + ["no retraining stage"]
+        if not stages["drift_0"]["retrain_request"]:
+            misses.append("no retraining request after the drift")
+        if not all(result.get("retrain_started", [False])):
+            misses.append("retraining did not start on the grant")
+        if not moving:
+            misses.append("no pin moves one UI in the retraining, so the failure is not after a move")
+        drifted_pins, after = stages["drift_0"]["pins"], stages["retrain_1"]["pins"]
+        for pin, entry in enumerate(after):
+            if pin == closed:
+                if not entry["failed"]:
+                    misses.append(f"pin {pin} with its eye shut is not flagged")
+                if (entry["k"], entry["offset"]) != (drifted_pins[pin]["k"], drifted_pins[pin]["offset"]):
+                    misses.append(f"pin {pin} did not get its old k and offset back")
+                if abs(entry["code"] - drifted_pins[pin]["code"]) > 1:
+                    misses.append(f"pin {pin} at code {entry['code']}, {drifted_pins[pin]['code']} before")
+            elif entry["failed"] or abs(entry["centre_error_ps"]) > CENTRE_LIMIT:
+                misses.append(f"pin {pin} failed or {entry['centre_error_ps']} ps off after retraining")
+        if not stages["retrain_1"]["aligned"]:
+            misses.append("words not aligned after the failed retraining")
+        return misses + step_misses(result)
+    del master
+    return [(model, restored)]
+
+
+def case_opposite_edge():
+    return [(scenario("tt", replica_mismatch_ps=mismatch, train=False, hold_ns=1000), lock_misses)
+            for mismatch in (6.0, -6.0)]
+
+
+def case_bus_inversion():
+    def both_modes(model, result):
+        misses = training_misses(model, result)
+        if result["stages"]["train"]["latency_words"] is None:
+            misses.append("no traffic compared")
+        return misses
+    return [(scenario("ff", seed=51, dbi=True, data_words=120), both_modes),
+            (scenario("ff", seed=52, dbi=False, data_words=120), both_modes)]
+
+
+def case_prbs_counter():
+    def exact(model, result):
+        misses = []
+        counts = result.get("prbs_counts") or []
+        if len(counts) != 3:
+            return ["checker counts missing"]
+        for entry in counts:
+            if not entry["synced"]:
+                misses.append(f"PRBS{entry['prbs']} checkers not synchronised")
+            if entry["counted"] != entry["injected"] or entry["other_pins"] != 0:
+                misses.append(f"PRBS{entry['prbs']}: {entry['injected']} injected, {entry['counted']} counted, "
+                              f"{entry['other_pins']} on other pins")
+        return misses
+    return [(scenario("tt", seed=61, prbs_inject={"pin": 5, "count": 7, "polys": [7, 15, 31]}), exact)]
+
+
+def case_registers():
+    def clean(model, result):
+        misses = list(result.get("register_misses", ["register check did not run"]))
+        if not result.get("controls_match_codes"):
+            misses.append("slave control lines do not follow the code map")
+        return misses
+    return [(scenario("tt", seed=71, register_check=True), clean)]
+
+
+CASES = {
+    "dll_dead_zone": case_dead_zone,
+    "calibration_unreachable": case_unreachable,
+    "untracked_through_ui": case_untracked_through_ui,
+    "drift_after_training": case_drift,
+    "word_alignment": case_word_alignment,
+    "retrain_failure": case_retrain_failure,
+    "opposite_edge": case_opposite_edge,
+    "bus_inversion": case_bus_inversion,
+    "prbs_counter": case_prbs_counter,
+    "registers": case_registers,
+}
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+    run_scenario.build(folder / "sim")
+
+    jobs = []
+    for case, make in CASES.items():
+        for index, (model, check) in enumerate(make()):
+            name = f"{case}_{index}"
+            path = folder / f"{name}.json"
+            path.write_text(json.dumps(model) + "\n")
+            jobs.append((case, name, path, model, check))
+
+    def simulate(job):
+        case, name, path, model, check = job
+        result = run_scenario.run(folder / "sim", path, folder / f"{name}_result.json", name)
+        return check(line_model.check(model), result)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        outcomes = list(pool.map(simulate, jobs))
+
+    verdicts, unreachable = {}, 0
+    for (case, name, _path, _model, _check), misses in zip(jobs, outcomes):
+        verdicts.setdefault(case, []).extend(f"{name}: {miss}" for miss in misses)
+        if case == "calibration_unreachable" and not misses:
+            unreachable += 1
+    failures = sum(1 for misses in verdicts.values() if misses)
+    for case, misses in verdicts.items():
+        print(f"{case}: {'pass' if not misses else 'FAIL'}", file=sys.stderr)
+        for miss in misses:
+            print(f"  {miss}", file=sys.stderr)
+    (folder / "cases.json").write_text(json.dumps(verdicts, indent=1) + "\n")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures = {"failures": failures, "cases": len(verdicts), "unreachable_reported": unreachable,
+               "scenarios": len(jobs), "cpu_s": usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime,
+               "wall_s": time.time() - started}
+    # signoff prefixes each figure with the bench's name
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if not math.isfinite(figures["cpu_s"]):
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except run_scenario.SimulationError as error:
+        sys.exit(f"logic bench: {error}")
