@@ -28,3 +28,21 @@ test: all
 
 clean:
 	rm -rf build
+
+# logic: Verilator lint of every module, then the top read into Yosys
+RTL := $(sort $(wildcard rtl/*.sv))
+RTL_MODULES := $(basename $(notdir $(RTL)))
+
+.PHONY: rtl rtl-lint rtl-elaborate
+
+rtl: rtl-lint rtl-elaborate
+
+rtl-lint:
+	@for module in $(RTL_MODULES); do \
+		echo "verilator --lint-only -Wall $$module"; \
+		verilator --lint-only -Wall --top-module $$module $(RTL) || exit 1; \
+	done
+
+rtl-elaborate:
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL) --top slice_top; hierarchy -check -top slice_top; proc; check -assert; stat" > build/rtl/stat.txt

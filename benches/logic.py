@@ -150,21 +150,26 @@ def case_untracked_through_ui():
     return runs
 
 
+def drift_misses(model, result):
+    misses = training_misses(model, result)
+    if "drift_0" not in result["stages"]:
+        return misses + ["no drift stage"]
+    before = result["stages"]["train"]["pins"]
+    after = result["stages"]["drift_0"]["pins"]
+    for pin, (old, new) in enumerate(zip(before, after)):
+        move = new["centre_error_ps"] - old["centre_error_ps"]
+        if abs(move) > DRIFT_LIMIT:
+            misses.append(f"pin {pin} centre moved {move:.2f} ps")
+    if result["stages"]["drift_0"]["master_code"] >= result["master_code"]:
+        misses.append("master did not follow the drift")
+    return misses + step_misses(result)
+
+
 def case_drift():
-    def centres_hold(model, result):
-        misses = training_misses(model, result)
-        if "drift_0" not in result["stages"]:
-            return misses + ["no drift stage"]
-        before = result["stages"]["train"]["pins"]
-        after = result["stages"]["drift_0"]["pins"]
-        for pin, (old, new) in enumerate(zip(before, after)):
-            move = new["centre_error_ps"] - old["centre_error_ps"]
-            if abs(move) > DRIFT_LIMIT:
-                misses.append(f"pin {pin} centre moved {move:.2f} ps")
-        if result["stages"]["drift_0"]["master_code"] >= result["master_code"]:
-            misses.append("master did not follow the drift")
-        return misses + step_misses(result)
-    return [(scenario("ss", seed=21, events=[{"type": "drift", "factor": 1.045, "settle_ns": 3000}]), centres_hold)]
+    # the second table has a quarter of the interpolator bow, which shows how much of a move comes from it
+    events = [{"type": "drift", "factor": 1.045, "settle_ns": 3000}]
+    return [(scenario("ss", seed=21, events=events), drift_misses),
+            (scenario("ss", seed=21, lines=table("ss", bow=0.02), events=events), drift_misses)]
 
 
 def case_word_alignment():

@@ -190,3 +190,35 @@ def line_table(mean_step_ps, lock_code=None, lock_fraction=0.0, period_ps=250.0,
             point = lock_point()
             table = [value * period_ps / point for value in table]
     return table
+
+
+def _byte(word, lane, ui):
+    return sum(((word >> (16 * (8 * lane + bit) + ui)) & 1) << bit for bit in range(8))
+
+
+def inversion_faults(sent_data, encoded, enabled):
+    """UIs where the encoder's choice is not the one with fewest transitions on the nine wires of a byte.
+
+    sent_data and encoded hold one 256-bit data word and its 288-bit pin word a core clock. The first
+    word only gives the wires that the second is judged against.
+    """
+    if len(sent_data) != len(encoded) or len(encoded) < 2:
+        raise ValueError("inversion check needs equal lists of at least two words")
+    faults = 0
+    previous = [(_byte(encoded[0], lane, 15), (encoded[0] >> (16 * (16 + lane) + 15)) & 1) for lane in range(2)]
+    for data, pins in zip(sent_data[1:], encoded[1:]):
+        for ui in range(16):
+            for lane in range(2):
+                raw = _byte(data, lane, ui)
+                wires = _byte(pins, lane, ui)
+                flag = (pins >> (16 * (16 + lane) + ui)) & 1
+                last_wires, last_flag = previous[lane]
+                best = 0
+                if enabled:
+                    keep = bin(raw ^ last_wires).count("1") + (last_flag != 0)
+                    invert = bin((raw ^ 0xff) ^ last_wires).count("1") + (last_flag != 1)
+                    best = 1 if invert < keep else 0
+                if flag != best or wires != raw ^ (0xff * best):
+                    faults += 1
+                previous[lane] = (wires, flag)
+    return faults

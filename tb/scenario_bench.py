@@ -78,29 +78,6 @@ def controls_match(dut):
     return True
 
 
-def inversion_faults(sent_data, encoded, enabled):
-    """UIs where the encoder's choice is not the one with fewest transitions on the nine wires of a byte."""
-    faults = 0
-    previous = [(0, 0), (0, 0)]
-    for data, pins in zip(sent_data, encoded):
-        for ui in range(16):
-            for lane in range(2):
-                raw = sum(((data >> (16 * (8 * lane + bit) + ui)) & 1) << bit for bit in range(8))
-                wires = sum(((pins >> (16 * (8 * lane + bit) + ui)) & 1) << bit for bit in range(8))
-                flag = (pins >> (16 * (16 + lane) + ui)) & 1
-                last_wires, last_flag = previous[lane]
-                if enabled:
-                    keep = bin(raw ^ last_wires).count("1") + (last_flag != 0)
-                    invert = bin((raw ^ 0xff) ^ last_wires).count("1") + (last_flag != 1)
-                    best = 1 if invert < keep else 0
-                else:
-                    best = 0
-                if flag != best or wires != raw ^ (0xff * best):
-                    faults += 1
-                previous[lane] = (wires, flag)
-    return faults
-
-
 async def traffic(dut, words, enabled, seed):
     """Random words through the trained slice; returns (aligned, latency, inversion faults)."""
     generator = random.Random(seed)
@@ -113,7 +90,7 @@ async def traffic(dut, words, enabled, seed):
         sent.append(value)
         encoded.append(int(dut.top.encoded.value))
         received.append(int(dut.rx_data.value) if dut.rx_valid.value == 1 else None)
-    faults = inversion_faults(sent[:-1], encoded[:-1], enabled) if len(sent) > 1 else 0
+    faults = line_model.inversion_faults(sent, encoded, enabled)
     for latency in range(1, words // 2):
         pairs = list(zip(sent, received[latency:]))
         if pairs and all(word == seen for word, seen in pairs):

@@ -1,0 +1,113 @@
+import pytest
+
+from benches import logic
+
+import line_model
+
+
+def linear(**changes):
+    pins = [{"skew_ps": 0.0, "eye_width_ps": 60.0, "word_slip": 0, "dbi": pin in (16, 17)} for pin in range(18)]
+    model = {"period_ps": 250.0, "ui_ps": 125.0, "master_table_ps": [float(code) for code in range(1024)],
+             "replica_mismatch_ps": 0.0, "dead_zone_ps": 1.0, "untracked_ps": 100.0, "u_codes": 100,
+             "strobe_running": True, "pins": pins}
+    model.update(changes)
+    return line_model.check(model)
+
+
+def locked(code=250, moves=0, clocks=300):
+    return {"locked": True, "lock_failed": False, "master_code": code, "lock_word_clocks": clocks,
+            "lock_error_ps": code - 250.0, "master_moves_after_lock": moves}
+
+
+def trained(errors, codes=None, clocks=900):
+    codes = codes or [120] * 18
+    pins = [{"code": code, "centre_error_ps": error, "failed": False, "largest_step": 1}
+            for code, error in zip(codes, errors)]
+    result = locked() | {"train_done": True, "train_word_clocks": clocks,
+                         "stages": {"train": {"pins": pins, "aligned": True, "inversion_faults": 0}}}
+    result["pins"] = pins
+    return result
+
+
+def test_lock_on_the_period_passes_and_one_step_off_is_the_limit():
+    model = linear()
+    assert logic.lock_misses(model, locked(250)) == []
+    assert logic.lock_misses(model, locked(251)) == []
+    assert logic.lock_misses(model, locked(249)) == []
+    assert logic.lock_misses(model, locked(252)) != []
+    assert logic.lock_misses(model, locked(248)) != []
+
+
+def test_lock_at_half_a_period_or_late_or_moving_fails():
+    model = linear()
+    assert logic.lock_misses(model, locked(125)) != []
+    assert logic.lock_misses(model, locked(250, clocks=logic.LOCK_TIMEOUT + 1)) != []
+    assert logic.lock_misses(model, locked(250, moves=1)) != []
+    assert logic.lock_misses(model, locked(250) | {"locked": False}) != []
+    assert logic.lock_misses(model, locked(250) | {"lock_failed": True}) != []
+
+
+def test_training_limits_on_both_sides():
+    model = linear()
+    assert logic.training_misses(model, trained([5.9] * 18)) == []
+    assert any("pin 4" in miss for miss in logic.training_misses(model, trained([0.0] * 4 + [6.5] + [0.0] * 13)))
+    assert any("pin 4" in miss for miss in logic.training_misses(model, trained([0.0] * 4 + [-6.5] + [0.0] * 13)))
+
+
+def test_training_keeps_codes_between_a_quarter_and_three_quarters():
+    model = linear()
+    assert logic.training_misses(model, trained([0.0] * 18, codes=[62] + [120] * 17)) == []
+    assert logic.training_misses(model, trained([0.0] * 18, codes=[60] + [120] * 17)) != []
+    assert logic.training_misses(model, trained([0.0] * 18, codes=[120] * 17 + [190])) != []
+
+
+def test_training_time_includes_the_lock():
+    model = linear()
+    assert logic.training_misses(model, trained([0.0] * 18, clocks=4700)) == []
+    assert logic.training_misses(model, trained([0.0] * 18, clocks=4701)) != []
+
+
+def test_training_fails_on_misalignment_or_inversion_faults():
+    model = linear()
+    result = trained([0.0] * 18)
+    result["stages"]["train"]["aligned"] = False
+    assert logic.training_misses(model, result) != []
+    result = trained([0.0] * 18)
+    result["stages"]["train"]["inversion_faults"] = 1
+    assert logic.training_misses(model, result) != []
+
+
+def test_more_than_one_code_an_update_fails():
+    result = trained([0.0] * 18)
+    assert logic.step_misses(result) == []
+    result["pins"][9]["largest_step"] = 2
+    assert logic.step_misses(result) == ["pin 9 moved 2 codes in one update"]
+    assert logic.step_misses(trained([0.0] * 18) | {"master_max_step_after_lock": 8}) != []
+
+
+def drifted(before, after, master_after=240):
+    result = trained(before)
+    result["stages"]["drift_0"] = {"pins": [{"centre_error_ps": error} for error in after],
+                                   "master_code": master_after}
+    return result
+
+
+def test_drift_limit_holds_either_way():
+    model = linear()
+    assert logic.drift_misses(model, drifted([1.0] * 18, [3.9] * 18)) == []
+    assert logic.drift_misses(model, drifted([1.0] * 18, [4.1] + [1.0] * 17)) != []
+    assert logic.drift_misses(model, drifted([1.0] * 18, [-2.1] + [1.0] * 17)) != []
+    assert logic.drift_misses(model, drifted([1.0] * 18, [1.0] * 18, master_after=250)) != []
+    assert logic.drift_misses(model, trained([0.0] * 18)) == ["no drift stage"]
+
+
+def test_first_eye_outside_the_middle_ui_is_a_move():
+    # untracked 100 ps: code c samples at 100 + c; eye centres at 62.5 + skew + n * 125
+    early = linear()
+    early["pins"][0]["skew_ps"] = 30.0
+    # first whole eye centred near code 92.5 (centre 217.5 ps), inside 63..187: no move
+    assert not logic.first_eye_moves(early, 0, 250)
+    late = linear(untracked_ps=172.5)
+    # first whole eye from code 15 to 75, centred below a quarter of 250 codes: moves one UI
+    late["pins"][0]["skew_ps"] = 30.0
+    assert logic.first_eye_moves(late, 0, 250)
