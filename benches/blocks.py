@@ -192,8 +192,8 @@ def crosstalk(corner, folder):
     their lines low, and the 1.5 mm driver is fed its pulse by a bench source with a 20 ps edge behind
     200 ohm."""
     vdd = corner["vdd"]
-    # the drivers settle from the supply ramp within about 300 ps
-    first = 350e-12
+    # the lines settle from the supply ramp to 0.1 mV by 350 ps at ss
+    first = 500e-12
     deck = ["* neighbour pulses on both routes, victim pulse on the 1.5 mm route"]
     deck += includes(corner, *(ROUTES[route]["channel"] for route in ROUTES))
     deck += [f"vdd_{name} vdd_{name} 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})" for name in ("drv", "rx")]
@@ -392,7 +392,9 @@ def sampler(corner, folder, clock_edge_time):
         instants.append(turning_delay(APERTURE_DELAYS, answers, rising) - pin_delay)
 
     return {"offsets": offsets, "offset_kinds": kinds, "sensitivity": sensitivity,
-            "sampling_instants": instants, "aperture": max(instants) - min(instants),
+            # each instant is known to half a sweep step, so the spread is widened by one step
+            "sampling_instants": instants,
+            "aperture": max(instants) - min(instants) + (APERTURE_DELAYS[1] - APERTURE_DELAYS[0]),
             "simulated": tstop}
 
 

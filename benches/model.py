@@ -5,7 +5,6 @@ import json
 import resource
 import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -50,7 +49,7 @@ def near_streams(count):
     return (prbs.prbs(7, count), [prbs.prbs(9, count, seed=0x1A5), prbs.prbs(15, count, seed=0x3C3C)])
 
 
-def run_training(table, untracked, eye_width, seed=TRAIN_SEED):
+def run_training(table, untracked, eye_width, folder, seed=TRAIN_SEED):
     """The logic's own training on the model, through the cocotb scenario runner."""
     runner = ROOT / "tb" / "run_scenario.py"
     if not runner.exists():
@@ -67,12 +66,15 @@ def run_training(table, untracked, eye_width, seed=TRAIN_SEED):
         "pins": [{"skew_ps": float(skew), "eye_width_ps": eye_width * 1e12, "word_slip": 0, "dbi": index >= 16}
                  for index, skew in enumerate(rng.uniform(-TRAIN_SKEW, TRAIN_SKEW, TRAIN_PINS) * 1e12)],
     }
-    with tempfile.TemporaryDirectory() as work:
-        request, answer = Path(work) / "scenario.json", Path(work) / "result.json"
-        request.write_text(json.dumps(scenario))
-        subprocess.run([sys.executable, str(runner), str(request), str(answer)], cwd=ROOT, check=True,
-                       timeout=600)
-        result = json.loads(answer.read_text())
+    work = Path(folder) / "training"
+    work.mkdir(parents=True, exist_ok=True)
+    request, answer = work / "scenario.json", work / "result.json"
+    answer.unlink(missing_ok=True)
+    request.write_text(json.dumps(scenario))
+    with open(work / "run.log", "w") as log:
+        subprocess.run([sys.executable, str(runner), str(request), str(answer), "--build", str(work / "build")],
+                       cwd=ROOT, check=True, timeout=600, stdout=log, stderr=subprocess.STDOUT)
+    result = json.loads(answer.read_text())
     if not result.get("locked") or result.get("failed"):
         raise spicerun.SimulationError(f"training on the model failed: {result}")
     errors = [abs(pin["centre_error_ps"]) for pin in result["pins"]]
@@ -156,7 +158,7 @@ def run(corner, folder):
     })
 
     # training by the logic on the model
-    trained = run_training(table, untracked, eye.width)
+    trained = run_training(table, untracked, eye.width, folder)
     if trained is not None:
         figures.update(trained)
 
