@@ -10,10 +10,12 @@ module prbs_chk (
     output logic [15:0] errors
 );
 
+    // Unlocked, each word is predicted from the received bits (self-synchronising, which follows a
+    // slip). Locked, it is predicted from the checker's own sequence, so each wrong bit counts once.
     logic [30:0] received;
     logic [30:0] expected;
-    logic [15:0] from_received, from_expected;
-    logic [15:0] self_miss, lock_miss;
+    logic [30:0] history;
+    logic [15:0] predicted, miss;
     logic [1:0]  filled;
     logic        stuck;
     logic [4:0]  miss_count;
@@ -32,13 +34,9 @@ module prbs_chk (
         return bits[46:31];
     endfunction
 
-    // self-synchronising check, predicted from the received bits
-    assign from_received = continue_sequence(received, sel);
-    assign self_miss     = word ^ from_received;
-
-    // locked check, predicted from its own sequence
-    assign from_expected = continue_sequence(expected, sel);
-    assign lock_miss     = word ^ from_expected;
+    assign history   = locked ? expected : received;
+    assign predicted = continue_sequence(history, sel);
+    assign miss      = word ^ predicted;
 
     // PRBS7 and PRBS15 never hold a word of equal bits
     assign stuck = (sel != 2'd2) && (word == 16'h0000 || word == 16'hffff);
@@ -46,7 +44,7 @@ module prbs_chk (
     always_comb begin
         miss_count = '0;
         for (int i = 0; i < 16; i++)
-            miss_count = miss_count + 5'(lock_miss[i]);
+            miss_count = miss_count + 5'(miss[i]);
     end
 
     always_ff @(posedge ck or negedge rst_n)
@@ -59,23 +57,21 @@ module prbs_chk (
             errors     <= '0;
         end else begin
             received   <= {word, received[30:16]};
-            word_error <= (self_miss != 16'd0) || stuck || (filled != 2'd2);
+            word_error <= (miss != 16'd0) || stuck || (filled != 2'd2);
             if (filled != 2'd2)
                 filled <= filled + 2'd1;
 
             if (resync || !locked) begin
                 expected <= {word, received[30:16]};
-                locked   <= !resync && filled == 2'd2 && self_miss == 16'd0 && !stuck && word != 16'd0;
+                locked   <= !resync && filled == 2'd2 && miss == 16'd0 && !stuck && word != 16'd0;
             end else begin
-                expected <= {from_expected, expected[30:16]};
+                expected <= {predicted, expected[30:16]};
             end
 
             if (clear)
                 errors <= '0;
-            else if (locked && !resync && errors <= 16'hffff - 16'(miss_count))
-                errors <= errors + 16'(miss_count);
             else if (locked && !resync)
-                errors <= 16'hffff;
+                errors <= errors > 16'hffff - 16'(miss_count) ? 16'hffff : errors + 16'(miss_count);
         end
 
 endmodule

@@ -76,6 +76,8 @@ module slice_top #(
     logic [2*PINS-1:0]  k, word_delay;
     logic [12*PINS-1:0] offset;
     logic [4*PINS-1:0]  slip;
+    logic [PINS-1:0]    override;
+    logic [10*PINS-1:0] override_code;
     logic [16*PINS-1:0] errors;
     logic               train_busy;
 
@@ -159,7 +161,8 @@ module slice_top #(
     code_dec #(.PINS(PINS)) decoder (
         .ck_dll(ck_dll), .dll_rst_n(rst_dll_n), .dll_code(dll_code), .master_csel(master_csel),
         .master_fsel(master_fsel), .master_f(master_f), .master_load(master_load), .ck(ck), .rst_n(rst_core_n),
-        .master_valid(master_valid), .master(master), .k(k), .offset(offset), .tracked(tracked),
+        .master_valid(master_valid), .master(master), .k(k), .offset(offset), .override(override),
+        .override_code(override_code), .tracked(tracked),
         .line_code(line_code), .slave_csel(slave_csel), .slave_fsel(slave_fsel), .slave_f(slave_f),
         .slave_load(slave_load));
 
@@ -180,7 +183,7 @@ module slice_top #(
     train #(.PINS(PINS), .MARKER(MARKER)) trainer (
         .ck(ck), .rst_n(rst_core_n), .start(train_go && !train_busy), .master_valid(master_valid),
         .master(master), .tracked(tracked), .u(u), .line_code(line_code), .word_error(word_error),
-        .rx_word(rx_flat), .k(k), .offset(offset), .slip(slip), .word_delay(word_delay), .tx_mode(tx_mode),
+        .rx_word(rx_flat), .k(k), .offset(offset), .override(override), .override_code(override_code), .slip(slip), .word_delay(word_delay), .tx_mode(tx_mode),
         .frame(frame), .phase(train_phase), .busy(train_busy), .done(train_done), .fail(train_fail),
         .moved(moved), .clocks(train_clocks));
 
@@ -268,7 +271,7 @@ module slice_top #(
 
         prbs_chk prbs_checker (
             .ck(ck), .rst_n(rst_core_n), .sel(prbs_select), .word(rx_core[pin]), .clear(error_clear),
-            .resync(resync), .word_error(word_error[pin]), .locked(checker_locked[pin]),
+            .resync(resync || train_busy), .word_error(word_error[pin]), .locked(checker_locked[pin]),
             .errors(errors[16 * pin +: 16]));
 
         assign rx_flat[16 * pin +: 16]      = rx_core[pin];

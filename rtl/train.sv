@@ -18,6 +18,8 @@ module train #(
     input  logic [16*PINS-1:0] rx_word,
     output logic [2*PINS-1:0]  k,
     output logic [12*PINS-1:0] offset,
+    output logic [PINS-1:0]    override,
+    output logic [10*PINS-1:0] override_code,
     output logic [4*PINS-1:0]  slip,
     output logic [2*PINS-1:0]  word_delay,
     output logic [1:0]         tx_mode,
@@ -33,17 +35,26 @@ module train #(
     localparam logic [2:0] IDLE = 3'd0, WALK = 3'd1, SWEEP = 3'd2, MOVE = 3'd3, REFIND = 3'd4,
                            ALIGN = 3'd5, FINISH = 3'd6;
     localparam logic [1:0] MODE_DATA = 2'd0, MODE_PRBS = 2'd1, MODE_FRAME = 2'd2;
+    localparam logic [2:0] P_IDLE = 3'd0, P_LEFT = 3'd1, P_RIGHT = 3'd2, P_CENTRE = 3'd3, P_DONE = 3'd4,
+                           P_FAIL = 3'd5;
     localparam int FLUSH = LAT + 3;
     localparam int ALIGN_WAIT = LAT + 6;
 
-    logic [9:0]  period_code, quarter_code, ui_code;
+    logic [9:0]  period_code, quarter_code, ui_code, upper_code;
     logic [9:0]  sweep_code;
     logic [4:0]  wait_count;
     logic [13:0] elapsed;
-    logic [PINS-1:0] settled, finished, aligned, found_eye;
+    logic [11:0] refind_time;
+    logic [4:0]  index;
+    logic [3:0]  align_wait;
+    logic [2:0]  align_watch;
+    logic        align_window, align_retry;
+    logic [PINS-1:0] settled, finished, aligned;
     logic [1:0]  reference_phase;
     logic        reference_valid;
-    logic [PINS*2-1:0] marker_phase;
+    logic [2*PINS-1:0]  marker_phase;
+    logic [10*PINS-1:0] left_found, right_found, targets;
+    logic [PINS-1:0]    found;
     logic [9:0]  t0, ui_live;
     logic [8:0]  ui_half;
 
@@ -51,7 +62,7 @@ module train #(
     assign ui_live = tracked[19:10] - tracked[9:0];
     assign ui_half = ui_live[9:1];
 
-    assign busy = phase != IDLE;
+    assign busy    = phase != IDLE;
     assign tx_mode = phase == ALIGN ? MODE_FRAME : (phase == IDLE ? MODE_DATA : MODE_PRBS);
 
     // reference pin for the word delay: the lowest pin that saw the marker
@@ -65,6 +76,68 @@ module train #(
             end
     end
 
+    // line code of the word that the checker judges now; every line holds the same code in the sweep
+    logic [9:0] sweep_history [LAT];
+    logic [9:0] sweep_seen, sweep_last;
+
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n)
+            for (int stage = 0; stage < LAT; stage++)
+                sweep_history[stage] <= '0;
+        else begin
+            sweep_history[0] <= line_code[9:0];
+            for (int stage = 1; stage < LAT; stage++)
+                sweep_history[stage] <= sweep_history[stage - 1];
+        end
+
+    assign sweep_seen = sweep_history[LAT - 1];
+
+    // shared centre and move, one pin a clock
+    logic [9:0]  move_left, move_right, move_centre, move_target;
+    logic        move_found, move_moved;
+
+    always_comb begin
+        move_left   = left_found[10 * index +: 10];
+        move_right  = right_found[10 * index +: 10];
+        move_found  = found[index];
+        move_centre = 10'((11'(move_left) + 11'(move_right) + 11'd1) >> 1);
+        move_moved  = 1'b1;
+        if (move_centre < quarter_code)
+            move_target = move_centre + ui_code;
+        else if (move_centre >= upper_code)
+            move_target = move_centre - ui_code;
+        else begin
+            move_target = move_centre;
+            move_moved  = 1'b0;
+        end
+    end
+
+    // shared split of a centre into k and offset: k is the whole number of UIs nearest to
+    // (centre + u - tracked quarter) / UI
+    logic [9:0]         split_code, split_tracked;
+    logic signed [12:0] excess;
+    logic [1:0]         split_k;
+    logic [11:0]        split_offset;
+
+    always_comb begin
+        split_code = targets[10 * index +: 10];
+        excess     = $signed({3'b0, split_code}) + $signed({3'b0, u}) - $signed({3'b0, t0});
+        if (excess < $signed({4'b0, ui_half}))
+            split_k = 2'd0;
+        else if (excess < $signed({3'b0, ui_live}) + $signed({4'b0, ui_half}))
+            split_k = 2'd1;
+        else if (excess < $signed({2'b0, ui_live, 1'b0}) + $signed({4'b0, ui_half}))
+            split_k = 2'd2;
+        else
+            split_k = 2'd3;
+        split_tracked = tracked[10 * split_k +: 10];
+        split_offset  = 12'(split_code) - 12'(split_tracked);
+    end
+
+    // slip search windows, shared by every pin
+    assign align_window = phase == ALIGN && align_wait == 4'(ALIGN_WAIT);
+    assign align_retry  = align_window && align_watch == 3'd4;
+
     // sequence
     always_ff @(posedge ck or negedge rst_n)
         if (!rst_n) begin
@@ -74,12 +147,19 @@ module train #(
             elapsed      <= '0;
             wait_count   <= '0;
             sweep_code   <= '0;
+            sweep_last   <= '0;
             period_code  <= '0;
             quarter_code <= '0;
             ui_code      <= '0;
+            upper_code   <= '0;
             frame        <= '0;
+            index        <= '0;
+            refind_time  <= '0;
+            align_wait   <= '0;
+            align_watch  <= '0;
         end else begin
-            frame <= frame + 2'd1;
+            frame      <= frame + 2'd1;
+            sweep_last <= sweep_seen;
             if (phase != IDLE) begin
                 elapsed <= elapsed + 14'd1;
                 clocks  <= clocks + 16'd1;
@@ -97,6 +177,7 @@ module train #(
                         period_code  <= master;
                         quarter_code <= 10'((11'(master) + 11'd2) >> 2);
                         ui_code      <= 10'((11'(master) + 11'd1) >> 1);
+                        upper_code   <= 10'((11'(master) + 11'd2) >> 2) + 10'((11'(master) + 11'd1) >> 1);
                     end
                 WALK:
                     if (&settled) begin
@@ -113,129 +194,120 @@ module train #(
                     end else if (wait_count == 5'(FLUSH)) begin
                         phase      <= MOVE;
                         wait_count <= '0;
+                        index      <= '0;
                     end else begin
                         wait_count <= wait_count + 5'd1;
                     end
                 MOVE:
-                    if (&settled) begin
+                    if (32'(index) != PINS) begin
+                        index <= index + 5'd1;
+                    end else if (&settled) begin
                         if (wait_count == 5'(FLUSH)) begin
-                            phase      <= REFIND;
-                            wait_count <= '0;
+                            phase       <= REFIND;
+                            wait_count  <= '0;
+                            refind_time <= '0;
                         end else begin
                             wait_count <= wait_count + 5'd1;
                         end
                     end
-                REFIND:
-                    if (&finished)
-                        phase <= ALIGN;
-                ALIGN:
-                    if (&finished)
-                        phase <= FINISH;
-                FINISH: begin
-                    phase <= IDLE;
-                    done  <= 1'b1;
+                REFIND: begin
+                    refind_time <= refind_time + 12'd1;
+                    if (&finished) begin
+                        phase       <= ALIGN;
+                        align_wait  <= '0;
+                        align_watch <= '0;
+                    end
                 end
+                ALIGN: begin
+                    if (align_wait != 4'(ALIGN_WAIT))
+                        align_wait <= align_wait + 4'd1;
+                    else if (align_watch == 3'd4) begin
+                        align_wait  <= '0;
+                        align_watch <= '0;
+                    end else
+                        align_watch <= align_watch + 3'd1;
+                    if (&finished) begin
+                        phase <= FINISH;
+                        index <= '0;
+                    end
+                end
+                FINISH:
+                    if (32'(index) == PINS - 1) begin
+                        phase <= IDLE;
+                        done  <= 1'b1;
+                    end else begin
+                        index <= index + 5'd1;
+                    end
                 default: phase <= IDLE;
             endcase
 
-            if (phase != IDLE && phase != FINISH && elapsed == 14'(TRAIN_LIMIT))
+            if (phase != IDLE && phase != FINISH && elapsed == 14'(TRAIN_LIMIT)) begin
                 phase <= FINISH;
+                index <= '0;
+            end
         end
 
     // each pin
     for (genvar pin = 0; pin < PINS; pin++) begin : bit_train
-        localparam logic [2:0] P_IDLE = 3'd0, P_LEFT = 3'd1, P_RIGHT = 3'd2, P_CENTRE = 3'd3, P_DONE = 3'd4,
-                               P_FAIL = 3'd5;
-
-        logic [9:0]  history [LAT];
-        logic [9:0]  seen, seen_last;
         logic [9:0]  line;
         logic [9:0]  target;
-        logic [9:0]  left_edge, found_left, found_right;
+        logic [9:0]  left_edge;
+        logic [10:0] seen_left, seen_right;
         logic        started, saw_fail;
         logic [2:0]  state;
-        logic [11:0] timer;
         logic [1:0]  k_held, k_old;
         logic [11:0] offset_held, offset_old;
         logic [3:0]  slip_held, slip_old;
         logic [1:0]  delay_held, delay_old;
         logic        direct;
-        logic [3:0]  align_wait;
-        logic [2:0]  align_watch;
         logic        align_found;
         logic [1:0]  phase_seen;
-        logic signed [12:0] excess;
-        logic [1:0]  k_choice;
-        logic [9:0]  tracked_choice;
-        logic [10:0] edge_sum;
+        logic        mine;
 
         assign line = line_code[10 * pin +: 10];
-        assign seen = history[LAT - 1];
+        assign mine = 32'(index) == pin;
 
-        // line code of the word that the checker judges now
-        always_ff @(posedge ck or negedge rst_n)
-            if (!rst_n)
-                for (int stage = 0; stage < LAT; stage++)
-                    history[stage] <= '0;
-            else begin
-                history[0] <= line;
-                for (int stage = 1; stage < LAT; stage++)
-                    history[stage] <= history[stage - 1];
-            end
+        // in the edge search the line walks one code a clock, so the judged word is LAT codes behind
+        assign seen_left  = 11'(line) + 11'(LAT);
+        assign seen_right = 11'(line) - 11'(LAT);
 
         assign settled[pin]  = fail[pin] || line == target;
         assign finished[pin] = phase == REFIND ? (state == P_DONE || state == P_FAIL) :
                                (fail[pin] || align_found);
 
-        // k is the whole number of UIs nearest to (centre + u - tracked quarter) / UI
-        always_comb begin
-            excess = $signed({3'b0, target}) + $signed({3'b0, u}) - $signed({3'b0, t0});
-            if (excess < $signed({4'b0, ui_half}))
-                k_choice = 2'd0;
-            else if (excess < $signed({3'b0, ui_live}) + $signed({4'b0, ui_half}))
-                k_choice = 2'd1;
-            else if (excess < $signed({2'b0, ui_live, 1'b0}) + $signed({4'b0, ui_half}))
-                k_choice = 2'd2;
-            else
-                k_choice = 2'd3;
-            tracked_choice = tracked[10 * k_choice +: 10];
-            edge_sum       = 11'(found_left) + 11'(found_right) + 11'd1;
-        end
-
-        assign k[2 * pin +: 2]          = direct ? 2'd0 : k_held;
-        assign offset[12 * pin +: 12]   = direct ? 12'(target) - 12'(t0) : offset_held;
-        assign slip[4 * pin +: 4]       = slip_held;
-        assign word_delay[2 * pin +: 2] = delay_held;
-        assign found_eye[pin]           = found_right != 10'd0 || found_left != 10'd0;
-        assign marker_phase[2 * pin +: 2] = phase_seen;
-        assign aligned[pin]             = align_found;
+        assign k[2 * pin +: 2]              = k_held;
+        assign offset[12 * pin +: 12]       = offset_held;
+        assign override[pin]                = direct;
+        assign override_code[10 * pin +: 10] = target;
+        assign targets[10 * pin +: 10]      = target;
+        assign slip[4 * pin +: 4]           = slip_held;
+        assign word_delay[2 * pin +: 2]     = delay_held;
+        assign marker_phase[2 * pin +: 2]   = phase_seen;
+        assign aligned[pin]                 = align_found;
 
         always_ff @(posedge ck or negedge rst_n)
             if (!rst_n) begin
-                target       <= '0;
-                direct       <= 1'b0;
-                k_held       <= '0;
-                offset_held  <= '0;
-                slip_held    <= '0;
-                delay_held   <= '0;
-                k_old        <= '0;
-                offset_old   <= '0;
-                slip_old     <= '0;
-                delay_old    <= '0;
-                fail[pin]    <= 1'b0;
-                moved[pin]   <= 1'b0;
-                state        <= P_IDLE;
-                timer        <= '0;
-                seen_last    <= '0;
-                started      <= 1'b0;
-                saw_fail     <= 1'b0;
-                left_edge    <= '0;
-                found_left   <= '0;
-                found_right  <= '0;
-                align_wait   <= '0;
-                align_watch  <= '0;
-                align_found  <= 1'b0;
-                phase_seen   <= '0;
+                target      <= '0;
+                direct      <= 1'b0;
+                k_held      <= '0;
+                offset_held <= '0;
+                slip_held   <= '0;
+                delay_held  <= '0;
+                k_old       <= '0;
+                offset_old  <= '0;
+                slip_old    <= '0;
+                delay_old   <= '0;
+                fail[pin]   <= 1'b0;
+                moved[pin]  <= 1'b0;
+                state       <= P_IDLE;
+                started     <= 1'b0;
+                saw_fail    <= 1'b0;
+                left_edge   <= '0;
+                found[pin]  <= 1'b0;
+                left_found[10 * pin +: 10]  <= '0;
+                right_found[10 * pin +: 10] <= '0;
+                align_found <= 1'b0;
+                phase_seen  <= '0;
             end else begin
                 case (phase)
                     IDLE:
@@ -251,63 +323,54 @@ module train #(
                             state       <= P_IDLE;
                             started     <= 1'b0;
                             saw_fail    <= 1'b0;
-                            found_left  <= '0;
-                            found_right <= '0;
-                            seen_last   <= 10'd1023;
+                            found[pin]  <= 1'b0;
                             align_found <= 1'b0;
                         end
 
                     // sweep one strobe period and keep the first whole eye
                     SWEEP: begin
                         target <= sweep_code;
-                        if (seen != seen_last && found_right == 10'd0) begin
-                            seen_last <= seen;
+                        if (sweep_seen != sweep_last && !found[pin]) begin
                             if (word_error[pin]) begin
                                 saw_fail <= 1'b1;
                                 if (started) begin
-                                    if (seen - 10'd1 - left_edge >= 10'(MIN_WIDTH)) begin
-                                        found_left  <= left_edge;
-                                        found_right <= seen - 10'd1;
+                                    if (sweep_seen - 10'd1 - left_edge >= 10'(MIN_WIDTH)) begin
+                                        found[pin]                  <= 1'b1;
+                                        left_found[10 * pin +: 10]  <= left_edge;
+                                        right_found[10 * pin +: 10] <= sweep_seen - 10'd1;
                                     end
                                     started <= 1'b0;
                                 end
                             end else if (!started && saw_fail) begin
                                 started   <= 1'b1;
-                                left_edge <= seen;
+                                left_edge <= sweep_seen;
                             end
                         end
                     end
 
                     // centre between a quarter and three quarters of the master code, one UI away if needed
                     MOVE:
-                        if (state == P_IDLE) begin
-                            state <= P_LEFT;
-                            if (!found_eye[pin]) begin
+                        if (mine) begin
+                            if (!move_found) begin
                                 fail[pin] <= 1'b1;
                                 state     <= P_FAIL;
-                            end else if (10'(edge_sum >> 1) < quarter_code) begin
-                                target     <= 10'(edge_sum >> 1) + ui_code;
-                                moved[pin] <= 1'b1;
-                            end else if (10'(edge_sum >> 1) >= quarter_code + ui_code) begin
-                                target     <= 10'(edge_sum >> 1) - ui_code;
-                                moved[pin] <= 1'b1;
                             end else begin
-                                target <= 10'(edge_sum >> 1);
+                                target     <= move_target;
+                                moved[pin] <= move_moved;
+                                state      <= P_LEFT;
                             end
-                            timer        <= '0;
                         end
 
                     // find both edges again from the new centre, walking out to the left and then right
-                    REFIND: begin
-                        timer <= timer + 12'd1;
-                        if (timer == 12'(REFIND_LIMIT) && state != P_DONE && state != P_FAIL) begin
+                    REFIND:
+                        if (refind_time == 12'(REFIND_LIMIT) && state != P_DONE && state != P_FAIL) begin
                             state     <= P_FAIL;
                             fail[pin] <= 1'b1;
                         end else
                             case (state)
                                 P_LEFT:
                                     if (word_error[pin]) begin
-                                        left_edge <= seen + 10'd1;
+                                        left_edge <= 10'(seen_left + 11'd1);
                                         target    <= line;
                                         state     <= P_RIGHT;
                                     end else if (target == 10'd0) begin
@@ -317,13 +380,14 @@ module train #(
                                         target <= target - 10'd1;
                                     end
                                 P_RIGHT:
-                                    if (word_error[pin] && seen >= left_edge + 10'(MIN_WIDTH)) begin
-                                        if (seen - 10'd1 < left_edge + 10'(MIN_WIDTH)) begin
+                                    if (word_error[pin] && !seen_right[10] &&
+                                        seen_right[9:0] >= left_edge + 10'(MIN_WIDTH)) begin
+                                        if (seen_right[9:0] - 10'd1 < left_edge + 10'(MIN_WIDTH)) begin
                                             state     <= P_FAIL;
                                             fail[pin] <= 1'b1;
                                         end else begin
-                                            target     <= 10'((11'(left_edge) + 11'(seen)) >> 1);
-                                            state      <= P_CENTRE;
+                                            target <= 10'((11'(left_edge) + seen_right) >> 1);
+                                            state  <= P_CENTRE;
                                         end
                                     end else if (target == 10'd1023) begin
                                         state     <= P_FAIL;
@@ -336,57 +400,46 @@ module train #(
                                         state <= P_DONE;
                                 default: ;
                             endcase
-                    end
 
                     // slip by bits until the marker word shows, then note the frame phase it came in
                     ALIGN:
                         if (!fail[pin] && !align_found) begin
-                            if (align_wait != 4'(ALIGN_WAIT)) begin
-                                align_wait  <= align_wait + 4'd1;
-                                align_watch <= '0;
-                            end else if (rx_word[16 * pin +: 16] == MARKER) begin
+                            if (align_window && rx_word[16 * pin +: 16] == MARKER) begin
                                 align_found <= 1'b1;
                                 phase_seen  <= frame;
-                            end else if (align_watch == 3'd4) begin
-                                align_wait  <= '0;
-                                if (slip_held == 4'd15) begin
+                            end else if (align_retry) begin
+                                if (slip_held == 4'd15)
                                     fail[pin] <= 1'b1;
-                                end else begin
+                                else
                                     slip_held <= slip_held + 4'd1;
-                                end
-                            end else begin
-                                align_watch <= align_watch + 3'd1;
                             end
                         end
 
                     // hand the centre to k and offset in one update that keeps their sum, or restore
-                    FINISH: begin
-                        direct <= 1'b0;
-                        if (fail[pin] || state != P_DONE || !align_found) begin
-                            fail[pin]   <= 1'b1;
-                            k_held      <= k_old;
-                            offset_held <= offset_old;
-                            slip_held   <= slip_old;
-                            delay_held  <= delay_old;
-                        end else begin
-                            k_held      <= k_choice;
-                            offset_held <= 12'(target) - 12'(tracked_choice);
-                            delay_held  <= reference_valid ? reference_phase + 2'd2 - phase_seen : 2'd0;
+                    FINISH:
+                        if (mine) begin
+                            direct <= 1'b0;
+                            if (fail[pin] || state != P_DONE || !align_found) begin
+                                fail[pin]   <= 1'b1;
+                                k_held      <= k_old;
+                                offset_held <= offset_old;
+                                slip_held   <= slip_old;
+                                delay_held  <= delay_old;
+                            end else begin
+                                k_held      <= split_k;
+                                offset_held <= split_offset;
+                                delay_held  <= reference_valid ? reference_phase + 2'd2 - phase_seen : 2'd0;
+                            end
+                            state <= P_IDLE;
                         end
-                        state <= P_IDLE;
-                    end
 
                     default: ;
                 endcase
 
                 // the slip search starts from zero, set only once the edges are found because a new slip
                 // breaks the stream that the checker follows
-                if (phase == REFIND && &finished) begin
-                    align_wait  <= '0;
-                    align_watch <= '0;
-                    if (!fail[pin])
-                        slip_held <= '0;
-                end
+                if (phase == REFIND && &finished && !fail[pin])
+                    slip_held <= '0;
             end
     end
 
