@@ -1,0 +1,476 @@
+Logic of the slice
+==================
+
+The logic in rtl/ controls the 16 data pins and 2 bus-inversion pins that share one strobe pair and one
+master DLL. It locks the master, decodes the master and slave codes into line controls, trains every
+pin to its eye centre, aligns the received words, and carries user data through bus inversion. It is
+synthesisable SystemVerilog, one module a file, with slice_top at the top.
+
+The logic runs on four clocks. ck1 runs at 1 GHz at the analog boundary, and the core clock ck runs
+at 500 MHz with its rising edges on every other rising edge of ck1, since it is divided from ck1.
+ck_dll is the strobe divided by 8 in pd_window and stops with the strobe. The received words arrive
+on wck, the deserialiser's word clock, and cross to ck1 in rx_fifo. Reset (rst_n, low active) is
+asserted asynchronously and released through a two-flop synchroniser in each of the four clock
+domains.
+
+.. list-table:: Modules
+   :header-rows: 1
+
+   * - Module
+     - Clock
+     - Function
+   * - slice_top
+     - all
+     - reset synchronisers, lock time-out, Gray crossing of the master code, transmit mode, word delay
+   * - dll_ctrl
+     - ck_dll
+     - master search and lock
+   * - code_dec
+     - ck_dll, ck
+     - master controls, slave codes walked one code an update, slave controls
+   * - train
+     - ck
+     - per-pin sweep, one-UI move, edge search, marker alignment, split into k and offset, restore
+   * - gearbox_tx, gearbox_rx
+     - ck1
+     - 16:8 and 8:16, bit slip 0 to 15
+   * - rx_fifo
+     - wck to ck1
+     - four words with Gray pointers
+   * - dbi_enc, dbi_dec
+     - ck
+     - byte-wise bus inversion
+   * - prbs_gen, prbs_chk
+     - ck
+     - PRBS7, PRBS15 and PRBS31, checker with error counter
+   * - regs
+     - ck
+     - control, status, codes and counters
+
+Ports
+-----
+
+Words are sent and received with bit 0 first. A 16-bit word of pin p sits at bits 16p to 16p+15 of a
+wide port, and an 8-bit word at bits 8p to 8p+7. Pins 16 and 17 are the bus-inversion pins of bytes 0
+(pins 0 to 7) and 1 (pins 8 to 15).
+
+.. list-table:: slice_top
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Clock
+     - Function
+   * - ck1, ck, ck_dll, wck
+     - in
+     - 1
+     -
+     - clocks
+   * - rst_n
+     - in
+     - 1
+     - async
+     - reset, low active
+   * - upw, dnw
+     - in
+     - 1
+     - ck_dll
+     - detector: feedback early (raise the code) or late (lower it); neither or both is in-window
+   * - master_csel, master_fsel, master_f, master_load
+     - out
+     - 32, 1, 16, 1
+     - ck_dll
+     - master line controls and load
+   * - slave_csel, slave_fsel, slave_f, slave_load
+     - out
+     - 576, 18, 288, 18
+     - ck
+     - slave line controls and loads, 32, 1 and 16 lines a pin
+   * - tx_word
+     - out
+     - 144
+     - ck1
+     - words to tx_ser8, 8 bits a pin
+   * - rx_word
+     - in
+     - 144
+     - wck
+     - words from the deserialisers, 8 bits a pin
+   * - tx_data, rx_data
+     - in, out
+     - 256
+     - ck
+     - user data, 16 bits a data pin
+   * - rx_valid
+     - out
+     - 1
+     - ck
+     - rx_data is valid
+   * - reg_address, reg_write_data, reg_write, reg_read_data
+     - in, in, in, out
+     - 7, 32, 1, 32
+     - ck
+     - register port; a read returns the addressed register one clock later
+   * - locked, lock_failed, train_done, retrain_request
+     - out
+     - 1
+     - ck
+     - status
+
+The line controls follow the code map of the delay line (scripts/line_code.py). Bits 9 to 5 of a code
+set that many csel lines from csel0 up, bit 4 is fsel, and bits 3 to 0 set that many f lines from f0
+up, so one code step moves one coarse boundary or one fine wire. csel31 is never set. Controls are
+registered, and load is high for the one clock in which they change.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+   * - 0x00
+     - CONTROL
+     - read, write
+     - 0 dll_enable, 1 auto_train, 2 dbi_enable, 4..3 prbs_select (0 PRBS7, 1 PRBS15, 2 PRBS31),
+       5 send_prbs (PRBS in place of user data)
+   * - 0x01
+     - COMMAND
+     - write, reads 0
+     - 0 train_start, 1 retrain_grant, 2 error_clear, 3 checker resync
+   * - 0x02
+     - STATUS
+     - read
+     - 0 locked, 1 lock_failed, 2 train_busy, 3 train_done, 4 a pin failed, 5 retrain_request,
+       6 rx_valid, 10..8 training phase
+   * - 0x03
+     - MASTER
+     - read
+     - 9..0 master code, 25..16 master code at the last training
+   * - 0x04
+     - U
+     - read, write
+     - 9..0 untracked strobe path in line codes, reset value 193 (116 ps at 0.6 ps a code)
+   * - 0x05
+     - FAILED
+     - read
+     - 17..0 training failed, one bit a pin
+   * - 0x06
+     - LOCK_CLOCKS
+     - read
+     - 15..0 core clocks from dll_enable to lock
+   * - 0x07
+     - TRAIN_CLOCKS
+     - read
+     - 15..0 core clocks of the last training
+   * - 0x08
+     - MOVED
+     - read
+     - 17..0 the last training moved the pin by one UI
+   * - 0x09
+     - SYNCED
+     - read
+     - 17..0 PRBS checker locked
+   * - 0x20 + p
+     - PIN_CODE
+     - read
+     - 9..0 line code, 11..10 k, 23..12 offset (two's complement), 27..24 slip, 29..28 word delay
+   * - 0x40 + p
+     - PIN_ERRORS
+     - read
+     - 15..0 bit errors counted by the pin's checker, held at 0xffff
+
+Writes to read-only registers are ignored, and addresses 0x20 + p and 0x40 + p read 0 for p above 17.
+
+Master DLL
+----------
+
+dll_ctrl starts at code 0 when dll_enable is set and raises the code by S_INIT on every ck_dll cycle.
+It ignores the detector until a steady late reading has armed it, then waits for the change from late
+to early (180 degrees) and stops at the next change from early to late (360 degrees). A replica
+longer than the master's zero code reads early at code 0, and one shorter reads late, so the search
+never takes the change at zero phase for 180 degrees. The search then moves against each filtered
+decision and halves its step at every change of direction. It never goes below the code at which it
+saw 180 degrees.
+
+A filtered decision is NUM0 consecutive equal readings before lock and NUM1 after it. Readings in the
+SETTLE cycles after a move are dropped, because the line, the detector and its output latch need
+them to show the new code. Lock is declared once the step is one code and NUM1 consecutive decisions
+are either in-window or reversals of the previous move, on a code that reads in-window or early with
+the code above it read late. A dead zone narrower than the local step has no in-window code, and this
+rule locks on the early code of the pair.
+
+Once locked, a late decision lowers the code by one at once. An early decision on a code whose upper
+neighbour read late is held for HOLD decisions before the code is raised by one to test it, so a lock
+point between two codes gives one step out and back every HOLD decisions (about 8 us) instead of a
+dither. An early decision without that knowledge raises the code at once.
+
+If the sweep reaches code 1023 without its second change, or the core counts LOCK_TIMEOUT clocks from
+dll_enable without lock, lock_failed is set and stays set until dll_enable is cleared. A lock that
+arrives later is ignored. A stopped strobe stops ck_dll, so this time-out runs on the core clock.
+
+The master code crosses to the core in Gray code through two flops, and the core takes it only while
+the synchronised lock flag is set, when it moves by at most one code a cycle.
+
+.. list-table:: dll_ctrl and lock parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - S_INIT
+     - 8 codes
+   * - NUM0, NUM1
+     - 2, 4 readings
+   * - SETTLE
+     - 3 ck_dll cycles
+   * - HOLD
+     - 1024 decisions
+   * - LOCK_TIMEOUT
+     - 1024 core clocks
+
+Slave codes
+-----------
+
+With k from 0 to 3 and a signed offset, the target code of a slave is
+
+    round((2k + 1) · master / 4) + offset, clamped to 0 to 1023.
+
+This equals round(master/4) + k·round(master/2) up to rounding, which is done once here so that k adds
+no error of its own. Before lock every slave holds its code. After it, each slave's code moves by one
+code a core clock towards its target, whatever the target does, so a change of master, a one-UI move,
+a new k and a restore are all walked. During training the target is set directly by train.
+
+Training
+--------
+
+Training starts once the synchronised lock flag is set and auto_train is set, or on train_start. All
+18 pins train together with PRBS on every pin, the checkers held self-synchronising:
+
+1. Every line walks to code 0.
+2. All lines sweep from code 0 to the master code M, one code a clock. The checker's verdict on each
+   word is paired with the line code LAT clocks earlier, and the first whole eye of each pin (a passing
+   run preceded by a failing one and at least MIN_WIDTH codes wide) is kept.
+3. Its centre is kept between round(M/4) and round(M/4) + round(M/2). A centre below is moved one UI
+   up, and one above is moved one UI down.
+4. From the new centre each line walks down until a word fails and then up until a word fails. The
+   checker's latency shifts the two edges by the same amount in opposite directions, so the centre
+   between them is free of it.
+5. Every pin sends a marker word (0xb5a7) once in four words. Each pin is slipped one bit at a time
+   until the marker shows, and the frame phase at which it shows gives the pin's word delay (0 to 3),
+   so that all pins deliver each word in the same core clock.
+6. Each centre c is split into k, the whole number of UIs nearest to (c + u - round(M/4)) / round(M/2),
+   and offset = c minus the tracked part for that k, in one update that leaves the code unchanged.
+
+A pin fails when no whole eye is found, when an edge lies beyond code 0 or 1023, when its eye is
+narrower than MIN_WIDTH codes, when the edge search exceeds REFIND_LIMIT clocks, when no slip shows the
+marker, or when the training exceeds TRAIN_LIMIT clocks. A failed pin is flagged in FAILED and gets
+back its k, offset, slip and word delay from before the training, which its line then walks to.
+
+Retraining is requested (retrain_request) when the master code has moved by more than 1/32 (3.1%) of
+its value at the last training. It starts only when retrain_grant is written. While any training runs,
+rx_valid is low. rx_valid is high after a training in which no pin failed, and stays high after a
+failed retraining, whose pins are back on their old codes.
+
+.. list-table:: train parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - LAT
+     - 6 core clocks from a line code to the checker's verdict on it
+   * - MIN_WIDTH
+     - 6 codes
+   * - REFIND_LIMIT
+     - 2047 core clocks
+   * - TRAIN_LIMIT
+     - 8191 core clocks
+   * - MARKER
+     - 0xb5a7
+
+Training time counts the lock separately (LOCK_CLOCKS and TRAIN_CLOCKS). The specification's 5,000
+word clocks are held against their sum.
+
+Bus inversion and PRBS
+----------------------
+
+With dbi_enable set, each UI of a byte is inverted when that leaves fewer transitions on the byte's
+nine wires (eight data pins and the bus-inversion pin) than sending it as it is, counted against the
+wires of the previous UI. Nine wires never tie. With dbi_enable clear the bus-inversion pins stay low.
+
+prbs_gen sends the selected sequence on every pin when training or when send_prbs is set. prbs_chk
+predicts each word from the received bits until a clean word lets it lock, and after that from its
+own sequence, so each wrong bit is counted once in PIN_ERRORS. resync returns it to the received
+bits.
+
+Verification
+------------
+
+The logic bench (benches/logic.py, bench logic) builds slice_top with tb/slice_tb.sv in Icarus and runs
+each scenario through cocotb in its own simulation, two at a time. slice_tb closes the loops around the
+line model of tb/line_model.py. The master's detector reads the master controls a ck_dll cycle late and
+answers a cycle later. Each pin's received stream is its transmitted stream delayed by 16 bits plus its
+word slip, less the whole UIs by which the pin samples later than its own eye, and it carries random
+bit errors whenever its sampling time lies outside the eye. The sampling time of a pin is the pad strobe
+edge plus untracked_ps plus the slave table at the pin's code, which slice_tb decodes from the pin's
+control lines. Its eye centre at the pad is the strobe edge plus UI/2 plus skew_ps, modulo one UI.
+
+The bench builds its tables from the mean fine steps of the first lane (0.9, 0.6 and 0.4 ps a code
+for ss, tt and ff, lock points near codes 278, 420 and 620, untracked paths of 165, 116 and 84 ps).
+Each half coarse step bows by a sine of 8% of its span, and coarse steps spread by 5% from a fixed
+seed, which gives fine steps from 0.45 to 1.39 ps on the ss table. Skews are drawn within ±40 ps and
+eyes are 90 ps wide.
+
+.. list-table:: Logic bench cases (python3 benches/logic.py, RTL in Icarus around the line model)
+   :header-rows: 1
+
+   * - Case
+     - Scenarios
+     - Checked
+     - Result
+   * - dll_dead_zone (DR1, DR9)
+     - ss and ff tables, dead zones of 0.5, 1.5 and 3 codes; ss table with a 4 ps step at the lock point
+     - lock within LOCK_TIMEOUT, within one step and half the dead zone of one period, no master move in
+       the 1 us after lock
+     - pass, 86 to 162 word clocks to lock, -1.6 ps on the 4 ps step
+   * - calibration_unreachable
+     - strobe stopped; a line of 194 ps in all
+     - lock_failed set and never locked
+     - pass, both
+   * - untracked_through_ui (DR2)
+     - ss, untracked 165, 196, 228 and 259 ps, and 90.5 ps with +40 ps skew on pin 0
+     - no pin fails, every centre within 6 ps, codes between a quarter and three quarters of M, lock
+       and training within 5,000 word clocks, words aligned
+     - pass, worst centre 2.0 ps, 1,085 to 1,168 word clocks with the lock
+   * - drift_after_training (DR4, DR11)
+     - ss, lines and untracked path grown 4.5% after training, master relocked; the same on a table with
+       a quarter of the bow
+     - every centre moves at most 3 ps, master follows, one code an update
+     - fail: 3.87 ps on three pins; 1.81 ps at most with a quarter of the bow
+   * - word_alignment (R2)
+     - tt, every word slip from 0 to 15, bus inversion on
+     - as untracked_through_ui, with data compared across all pins
+     - pass
+   * - retrain_failure (R3, DR10, R5)
+     - ss, drift of 4.5%, then retraining with the eye of a pin that moves one UI shut during its edge
+       search
+     - request raised, retraining on the grant, that pin flagged with its old k and offset and code,
+       the others trained, one code an update on every line, data aligned
+     - pass
+   * - opposite_edge (R4)
+     - tt, replica 6 ps longer and 6 ps shorter than the master zero code
+     - as dll_dead_zone
+     - pass, codes 432 and 413, within 0.25 ps of one period
+   * - bus_inversion
+     - ff, 120 random words with bus inversion on and off
+     - every UI's choice against a brute-force count of the nine wires, data compared after training
+     - pass, no fault in 3,808 byte UIs each
+   * - prbs_counter
+     - tt, 7 single-bit errors on pin 5 under PRBS7, PRBS15 and PRBS31
+     - counted exactly, none on other pins
+     - pass
+   * - registers
+     - tt
+     - writes and reads, read-only status, unused bits, pin codes against the decoder, controls against
+       the code map
+     - pass
+
+The bench prints failures (cases with a miss), cases, unreachable_reported (calibration cases that
+ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its folder. One
+run took 99 to 129 s of CPU (53 to 68 s of wall time). A case that fails stays in the count.
+
+The drift miss comes from the line's local non-linearity. Between the two master lock points the
+table's steps are larger than its mean, so the master moves 10 codes where a uniform line would move
+12, and the tracked part of each slave (1.25 times the master's move for k = 2) falls 2 to 3 codes
+short of the slave's own need. No choice of k or rounding removes it without knowing the table.
+
+The reset test (benches/reset.py, bench reset) runs slice_top in Icarus with tb/reset_tb.sv. All
+clocks run, reset is asserted for 40 ns and released for 200 ns, and each of the 1,387 output bits is
+checked in reset and after it. No bit was unknown at either point (0.4 s of CPU).
+
+Running a scenario
+------------------
+
+One scenario is run on the RTL with
+
+    python3 tb/run_scenario.py scenario.json result.json [--build FOLDER]
+
+which builds slice_top and slice_tb into FOLDER (kept and rebuilt on every call) or into a temporary
+folder, runs the scenario and writes the result. It exits with 2 on a scenario that cannot be read and
+with 1 on any failed simulation or a missing result.
+
+.. list-table:: Scenario fields
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - period_ps, ui_ps
+     - strobe period and UI (250, 125)
+   * - master_table_ps
+     - 1024 delays of the master line above its zero-code delay, the first 0
+   * - slave_table_ps
+     - the same for the slave lines (optional, the master's by default)
+   * - replica_mismatch_ps
+     - zero-code delay of the replica less the master's zero-code delay
+   * - dead_zone_ps
+     - full width of the detector's in-window zone
+   * - untracked_ps
+     - strobe receiver, slave zero code and clock buffers
+   * - u_codes
+     - value written to register U
+   * - strobe_running
+     - false stops ck_dll
+   * - pins
+     - 18 objects: skew_ps, eye_width_ps (0 or less is shut), word_slip (0 to 15), dbi (true for pins 16
+       and 17 only, optional)
+   * - train
+     - optional, default true; false locks and holds for hold_ns
+   * - dbi, prbs
+     - optional: bus inversion on (default false), PRBS7, 15 or 31 (default 7)
+   * - hold_ns, data_words
+     - optional: time held after lock without training or after a failed lock (1,000 ns); words of
+       random data compared after each stage (40)
+   * - events
+     - optional list, in order after training: {"type": "drift", "factor", "settle_ns"} grows every line
+       delay and the untracked path; {"type": "retrain", "close_pin"} writes retrain_grant and, with
+       close_pin, shuts that pin's eye once the edge search starts and opens it again after training
+   * - prbs_inject, register_check
+     - optional: {"pin", "count", "polys"} injects single-bit errors under each listed PRBS; true runs the
+       register checks
+
+.. list-table:: Result fields
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - locked, lock_failed, master_code, lock_error_ps
+     - state after lock, and the master's distance from one period in the tables
+   * - lock_word_clocks, train_word_clocks, train_done
+     - LOCK_CLOCKS, TRAIN_CLOCKS and whether training finished
+   * - master_moves_after_lock, master_max_step_after_lock
+     - master code changes after lock, and the largest of them
+   * - stages
+     - train and each event (drift_N, retrain_N): pins, aligned, latency_words, inversion_faults, and for
+       events master_code, retrain_request, train_word_clocks
+   * - pins
+     - the last stage's pins: code, k, offset, slip, word_delay, centre_error_ps (sampling time less eye
+       centre, from the tables), failed, moved, largest_step (largest code change of the line in one core
+       clock over the whole run)
+   * - controls_match_codes, retrain_started, closed_in_phase, prbs_counts, register_misses
+     - outcomes of the checks that the scenario asked for
+
+Lint and synthesis
+------------------
+
+make rtl lints every module with Verilator 5.046 (--lint-only -Wall, each module as top) and reads
+slice_top into Yosys 0.69 with read_slang, hierarchy -check, proc and check -assert. Both pass without
+a warning. One lint message is switched off in regs: the upper 22 bits of reg_write_data are unused
+(UNUSEDSIGNAL), because no register is wider than ten bits.
+
+A generic synth -flatten of slice_top gives 45,277 Yosys cells, 8,411 of them flip-flops. This is
+above the 20,000 cells that the flow was sized for. The largest parts are train (14,703 cells), the 18
+PRBS checkers (535 each), code_dec (7,235) and the receive path of each pin (FIFO, gearbox and a
+four-word delay, about 200 flip-flops a pin).
