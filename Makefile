@@ -45,4 +45,17 @@ rtl-lint:
 
 rtl-elaborate:
 	mkdir -p build/rtl
-	yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL) --top slice_top; hierarchy -check -top slice_top; proc; check -assert; stat" > build/rtl/stat.txt
+	yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL) --top slice_top; hierarchy -check -top slice_top; proc; check -assert; tee -q -o build/rtl/stat.txt stat"
+
+# every code of the delay line at each corner, two corners at a time; results in build/sweep/
+SWEEP_CORNERS := tt ss ff
+
+.PHONY: sweep $(addprefix sweep-,$(SWEEP_CORNERS))
+
+sweep: all
+	$(MAKE) -j2 $(addprefix sweep-,$(SWEEP_CORNERS))
+
+$(addprefix sweep-,$(SWEEP_CORNERS)): sweep-%:
+	mkdir -p build/sweep
+	$(PYTHON) benches/delay_line.py --all $* > build/sweep/delay_line_$*.log 2>&1 || (tail -5 build/sweep/delay_line_$*.log; exit 1)
+	tail -20 build/sweep/delay_line_$*.log

@@ -17,8 +17,8 @@ module code_dec #(
     input  logic [9:0]        master,
     input  logic [2*PINS-1:0] k,
     input  logic [12*PINS-1:0] offset,
-    input  logic [PINS-1:0]   override,
-    input  logic [10*PINS-1:0] override_code,
+    input  logic [PINS-1:0]   direct_target,
+    input  logic [10*PINS-1:0] direct_code,
     output logic [39:0]       tracked,
     output logic [10*PINS-1:0] line_code,
     output logic [32*PINS-1:0] slave_csel,
@@ -74,7 +74,7 @@ module code_dec #(
         logic [9:0]         next_code;
 
         assign sum = $signed({4'b0, tracked[10 * k[2 * pin +: 2] +: 10]}) + 14'($signed(offset[12 * pin +: 12]));
-        assign target = override[pin] ? override_code[10 * pin +: 10] :
+        assign target = direct_target[pin] ? direct_code[10 * pin +: 10] :
                         (sum < 0 ? 10'd0 : (sum > 14'sd1023 ? 10'd1023 : sum[9:0]));
 
         always_comb

@@ -10,9 +10,9 @@ module dbi_enc (
     logic [1:0]      last_invert, next_last_invert;
     logic [287:0]    encoded;
 
-    // Each UI inverts when the byte and its bus-inversion wire together would toggle five or more
-    // of their nine wires. Nine wires never tie, so the choice reduces to a running parity of the
-    // UIs whose raw byte differs from the previous raw byte in five or more bits.
+    // a UI inverts when the byte and its bus-inversion wire would otherwise toggle five or more of
+    // their nine wires. Nine wires never tie, so the choice is a running parity of the UIs whose raw
+    // byte differs from the previous raw byte in five or more bits.
     always_comb begin
         encoded = '0;
         for (int lane = 0; lane < 2; lane++) begin

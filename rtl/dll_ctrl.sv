@@ -175,7 +175,7 @@ module dll_ctrl #(
                 endcase
             end
 
-            // Locked: a late reading moves down at once. An early reading on a code whose upper
+            // once locked, a late reading moves down at once. An early reading on a code whose upper
             // neighbour read late is held for HOLD events before the loop tries one code up, so a
             // lock point between two codes does not dither.
             if (state == LOCK && filtered) begin

@@ -10,8 +10,8 @@ module prbs_chk (
     output logic [15:0] errors
 );
 
-    // Unlocked, each word is predicted from the received bits (self-synchronising, which follows a
-    // slip). Locked, it is predicted from the checker's own sequence, so each wrong bit counts once.
+    // unlocked, each word is predicted from the received bits, which follows a slip. Locked, it is
+    // predicted from the checker's own sequence, so each wrong bit counts once.
     logic [30:0] received;
     logic [30:0] expected;
     logic [30:0] history;

@@ -76,8 +76,8 @@ module slice_top #(
     logic [2*PINS-1:0]  k, word_delay;
     logic [12*PINS-1:0] offset;
     logic [4*PINS-1:0]  slip;
-    logic [PINS-1:0]    override;
-    logic [10*PINS-1:0] override_code;
+    logic [PINS-1:0]    direct_target;
+    logic [10*PINS-1:0] direct_code;
     logic [16*PINS-1:0] errors;
     logic               train_busy;
 
@@ -161,8 +161,8 @@ module slice_top #(
     code_dec #(.PINS(PINS)) decoder (
         .ck_dll(ck_dll), .dll_rst_n(rst_dll_n), .dll_code(dll_code), .master_csel(master_csel),
         .master_fsel(master_fsel), .master_f(master_f), .master_load(master_load), .ck(ck), .rst_n(rst_core_n),
-        .master_valid(master_valid), .master(master), .k(k), .offset(offset), .override(override),
-        .override_code(override_code), .tracked(tracked),
+        .master_valid(master_valid), .master(master), .k(k), .offset(offset),
+        .direct_target(direct_target), .direct_code(direct_code), .tracked(tracked),
         .line_code(line_code), .slave_csel(slave_csel), .slave_fsel(slave_fsel), .slave_f(slave_f),
         .slave_load(slave_load));
 
@@ -183,7 +183,8 @@ module slice_top #(
     train #(.PINS(PINS), .MARKER(MARKER)) trainer (
         .ck(ck), .rst_n(rst_core_n), .start(train_go && !train_busy), .master_valid(master_valid),
         .master(master), .tracked(tracked), .u(u), .line_code(line_code), .word_error(word_error),
-        .rx_word(rx_flat), .k(k), .offset(offset), .override(override), .override_code(override_code), .slip(slip), .word_delay(word_delay), .tx_mode(tx_mode),
+        .rx_word(rx_flat), .k(k), .offset(offset), .direct_target(direct_target), .direct_code(direct_code),
+        .slip(slip), .word_delay(word_delay), .tx_mode(tx_mode),
         .frame(frame), .phase(train_phase), .busy(train_busy), .done(train_done), .fail(train_fail),
         .moved(moved), .clocks(train_clocks));
 

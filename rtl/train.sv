@@ -18,8 +18,8 @@ module train #(
     input  logic [16*PINS-1:0] rx_word,
     output logic [2*PINS-1:0]  k,
     output logic [12*PINS-1:0] offset,
-    output logic [PINS-1:0]    override,
-    output logic [10*PINS-1:0] override_code,
+    output logic [PINS-1:0]    direct_target,
+    output logic [10*PINS-1:0] direct_code,
     output logic [4*PINS-1:0]  slip,
     output logic [2*PINS-1:0]  word_delay,
     output logic [1:0]         tx_mode,
@@ -275,15 +275,15 @@ module train #(
         assign finished[pin] = phase == REFIND ? (state == P_DONE || state == P_FAIL) :
                                (fail[pin] || align_found);
 
-        assign k[2 * pin +: 2]              = k_held;
-        assign offset[12 * pin +: 12]       = offset_held;
-        assign override[pin]                = direct;
-        assign override_code[10 * pin +: 10] = target;
-        assign targets[10 * pin +: 10]      = target;
-        assign slip[4 * pin +: 4]           = slip_held;
-        assign word_delay[2 * pin +: 2]     = delay_held;
-        assign marker_phase[2 * pin +: 2]   = phase_seen;
-        assign aligned[pin]                 = align_found;
+        assign k[2 * pin +: 2]             = k_held;
+        assign offset[12 * pin +: 12]      = offset_held;
+        assign direct_target[pin]          = direct;
+        assign direct_code[10 * pin +: 10] = target;
+        assign targets[10 * pin +: 10]     = target;
+        assign slip[4 * pin +: 4]          = slip_held;
+        assign word_delay[2 * pin +: 2]    = delay_held;
+        assign marker_phase[2 * pin +: 2]  = phase_seen;
+        assign aligned[pin]                = align_found;
 
         always_ff @(posedge ck or negedge rst_n)
             if (!rst_n) begin

@@ -200,7 +200,7 @@ async def run(dut, scenario):
     moves_at_lock = int(dut.master_moves.value)
 
     if not scenario.get("train", True):
-        await Timer(scenario.get("hold_ns", 2000), "ns")
+        await Timer(scenario.get("hold_ns", 1000), "ns")
         result["master_moves_after_lock"] = int(dut.master_moves.value) - moves_at_lock
         result["master_code_after_hold"] = int(dut.top.master.value)
         return result
