@@ -470,7 +470,8 @@ slice_top into Yosys 0.69 with read_slang, hierarchy -check, proc and check -ass
 a warning. One lint message is switched off in regs: the upper 22 bits of reg_write_data are unused
 (UNUSEDSIGNAL), because no register is wider than ten bits.
 
-A generic synth -flatten of slice_top gives 45,277 Yosys cells, 8,411 of them flip-flops. This is
-above the 20,000 cells that the flow was sized for. The largest parts are train (14,703 cells), the 18
-PRBS checkers (535 each), code_dec (7,235) and the receive path of each pin (FIFO, gearbox and a
-four-word delay, about 200 flip-flops a pin).
+A generic synth -flatten of slice_top gives 45,277 Yosys cells, 8,411 of them flip-flops. Mapped onto
+the kit's RVT cells at TT with dfflibmap and abc, it takes 46,778 cells and 6,174 um2, half of it in
+flip-flops. This is above the 20,000 cells that the flow was sized for. The largest parts are train
+(14,703 generic cells), the 18 PRBS checkers (535 each), code_dec (7,235) and the receive path of each
+pin (FIFO, gearbox and a four-word delay, about 200 flip-flops a pin).
