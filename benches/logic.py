@@ -161,6 +161,8 @@ def drift_misses(model, result):
             misses.append(f"pin {pin} centre moved {move:.2f} ps")
     if result["stages"]["drift_0"]["master_code"] >= result["master_code"]:
         misses.append("master did not follow the drift")
+    if not all(result.get("aligned_during_drift", [False])):
+        misses.append("user data failed while the master followed the drift")
     return misses + step_misses(result)
 
 
@@ -200,6 +202,10 @@ def case_retrain_failure():
             return misses + ["no retraining stage"]
         if not stages["drift_0"]["retrain_request"]:
             misses.append("no retraining request after the drift")
+        if stages["drift_0"]["train_word_clocks"] != result["train_word_clocks"]:
+            misses.append("a training ran after the drift without a grant")
+        if not all(result.get("aligned_during_drift", [False])):
+            misses.append("user data failed while the master followed the drift")
         if not all(result.get("retrain_started", [False])):
             misses.append("retraining did not start on the grant")
         if not moving:

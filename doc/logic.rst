@@ -292,7 +292,7 @@ failed retraining, whose pins are back on their old codes.
      - 0xb5a7
 
 Training time counts the lock separately (LOCK_CLOCKS and TRAIN_CLOCKS). The specification's 5,000
-word clocks are held against their sum.
+word clocks are held against their sum, which was 2,018 at most on the bench (ff tables).
 
 Bus inversion and PRBS
 ----------------------
@@ -344,11 +344,12 @@ eyes are 90 ps wide.
      - ss, untracked 165, 196, 228 and 259 ps, and 90.5 ps with +40 ps skew on pin 0
      - no pin fails, every centre within 6 ps, codes between a quarter and three quarters of M, lock
        and training within 5,000 word clocks, words aligned
-     - pass, worst centre 2.0 ps, 1,085 to 1,168 word clocks with the lock
+     - pass, worst centre 2.0 ps, 1,110 to 1,161 word clocks with the lock
    * - drift_after_training (DR4, DR11)
      - ss, lines and untracked path grown 4.5% after training, master relocked; the same on a table with
        a quarter of the bow
-     - every centre moves at most 3 ps, master follows, one code an update
+     - every centre moves at most 3 ps, master follows, user data error-free while it does, one code an
+       update
      - fail: 3.87 ps on three pins; 1.81 ps at most with a quarter of the bow
    * - word_alignment (R2)
      - tt, every word slip from 0 to 15, bus inversion on
@@ -357,8 +358,8 @@ eyes are 90 ps wide.
    * - retrain_failure (R3, DR10, R5)
      - ss, drift of 4.5%, then retraining with the eye of a pin that moves one UI shut during its edge
        search
-     - request raised, retraining on the grant, that pin flagged with its old k and offset and code,
-       the others trained, one code an update on every line, data aligned
+     - request raised, no training before the grant, retraining on it, that pin flagged with its old k,
+       offset and code, the others trained, one code an update on every line, data aligned
      - pass
    * - opposite_edge (R4)
      - tt, replica 6 ps longer and 6 ps shorter than the master zero code
@@ -380,7 +381,7 @@ eyes are 90 ps wide.
 
 The bench prints failures (cases with a miss), cases, unreachable_reported (calibration cases that
 ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its folder. One
-run took 99 to 129 s of CPU (53 to 68 s of wall time). A case that fails stays in the count.
+run takes 100 to 125 s of CPU (54 to 65 s of wall time). A case that fails stays in the count.
 
 The drift miss comes from the line's local non-linearity. Between the two master lock points the
 table's steps are larger than its mean, so the master moves 10 codes where a uniform line would move
@@ -398,8 +399,8 @@ One scenario is run on the RTL with
 
     python3 tb/run_scenario.py scenario.json result.json [--build FOLDER]
 
-which builds slice_top and slice_tb into FOLDER (kept and rebuilt on every call) or into a temporary
-folder, runs the scenario and writes the result. It exits with 2 on a scenario that cannot be read and
+which builds slice_top and slice_tb into FOLDER (kept, and rebuilt only when a source has changed) or
+into a temporary folder, runs the scenario and writes the result. It exits with 2 on a scenario that cannot be read and
 with 1 on any failed simulation or a missing result.
 
 .. list-table:: Scenario fields
@@ -435,8 +436,9 @@ with 1 on any failed simulation or a missing result.
        random data compared after each stage (40)
    * - events
      - optional list, in order after training: {"type": "drift", "factor", "settle_ns"} grows every line
-       delay and the untracked path; {"type": "retrain", "close_pin"} writes retrain_grant and, with
-       close_pin, shuts that pin's eye once the edge search starts and opens it again after training
+       delay and the untracked path and sends random data for settle_ns; {"type": "retrain",
+       "close_pin"} writes retrain_grant and, with close_pin, shuts that pin's eye once the edge search
+       starts and opens it again after training
    * - prbs_inject, register_check
      - optional: {"pin", "count", "polys"} injects single-bit errors under each listed PRBS; true runs the
        register checks
@@ -459,7 +461,8 @@ with 1 on any failed simulation or a missing result.
      - the last stage's pins: code, k, offset, slip, word_delay, centre_error_ps (sampling time less eye
        centre, from the tables), failed, moved, largest_step (largest code change of the line in one core
        clock over the whole run)
-   * - controls_match_codes, retrain_started, closed_in_phase, prbs_counts, register_misses
+   * - controls_match_codes, aligned_during_drift, retrain_started, closed_in_phase, prbs_counts,
+       register_misses
      - outcomes of the checks that the scenario asked for
 
 Lint and synthesis

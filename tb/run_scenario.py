@@ -2,6 +2,7 @@
 """Build slice_top with its testbench once and run scenarios on it."""
 
 import argparse
+import hashlib
 import json
 import os
 import shutil
@@ -24,11 +25,19 @@ class SimulationError(RuntimeError):
 
 
 def build(folder):
+    """Compile the RTL and testbench into folder, unless the sources there are the ones compiled."""
     from cocotb_tools.runner import get_runner
 
+    folder = Path(folder)
+    digest = hashlib.sha256(b"".join(path.read_bytes() for path in SOURCES)).hexdigest()
+    stamp = folder / "sources.sha256"
+    if (folder / "sim.vvp").exists() and stamp.exists() and stamp.read_text().strip() == digest:
+        return
+    stamp.unlink(missing_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=SOURCES, hdl_toplevel="slice_tb", build_dir=folder, timescale=("1ns", "1ps"),
-                 log_file=Path(folder) / "build.log", always=True)
+                 log_file=folder / "build.log", always=True)
+    stamp.write_text(digest + "\n")
 
 
 def run(folder, scenario_path, result_path, name="scenario"):
@@ -63,7 +72,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("scenario", type=Path)
     parser.add_argument("result", type=Path)
-    parser.add_argument("--build", type=Path, help="build folder, kept and reused (default: a temporary one)")
+    parser.add_argument("--build", type=Path,
+                        help="build folder, kept and reused while the sources are unchanged (default: a temporary one)")
     arguments = parser.parse_args(argv)
     try:
         line_model.check(json.loads(arguments.scenario.read_text()))

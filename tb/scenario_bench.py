@@ -224,10 +224,11 @@ async def run(dut, scenario):
     for index, event in enumerate(scenario["events"]):
         name = f"{event['type']}_{index}"
         if event["type"] == "drift":
+            # the master follows and the slaves walk while user data flows
             model = line_model.scaled(model, event.get("factor", 1.045))
             load_model(dut, model)
-            await Timer(event.get("settle_ns", 3000), "ns")
-            await FallingEdge(dut.ck)
+            during = await traffic(dut, event.get("settle_ns", 3000) // 2, scenario.get("dbi", False), 100 + index)
+            result.setdefault("aligned_during_drift", []).append(during[0])
         else:
             await write_register(dut, COMMAND, RETRAIN_GRANT)
             started = False

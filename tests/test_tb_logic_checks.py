@@ -85,10 +85,11 @@ def test_more_than_one_code_an_update_fails():
     assert logic.step_misses(trained([0.0] * 18) | {"master_max_step_after_lock": 8}) != []
 
 
-def drifted(before, after, master_after=240):
+def drifted(before, after, master_after=240, data_held=True):
     result = trained(before)
     result["stages"]["drift_0"] = {"pins": [{"centre_error_ps": error} for error in after],
                                    "master_code": master_after}
+    result["aligned_during_drift"] = [data_held]
     return result
 
 
@@ -98,6 +99,7 @@ def test_drift_limit_holds_either_way():
     assert logic.drift_misses(model, drifted([1.0] * 18, [4.1] + [1.0] * 17)) != []
     assert logic.drift_misses(model, drifted([1.0] * 18, [-2.1] + [1.0] * 17)) != []
     assert logic.drift_misses(model, drifted([1.0] * 18, [1.0] * 18, master_after=250)) != []
+    assert logic.drift_misses(model, drifted([1.0] * 18, [1.0] * 18, data_held=False)) != []
     assert logic.drift_misses(model, trained([0.0] * 18)) == ["no drift stage"]
 
 
