@@ -334,7 +334,8 @@ eyes are 90 ps wide.
    * - dll_dead_zone (DR1, DR9)
      - ss and ff tables, dead zones of 0.5, 1.5 and 3 codes; ss table with a 4 ps step at the lock point
      - lock within LOCK_TIMEOUT, within one step and half the dead zone of one period, no master move in
-       the 1 us after lock
+       the 1 us after lock (a held lock is tested one code up once in about 8 us, which this window
+       does not reach)
      - pass, 86 to 162 word clocks to lock, -1.6 ps on the 4 ps step
    * - calibration_unreachable
      - strobe stopped; a line of 194 ps in all
@@ -381,7 +382,7 @@ eyes are 90 ps wide.
 
 The bench prints failures (cases with a miss), cases, unreachable_reported (calibration cases that
 ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its folder. One
-run takes 100 to 125 s of CPU (54 to 65 s of wall time). A case that fails stays in the count.
+run takes 100 to 145 s of CPU (54 to 75 s of wall time). A case that fails stays in the count.
 
 The drift miss comes from the line's local non-linearity. Between the two master lock points the
 table's steps are larger than its mean, so the master moves 10 codes where a uniform line would move
