@@ -3,12 +3,16 @@
 import json
 import os
 import random
+import sys
 from pathlib import Path
 
 import cocotb
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 
 import line_model
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scripts import line_code  # noqa: E402
 
 CONTROL, COMMAND, STATUS, MASTER, U_CODES, FAILED, LOCK_CLOCKS, TRAIN_CLOCKS, MOVED, SYNCED = range(10)
 PIN_CODE, PIN_ERRORS = 0x20, 0x40
@@ -63,18 +67,16 @@ async def pins_now(dut, scenario):
 
 
 def controls_match(dut):
-    """Slave control lines against the code map, for every pin."""
-    csel = int(dut.slave_csel.value)
-    fsel = int(dut.slave_fsel.value)
-    fine = int(dut.slave_f.value)
-    codes = [int(dut.top.decoder.slave[pin].current.value) for pin in range(line_model.PINS)]
-    for pin, code in enumerate(codes):
-        coarse_lines = (csel >> (32 * pin)) & 0xffffffff
-        fine_lines = (fine >> (16 * pin)) & 0xffff
-        if coarse_lines != (1 << (code >> 5)) - 1 or fine_lines != (1 << (code & 15)) - 1:
-            return False
-        if (fsel >> pin & 1) != (code >> 4 & 1):
-            return False
+    """Slave control lines against the delay line's code map, for every pin."""
+    lines = {"csel": int(dut.slave_csel.value), "fsel": int(dut.slave_fsel.value), "f": int(dut.slave_f.value)}
+    widths = {"csel": 32, "fsel": 1, "f": 16}
+    for pin in range(line_model.PINS):
+        code = int(dut.top.decoder.slave[pin].current.value)
+        for port, level in line_code.controls(code).items():
+            name = port.rstrip("0123456789")
+            index = int(port[len(name):] or 0)
+            if (lines[name] >> (widths[name] * pin + index)) & 1 != level:
+                return False
     return True
 
 
