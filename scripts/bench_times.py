@@ -15,6 +15,8 @@ def main():
     if not logs:
         sys.exit(f"no bench logs under {sys.argv[1]}")
     print(f"{'bench':<12} {'corner':<8} {'cpu s':>9} {'wall s':>9}")
+    total = 0.0
+    missing = 0
     for log in logs:
         times = {}
         for line in log.read_text(errors="replace").splitlines():
@@ -25,6 +27,11 @@ def main():
         cpu = f"{times['cpu_s']:9.1f}" if "cpu_s" in times else "  missing"
         wall = f"{times['wall_s']:9.1f}" if "wall_s" in times else "  missing"
         print(f"{bench:<12} {corner:<8} {cpu} {wall}")
+        if "cpu_s" in times:
+            total += times["cpu_s"]
+        else:
+            missing += 1
+    print(f"benches: {total / 60:.1f} core-minutes of CPU over {len(logs)} runs, {missing} without a CPU figure")
 
 
 if __name__ == "__main__":
