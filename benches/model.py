@@ -75,10 +75,13 @@ def run_training(table, untracked, eye_width, folder, seed=TRAIN_SEED):
         subprocess.run([sys.executable, str(runner), str(request), str(answer), "--build", str(work / "build")],
                        cwd=ROOT, check=True, timeout=600, stdout=log, stderr=subprocess.STDOUT)
     result = json.loads(answer.read_text())
-    if not result.get("locked") or result.get("failed"):
-        raise spicerun.SimulationError(f"training on the model failed: {result}")
+    if not result.get("locked") or not result.get("train_done"):
+        raise spicerun.SimulationError(f"the logic did not lock and train on the model, see {answer}")
+    # a pin whose training failed keeps its place in the worst error, and is counted as well
     errors = [abs(pin["centre_error_ps"]) for pin in result["pins"]]
-    return {"train_error_ps": max(errors), "train_word_clocks": result["train_word_clocks"]}
+    failed = sum(1 for pin in result["pins"] if pin.get("failed"))
+    return {"train_error_ps": max(errors), "train_word_clocks": result["train_word_clocks"],
+            "train_failed_pins": failed}
 
 
 def run(corner, folder):

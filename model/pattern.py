@@ -86,8 +86,10 @@ def error_count(pulses: Pulses, victim_bits, neighbour_bits, phase, reference, o
     count = streams[0].size
     rng = np.random.default_rng(seed)
     odd = np.arange(count) % 2 == 1
-    jitter = rng.normal(0.0, jitter_rms, count) + np.where(odd, duty_error, 0.0)
-    levels = sample_levels(pulses, streams, phase, jitter) + rng.normal(0.0, noise_rms, count)
+    jitter = rng.normal(0.0, jitter_rms, count)
+    levels = np.where(odd, sample_levels(pulses, streams, phase + duty_error, jitter),
+                      sample_levels(pulses, streams, phase, jitter))
+    levels += rng.normal(0.0, noise_rms, count)
     thresholds = reference + np.where(odd, offsets[1], offsets[0])
     decided = (levels > thresholds).astype(float)
     return int(np.count_nonzero(decided != streams[0])), count

@@ -107,6 +107,17 @@ def test_error_count_is_zero_on_an_open_eye_and_counts_a_threshold_beyond_it():
     assert errors == 500
 
 
+def test_error_count_moves_the_falling_edge_sampler_by_the_duty_error():
+    pulses = make(rectangle(0.4, 50e-12, 175e-12))
+    bits = [1, 0] * 500
+    zeros = [[0] * 1000] * 2
+    # odd bits sampled 20 ps late still sit inside their bit; 80 ps late they read the next bit, except the
+    # last one, which reads the zeros after the stream
+    assert pattern.error_count(pulses, bits, zeros, 112e-12, 0.2, duty_error=20e-12)[0] == 0
+    assert pattern.error_count(pulses, bits, zeros, 112e-12, 0.2, duty_error=80e-12)[0] == 499
+    assert pattern.error_count(pulses, bits, zeros, 112e-12, 0.2, duty_error=-80e-12)[0] == 500
+
+
 def test_budgets_add_up():
     items = budget.timing_items(aperture=8e-12, duty_error=-4e-12, supply_jitter=8e-12)
     assert sum(items.values()) == pytest.approx(42e-12)
