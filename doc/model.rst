@@ -289,6 +289,10 @@ the smallest level tried (0.125 mV).
      - 1.9 ps / 813
      - 48.1 ps / 1608
 
+The peak-distortion eye should be no wider than any eye of a real pattern. The README gives lane6's
+PRBS7 eye on transistors as 111.7, 91.7 and 119.1 ps at tt, ss and ff. At ss the model's eye is 1.7 ps
+wider, an error of superposing a single pulse through a driver that is not linear.
+
 The offset mean of the eight copies comes from their draws (its standard error is 2.5 mV), because the
 nominal sampler resolves 0.125 mV. The supply jitter at ss exceeds the 8 ps allotted, and the margin
 holds because the eye closes by 32 ps rather than 45. With doubled wires at ff, the logic's training left
