@@ -15,8 +15,8 @@ from scripts import line_code  # noqa: E402
 
 STAGES = line_code.STAGES
 SEGMENT = 32
-# the input is high for half a strobe period, and low for as long as the control changes need
-HIGH = 125e-12
+# the input toggles every half strobe period, or more slowly where the control changes need it
+HALF = 125e-12
 FIRST_EDGE = 250e-12
 SUPPLY_RAMP = 50e-12
 
@@ -30,11 +30,11 @@ LOAD_CAP = "1f"
 
 # integration
 METHOD = "trap"
-MAX_STEP = 4e-12
+MAX_STEP = 2e-12
 
 # timing run: four stages pass, so that the forward and return delay of a stage can be read
 TIMING_CODE = 4 * SEGMENT
-TIMING_STOP = FIRST_EDGE + 0.7e-9
+TIMING_STOP = FIRST_EDGE + 0.55e-9
 
 # control changes sit GUARD after the last edge of a code was due at the stage that changes, and the
 # next edge must reach that stage no sooner than the settling time after it
@@ -42,11 +42,20 @@ GUARD = 20e-12
 COARSE_SETTLE = 30e-12
 FINE_SETTLE = 35e-12
 QUIET_BEFORE = 5e-12
+# the expected edge times are extrapolated from four stages, and the first stage is faster than the
+# rest because the core's input drives it, so changes are placed this much further from the next edge
+MARGIN = 10e-12
 TOLERANCE = 30e-12
 SETTLED = 120e-12
 
+# the first edge after a control change comes out up to 0.5 ps early, because nodes of the
+# interpolator that float between edges still hold the old code's charge, so it is never measured
+SWEEP_EDGES = 3
+TABLE_EDGES = 2
+WARMUP_EDGES = 4
+
 CODES_PER_RUN = 160
-TABLE_SEGMENT = 13
+TABLE_SEGMENT = 3
 
 
 def core_ports():
@@ -163,79 +172,118 @@ def timing_from_crossings(crossings, first_rise, first_fall):
         }
         figure["early_extra"] = relative["early"] - relative["ret1"] - figure["return_stage"]
         for name in ("fwd1", "forward_stage", "turn", "return_stage", "late", "mix"):
-            if not 0 < figure[name] < HIGH:
+            if not 0 < figure[name] < HALF:
                 raise spicerun.SimulationError(f"timing run: {name} of the {edge} edge is "
                                                f"{figure[name] * 1e12:.1f} ps")
         figures[edge] = figure
     return Timing(figures)
 
 
-# control schedule
-def low_time(order, timing):
-    """Low phase of the input that lets every control change of `order` settle between the last edge
-    of one code and the first edge of the next, rounded up to 5 ps and never under HIGH."""
-    need = HIGH
-    offset = timing.source_to_input("fall") - timing.source_to_input("rise")
-    for old, new in zip(order, order[1:]):
+# input edges and the code that each one sees
+def polarity(edge):
+    return "rise" if edge % 2 == 0 else "fall"
+
+
+def plan(order, edges_per_code, last_rise=False):
+    """The code held at each input edge, and the edges that are measured.
+
+    The first code is also held for the warm-up edges after power-up. Each code then holds for
+    `edges_per_code` edges, of which all but the first are measured. With last_rise the warm-up is
+    lengthened by one edge where needed so that every code ends on a rising edge.
+    """
+    if edges_per_code < 2:
+        raise ValueError("a code needs at least two edges, because the first one is not measured")
+    warmup = WARMUP_EDGES
+    if last_rise and (warmup + edges_per_code - 1) % 2:
+        warmup += 1
+    held = [order[0]] * warmup
+    measured = []
+    for code in order:
+        start = len(held)
+        held += [code] * edges_per_code
+        measured += [(edge, code) for edge in range(start + 1, start + edges_per_code)]
+    return held, measured
+
+
+def input_time(edge, half, timing):
+    """Where an input edge crosses mid-rail at the core's input."""
+    return source_edge(edge, half) + timing.source_to_input(polarity(edge))
+
+
+def source_edge(edge, half=HALF):
+    """Centre of an edge of the strobe source."""
+    return FIRST_EDGE + edge * half + SOURCE_EDGE / 2
+
+
+def half_time(held, timing):
+    """Half period of the input that lets every control change settle between the last edge of one code
+    and the first edge of the next, rounded up to 5 ps and never under HALF."""
+    need = HALF
+    for edge in range(1, len(held)):
+        old, new = held[edge - 1], held[edge]
+        if old == new:
+            continue
+        before, after = polarity(edge - 1), polarity(edge)
+        offset = timing.source_to_input(before) - timing.source_to_input(after)
         if old >> 5 != new >> 5:
             stage = min(old >> 5, new >> 5)
-            need = max(need, timing.returned("fall", old, stage) + GUARD + COARSE_SETTLE
-                       - timing.forward("rise", stage) + offset)
+            need = max(need, timing.returned(before, old, stage) + GUARD + COARSE_SETTLE + MARGIN
+                       - timing.forward(after, stage) + offset)
         if old % SEGMENT != new % SEGMENT:
-            need = max(need, timing.out("fall", old) + GUARD + FINE_SETTLE - timing.early("rise", new) + offset)
+            need = max(need, timing.out(before, old) + GUARD + FINE_SETTLE + MARGIN
+                       - timing.early(after, new) + offset)
     return float(np.ceil(need / 5e-12 - 1e-9) * 5e-12)
 
 
-def schedule(order, timing, low):
-    """Control changes between the periods of a run whose input is low for `low` in each period.
+# control schedule
+def schedule(held, timing, half):
+    """Control changes between the input edges of a run.
 
-    Returns a list of (time, period, kind, stage) with kind "coarse" (stage is the stage whose control
-    changes) or "fine" (stage is None), and raises if an edge of the next code would reach the changing
-    stage before the new control has settled.
+    Returns a list of (time, edge, kind, stage): the change comes after input edge `edge - 1`, kind is
+    "coarse" (stage is the stage whose control moves) or "fine" (stage is None). Raises if an edge of
+    the new code would reach the changing stage before the new control has settled.
     """
     changes = []
-    for period, (old, new) in enumerate(zip(order, order[1:])):
-        fall_in = source_edge(period, "fall", low) + timing.source_to_input("fall")
-        rise_in = source_edge(period + 1, "rise", low) + timing.source_to_input("rise")
+    for edge in range(1, len(held)):
+        old, new = held[edge - 1], held[edge]
+        if old == new:
+            continue
+        before, after = polarity(edge - 1), polarity(edge)
+        leaving = input_time(edge - 1, half, timing)
+        entering = input_time(edge, half, timing)
         if old >> 5 != new >> 5:
+            if abs((old >> 5) - (new >> 5)) > 1:
+                raise ValueError(f"code {old} to {new} moves more than one coarse stage")
             stage = min(old >> 5, new >> 5)
-            moment = fall_in + timing.returned("fall", old, stage) + GUARD
-            arrival = rise_in + timing.forward("rise", stage)
-            if arrival < moment + COARSE_SETTLE - 1e-15:
+            moment = leaving + timing.returned(before, old, stage) + GUARD
+            arrival = entering + timing.forward(after, stage)
+            if arrival < moment + COARSE_SETTLE + MARGIN - 1e-15:
                 raise spicerun.SimulationError(f"code {old} to {new}: the next edge reaches stage {stage} "
                                                f"{(arrival - moment) * 1e12:.0f} ps after the change")
-            changes.append((moment, period, "coarse", stage))
+            changes.append((moment, edge, "coarse", stage))
         if old % SEGMENT != new % SEGMENT:
-            moment = fall_in + timing.out("fall", old) + GUARD
-            arrival = rise_in + timing.early("rise", new)
-            if arrival < moment + FINE_SETTLE - 1e-15:
+            moment = leaving + timing.out(before, old) + GUARD
+            arrival = entering + timing.early(after, new)
+            if arrival < moment + FINE_SETTLE + MARGIN - 1e-15:
                 raise spicerun.SimulationError(f"code {old} to {new}: the next edge reaches the interpolator "
                                                f"{(arrival - moment) * 1e12:.0f} ps after the change")
-            changes.append((moment, period, "fine", None))
+            changes.append((moment, edge, "fine", None))
     return changes
 
 
-def source_edge(period, edge, low=None):
-    """Centre of an edge of the strobe source in a run whose input is low for `low` in each period."""
-    length = HIGH + (HIGH if low is None else low)
-    return FIRST_EDGE + period * length + SOURCE_EDGE / 2 + (HIGH if edge == "fall" else 0.0)
-
-
-def control_sources(order, changes, vdd):
+def control_sources(held, changes, vdd):
     """One PWL source behind CONTROL_OHMS for every control port."""
-    when = {}
-    for moment, period, kind, stage in changes:
-        when[(period, kind)] = moment
+    when = {(edge, kind): moment for moment, edge, kind, _ in changes}
     lines = []
     for port in core_ports():
-        level = levels(order[0])[port]
+        kind = "fine" if port.startswith("f") else "coarse"
+        level = levels(held[0])[port]
         points = [(0.0, 0), (SUPPLY_RAMP, level)]
-        for period, new in enumerate(order[1:]):
-            target = levels(new)[port]
+        for edge in range(1, len(held)):
+            target = levels(held[edge])[port]
             if target == level:
                 continue
-            kind = "fine" if port.startswith("f") else "coarse"
-            moment = when[(period, kind)]
+            moment = when[(edge, kind)]
             points += [(moment, level), (moment + CONTROL_EDGE, target)]
             level = target
         text = " ".join(f"{moment:.5e} {value * vdd:.4f}" for moment, value in points)
@@ -243,21 +291,20 @@ def control_sources(order, changes, vdd):
     return lines
 
 
-def deck(corner, order, changes, low, tstop, probes, output, title):
+def deck(corner, held, changes, half, tstop, probes, output, title):
     vdd = corner["vdd"]
-    width = HIGH - SOURCE_EDGE
-    length = HIGH + low
     lines = [
         f"* {title}",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
         f".include {ROOT / 'spice' / 'delay_line.sp'}",
         f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})",
-        f"vstrobe strobe_src 0 pulse(0 {vdd} {FIRST_EDGE:.4e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} {width:.4e} {length:.4e})",
+        f"vstrobe strobe_src 0 pulse(0 {vdd} {FIRST_EDGE:.4e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} "
+        f"{half - SOURCE_EDGE:.4e} {2 * half:.4e})",
         f"rstrobe strobe_src strobe {SOURCE_OHMS}",
         "xdrive strobe in vdd 0 ck_buf",
     ]
-    lines += control_sources(order, changes, vdd)
+    lines += control_sources(held, changes, vdd)
     lines += ["xcore in out " + " ".join(f"c_{port}" for port in core_ports()) + " vdd 0 delay_core"]
 
     # register clock gate and the clock splitter of rx_bit on the output
@@ -272,7 +319,7 @@ def deck(corner, order, changes, low, tstop, probes, output, title):
         f"csplit_ckb split_ckb 0 {LOAD_CAP}",
     ]
 
-    vectors = [f"v({node})" for node in probes]
+    vectors = [f"v({_node(probe)})" for probe in probes]
     lines += [
         f".options method={METHOD}",
         ".control",
@@ -304,117 +351,128 @@ def _crossings(data, names, vdd):
 
 def measure_timing(corner, folder, name):
     probes = ["in", "fwd1", "fwd2", "fwd3", "fwd4", "ret4", "ret3", "ret2", "ret1", "early", "late", "out"]
-    text = deck(corner, [TIMING_CODE], [], HIGH, TIMING_STOP, [_node(probe) for probe in probes], "timing.txt",
+    text = deck(corner, [TIMING_CODE], [], HALF, TIMING_STOP, probes, "timing.txt",
                 f"delay_core edge timing at code {TIMING_CODE}")
     path = spicerun.run(name, text, folder, minutes=10)
     data = waveform.read_wrdata(path / "timing.txt")
     crossings = _crossings(data, probes, corner["vdd"])
-    return timing_from_crossings(crossings, source_edge(0, "rise"), source_edge(0, "fall"))
+    return timing_from_crossings(crossings, source_edge(0), source_edge(1))
 
 
 # one run over part of the order
-def run_codes(corner, folder, order, timing, name):
-    """Rise and fall delay of every code in `order`, which must already be a valid sequence."""
+def run_codes(corner, folder, order, timing, name, edges_per_code=SWEEP_EDGES, last_rise=False):
+    """{code: {"rise": s, "fall": s}} for the measured edges of every code of `order`, which must
+    already be a valid sequence."""
     vdd = corner["vdd"]
-    low = low_time(order, timing)
-    changes = schedule(order, timing, low)
-    stages = sorted({stage for _, _, kind, stage in changes if kind == "coarse"})
-    probes = ["in", "out", "early", "late"]
-    for stage in stages:
-        probes += [f"fwd{stage}", f"ret{stage}"] if stage > 0 else []
-    last = len(order) - 1
-    tstop = source_edge(last, "fall", low) + timing.source_to_input("fall") + timing.out("fall", order[-1]) + 100e-12
-    text = deck(corner, order, changes, low, tstop, [_node(probe) for probe in probes], "sweep.txt",
-                f"delay_core at {len(order)} codes, {order[0]} down to {order[-1]}")
-    path = spicerun.run(name, text, folder, minutes=max(10, len(order) // 4))
+    held, measured = plan(order, edges_per_code, last_rise)
+    half = half_time(held, timing)
+    changes = schedule(held, timing, half)
+    stages = sorted({stage for _, _, kind, stage in changes if kind == "coarse" and stage > 0})
+    probes = ["in", "out", "early", "late"] + [f"{node}{stage}" for stage in stages for node in ("fwd", "ret")]
+    last = len(held) - 1
+    tstop = input_time(last, half, timing) + timing.out(polarity(last), held[last]) + 100e-12
+    text = deck(corner, held, changes, half, tstop, probes, "sweep.txt",
+                f"delay_core at {len(order)} codes from {order[0]} to {order[-1]}")
+    path = spicerun.run(name, text, folder, minutes=max(10, len(held) // 5))
     data = waveform.read_wrdata(path / "sweep.txt")
     crossings = _crossings(data, probes, vdd)
-    check_changes(crossings, order, changes, timing, low)
-    return delays_from_crossings(data["time"], data["v(in)"], data["v(out)"], vdd, order, timing)
+    check_changes(crossings, held, changes, timing, half)
+    delays = delays_from_crossings(data["time"], data["v(in)"], data["v(out)"], vdd, held, timing)
+    result = {}
+    for edge, code in measured:
+        result.setdefault(code, {})[polarity(edge)] = delays[edge]
+    return result
 
 
-def check_changes(crossings, order, changes, timing, low):
+def check_changes(crossings, held, changes, timing, half):
     """Every control change must fall where the stage it moves is quiet, after the last edge of the old
     code has left that stage, so that no edge saw a control move under it."""
-    for moment, period, kind, stage in changes:
-        old = order[period]
-        fall_in = source_edge(period, "fall", low) + timing.source_to_input("fall")
+    for moment, edge, kind, stage in changes:
+        old, before = held[edge - 1], polarity(edge - 1)
+        leaving = input_time(edge - 1, half, timing)
         if kind == "coarse":
-            due = {("in" if stage == 0 else f"fwd{stage}"): timing.forward("fall", stage),
-                   ("early" if stage == 0 else f"ret{stage}"): timing.returned("fall", old, stage)}
+            due = {("in" if stage == 0 else f"fwd{stage}"): timing.forward(before, stage),
+                   ("early" if stage == 0 else f"ret{stage}"): timing.returned(before, old, stage)}
             settle = COARSE_SETTLE
         else:
-            due = {"early": timing.early("fall", old), "late": timing.late("fall", old),
-                   "out": timing.out("fall", old)}
+            due = {"early": timing.early(before, old), "late": timing.late(before, old),
+                   "out": timing.out(before, old)}
             settle = FINE_SETTLE
         for node, expected in due.items():
             times = np.asarray(crossings[node])
-            before = times[(times >= fall_in + expected - TOLERANCE) & (times < moment - QUIET_BEFORE)]
+            passed = times[(times >= leaving + expected - TOLERANCE) & (times < moment - QUIET_BEFORE)]
             inside = times[(times >= moment - QUIET_BEFORE) & (times <= moment + settle)]
-            if len(before) != 1 or len(inside):
+            if len(passed) != 1 or len(inside):
                 raise spicerun.SimulationError(
-                    f"code {old} to {order[period + 1]}: {kind} change at {moment * 1e12:.1f} ps is not clear "
-                    f"of the edges at {node} ({len(before)} edge(s) before it, {len(inside)} inside)")
+                    f"code {old} to {held[edge]}: {kind} change at {moment * 1e12:.1f} ps is not clear of "
+                    f"the edges at {node} ({len(passed)} edge(s) before it, {len(inside)} inside)")
 
 
-def delays_from_crossings(t, v_in, v_out, vdd, order, timing):
-    """{code: (rise_s, fall_s)} from the input and output of a run that held each code for one period.
+def delays_from_crossings(t, v_in, v_out, vdd, held, timing):
+    """Delay of every input edge of a run, in the order of `held`.
 
     The line settles from power-up in a ripple that runs ahead of the first edge, so output crossings
-    earlier than SETTLED before the first edge is due are left out. After that the k-th rising (falling)
-    output crossing belongs to the k-th rising (falling) input crossing, and each must lie within
-    TOLERANCE of the expected delay, so that a lost or extra edge fails the run.
+    earlier than SETTLED before the first edge is due are left out. After that the n-th output crossing
+    belongs to the n-th input crossing. Each pair must have one direction and a delay within TOLERANCE
+    of the expected one, so that a lost or extra edge fails the run.
     """
-    count = len(order)
-    inputs = {edge: waveform.crossings(t, v_in, vdd / 2, edge) for edge in ("rise", "fall")}
-    if not len(inputs["rise"]) or not len(inputs["fall"]) or inputs["fall"][0] < inputs["rise"][0]:
-        raise spicerun.SimulationError("the input does not start with a rising edge")
-    start = inputs["rise"][0] + timing.out("rise", order[0]) - SETTLED
-    edges = {}
-    for edge in ("rise", "fall"):
-        outputs = waveform.crossings(t, v_out, vdd / 2, edge)
-        outputs = outputs[outputs > start]
-        if len(inputs[edge]) < count or len(outputs) < count:
-            raise spicerun.SimulationError(f"{len(inputs[edge])} {edge} edges in and {len(outputs)} out for "
-                                           f"{count} codes")
-        delays = outputs[:count] - inputs[edge][:count]
-        for index, code in enumerate(order):
-            expected = timing.out(edge, code)
-            if abs(delays[index] - expected) > TOLERANCE + 0.1 * expected:
-                raise spicerun.SimulationError(
-                    f"code {code}: {edge} delay {delays[index] * 1e12:.1f} ps, expected about "
-                    f"{expected * 1e12:.1f} ps, so an edge was lost or added")
-        edges[edge] = delays
-    return {code: (float(edges["rise"][index]), float(edges["fall"][index])) for index, code in enumerate(order)}
+    inputs = _directed(t, v_in, vdd)
+    if len(inputs) < len(held):
+        raise spicerun.SimulationError(f"{len(inputs)} input edges for {len(held)}")
+    start = inputs[0][0] + timing.out("rise", held[0]) - SETTLED
+    outputs = [crossing for crossing in _directed(t, v_out, vdd) if crossing[0] > start]
+    if len(outputs) < len(held):
+        raise spicerun.SimulationError(f"{len(outputs)} output edges for {len(held)} input edges")
+    delays = []
+    for edge, code in enumerate(held):
+        direction = polarity(edge)
+        (entered, direction_in), (left, direction_out) = inputs[edge], outputs[edge]
+        if direction_in != direction or direction_out != direction:
+            raise spicerun.SimulationError(f"edge {edge} at code {code} is not a {direction} at both ends")
+        delay = left - entered
+        expected = timing.out(direction, code)
+        if abs(delay - expected) > TOLERANCE + 0.1 * expected:
+            raise spicerun.SimulationError(f"code {code}: {direction} delay {delay * 1e12:.1f} ps, expected about "
+                                           f"{expected * 1e12:.1f} ps, so an edge was lost or added")
+        delays.append(float(delay))
+    return delays
 
 
-def _measure(corner, folder, codes, name):
+def _directed(t, v, vdd):
+    rising = [(moment, "rise") for moment in waveform.crossings(t, v, vdd / 2, "rise")]
+    falling = [(moment, "fall") for moment in waveform.crossings(t, v, vdd / 2, "fall")]
+    return sorted(rising + falling)
+
+
+def measure(corner, folder, codes, name, edges_per_code=SWEEP_EDGES, last_rise=False, timing=None, store=None):
+    """Delays of every code of sequence(codes) as {code: {"rise": s, "fall": s}}, in runs of at most
+    CODES_PER_RUN codes. store, when given, is called with the results after each run."""
     order = sequence(codes)
-    timing = measure_timing(corner, folder, f"{name}_timing")
-    measured = {}
-    start = 0
-    part = 0
-    while start < len(order):
+    if timing is None:
+        timing = measure_timing(corner, folder, f"{name}_timing")
+    result = {}
+    for part, start in enumerate(range(0, len(order), CODES_PER_RUN)):
         piece = order[start:start + CODES_PER_RUN]
-        measured.update(run_codes(corner, folder, piece, timing, f"{name}_{part}"))
-        start += len(piece)
-        part += 1
-    return measured
+        result.update(run_codes(corner, folder, piece, timing, f"{name}_{part}", edges_per_code, last_rise))
+        if store is not None:
+            store(result)
+    return result
 
 
 def sweep(corner, folder, codes, name="sweep"):
     """Rise and fall delay of delay_core at each code, in seconds, as {code: (rise_s, fall_s)}.
 
     The delay runs from the 50% crossing at the core's input to the 50% crossing at its output. The
-    input comes from a ck_buf fed by a 4 GHz strobe behind SOURCE_OHMS, and the output carries
-    the register's clock gate and the ck_split of rx_bit. Controls are static levels behind
-    CONTROL_OHMS on the core's ports, past the register. Every code is held for one strobe period and
-    measured on both of its edges, and the controls move between periods where no edge is inside the
-    stage that changes, as the register does in the slice.
+    input comes from a ck_buf fed by a strobe source behind SOURCE_OHMS, and the output carries the
+    register's clock gate and the ck_split of rx_bit. Controls are static levels behind CONTROL_OHMS on
+    the core's ports, past the register. The strobe toggles every HALF (longer at a corner whose
+    interpolator needs it), each code is held for three of its edges and the last two are measured,
+    and the controls move between edges where no edge is inside the stage that changes, as the
+    register does in the slice.
     """
     wanted = {_check_code(code) for code in codes}
-    measured = _measure(corner, folder, wanted, name)
-    return {code: measured[code] for code in sorted(wanted)}
+    measured = measure(corner, folder, wanted, name)
+    return {code: (measured[code]["rise"], measured[code]["fall"]) for code in sorted(wanted)}
 
 
 def table_codes(segment=TABLE_SEGMENT):
@@ -455,13 +513,14 @@ def build_table(rise, segment=TABLE_SEGMENT):
 def code_table(corner, folder, name="table"):
     """Rising-edge delay of delay_core above code 0 at all 1024 codes, and the codes really simulated.
 
-    Measured on transistors: every coarse code (c*32) and every code of segment TABLE_SEGMENT
-    (codes 416 to 447), as in sweep(). Interpolated: the other 31 codes of each segment, which take the
-    measured segment's shape as a share of the coarse step and scale it to their own coarse step. The
-    last segment (992 to 1023) uses the step from 960 to 992. Returns (table, measured), where table
-    is a numpy array of 1024 delays in seconds and measured is {code: (rise_s, fall_s)} of every code
-    simulated, as absolute delays.
+    Measured on transistors as in sweep(), but each code is held for two edges, a falling edge that is
+    not measured and the rising edge that is: every coarse code (c*32) and every code of segment
+    TABLE_SEGMENT (codes 96 to 127, where the slaves sit at a quarter of the lock code). Interpolated:
+    the other 31 codes of each segment, which take the measured segment's shape as a share of the
+    coarse step and scale it to their own coarse step. The last segment (992 to 1023) uses the step
+    from 960 to 992. Returns (table, measured), where table is a numpy array of 1024 delays in seconds
+    and measured is {code: rise_s} of every code simulated, as absolute delays.
     """
-    measured = _measure(corner, folder, table_codes(), name)
-    table = build_table({code: rise for code, (rise, _) in measured.items()})
-    return table, measured
+    measured = measure(corner, folder, table_codes(), name, edges_per_code=TABLE_EDGES, last_rise=True)
+    rise = {code: edges["rise"] for code, edges in measured.items()}
+    return build_table(rise), rise

@@ -143,42 +143,65 @@ def test_an_edge_never_returns_from_a_stage_it_did_not_reach():
         timing.returned("rise", 64, 3)
 
 
-# schedule of control changes
+# input edges and the codes they see
+def test_plan_holds_each_code_and_drops_the_first_edge_after_a_change():
+    held, measured = line_sweep.plan([5, 6], 3)
+    warmup = line_sweep.WARMUP_EDGES
+    assert held == [5] * warmup + [5, 5, 5, 6, 6, 6]
+    assert measured == [(warmup + 1, 5), (warmup + 2, 5), (warmup + 4, 6), (warmup + 5, 6)]
+
+
+def test_plan_can_end_every_code_on_a_rising_edge():
+    held, measured = line_sweep.plan([5, 6, 7], 2, last_rise=True)
+    assert [line_sweep.polarity(edge) for edge, _ in measured] == ["rise"] * 3
+    assert [code for _, code in measured] == [5, 6, 7]
+    with pytest.raises(ValueError):
+        line_sweep.plan([5], 1)
+
+
 def test_schedule_places_changes_after_the_old_code_and_before_the_new():
     timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
-    order = [64, 95, 96, 97]
-    low = line_sweep.low_time(order, timing)
-    changes = line_sweep.schedule(order, timing, low)
-    kinds = [(period, kind, stage) for _, period, kind, stage in changes]
-    assert kinds == [(0, "fine", None), (1, "coarse", 2), (1, "fine", None), (2, "fine", None)]
-    for moment, period, kind, stage in changes:
-        fall_in = line_sweep.source_edge(period, "fall", low) + timing.source_to_input("fall")
-        rise_in = line_sweep.source_edge(period + 1, "rise", low) + timing.source_to_input("rise")
+    held, _ = line_sweep.plan([64, 95, 96], 3)
+    half = line_sweep.half_time(held, timing)
+    changes = line_sweep.schedule(held, timing, half)
+    start = line_sweep.WARMUP_EDGES
+    kinds = [(edge, kind, stage) for _, edge, kind, stage in changes]
+    assert kinds == [(start + 3, "fine", None), (start + 6, "coarse", 2), (start + 6, "fine", None)]
+    for moment, edge, kind, stage in changes:
+        before, after = line_sweep.polarity(edge - 1), line_sweep.polarity(edge)
+        leaving = line_sweep.input_time(edge - 1, half, timing)
+        entering = line_sweep.input_time(edge, half, timing)
         if kind == "fine":
-            assert moment > fall_in + timing.out("fall", order[period])
-            assert moment + line_sweep.FINE_SETTLE <= rise_in + timing.early("rise", order[period + 1])
+            assert moment > leaving + timing.out(before, held[edge - 1])
+            assert moment + line_sweep.FINE_SETTLE <= entering + timing.early(after, held[edge]) + 1e-15
         else:
-            assert moment > fall_in + timing.returned("fall", order[period], stage)
-            assert moment + line_sweep.COARSE_SETTLE <= rise_in + timing.forward("rise", stage)
+            assert moment > leaving + timing.returned(before, held[edge - 1], stage)
+            assert moment + line_sweep.COARSE_SETTLE <= entering + timing.forward(after, stage) + 1e-15
 
 
-def test_low_phase_grows_with_the_interpolator_delay():
+def test_half_period_grows_with_the_interpolator_delay():
     fast = line_sweep.timing_from_crossings(timing_crossings(mix=30 * PS), 280 * PS, 405 * PS)
     slow = line_sweep.timing_from_crossings(timing_crossings(mix=110 * PS), 280 * PS, 405 * PS)
-    order = [95, 96]
-    assert line_sweep.low_time(order, fast) == pytest.approx(line_sweep.HIGH)
-    low = line_sweep.low_time(order, slow)
-    assert low > line_sweep.HIGH
-    line_sweep.schedule(order, slow, low)
+    held, _ = line_sweep.plan([95, 96], 3)
+    assert line_sweep.half_time(held, fast) == pytest.approx(line_sweep.HALF)
+    half = line_sweep.half_time(held, slow)
+    assert half > line_sweep.HALF
+    line_sweep.schedule(held, slow, half)
     with pytest.raises(spicerun.SimulationError):
-        line_sweep.schedule(order, slow, line_sweep.HIGH)
+        line_sweep.schedule(held, slow, line_sweep.HALF)
+
+
+def test_schedule_refuses_two_coarse_stages_at_once():
+    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    with pytest.raises(ValueError):
+        line_sweep.schedule([0, 0, 64, 64], timing, 400 * PS)
 
 
 def test_control_sources_step_at_the_scheduled_times():
     timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
-    order = [31, 32, 33]
-    changes = line_sweep.schedule(order, timing, line_sweep.low_time(order, timing))
-    lines = line_sweep.control_sources(order, changes, 0.7)
+    held, _ = line_sweep.plan([31, 32, 33], 3)
+    changes = line_sweep.schedule(held, timing, line_sweep.half_time(held, timing))
+    lines = line_sweep.control_sources(held, changes, 0.7)
     pass0 = next(line for line in lines if line.startswith("vc_pass0 "))
     values = [float(word) for word in pass0.split("pwl(")[1].rstrip(")").split()]
     coarse_moment = next(moment for moment, _, kind, _ in changes if kind == "coarse")
@@ -202,63 +225,78 @@ def square(t, edges, vdd, slope=10 * PS):
     return v
 
 
-def fake_run(order, timing, shift=None):
+def fake_run(held, timing, shift=None):
     vdd = 0.7
-    t = np.arange(0, 3e-9, 0.25 * PS)
+    t = np.arange(0, line_sweep.source_edge(len(held) + 3), 0.25 * PS)
     ins, outs = [], []
-    for period, code in enumerate(order):
-        for edge in ("rise", "fall"):
-            entered = line_sweep.source_edge(period, edge) + timing.source_to_input(edge)
-            ins.append(entered)
-            delay = timing.out(edge, code) + (shift or {}).get((code, edge), 0.0)
-            outs.append(entered + delay)
+    for edge, code in enumerate(held):
+        direction = line_sweep.polarity(edge)
+        entered = line_sweep.input_time(edge, line_sweep.HALF, timing)
+        ins.append(entered)
+        outs.append(entered + timing.out(direction, code) + (shift or {}).get(edge, 0.0))
     return t, square(t, ins, vdd), square(t, sorted(outs), vdd), vdd
 
 
 def test_delays_pair_each_output_edge_with_its_input_edge():
     timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
-    order = [160, 199, 200]
-    shift = {(199, "rise"): 3 * PS, (160, "fall"): -2 * PS}
-    t, v_in, v_out, vdd = fake_run(order, timing, shift)
-    delays = line_sweep.delays_from_crossings(t, v_in, v_out, vdd, order, timing)
-    assert set(delays) == set(order)
-    for code in order:
-        for index, edge in enumerate(("rise", "fall")):
-            expected = timing.out(edge, code) + shift.get((code, edge), 0.0)
-            assert delays[code][index] == pytest.approx(expected, abs=0.05 * PS)
+    held = [160, 160, 199, 199, 200]
+    shift = {2: 3 * PS, 1: -2 * PS}
+    t, v_in, v_out, vdd = fake_run(held, timing, shift)
+    delays = line_sweep.delays_from_crossings(t, v_in, v_out, vdd, held, timing)
+    assert len(delays) == len(held)
+    for edge, code in enumerate(held):
+        expected = timing.out(line_sweep.polarity(edge), code) + shift.get(edge, 0.0)
+        assert delays[edge] == pytest.approx(expected, abs=0.05 * PS)
+
+
+def test_delays_leave_out_the_power_up_ripple():
+    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    held = [160, 160, 199]
+    t, v_in, v_out, vdd = fake_run(held, timing)
+    v_out = np.where((t > 40 * PS) & (t < 90 * PS), vdd, v_out)
+    delays = line_sweep.delays_from_crossings(t, v_in, v_out, vdd, held, timing)
+    assert delays[0] == pytest.approx(timing.out("rise", 160), abs=0.05 * PS)
 
 
 def test_delays_fail_on_a_lost_edge():
     timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
-    order = [160, 199, 200]
-    t, v_in, v_out, vdd = fake_run(order, timing)
+    held = [160, 160, 199, 199]
+    t, v_in, v_out, vdd = fake_run(held, timing)
     # the output misses the first pulse
-    v_out[t < line_sweep.source_edge(1, "rise")] = 0
+    v_out[t < line_sweep.source_edge(2)] = 0
     with pytest.raises(spicerun.SimulationError):
-        line_sweep.delays_from_crossings(t, v_in, v_out, vdd, order, timing)
+        line_sweep.delays_from_crossings(t, v_in, v_out, vdd, held, timing)
 
 
 def test_delays_fail_when_the_output_is_far_from_the_expected_delay():
     timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
-    order = [160, 199, 200]
-    t, v_in, v_out, vdd = fake_run(order, timing, {(199, "rise"): 80 * PS})
+    held = [160, 160, 199, 199]
+    t, v_in, v_out, vdd = fake_run(held, timing, {2: 80 * PS})
     with pytest.raises(spicerun.SimulationError):
-        line_sweep.delays_from_crossings(t, v_in, v_out, vdd, order, timing)
+        line_sweep.delays_from_crossings(t, v_in, v_out, vdd, held, timing)
+
+
+def test_delays_fail_on_an_inverted_output():
+    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    held = [160, 160, 199, 199]
+    t, v_in, v_out, vdd = fake_run(held, timing)
+    with pytest.raises(spicerun.SimulationError):
+        line_sweep.delays_from_crossings(t, v_in, vdd - v_out, vdd, held, timing)
 
 
 def test_change_check_catches_an_edge_under_a_control_change():
     timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
-    order = [96, 97]
-    low = line_sweep.low_time(order, timing)
-    changes = line_sweep.schedule(order, timing, low)
+    held = [96, 97]
+    half = line_sweep.half_time(held, timing)
+    changes = line_sweep.schedule(held, timing, half)
     moment = changes[0][0]
-    fall_in = line_sweep.source_edge(0, "fall", low) + timing.source_to_input("fall")
-    good = {"early": [fall_in + timing.early("fall", 96)], "late": [fall_in + timing.late("fall", 96)],
-            "out": [fall_in + timing.out("fall", 96)]}
-    line_sweep.check_changes(good, order, changes, timing, low)
+    leaving = line_sweep.input_time(0, half, timing)
+    good = {"early": [leaving + timing.early("rise", 96)], "late": [leaving + timing.late("rise", 96)],
+            "out": [leaving + timing.out("rise", 96)]}
+    line_sweep.check_changes(good, held, changes, timing, half)
     late_edge = dict(good, out=[moment + 2 * PS])
     with pytest.raises(spicerun.SimulationError):
-        line_sweep.check_changes(late_edge, order, changes, timing, low)
+        line_sweep.check_changes(late_edge, held, changes, timing, half)
     missing = dict(good, late=[])
     with pytest.raises(spicerun.SimulationError):
-        line_sweep.check_changes(missing, order, changes, timing, low)
+        line_sweep.check_changes(missing, held, changes, timing, half)

@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""Delay line bench: fine step, monotonicity and range of delay_core on transistors."""
+
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import line_sweep, spicerun  # noqa: E402
+
+SEGMENT = line_sweep.SEGMENT
+CODES = 1024
+
+# delays above code 0 whose segments are measured code by code: a slave at a quarter of the strobe
+# period, the upper end of the training range, and the master at lock
+TARGETS = {"quarter": 62.5e-12, "three_quarter": 187.5e-12, "lock": 250e-12}
+
+CELLS = ["ck_buf", "ck_split", "dl_coarse_cell", "dl_interp", "dl_load_gate"]
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+def segments_for(estimate, targets=TARGETS):
+    """{name: segment} holding each target delay above code 0, from estimated rising delays at the
+    coarse codes (estimate(code) in seconds). A target that lands in a segment already taken moves
+    to the next free segment above it."""
+    zero = estimate(0)
+    chosen = {}
+    for name, target in targets.items():
+        segment = 0
+        while segment < 31 and estimate((segment + 1) * SEGMENT) - zero <= target:
+            segment += 1
+        while segment in chosen.values():
+            segment += 1
+        if segment > 31:
+            raise ValueError(f"no free segment for the {name} delay of {target * 1e12:.1f} ps")
+        chosen[name] = segment
+    return chosen
+
+
+def bench_codes(segments):
+    # code 31 is kept for the first coarse boundary, the only one whose turning stage is driven from
+    # outside the ladder
+    codes = {coarse * SEGMENT for coarse in range(32)} | {SEGMENT - 1, CODES - 1}
+    for segment in segments:
+        codes |= {segment * SEGMENT + fine for fine in range(SEGMENT)}
+    return sorted(codes)
+
+
+def figures(delays):
+    """Figures of a set of measured codes, {code: (rise_s, fall_s)}.
+
+    fine_step is the largest change between two adjacent codes that were both measured, on either
+    edge. A reversal is a code whose delay on either edge falls below that of the next lower code
+    measured. range is the smaller of the rise and fall delays of the highest code above code 0.
+    """
+    if 0 not in delays or len(delays) < 2:
+        raise ValueError("code 0 and at least one more code are needed")
+    codes = sorted(delays)
+    values = {}
+    for code in codes:
+        pair = delays[code]
+        if len(pair) != 2 or not all(np.isfinite(value) for value in pair):
+            raise ValueError(f"code {code}: delays {pair!r} are not two finite numbers")
+        values[code] = np.array(pair, dtype=float)
+
+    steps = [values[code + 1] - values[code] for code in codes if code + 1 in values]
+    if not steps:
+        raise ValueError("no two adjacent codes were measured")
+    steps = np.array(steps)
+    reversed_codes = [code for previous, code in zip(codes, codes[1:]) if np.any(values[code] < values[previous])]
+    top = values[codes[-1]] - values[0]
+    coarse = [code for code in codes if code % SEGMENT == 0]
+    coarse_steps = np.array([values[code + SEGMENT] - values[code] for code in coarse if code + SEGMENT in values])
+    result = {
+        "fine_step_ps": float(np.max(np.abs(steps))) * 1e12,
+        "smallest_step_ps": float(np.min(steps)) * 1e12,
+        "reversals": len(reversed_codes),
+        "range_ps": float(np.min(top)) * 1e12,
+        "range_rise_ps": float(top[0]) * 1e12,
+        "range_fall_ps": float(top[1]) * 1e12,
+        "top_code": codes[-1],
+        "zero_rise_ps": float(values[0][0]) * 1e12,
+        "zero_fall_ps": float(values[0][1]) * 1e12,
+        "adjacent_pairs": len(steps),
+    }
+    if len(coarse_steps):
+        result["coarse_step_max_ps"] = float(np.max(coarse_steps)) * 1e12
+        result["coarse_step_min_ps"] = float(np.min(coarse_steps)) * 1e12
+    return result, reversed_codes
+
+
+def lock_code(delays, target=TARGETS["lock"]):
+    """Lowest measured code whose rising delay above code 0 reaches target, or -1."""
+    zero = delays[0][0]
+    reached = [code for code in sorted(delays) if delays[code][0] - zero >= target]
+    return reached[0] if reached else -1
+
+
+def record(path, corner, delays, extra=None):
+    data = {"corner": corner, "delays_s": {str(code): list(delays[code]) for code in sorted(delays)}}
+    data.update(extra or {})
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def bench(corner, folder):
+    timing = line_sweep.measure_timing(corner, folder, "timing")
+    segments = segments_for(lambda code: timing.out("rise", code))
+    codes = bench_codes(segments.values())
+    measured = line_sweep.measure(corner, folder, codes, "line", timing=timing)
+    delays = {code: (edges["rise"], edges["fall"]) for code, edges in measured.items()}
+    result, reversed_codes = figures(delays)
+    result.update({f"segment_{name}": segment for name, segment in segments.items()})
+    result["lock_code"] = lock_code(delays)
+    result["codes"] = len(delays)
+    record(Path(folder) / "delay_line.json", corner["corner"], delays,
+           {"segments": segments, "reversed_codes": reversed_codes})
+    return result
+
+
+# corners for the full sweep, which runs outside signoff
+def corner_files(name, folder):
+    limits = tomllib.loads((ROOT / "signoff" / "slice.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    if name not in corners:
+        raise SystemExit(f"unknown corner {name}; the corners are {', '.join(corners)}")
+    corner = corners[name]
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    lines = [f"* {name}", f".include {pdk / 'asap7' / 'models' / 'ngspice' / MODELS[corner['process']]}",
+             ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    header.write_text("\n".join(lines) + "\n")
+    netlist = folder / "cells.spice"
+    parts = []
+    for cell in CELLS:
+        path = ROOT / "build" / "xschem" / f"{cell}.spice"
+        if not path.exists():
+            raise SystemExit(f"{path} is missing; run make first")
+        parts.append(path.read_text())
+    netlist.write_text("".join(parts))
+    return {"header": header, "netlist": netlist, "dir": folder, "vdd": float(corner["vdd"]), "corner": name}
+
+
+def full_sweep(name):
+    folder = ROOT / "build" / "sweep" / name
+    corner = corner_files(name, folder)
+    output = ROOT / "build" / "sweep" / f"delay_line_{name}.json"
+    started = time.time()
+
+    def store(measured):
+        delays = {code: (edges["rise"], edges["fall"]) for code, edges in measured.items()}
+        record(output, name, delays, {"wall_s": time.time() - started})
+        print(f"{len(delays)} codes measured, up to code {max(delays)}", flush=True)
+
+    measured = line_sweep.measure(corner, folder, range(CODES), "sweep", store=store)
+    delays = {code: (edges["rise"], edges["fall"]) for code, edges in measured.items()}
+    result, reversed_codes = figures(delays)
+    record(output, name, delays, {"wall_s": time.time() - started, "reversed_codes": reversed_codes})
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--all", metavar="CORNER", help="every code at one corner, outside signoff")
+    arguments = parser.parse_args()
+    started = time.time()
+    if arguments.all:
+        result = full_sweep(arguments.all)
+    else:
+        corner = spicerun.environment()
+        result = bench(corner, corner["dir"])
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu_s"] = usage.ru_utime + usage.ru_stime
+    result["wall_s"] = time.time() - started
+    # signoff prefixes each figure with the bench's name
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
