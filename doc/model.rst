@@ -319,3 +319,28 @@ path at 138.7 ps (the pin with 12.3 ps of skew ends at code 26, 38.7 ps off).
      - 427
 
 The far deck costs 100 to 120 s at ff, where every step needs more iterations.
+
+Planted fault
+-------------
+
+tests/faults/model_ck_split_complement_gate.patch feeds the complement output inverter of ck_split from
+true_mid instead of comp_mid. The falling-edge sampler clock then rises with the rising-edge one, half a
+strobe period from its place, and the strobe-path run carries that into the duty-cycle error. The
+figures below come from `signoff sim signoff/slice.toml model --corner C --at wire_scale=1.0` in a
+patched copy of the project.
+
+.. list-table:: Model bench with the fault planted
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Duty-cycle error
+     - 125.2 ps
+     - -124.9 ps
+     - 124.9 ps
+   * - Timing margin
+     - -0.364 UI
+     - -0.530 UI
+     - -0.304 UI
