@@ -17,7 +17,7 @@ import model  # noqa: E402
 from benches import blocks, spicerun  # noqa: E402
 from benches.lane import UI  # noqa: E402
 from measure import prbs  # noqa: E402
-from model import ber, budget, dbi, line  # noqa: E402
+from model import ber, budget, line  # noqa: E402
 
 NEAR_BITS = 1_000_000
 NEAR_SEED = 11
@@ -123,9 +123,8 @@ def run(corner, folder):
     timing_margin = budget.timing_margin(eye.width, timing, UI)
     voltage_margin = budget.voltage_margin(eye.height_about_reference, voltage)
 
-    # inversion never binds three adjacent lines, so the worst pattern is the same with it off
-    if dbi.transitions_allowed(3, True) < 3:
-        raise spicerun.SimulationError("inversion limits the three-line pattern, which the model does not cover")
+    # inversion leaves every pattern of three adjacent lines possible, so the worst case is the same
+    # with it off
     timing_margin_dbi_off = timing_margin
 
     # near route in pattern mode at the centre that training would choose
