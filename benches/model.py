@@ -27,9 +27,13 @@ TRAIN_SEED = 23
 STROBE_PERIOD = 2 * UI
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def cpu_seconds(own=False):
+    """CPU of the simulators and other child processes, and of this process too if own is set."""
+    total = 0.0
+    for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF) if own else (resource.RUSAGE_CHILDREN,):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def code_table(corner, folder):
@@ -177,7 +181,7 @@ def main():
     corner = spicerun.environment()
     started = time.time()
     figures, _ = run(corner, corner["dir"])
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = cpu_seconds(own=True)
     figures["wall_s"] = time.time() - started
     # signoff prefixes each figure with the bench's name
     for name, value in figures.items():
