@@ -23,6 +23,7 @@ TRAIN_LIMIT = 5000
 CENTRE_LIMIT = 6.0
 DRIFT_LIMIT = 3.0
 WORKERS = 2
+MEASURED_TABLE = ROOT / "tests" / "cases" / "delay_line_ss_table.json"
 
 # corners as the first lane measured them: mean fine step, lock code and fraction, untracked strobe path
 CORNERS = {
@@ -149,6 +150,33 @@ def case_untracked_through_ui():
     return runs
 
 
+# codes a period and untracked path of each skew sweep; the first is the linear line on which a pin with
+# +12.3 ps of skew and a 111 ps eye once failed to find its left edge near code 0
+SKEW_SWEEP = [(291.0, 138.7), (260.4, 210.0), (322.7, 80.0), (385.2, 175.0), (447.6, 100.0), (512.3, 150.0),
+              (575.5, 120.0), (639.8, 190.0)]
+SWEEP_EYE = 111.0
+
+
+def case_skew_sweep():
+    runs = []
+    pitch = 80.0 / (line_model.PINS - 1)
+    for index, (codes, untracked) in enumerate(SKEW_SWEEP):
+        lock = int(codes)
+        bow, spread = (0.0, 0.0) if index == 0 else (0.08, 0.05)
+        lines = line_model.line_table(PERIOD / codes, lock, codes - lock, PERIOD, bow=bow, spread=spread)
+        step = PERIOD / codes
+        model = scenario("tt", seed=80 + index, lines=lines, untracked=untracked, eye=SWEEP_EYE)
+        model["dead_zone_ps"] = 1.5 * step
+        model["u_codes"] = round(untracked / step)
+        shift = pitch * (index / len(SKEW_SWEEP) - 0.5)
+        for pin, entry in enumerate(model["pins"]):
+            entry["skew_ps"] = round(min(max(-40.0 + pitch * pin + shift, -40.0), 40.0), 2)
+        if index == 0:
+            model["pins"][0]["skew_ps"] = 12.3
+        runs.append((model, training_misses))
+    return runs
+
+
 def drift_misses(model, result):
     misses = training_misses(model, result)
     if "drift_0" not in result["stages"]:
@@ -166,11 +194,22 @@ def drift_misses(model, result):
     return misses + step_misses(result)
 
 
+def measured_table():
+    record = json.loads(MEASURED_TABLE.read_text())
+    return record["table_ps"]
+
+
 def case_drift():
-    # the second table has a quarter of the interpolator bow, which shows how much of a move comes from it
-    events = [{"type": "drift", "factor": 1.045, "settle_ns": 3000}]
-    return [(scenario("ss", seed=21, events=events), drift_misses),
-            (scenario("ss", seed=21, lines=table("ss", bow=0.02), events=events), drift_misses)]
+    # the second table has a quarter of the interpolator bow, which shows how much of a move comes from it.
+    # The ss line as swept on transistors also grows by 2% and 3.4%, which raise no retraining request.
+    def events(factor):
+        return [{"type": "drift", "factor": factor, "settle_ns": 3000}]
+    measured = measured_table()
+    return [(scenario("ss", seed=21, events=events(1.045)), drift_misses),
+            (scenario("ss", seed=21, lines=table("ss", bow=0.02), events=events(1.045)), drift_misses),
+            (scenario("ss", seed=21, lines=measured, events=events(1.045)), drift_misses),
+            (scenario("ss", seed=21, lines=measured, events=events(1.02)), drift_misses),
+            (scenario("ss", seed=21, lines=measured, events=events(1.034)), drift_misses)]
 
 
 def case_word_alignment():
@@ -271,6 +310,7 @@ CASES = {
     "dll_dead_zone": case_dead_zone,
     "calibration_unreachable": case_unreachable,
     "untracked_through_ui": case_untracked_through_ui,
+    "skew_sweep": case_skew_sweep,
     "drift_after_training": case_drift,
     "word_alignment": case_word_alignment,
     "retrain_failure": case_retrain_failure,

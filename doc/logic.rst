@@ -258,14 +258,19 @@ Training starts once the synchronised lock flag is set and auto_train is set, or
    up, and one above is moved one UI down.
 4. From the new centre each line walks down until a word fails and then up until a word fails. The
    checker's latency shifts the two edges by the same amount in opposite directions, so the centre
-   between them is free of it.
-5. Every pin sends a marker word (0xb5a7) once in four words. Each pin is slipped one bit at a time
+   between them is free of it. A line that reaches code 0 is held there until the words of the codes
+   above it have been judged and code 0 has passed twice, because a left edge a few codes above 0 is
+   judged up to LAT clocks after the line gets there.
+5. The sweep reads a left edge one or two codes late (the checker fails the first clean word after
+   errors), so a centre that it placed just inside the window can land just outside it here. Such a
+   centre is moved one UI once more, and both edges are searched again from there.
+6. Every pin sends a marker word (0xb5a7) once in four words. Each pin is slipped one bit at a time
    until the marker shows, and the frame phase at which it shows gives the pin's word delay (0 to 3),
    so that all pins deliver each word in the same core clock.
-6. Each centre c is split into k, the whole number of UIs nearest to (c + u - round(M/4)) / round(M/2),
+7. Each centre c is split into k, the whole number of UIs nearest to (c + u - round(M/4)) / round(M/2),
    and offset = c minus the tracked part for that k, in one update that leaves the code unchanged.
 
-A pin fails when no whole eye is found, when an edge lies beyond code 0 or 1023, when its eye is
+A pin fails when no whole eye is found, when code 0 or 1023 passes in the edge search, when its eye is
 narrower than MIN_WIDTH codes, when the edge search exceeds REFIND_LIMIT clocks, when no slip shows the
 marker, or when the training exceeds TRAIN_LIMIT clocks. A failed pin is flagged in FAILED and gets
 back its k, offset, slip and word delay from before the training, which its line then walks to.
@@ -292,7 +297,8 @@ failed retraining, whose pins are back on their old codes.
      - 0xb5a7
 
 Training time counts the lock separately (LOCK_CLOCKS and TRAIN_CLOCKS). The specification's 5,000
-word clocks are held against their sum, which was 2,018 at most on the bench (ff tables).
+word clocks are held against their sum, which was 2,613 at most on the bench (the skew sweep on a line
+of 575 codes a period, with centres moved once more after the edge search).
 
 Bus inversion and PRBS
 ----------------------
@@ -324,6 +330,18 @@ Each half coarse step bows by a sine of 8% of its span, and coarse steps spread 
 seed, which gives fine steps from 0.45 to 1.39 ps on the ss table. Skews are drawn within ±40 ps and
 eyes are 90 ps wide.
 
+The skew sweep uses eight lines from 260 to 640 codes a period, each with its own untracked path from
+80 to 210 ps. The first is linear and the others have the bow and spread above. On each line the 18 pins take skews 4.7 ps apart, offset by 0.6 ps from one line to the
+next, so that the skews from -40 to +40 ps are covered in steps below 1 ps. Its eyes are 111 ps wide,
+as the model gave with every wire load doubled. The first line is linear, at 291 codes a period with
+138.7 ps untracked (u = 161), and pin 0 has +12.3 ps of skew. That pin failed to train before the
+edge search was changed (design failure note "logic: left edge near code 0 not found").
+
+The measured ss table (tests/cases/delay_line_ss_table.json) holds the rising-edge delays of codes 0 to
+479 from `make sweep` on transistors, with the codes above repeated from the segment below. It is made
+by tb/measured_table.py. Its fine steps run from 0.42 to 1.47 ps inside a segment and reach 3.2 ps at
+coarse boundaries, and one period falls at code 273.7.
+
 .. list-table:: Logic bench cases (python3 benches/logic.py, RTL in Icarus around the line model)
    :header-rows: 1
 
@@ -346,12 +364,18 @@ eyes are 90 ps wide.
      - no pin fails, every centre within 6 ps, codes between a quarter and three quarters of M, lock
        and training within 5,000 word clocks, words aligned
      - pass, worst centre 2.0 ps, 1,110 to 1,161 word clocks with the lock
+   * - skew_sweep
+     - eight lines of 260 to 640 codes a period, untracked 80 to 210 ps, skews from -40 to +40 ps, 111 ps
+       eyes
+     - as untracked_through_ui
+     - pass, worst centre 3.0 ps, 1,137 to 2,613 word clocks with the lock
    * - drift_after_training (DR4, DR11)
      - ss, lines and untracked path grown 4.5% after training, master relocked; the same on a table with
-       a quarter of the bow
+       a quarter of the bow and on the measured ss table, which also grows by 2% and 3.4%
      - every centre moves at most 3 ps, master follows, user data error-free while it does, one code an
        update
-     - fail: 3.87 ps on three pins; 1.81 ps at most with a quarter of the bow
+     - fail: 3.87 ps on the ss table, 1.81 ps with a quarter of the bow; measured table 2.56 ps at 4.5%,
+       3.63 ps at 2% and 5.95 ps at 3.4%
    * - word_alignment (R2)
      - tt, every word slip from 0 to 15, bus inversion on
      - as untracked_through_ui, with data compared across all pins
@@ -381,13 +405,40 @@ eyes are 90 ps wide.
      - pass
 
 The bench prints failures (cases with a miss), cases, unreachable_reported (calibration cases that
-ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its folder. One
-run takes 100 to 145 s of CPU (54 to 75 s of wall time). A case that fails stays in the count.
+ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its folder. A
+run of its 35 scenarios took 187 s of CPU (95 s of wall time). A case that fails stays in the count.
 
-The drift miss comes from the line's local non-linearity. Between the two master lock points the
-table's steps are larger than its mean, so the master moves 10 codes where a uniform line would move
-12, and the tracked part of each slave (1.25 times the master's move for k = 2) falls 2 to 3 codes
-short of the slave's own need. No choice of k or rounding removes it without knowing the table.
+Drift after training
+--------------------
+
+The drift miss comes from the line's local non-linearity. On the ss table the steps between the two
+master lock points are larger than the mean, so the master moves 10 codes (10.24 in the table) where a
+uniform line would move 12. The tracked part of each slave (1.25 times the master's move for k = 2)
+then falls 2 to 3 codes short of what the slave's own codes need. The master is also an integer code,
+and each code it moves gives the slaves 1.25 codes, so a growth that moves the master by one code
+moves a slave by one or two codes wherever its local step lies. Neither effect depends on k or on
+rounding. They can only be removed with knowledge of the table.
+
+Three attempts were made. None of them meets 3 ps on every table.
+
+.. list-table:: Drift attempts
+   :header-rows: 1
+
+   * - Attempt
+     - Figure
+     - Outcome
+   * - The measured ss table as a second drift case beside the synthetic one (logic bench, RTL)
+     - 2.56 ps at 4.5%, but 3.63 ps at 2% and 5.95 ps at 3.4%, where no retraining is requested
+     - kept in the bench, fails
+   * - code_dec scales the whole code, round((c + u) · M / M0) - u, with M0 the master at training,
+       in place of the k split (Python, on the trained codes and relocked master of the bench's RTL run)
+     - 4.05 ps on the ss table against 3.87 ps with the k split, 2.56 ps on the measured table
+     - not built, no better and needs a divider
+   * - Retraining requested once the master has moved by more than M0/128 in place of M0/32 (Python,
+       master at the code nearest one period, growth from 0 to 4.5% in steps of 0.01%)
+     - before a request, 2.53 ps at most on the ss table against 5.08 ps with M0/32; the 4.5% case is
+       unchanged at 3.87 ps because a retraining waits for its grant
+     - not built, it retrains four times as often and leaves the 4.5% case failing
 
 The reset test (benches/reset.py, bench reset) runs slice_top in Icarus with tb/reset_tb.sv. All
 clocks run, reset is asserted for 40 ns and released for 200 ns, and each of the 1,387 output bits is
@@ -474,8 +525,8 @@ slice_top into Yosys 0.69 with read_slang, hierarchy -check, proc and check -ass
 a warning. One lint message is switched off in regs: the upper 22 bits of reg_write_data are unused
 (UNUSEDSIGNAL), because no register is wider than ten bits.
 
-A generic synth -flatten of slice_top gives 45,277 Yosys cells, 8,411 of them flip-flops. Mapped onto
-the kit's RVT cells at TT with dfflibmap and abc, it takes 46,778 cells and 6,174 um2, half of it in
-flip-flops. This is above the 20,000 cells that the flow was sized for. The largest parts are train
-(14,703 generic cells), the 18 PRBS checkers (535 each), code_dec (7,235) and the receive path of each
+A generic synth -flatten of slice_top gives 50,047 Yosys cells, 8,519 of them flip-flops. Mapped onto
+the kit's RVT cells at TT with dfflibmap and abc before the edge search was changed, it took 46,778
+cells and 6,174 um2, half of it in flip-flops. The mapping has not been repeated since. This is above
+the 20,000 cells that the flow was sized for. The largest parts are train (19,420 generic cells), the 18 PRBS checkers (535 each), code_dec (7,235) and the receive path of each
 pin (FIFO, gearbox and a four-word delay, about 200 flip-flops a pin).

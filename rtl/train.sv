@@ -36,7 +36,7 @@ module train #(
                            ALIGN = 3'd5, FINISH = 3'd6;
     localparam logic [1:0] MODE_DATA = 2'd0, MODE_PRBS = 2'd1, MODE_FRAME = 2'd2;
     localparam logic [2:0] P_IDLE = 3'd0, P_LEFT = 3'd1, P_RIGHT = 3'd2, P_CENTRE = 3'd3, P_DONE = 3'd4,
-                           P_FAIL = 3'd5;
+                           P_FAIL = 3'd5, P_WALK = 3'd6;
     localparam int FLUSH = LAT + 3;
     localparam int ALIGN_WAIT = LAT + 6;
 
@@ -253,7 +253,9 @@ module train #(
         logic [9:0]  target;
         logic [9:0]  left_edge;
         logic [10:0] seen_left, seen_right;
-        logic        started, saw_fail;
+        logic [9:0]  refound;
+        logic [3:0]  rest;
+        logic        started, saw_fail, again;
         logic [2:0]  state;
         logic [1:0]  k_held, k_old;
         logic [11:0] offset_held, offset_old;
@@ -267,9 +269,11 @@ module train #(
         assign line = line_code[10 * pin +: 10];
         assign mine = 32'(index) == pin;
 
-        // in the edge search the line walks one code a clock, so the judged word is LAT codes behind
-        assign seen_left  = 11'(line) + 11'(LAT);
+        // in the edge search the line walks one code a clock, so the judged word is LAT codes behind;
+        // once the line rests at code 0 the words still in flight come from the codes above it
+        assign seen_left  = 11'(line) + 11'(LAT) - 11'(rest > 4'(LAT) ? 4'(LAT) : rest);
         assign seen_right = 11'(line) - 11'(LAT);
+        assign refound    = 10'((11'(left_edge) + seen_right) >> 1);
 
         assign settled[pin]  = fail[pin] || line == target;
         assign finished[pin] = phase == REFIND ? (state == P_DONE || state == P_FAIL) :
@@ -302,6 +306,8 @@ module train #(
                 state       <= P_IDLE;
                 started     <= 1'b0;
                 saw_fail    <= 1'b0;
+                again       <= 1'b0;
+                rest        <= '0;
                 left_edge   <= '0;
                 found[pin]  <= 1'b0;
                 left_found[10 * pin +: 10]  <= '0;
@@ -357,6 +363,8 @@ module train #(
                             end else begin
                                 target     <= move_target;
                                 moved[pin] <= move_moved;
+                                again      <= 1'b0;
+                                rest       <= '0;
                                 state      <= P_LEFT;
                             end
                         end
@@ -373,11 +381,17 @@ module train #(
                                         left_edge <= 10'(seen_left + 11'd1);
                                         target    <= line;
                                         state     <= P_RIGHT;
-                                    end else if (target == 10'd0) begin
-                                        state     <= P_FAIL;
-                                        fail[pin] <= 1'b1;
-                                    end else begin
+                                    end else if (target != 10'd0) begin
                                         target <= target - 10'd1;
+                                    end else if (line == 10'd0) begin
+                                        // an edge a few codes above 0 is judged up to LAT clocks after the
+                                        // line gets there, so fail only once code 0 itself has passed twice
+                                        if (rest == 4'(LAT + 1)) begin
+                                            state     <= P_FAIL;
+                                            fail[pin] <= 1'b1;
+                                        end else begin
+                                            rest <= rest + 4'd1;
+                                        end
                                     end
                                 P_RIGHT:
                                     if (word_error[pin] && !seen_right[10] &&
@@ -385,8 +399,16 @@ module train #(
                                         if (seen_right[9:0] - 10'd1 < left_edge + 10'(MIN_WIDTH)) begin
                                             state     <= P_FAIL;
                                             fail[pin] <= 1'b1;
+                                        end else if (!again && (refound < quarter_code || refound >= upper_code)) begin
+                                            // the sweep reads a left edge late, so a centre it put just inside
+                                            // the window can fall just outside it here; move it once more
+                                            target     <= refound < quarter_code ? refound + ui_code : refound - ui_code;
+                                            moved[pin] <= !moved[pin];
+                                            again      <= 1'b1;
+                                            rest       <= '0;
+                                            state      <= P_WALK;
                                         end else begin
-                                            target <= 10'((11'(left_edge) + seen_right) >> 1);
+                                            target <= refound;
                                             state  <= P_CENTRE;
                                         end
                                     end else if (target == 10'd1023) begin
@@ -398,6 +420,15 @@ module train #(
                                 P_CENTRE:
                                     if (line == target)
                                         state <= P_DONE;
+                                P_WALK:
+                                    if (line == target) begin
+                                        if (rest == 4'(FLUSH)) begin
+                                            rest  <= '0;
+                                            state <= P_LEFT;
+                                        end else begin
+                                            rest <= rest + 4'd1;
+                                        end
+                                    end
                                 default: ;
                             endcase
 

@@ -113,3 +113,17 @@ def test_first_eye_outside_the_middle_ui_is_a_move():
     # first whole eye from code 15 to 75, centred below a quarter of 250 codes: moves one UI
     late["pins"][0]["skew_ps"] = 30.0
     assert logic.first_eye_moves(late, 0, 250)
+
+
+def test_skew_sweep_covers_both_ends_in_small_steps():
+    runs = logic.case_skew_sweep()
+    skews = sorted({pin["skew_ps"] for model, _check in runs for pin in model["pins"]})
+    assert -40.0 <= skews[0] < -39.0 and 39.0 < skews[-1] <= 40.0
+    assert max(later - earlier for earlier, later in zip(skews, skews[1:])) < 1.0
+    periods = [line_model.check(model)["master_table_ps"] for model, _check in runs]
+    locks = [next(code for code, delay in enumerate(table) if delay > 250.0) for table in periods]
+    assert min(locks) <= 262 and max(locks) >= 640
+    untracked = [model["untracked_ps"] for model, _check in runs]
+    assert min(untracked) == 80.0 and max(untracked) == 210.0
+    first = line_model.check(runs[0][0])
+    assert 12.3 in [pin["skew_ps"] for pin in first["pins"]] and first["u_codes"] == 161
