@@ -262,8 +262,9 @@ Training starts once the synchronised lock flag is set and auto_train is set, or
    above it have been judged and code 0 has passed twice, because a left edge a few codes above 0 is
    judged up to LAT clocks after the line gets there.
 5. The sweep reads a left edge one or two codes late (the checker fails the first clean word after
-   errors), so a centre that it placed just inside the window can land just outside it here. Such a
-   centre is moved one UI once more, and both edges are searched again from there.
+   errors), so a centre that it placed just inside the window can land outside it here. A centre more
+   than one code below round(M/4) or above round(M/4) + round(M/2) is moved one UI once more, and both
+   edges are searched again from there.
 6. Every pin sends a marker word (0xb5a7) once in four words. Each pin is slipped one bit at a time
    until the marker shows, and the frame phase at which it shows gives the pin's word delay (0 to 3),
    so that all pins deliver each word in the same core clock.
@@ -297,8 +298,8 @@ failed retraining, whose pins are back on their old codes.
      - 0xb5a7
 
 Training time counts the lock separately (LOCK_CLOCKS and TRAIN_CLOCKS). The specification's 5,000
-word clocks are held against their sum, which was 2,613 at most on the bench (the skew sweep on a line
-of 575 codes a period, with centres moved once more after the edge search).
+word clocks are held against their sum, which was 2,125 at most on the bench (the skew sweep on a line
+of 640 codes a period).
 
 Bus inversion and PRBS
 ----------------------
@@ -368,7 +369,7 @@ coarse boundaries, and one period falls at code 273.7.
      - eight lines of 260 to 640 codes a period, untracked 80 to 210 ps, skews from -40 to +40 ps, 111 ps
        eyes
      - as untracked_through_ui
-     - pass, worst centre 3.0 ps, 1,137 to 2,613 word clocks with the lock
+     - pass, worst centre 3.0 ps, 1,137 to 2,125 word clocks with the lock
    * - drift_after_training (DR4, DR11)
      - ss, lines and untracked path grown 4.5% after training, master relocked; the same on a table with
        a quarter of the bow and on the measured ss table, which also grows by 2% and 3.4%
@@ -406,7 +407,7 @@ coarse boundaries, and one period falls at code 273.7.
 
 The bench prints failures (cases with a miss), cases, unreachable_reported (calibration cases that
 ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its folder. A
-run of its 35 scenarios took 187 s of CPU (95 s of wall time). A case that fails stays in the count.
+run of its 35 scenarios took 187 to 212 s of CPU (95 to 107 s of wall time). A case that fails stays in the count.
 
 Drift after training
 --------------------
@@ -525,8 +526,8 @@ slice_top into Yosys 0.69 with read_slang, hierarchy -check, proc and check -ass
 a warning. One lint message is switched off in regs: the upper 22 bits of reg_write_data are unused
 (UNUSEDSIGNAL), because no register is wider than ten bits.
 
-A generic synth -flatten of slice_top gives 50,047 Yosys cells, 8,519 of them flip-flops. Mapped onto
+A generic synth -flatten of slice_top gives 50,731 Yosys cells, 8,519 of them flip-flops. Mapped onto
 the kit's RVT cells at TT with dfflibmap and abc before the edge search was changed, it took 46,778
 cells and 6,174 um2, half of it in flip-flops. The mapping has not been repeated since. This is above
-the 20,000 cells that the flow was sized for. The largest parts are train (19,420 generic cells), the 18 PRBS checkers (535 each), code_dec (7,235) and the receive path of each
+the 20,000 cells that the flow was sized for. The largest parts are train (20,021 generic cells), the 18 PRBS checkers (535 each), code_dec (7,235) and the receive path of each
 pin (FIFO, gearbox and a four-word delay, about 200 flip-flops a pin).

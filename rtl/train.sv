@@ -399,9 +399,11 @@ module train #(
                                         if (seen_right[9:0] - 10'd1 < left_edge + 10'(MIN_WIDTH)) begin
                                             state     <= P_FAIL;
                                             fail[pin] <= 1'b1;
-                                        end else if (!again && (refound < quarter_code || refound >= upper_code)) begin
+                                        end else if (!again && (refound < quarter_code - 10'd1 || refound > upper_code)) begin
                                             // the sweep reads a left edge late, so a centre it put just inside
-                                            // the window can fall just outside it here; move it once more
+                                            // the window can fall outside it here. Move it once more only when it
+                                            // lies more than a code outside, because a moved centre found afresh
+                                            // can land two codes from where it was aimed.
                                             target     <= refound < quarter_code ? refound + ui_code : refound - ui_code;
                                             moved[pin] <= !moved[pin];
                                             again      <= 1'b1;

@@ -19,10 +19,13 @@ Two changes were made in train:
 
 - The left search holds the line at code 0 until the words of the codes above it have been judged
   and code 0 itself has passed twice. The judged code counts down from LAT while the line rests there.
-- A centre that the edge search finds outside the quarter-to-three-quarter window is moved one UI
-  once more, and both edges are searched again from there. With only the first change, the same pin
-  trained to code 71, within 0.5 ps of its centre but below the window that the bench asserts.
+- A centre that the edge search finds more than one code outside the quarter-to-three-quarter window
+  is moved one UI once more, and both edges are searched again from there. With only the first change,
+  the same pin on a line of 291.3 codes a period trained to code 71, within 0.5 ps of its centre but
+  two codes below the window that the bench asserts.
 
 The skew_sweep case of the logic bench covers this. With the old train it fails on the pin at +12.3 ps
 (code 26, 38.8 ps off) and on the 260-code line (38.3 ps off). With the fix every pin of its eight
-lines trains within 3.0 ps of its centre.
+lines trains within 3.0 ps of its centre. The training scenario of the model bench at tt with doubled
+wire loads, run again through tb/run_scenario.py, now trains all 18 pins within 0.91 ps, and the pin
+at +12.3 ps ends at code 72, 0.01 ps from its centre.
