@@ -529,5 +529,6 @@ a warning. One lint message is switched off in regs: the upper 22 bits of reg_wr
 A generic synth -flatten of slice_top gives 50,731 Yosys cells, 8,519 of them flip-flops. Mapped onto
 the kit's RVT cells at TT with dfflibmap and abc before the edge search was changed, it took 46,778
 cells and 6,174 um2, half of it in flip-flops. The mapping has not been repeated since. This is above
-the 20,000 cells that the flow was sized for. The largest parts are train (20,021 generic cells), the 18 PRBS checkers (535 each), code_dec (7,235) and the receive path of each
-pin (FIFO, gearbox and a four-word delay, about 200 flip-flops a pin).
+the 20,000 cells that the flow was sized for. The largest parts are train (20,021 generic cells), the
+18 PRBS checkers (535 each), code_dec (7,235) and the receive path of each pin (FIFO, gearbox and a
+four-word delay, about 200 flip-flops a pin).
