@@ -269,8 +269,8 @@ module train #(
         assign line = line_code[10 * pin +: 10];
         assign mine = 32'(index) == pin;
 
-        // in the edge search the line walks one code a clock, so the judged word is LAT codes behind;
-        // once the line rests at code 0 the words still in flight come from the codes above it
+        // in the edge search the line walks one code a clock, so the judged word is LAT codes behind.
+        // Once the line rests at code 0, the words in flight still come from the codes above it.
         assign seen_left  = 11'(line) + 11'(LAT) - 11'(rest > 4'(LAT) ? 4'(LAT) : rest);
         assign seen_right = 11'(line) - 11'(LAT);
         assign refound    = 10'((11'(left_edge) + seen_right) >> 1);
