@@ -407,7 +407,8 @@ coarse boundaries, and one period falls at code 273.7.
 
 The bench prints failures (cases with a miss), cases, unreachable_reported (calibration cases that
 ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its folder. A
-run of its 35 scenarios took 187 to 228 s of CPU (95 to 115 s of wall time). A case that fails stays in the count.
+run of its 35 scenarios took 187 to 228 s of CPU (95 to 115 s of wall time). A case that fails stays
+in the count.
 
 Drift after training
 --------------------
