@@ -30,7 +30,7 @@ LOAD_CAP = "1f"
 
 # integration
 METHOD = "trap"
-MAX_STEP = 2e-12
+MAX_STEP = 1e-12
 
 # timing run: four stages pass, so that the forward and return delay of a stage can be read
 TIMING_CODE = 4 * SEGMENT
@@ -74,7 +74,7 @@ def levels(code):
 def sequence(codes):
     """Codes in the order that one run steps through, lowest first, with every coarse step between two
     of them added. Opening two stages at once sends a false edge down the line, so the coarse part moves
-    by one stage at most from one period to the next."""
+    by one stage at most from one code to the next."""
     wanted = sorted({_check_code(code) for code in codes})
     if not wanted:
         raise ValueError("no codes to sweep")
