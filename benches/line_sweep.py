@@ -31,6 +31,8 @@ LOAD_CAP = "1f"
 # integration
 METHOD = "trap"
 MAX_STEP = 1e-12
+# the table feeds a model, which needs delays to a few tenths of a ps more than it needs the CPU
+TABLE_STEP = 2e-12
 
 # timing run: four stages pass, so that the forward and return delay of a stage can be read
 TIMING_CODE = 4 * SEGMENT
@@ -291,7 +293,7 @@ def control_sources(held, changes, vdd):
     return lines
 
 
-def deck(corner, held, changes, half, tstop, probes, output, title):
+def deck(corner, held, changes, half, tstop, probes, output, title, max_step=None):
     vdd = corner["vdd"]
     lines = [
         f"* {title}",
@@ -326,7 +328,7 @@ def deck(corner, held, changes, half, tstop, probes, output, title):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(vectors),
-        f"tran 0.5p {tstop:.5e} 0 {MAX_STEP:.4e} uic",
+        f"tran 0.5p {tstop:.5e} 0 {max_step or MAX_STEP:.4e} uic",
         f"wrdata {output} " + " ".join(vectors),
         spicerun.FINISHED,
         ".endc",
@@ -349,10 +351,10 @@ def _crossings(data, names, vdd):
     return result
 
 
-def measure_timing(corner, folder, name):
+def measure_timing(corner, folder, name, max_step=None):
     probes = ["in", "fwd1", "fwd2", "fwd3", "fwd4", "ret4", "ret3", "ret2", "ret1", "early", "late", "out"]
     text = deck(corner, [TIMING_CODE], [], HALF, TIMING_STOP, probes, "timing.txt",
-                f"delay_core edge timing at code {TIMING_CODE}")
+                f"delay_core edge timing at code {TIMING_CODE}", max_step)
     path = spicerun.run(name, text, folder, minutes=10)
     data = waveform.read_wrdata(path / "timing.txt")
     crossings = _crossings(data, probes, corner["vdd"])
@@ -360,7 +362,7 @@ def measure_timing(corner, folder, name):
 
 
 # one run over part of the order
-def run_codes(corner, folder, order, timing, name, edges_per_code=SWEEP_EDGES, last_rise=False):
+def run_codes(corner, folder, order, timing, name, edges_per_code=SWEEP_EDGES, last_rise=False, max_step=None):
     """{code: {"rise": s, "fall": s}} for the measured edges of every code of `order`, which must
     already be a valid sequence."""
     vdd = corner["vdd"]
@@ -372,7 +374,7 @@ def run_codes(corner, folder, order, timing, name, edges_per_code=SWEEP_EDGES, l
     last = len(held) - 1
     tstop = input_time(last, half, timing) + timing.out(polarity(last), held[last]) + 100e-12
     text = deck(corner, held, changes, half, tstop, probes, "sweep.txt",
-                f"delay_core at {len(order)} codes from {order[0]} to {order[-1]}")
+                f"delay_core at {len(order)} codes from {order[0]} to {order[-1]}", max_step)
     path = spicerun.run(name, text, folder, minutes=max(10, len(held) // 5))
     data = waveform.read_wrdata(path / "sweep.txt")
     crossings = _crossings(data, probes, vdd)
@@ -444,16 +446,18 @@ def _directed(t, v, vdd):
     return sorted(rising + falling)
 
 
-def measure(corner, folder, codes, name, edges_per_code=SWEEP_EDGES, last_rise=False, timing=None, store=None):
+def measure(corner, folder, codes, name, edges_per_code=SWEEP_EDGES, last_rise=False, timing=None, store=None,
+            max_step=None):
     """Delays of every code of sequence(codes) as {code: {"rise": s, "fall": s}}, in runs of at most
     CODES_PER_RUN codes. store, when given, is called with the results after each run."""
     order = sequence(codes)
     if timing is None:
-        timing = measure_timing(corner, folder, f"{name}_timing")
+        timing = measure_timing(corner, folder, f"{name}_timing", max_step)
     result = {}
     for part, start in enumerate(range(0, len(order), CODES_PER_RUN)):
         piece = order[start:start + CODES_PER_RUN]
-        result.update(run_codes(corner, folder, piece, timing, f"{name}_{part}", edges_per_code, last_rise))
+        result.update(run_codes(corner, folder, piece, timing, f"{name}_{part}", edges_per_code, last_rise,
+                                max_step))
         if store is not None:
             store(result)
     return result
@@ -513,14 +517,15 @@ def build_table(rise, segment=TABLE_SEGMENT):
 def code_table(corner, folder, name="table"):
     """Rising-edge delay of delay_core above code 0 at all 1024 codes, and the codes really simulated.
 
-    Measured on transistors as in sweep(), but each code is held for two edges, a falling edge that is
-    not measured and the rising edge that is: every coarse code (c*32) and every code of segment
+    Measured on transistors as in sweep(), at a TABLE_STEP largest time step, with each code held for
+    two edges, a falling edge that is not measured and the rising edge that is: every coarse code (c*32) and every code of segment
     TABLE_SEGMENT (codes 96 to 127, where the slaves sit at a quarter of the lock code). Interpolated:
     the other 31 codes of each segment, which take the measured segment's shape as a share of the
     coarse step and scale it to their own coarse step. The last segment (992 to 1023) uses the step
     from 960 to 992. Returns (table, measured), where table is a numpy array of 1024 delays in seconds
     and measured is {code: rise_s} of every code simulated, as absolute delays.
     """
-    measured = measure(corner, folder, table_codes(), name, edges_per_code=TABLE_EDGES, last_rise=True)
+    measured = measure(corner, folder, table_codes(), name, edges_per_code=TABLE_EDGES, last_rise=True,
+                       max_step=TABLE_STEP)
     rise = {code: edges["rise"] for code, edges in measured.items()}
     return build_table(rise), rise

@@ -178,7 +178,9 @@ every step size (Failures).
 The code table that code_table() builds from the coarse codes and segment 3 was checked against these
 sweeps, with the same interpolation applied to the swept rising delays. It differs from the swept delay
 by at most 0.73 ps at ss (code 799) and 0.75 ps at ff (code 671), 0.25 and 0.21 ps rms. Segment 13 as
-the measured segment gives 0.81 and 0.98 ps.
+the measured segment gives 0.81 and 0.98 ps. code_table() keeps the 2 ps step, because a model needs
+its delays to a few tenths of a ps, and it runs several times in each sign-off. One run at tt took 184 s
+of CPU, against the 90 s that its callers were planned for.
 
 Failures
 --------
