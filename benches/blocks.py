@@ -182,6 +182,9 @@ def far_route(corner, folder):
         "first_bit_tx": origin - 8 * UI, "flight": rise_rx[0] - origin,
         "data_minus_strobe": rise_rx[0] - nearest,
         "strobe_high_error": float(np.mean(highs)) - UI,
+        # one settled crossing of each polarity; the bench clock repeats them every strobe period
+        "strobe_rise_rx": max(m for m in up if m < t[-1] - UI),
+        "strobe_fall_rx": max(d for d in down if d < t[-1] - UI),
         "simulated": tstop,
     }
 

@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import model  # noqa: E402
 from benches import spicerun  # noqa: E402
 from scripts import line_code  # noqa: E402
 from measure import compare, energy, eye, overshoot, prbs, waveform, words  # noqa: E402
@@ -42,8 +43,15 @@ WORD_SAMPLE_DELAY = 70e-12
 PREAMBLE_WORDS = 2
 PRBS_BITS = 144
 
+LANE_TAIL = 2.5 * WORD
+
 SUPPLIES = ("ser", "drv", "stb", "rxs", "rx")
 SUPPLY_RAMP = 50e-12
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def includes(corner, *names):
@@ -129,9 +137,12 @@ def word_sources(words_sent, change_times, vdd):
 
 
 def enables(route, vdd, prefix):
+    # static enables still come through a source resistance: straight onto the gates, a lane stopped on
+    # a time step with its solver blaming the enable source's current
     lines = []
     for leg, level in enumerate(ROUTES[route]["enables"]):
-        lines += [f"v{prefix}en{leg} {prefix}en{leg} 0 {level * vdd}"]
+        lines += [f"v{prefix}en{leg} {prefix}en{leg}_src 0 {level * vdd}",
+                  f"r{prefix}en{leg} {prefix}en{leg}_src {prefix}en{leg} {CODE_SOURCE_OHMS}"]
     return lines
 
 
@@ -236,73 +247,41 @@ def transmit_timing(corner, folder, route, first_ck1):
     return {"first_bit_tx": first_bit_tx, "flight": flight, "data_minus_strobe": rise_rx[0] - nearest}
 
 
-# strobe path: pad crossing to the rising sampler clock
-def strobe_path(corner, folder, code):
-    vdd = corner["vdd"]
-    deck = [f"* strobe path at code {code}"] + includes(corner, "delay_line", "rx_bit")
-    deck += supplies(vdd) + pwl("rstb", "rstb", [(RESET_RELEASE, 1)], vdd)
-    swing = 0.35 * vdd
+def model_clock_edges(timing, table, strobe, code, start, stop):
+    """Sampler clock edges that the model predicts from its own tables: strobe crossings at the receiver
+    pads from the 6 mm run, the untracked path at code 0 from the strobe-path run, and the line's delay at
+    the code from the code table. The falling-edge clock takes the code's rising-edge delay too, because
+    the table holds rising edges only."""
     period = 2 * UI
-    deck += [f"vsp sp_src 0 pulse({vdd / 2 - swing / 2:.4f} {vdd / 2 + swing / 2:.4f} 200p 40p 40p "
-             f"{UI - 40e-12:.4e} {period:.4e})", "rsp sp_src dqs_t_rx 43",
-             f"vsn sn_src 0 pulse({vdd / 2 + swing / 2:.4f} {vdd / 2 - swing / 2:.4f} 200p 40p 40p "
-             f"{UI - 40e-12:.4e} {period:.4e})", "rsn sn_src dqs_c_rx 43",
-             f"vvref vref_src 0 {vdd / 2}", "rvref vref_src vref 200", "cvref vref 0 200f",
-             f"vpad pad_src 0 {vdd / 2 + 0.1}", "rpad pad_src dq_rx 43"]
-    deck += code_sources(code, vdd)
-    deck += ["xrxs dqs_t_rx dqs_c_rx dqs dqsb vdd_rxs 0 rx_strobe",
-             f"xrx dq_rx vref dqs rstb {code_ports()} c_load " + " ".join(f"w{i}" for i in range(8))
-             + " wck vdd_rx 0 rx_bit"]
-    deck += control(["v(dqs_t_rx)", "v(dqs_c_rx)", f"v({SAMPLER_CLOCK_RISE})"], 2.0e-9, 2e-12, "path.txt")
-    path = spicerun.run(f"path{code}", "\n".join(deck) + "\n", folder)
-    data = waveform.read_wrdata(path / "path.txt")
-    t = data["time"]
-    strobe = data["v(dqs_t_rx)"] - data["v(dqs_c_rx)"]
-    pad = [moment for moment in crossings(t, strobe, 0.0, rising=True) if 1.2e-9 < moment < 1.6e-9]
-    clock = [moment for moment in crossings(t, data[f"v({SAMPLER_CLOCK_RISE})"], vdd / 2, rising=True)
-             if pad and moment > pad[0]]
-    if not pad or not clock:
-        raise spicerun.SimulationError(f"no strobe edge in the strobe-path run at code {code}")
-    # the delay is known only modulo the strobe period, and the line's own range is far below three periods
-    return clock[0] - pad[0]
+    edges = []
+    for first, untracked in ((timing["strobe_rise_rx"], strobe["rise"][1]), (timing["strobe_fall_rx"], strobe["fall"][1])):
+        moment = first + untracked + table[code]
+        moment -= period * np.ceil((moment - start) / period)
+        while moment <= stop:
+            if moment >= start:
+                edges.append(moment)
+            moment += period
+    return sorted(edges)
 
 
-def target_delay(zero, data_minus_strobe):
-    """Path delay that puts the rising sampler clock at mid-UI, with the line's share kept in a quarter to
-    three quarters of the strobe period, as training does."""
-    for turns in range(4):
-        target = zero + ((UI / 2 + data_minus_strobe - zero) % UI) + turns * UI
-        if UI / 2 <= target - zero <= 1.5 * UI:
-            return target
-    raise spicerun.SimulationError("no path delay in range reaches the eye centre")
-
-
-def choose_code(corner, folder, data_minus_strobe):
-    """Slave code from the line's measured transfer: two points, one correction, then the chosen code."""
-    period = 2 * UI
-    measured = {0: strobe_path(corner, folder, 0)}
-    measured[128] = measured[0] + (strobe_path(corner, folder, 128) - measured[0]) % period
-    target = target_delay(measured[0], data_minus_strobe)
-    slope = (measured[128] - measured[0]) / 128
-    code = int(round(128 + (target - measured[128]) / slope))
-    for _ in range(1):
-        if code in measured or not 0 <= code < line_code.CODES:
-            break
-        measured[code] = measured[0] + (strobe_path(corner, folder, code) - measured[0]) % period
-        better = int(round(code + (target - measured[code]) / slope))
-        if better == code:
-            break
-        code = better
-    if code not in measured:
-        measured[code] = measured[0] + (strobe_path(corner, folder, code) - measured[0]) % period
-    return code, measured, target
+def clock_error(predicted, measured):
+    """Largest distance, signed, from a measured sampler clock edge to the nearest predicted one."""
+    if not predicted or not measured:
+        raise spicerun.SimulationError("no sampler clock edge to compare with the model")
+    distances = [min((edge - moment for edge in predicted), key=abs) for moment in measured]
+    return max(distances, key=abs)
 
 
 def lane6(corner, folder):
+    # the model bench builds its decks from this module's sources, so it is imported here
+    from benches import model as model_bench
+
     vdd = corner["vdd"]
-    first_ck1, period = ck1_edges(corner, folder)
-    timing = transmit_timing(corner, folder, "6mm", first_ck1)
-    code, delays, target = choose_code(corner, folder, timing["data_minus_strobe"])
+    model_figures, context = model_bench.run(corner, folder)
+    timing = context["timing"]
+    trained = context["training"]
+    code = trained["victim_code"]
+    first_ck1, period = timing["first_ck1"], timing["ck1_period"]
 
     preamble = [0, 1] * (4 * PREAMBLE_WORDS)
     victim = preamble + prbs.prbs(7, PRBS_BITS)
@@ -325,12 +304,15 @@ def lane6(corner, folder):
              f"xrx dq_rx vref dqs rstb {code_ports()} c_load " + " ".join(f"w{i}" for i in range(8))
              + " wck vdd_rx 0 rx_bit"]
     last_bit_rx = first_bit + (len(preamble) + PRBS_BITS) * UI + timing["flight"]
-    tstop = last_bit_rx + 3.5 * WORD
+    # the last PRBS bit reaches its word register within about one word, wherever the word boundary falls
+    tstop = last_bit_rx + LANE_TAIL
     vectors = ["v(dq_rx)", "v(vref)", f"v({SAMPLER_CLOCK_RISE})", f"v({SAMPLER_CLOCK_FALL})", "v(wck)"]
     vectors += [f"v(w{i})" for i in range(8)] + [f"i(vdd_{name})" for name in SUPPLIES]
     deck += control(vectors, tstop, 2e-12, "lane.txt", method="trap")
     started = time.time()
+    before = cpu_seconds()
     path = spicerun.run("lane6", "\n".join(deck) + "\n", folder, minutes=85)
+    lane_cpu = cpu_seconds() - before
     data = waveform.read_wrdata(path / "lane.txt")
     t = data["time"]
 
@@ -356,6 +338,11 @@ def lane6(corner, folder):
     phase = (sampling[0] - origin) % UI
     height_at_sampling, _ = eye.eye_height(t[window], data["v(dq_rx)"][window], UI, vdd / 2, origin, phase=phase)
     margin = eye.sampling_margin(t[window], data["v(dq_rx)"][window], vdd / 2, sampling)
+
+    # the model on the very bits and codes of this run
+    predicted = model_clock_edges(timing, context["table"], context["strobe"], code, start, last_bit_rx)
+    model_margin = model.sampling_margin(context["far"], victim, neighbours, first_bit, predicted, vdd / 2)
+    disagreement = abs(model_margin - margin) / margin * 100
     (path / "eye.json").write_text(json.dumps({"corner": corner["corner"], "vdd": vdd, "origin": origin,
                                                "start": start, "stop": last_bit_rx, "sampling_phase": phase}))
 
@@ -372,13 +359,18 @@ def lane6(corner, folder):
         "eye_width_ps": width * 1e12, "eye_height_mv": height * 1e3,
         "eye_height_at_sampling_mv": height_at_sampling * 1e3, "best_phase_ps": best_phase * 1e12,
         "sampling_phase_ps": phase * 1e12, "sampling_margin_ps": margin * 1e12,
-        "slave_code": code, "zero_code_path_ps": delays[0] * 1e12, "slave_path_ps": delays[code] * 1e12,
-        "target_path_ps": target * 1e12,
+        "model_sampling_margin_ps": model_margin * 1e12, "margin_disagreement_pct": disagreement,
+        "slave_code": code, "master_code": trained["master_code"], "slave_k": trained["victim_k"],
+        "slave_offset": trained["victim_offset"],
+        "model_clock_error_ps": clock_error(predicted, sampling) * 1e12,
         "data_minus_strobe_ps": timing["data_minus_strobe"] * 1e12, "flight_ps": timing["flight"] * 1e12,
         "ck1_period_ps": period * 1e12,
         "energy_without_master_pj_per_bit": (data_path + strobe_share) * 1e12,
-        "lane_sim_wall_s": time.time() - started,
+        "lane_sim_wall_s": time.time() - started, "lane_sim_cpu_s": lane_cpu,
+        "cpu_s_per_lane_bit": lane_cpu / len(victim),
     }
+    figures.update({f"model_{name}": value for name, value in model_figures.items()
+                    if not name.startswith("cpu_") and name != "wall_s"})
     for name in SUPPLIES:
         figures[f"energy_{name}_pj_per_bit"] = shares[name] * 1e12
     return figures

@@ -53,12 +53,22 @@ def near_streams(count):
     return (prbs.prbs(7, count), [prbs.prbs(9, count, seed=0x1A5), prbs.prbs(15, count, seed=0x3C3C)])
 
 
-def run_training(table, untracked, eye_width, folder, seed=TRAIN_SEED):
-    """The logic's own training on the model, through the cocotb scenario runner."""
+def victim_skew(eye, timing):
+    """Skew of the transistor lane's own bit, in the scenario's terms: its eye centre at the receiver pad
+    less the nearest strobe edge there and half a UI, folded into one UI."""
+    skew = eye.centre - timing["flight"] + timing["data_minus_strobe"] - UI / 2
+    return (skew + UI / 2) % UI - UI / 2
+
+
+def run_training(table, untracked, eye_width, folder, first_skew, seed=TRAIN_SEED):
+    """The logic's own training on the model, through the cocotb scenario runner. Pin 0 carries the
+    transistor lane's bit at its own skew, and the other pins skews drawn within 40 ps."""
     runner = ROOT / "tb" / "run_scenario.py"
     if not runner.exists():
-        return None
+        raise spicerun.SimulationError(f"{runner} is missing, so the logic cannot train on the model")
     rng = np.random.default_rng(seed)
+    skews = rng.uniform(-TRAIN_SKEW, TRAIN_SKEW, TRAIN_PINS)
+    skews[0] = first_skew
     lock = line.lock_code(table, STROBE_PERIOD)
     table_ps = (table * 1e12).tolist()
     scenario = {
@@ -68,7 +78,7 @@ def run_training(table, untracked, eye_width, folder, seed=TRAIN_SEED):
         "untracked_ps": untracked * 1e12, "u_codes": line.untracked_codes(table, untracked),
         "strobe_running": True,
         "pins": [{"skew_ps": float(skew), "eye_width_ps": eye_width * 1e12, "word_slip": 0, "dbi": index >= 16}
-                 for index, skew in enumerate(rng.uniform(-TRAIN_SKEW, TRAIN_SKEW, TRAIN_PINS) * 1e12)],
+                 for index, skew in enumerate(skews * 1e12)],
     }
     work = Path(folder) / "training"
     work.mkdir(parents=True, exist_ok=True)
@@ -84,8 +94,14 @@ def run_training(table, untracked, eye_width, folder, seed=TRAIN_SEED):
     # a pin whose training failed keeps its place in the worst error, and is counted as well
     errors = [abs(pin["centre_error_ps"]) for pin in result["pins"]]
     failed = sum(1 for pin in result["pins"] if pin.get("failed"))
+    victim = result["pins"][0]
+    details = {"master_code": int(result["master_code"]), "victim_code": int(victim["code"]),
+               "victim_k": int(victim["k"]), "victim_offset": int(victim["offset"]),
+               "victim_error_ps": float(victim["centre_error_ps"]), "victim_skew_ps": float(first_skew * 1e12)}
     return {"train_error_ps": max(errors), "train_word_clocks": result["train_word_clocks"],
-            "train_failed_pins": failed}
+            "train_failed_pins": failed, "train_master_code": details["master_code"],
+            "train_victim_code": details["victim_code"], "train_victim_error_ps": details["victim_error_ps"],
+            "train_victim_skew_ps": details["victim_skew_ps"]}, details
 
 
 def run(corner, folder):
@@ -164,16 +180,15 @@ def run(corner, folder):
     })
 
     # training by the logic on the model
-    trained = run_training(table, untracked, eye.width, folder)
-    if trained is not None:
-        figures.update(trained)
+    trained, training = run_training(table, untracked, eye.width, folder, victim_skew(eye, far))
+    figures.update(trained)
 
     for name, seconds in costs.items():
         figures[f"cpu_{name}_s"] = seconds
     figures["wall_s"] = time.time() - started
     context.update({"far": far_pulses, "near": near_pulses, "eye": eye, "timing": far, "strobe": strobe,
                     "sampler": sampler, "table": table, "measured": measured, "untracked": untracked,
-                    "duty_error": duty_error, "offsets": (offset_mean, offset_sigma)})
+                    "duty_error": duty_error, "offsets": (offset_mean, offset_sigma), "training": training})
     return figures, context
 
 

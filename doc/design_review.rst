@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and
-who worked concrete failing cases through it. A second reading of the plan later added cases R1 to R5.
+who worked concrete failing cases through it. A second reading of the plan later added cases R1 to R5,
+and a review of the plan after the first lane added DR9 to DR13.
 Each finding, its fix and the test or run that covers it are listed below. Where the covering part is not
 built yet, the row names the part that will bring it, and the part stands in signoff/pending.
 
@@ -23,8 +24,9 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - The sweep from code 0 ignores the detector until its output has changed sign once, lock is
        declared after NUM1 in-window decisions at any step, the dead zone is one to three fine codes
        wide, and a lock time-out sets a failure flag.
-     - Logic bench with dead zones of 0.5, 1.5 and 3 codes and a stopped strobe. Comes with the logic
-       (dll_ctrl), which is not built yet.
+     - Logic bench, cases dll_dead_zone (dead zones of 0.5, 1.5 and 3 fine codes at fractional lock
+       points on ss and ff tables) and calibration_unreachable (stopped strobe, line shorter than a
+       period, both ending in the failure flag).
    * - DR2
      - high
      - Training chose the shorter of reaching back or moving one UI, so a centre could fall anywhere
@@ -32,8 +34,8 @@ built yet, the row names the part that will bring it, and the part stands in sig
        code 0.
      - Every centre lies between a quarter and three quarters of the master code, the sweep covers
        one strobe period, and the edges are found again after a one-UI move.
-     - Model training with the untracked delay stepped through one UI. Comes with the model and the
-       logic (train). The lane bench already places its static slave code in that range.
+     - Logic bench, case untracked_through_ui (the untracked delay stepped through one UI, and a
+       directed case with the centre at 12 ps). Bench model trains all 18 pins at every corner.
    * - DR3
      - high
      - Slave controls from core flops at an arbitrary phase could switch a coarse boundary under an
@@ -49,8 +51,8 @@ built yet, the row names the part that will bring it, and the part stands in sig
        7.4 ps after a 40 °C rise, and supply noise on the untracked path had no budget line.
      - Slave code is round(master/4) + k·round(master/2) + offset, a 7 ps supply-jitter line is in
        the budget, and the logic asks for retraining when the master code has moved 3%.
-     - Model case trained cold and scored hot, and a strobe-path supply simulation. Comes with the
-       model.
+     - Logic bench, case drift_after_training (see DR11). Bench model takes the supply-jitter line
+       from the strobe-path run at the corner's supply and 15 mV either side.
    * - DR5
      - medium
      - The second divider of tx_ser8 got no clock edge during a synchronous reset, so ck1 could leave
@@ -94,29 +96,75 @@ built yet, the row names the part that will bring it, and the part stands in sig
        while their words sit two or eight bits apart.
      - After centring, a marker word is sent on all pins and each pin is slipped by bits and words
        until it matches.
-     - Logic bench with different divider and FIFO start phases on each pin. Comes with the logic.
+     - Logic bench, case word_alignment (every slip from 0 to 15 bits, bus inversion on).
    * - R3
      - high
      - Automatic retraining at a 3% code change sweeps a slave through the eye under live traffic and
        then fails on user data.
      - The 3% threshold raises a request only; training starts when the user grants it with PRBS
        running, received data is held invalid, and the old offsets are restored on failure.
-     - Logic bench case with a code drift during traffic. Comes with the logic.
+     - Logic bench, case retrain_failure (request raised, nothing before the grant, the failed pin
+       walked back to its old k and offset).
    * - R4
      - high
      - With replica mismatch the detector can change sign right after code 0, so the search counts
        the next change at 125 ps as 360 degrees and can lock at half a period.
      - Arm the search after a steady late reading, then require late-to-early followed by
        early-to-late, and never accept lock at the opposite reference edge.
-     - Start from code 0 with zero-delay mismatch of both signs. Comes with dll_ctrl and the slave
-       bench.
+     - Logic bench, case opposite_edge (replica 6 ps longer and 6 ps shorter than the master's zero
+       code). The same cases on the transistor detector come with the slave bench and are pending.
    * - R5
      - medium
      - Lock declared with the step still at 8 lets a later correction move the master by 8 codes and
        a slave by 6 in one update.
      - Reduce the step to one code before declaring lock and keep it at one while locked.
-     - Logic bench drifting the delay after an early in-window hit, checking that no slave moves more
-       than one code. Comes with the logic.
+     - Logic bench, cases dll_dead_zone and retrain_failure, which check that no line moves more than
+       one code an update.
+   * - DR9
+     - high
+     - At ss the lock point fell between two codes (278.4) with a dead zone of half a code, so no
+       decision was in-window, the loop dithered at step one and the lock time-out fired.
+     - dll_ctrl declares lock once the step is one and NUM1 consecutive decisions are in-window or
+       reversals of the previous move, and the filter holds the code after lock.
+     - Logic bench, case dll_dead_zone: dead zone of 0.5 code at fractional lock points, and a table
+       with a 4 ps step at the ss lock point, each locking inside the time-out with no code change
+       after lock.
+   * - DR10
+     - high
+     - The one-UI move changed k, so a slave jumped round(master/2) codes in one load, across up to ten
+       coarse boundaries under a running strobe, and a failed retraining restored the old code in
+       another jump.
+     - The code that reaches a line moves by at most one code an update, whatever its target does.
+       k and the offset are swapped in one update that keeps their sum.
+     - Logic bench, case retrain_failure, with every line checked for one code an update throughout.
+   * - DR11
+     - medium
+     - The untracked strobe path (165 ps at ss) is longer than one UI, so with k of 0 or 1 the offset
+       held most of it in fixed codes and a bit drifted 6 to 12 ps after a 40 °C rise.
+     - k runs from 0 to 3 and is chosen from register u, which holds the untracked path in line codes.
+       The supply-jitter line is simulated at 15 mV about each corner's supply.
+     - Logic bench, case drift_after_training (line and untracked delays grown 4.5% after training on
+       ss tables, each centre to move at most 3 ps). It misses after three recorded attempts: 3.87 ps on
+       a synthetic ss table whose interpolator bows by 1.15 ps, and on the ss table measured on
+       transistors 2.56 ps at 4.5% growth but 3.63 ps at 2% and 5.95 ps at 3.4%, below the retraining
+       threshold (doc/logic.rst, Drift after training). The row logic_bench stays pending. Bench model
+       takes the supply-jitter line from the strobe-path run at 15 mV either side of the corner's
+       supply.
+   * - DR12
+     - high
+     - The slave bench as first ordered (full sequence from code 0 at every corner, R4 on transistors,
+       30 seeded locks) would cost 320 to 490 core-minutes.
+     - In CI every lock starts from the corner's lock code with a step of 4, and the full sequence and
+       the R4 cases on transistors are a recorded make target.
+     - Comes with the slave bench, which is not built. CI prints each bench's CPU.
+   * - DR13
+     - high
+     - The CI ceilings sat below the plan's own allotments, about 175 minutes on a two-core machine at
+       the end against CI's 120.
+     - The CPU table is rebuilt with every bench's block simulations and fault reruns: 120 core-minutes
+       after the logic and model, 170 after the master, 210 at the end.
+     - CI prints each bench's CPU and wall time and their total in core-minutes
+       (scripts/bench_times.py). The total of the last run is in the README.
 
 Noted since the plan: the untracked strobe path from the receiver pads to the rising sampler clock at
 code 0 measures 115.7 ps at tt, 165.1 ps at ss and 84.2 ps at ff (signoff run, bench lane6), against

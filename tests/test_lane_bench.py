@@ -5,23 +5,26 @@ from benches import lane, spicerun
 UI = lane.UI
 
 
-def test_target_delay_lands_mid_ui_in_range():
-    # zero-code path 111.3 ps and data 3.5 ps after the strobe: the line adds 79.7 ps
-    target = lane.target_delay(111.3e-12, 3.5e-12)
-    assert target == pytest.approx(191.0e-12, abs=1e-15)
-    assert UI / 2 <= target - 111.3e-12 <= 1.5 * UI
+def test_model_clock_edges_add_untracked_path_and_code_delay():
+    import numpy as np
+    timing = {"strobe_rise_rx": 1.000e-9, "strobe_fall_rx": 1.125e-9}
+    strobe = {"rise": (0, 100e-12, 0), "fall": (0, 104e-12, 0)}
+    table = np.zeros(1024)
+    table[300] = 180e-12
+    edges = lane.model_clock_edges(timing, table, strobe, 300, 2.0e-9, 2.6e-9)
+    rising = [2.030e-9, 2.280e-9, 2.530e-9]
+    falling = [2.159e-9, 2.409e-9]
+    assert edges == pytest.approx(sorted(rising + falling), abs=1e-15)
 
 
-def test_target_delay_moves_one_ui_when_the_line_share_is_short():
-    # a zero-code path of 60 ps needs only 2.5 ps of line, below a quarter period, so one UI is added
-    target = lane.target_delay(60e-12, 0.0)
-    assert target - 60e-12 == pytest.approx(127.5e-12, abs=1e-15)
-
-
-def test_target_delay_follows_the_sign_of_the_data_offset():
-    early = lane.target_delay(100e-12, -10e-12)
-    late = lane.target_delay(100e-12, 10e-12)
-    assert late - early == pytest.approx(20e-12, abs=1e-15)
+def test_model_clock_edges_follow_the_code():
+    import numpy as np
+    timing = {"strobe_rise_rx": 1.0e-9, "strobe_fall_rx": 1.125e-9}
+    strobe = {"rise": (0, 100e-12, 0), "fall": (0, 100e-12, 0)}
+    table = np.linspace(0, 600e-12, 1024)
+    early = lane.model_clock_edges(timing, table, strobe, 100, 3e-9, 4e-9)
+    late = lane.model_clock_edges(timing, table, strobe, 101, 3e-9, 4e-9)
+    assert late[0] - early[0] == pytest.approx(table[101] - table[100], abs=1e-16)
 
 
 def test_word_changes_sit_half_a_word_before_each_capture():
@@ -89,3 +92,14 @@ def test_short_line_keeps_interpolator_and_register_gate():
     assert text.rstrip().endswith(".ends delay_line")
     for name in ("xgate", "xfsel", "xfine15", "xstep", "xmix"):
         assert any(row.startswith(name + " ") for row in text.splitlines())
+
+
+def test_clock_error_takes_the_largest_distance_with_its_sign():
+    measured = [1.000e-9, 1.125e-9, 1.250e-9]
+    assert lane.clock_error([1.002e-9, 1.124e-9, 1.250e-9], measured) == pytest.approx(2e-12, abs=1e-16)
+    assert lane.clock_error([0.997e-9, 1.124e-9, 1.250e-9], measured) == pytest.approx(-3e-12, abs=1e-16)
+
+
+def test_clock_error_needs_edges():
+    with pytest.raises(spicerun.SimulationError):
+        lane.clock_error([], [1e-9])
