@@ -74,14 +74,14 @@ reverses at ff. Figures come from `signoff sim signoff/slice.toml delay_line --c
      - ff
      - Specification
    * - Largest step between adjacent codes, either edge (ps)
-     - 2.03
-     - 3.17
-     - 1.12
+     - 2.02
+     - 3.18
+     - 0.98
      - at most 4 at ss
    * - Smallest step (ps)
-     - 0.066
-     - 0.275
-     - -0.197
+     - 0.151
+     - 0.279
+     - -0.112
      -
    * - Reversals
      - 0
@@ -89,19 +89,19 @@ reverses at ff. Figures come from `signoff sim signoff/slice.toml delay_line --c
      - 1 (code 32, falling edge)
      - 0 at every corner
    * - Range, code 1023 above code 0, shorter edge (ps)
-     - 614.6
-     - 938.9
-     - 410.7
+     - 613.4
+     - 938.1
+     - 408.9
      - at least 250 at ff
    * - Delay at code 0, rising and falling (ps)
-     - 64.9, 67.5
-     - 94.5, 95.2
-     - 46.2, 49.5
+     - 64.8, 67.3
+     - 94.4, 95.0
+     - 46.2, 49.2
      -
    * - Coarse step, smallest and largest (ps)
-     - 18.24, 19.78
-     - 28.16, 29.98
-     - 12.16, 13.32
+     - 18.26, 19.72
+     - 28.16, 29.92
+     - 12.18, 13.16
      -
    * - Segments measured (quarter, three quarters, lock)
      - 3, 9, 12
@@ -111,19 +111,17 @@ reverses at ff. Figures come from `signoff sim signoff/slice.toml delay_line --c
    * - First measured code at 250 ps above code 0
      - 416
      - 274
-     - 623
+     - 625
      -
    * - CPU (s)
-     - 637
-     - 747
-     - 678
+     - 958
+     - 1071
+     - 938
      -
 
-The columns come from the bench at a 2 ps step. The largest step is the first coarse boundary on the
-rising edge (code 31 to 32) at every corner. The smallest positive steps, 0.066 ps at tt (code 293,
-falling edge) and 0.019 ps at ff (code 452, rising edge), lie inside the error of that step. The CPU is
-10 to 12.5 minutes a corner at 2 ps, well over the 4 core-minutes that the CPU budget allots, and the
-1 ps step adds about 40%.
+The largest step is the first coarse boundary on the rising edge (code 31 to 32) at every corner. The
+CPU is 16 to 18 minutes a corner at the 1 ps step, about four times the 4 core-minutes that the CPU
+budget allots.
 
 Full sweep
 ----------
