@@ -61,38 +61,6 @@ def includes(corner, *names):
     return lines
 
 
-def short_line(code):
-    """delay_line without the stages that a static code leaves idle.
-
-    At coarse setting c, stage c turns the edge and holds its forward output high, so stage c+1 sees a
-    steady input and returns a steady high, and every stage beyond is still. The copy keeps stages 0 to
-    c+1 with their register latches and ties the return input of stage c+1 high, where the full line
-    holds it, so the edge meets the same devices and loads.
-    """
-    last = min((code >> 5) + 1, line_code.STAGES - 1)
-    text = (ROOT / "spice" / "delay_line.sp").read_text()
-    core = text[text.index(".subckt delay_core"):text.index(".ends delay_core")]
-    line = text[text.index(".subckt delay_line"):text.index(".ends delay_line")]
-    kept = []
-    for row in line.splitlines()[1:]:
-        if row.startswith("xcore"):
-            continue
-        if row.startswith("xpass") and int(row.split()[0][5:]) > last:
-            continue
-        kept.append(row)
-    for row in core.splitlines()[1:]:
-        if row.startswith("xstage"):
-            stage = int(row.split()[0][6:])
-            if stage > last:
-                continue
-            if stage == last and last < line_code.STAGES - 1:
-                nodes = row.split()
-                nodes[3] = "vdd"
-                row = " ".join(nodes)
-        kept.append(row)
-    return "\n".join([line.splitlines()[0]] + kept + [".ends delay_line", ""])
-
-
 def pwl(name, node, edges, high, start_level=0, rise=EDGE, ohms=WORD_SOURCE_OHMS):
     """A PWL source behind a resistor; edges is a list of (time, level 0/1)."""
     points = [(0.0, start_level * high)]
@@ -291,11 +259,8 @@ def lane6(corner, folder):
     first_bit = timing["first_bit_tx"]
     neighbours = (prbs.prbs(9, len(victim), seed=0x1A5), prbs.prbs(15, len(victim), seed=0x3C3C))
 
-    # the slave line keeps only the stages that its static code reaches
-    line_file = Path(folder) / f"delay_line_code{code}.sp"
-    line_file.write_text(short_line(code))
-    deck = ["* lane over the 6 mm route"] + includes(corner, "tx_ser8", "tx_strobe", "rx_bit", "chan_6mm")
-    deck += [f".include {line_file}"]
+    deck = ["* lane over the 6 mm route"] + includes(corner, "tx_ser8", "tx_strobe", "delay_line", "rx_bit",
+                                                   "chan_6mm")
     deck += supplies(vdd) + clock_sources(vdd) + word_sources(sent_words, changes, vdd)
     deck += transmit_side("6mm", vdd, [bit_edges(pattern, first_bit) for pattern in neighbours])
     deck += [f"vvref vref_src 0 {vdd / 2}", "rvref vref_src vref 200", "cvref vref 0 200f"]

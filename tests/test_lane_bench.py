@@ -66,34 +66,6 @@ def test_run_passes_a_complete_deck(tmp_path):
     assert (spicerun.run("good", deck, tmp_path) / "status").read_text().strip() == "done"
 
 
-def stages_of(text):
-    return {row.split()[0]: row.split() for row in text.splitlines() if row.startswith("xstage")}
-
-
-def test_short_line_keeps_the_turning_stage_and_one_more():
-    stages = stages_of(lane.short_line(4 * 32 + 17))
-    assert sorted(stages) == sorted(f"xstage{index}" for index in range(6))
-    assert stages["xstage5"][3] == "vdd"
-    assert stages["xstage4"][3] == "ret5"
-    latches = [row for row in lane.short_line(4 * 32 + 17).splitlines() if row.startswith("xpass")]
-    assert len(latches) == 6
-
-
-def test_short_line_at_the_top_code_is_the_whole_line():
-    stages = stages_of(lane.short_line(1023))
-    assert len(stages) == 32
-    assert stages["xstage31"][3] == "vdd"
-    assert stages["xstage30"][3] == "ret31"
-
-
-def test_short_line_keeps_interpolator_and_register_gate():
-    text = lane.short_line(0)
-    assert text.startswith(".subckt delay_line in out csel0")
-    assert text.rstrip().endswith(".ends delay_line")
-    for name in ("xgate", "xfsel", "xfine15", "xstep", "xmix"):
-        assert any(row.startswith(name + " ") for row in text.splitlines())
-
-
 def test_clock_error_takes_the_largest_distance_with_its_sign():
     measured = [1.000e-9, 1.125e-9, 1.250e-9]
     assert lane.clock_error([1.002e-9, 1.124e-9, 1.250e-9], measured) == pytest.approx(2e-12, abs=1e-16)
