@@ -169,12 +169,53 @@ def full_sweep(name):
     return result
 
 
+# runs whose codes end at the first coarse boundary and at segment 12
+CUT_CHECK = {"low": [0, 1, 31, 32, 33, 63, 64], "high": [384, 385, 400, 415, 416]}
+
+
+def differences(cut, full):
+    """Largest difference between two sets of delays on either edge, in seconds, and the code."""
+    if set(cut) != set(full) or not cut:
+        raise ValueError("the cut and full runs measured different codes")
+    worst, where = -1.0, None
+    for code in sorted(cut):
+        for edge in ("rise", "fall"):
+            difference = abs(cut[code][edge] - full[code][edge])
+            if not np.isfinite(difference):
+                raise ValueError(f"code {code}: {edge} delay is not finite")
+            if difference > worst:
+                worst, where = difference, (code, edge)
+    return worst, where
+
+
+def cut_check(name, step):
+    """The same codes on a cut line and on the full line, one run each, at one corner."""
+    folder = ROOT / "build" / "sweep" / f"cut_{name}"
+    corner = corner_files(name, folder)
+    timing = line_sweep.measure_timing(corner, folder, "timing", step)
+    result = {}
+    for label, codes in CUT_CHECK.items():
+        order = line_sweep.sequence(codes)
+        runs = {line: line_sweep.run_codes(corner, folder, order, timing, f"{label}_{line}", max_step=step,
+                                           full_line=line == "full")
+                for line in ("cut", "full")}
+        worst, (code, edge) = differences(runs["cut"], runs["full"])
+        result[f"{label}_stages"] = line_sweep.last_stage(order) + 1
+        result[f"{label}_largest_difference_ps"] = worst * 1e12
+        result[f"{label}_code"] = code
+        result[f"{label}_rising"] = int(edge == "rise")
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--all", metavar="CORNER", help="every code at one corner, outside signoff")
+    parser.add_argument("--cut-check", metavar="CORNER", help="a few codes on the cut and on the full line")
     arguments = parser.parse_args()
     started = time.time()
-    if arguments.all:
+    if arguments.cut_check:
+        result = cut_check(arguments.cut_check, line_sweep.MAX_STEP)
+    elif arguments.all:
         result = full_sweep(arguments.all)
     else:
         corner = spicerun.environment()

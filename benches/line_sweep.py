@@ -59,6 +59,11 @@ WARMUP_EDGES = 4
 CODES_PER_RUN = 160
 TABLE_SEGMENT = 3
 
+# run cost in coarse stages: the interpolator, late-phase stage, driver and load cost about as much CPU
+# as 10 stages, and a new run spends about six edges on power-up and warm-up
+FIXED_STAGES = 10
+RUN_EDGES = 6
+
 
 def core_ports():
     return [f"pass{stage}" for stage in range(STAGES - 1)] + ["fsel_q"] + [f"f{leg}_q" for leg in range(16)]
@@ -93,6 +98,67 @@ def _check_code(code):
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < line_code.CODES:
         raise ValueError(f"code must be an integer from 0 to {line_code.CODES - 1}, got {code!r}")
     return int(code)
+
+
+# line cut after the last stage that a run can reach
+def last_stage(codes):
+    return min(max(code >> 5 for code in codes) + 1, STAGES - 1)
+
+
+def short_core(last):
+    """delay_core with stages 0 to `last` only, and the same ports.
+
+    At coarse setting c stage c turns the edge and holds its forward output high, so stage c+1 returns
+    a steady high and every stage beyond is still. Codes up to coarse setting last-1 therefore see the
+    same devices and loads on the cut line, with the return input of stage `last` tied high where the
+    full line holds it.
+    """
+    if not 0 < last < STAGES:
+        raise ValueError(f"the line needs stages 0 to 1 at least and has {STAGES}, got {last}")
+    text = (ROOT / "spice" / "delay_line.sp").read_text()
+    core = text[text.index(".subckt delay_core"):text.index(".ends delay_core")].splitlines()
+    kept = []
+    for row in core:
+        if row.startswith("xstage"):
+            stage = int(row.split()[0][6:])
+            if stage > last:
+                continue
+            if stage == last and last < STAGES - 1:
+                nodes = row.split()
+                nodes[3] = "vdd"
+                row = " ".join(nodes)
+        kept.append(row)
+    stages = sum(row.startswith("xstage") for row in kept)
+    if stages != last + 1:
+        raise ValueError(f"delay_core in spice/delay_line.sp gave {stages} stages for {last + 1}")
+    return "\n".join(kept + [".ends delay_core", ""])
+
+
+def split(order, edges_per_code):
+    """Pieces of `order` for separate runs, each on a line cut after its highest coarse setting.
+
+    The split minimises the estimated CPU: the edges of a run, warm-up included, times the stages kept
+    plus FIXED_STAGES. A piece holds at most CODES_PER_RUN codes.
+    """
+    if not order:
+        raise ValueError("no codes to split")
+    size = len(order)
+    best = [0.0] + [np.inf] * size
+    cut = [0] * (size + 1)
+    for end in range(1, size + 1):
+        highest = 0
+        for start in range(end - 1, max(end - CODES_PER_RUN, 0) - 1, -1):
+            highest = max(highest, order[start] >> 5)
+            stages = min(highest + 1, STAGES - 1) + 1
+            cost = best[start] + (RUN_EDGES + (end - start) * edges_per_code) * (stages + FIXED_STAGES)
+            if cost < best[end]:
+                best[end], cut[end] = cost, start
+    pieces = []
+    end = size
+    while end > 0:
+        pieces.append(order[cut[end]:end])
+        end = cut[end]
+    return pieces[::-1]
 
 
 # edge timing from the timing run
@@ -293,13 +359,13 @@ def control_sources(held, changes, vdd):
     return lines
 
 
-def deck(corner, held, changes, half, tstop, probes, output, title, max_step=None):
+def deck(corner, held, changes, half, tstop, probes, output, title, max_step=None, core="delay_core.sp"):
     vdd = corner["vdd"]
     lines = [
         f"* {title}",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
-        f".include {ROOT / 'spice' / 'delay_line.sp'}",
+        f".include {core}",
         f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})",
         f"vstrobe strobe_src 0 pulse(0 {vdd} {FIRST_EDGE:.4e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} "
         f"{half - SOURCE_EDGE:.4e} {2 * half:.4e})",
@@ -355,19 +421,33 @@ def measure_timing(corner, folder, name, max_step=None):
     probes = ["in", "fwd1", "fwd2", "fwd3", "fwd4", "ret4", "ret3", "ret2", "ret1", "early", "late", "out"]
     text = deck(corner, [TIMING_CODE], [], HALF, TIMING_STOP, probes, "timing.txt",
                 f"delay_core edge timing at code {TIMING_CODE}", max_step)
-    path = spicerun.run(name, text, folder, minutes=10)
+    path = _run(name, text, folder, short_core(last_stage([TIMING_CODE])), 10)
     data = waveform.read_wrdata(path / "timing.txt")
     crossings = _crossings(data, probes, corner["vdd"])
     return timing_from_crossings(crossings, source_edge(0), source_edge(1))
 
 
 # one run over part of the order
-def run_codes(corner, folder, order, timing, name, edges_per_code=SWEEP_EDGES, last_rise=False, max_step=None):
+def _run(name, text, folder, core, minutes):
+    place = Path(folder) / name
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "delay_core.sp").write_text(core)
+    return spicerun.run(name, text, folder, minutes=minutes)
+
+
+def run_codes(corner, folder, order, timing, name, edges_per_code=SWEEP_EDGES, last_rise=False, max_step=None,
+              half=None, full_line=False):
     """{code: {"rise": s, "fall": s}} for the measured edges of every code of `order`, which must
-    already be a valid sequence."""
+    already be a valid sequence. The line is cut after the stages that `order` can reach unless
+    full_line is set. half, when given, must be at least what the run needs."""
     vdd = corner["vdd"]
     held, measured = plan(order, edges_per_code, last_rise)
-    half = half_time(held, timing)
+    need = half_time(held, timing)
+    if half is None:
+        half = need
+    elif half < need - 1e-15:
+        raise ValueError(f"a half period of {half * 1e12:.0f} ps is shorter than the {need * 1e12:.0f} ps "
+                         f"that the run needs")
     changes = schedule(held, timing, half)
     stages = sorted({stage for _, _, kind, stage in changes if kind == "coarse" and stage > 0})
     probes = ["in", "out", "early", "late"] + [f"{node}{stage}" for stage in stages for node in ("fwd", "ret")]
@@ -375,7 +455,8 @@ def run_codes(corner, folder, order, timing, name, edges_per_code=SWEEP_EDGES, l
     tstop = input_time(last, half, timing) + timing.out(polarity(last), held[last]) + 100e-12
     text = deck(corner, held, changes, half, tstop, probes, "sweep.txt",
                 f"delay_core at {len(order)} codes from {order[0]} to {order[-1]}", max_step)
-    path = spicerun.run(name, text, folder, minutes=max(10, len(held) // 5))
+    core = short_core(STAGES - 1 if full_line else last_stage(order))
+    path = _run(name, text, folder, core, max(10, len(held) // 5))
     data = waveform.read_wrdata(path / "sweep.txt")
     crossings = _crossings(data, probes, vdd)
     check_changes(crossings, held, changes, timing, half)
@@ -448,16 +529,19 @@ def _directed(t, v, vdd):
 
 def measure(corner, folder, codes, name, edges_per_code=SWEEP_EDGES, last_rise=False, timing=None, store=None,
             max_step=None):
-    """Delays of every code of sequence(codes) as {code: {"rise": s, "fall": s}}, in runs of at most
-    CODES_PER_RUN codes. store, when given, is called with the results after each run."""
+    """Delays of every code of sequence(codes) as {code: {"rise": s, "fall": s}}, in the runs that
+    split() gives. store, when given, is called with the results after each run."""
     order = sequence(codes)
     if timing is None:
         timing = measure_timing(corner, folder, f"{name}_timing", max_step)
+
+    # every run toggles at the half period of the whole order, as one long run would
+    half = half_time(plan(order, edges_per_code, last_rise)[0], timing)
+
     result = {}
-    for part, start in enumerate(range(0, len(order), CODES_PER_RUN)):
-        piece = order[start:start + CODES_PER_RUN]
+    for part, piece in enumerate(split(order, edges_per_code)):
         result.update(run_codes(corner, folder, piece, timing, f"{name}_{part}", edges_per_code, last_rise,
-                                max_step))
+                                max_step, half))
         if store is not None:
             store(result)
     return result

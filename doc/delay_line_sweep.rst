@@ -26,6 +26,9 @@ Testbench
    * - Supply and start
      - supply ramps from zero in 50 ps and the transient starts with uic, because the stacked nodes of the
        ladder have no defined operating point at ff
+   * - Line
+     - delay_core cut after stage c+1, where c is the highest coarse setting of the run, with the return
+       input of stage c+1 tied high
    * - Integration
      - trapezoidal rule, 1 ps largest step (the full sweeps below ran at 2 ps)
 
@@ -38,6 +41,13 @@ the new code reaches it, as the register does in the slice. The codes run from t
 coarse part moves by one stage at most from one code to the next, because stages opened together pass a
 false edge to the output. After the run every change is checked against the waveforms of the stage that
 it moved, and every output edge must lie near its expected delay, so a lost or extra edge fails the run.
+
+The CPU of a run grows with every device in the deck, whether it switches or not. At coarse setting c
+stage c turns the edge and holds its forward output high, so stage c+1 returns a steady high and the
+stages beyond it never move. A run therefore carries only stages 0 to c+1 for the highest coarse setting
+c among its codes, and the codes are split into runs that cut the estimated CPU (edges times kept
+stages, with the interpolator, driver and load counted as 10 stages and six edges of warm-up for every
+new run). Every run toggles at the half period that the whole set of codes needs, as a single run would.
 
 Each code is held for three input edges and the last two are measured. The first edge after a change of
 the fine code comes out early by up to 0.52 ps (rising edge, code 288 at ss), because nodes of the
@@ -55,6 +65,11 @@ The largest time step sets the accuracy of a step between adjacent codes. On cod
 has the same interpolator. The 2 ps step also reads delays about 0.7 ps long at 150 ps. A 4 ps step gave
 steps wrong by up to 1.1 ps. The bench therefore runs at 1 ps, at about 1.4 times the CPU of 2 ps.
 
+The cut line gives the delays of the full line. `python3 benches/delay_line.py --cut-check CORNER` runs
+codes 0, 1, 31 to 33, 63 and 64 on 4 stages and codes 384, 385, 400, 415 and 416 on 15 stages, once on
+the cut line and once on all 32 stages, at the 1 ps step. The largest difference on either edge was
+0.0003 ps at ff (code 416, rising edge) and 0.0001 ps at ss.
+
 Bench in the sign-off
 ---------------------
 
@@ -63,7 +78,8 @@ are those that hold 62.5 ps (a slave at a quarter of the strobe period), 187.5 p
 training range, where a slave sits one UI further) and 250 ps (the master at lock) above code 0, chosen
 from the delays that the timing run predicts at the corner. Code 31 is kept because the first coarse
 boundary is the only one whose turning stage is driven from outside the ladder, and it is the one that
-reverses at ff. Figures come from `signoff sim signoff/slice.toml delay_line --corner CORNER`.
+reverses at ff. Figures come from `signoff sim signoff/slice.toml delay_line --corner CORNER --out
+build/signoff/dl_CORNER`, run at the three corners in parallel on the cut line at the 1 ps step.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +91,7 @@ reverses at ff. Figures come from `signoff sim signoff/slice.toml delay_line --c
      - Specification
    * - Largest step between adjacent codes, either edge (ps)
      - 2.02
-     - 3.18
+     - 3.19
      - 0.98
      - at most 4 at ss
    * - Smallest step (ps)
@@ -113,21 +129,36 @@ reverses at ff. Figures come from `signoff sim signoff/slice.toml delay_line --c
      - 274
      - 625
      -
+   * - Runs (stages of each)
+     - 5 (5, 11, 14, 22, 32)
+     - 5 (4, 8, 10, 20, 32)
+     - 4 (6, 16, 21, 32)
+     -
    * - CPU (s)
-     - 958
-     - 1071
-     - 938
+     - 478
+     - 514
+     - 563
      -
 
-The largest step is the first coarse boundary on the rising edge (code 31 to 32) at every corner. The
-CPU is 16 to 18 minutes a corner at the 1 ps step, about four times the 4 core-minutes that the CPU
-budget allots.
+The largest step is the first coarse boundary on the rising edge (code 31 to 32) at every corner. On
+the full line in a single run the bench took 958, 1071 and 938 s of CPU at tt, ss and ff, so the cut
+line halves it. At 8 to 9.5 minutes a corner it is still about twice the 4 core-minutes that the CPU
+budget allots. Most of what remains is fixed: the interpolator, late-phase stage, driver and load hold
+about as many devices as 10 stages, and every code must still be held for three edges at the 1 ps step.
+
+Against the full-line run, the delay of a code moved by at most 0.025 ps at tt (code 128, falling
+edge), 0.031 ps at ss (code 224, falling) and 0.040 ps at ff (code 479, falling), and a step between
+adjacent codes by at most 0.028, 0.029 and 0.048 ps. Every figure of the table above is unchanged
+except the largest step at ss, which rose from 3.18 to 3.19 ps. The cut check holds every edge at the
+same time in both runs and agrees within 0.0003 ps. In the bench the edges of a code fall at other
+times than in the single run, so these differences are likely the integration noise of the 1 ps step
+at a given edge time. That has not been checked by a run at a smaller step.
 
 Full sweep
 ----------
 
 `make sweep` runs benches/delay_line.py with `--all CORNER` for tt, ss and ff, two corners at a time, in
-runs of 160 codes. Each run adds its codes to build/sweep/delay_line_CORNER.json (rising and falling
+runs of at most 160 codes. Each run adds its codes to build/sweep/delay_line_CORNER.json (rising and falling
 delay of every code) as it finishes, so a sweep that stops leaves what it measured.
 
 .. list-table::
@@ -177,8 +208,12 @@ The code table that code_table() builds from the coarse codes and segment 3 was 
 sweeps, with the same interpolation applied to the swept rising delays. It differs from the swept delay
 by at most 0.73 ps at ss (code 799) and 0.75 ps at ff (code 671), 0.25 and 0.21 ps rms. Segment 13 as
 the measured segment gives 0.81 and 0.98 ps. code_table() keeps the 2 ps step, because a model needs
-its delays to a few tenths of a ps, and it runs several times in each sign-off. One run at tt took 184 s
-of CPU, against the 90 s that its callers were planned for.
+its delays to a few tenths of a ps, and it runs several times in each sign-off. It runs on the cut line
+in three runs (codes 0 to 127 on 4 stages, 128 to 480 on 17 and 512 to 992 on 32). code_table() was
+called alone at tt with the corner files of the full sweep, once as it is and once as the single run on
+the full line that it replaced, side by side on the same machine. It took 135 s of CPU against 220 s,
+and no measured code moved by more than 0.042 ps (code 480). That is still over the 90 s that its callers were
+planned for.
 
 Failures
 --------

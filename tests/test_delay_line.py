@@ -112,3 +112,22 @@ def test_lock_code_is_the_first_code_past_the_target():
     delays = line()
     assert delay_line.lock_code(delays) == math.ceil(250 / 0.6)
     assert delay_line.lock_code(line(codes=range(10))) == -1
+
+
+def test_cut_check_finds_the_largest_difference_in_either_order():
+    full = {0: {"rise": 60 * PS, "fall": 62 * PS}, 1: {"rise": 61 * PS, "fall": 63 * PS}}
+    cut = {0: {"rise": 60.01 * PS, "fall": 62 * PS}, 1: {"rise": 61 * PS, "fall": 62.97 * PS}}
+    worst, where = delay_line.differences(cut, full)
+    assert worst == pytest.approx(0.03 * PS, rel=1e-6)
+    assert where == (1, "fall")
+    assert delay_line.differences(full, cut) == (worst, where)
+
+
+def test_cut_check_fails_on_missing_or_garbled_codes():
+    full = {0: {"rise": 60 * PS, "fall": 62 * PS}, 1: {"rise": 61 * PS, "fall": 63 * PS}}
+    with pytest.raises(ValueError):
+        delay_line.differences({0: full[0]}, full)
+    with pytest.raises(ValueError):
+        delay_line.differences({0: full[0], 1: {"rise": float("nan"), "fall": 63 * PS}}, full)
+    with pytest.raises(ValueError):
+        delay_line.differences({}, {})

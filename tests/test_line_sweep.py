@@ -300,3 +300,70 @@ def test_change_check_catches_an_edge_under_a_control_change():
     missing = dict(good, late=[])
     with pytest.raises(spicerun.SimulationError):
         line_sweep.check_changes(missing, held, changes, timing, half)
+
+
+# line cut after the reachable stages
+def stage_rows(text):
+    return [row for row in text.splitlines() if row.startswith("xstage")]
+
+
+def test_short_core_keeps_the_reachable_stages_and_ties_the_last_return_high():
+    rows = stage_rows(line_sweep.short_core(4))
+    assert [row.split()[0] for row in rows] == [f"xstage{stage}" for stage in range(5)]
+    assert rows[4].split()[1:5] == ["fwd4", "fwd5", "vdd", "ret4"]
+    assert rows[3].split()[3] == "ret4"
+
+
+def test_short_core_keeps_the_ports_and_the_interpolator():
+    full = line_sweep.short_core(31)
+    short = line_sweep.short_core(1)
+    assert short.splitlines()[0] == full.splitlines()[0]
+    assert any(row.startswith("xmix ") for row in short.splitlines())
+    assert any(row.startswith("xstep ") for row in short.splitlines())
+    assert short.rstrip().endswith(".ends delay_core")
+
+
+def test_full_core_is_the_netlist_as_drawn():
+    text = (line_sweep.ROOT / "spice" / "delay_line.sp").read_text()
+    drawn = text[text.index(".subckt delay_core"):text.index(".ends delay_core")]
+    assert stage_rows(line_sweep.short_core(31)) == stage_rows(drawn)
+
+
+@pytest.mark.parametrize("last", [0, 32, -1])
+def test_short_core_rejects_a_line_without_a_turn(last):
+    with pytest.raises(ValueError):
+        line_sweep.short_core(last)
+
+
+def test_last_stage_is_one_past_the_highest_coarse_setting():
+    assert line_sweep.last_stage([0, 31]) == 1
+    assert line_sweep.last_stage([96, 5]) == 4
+    assert line_sweep.last_stage([5, 96]) == 4
+    assert line_sweep.last_stage([1023]) == 31
+
+
+def test_split_keeps_the_order_and_cuts_low_codes_short():
+    order = line_sweep.sequence(list(range(32)) + list(range(992, 1024)))
+    pieces = line_sweep.split(order, 3)
+    assert [code for piece in pieces for code in piece] == order
+    assert all(len(piece) <= line_sweep.CODES_PER_RUN for piece in pieces)
+    assert line_sweep.last_stage(pieces[0]) == 1
+    assert pieces[0][-1] == 31
+    assert pieces[-1][-1] == 1023
+
+
+def test_split_keeps_a_short_order_in_one_run():
+    order = line_sweep.sequence(range(0, 40, 4))
+    assert line_sweep.split(order, 3) == [order]
+
+
+def test_split_of_nothing_fails():
+    with pytest.raises(ValueError):
+        line_sweep.split([], 3)
+
+
+def test_run_refuses_a_half_period_too_short_for_its_codes(tmp_path):
+    timing = line_sweep.timing_from_crossings(timing_crossings(mix=60 * PS), 280 * PS, 405 * PS)
+    with pytest.raises(ValueError):
+        line_sweep.run_codes({"vdd": 0.7}, tmp_path, [0, 1, 2], timing, "short", half=line_sweep.HALF)
+    assert not (tmp_path / "short").exists()
