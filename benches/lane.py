@@ -105,12 +105,9 @@ def word_sources(words_sent, change_times, vdd):
 
 
 def enables(route, vdd, prefix):
-    # static enables still come through a source resistance: straight onto the gates, a lane stopped on
-    # a time step with its solver blaming the enable source's current
     lines = []
     for leg, level in enumerate(ROUTES[route]["enables"]):
-        lines += [f"v{prefix}en{leg} {prefix}en{leg}_src 0 {level * vdd}",
-                  f"r{prefix}en{leg} {prefix}en{leg}_src {prefix}en{leg} {CODE_SOURCE_OHMS}"]
+        lines += [f"v{prefix}en{leg} {prefix}en{leg} 0 {level * vdd}"]
     return lines
 
 
