@@ -104,10 +104,14 @@ def word_sources(words_sent, change_times, vdd):
     return lines
 
 
-def enables(route, vdd, prefix):
+def enables(route, vdd, prefix, ohms=None):
     lines = []
     for leg, level in enumerate(ROUTES[route]["enables"]):
-        lines += [f"v{prefix}en{leg} {prefix}en{leg} 0 {level * vdd}"]
+        if ohms is None:
+            lines += [f"v{prefix}en{leg} {prefix}en{leg} 0 {level * vdd}"]
+        else:
+            lines += [f"v{prefix}en{leg} {prefix}en{leg}_src 0 {level * vdd}",
+                      f"r{prefix}en{leg} {prefix}en{leg}_src {prefix}en{leg} {ohms}"]
     return lines
 
 
@@ -166,10 +170,10 @@ def word_change_times(first_ck1, count):
     return [first_ck1 + (index - 0.5) * WORD for index in range(count)]
 
 
-def transmit_side(route, vdd, neighbour_edges, strobe=True):
+def transmit_side(route, vdd, neighbour_edges, strobe=True, enable_ohms=None):
     lines = [f"xser d0 d1 d2 d3 d4 d5 d6 d7 ck4 ck4b rstb ck1 ser_out vdd_ser 0 tx_ser8",
              f"xdrv ser_out den0 den1 den2 den3 dq_tx vdd_drv 0 tx_driver"]
-    lines += enables(route, vdd, "d")
+    lines += enables(route, vdd, "d", enable_ohms)
     ohms = ROUTES[route]["source_ohms"]
     for side, edges in zip("ab", neighbour_edges):
         lines += pwl(f"nb{side}", f"nb{side}_tx", edges, vdd, start_level=edges[0][1] if edges else 0,
@@ -178,7 +182,7 @@ def transmit_side(route, vdd, neighbour_edges, strobe=True):
     lines += [f"xch nba_tx dq_tx nbb_tx nba_rx dq_rx nbb_rx {channel}"]
     if strobe:
         lines += ["xstb ck4 ck4b sen0 sen1 sen2 sen3 dqs_t_tx dqs_c_tx vdd_stb 0 tx_strobe"]
-        lines += enables(route, vdd, "s")
+        lines += enables(route, vdd, "s", enable_ohms)
         lines += ["rshield shield_tx 0 43", f"xchs dqs_t_tx dqs_c_tx shield_tx dqs_t_rx dqs_c_rx shield_rx {channel}"]
     return lines
 
@@ -259,7 +263,10 @@ def lane6(corner, folder):
     deck = ["* lane over the 6 mm route"] + includes(corner, "tx_ser8", "tx_strobe", "delay_line", "rx_bit",
                                                    "chan_6mm")
     deck += supplies(vdd) + clock_sources(vdd) + word_sources(sent_words, changes, vdd)
-    deck += transmit_side("6mm", vdd, [bit_edges(pattern, first_bit) for pattern in neighbours])
+    # the lane stops on a time step at every corner with the enables straight on the gates, and the
+    # shorter decks slow down badly with the resistors, so only the lane has them
+    deck += transmit_side("6mm", vdd, [bit_edges(pattern, first_bit) for pattern in neighbours],
+                          enable_ohms=CODE_SOURCE_OHMS)
     deck += [f"vvref vref_src 0 {vdd / 2}", "rvref vref_src vref 200", "cvref vref 0 200f"]
     deck += code_sources(code, vdd)
     deck += ["xrxs dqs_t_rx dqs_c_rx dqs dqsb vdd_rxs 0 rx_strobe",
