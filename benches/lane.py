@@ -233,6 +233,28 @@ def model_clock_edges(timing, table, strobe, code, start, stop):
     return sorted(edges)
 
 
+# integration settings tried in turn when the lane stops on a time step
+LANE_SETTINGS = (("trap", 2e-12, ""), ("gear", 2e-12, ""), ("trap", 1.5e-12, ""))
+
+
+def run_lane(deck, vectors, tstop, folder):
+    """Run the lane deck, moving to the next integration setting only when ngspice stops with a time step
+    too small. The lane decks meet such stops at a corner or two whatever the setting, and not always at
+    the same corner (lane-timestep-stops.rst)."""
+    for attempt, (method, maxstep, options) in enumerate(LANE_SETTINGS, start=1):
+        text = deck + ([f".options {options}"] if options else [])
+        text += control(vectors, tstop, maxstep, "lane.txt", method=method)
+        try:
+            return spicerun.run("lane6", "\n".join(text) + "\n", folder, minutes=85), attempt
+        except spicerun.SimulationError:
+            log = Path(folder) / "lane6" / "lane6.log"
+            stopped = log.exists() and "timestep too small" in log.read_text(errors="replace").lower()
+            if not stopped or attempt == len(LANE_SETTINGS):
+                raise
+            (Path(folder) / "lane6" / f"lane6_attempt{attempt}.log").write_text(log.read_text(errors="replace"))
+    raise spicerun.SimulationError("no lane setting was tried")
+
+
 def clock_error(predicted, measured):
     """Largest distance, signed, from a measured sampler clock edge to the nearest predicted one."""
     if not predicted or not measured:
@@ -277,10 +299,9 @@ def lane6(corner, folder):
     tstop = last_bit_rx + LANE_TAIL
     vectors = ["v(dq_rx)", "v(vref)", f"v({SAMPLER_CLOCK_RISE})", f"v({SAMPLER_CLOCK_FALL})", "v(wck)"]
     vectors += [f"v(w{i})" for i in range(8)] + [f"i(vdd_{name})" for name in SUPPLIES]
-    deck += control(vectors, tstop, 2e-12, "lane.txt", method="trap")
     started = time.time()
     before = cpu_seconds()
-    path = spicerun.run("lane6", "\n".join(deck) + "\n", folder, minutes=85)
+    path, attempt = run_lane(deck, vectors, tstop, folder)
     lane_cpu = cpu_seconds() - before
     data = waveform.read_wrdata(path / "lane.txt")
     t = data["time"]
@@ -335,7 +356,7 @@ def lane6(corner, folder):
         "data_minus_strobe_ps": timing["data_minus_strobe"] * 1e12, "flight_ps": timing["flight"] * 1e12,
         "ck1_period_ps": period * 1e12,
         "energy_without_master_pj_per_bit": (data_path + strobe_share) * 1e12,
-        "lane_sim_wall_s": time.time() - started, "lane_sim_cpu_s": lane_cpu,
+        "lane_sim_wall_s": time.time() - started, "lane_sim_cpu_s": lane_cpu, "lane_setting": attempt,
         "cpu_s_per_lane_bit": lane_cpu / len(victim),
     }
     figures.update({f"model_{name}": value for name, value in model_figures.items()

@@ -3,6 +3,10 @@ from pathlib import Path
 
 import numpy as np
 
+# a voltage at a repeated time point may differ from the first by 1e-4 of its value or by 1e-7 V
+REPEAT_TOLERANCE = 1e-4
+REPEAT_ABSOLUTE = 1e-7
+
 
 def read_wrdata(path, names=None):
     path = Path(path)
@@ -69,7 +73,23 @@ def read_wrdata(path, names=None):
     else:
         values = table[:, 1:]
 
+    # ngspice can stall on a breakpoint and write points of zero duration there. A repeat whose node
+    # voltages agree with the point before it is dropped. Branch currents are not compared, because they
+    # wander over such points and carry no charge there. Any other step back in time is an error.
     steps = np.diff(time)
+    repeats = steps == 0
+    if np.any(repeats):
+        index = np.flatnonzero(repeats)
+        voltages = np.array([not name.startswith("i(") for name in vectors])
+        spread = np.abs(values[index + 1] - values[index])[:, voltages]
+        allowed = np.maximum(REPEAT_TOLERANCE * np.abs(values[index][:, voltages]), REPEAT_ABSOLUTE)
+        if np.any(spread > allowed):
+            bad = int(index[np.argmax(np.any(spread > allowed, axis=1))]) + 1
+            raise ValueError(f"{path}:{lines[bad][0]}: a repeated time point holds other values")
+        keep = np.concatenate(([True], ~repeats))
+        time, values = time[keep], values[keep]
+        lines = [line for line, kept in zip(lines, keep) if kept]
+        steps = np.diff(time)
     if np.any(steps <= 0):
         index = int(np.argmax(steps <= 0)) + 1
         raise ValueError(f"{path}:{lines[index][0]}: time does not increase")

@@ -75,3 +75,42 @@ def test_clock_error_takes_the_largest_distance_with_its_sign():
 def test_clock_error_needs_edges():
     with pytest.raises(spicerun.SimulationError):
         lane.clock_error([], [1e-9])
+
+
+def fake_runs(monkeypatch, tmp_path, outcomes):
+    calls = []
+
+    def run(name, text, folder, minutes=60):
+        calls.append(text)
+        outcome = outcomes[len(calls) - 1]
+        (tmp_path / name).mkdir(exist_ok=True)
+        if outcome == "ok":
+            return tmp_path / name
+        (tmp_path / name / f"{name}.log").write_text(outcome)
+        raise spicerun.SimulationError(f"{name}: ngspice exit 1")
+
+    monkeypatch.setattr(spicerun, "run", run)
+    return calls
+
+
+def test_lane_moves_to_the_next_setting_after_a_time_step_stop(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 6.5e-09", "ok"])
+    path, attempt = lane.run_lane(["* deck"], ["v(a)"], 1e-9, tmp_path)
+    assert attempt == 2
+    assert "method=trap" in calls[0] and "method=gear" in calls[1]
+
+
+def test_lane_stops_on_any_other_failure(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, tmp_path, ["Error: unknown subckt", "ok"])
+    with pytest.raises(spicerun.SimulationError):
+        lane.run_lane(["* deck"], ["v(a)"], 1e-9, tmp_path)
+    assert len(calls) == 1
+
+
+def test_lane_fails_when_every_setting_stops(monkeypatch, tmp_path):
+    stop = "Timestep too small"
+    calls = fake_runs(monkeypatch, tmp_path, [stop] * len(lane.LANE_SETTINGS))
+    with pytest.raises(spicerun.SimulationError):
+        lane.run_lane(["* deck"], ["v(a)"], 1e-9, tmp_path)
+    assert len(calls) == len(lane.LANE_SETTINGS)
+    assert "1.5000e-12" in calls[-1]

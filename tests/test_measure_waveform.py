@@ -185,3 +185,33 @@ def test_crossings():
         crossings(t, v[:-1], 0.5)
     with pytest.raises(ValueError):
         crossings(t, v, None)
+
+
+def test_repeated_time_point_with_equal_values_is_dropped(tmp_path):
+    path = tmp_path / "repeat.txt"
+    path.write_text(" time v(a)\n 1e-9 0.40\n 2e-9 0.47\n 2e-9 0.47\n 2e-9 0.4700000001\n 3e-9 0.50\n")
+    data = read_wrdata(path)
+    assert list(data["time"]) == [1e-9, 2e-9, 3e-9]
+    assert list(data["v(a)"]) == pytest.approx([0.40, 0.47, 0.50])
+
+
+def test_repeated_time_point_with_other_values_fails(tmp_path):
+    path = tmp_path / "repeat.txt"
+    path.write_text(" time v(a)\n 1e-9 0.40\n 2e-9 0.47\n 2e-9 0.30\n 3e-9 0.50\n")
+    with pytest.raises(ValueError, match="repeated time point"):
+        read_wrdata(path)
+
+
+def test_time_going_back_still_fails(tmp_path):
+    path = tmp_path / "back.txt"
+    path.write_text(" time v(a)\n 1e-9 0.40\n 2e-9 0.47\n 1.5e-9 0.45\n")
+    with pytest.raises(ValueError, match="time does not increase"):
+        read_wrdata(path)
+
+
+def test_currents_may_wander_over_a_repeated_time_point(tmp_path):
+    path = tmp_path / "stall.txt"
+    path.write_text(" time v(a) i(vdd)\n 1e-9 0.40 -1e-3\n 2e-9 0.47 -2e-3\n 2e-9 0.47 -2.1e-3\n 3e-9 0.50 -1e-3\n")
+    data = read_wrdata(path)
+    assert list(data["time"]) == [1e-9, 2e-9, 3e-9]
+    assert list(data["i(vdd)"]) == pytest.approx([-1e-3, -2e-3, -1e-3])
