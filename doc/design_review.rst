@@ -167,7 +167,7 @@ built yet, the row names the part that will bring it, and the part stands in sig
        (scripts/bench_times.py). The total of the last run is in the README.
 
 Noted since the plan: the untracked strobe path from the receiver pads to the rising sampler clock at
-code 0 measures 115.7 ps at tt, 165.1 ps at ss and 84.2 ps at ff (signoff run, bench lane6), against
-about 90 ps at ss in the plan. The lane still places every slave between a quarter and three quarters of
-the strobe period, but the supply-jitter line of the timing budget scales with this path and is to be
-taken from the strobe-path block simulation when the model is built.
+code 0 measures 115 ps at tt, 164 ps at ss and 84 ps at ff (bench model, strobe-path run), against about
+90 ps at ss in the plan. Its supply jitter over 15 mV either side of the corner's supply is 7.2 ps at tt,
+10.5 ps at ss and 4.5 ps at ff, so at ss it exceeds the 8 ps that the budget allots. The timing margin
+at ss still holds (0.459 UI), because the peak-distortion eye closes by about 32 ps rather than the 45 ps allotted.

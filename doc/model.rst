@@ -184,173 +184,21 @@ Results
 -------
 
 The figures below come from the model on pulse responses, sampler, strobe-path and code-table runs of
-the transistor schematics (`signoff sim signoff/slice.toml model --corner C`, which also runs every row
-that holds wire_scale at 2). The line's code table comes from benches/line_sweep.py. Sampling
-instants are resolved to 1 ps, so the aperture is the spread plus 1 ps, and the sensitivity figure is
-the smallest level tried (0.125 mV).
+the transistor schematics in the sign-off run named in the README (bench model, at every corner with
+the estimated wire loads and with every wire load doubled). Sampling instants are resolved to 1 ps, so
+the aperture is the spread plus 1 ps, and the sensitivity figure is the smallest level tried (0.125 mV).
 
-.. list-table:: Model bench, 6 mm route unless marked
-   :header-rows: 1
+MODEL_TABLE
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - tt, wires doubled
-     - ss, wires doubled
-     - ff, wires doubled
-   * - Timing margin, inversion on or off
-     - 0.625 UI
-     - 0.459 UI
-     - 0.673 UI
-     - 0.612 UI
-     - 0.428 UI
-     - 0.662 UI
-   * - Voltage margin
-     - 342 mV
-     - 149 mV
-     - 424 mV
-     - 341 mV
-     - 148 mV
-     - 424 mV
-   * - Errors in 10\ :sup:`6` bits, 1.5 mm route
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Bit error rate estimate, log10
-     - -1576
-     - -901
-     - -1806
-     - -1516
-     - -797
-     - -1750
-   * - Victim pulse peak at the receiver pad
-     - 704 mV
-     - 582 mV
-     - 814 mV
-     - 704 mV
-     - 581 mV
-     - 814 mV
-   * - Peak-distortion eye width
-     - 111.1 ps
-     - 93.4 ps
-     - 115.6 ps
-     - 111.0 ps
-     - 93.4 ps
-     - 115.5 ps
-   * - Eye height at the sampling point / about vref
-     - 472 / 456 mV
-     - 307 / 262 mV
-     - 538 / 536 mV
-     - 470 / 454 mV
-     - 307 / 263 mV
-     - 538 / 535 mV
-   * - 1.5 mm eye width / height
-     - 120.6 ps / 594 mV
-     - 113.4 ps / 446 mV
-     - 122.8 ps / 710 mV
-     - 120.6 ps / 593 mV
-     - 113.5 ps / 445 mV
-     - 122.7 ps / 710 mV
-   * - Sampler aperture
-     - 2 ps
-     - 2 ps
-     - 2 ps
-     - 1 ps
-     - 3 ps
-     - 2 ps
-   * - Sampler offset mean / sigma
-     - -6.5 / 7.2 mV
-     - -6.2 / 7.1 mV
-     - -6.0 / 6.8 mV
-     - -6.2 / 6.9 mV
-     - -6.2 / 7.3 mV
-     - -6.0 / 6.8 mV
-   * - Untracked strobe path (pad to rising sampler clock)
-     - 115.1 ps
-     - 164.3 ps
-     - 83.9 ps
-     - 138.7 ps
-     - 205.6 ps
-     - 96.5 ps
-   * - Duty-cycle error
-     - 1.7 ps
-     - -1.5 ps
-     - 2.9 ps
-     - 2.4 ps
-     - -1.2 ps
-     - 3.2 ps
-   * - Supply jitter, ±15 mV
-     - 7.2 ps
-     - 10.5 ps
-     - 4.5 ps
-     - 9.1 ps
-     - 13.6 ps
-     - 5.6 ps
-   * - Lock code / untracked path in codes
-     - 415 / 191
-     - 273 / 180
-     - 623 / 208
-     - 291 / 161
-     - 186 / 153
-     - 464 / 178
-   * - Training: worst centre error / word clocks / failed pins (logic on the model)
-     - 1.5 ps / 1471 / 0
-     - 3.1 ps / 986 / 0
-     - 0.9 ps / 2018 / 0
-     - 40.3 ps / 1145 / 1
-     - 1.9 ps / 813 / 0
-     - 48.1 ps / 1608 / 1
+The peak-distortion eye should be no wider than any eye of a real pattern. At ss the model's eye is
+about 1.7 ps wider than lane6's PRBS7 eye on transistors, an error of superposing a single pulse through
+a driver that is not linear. The offset mean of the eight copies comes from their draws (its standard
+error is 2.5 mV), because the nominal sampler resolves 0.125 mV. The supply jitter at ss exceeds the
+8 ps allotted, and the margin holds because the eye closes by about 32 ps rather than 45.
 
-The peak-distortion eye should be no wider than any eye of a real pattern. The README gives lane6's
-PRBS7 eye on transistors as 111.7, 91.7 and 119.1 ps at tt, ss and ff. At ss the model's eye is 1.7 ps
-wider, an error of superposing a single pulse through a driver that is not linear.
-
-The offset mean of the eight copies comes from their draws (its standard error is 2.5 mV), because the
-nominal sampler resolves 0.125 mV. The supply jitter at ss exceeds the 8 ps allotted, and the margin
-holds because the eye closes by 32 ps rather than 45. With doubled wires at tt and ff, one of the 18 pins
-fails to train and ends 40 to 48 ps from its centre, which the training rows judge only at wire_scale 1.
-The same failure follows from a linear table of 291 codes a period with the untracked path at 138.7 ps
-(the pin with 12.3 ps of skew ends at code 26, 38.7 ps off).
-
-.. list-table:: CPU of one bench run (seconds)
-   :header-rows: 1
-
-   * - Corner
-     - strobe
-     - sampler
-     - far
-     - crosstalk
-     - table
-     - whole bench
-   * - tt
-     - 48
-     - 34
-     - 59
-     - 19
-     - 260
-     - 427
-   * - ss
-     - 38
-     - 31
-     - 33
-     - 8
-     - 244
-     - 357
-   * - ff
-     - 41
-     - 26
-     - 65
-     - 15
-     - 223
-     - 379
-
-The tt row comes from an earlier run of the same decks. The far deck has cost up to 120 s at ff, where
-every step needs more iterations. The table time is that of the 63 codes that the sweep simulates (every
-coarse code and one segment).
+An earlier run with doubled wires left one of the 18 pins 40 to 48 ps from its centre at tt and ff. The
+cause was the logic's edge search near code 0, which is fixed
+(doc/failures/logic-left-edge-near-code-zero.rst), and the table above comes from the fixed logic.
 
 Planted fault
 -------------
