@@ -188,7 +188,163 @@ the transistor schematics in the sign-off run named in the README (bench model, 
 the estimated wire loads and with every wire load doubled). Sampling instants are resolved to 1 ps, so
 the aperture is the spread plus 1 ps, and the sensitivity figure is the smallest level tried (0.125 mV).
 
-MODEL_TABLE
+.. list-table:: Model bench (signoff run, bench model; model on block simulations of the schematics)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt, wires doubled
+     - ss, wires doubled
+     - ff, wires doubled
+   * - Timing margin (inversion on or off)
+     - 0.625 UI
+     - 0.459 UI
+     - 0.673 UI
+     - 0.612 UI
+     - 0.428 UI
+     - 0.662 UI
+   * - Voltage margin
+     - 342 mV
+     - 149 mV
+     - 424 mV
+     - 341 mV
+     - 148 mV
+     - 424 mV
+   * - Errors / bits, 1.5 mm route
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Bit error rate estimate, log10
+     - -1576
+     - -901
+     - -1806
+     - -1516
+     - -797
+     - -1750
+   * - Victim pulse peak at the receiver pad
+     - 704 mV
+     - 582 mV
+     - 814 mV
+     - 704 mV
+     - 581 mV
+     - 814 mV
+   * - Peak-distortion eye width
+     - 111.1 ps
+     - 93.4 ps
+     - 115.6 ps
+     - 111.0 ps
+     - 93.4 ps
+     - 115.5 ps
+   * - Eye height about vref
+     - 456 mV
+     - 262 mV
+     - 536 mV
+     - 454 mV
+     - 263 mV
+     - 535 mV
+   * - 1.5 mm eye width
+     - 120.6 ps
+     - 113.4 ps
+     - 122.8 ps
+     - 120.6 ps
+     - 113.5 ps
+     - 122.7 ps
+   * - Sampler aperture
+     - 2 ps
+     - 2 ps
+     - 2 ps
+     - 1 ps
+     - 3 ps
+     - 2 ps
+   * - Sampler offset sigma
+     - 7.2 mV
+     - 7.1 mV
+     - 6.8 mV
+     - 6.9 mV
+     - 7.3 mV
+     - 6.8 mV
+   * - Sampler offset mean
+     - -6.5 mV
+     - -6.2 mV
+     - -6.0 mV
+     - -6.2 mV
+     - -6.2 mV
+     - -6.0 mV
+   * - Untracked strobe path
+     - 115.1 ps
+     - 164.3 ps
+     - 83.9 ps
+     - 138.7 ps
+     - 205.6 ps
+     - 96.5 ps
+   * - Duty-cycle error
+     - 1.7 ps
+     - -1.5 ps
+     - 2.9 ps
+     - 2.4 ps
+     - -1.2 ps
+     - 3.2 ps
+   * - Supply jitter, 15 mV either side
+     - 7.2 ps
+     - 10.5 ps
+     - 4.5 ps
+     - 9.1 ps
+     - 13.6 ps
+     - 5.6 ps
+   * - Lock code
+     - 415
+     - 273
+     - 623
+     - 291
+     - 186
+     - 464
+   * - Untracked path in codes (u)
+     - 191
+     - 180
+     - 208
+     - 161
+     - 153
+     - 178
+   * - Training: worst centre error
+     - 1.54 ps
+     - 3.14 ps
+     - 0.97 ps
+     - 0.90 ps
+     - 1.90 ps
+     - 1.57 ps
+   * - Training: word clocks
+     - 1879
+     - 986
+     - 2018
+     - 1145
+     - 813
+     - 1608
+   * - Training: failed pins
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU of the bench
+     - 217 s
+     - 211 s
+     - 219 s
+     - 190 s
+     - 197 s
+     - 248 s
+   * - CPU of the code table
+     - 100 s
+     - 110 s
+     - 89 s
+     - 103 s
+     - 122 s
+     - 92 s
 
 The peak-distortion eye should be no wider than any eye of a real pattern. At ss the model's eye is
 about 1.7 ps wider than lane6's PRBS7 eye on transistors, an error of superposing a single pulse through

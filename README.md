@@ -8,58 +8,91 @@ bit's strobe is deskewed by a master-slave digital DLL built from a ladder-shape
 partitioned complementary-driving interpolator and a windowed phase detector with a consecutive-decision
 filter, after the technique of "An area-efficient and wide-range digital DLL for per-pin deskew
 applications" (Chung and Yu, Turkish Journal of Electrical Engineering and Computer Sciences, 2017,
-Sections 2 and 3).
+Sections 2 and 3). SystemVerilog logic locks the DLL and trains every bit, and a Python peak-distortion
+model closes the logic's loops and judges the margins.
 
 ```
- word d[7:0] @ ck1                                                         w[7:0] @ wck
-      |                                                                          ^
-      v                                                                          |
+ logic (rtl/): gearbox 16:8 / 8:16 at 1 GHz, core at 500 MHz, DLL controller, code decode, training,
+               bus inversion, PRBS, registers, for 16 data pins and 2 bus-inversion pins
+      | word d[7:0] @ ck1                                                        w[7:0] @ wck ^
+      v                                                                                       |
   tx_ser8 --> tx_driver --> bump ==== victim line, 6 mm or 1.5 mm ==== bump --+--> rx_sampler (rise) --+--> 1:8 deserialiser
                                     (both neighbours run their own PRBS)      +--> rx_sampler (fall) --+
-  ck4 --> tx_strobe --> 2 x tx_driver --> bumps ==== strobe pair ==== bumps --> rx_strobe --> slave delay_line --> ck_buf
-                                                                                     |
+  ck4 --> tx_strobe --> 2 x tx_driver --> bumps ==== strobe pair ==== bumps --> rx_strobe --> slave delay_line --> ck_split, ck_buf
+                                                                                     |               ^ slave code
                                                                                      +--> dll_master (not built yet)
 ```
 
 Results
 -------
 
-All figures below come from `signoff run signoff/slice.toml` (benches lane6, lane15 and tx_reset) on the
-transistor schematics of every block, with estimated wire loads and no layout.
+Every figure below comes from `signoff run signoff/slice.toml` in CI on a clean clone (CI script run on a clean clone of commit 07aeb73, whose benches and circuits this commit keeps).
+Transistor figures come from ngspice on the xschem schematics with estimated wire loads, model figures
+from the peak-distortion model on block simulations made in the same bench at the same corner, and logic
+figures from the RTL in Icarus. No layout exists.
 
-| Figure | tt | ss | ff | Specification | Run |
-|---|---|---|---|---|---|
-| PRBS7 errors, 6 mm route, both neighbours switching | 0 | 0 | 0 | 0 | lane6 |
-| PRBS7 bits compared | 144 | 144 | 144 | at least 127 | lane6 |
-| Eye width at the sampler input, 6 mm | 111.7 ps | 91.7 ps | 119.1 ps | at least 62.5 ps at ss | lane6 |
-| Eye height at the sampler input, 6 mm (best phase) | 544 mV | 353 mV | 616 mV | at least 180 mV at ss | lane6 |
-| Eye height at the sampling phase | 489 mV | 340 mV | 554 mV | reported | lane6 |
-| Least sampling margin to a data crossing | 53.9 ps | 37.0 ps | 58.2 ps | reported | lane6 |
-| Energy a bit without the master DLL's sixteenth | 0.197 pJ | 0.161 pJ | 0.239 pJ | under 1.2 pJ at tt with it | lane6 |
-| Overshoot at the 1.5 mm receiver pad, all three lines rising | 2.9% | 0.4% | 5.5% | under 15% | lane15 |
-| tx_ser8 reset cases in the wrong phase (of 5) | 0 | 0 | 0 | 0 | tx_reset |
+| Figure | tt | ss | ff | Specification | Bench | Source |
+|---|---|---|---|---|---|---|
+| PRBS7 errors over 6 mm, both neighbours switching | 0 | 0 | 0 | 0 at every corner | lane6 | transistors |
+| PRBS7 bits compared | 144 | 144 | 144 | at least 127 | lane6 | transistors |
+| Eye width at the sampler input, 6 mm | 111.7 ps | 91.7 ps | 119.0 ps | at least 62.5 ps at ss | lane6 | transistors |
+| Eye height at the sampler input, 6 mm | 544 mV | 353 mV | 619 mV | at least 180 mV at ss | lane6 | transistors |
+| Least sampling margin, 6 mm | 55.6 ps | 44.2 ps | 56.8 ps | reported | lane6 | transistors |
+| Model against transistors on the sampling margin | 1.1% | 2.8% | 2.9% | at most 20% | lane6 | model and transistors |
+| Energy a bit without the master DLL's sixteenth | 0.197 pJ | 0.161 pJ | 0.240 pJ | under 1.2 pJ at tt with it (open) | lane6 | transistors |
+| CPU a lane bit | 4.97 s | 4.38 s | 11.37 s | reported | lane6 | CI host |
+| Overshoot at the 1.5 mm receiver pad | 2.9% | 0.4% | 5.5% | under 15% | lane15 | transistors |
+| Errors / bits over 1.5 mm | 0 / 10^6 | 0 / 10^6 | 0 / 10^6 | 0 in at least 10^6 | model | model |
+| Timing margin after the budget, 6 mm | 0.625 UI | 0.459 UI | 0.673 UI | at least 0 | model | model |
+| Voltage margin after the budget, 6 mm | 342 mV | 149 mV | 424 mV | at least 0 | model | model |
+| Timing margin, every wire load doubled | 0.612 UI | 0.428 UI | 0.662 UI | at least 0 | model | model |
+| Voltage margin, every wire load doubled | 341 mV | 148 mV | 424 mV | at least 0 | model | model |
+| Timing margin with bus inversion off (stretch) | 0.625 UI | 0.459 UI | 0.673 UI | at least 0.35 (stretch) | model | model |
+| Training error, worst of 18 pins, skews within 40 ps | 1.54 ps | 3.14 ps | 0.97 ps | at most 6 ps | model | logic on the model |
+| Training time, lock included | 1879 clocks | 986 clocks | 2018 clocks | at most 5,000 | model | logic on the model |
+| Delay line: largest fine step | 2.02 ps | 3.19 ps | 0.98 ps | at most 4 ps at ss | delay_line | transistors |
+| Delay line: reversals | 0 | 0 | 1 | 0 at every corner | delay_line | transistors |
+| Delay line: range above code 0 | 613 ps | 938 ps | 409 ps | at least 250 ps at ff | delay_line | transistors |
+| Logic bench: failures / cases | 1 / 11 |  |  | 0 failures, at least 7 cases | logic | RTL in Icarus |
+| Logic bench: calibration failures reported | 2 |  |  | at least 1 | logic | RTL in Icarus |
+| Reset test: unknown output bits | 0 |  |  | 0 | reset | RTL in Icarus |
+| Reset test: output bits checked | 1387 |  |  | at least 64 | reset | RTL in Icarus |
+| tx_ser8 reset cases in the wrong phase (of 5) | 0 | 0 | 0 | 0 (own row) | tx_reset | transistors |
 
-The slave code in lane6 is set from the delay line's transfer measured in the same run (code 127 at tt,
-179 at ss, 256 at ff), because the training logic is not built yet. The energy row of the specification
-stays open until the master DLL exists. Each lane6 run compares 144 bits of PRBS7, a count that proves
-no low error rate. ngspice adds no device noise in transient, so the eye carries no random jitter.
+The lane compares 144 bits of PRBS7 at each corner, a count that proves no low error rate. ngspice adds
+no device noise in transient, so the transistor eye carries no random jitter, and a bit error rate from
+the model is an estimate under the noise and jitter that doc/model.rst states. Each lane6 run samples at
+the master code and the slave code that the logic found when it trained all 18 pins on the model at the
+same corner.
 
-The master DLL, the SystemVerilog logic, the peak-distortion model, the delay-line, slave, logic and flow
-benches and the planted faults are not built yet. Every row and part that is open is listed in
-signoff/pending, which CI prints. The eye at tt is plotted in doc/plots/eye_6mm_tt.png (scripts/plot_eye.py
-on the lane6 run folder) and the channel loss in doc/plots/channel_loss.png (scripts/plot_channel.py). The
-datasheet is doc/datasheet.rst, the design review doc/design_review.rst, and the notes on design failures
-are in doc/failures/.
+CPU in that run, as scripts/bench_times.py prints it: 149.0 core-minutes for the benches (signoff run
+8,948 s of user time, 40.5 minutes of wall time on 8 cores), with build, RTL lint and unit tests under
+20 s. By bench: lane6 69.4 (tt 17.6, ss 15.8, ff 36.0, where the lane ran only at its third integration
+setting after two time-step stops), model 21.4 for six runs and 11.1 for its fault's three, delay_line
+21.4, lane15 14.5, tx_reset 6.0, logic 2.5 and 2.8 for its fault, reset under a second. That is over the
+120 core-minutes that the plan allots after this delivery, so the budget stands in signoff/pending. The
+transistor lane deck cost 5.0 CPU seconds a lane bit at tt (168 bits simulated, lane6.cpu_s_per_lane_bit).
+
+Open items are listed in signoff/pending, which CI prints: the master DLL (pd_window, dll_master) with
+the slave bench, the energy row that needs it and the code-change run under a running strobe, the
+OpenROAD flow of the logic and its rows, the logic bench's drift case (out of reach in the logic after
+three attempts), one reversal of the delay line at ff, and the circuit and layout faults that come with
+those parts. The datasheet is doc/datasheet.rst, with the model in doc/model.rst, the logic in
+doc/logic.rst and the delay line's sweeps in doc/delay_line_sweep.rst. The design review is
+doc/design_review.rst, and notes on design failures are in doc/failures/. Plots: the eye at tt
+(doc/plots/eye_6mm_tt.png) and the channel loss (doc/plots/channel_loss.png).
 
 Set-up and use
 --------------
 
-The project needs the tools of its machine: ngspice 45 with OSDI, xschem 3.4, the ASAP7 kit under
-`PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff` is the project's
-sign-off: only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the pending list.
+The project needs the tools of its machine: ngspice 45 with OSDI, xschem 3.4, Icarus Verilog 13,
+Verilator 5, Yosys with read_slang, the ASAP7 kit under `PDK_ROOT`, Python 3 with the packages in
+requirements.txt (numpy, pytest, cocotb, matplotlib), and the sign-off command `signoff`. `signoff` is the
+project's sign-off: only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list.
 
-Run the lane over the 6 mm route at the typical corner (builds the netlists and channels first):
+Run the lane over the 6 mm route at the typical corner, with its block simulations, model and training
+(builds the netlists and channels first):
 
     make lane
 
@@ -67,8 +100,10 @@ Run the tests (builds first):
 
     make test
 
-CI runs `.ci/run`, which installs the packages, builds everything from source, runs `make test`, then
-`signoff run signoff/slice.toml`, prints each bench's CPU and wall time and the pending list, and fails
+`make rtl` lints every module of the logic in Verilator and reads the top into Yosys, and `make sweep`
+measures all 1024 codes of the delay line at each corner (hours of CPU). CI runs `.ci/run`, which
+installs the packages, builds everything from source, lints the RTL, runs `make test`, then `signoff run
+signoff/slice.toml`, prints each bench's CPU and wall time, their total and the pending list, and fails
 unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
 Layout of the repository
@@ -79,9 +114,12 @@ Layout of the repository
 | cells/ | xschem leaf schematics, one cell a file |
 | sym/ | FinFET symbols for the ASAP7 BSIM-CMG models |
 | spice/ | hand-written SPICE levels above the leaves |
-| scripts/ | leaf netlister with wire loads, channel generator, plot scripts |
-| benches/ | command benches run by `signoff` (lane6, lane15, tx_reset) |
+| rtl/ | SystemVerilog logic, one module a file |
+| tb/ | logic testbenches: the reset test, the cocotb bench and the scenario runner, the table converter |
+| model/ | Python peak-distortion model |
+| benches/ | command benches run by `signoff` (lane6, lane15, tx_reset, model, delay_line, logic, reset) and the block simulations |
 | measure/ | measurement code of the benches (PRBS, bit comparison, eye, overshoot, energy) |
+| scripts/ | leaf netlister with wire loads, channel generator, code map, plot scripts, CPU summary |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | unit tests; tests/cases/ holds inputs written here, tests/fixtures/ those taken from elsewhere |
-| doc/ | datasheet, design review table, notes on design failures, plots |
+| tests/ | unit tests; tests/cases/ holds inputs written here (a measured code table, with its generator named inside), tests/fixtures/ those taken from elsewhere; tests/faults/ the planted faults |
+| doc/ | datasheet, model, logic and delay-line references, design review table, notes on design failures, plots |
