@@ -49,9 +49,13 @@ SUPPLIES = ("ser", "drv", "stb", "rxs", "rx")
 SUPPLY_RAMP = 50e-12
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def cpu_seconds(own=False):
+    """CPU of the simulators and other child processes, and of this process too if own is set."""
+    total = 0.0
+    for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF) if own else (resource.RUSAGE_CHILDREN,):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def includes(corner, *names):
@@ -404,8 +408,8 @@ def main():
     corner = spicerun.environment()
     started = time.time()
     figures = (lane6 if bench == "lane6" else lane15)(corner, corner["dir"])
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    # lane6 runs the model in this process, so its own CPU counts too
+    figures["cpu_s"] = cpu_seconds(own=True)
     figures["wall_s"] = time.time() - started
     # signoff prefixes each figure with the bench's name
     for name, value in figures.items():

@@ -2,7 +2,6 @@
 """Bench model: block simulations at the corner, then the peak-distortion model and its margins."""
 
 import json
-import resource
 import subprocess
 import sys
 import time
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
 from benches import blocks, spicerun  # noqa: E402
-from benches.lane import UI  # noqa: E402
+from benches.lane import UI, cpu_seconds  # noqa: E402
 from measure import prbs  # noqa: E402
 from model import ber, budget, line  # noqa: E402
 
@@ -25,15 +24,6 @@ TRAIN_PINS = 18
 TRAIN_SKEW = 40e-12
 TRAIN_SEED = 23
 STROBE_PERIOD = 2 * UI
-
-
-def cpu_seconds(own=False):
-    """CPU of the simulators and other child processes, and of this process too if own is set."""
-    total = 0.0
-    for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF) if own else (resource.RUSAGE_CHILDREN,):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def code_table(corner, folder):

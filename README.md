@@ -71,7 +71,9 @@ CPU in that run, as scripts/bench_times.py prints it: 149.0 core-minutes for the
 setting after two time-step stops), model 21.4 for six runs and 11.1 for its fault's three, delay_line
 21.4, lane15 14.5, tx_reset 6.0, logic 2.5 and 2.8 for its fault, reset under a second. That is over the
 120 core-minutes that the plan allots after this delivery, so the budget stands in signoff/pending. The
-transistor lane deck cost 5.0 CPU seconds a lane bit at tt (168 bits simulated, lane6.cpu_s_per_lane_bit).
+transistor lane deck cost 5.0 CPU seconds a lane bit at tt (168 bits simulated, lane6.cpu_s_per_lane_bit). In that
+run lane6's cpu_s counted its simulators only. It now also counts its own process, which runs the model
+and the 10^6-bit near-route count, as the model bench's cpu_s already did, so later runs print more.
 
 Open items are listed in signoff/pending, which CI prints: the master DLL (pd_window, dll_master) with
 the slave bench, the energy row that needs it and the code-change run under a running strobe, the
