@@ -320,6 +320,9 @@ CASES = {
     "registers": case_registers,
 }
 
+# cases that judge dll_ctrl alone, whose own row stands while a training case fails
+DLL_CASES = ("dll_dead_zone", "calibration_unreachable", "opposite_edge")
+
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
@@ -349,6 +352,7 @@ def main():
         if case == "calibration_unreachable" and not misses:
             unreachable += 1
     failures = sum(1 for misses in verdicts.values() if misses)
+    dll_failures = sum(1 for case in DLL_CASES if verdicts.get(case, ["case did not run"]))
     for case, misses in verdicts.items():
         print(f"{case}: {'pass' if not misses else 'FAIL'}", file=sys.stderr)
         for miss in misses:
@@ -357,7 +361,8 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
-    figures = {"failures": failures, "cases": len(verdicts), "unreachable_reported": unreachable,
+    figures = {"failures": failures, "dll_failures": dll_failures, "cases": len(verdicts),
+               "unreachable_reported": unreachable,
                "scenarios": len(jobs), "cpu_s": usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime,
                "wall_s": time.time() - started}
     # signoff prefixes each figure with the bench's name

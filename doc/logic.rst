@@ -405,8 +405,9 @@ coarse boundaries, and one period falls at code 273.7.
        the code map
      - pass
 
-The bench prints failures (cases with a miss), cases, unreachable_reported (calibration cases that
-ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its folder. A
+The bench prints failures (cases with a miss), dll_failures (misses among dll_dead_zone,
+calibration_unreachable and opposite_edge, the cases that judge dll_ctrl alone), cases,
+unreachable_reported (calibration cases that ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its folder. A
 run of its 35 scenarios took 187 to 228 s of CPU (95 to 115 s of wall time). A case that fails stays
 in the count.
 
