@@ -115,12 +115,14 @@ def bench(corner, folder):
     timing = line_sweep.measure_timing(corner, folder, "timing")
     segments = segments_for(lambda code: timing.out("rise", code))
     codes = bench_codes(segments.values())
-    measured = line_sweep.measure(corner, folder, codes, "line", timing=timing)
+    step = line_sweep.time_step(timing)
+    measured = line_sweep.measure(corner, folder, codes, "line", timing=timing, max_step=step)
     delays = {code: (edges["rise"], edges["fall"]) for code, edges in measured.items()}
     result, reversed_codes = figures(delays)
     result.update({f"segment_{name}": segment for name, segment in segments.items()})
     result["lock_code"] = lock_code(delays)
     result["codes"] = len(delays)
+    result["time_step_ps"] = step * 1e12
     record(Path(folder) / "delay_line.json", corner["corner"], delays,
            {"segments": segments, "reversed_codes": reversed_codes})
     return result

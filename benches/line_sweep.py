@@ -31,6 +31,11 @@ LOAD_CAP = "1f"
 # integration
 METHOD = "trap"
 MAX_STEP = 1e-12
+# the largest step follows the corner's coarse step, as the error of a step between codes does: 1.8 ps at
+# tt, 2 ps at ss and 1.2 ps at ff read every step within 0.09 ps of a 1 ps run, where 1.5 ps at ff
+# misread the first coarse boundary by 0.05 ps
+STEP_SHARE = 1 / 10.5
+LARGEST_STEP = 2e-12
 # the table feeds a model, which needs delays to a few tenths of a ps more than it needs the CPU
 TABLE_STEP = 2e-12
 
@@ -54,15 +59,25 @@ SETTLED = 120e-12
 # interpolator that float between edges still hold the old code's charge, so it is never measured
 SWEEP_EDGES = 3
 TABLE_EDGES = 2
-WARMUP_EDGES = 4
+WARMUP_EDGES = 2
 
 CODES_PER_RUN = 160
 TABLE_SEGMENT = 3
+# fine codes of the table's segment that are measured, close together where each half of the segment
+# starts and its delay bends most; the rest lie within 0.09 ps of a cubic through their neighbours
+TABLE_FINE = (0, 1, 2, 6, 11, 15, 16, 17, 18, 22, 27, 31)
+# the model and the training use codes up to the master's lock code, a strobe period above code 0, so
+# the table measures coarse codes up to two segments past the segment that the timing run puts it in
+LOCK_DELAY = 250e-12
+TABLE_MARGIN = 2
+# steps above the highest measured coarse code: the mean of the last six measured steps of the same
+# position, even or odd
+EXTENSION_STEPS = 6
 
 # run cost in coarse stages: the interpolator, late-phase stage, driver and load cost about as much CPU
-# as 10 stages, and a new run spends about six edges on power-up and warm-up
-FIXED_STAGES = 10
-RUN_EDGES = 6
+# as 6 stages, and a new run spends about eight edges on power-up, warm-up and the last code's delay
+FIXED_STAGES = 6
+RUN_EDGES = 8
 
 
 def core_ports():
@@ -204,6 +219,14 @@ class Timing:
         return self.figures[edge]["input"]
 
 
+def time_step(timing):
+    """Largest time step for a corner, from its coarse step in the timing run, rounded down to 0.1 ps
+    and kept between MAX_STEP and LARGEST_STEP."""
+    coarse = min(timing.out(edge, 2 * SEGMENT) - timing.out(edge, SEGMENT) for edge in ("rise", "fall"))
+    step = np.floor(coarse * STEP_SHARE / 0.1e-12 + 1e-9) * 0.1e-12
+    return float(min(max(step, MAX_STEP), LARGEST_STEP))
+
+
 def timing_from_crossings(crossings, first_rise, first_fall):
     """Timing figures from the first crossing of each probed node after each input edge.
 
@@ -257,13 +280,13 @@ def plan(order, edges_per_code, last_rise=False):
 
     The first code is also held for the warm-up edges after power-up. Each code then holds for
     `edges_per_code` edges, of which all but the first are measured. With last_rise the warm-up is
-    lengthened by one edge where needed so that every code ends on a rising edge.
+    shortened by one edge where needed so that every code ends on a rising edge.
     """
     if edges_per_code < 2:
         raise ValueError("a code needs at least two edges, because the first one is not measured")
     warmup = WARMUP_EDGES
     if last_rise and (warmup + edges_per_code - 1) % 2:
-        warmup += 1
+        warmup -= 1
     held = [order[0]] * warmup
     measured = []
     for code in order:
@@ -522,9 +545,45 @@ def delays_from_crossings(t, v_in, v_out, vdd, held, timing):
 
 
 def _directed(t, v, vdd):
-    rising = [(moment, "rise") for moment in waveform.crossings(t, v, vdd / 2, "rise")]
-    falling = [(moment, "fall") for moment in waveform.crossings(t, v, vdd / 2, "fall")]
-    return sorted(rising + falling)
+    """Mid-rail crossings as (time, "rise" or "fall").
+
+    Each crossing is placed on the cubic through the two samples either side of it, with time taken as
+    a function of voltage. A straight line between the two nearest samples reads a crossing up to
+    0.06 ps off at a 2 ps spacing, and that error changes from code to code with where the samples fall.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    level = vdd / 2
+    above = v > level
+    result = []
+    for index in np.flatnonzero(above[:-1] != above[1:]):
+        moment = _cubic_crossing(t, v, index, level)
+        result.append((moment, "rise" if above[index + 1] else "fall"))
+    return result
+
+
+def _cubic_crossing(t, v, index, level):
+    linear = t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
+    if index < 1 or index + 2 >= len(t):
+        return float(linear)
+    times = t[index - 1:index + 3] - t[index]
+    volts = v[index - 1:index + 3] - level
+    steps = np.diff(volts)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        return float(linear)
+
+    # lagrange form of time against voltage, at the crossing level
+    moment = 0.0
+    for i in range(4):
+        weight = 1.0
+        for j in range(4):
+            if j != i:
+                weight *= -volts[j] / (volts[i] - volts[j])
+        moment += weight * times[i]
+    moment += t[index]
+    if not t[index] <= moment <= t[index + 1]:
+        return float(linear)
+    return float(moment)
 
 
 def measure(corner, folder, codes, name, edges_per_code=SWEEP_EDGES, last_rise=False, timing=None, store=None,
@@ -563,53 +622,117 @@ def sweep(corner, folder, codes, name="sweep"):
     return {code: (measured[code]["rise"], measured[code]["fall"]) for code in sorted(wanted)}
 
 
-def table_codes(segment=TABLE_SEGMENT):
-    return sorted({coarse * SEGMENT for coarse in range(STAGES)} | {segment * SEGMENT + fine for fine in range(SEGMENT)})
+def table_codes(segment=TABLE_SEGMENT, top=STAGES - 1):
+    """Codes that the table measures: the coarse codes up to coarse setting `top` and the TABLE_FINE
+    codes of `segment`."""
+    return sorted({coarse * SEGMENT for coarse in range(top + 1)}
+                  | {segment * SEGMENT + fine for fine in TABLE_FINE})
+
+
+def segment_shape(delays):
+    """Delays above the segment's first code at all 32 fine codes, from those at TABLE_FINE.
+
+    A fine code between two measured ones takes the cubic through the four nearest measured codes of
+    its own half, because the two halves are made by different devices of the interpolator.
+    """
+    result = np.zeros(SEGMENT)
+    for first in (0, SEGMENT // 2):
+        known = [fine for fine in TABLE_FINE if first <= fine < first + SEGMENT // 2]
+        for fine in range(first, first + SEGMENT // 2):
+            if fine in known:
+                result[fine] = delays[fine]
+                continue
+            place = int(np.searchsorted(known, fine))
+            low = max(0, min(place - 2, len(known) - 4))
+            points = known[low:low + 4]
+            value = 0.0
+            for point in points:
+                weight = 1.0
+                for other in points:
+                    if other != point:
+                        weight *= (fine - other) / (point - other)
+                value += weight * delays[point]
+            result[fine] = value
+    return result
 
 
 def build_table(rise, segment=TABLE_SEGMENT):
-    """1024 rising-edge delays above code 0 from the coarse codes and one full segment.
+    """1024 rising-edge delays above code 0 from the coarse codes and one segment.
 
-    rise maps code to rising delay and must hold every coarse code and every code of `segment`. Each
-    segment takes the measured segment's shape, as a share of its own coarse step, on its own coarse
-    step. The last segment has no coarse code above it, so it takes the step below it.
+    rise maps code to rising delay and must hold the TABLE_FINE codes of `segment` and the coarse codes
+    from 0 up to a highest one, at least one segment above `segment`. Each segment takes the measured
+    segment's shape (segment_shape()), as a share of its own coarse step, on its own coarse step.
+    Coarse codes above the highest measured one take the mean of the last measured steps of the same
+    position, because the steps alternate between stages of even and odd position. The last segment
+    takes the step below it.
     """
-    needed = table_codes(segment)
-    missing = [code for code in needed if code not in rise]
-    if missing:
-        raise ValueError(f"codes {missing[:8]} are missing from the measured delays")
     if not 0 <= segment < STAGES - 1:
         raise ValueError(f"segment {segment} has no coarse code above it")
+    top = 0
+    while top + 1 < STAGES and (top + 1) * SEGMENT in rise:
+        top += 1
+    needed = table_codes(segment, top)
+    missing = [code for code in needed if code not in rise]
+    if top <= segment:
+        missing = [(segment + 1) * SEGMENT]
+    if missing:
+        raise ValueError(f"codes {missing[:8]} are missing from the measured delays")
     values = {code: float(rise[code]) for code in needed}
     bad = [code for code, value in values.items() if not np.isfinite(value)]
     if bad:
         raise ValueError(f"delay at code {bad[0]} is not finite")
 
-    coarse = np.array([values[stage * SEGMENT] for stage in range(STAGES)])
-    steps = np.diff(coarse)
-    steps = np.append(steps, steps[-1])
+    coarse = [values[stage * SEGMENT] for stage in range(top + 1)]
+    measured_steps = np.diff(coarse)
+    steps = list(measured_steps)
+    while len(coarse) < STAGES:
+        recent = measured_steps[-EXTENSION_STEPS:]
+        alike = recent[(len(measured_steps) - len(recent) + np.arange(len(recent))) % 2 == len(steps) % 2]
+        step = float(np.mean(alike)) if len(alike) else float(recent[-1])
+        steps.append(step)
+        coarse.append(coarse[-1] + step)
+    coarse = np.array(coarse)
+    steps = np.append(np.array(steps), steps[-1])
     base = segment * SEGMENT
     span = values[base + SEGMENT] - values[base]
     if span <= 0:
         raise ValueError(f"coarse step of segment {segment} is {span * 1e12:.2f} ps, so it has no shape")
-    shape = np.array([(values[base + fine] - values[base]) / span for fine in range(SEGMENT)])
+    shape = segment_shape({fine: values[base + fine] - values[base] for fine in TABLE_FINE}) / span
 
     table = (coarse[:, None] + steps[:, None] * shape[None, :]).reshape(-1)
     return table - values[0]
+
+
+def lock_segment(timing, delay=LOCK_DELAY):
+    """Segment that holds `delay` above code 0, from the timing run's rising delays."""
+    zero = timing.out("rise", 0)
+    segment = 0
+    while segment < STAGES - 1 and timing.out("rise", (segment + 1) * SEGMENT) - zero <= delay:
+        segment += 1
+    return segment
 
 
 def code_table(corner, folder, name="table"):
     """Rising-edge delay of delay_core above code 0 at all 1024 codes, and the codes really simulated.
 
     Measured on transistors as in sweep(), at a TABLE_STEP largest time step, with each code held for
-    two edges, a falling edge that is not measured and the rising edge that is: every coarse code (c*32) and every code of segment
-    TABLE_SEGMENT (codes 96 to 127, where the slaves sit at a quarter of the lock code). Interpolated:
-    the other 31 codes of each segment, which take the measured segment's shape as a share of the
-    coarse step and scale it to their own coarse step. The last segment (992 to 1023) uses the step
-    from 960 to 992. Returns (table, measured), where table is a numpy array of 1024 delays in seconds
-    and measured is {code: rise_s} of every code simulated, as absolute delays.
+    two edges, a falling edge that is not measured and the rising edge that is: the TABLE_FINE codes of
+    segment TABLE_SEGMENT (codes 96 to 127, where the slaves sit at a quarter of the lock code) and the
+    coarse codes (c*32) up to TABLE_MARGIN segments past the lock segment that the timing run predicts.
+    The other codes are built by build_table(). The run fails when the lock code of the table lies
+    outside the measured coarse codes. Returns (table, measured), where table is a numpy array of 1024
+    delays in seconds and measured is {code: rise_s} of every code simulated, as absolute delays.
     """
-    measured = measure(corner, folder, table_codes(), name, edges_per_code=TABLE_EDGES, last_rise=True,
-                       max_step=TABLE_STEP)
+    timing = measure_timing(corner, folder, f"{name}_timing", TABLE_STEP)
+    top = min(lock_segment(timing) + TABLE_MARGIN, STAGES - 1)
+    measured = measure(corner, folder, table_codes(top=top), name, edges_per_code=TABLE_EDGES, last_rise=True,
+                       timing=timing, max_step=TABLE_STEP)
     rise = {code: edges["rise"] for code, edges in measured.items()}
-    return build_table(rise), rise
+    table = build_table(rise)
+
+    # every code up to the lock code must rest on measured coarse codes
+    lock = int(np.argmin(np.abs(table - LOCK_DELAY)))
+    if (lock >> 5) + 1 > top:
+        raise spicerun.SimulationError(f"the lock code {lock} lies beyond coarse code {top * SEGMENT}, the "
+                                       f"highest one measured")
+    return table, rise

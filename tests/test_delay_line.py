@@ -7,18 +7,23 @@ from benches import delay_line
 PS = 1e-12
 
 
+# pytest.approx alone allows 1e-12 either way, a whole ps
+def near(value):
+    return pytest.approx(value, rel=1e-6, abs=1e-18)
+
+
 def line(step=0.6 * PS, zero=(60 * PS, 63 * PS), codes=range(1024)):
     return {code: (zero[0] + code * step, zero[1] + code * step) for code in codes}
 
 
 def test_steps_and_range_of_a_uniform_line():
     result, reversed_codes = delay_line.figures(line())
-    assert result["fine_step_ps"] == pytest.approx(0.6)
-    assert result["smallest_step_ps"] == pytest.approx(0.6)
+    assert result["fine_step_ps"] == near(0.6)
+    assert result["smallest_step_ps"] == near(0.6)
     assert result["reversals"] == 0 and reversed_codes == []
-    assert result["range_ps"] == pytest.approx(1023 * 0.6)
-    assert result["zero_rise_ps"] == pytest.approx(60) and result["zero_fall_ps"] == pytest.approx(63)
-    assert result["coarse_step_max_ps"] == pytest.approx(32 * 0.6)
+    assert result["range_ps"] == near(1023 * 0.6)
+    assert result["zero_rise_ps"] == near(60) and result["zero_fall_ps"] == near(63)
+    assert result["coarse_step_max_ps"] == near(32 * 0.6)
 
 
 def test_largest_step_is_found_on_either_edge():
@@ -27,9 +32,9 @@ def test_largest_step_is_found_on_either_edge():
         rise, fall = delays[code]
         delays[code] = (rise, fall + 3 * PS)
     result, _ = delay_line.figures(delays)
-    assert result["fine_step_ps"] == pytest.approx(3.6)
+    assert result["fine_step_ps"] == near(3.6)
     swapped = {code: (fall, rise) for code, (rise, fall) in delays.items()}
-    assert delay_line.figures(swapped)[0]["fine_step_ps"] == pytest.approx(3.6)
+    assert delay_line.figures(swapped)[0]["fine_step_ps"] == near(3.6)
 
 
 def test_a_negative_step_counts_as_a_reversal_and_as_a_step():
@@ -38,9 +43,9 @@ def test_a_negative_step_counts_as_a_reversal_and_as_a_step():
     result, reversed_codes = delay_line.figures(delays)
     assert reversed_codes == [500]
     assert result["reversals"] == 1
-    assert result["smallest_step_ps"] == pytest.approx(-2.0)
+    assert result["smallest_step_ps"] == near(-2.0)
     # the step back up from code 500 to 501 is 2 ps plus two codes
-    assert result["fine_step_ps"] == pytest.approx(3.2)
+    assert result["fine_step_ps"] == near(3.2)
 
 
 def test_reversal_on_the_rising_edge_alone():
@@ -54,9 +59,9 @@ def test_steps_are_taken_between_adjacent_codes_only():
     # coarse codes 32 apart with 19.2 ps between them are not fine steps
     delays = line(codes=[code * 32 for code in range(32)] + [100, 101, 102])
     result, _ = delay_line.figures(delays)
-    assert result["fine_step_ps"] == pytest.approx(0.6)
+    assert result["fine_step_ps"] == near(0.6)
     assert result["adjacent_pairs"] == 2
-    assert result["coarse_step_min_ps"] == pytest.approx(19.2)
+    assert result["coarse_step_min_ps"] == near(19.2)
 
 
 def test_a_coarse_reversal_between_measured_codes_counts():
@@ -71,8 +76,8 @@ def test_range_takes_the_shorter_edge():
     delays = line()
     delays[1023] = (delays[1023][0], delays[1023][1] - 10 * PS)
     result, _ = delay_line.figures(delays)
-    assert result["range_ps"] == pytest.approx(1023 * 0.6 - 10)
-    assert result["range_rise_ps"] == pytest.approx(1023 * 0.6)
+    assert result["range_ps"] == near(1023 * 0.6 - 10)
+    assert result["range_rise_ps"] == near(1023 * 0.6)
 
 
 @pytest.mark.parametrize("bad", [

@@ -2,8 +2,14 @@ import numpy as np
 import pytest
 
 from benches import line_sweep, spicerun
+from measure import waveform
 
 PS = 1e-12
+
+
+# pytest.approx alone allows 1e-12 either way, a whole ps
+def near(value):
+    return pytest.approx(value, rel=1e-6, abs=1e-18)
 
 
 def linear_line(zero=60 * PS, coarse_step=20 * PS):
@@ -43,7 +49,7 @@ def test_table_of_a_linear_line_is_linear():
     table = line_sweep.build_table({code: rise[code] for code in line_sweep.table_codes()})
     assert table.shape == (1024,)
     assert table[0] == 0
-    assert table[1023] == pytest.approx(1023 * 20 * PS / 32, abs=1e-18)
+    assert table[1023] == near(1023 * 20 * PS / 32)
     assert np.allclose(np.diff(table), 20 * PS / 32, atol=1e-18)
 
 
@@ -58,9 +64,28 @@ def test_table_scales_the_segment_shape_to_each_coarse_step():
     table = line_sweep.build_table(rise)
     assert table[16] == pytest.approx(20 * PS / 17, rel=1e-9)
     assert table[64 + 16] == pytest.approx(40 * PS + 30 * PS / 17, rel=1e-9)
-    assert table[15] == pytest.approx(0, abs=1e-18)
+    assert table[15] == near(0)
     # last segment takes the step below it
     assert table[992 + 31] == pytest.approx(rise[992] + 30 * PS * 16 / 17, rel=1e-9)
+
+
+def test_table_carries_the_alternating_coarse_steps_above_the_measured_ones():
+    rise = {coarse * 32: coarse * 20 * PS + (coarse % 2) * PS for coarse in range(9)}
+    base = line_sweep.TABLE_SEGMENT * 32
+    rise.update({base + fine: rise[base] + fine * 19 * PS / 32 for fine in range(32)})
+    table = line_sweep.build_table(rise)
+    steps = np.diff(table[::32])
+    assert steps[7] == pytest.approx(19 * PS, rel=1e-9)
+    assert steps[8] == pytest.approx(21 * PS, rel=1e-9)
+    assert steps[9] == pytest.approx(19 * PS, rel=1e-9)
+    assert np.all(np.diff(table) > 0)
+
+
+def test_table_needs_the_coarse_code_above_its_segment():
+    rise = linear_line()
+    codes = line_sweep.table_codes(top=line_sweep.TABLE_SEGMENT)
+    with pytest.raises(ValueError):
+        line_sweep.build_table({code: rise[code] for code in codes})
 
 
 def test_table_is_relative_to_code_zero():
@@ -75,7 +100,7 @@ def test_table_fails_on_a_missing_or_garbled_code():
     with pytest.raises(ValueError):
         line_sweep.build_table(partial)
     garbled = {code: rise[code] for code in line_sweep.table_codes()}
-    garbled[line_sweep.TABLE_SEGMENT * 32 + 3] = float("nan")
+    garbled[line_sweep.TABLE_SEGMENT * 32 + line_sweep.TABLE_FINE[3]] = float("nan")
     with pytest.raises(ValueError):
         line_sweep.build_table(garbled)
 
@@ -112,15 +137,34 @@ def timing_crossings(rise_start=300 * PS, fall_start=425 * PS, mix=30 * PS):
 def test_timing_reads_stage_delays_and_predicts_other_codes():
     source_rise, source_fall = 280 * PS, 405 * PS
     timing = line_sweep.timing_from_crossings(timing_crossings(), source_rise, source_fall)
-    assert timing.source_to_input("rise") == pytest.approx(20 * PS)
-    assert timing.forward("rise", 7) == pytest.approx(70 * PS)
-    assert timing.forward("fall", 7) == pytest.approx(77 * PS)
+    assert timing.source_to_input("rise") == near(20 * PS)
+    assert timing.forward("rise", 7) == near(70 * PS)
+    assert timing.forward("fall", 7) == near(77 * PS)
     # code 0 turns at the first stage: turn, then the early extra and the interpolator
-    assert timing.out("rise", 0) == pytest.approx(16 * PS + 4 * PS + 30 * PS)
+    assert timing.out("rise", 0) == near(16 * PS + 4 * PS + 30 * PS)
     # each coarse step adds a forward and a return stage
-    assert timing.out("rise", 64) - timing.out("rise", 32) == pytest.approx(18 * PS)
-    assert timing.out("rise", 16) - timing.out("rise", 0) == pytest.approx(10 * PS)
-    assert timing.returned("fall", 96, 1) == pytest.approx(33 * PS + 18 * PS + 2 * 9 * PS)
+    assert timing.out("rise", 64) - timing.out("rise", 32) == near(18 * PS)
+    assert timing.out("rise", 16) - timing.out("rise", 0) == near(10 * PS)
+    assert timing.returned("fall", 96, 1) == near(33 * PS + 18 * PS + 2 * 9 * PS)
+
+
+def test_time_step_follows_the_coarse_step():
+    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    # 10 ps forward and 8 ps back on the rising edge, 11 and 9 on the falling
+    assert line_sweep.time_step(timing) == near(1.7 * PS)
+    slow = line_sweep.Timing({edge: dict(figure, forward_stage=3 * figure["forward_stage"])
+                              for edge, figure in timing.figures.items()})
+    assert line_sweep.time_step(slow) == near(line_sweep.LARGEST_STEP)
+    fast = line_sweep.Timing({edge: dict(figure, forward_stage=1 * PS, return_stage=1 * PS)
+                              for edge, figure in timing.figures.items()})
+    assert line_sweep.time_step(fast) == near(line_sweep.MAX_STEP)
+
+
+def test_lock_segment_holds_the_lock_delay():
+    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    # 18 ps a coarse step on the rising edge
+    assert line_sweep.lock_segment(timing, 250 * PS) == 13
+    assert line_sweep.lock_segment(timing, 5 * PS) == 0
 
 
 def test_timing_fails_when_an_edge_does_not_arrive():
@@ -183,7 +227,7 @@ def test_half_period_grows_with_the_interpolator_delay():
     fast = line_sweep.timing_from_crossings(timing_crossings(mix=30 * PS), 280 * PS, 405 * PS)
     slow = line_sweep.timing_from_crossings(timing_crossings(mix=110 * PS), 280 * PS, 405 * PS)
     held, _ = line_sweep.plan([95, 96], 3)
-    assert line_sweep.half_time(held, fast) == pytest.approx(line_sweep.HALF)
+    assert line_sweep.half_time(held, fast) == near(line_sweep.HALF)
     half = line_sweep.half_time(held, slow)
     assert half > line_sweep.HALF
     line_sweep.schedule(held, slow, half)
@@ -274,6 +318,19 @@ def test_delays_fail_when_the_output_is_far_from_the_expected_delay():
     t, v_in, v_out, vdd = fake_run(held, timing, {2: 80 * PS})
     with pytest.raises(spicerun.SimulationError):
         line_sweep.delays_from_crossings(t, v_in, v_out, vdd, held, timing)
+
+
+def test_crossings_on_a_cubic_are_closer_than_a_straight_line():
+    # an uneven edge sampled every 2 ps, which crosses mid-rail at `centre`
+    t = np.arange(0, 100 * PS, 2 * PS)
+    centre = 51.3 * PS
+    shape = np.tanh((t - centre) / (6 * PS))
+    v = 0.35 * (1 + shape + 0.3 * shape ** 2)
+    (moment, direction), = line_sweep._directed(t, v, 0.7)
+    linear = waveform.crossings(t, v, 0.35)[0]
+    assert direction == "rise"
+    assert abs(moment - centre) < 0.025 * PS
+    assert abs(moment - centre) < abs(linear - centre) / 2
 
 
 def test_delays_fail_on_an_inverted_output():
@@ -367,3 +424,39 @@ def test_run_refuses_a_half_period_too_short_for_its_codes(tmp_path):
     with pytest.raises(ValueError):
         line_sweep.run_codes({"vdd": 0.7}, tmp_path, [0, 1, 2], timing, "short", half=line_sweep.HALF)
     assert not (tmp_path / "short").exists()
+
+
+# code table
+def test_segment_shape_is_exact_for_a_cubic_in_each_half():
+    def curve(fine):
+        x = fine % 16
+        return (0.2 * x + 0.01 * x ** 2 - 0.0004 * x ** 3 + (3 if fine >= 16 else 0)) * PS
+    shape = line_sweep.segment_shape({fine: curve(fine) for fine in line_sweep.TABLE_FINE})
+    assert np.allclose(shape, [curve(fine) for fine in range(32)], rtol=0, atol=1e-20)
+
+
+def test_code_table_fails_when_the_lock_code_lies_past_the_measured_codes(monkeypatch, tmp_path):
+    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    # the timing run predicts 18 ps a coarse step, the line gives 4 ps
+    rise = linear_line(zero=60 * PS, coarse_step=4 * PS)
+    monkeypatch.setattr(line_sweep, "measure_timing", lambda *arguments: timing)
+    monkeypatch.setattr(line_sweep, "measure", lambda corner, folder, codes, *arguments, **options:
+                        {code: {"rise": rise[code], "fall": rise[code]} for code in line_sweep.sequence(codes)})
+    with pytest.raises(spicerun.SimulationError):
+        line_sweep.code_table({"vdd": 0.7}, tmp_path)
+
+
+def test_code_table_measures_up_to_two_segments_past_the_lock(monkeypatch, tmp_path):
+    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    rise = linear_line(zero=60 * PS, coarse_step=18 * PS)
+    asked = []
+
+    def measure(corner, folder, codes, *arguments, **options):
+        asked.extend(codes)
+        return {code: {"rise": rise[code], "fall": rise[code]} for code in line_sweep.sequence(codes)}
+
+    monkeypatch.setattr(line_sweep, "measure_timing", lambda *arguments: timing)
+    monkeypatch.setattr(line_sweep, "measure", measure)
+    table, measured = line_sweep.code_table({"vdd": 0.7}, tmp_path)
+    assert max(asked) == 15 * 32
+    assert table[1023] == near(rise[1023] - rise[0])

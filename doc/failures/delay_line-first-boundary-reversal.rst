@@ -55,4 +55,4 @@ the first step depend on stage 0, whose forward and turn gates take their edges 
 and not from a ladder stage, and that asymmetry was not isolated. A fix needs a change that acts on one
 edge of the first coarse step, such as the order of the stacked devices in the turn or return gate of
 dl_coarse_cell, which all 33 stages share and which would move every figure of the line. The monotonic
-row stays open at -0.11 ps (Delay line: delay at every code, Failures).
+row stays open at -0.11 ps (delay_line: delay at every code, Failures).
