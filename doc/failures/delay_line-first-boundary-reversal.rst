@@ -33,9 +33,8 @@ Three changes in delay_core were tried:
 The buffer was to give the return gate of stage 0 the load of every other return gate, about a
 quarter of what it drives alone. Its first inverter had the 2+2 fins of a return input, and its
 second 4+4 fins, so that each inverter drove a fanout of two into the 16 fins of gate on early. It was
-run in the
-delay_line bench at tt, ss and ff in parallel at the 1 ps step (`signoff sim signoff/slice.toml
-delay_line --corner CORNER`, one folder a corner). Reversals were 0, 0 and 1, the largest step 2.16,
+run in the delay_line bench at tt, ss and ff in parallel at the 1 ps step (`signoff sim
+signoff/slice.toml delay_line --corner CORNER`, one folder a corner). Reversals were 0, 0 and 1, the largest step 2.16,
 3.86 and 1.14 ps, and the range 613.0, 937.5 and 408.7 ps at tt, ss and ff. The buffer adds its own
 delay to every code, and the zero-code delay rose by 7.0 ps rising and 5.0 ps falling at tt, 10.3 and
 8.2 ps at ss and 4.9 and 3.2 ps at ff. With other sizes (first inverter 1 to 3 p-fins and 1 or 2
@@ -48,9 +47,9 @@ also shortened the span on every segment, which raised each rising boundary step
 stage at ss (codes 32, 96, 224 and 288) from 3.10 to 3.19 ps up to 3.50 to 3.86 ps.
 
 The row is out of reach by changes to delay_core for this reason. The first boundary has to gain more
-than 0.11 ps on the falling edge at ff, and the same boundary has at most 0.8 ps of room on the rising edge
-at ss. Every change tried moved both edges of the first coarse step, or the span on both edges, by
-similar amounts: 0.05 fF on fwd1 gave +0.26 ps falling at ff and +1.13 ps rising at ss. Both edges of
+than 0.11 ps on the falling edge at ff, and the same boundary has at most 0.8 ps of room on the rising
+edge at ss. The two changes measured at both corners moved both edges of the first coarse step, or the
+span on both edges: 0.05 fF on fwd1 gave +0.26 ps falling at ff and +1.13 ps rising at ss. Both edges of
 the first step depend on stage 0, whose forward and turn gates take their edges from the line's input
 and not from a ladder stage, and that asymmetry was not isolated. A fix needs a change that acts on one
 edge of the first coarse step, such as the order of the stacked devices in the turn or return gate of
