@@ -30,16 +30,16 @@ Three changes in delay_core were tried:
      - 3.86 ps (code 224, rising)
      - no
 
-The buffer was to give the return gate of stage 0 the load of every other return gate, about a
-quarter of what it drives alone. Its first inverter had the 2+2 fins of a return input, and its
-second 4+4 fins, so that each inverter drove a fanout of two into the 16 fins of gate on early. It was
-run in the delay_line bench at tt, ss and ff in parallel at the 1 ps step (`signoff sim
-signoff/slice.toml delay_line --corner CORNER`, one folder a corner). Reversals were 0, 0 and 1, the largest step 2.16,
+The buffer was to give the return gate of stage 0 the load of every other return gate, about a quarter
+of what it drives alone. Its first inverter had the 2+2 fins of a return input, and its second 4+4 fins,
+so that each inverter drove a fanout of two into the 16 fins of gate on early. It was run in the
+delay_line bench at tt, ss and ff in parallel at the 1 ps step (`signoff sim signoff/slice.toml
+delay_line --corner CORNER`, one folder a corner). Reversals were 0, 0 and 1, the largest step 2.16,
 3.86 and 1.14 ps, and the range 613.0, 937.5 and 408.7 ps at tt, ss and ff. The buffer adds its own
 delay to every code, and the zero-code delay rose by 7.0 ps rising and 5.0 ps falling at tt, 10.3 and
-8.2 ps at ss and 4.9 and 3.2 ps at ff. With other sizes (first inverter 1 to 3 p-fins and 1 or 2
-n-fins, second 3 or 4 fins each way) the falling step stayed between -0.057 and -0.085 ps, in runs of
-codes 0, 1, 31 to 33, 63 and 64 on a cut line at ff. The change was reverted.
+8.2 ps at ss and 4.9 and 3.2 ps at ff. With other sizes (first inverter 1 to 3 p-fins and 1 or 2 n-fins,
+second 3 or 4 fins each way) the falling step stayed between -0.057 and -0.085 ps, in runs of codes 0,
+1, 31 to 33, 63 and 64 on a cut line at ff. The change was reverted.
 
 The load on the return gate of stage 0 is therefore a small part of the reversal. With the buffer the
 first falling coarse step still read 12.10 ps against a span of 12.16 ps. The sharper edge on early
