@@ -59,7 +59,7 @@ def test_turning_delay_for_both_step_directions(rising):
     delays = [0.0, 2e-12, 4e-12, 6e-12, 8e-12]
     seen = [1, 1, 1, 0, 0]
     answers = seen if rising else [1 - a for a in seen]
-    assert blocks.turning_delay(delays, answers, rising) == pytest.approx(5e-12)
+    assert blocks.turning_delay(delays, answers, rising) == pytest.approx(5e-12, abs=1e-16)
     with pytest.raises(spicerun.SimulationError):
         blocks.turning_delay(delays, [1 - a for a in answers], rising)
 

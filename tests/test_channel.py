@@ -221,7 +221,7 @@ def test_pulse_against_ac(routes, tmp_path, name):
     transfer = channel.read_table(tmp_path / "transfer.txt", 5)
     pulse = channel.read_table(tmp_path / "pulse.txt", 3)
     assert transfer.shape[0] == POINTS + 1
-    assert pulse[-1, 0] == pytest.approx(3e-9)
+    assert pulse[-1, 0] == pytest.approx(3e-9, abs=1e-15)
 
     time, expected = pulse_from_transfer(transfer)
     window = time <= 3e-9

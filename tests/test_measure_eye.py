@@ -96,7 +96,7 @@ def test_height_known_opening():
 
     height, phase = eye_height(t, v, UI, VREF, 0.0, phase=UI / 2)
     assert height == pytest.approx(0.57, abs=1e-9)
-    assert phase == pytest.approx(UI / 2)
+    assert phase == pytest.approx(UI / 2, abs=1e-16)
 
     height, phase = eye_height(t, v, UI, VREF, 0.0)
     assert height == pytest.approx(0.57, abs=1e-9)

@@ -165,7 +165,7 @@ def test_ngspice_output(tmp_path):
     for name in single:
         assert np.array_equal(single[name], pairs[name])
         assert np.array_equal(single[name], bare[name])
-    assert single["time"][-1] == pytest.approx(400e-12)
+    assert single["time"][-1] == pytest.approx(400e-12, abs=1e-16)
     assert single["v(in)"][-1] == pytest.approx(0.7)
     assert 0.0 < single["v(out)"][-1] < 0.7
     assert single["i(v1)"][np.searchsorted(single["time"], 110e-12)] < 0

@@ -120,7 +120,7 @@ def test_error_count_moves_the_falling_edge_sampler_by_the_duty_error():
 
 def test_budgets_add_up():
     items = budget.timing_items(aperture=8e-12, duty_error=-4e-12, supply_jitter=8e-12)
-    assert sum(items.values()) == pytest.approx(42e-12)
+    assert sum(items.values()) == pytest.approx(42e-12, abs=1e-16)
     assert budget.timing_margin(80e-12, items, UI) == pytest.approx(38e-12 / UI)
     volts = budget.voltage_items(offset_mean=-2e-3, offset_sigma=6e-3, sensitivity=5e-3)
     assert volts["offset"] == pytest.approx(2 * (2e-3 + 18e-3))
