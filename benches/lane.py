@@ -2,6 +2,7 @@
 """Transistor lane benches: lane6 (PRBS7 over the 6 mm route) and lane15 (overshoot on the 1.5 mm route)."""
 
 import json
+import re
 import resource
 import sys
 import time
@@ -28,6 +29,10 @@ WORD_SOURCE_OHMS = 200
 CLOCK_SOURCE_OHMS = 25
 CODE_SOURCE_OHMS = 1000
 
+# the gates of delay_line's 48 register latches on open and on openb: 10 fF draws the latches' charge from
+# the load gate within 8% at ss, 2% at tt and 5% at ff
+REGISTER_LOAD = "10f"
+
 # driver legs en0..en3 for each route and the tt impedance that they give, which the neighbours copy
 ROUTES = {
     "6mm": {"channel": "chan_6mm", "enables": (1, 1, 1, 1), "source_ohms": 43},
@@ -43,7 +48,9 @@ WORD_SAMPLE_DELAY = 70e-12
 PREAMBLE_WORDS = 2
 PRBS_BITS = 144
 
-LANE_TAIL = 2.5 * WORD
+# the last PRBS bit may open its received word, which is then complete 7 bits later and sampled about
+# 0.57 word after its last bit at ss (0.56 at tt)
+LANE_TAIL = 1.75 * WORD
 
 SUPPLIES = ("ser", "drv", "stb", "rxs", "rx")
 SUPPLY_RAMP = 50e-12
@@ -120,11 +127,66 @@ def enables(route, vdd, prefix, ohms=None):
 
 
 def code_sources(code, vdd):
+    # the codes rise with the supplies, because they reach the ladder's gates from the start past the register
     lines = []
-    for port, level in line_code.controls(code).items():
-        lines += [f"vc_{port} c_{port}_src 0 {level * vdd}", f"rc_{port} c_{port}_src c_{port} {CODE_SOURCE_OHMS}"]
-    lines += [f"vc_load c_load_src 0 {vdd}", f"rc_load c_load_src c_load {CODE_SOURCE_OHMS}"]
+    levels = dict(line_code.controls(code), load=1)
+    for port, level in levels.items():
+        lines += [f"vc_{port} c_{port}_src 0 pwl(0 0 {SUPPLY_RAMP:.4e} {level * vdd})",
+                  f"rc_{port} c_{port}_src c_{port} {CODE_SOURCE_OHMS}"]
     return lines
+
+
+def subcircuit(text, name):
+    start = re.search(rf"^\.subckt {name}\s.*$", text, re.MULTILINE)
+    end = re.search(rf"^\.ends {name}\s*$", text, re.MULTILINE)
+    if not start or not end:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return text[start.start():end.end()].splitlines()
+
+
+def static_slave_line(code):
+    """delay_line and delay_core of spice/delay_line.sp as the lane runs them at one static code.
+
+    The ladder is cut after stage c+1 for coarse setting c. Stage c turns the edge and holds its forward
+    output high, so stage c+1 returns a steady high whatever its return input, which is tied high, and
+    the stages beyond never switch. The register's latches are left out and each control reaches the
+    ladder and the interpolator past them. With load high and codes that never change, every latch is
+    transparent on each high phase of the line's output and holds its input otherwise, so its output
+    equals its input once the supplies are up. dl_load_gate stays on the output with its load, and the
+    latches' gates on open and openb are kept as REGISTER_LOAD.
+    """
+    text = (ROOT / "spice" / "delay_line.sp").read_text()
+    last = min((code >> 5) + 1, line_code.STAGES - 1)
+    core = []
+    for row in subcircuit(text, "delay_core"):
+        stage = re.match(r"xstage(\d+)\s", row)
+        if stage and int(stage.group(1)) > last:
+            continue
+        if stage and int(stage.group(1)) == last and last < line_code.STAGES - 1:
+            nodes = row.split()
+            nodes[3] = "vdd"
+            row = " ".join(nodes)
+        core.append(row)
+    stages = sum(bool(re.match(r"xstage\d+\s", row)) for row in core)
+    if stages != last + 1:
+        raise ValueError(f"delay_core in spice/delay_line.sp gave {stages} stages for {last + 1}")
+
+    line, wires, gates = [], {}, set()
+    for row in subcircuit(text, "delay_line"):
+        nodes = row.split()
+        if nodes and nodes[-1] == "dl_latch":
+            data, gate, gate_bar, output = nodes[1:5]
+            wires[output] = data
+            gates.update((gate, gate_bar))
+            continue
+        line.append(row)
+    if len(wires) != 48 or len(gates) != 2:
+        raise ValueError(f"delay_line's register has {len(wires)} latches on {len(gates)} gate nets, not 48 on 2")
+    line = [" ".join(wires.get(node, node) for node in row.split()) if row.startswith("xcore") else row
+            for row in line]
+    ending = line.pop()
+    line += [f"cregister_{net} {net} vss {REGISTER_LOAD}" for net in sorted(gates)] + [ending]
+    return last, "\n".join(core + [""] + line) + "\n"
 
 
 def code_ports():
@@ -153,22 +215,6 @@ def crossings(t, v, level, rising=None):
     return list(waveform.crossings(t, v, level, direction))
 
 
-# ck1 phase after reset
-def ck1_edges(corner, folder, tstop=3.5e-9):
-    vdd = corner["vdd"]
-    deck = ["* ck1 phase of tx_ser8 after reset"] + includes(corner, "tx_ser8") + supplies(vdd) + clock_sources(vdd)
-    deck += [f"vd{bit} d{bit} 0 0" for bit in range(8)]
-    deck += ["xser d0 d1 d2 d3 d4 d5 d6 d7 ck4 ck4b rstb ck1 ser_out vdd_ser 0 tx_ser8",
-             "cser ser_out 0 1f"]
-    deck += control(["v(ck1)"], tstop, 2e-12, "ck1.txt")
-    path = spicerun.run("ck1", "\n".join(deck) + "\n", folder)
-    data = waveform.read_wrdata(path / "ck1.txt")
-    edges = [moment for moment in crossings(data["time"], data["v(ck1)"], vdd / 2, rising=True) if moment > RESET_RELEASE]
-    if len(edges) < 2:
-        raise spicerun.SimulationError("ck1 did not toggle after reset")
-    return edges[0], edges[1] - edges[0]
-
-
 def word_change_times(first_ck1, count):
     # words change half a word clock away from the capturing ck1 rising edge
     return [first_ck1 + (index - 0.5) * WORD for index in range(count)]
@@ -191,33 +237,39 @@ def transmit_side(route, vdd, neighbour_edges, strobe=True, enable_ohms=None):
     return lines
 
 
-# transmit timing: where each bit of the stream leaves the pad
-def transmit_timing(corner, folder, route, first_ck1):
+# transmit timing: ck1 after reset and where each bit of the stream leaves the pad
+def transmit_timing(corner, folder, route):
+    """The words are placed on the ck1 that blocks.far_route expects, which leaves them at least 300 ps
+    clear of each capturing edge while ck1 stays within that run's tolerance."""
+    from benches import blocks
+
     vdd = corner["vdd"]
-    sent = [0x00, 0x00, 0xFF, 0x00]
-    changes = word_change_times(first_ck1, len(sent))
-    deck = [f"* transmit timing over the {route} route"] + includes(corner, "tx_ser8", "tx_strobe",
-                                                                      ROUTES[route]["channel"])
+    guess = blocks.FIRST_CK1_GUESS
+    sent = [0x00, 0xFF]
+    changes = word_change_times(guess, len(sent))
+    deck = [f"* transmit timing over the {route} route"] + includes(corner, "tx_ser8", ROUTES[route]["channel"])
     deck += supplies(vdd) + clock_sources(vdd) + word_sources(sent, changes, vdd)
-    deck += transmit_side(route, vdd, ([(0, 0)], [(0, 0)]))
-    tstop = first_ck1 + 3 * WORD + 1.5e-9
-    deck += control(["v(dq_tx)", "v(dq_rx)", "v(dqs_t_rx)", "v(dqs_c_rx)"], tstop, 2e-12, "timing.txt")
+    deck += transmit_side(route, vdd, ([(0, 0)], [(0, 0)]), strobe=False)
+    # the 0xFF word leaves the pad about 520 ps after its capturing edge at tt
+    tstop = guess + blocks.FIRST_CK1_TOLERANCE + WORD + 800e-12
+    # no rx_bit here, and gear took seven times the CPU of trap at ff for the same edges within 0.4 ps
+    deck += control(["v(ck1)", "v(dq_tx)", "v(dq_rx)"], tstop, 2e-12, "timing.txt", method="trap")
     path = spicerun.run("timing", "\n".join(deck) + "\n", folder)
     data = waveform.read_wrdata(path / "timing.txt")
     t = data["time"]
-    # the driver pulses while the supplies ramp, so edges before the 0xFF word are ignored
-    rise_tx = [m for m in crossings(t, data["v(dq_tx)"], vdd / 2, rising=True) if m > first_ck1 + 2 * WORD]
+    ck1 = [moment for moment in crossings(t, data["v(ck1)"], vdd / 2, rising=True) if moment > RESET_RELEASE]
+    if len(ck1) < 2 or abs(ck1[0] - guess) > blocks.FIRST_CK1_TOLERANCE:
+        raise spicerun.SimulationError(f"ck1 left reset at {ck1[:1]}, not near {guess:.3e} s")
+    first_ck1 = ck1[0]
+    # the driver pulses while the supplies ramp and ck1 is held in reset, so earlier edges are ignored
+    rise_tx = [m for m in crossings(t, data["v(dq_tx)"], vdd / 2, rising=True) if m > first_ck1 + WORD / 2]
     # a weak driver on the short route can cross mid-swing at the far end first, so no order is assumed
-    rise_rx = [m for m in crossings(t, data["v(dq_rx)"], vdd / 2, rising=True) if m > first_ck1 + 2 * WORD]
+    rise_rx = [m for m in crossings(t, data["v(dq_rx)"], vdd / 2, rising=True) if m > first_ck1 + WORD / 2]
     if not rise_tx or not rise_rx:
         raise spicerun.SimulationError("no data edge at the pads in the timing run")
-    # the 0xFF word is bits 16..23 of the stream
-    first_bit_tx = rise_tx[0] - 16 * UI
-    flight = rise_rx[0] - rise_tx[0]
-    strobe = data["v(dqs_t_rx)"] - data["v(dqs_c_rx)"]
-    strobe_edges = crossings(t, strobe, 0.0)
-    nearest = min(strobe_edges, key=lambda moment: abs(moment - rise_rx[0]))
-    return {"first_bit_tx": first_bit_tx, "flight": flight, "data_minus_strobe": rise_rx[0] - nearest}
+    # the 0xFF word is bits 8..15 of the stream
+    return {"first_ck1": first_ck1, "ck1_period": ck1[1] - first_ck1, "first_bit_tx": rise_tx[0] - 8 * UI,
+            "flight": rise_rx[0] - rise_tx[0]}
 
 
 def model_clock_edges(timing, table, strobe, code, start, stop):
@@ -238,13 +290,16 @@ def model_clock_edges(timing, table, strobe, code, start, stop):
 
 
 # integration settings tried in turn when the lane stops on a time step
-LANE_SETTINGS = (("trap", 2e-12, ""), ("gear", 2e-12, ""), ("trap", 1.5e-12, ""))
+# xmu below 0.5 mixes backward Euler into the trapezoidal rule. At 0.4 the lane ran to its end at every
+# corner, where the plain rule at 2 ps stopped at ff, and it puts the sampler clocks about 1 ps early
+# against the plain rule at 1 ps (0.6 ps late at 2 ps).
+LANE_SETTINGS = (("trap", 2e-12, "xmu=0.4"), ("trap", 2e-12, ""), ("trap", 1.5e-12, ""))
 
 
 def run_lane(deck, vectors, tstop, folder):
     """Run the lane deck, moving to the next integration setting only when ngspice stops with a time step
-    too small. The lane decks meet such stops at a corner or two whatever the setting, and not always at
-    the same corner (lane-timestep-stops.rst)."""
+    too small. Such stops come and go with any change to the deck or the solver settings
+    (lane-timestep-stops.rst)."""
     for attempt, (method, maxstep, options) in enumerate(LANE_SETTINGS, start=1):
         text = deck + ([f".options {options}"] if options else [])
         text += control(vectors, tstop, maxstep, "lane.txt", method=method)
@@ -286,8 +341,13 @@ def lane6(corner, folder):
     first_bit = timing["first_bit_tx"]
     neighbours = (prbs.prbs(9, len(victim), seed=0x1A5), prbs.prbs(15, len(victim), seed=0x3C3C))
 
-    deck = ["* lane over the 6 mm route"] + includes(corner, "tx_ser8", "tx_strobe", "delay_line", "rx_bit",
-                                                   "chan_6mm")
+    # the slave line at its static code, as the lane needs it
+    last_stage, slave_line = static_slave_line(code)
+    (Path(folder) / "lane6").mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "lane6" / "slave_line.sp").write_text(slave_line)
+
+    deck = ["* lane over the 6 mm route"] + includes(corner, "tx_ser8", "tx_strobe", "chan_6mm")
+    deck += [f".include {Path(folder).resolve() / 'lane6' / 'slave_line.sp'}", f".include {ROOT / 'spice' / 'rx_bit.sp'}"]
     deck += supplies(vdd) + clock_sources(vdd) + word_sources(sent_words, changes, vdd)
     # the lane stops on a time step at every corner with the enables straight on the gates, and the
     # shorter decks slow down badly with the resistors, so only the lane has them
@@ -299,7 +359,6 @@ def lane6(corner, folder):
              f"xrx dq_rx vref dqs rstb {code_ports()} c_load " + " ".join(f"w{i}" for i in range(8))
              + " wck vdd_rx 0 rx_bit"]
     last_bit_rx = first_bit + (len(preamble) + PRBS_BITS) * UI + timing["flight"]
-    # the last PRBS bit reaches its word register within about one word, wherever the word boundary falls
     tstop = last_bit_rx + LANE_TAIL
     vectors = ["v(dq_rx)", "v(vref)", f"v({SAMPLER_CLOCK_RISE})", f"v({SAMPLER_CLOCK_FALL})", "v(wck)"]
     vectors += [f"v(w{i})" for i in range(8)] + [f"i(vdd_{name})" for name in SUPPLIES]
@@ -355,7 +414,7 @@ def lane6(corner, folder):
         "sampling_phase_ps": phase * 1e12, "sampling_margin_ps": margin * 1e12,
         "model_sampling_margin_ps": model_margin * 1e12, "margin_disagreement_pct": disagreement,
         "slave_code": code, "master_code": trained["master_code"], "slave_k": trained["victim_k"],
-        "slave_offset": trained["victim_offset"],
+        "slave_offset": trained["victim_offset"], "slave_stages": last_stage + 1,
         "model_clock_error_ps": clock_error(predicted, sampling) * 1e12,
         "data_minus_strobe_ps": timing["data_minus_strobe"] * 1e12, "flight_ps": timing["flight"] * 1e12,
         "ck1_period_ps": period * 1e12,
@@ -372,10 +431,11 @@ def lane6(corner, folder):
 
 def lane15(corner, folder):
     vdd = corner["vdd"]
-    first_ck1, _ = ck1_edges(corner, folder)
-    timing = transmit_timing(corner, folder, "1p5mm", first_ck1)
-    # victim and both neighbours rise together after a long run of zeros
-    sent_words = [0x00] * 3 + [0xFF] * 3 + [0x00] * 3 + [0xFF] * 3 + [0x00] * 2
+    timing = transmit_timing(corner, folder, "1p5mm")
+    first_ck1 = timing["first_ck1"]
+    # victim and both neighbours rise together after a long run of zeros, and fall together after a long
+    # run of ones
+    sent_words = [0x00] * 3 + [0xFF] * 3 + [0x00]
     victim = [(word >> index) & 1 for word in sent_words for index in range(8)]
     changes = word_change_times(first_ck1, len(sent_words))
     first_bit = timing["first_bit_tx"]
@@ -385,7 +445,8 @@ def lane15(corner, folder):
     deck += [f"vvref vref_src 0 {vdd / 2}", "rvref vref_src vref 200", "cvref vref 0 200f",
              "vsck sck_src 0 0", "rsck sck_src sck 1k",
              "xsa sck dq_rx vref qa qab vdd_rx 0 rx_sampler", "xsb sck dq_rx vref qb qbb vdd_rx 0 rx_sampler"]
-    tstop = first_bit + len(victim) * UI + timing["flight"] + WORD
+    # the pad settles within two bits of the last edge, a word before the run ends
+    tstop = first_bit + len(victim) * UI + timing["flight"]
     deck += control(["v(dq_rx)"], tstop, 2e-12, "lane15.txt", method="trap")
     path = spicerun.run("lane15", "\n".join(deck) + "\n", folder, minutes=25)
     data = waveform.read_wrdata(path / "lane15.txt")

@@ -17,8 +17,9 @@ CK4_DELAY = 100e-12
 CK4_PERIOD = 250e-12
 EDGE = 15e-12
 # release in the middle of a low phase of ck4, clear of the edge that starts the dividers
-RESET_RELEASE = 1.04e-9
-STOP = RESET_RELEASE + 3e-9
+RESET_RELEASE = 0.54e-9
+# long enough to time a whole ck1 period even when ck1 starts three ck4 periods late
+STOP = RESET_RELEASE + 2e-9
 FULL_SWING = 0.9
 
 # storage nodes of a divider holding q low or high, as fractions of vdd

@@ -97,7 +97,8 @@ def test_lane_moves_to_the_next_setting_after_a_time_step_stop(monkeypatch, tmp_
     calls = fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 6.5e-09", "ok"])
     path, attempt = lane.run_lane(["* deck"], ["v(a)"], 1e-9, tmp_path)
     assert attempt == 2
-    assert "method=trap" in calls[0] and "method=gear" in calls[1]
+    assert ".options xmu=0.4" in calls[0] and "xmu" not in calls[1]
+    assert "method=trap" in calls[0] and "method=trap" in calls[1]
 
 
 def test_lane_stops_on_any_other_failure(monkeypatch, tmp_path):
@@ -114,3 +115,52 @@ def test_lane_fails_when_every_setting_stops(monkeypatch, tmp_path):
         lane.run_lane(["* deck"], ["v(a)"], 1e-9, tmp_path)
     assert len(calls) == len(lane.LANE_SETTINGS)
     assert "1.5000e-12" in calls[-1]
+
+
+def stage_rows(text):
+    return [row.split() for row in text.splitlines() if row.startswith("xstage")]
+
+
+def test_slave_line_is_cut_after_the_stage_beyond_the_turn():
+    last, text = lane.static_slave_line(124)
+    stages = stage_rows(text)
+    assert last == 4
+    assert [row[0] for row in stages] == [f"xstage{stage}" for stage in range(5)]
+    assert stages[-1][3] == "vdd" and stages[-2][3] == "ret4"
+    assert "xstep" in text and "xmix" in text
+
+
+def test_slave_line_keeps_every_stage_at_the_top_codes():
+    for code in (30 * 32, 31 * 32 + 5):
+        last, text = lane.static_slave_line(code)
+        stages = stage_rows(text)
+        assert last == 31 and len(stages) == 32
+        assert all(row[3] != "vdd" for row in stages[:-1])
+
+
+def test_slave_line_passes_the_controls_past_the_register():
+    _, text = lane.static_slave_line(257)
+    assert "dl_latch" not in text
+    core = next(row for row in text.splitlines() if row.startswith("xcore")).split()
+    assert core[1:3] == ["in", "out"]
+    assert core[3:34] == [f"csel{stage}" for stage in range(31)]
+    assert core[34:51] == ["fsel"] + [f"f{leg}" for leg in range(16)]
+    gate = next(row for row in text.splitlines() if row.startswith("xgate")).split()
+    assert gate[1:3] == ["out", "load"]
+    loads = [row.split() for row in text.splitlines() if row.startswith("cregister")]
+    assert sorted(row[1] for row in loads) == ["open", "openb"]
+    assert all(row[3] == lane.REGISTER_LOAD for row in loads)
+    assert text.rstrip().endswith(".ends delay_line")
+
+
+def test_code_sources_rise_with_the_supplies():
+    lines = lane.code_sources(32 * 3 + 16 + 2, 0.7)
+    ramps = {}
+    for line in lines:
+        if line.startswith("v"):
+            points = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+            ramps[line.split()[0][3:]] = points
+    assert len(ramps) == 50
+    assert all(points[:3] == [0, 0, lane.SUPPLY_RAMP] for points in ramps.values())
+    high = {port for port, points in ramps.items() if points[3] == 0.7}
+    assert high == {"csel0", "csel1", "csel2", "fsel", "f0", "f1", "load"}

@@ -39,3 +39,14 @@ def test_bench_fails_without_its_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit):
         tx_reset.main()
+
+
+def test_release_sits_in_a_low_phase_of_ck4():
+    phase = (tx_reset.RESET_RELEASE - tx_reset.CK4_DELAY) % PERIOD
+    assert PERIOD / 2 + tx_reset.EDGE < phase < PERIOD - tx_reset.EDGE
+
+
+def test_run_times_a_whole_ck1_period_after_a_late_start():
+    # first ck4 rise after release, three ck4 periods late, one ck1 period and the divider delay
+    first_ck4 = tx_reset.RESET_RELEASE + (PERIOD - (tx_reset.RESET_RELEASE - tx_reset.CK4_DELAY) % PERIOD)
+    assert first_ck4 + 3 * PERIOD + 4 * PERIOD + 100e-12 < tx_reset.STOP
