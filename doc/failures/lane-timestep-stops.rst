@@ -1,25 +1,67 @@
-lane6: time-step stops at the strobe driver
-===========================================
+lane6: time-step stops under the trapezoidal rule
+=================================================
 
 Once lane6 ran at the codes that the logic trained on the model, its deck stopped with "Timestep too
-small" at every corner, with the whole slave line and the driver enables straight on the gates: at tt at
-7.74 ns and at ss at 2.49 ns, each the end of a falling ck4 edge, the solver naming the current of the
-source on en3 of the strobe drivers, and at ff at 6.52 ns at node ck4. The tt deck stopped at the same
-moment under gear. The cause inside the solver was not found. The lanes of the first delivery, with the
-same sources and other word timing and codes, had run at every corner.
+small" at every corner with the whole slave line and the driver enables straight on the gates: at tt at
+7.74 ns and at ss at 2.49 ns, each the end of a falling ck4 edge, and at ff at 6.52 ns. With 1 kohm
+between every static enable source and its gates, as the code lines already have, the lane ran to its
+end at tt and ss. At ff it still stopped at 6.52 ns under the trapezoidal rule at a 2 ps largest step
+and at 13.78 ns under gear, and ran only under the trapezoidal rule at 1.5 ps. The same resistors
+slowed the transmit timing run of lane15 at tt (gear) from under three minutes to more than 20 CPU
+minutes, so only the lane deck carries them (benches/lane.py, transmit_side).
 
-With 1 kohm between every static enable source and its gates, as the code lines already have, the lane
-ran to its end at tt and ss, although at tt ngspice stalled at 7.74 ns and wrote that point again with
-zero duration many times, the node voltages unchanged and the supply currents wandering. measure's
-wrdata reader now drops such repeats when their voltages agree. The same resistors slowed the transmit
-timing run of lane15 at tt (gear) from under three minutes to more than 20 CPU minutes, so only the lane
-deck carries them (benches/lane.py, transmit_side). At ff the lane with the resistors still stopped at
-6.52 ns at node ck4, and with rshunt at 1e12 ohm at 7.02 ns. The lane bench therefore tries the
-trapezoidal rule at a 2 ps largest step first, then gear, then the trapezoidal rule at 1.5 ps, moving on
-only after a stop on a time step, and prints the setting that ran (lane6.lane_setting).
+ngspice names the first node that fails its convergence test, and ck4 is the first node of the deck
+that no source holds. With the reference source moved ahead of the clock sources, the same stop named
+vref at the same moment. The name therefore says nothing about where the trouble lies. The stops did
+not move with the KLU solver or with itl4 at 50, but they come and go with any change to the deck or
+to the integration setting, and none was traced to a device. At the 6.52 ns stop the step had just
+been cut to 0.2 ps at a corner of a neighbour's PWL edge, and the enable complements inside the
+complement strobe driver (en0_b to en3_b) sat 0.14 to 0.21 V below ground.
 
-A shortened slave line, cut after the coarse stage that the static code reaches, was tried to save CPU
-(1011 s of lane simulation at tt against 1162 s, both on a loaded host). At ff, code 257, it stopped at
-0.29 ns while the supplies ramp, with or without the resistors and with reltol at 1e-3, and ran with the
-whole line. The lane keeps the whole line. Gear is not used for the lane because it stops on a ck4 edge
-at ff (lane-integration-method.rst).
+.. list-table:: Lane decks at ff, code 257 (coarse setting 8), run by hand under ngspice on the deck that the bench wrote, transistors
+   :header-rows: 1
+
+   * - Slave line in the deck
+     - Setting
+     - Result
+   * - whole line and register
+     - trap, 2 ps
+     - stop at 6.52 ns
+   * - whole line and register
+     - trap, 2 ps, xmu 0.4
+     - ran to its end
+   * - cut after stage 9, register bypassed
+     - trap, 2 ps
+     - stop at 0.29 ns
+   * - as above, load low
+     - trap, 2 ps
+     - stop at 0.15 ns
+   * - cut after stage 10, register bypassed
+     - trap, 2 ps
+     - stop at 6.52 ns
+   * - as above, 20 fF on each enable pin
+     - trap, 2 ps
+     - stop at 0.29 ns
+   * - cut after stage 10, register bypassed
+     - trap, 2 ps, xmu 0.49, 0.47, 0.45
+     - stop at 6.52, 1.40 and 0.65 ns
+   * - cut after stage 10, register bypassed
+     - trap, 2 ps, xmu 0.4
+     - ran to 6.7 ns, where the run was set to end
+   * - cut after stage 9, register bypassed
+     - gear, 2 ps
+     - stop at 11.9 ns
+   * - cut after stage 9, register bypassed
+     - trap, 2 ps, xmu 0.4
+     - ran to its end
+
+The lane's deck is now the line cut after the stage beyond the turn with the register bypassed
+(benches/lane.py, static_slave_line). It runs first under the trapezoidal rule with xmu at 0.4, which
+mixes backward Euler into every step, and it ran to its end at tt, ss and ff under ``signoff sim``
+(lane6.lane_setting 1). The cost of the damping was measured by hand on the lane decks that the bench
+wrote at tt and ss, transistors. Over the first 5 ns at tt, against the plain rule at a 1 ps largest
+step, the sampler clocks come 0.6 ps late under the plain rule at 2 ps and 1.0 ps early under the damped
+rule at 2 ps, while the data crossings at the sampler input differ by 0.15 ps or less under both. Over
+the whole lane, the damped rule moved the least sampling margin by -1.3 ps at tt and -1.9 ps at ss and
+took 20% and 13% less CPU than the plain rule at 2 ps. After a stop on a time step the bench tries the
+plain rule at 2 ps and then at 1.5 ps.
