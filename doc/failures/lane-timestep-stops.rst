@@ -10,50 +10,87 @@ and at 13.78 ns under gear, and ran only under the trapezoidal rule at 1.5 ps. T
 slowed the transmit timing run of lane15 at tt (gear) from under three minutes to more than 20 CPU
 minutes, so only the lane deck carries them (benches/lane.py, transmit_side).
 
-ngspice names the first node that fails its convergence test, and ck4 is the first node of the deck
-that no source holds. With the reference source moved ahead of the clock sources, the same stop named
-vref at the same moment. The name therefore says nothing about where the trouble lies. The stops did
-not move with the KLU solver or with itl4 at 50, but they come and go with any change to the deck or
-to the integration setting, and none was traced to a device. At the 6.52 ns stop the step had just
-been cut to 0.2 ps at a corner of a neighbour's PWL edge, and the enable complements inside the
-complement strobe driver (en0_b to en3_b) sat 0.14 to 0.21 V below ground.
+ngspice names the first node that fails its convergence test, and ck4 is the first node of the deck that
+no source holds. With the reference source moved ahead of the clock sources, the same stop named vref at
+the same moment. The name therefore says nothing about where the trouble lies. The stops did not move
+with the KLU solver, with itl4 at 50 or with the enable sources rising with the supplies, but they come
+and go with the trained code and with any change to the deck or to the integration setting, and none was
+traced to a device. At every stop that was examined (0.29, 0.51 and 6.52 ns) the falling-edge sampler of
+rx_bit was evaluating, after steps of 2 ps or, at 6.52 ns, after a corner of a neighbour's PWL edge. At
+6.52 ns the enable complements inside the complement strobe driver (en0_b to en3_b) also sat 0.14 to 0.21
+V below ground.
 
-.. list-table:: Lane decks at ff, code 257 (coarse setting 8), run by hand under ngspice on the deck that the bench wrote, transistors
+.. list-table:: Lane decks at ff, run by hand under ngspice on the deck that the bench wrote at code 257 with the code and the cut changed, transistors
    :header-rows: 1
 
-   * - Slave line in the deck
+   * - Code
+     - Slave line in the deck
      - Setting
      - Result
-   * - whole line and register
+   * - 257
+     - whole line and register
      - trap, 2 ps
      - stop at 6.52 ns
-   * - whole line and register
+   * - 257
+     - whole line and register
      - trap, 2 ps, xmu 0.4
      - ran to its end
-   * - cut after stage 9, register bypassed
+   * - 257
+     - cut after stage 9, register bypassed
      - trap, 2 ps
      - stop at 0.29 ns
-   * - as above, load low
+   * - 257
+     - as above, load low
      - trap, 2 ps
      - stop at 0.15 ns
-   * - cut after stage 10, register bypassed
-     - trap, 2 ps
-     - stop at 6.52 ns
-   * - as above, 20 fF on each enable pin
-     - trap, 2 ps
-     - stop at 0.29 ns
-   * - cut after stage 10, register bypassed
-     - trap, 2 ps, xmu 0.49, 0.47, 0.45
-     - stop at 6.52, 1.40 and 0.65 ns
-   * - cut after stage 10, register bypassed
-     - trap, 2 ps, xmu 0.4
-     - ran to 6.7 ns, where the run was set to end
-   * - cut after stage 9, register bypassed
+   * - 257
+     - cut after stage 9, register bypassed
      - gear, 2 ps
      - stop at 11.9 ns
-   * - cut after stage 9, register bypassed
+   * - 257
+     - cut after stage 9, register bypassed
      - trap, 2 ps, xmu 0.4
      - ran to its end
+   * - 257
+     - cut after stage 10, register bypassed
+     - trap, 2 ps
+     - stop at 6.52 ns
+   * - 257
+     - as above, 20 fF on each enable pin
+     - trap, 2 ps
+     - stop at 0.29 ns
+   * - 257
+     - cut after stage 10, register bypassed
+     - trap, 2 ps, xmu 0.49, 0.47, 0.45
+     - stop at 6.52, 1.40 and 0.65 ns
+   * - 257
+     - cut after stage 10, register bypassed
+     - trap, 2 ps, xmu 0.4
+     - ran to its end
+   * - 225
+     - cut after stage 8, register bypassed
+     - trap, 2 ps
+     - stop at 1.38 ns
+   * - 225
+     - cut after stage 8, register bypassed
+     - trap, 2 ps, xmu 0.4
+     - stop at 0.51 ns
+   * - 290
+     - cut after stage 10, register bypassed
+     - trap, 2 ps
+     - ran to 1.6 ns, where the run was set to end
+   * - 290
+     - cut after stage 10, register bypassed
+     - trap, 2 ps, xmu 0.4
+     - stop at 0.54 ns
+   * - 330
+     - cut after stage 11, register bypassed
+     - trap, 2 ps
+     - ran to 1.6 ns, where the run was set to end
+   * - 330
+     - cut after stage 11, register bypassed
+     - trap, 2 ps, xmu 0.4
+     - stop at 1.05 ns
 
 The lane's deck is now the line cut after the stage beyond the turn with the register bypassed
 (benches/lane.py, static_slave_line). It runs first under the trapezoidal rule with xmu at 0.4, which
@@ -63,5 +100,6 @@ wrote at tt and ss, transistors. Over the first 5 ns at tt, against the plain ru
 step, the sampler clocks come 0.6 ps late under the plain rule at 2 ps and 1.0 ps early under the damped
 rule at 2 ps, while the data crossings at the sampler input differ by 0.15 ps or less under both. Over
 the whole lane, the damped rule moved the least sampling margin by -1.3 ps at tt and -1.9 ps at ss and
-took 20% and 13% less CPU than the plain rule at 2 ps. After a stop on a time step the bench tries the
-plain rule at 2 ps and then at 1.5 ps.
+took 20% and 13% less CPU than the plain rule at 2 ps. Because the stops follow the code, a newly trained
+code may stop the first setting. The bench then tries the plain rule at 2 ps and then at 1.5 ps, and most
+stops came within the first 1.5 ns, where a retry costs under a minute.
