@@ -290,10 +290,10 @@ def model_clock_edges(timing, table, strobe, code, start, stop):
 
 
 # integration settings tried in turn when the lane stops on a time step
-# xmu below 0.5 mixes backward Euler into the trapezoidal rule. At 0.4 the lane ran to its end at the
-# codes trained at every corner, where the plain rule at 2 ps stopped at ff, and it puts the sampler
+# the plain trapezoidal rule at 2 ps comes first, because the code table is measured under it. xmu at
+# 0.4 mixes backward Euler into every step and runs past some of its stops, but puts the sampler
 # clocks about 1 ps early against the plain rule at 1 ps (0.6 ps late at 2 ps).
-LANE_SETTINGS = (("trap", 2e-12, "xmu=0.4"), ("trap", 2e-12, ""), ("trap", 1.5e-12, ""))
+LANE_SETTINGS = (("trap", 2e-12, ""), ("trap", 2e-12, "xmu=0.4"), ("trap", 1.5e-12, ""))
 
 
 def run_lane(deck, vectors, tstop, folder):

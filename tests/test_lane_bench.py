@@ -97,7 +97,7 @@ def test_lane_moves_to_the_next_setting_after_a_time_step_stop(monkeypatch, tmp_
     calls = fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 6.5e-09", "ok"])
     path, attempt = lane.run_lane(["* deck"], ["v(a)"], 1e-9, tmp_path)
     assert attempt == 2
-    assert ".options xmu=0.4" in calls[0] and "xmu" not in calls[1]
+    assert "xmu" not in calls[0] and ".options xmu=0.4" in calls[1]
     assert "method=trap" in calls[0] and "method=trap" in calls[1]
 
 

@@ -93,13 +93,14 @@ V below ground.
      - stop at 1.05 ns
 
 The lane's deck is now the line cut after the stage beyond the turn with the register bypassed
-(benches/lane.py, static_slave_line). It runs first under the trapezoidal rule with xmu at 0.4, which
-mixes backward Euler into every step, and it ran to its end at tt, ss and ff under ``signoff sim``
-(lane6.lane_setting 1). The cost of the damping was measured by hand on the lane decks that the bench
-wrote at tt and ss, transistors. Over the first 5 ns at tt, against the plain rule at a 1 ps largest
-step, the sampler clocks come 0.6 ps late under the plain rule at 2 ps and 1.0 ps early under the damped
-rule at 2 ps, while the data crossings at the sampler input differ by 0.15 ps or less under both. Over
-the whole lane, the damped rule moved the least sampling margin by -1.3 ps at tt and -1.9 ps at ss and
-took 20% and 13% less CPU than the plain rule at 2 ps. Because the stops follow the code, a newly trained
-code may stop the first setting. The bench then tries the plain rule at 2 ps and then at 1.5 ps, and most
-stops came within the first 1.5 ns, where a retry costs under a minute.
+(benches/lane.py, static_slave_line). The cost of damping the trapezoidal rule with xmu at 0.4, which
+mixes backward Euler into every step, was measured by hand on the lane decks that the bench wrote at tt
+and ss, transistors. Over the first 5 ns at tt, against the plain rule at a 1 ps largest step, the
+sampler clocks come 0.6 ps late under the plain rule at 2 ps and 1.0 ps early under the damped rule at
+2 ps, while the data crossings at the sampler input differ by 0.15 ps or less under both. Over the whole
+lane, the damped rule moved the least sampling margin by -1.3 ps at tt and -1.9 ps at ss, and it took 20%
+and 13% less CPU than the plain rule at 2 ps. The lane therefore runs first under the plain rule at 2 ps,
+as the code table is measured, then under the damped rule, then under the plain rule at 1.5 ps, and
+prints the setting that ran (lane6.lane_setting). Because the stops follow the code, any newly trained
+code may stop a setting, but most stops came within the first 1.5 ns, where a retry costs under a
+minute.
