@@ -311,12 +311,12 @@ the aperture is the spread plus 1 ps, and the sensitivity figure is the smallest
      - 153
      - 178
    * - Training: worst centre error
-     - 1.54 ps
-     - 3.14 ps
+     - 1.55 ps
+     - 3.11 ps
      - 0.97 ps
-     - 0.90 ps
-     - 1.90 ps
-     - 1.57 ps
+     - 0.87 ps
+     - 1.86 ps
+     - 1.63 ps
    * - Training: word clocks
      - 1879
      - 986
@@ -332,19 +332,19 @@ the aperture is the spread plus 1 ps, and the sensitivity figure is the smallest
      - 0
      - 0
    * - CPU of the bench
-     - 217 s
-     - 211 s
-     - 219 s
-     - 190 s
-     - 197 s
-     - 248 s
+     - 144 s
+     - 115 s
+     - 193 s
+     - 124 s
+     - 104 s
+     - 181 s
    * - CPU of the code table
-     - 100 s
-     - 110 s
-     - 89 s
-     - 103 s
-     - 122 s
-     - 92 s
+     - 31 s
+     - 26 s
+     - 43 s
+     - 26 s
+     - 22 s
+     - 34 s
 
 The peak-distortion eye should be no wider than any eye of a real pattern. At ss the model's eye is
 about 1.7 ps wider than lane6's PRBS7 eye on transistors, an error of superposing a single pulse through

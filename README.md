@@ -26,7 +26,7 @@ model closes the logic's loops and judges the margins.
 Results
 -------
 
-Every figure below comes from `signoff run signoff/slice.toml` in CI on a clean clone (CI script run on a clean clone of commit 07aeb73, whose benches and circuits this commit keeps).
+Every figure below comes from `signoff run signoff/slice.toml` in CI on a clean clone (CI script run on a clean clone of commit bc20092, whose benches and circuits this commit keeps).
 Transistor figures come from ngspice on the xschem schematics with estimated wire loads, model figures
 from the peak-distortion model on block simulations made in the same bench at the same corner, and logic
 figures from the RTL in Icarus. No layout exists.
@@ -35,26 +35,27 @@ figures from the RTL in Icarus. No layout exists.
 |---|---|---|---|---|---|---|
 | PRBS7 errors over 6 mm, both neighbours switching | 0 | 0 | 0 | 0 at every corner | lane6 | transistors |
 | PRBS7 bits compared | 144 | 144 | 144 | at least 127 | lane6 | transistors |
-| Eye width at the sampler input, 6 mm | 111.7 ps | 91.7 ps | 119.0 ps | at least 62.5 ps at ss | lane6 | transistors |
-| Eye height at the sampler input, 6 mm | 544 mV | 353 mV | 619 mV | at least 180 mV at ss | lane6 | transistors |
-| Least sampling margin, 6 mm | 55.6 ps | 44.2 ps | 56.8 ps | reported | lane6 | transistors |
-| Model against transistors on the sampling margin | 1.1% | 2.8% | 2.9% | at most 20% | lane6 | model and transistors |
-| Energy a bit without the master DLL's sixteenth | 0.197 pJ | 0.161 pJ | 0.240 pJ | under 1.2 pJ at tt with it (open) | lane6 | transistors |
-| CPU a lane bit | 4.97 s | 4.38 s | 11.37 s | reported | lane6 | CI host |
-| Overshoot at the 1.5 mm receiver pad | 2.9% | 0.4% | 5.5% | under 15% | lane15 | transistors |
+| Eye width at the sampler input, 6 mm | 111.7 ps | 91.7 ps | 118.9 ps | at least 62.5 ps at ss | lane6 | transistors |
+| Eye height at the sampler input, 6 mm | 544 mV | 353 mV | 607 mV | at least 180 mV at ss | lane6 | transistors |
+| Least sampling margin, 6 mm | 55.7 ps | 44.1 ps | 58.3 ps | reported | lane6 | transistors |
+| Model against transistors on the sampling margin | 1.2% | 3.0% | 5.1% | at most 20% | lane6 | model and transistors |
+| Energy a bit without the master DLL's sixteenth | 0.197 pJ | 0.160 pJ | 0.240 pJ | under 1.2 pJ at tt with it (open) | lane6 | transistors |
+| CPU a lane bit | 2.65 s | 2.49 s | 3.06 s | reported | lane6 | CI host |
+| Overshoot at the 1.5 mm receiver pad | 2.8% | 0.4% | 5.4% | under 15% | lane15 | transistors |
 | Errors / bits over 1.5 mm | 0 / 10^6 | 0 / 10^6 | 0 / 10^6 | 0 in at least 10^6 | model | model |
 | Timing margin after the budget, 6 mm | 0.625 UI | 0.459 UI | 0.673 UI | at least 0 | model | model |
 | Voltage margin after the budget, 6 mm | 342 mV | 149 mV | 424 mV | at least 0 | model | model |
 | Timing margin, every wire load doubled | 0.612 UI | 0.428 UI | 0.662 UI | at least 0 | model | model |
 | Voltage margin, every wire load doubled | 341 mV | 148 mV | 424 mV | at least 0 | model | model |
 | Timing margin with bus inversion off (stretch) | 0.625 UI | 0.459 UI | 0.673 UI | at least 0.35 (stretch) | model | model |
-| Training error, worst of 18 pins, skews within 40 ps | 1.54 ps | 3.14 ps | 0.97 ps | at most 6 ps | model | logic on the model |
+| Training error, worst of 18 pins, skews within 40 ps | 1.55 ps | 3.11 ps | 0.97 ps | at most 6 ps | model | logic on the model |
 | Training time, lock included | 1879 clocks | 986 clocks | 2018 clocks | at most 5,000 | model | logic on the model |
 | Delay line: largest fine step | 2.02 ps | 3.19 ps | 0.98 ps | at most 4 ps at ss | delay_line | transistors |
 | Delay line: reversals | 0 | 0 | 1 | 0 at every corner | delay_line | transistors |
-| Delay line: range above code 0 | 613 ps | 938 ps | 409 ps | at least 250 ps at ff | delay_line | transistors |
+| Delay line: range above code 0 | 614 ps | 939 ps | 409 ps | at least 250 ps at ff | delay_line | transistors |
 | Logic bench: failures / cases | 1 / 11 |  |  | 0 failures, at least 7 cases | logic | RTL in Icarus |
 | Logic bench: calibration failures reported | 2 |  |  | at least 1 | logic | RTL in Icarus |
+| Logic bench: failed DLL controller cases | 0 |  |  | 0 (own row) | logic | RTL in Icarus |
 | Reset test: unknown output bits | 0 |  |  | 0 | reset | RTL in Icarus |
 | Reset test: output bits checked | 1387 |  |  | at least 64 | reset | RTL in Icarus |
 | tx_ser8 reset cases in the wrong phase (of 5) | 0 | 0 | 0 | 0 (own row) | tx_reset | transistors |
@@ -65,21 +66,22 @@ the model is an estimate under the noise and jitter that doc/model.rst states. E
 the master code and the slave code that the logic found when it trained all 18 pins on the model at the
 same corner.
 
-CPU in that run, as scripts/bench_times.py prints it: 149.0 core-minutes for the benches (signoff run
-8,948 s of user time, 40.5 minutes of wall time on 8 cores), with build, RTL lint and unit tests under
-20 s. By bench: lane6 69.4 (tt 17.6, ss 15.8, ff 36.0, where the lane ran only at its third integration
-setting after two time-step stops), model 21.4 for six runs and 11.1 for its fault's three, delay_line
-21.4, lane15 14.5, tx_reset 6.0, logic 2.5 and 2.8 for its fault, reset under a second. That is over the
-120 core-minutes that the plan allots after this delivery, so the budget stands in signoff/pending. The
-transistor lane deck cost 5.0 CPU seconds a lane bit at tt (168 bits simulated, lane6.cpu_s_per_lane_bit). In that
-run lane6's cpu_s counted its simulators only. It now also counts its own process, which runs the model
-and the 10^6-bit near-route count, as the model bench's cpu_s already did, so later runs print more.
+CPU in that run, as scripts/bench_times.py prints it: 93.3 core-minutes for the benches (signoff run
+5,589 s of user time, 15.5 minutes of wall time on 8 cores), against the 120 that the plan allots after
+the logic and model. By bench: lane6 30.8 (tt 9.8, ss 9.0, ff 12.0, where the lane ran at its second
+integration setting after a time-step stop), model 14.4 for six runs and 7.0 for its fault's three,
+delay_line 14.1, lane15 4.6, tx_reset 3.9, reset under a second. The logic bench ran at three corners in
+that run, 8.8 core-minutes and 9.7 for its fault's three, because the DLL controller's new row named no
+corner. That row is judged at tt since, as the other logic rows are, so the bench and its fault run once
+each (3.0 and 2.9 core-minutes when run alone after it). The transistor lane deck cost 2.65 CPU seconds a
+lane bit at tt (168 bits simulated, lane6.cpu_s_per_lane_bit), on a slave line cut after the stage beyond
+the turn and with the register's latches left out, as the datasheet describes.
 
 Open items are listed in signoff/pending, which CI prints: the master DLL (pd_window, dll_master) with
 the slave bench, the energy row that needs it and the code-change run under a running strobe, the
-OpenROAD flow of the logic and its rows, the logic bench's drift case (out of reach in the logic after
-three attempts), one reversal of the delay line at ff, and the circuit and layout faults that come with
-those parts. The datasheet is doc/datasheet.rst, with the model in doc/model.rst, the logic in
+OpenROAD flow of the logic and its rows, the logic bench's drift case and one reversal of the delay line
+at ff (each out of reach after three attempts), and the circuit and layout faults that come with those
+parts. The datasheet is doc/datasheet.rst, with the model in doc/model.rst, the logic in
 doc/logic.rst and the delay line's sweeps in doc/delay_line_sweep.rst. The design review is
 doc/design_review.rst, and notes on design failures are in doc/failures/. Plots: the eye at tt
 (doc/plots/eye_6mm_tt.png) and the channel loss (doc/plots/channel_loss.png).
