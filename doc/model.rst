@@ -332,19 +332,19 @@ the aperture is the spread plus 1 ps, and the sensitivity figure is the smallest
      - 0
      - 0
    * - CPU of the bench
-     - 144 s
-     - 115 s
-     - 193 s
-     - 124 s
-     - 104 s
-     - 181 s
+     - 129 s
+     - 105 s
+     - 174 s
+     - 111 s
+     - 94 s
+     - 171 s
    * - CPU of the code table
      - 31 s
-     - 26 s
-     - 43 s
-     - 26 s
-     - 22 s
-     - 34 s
+     - 24 s
+     - 41 s
+     - 24 s
+     - 18 s
+     - 33 s
 
 The peak-distortion eye should be no wider than any eye of a real pattern. At ss the model's eye is
 about 1.7 ps wider than lane6's PRBS7 eye on transistors, an error of superposing a single pulse through

@@ -26,7 +26,7 @@ model closes the logic's loops and judges the margins.
 Results
 -------
 
-Every figure below comes from `signoff run signoff/slice.toml` in CI on a clean clone (CI script run on a clean clone of commit bc20092, whose benches and circuits this commit keeps).
+Every figure below comes from `signoff run signoff/slice.toml` in CI on a clean clone (CI script run on a clean clone of commit be36d70, whose benches and circuits this commit keeps).
 Transistor figures come from ngspice on the xschem schematics with estimated wire loads, model figures
 from the peak-distortion model on block simulations made in the same bench at the same corner, and logic
 figures from the RTL in Icarus. No layout exists.
@@ -40,7 +40,7 @@ figures from the RTL in Icarus. No layout exists.
 | Least sampling margin, 6 mm | 55.7 ps | 44.1 ps | 58.3 ps | reported | lane6 | transistors |
 | Model against transistors on the sampling margin | 1.2% | 3.0% | 5.1% | at most 20% | lane6 | model and transistors |
 | Energy a bit without the master DLL's sixteenth | 0.197 pJ | 0.160 pJ | 0.240 pJ | under 1.2 pJ at tt with it (open) | lane6 | transistors |
-| CPU a lane bit | 2.65 s | 2.49 s | 3.06 s | reported | lane6 | CI host |
+| CPU a lane bit | 2.66 s | 2.45 s | 3.17 s | reported | lane6 | CI host |
 | Overshoot at the 1.5 mm receiver pad | 2.8% | 0.4% | 5.4% | under 15% | lane15 | transistors |
 | Errors / bits over 1.5 mm | 0 / 10^6 | 0 / 10^6 | 0 / 10^6 | 0 in at least 10^6 | model | model |
 | Timing margin after the budget, 6 mm | 0.625 UI | 0.459 UI | 0.673 UI | at least 0 | model | model |
@@ -66,16 +66,15 @@ the model is an estimate under the noise and jitter that doc/model.rst states. E
 the master code and the slave code that the logic found when it trained all 18 pins on the model at the
 same corner.
 
-CPU in that run, as scripts/bench_times.py prints it: 93.3 core-minutes for the benches (signoff run
-5,589 s of user time, 15.5 minutes of wall time on 8 cores), against the 120 that the plan allots after
-the logic and model. By bench: lane6 30.8 (tt 9.8, ss 9.0, ff 12.0, where the lane ran at its second
-integration setting after a time-step stop), model 14.4 for six runs and 7.0 for its fault's three,
-delay_line 14.1, lane15 4.6, tx_reset 3.9, reset under a second. The logic bench ran at three corners in
-that run, 8.8 core-minutes and 9.7 for its fault's three, because the DLL controller's new row named no
-corner. That row is judged at tt since, as the other logic rows are, so the bench and its fault run once
-each (3.0 and 2.9 core-minutes when run alone after it). The transistor lane deck cost 2.65 CPU seconds a
-lane bit at tt (168 bits simulated, lane6.cpu_s_per_lane_bit), on a slave line cut after the stage beyond
-the turn and with the register's latches left out, as the datasheet describes.
+CPU in that run, as scripts/bench_times.py prints it: 78.8 core-minutes for the benches over 24 runs
+(signoff run 4,725 s of user time, 15.2 minutes of wall time on 8 cores), against the 120 that the plan
+allots after the logic and model. By bench: lane6 30.1 (tt 9.6, ss 8.6, ff 11.9, where the lane ran at
+its second integration setting after a time-step stop), model 13.1 for six runs and 7.0 for its fault's
+three, delay_line 14.3, lane15 3.8, tx_reset 4.3, logic 3.0 and 3.2 for its fault, reset under a
+second. Build, RTL lint and unit tests took under 20 s. The transistor lane deck cost 2.66 CPU seconds a
+lane bit at tt (168 bits simulated, lane6.cpu_s_per_lane_bit), on a slave line cut after the stage
+beyond the turn and with the register's latches left out, as the datasheet describes. delay_line stays
+over its allotment of 12 core-minutes (doc/delay_line_sweep.rst gives what remains).
 
 Open items are listed in signoff/pending, which CI prints: the master DLL (pd_window, dll_master) with
 the slave bench, the energy row that needs it and the code-change run under a running strobe, the
