@@ -11,8 +11,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches import spicerun  # noqa: E402
-from benches.lane import (UI, WORD, RESET_RELEASE, CLOCK_SOURCE_OHMS, ROUTES, SUPPLY_RAMP,  # noqa: E402
-                          clock_sources, control, crossings, enables, includes, pwl, supplies,
+from benches.lane import (UI, WORD, CLOCK_SOURCE_OHMS, FIRST_CK1_GUESS, ROUTES, SUPPLY_RAMP,  # noqa: E402
+                          ck1_after_reset, clock_sources, control, crossings, enables, includes, pwl, supplies,
                           transmit_side, word_change_times, word_sources)
 from measure import waveform  # noqa: E402
 
@@ -23,10 +23,6 @@ PULSE_SPAN = {"6mm": 8 * UI, "1p5mm": 5 * UI}
 # a pulse must fall to this share of its peak before the next one starts
 TAIL_LIMIT = 0.01
 
-# ck1 leaves reset 658 to 714 ps into the run at tt, ss and ff, so the words are timed from 690 ps and
-# the run checks the real edge against that guess
-FIRST_CK1_GUESS = 690e-12
-FIRST_CK1_TOLERANCE = 200e-12
 
 MISMATCH_SIGMA_ONE_FIN = 15e-3
 VREF_OHMS = 200
@@ -154,9 +150,7 @@ def far_route(corner, folder):
     data = waveform.read_wrdata(path / "far.txt")
     t = data["time"]
 
-    ck1 = [moment for moment in crossings(t, data["v(ck1)"], vdd / 2, rising=True) if moment > RESET_RELEASE]
-    if len(ck1) < 2 or abs(ck1[0] - FIRST_CK1_GUESS) > FIRST_CK1_TOLERANCE:
-        raise spicerun.SimulationError(f"ck1 left reset at {ck1[:1]}, not near {FIRST_CK1_GUESS:.3e} s")
+    ck1 = ck1_after_reset(t, data["v(ck1)"], vdd)
     rise_tx = [m for m in crossings(t, data["v(dq_tx)"], vdd / 2, rising=True) if m > ck1[0] + WORD / 2]
     rise_rx = [m for m in crossings(t, data["v(dq_rx)"], vdd / 2, rising=True) if rise_tx and m > rise_tx[0] - UI]
     if not rise_tx or not rise_rx:

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
-from benches import spicerun  # noqa: E402
+from benches import line_sweep, spicerun  # noqa: E402
 from scripts import line_code  # noqa: E402
 from measure import compare, energy, eye, overshoot, prbs, waveform, words  # noqa: E402
 
@@ -54,6 +54,11 @@ LANE_TAIL = 1.75 * WORD
 
 SUPPLIES = ("ser", "drv", "stb", "rxs", "rx")
 SUPPLY_RAMP = 50e-12
+
+# ck1 leaves reset 658 to 714 ps into the run at tt, ss and ff, so the words are timed from 690 ps and
+# the run checks the real edge against that guess
+FIRST_CK1_GUESS = 690e-12
+FIRST_CK1_TOLERANCE = 200e-12
 
 
 def cpu_seconds(own=False):
@@ -156,20 +161,8 @@ def static_slave_line(code):
     latches' gates on open and openb are kept as REGISTER_LOAD.
     """
     text = (ROOT / "spice" / "delay_line.sp").read_text()
-    last = min((code >> 5) + 1, line_code.STAGES - 1)
-    core = []
-    for row in subcircuit(text, "delay_core"):
-        stage = re.match(r"xstage(\d+)\s", row)
-        if stage and int(stage.group(1)) > last:
-            continue
-        if stage and int(stage.group(1)) == last and last < line_code.STAGES - 1:
-            nodes = row.split()
-            nodes[3] = "vdd"
-            row = " ".join(nodes)
-        core.append(row)
-    stages = sum(bool(re.match(r"xstage\d+\s", row)) for row in core)
-    if stages != last + 1:
-        raise ValueError(f"delay_core in spice/delay_line.sp gave {stages} stages for {last + 1}")
+    last = line_sweep.last_stage([code])
+    core = line_sweep.short_core(last).splitlines()
 
     line, wires, gates = [], {}, set()
     for row in subcircuit(text, "delay_line"):
@@ -220,6 +213,14 @@ def word_change_times(first_ck1, count):
     return [first_ck1 + (index - 0.5) * WORD for index in range(count)]
 
 
+def ck1_after_reset(t, ck1, vdd):
+    """Rising ck1 edges after reset, the first of them checked against FIRST_CK1_GUESS."""
+    edges = [moment for moment in crossings(t, ck1, vdd / 2, rising=True) if moment > RESET_RELEASE]
+    if len(edges) < 2 or abs(edges[0] - FIRST_CK1_GUESS) > FIRST_CK1_TOLERANCE:
+        raise spicerun.SimulationError(f"ck1 left reset at {edges[:1]}, not near {FIRST_CK1_GUESS:.3e} s")
+    return edges
+
+
 def transmit_side(route, vdd, neighbour_edges, strobe=True, enable_ohms=None):
     lines = [f"xser d0 d1 d2 d3 d4 d5 d6 d7 ck4 ck4b rstb ck1 ser_out vdd_ser 0 tx_ser8",
              f"xdrv ser_out den0 den1 den2 den3 dq_tx vdd_drv 0 tx_driver"]
@@ -239,27 +240,23 @@ def transmit_side(route, vdd, neighbour_edges, strobe=True, enable_ohms=None):
 
 # transmit timing: ck1 after reset and where each bit of the stream leaves the pad
 def transmit_timing(corner, folder, route):
-    """The words are placed on the ck1 that blocks.far_route expects, which leaves them at least 300 ps
-    clear of each capturing edge while ck1 stays within that run's tolerance."""
-    from benches import blocks
-
+    """The words are placed on FIRST_CK1_GUESS, which leaves them at least 300 ps clear of each capturing
+    edge while ck1 stays within its tolerance."""
     vdd = corner["vdd"]
-    guess = blocks.FIRST_CK1_GUESS
+    guess = FIRST_CK1_GUESS
     sent = [0x00, 0xFF]
     changes = word_change_times(guess, len(sent))
     deck = [f"* transmit timing over the {route} route"] + includes(corner, "tx_ser8", ROUTES[route]["channel"])
     deck += supplies(vdd) + clock_sources(vdd) + word_sources(sent, changes, vdd)
     deck += transmit_side(route, vdd, ([(0, 0)], [(0, 0)]), strobe=False)
     # the 0xFF word leaves the pad about 520 ps after its capturing edge at tt
-    tstop = guess + blocks.FIRST_CK1_TOLERANCE + WORD + 800e-12
+    tstop = guess + FIRST_CK1_TOLERANCE + WORD + 800e-12
     # no rx_bit here, and gear took seven times the CPU of trap at ff for the same edges within 0.4 ps
     deck += control(["v(ck1)", "v(dq_tx)", "v(dq_rx)"], tstop, 2e-12, "timing.txt", method="trap")
     path = spicerun.run("timing", "\n".join(deck) + "\n", folder)
     data = waveform.read_wrdata(path / "timing.txt")
     t = data["time"]
-    ck1 = [moment for moment in crossings(t, data["v(ck1)"], vdd / 2, rising=True) if moment > RESET_RELEASE]
-    if len(ck1) < 2 or abs(ck1[0] - guess) > blocks.FIRST_CK1_TOLERANCE:
-        raise spicerun.SimulationError(f"ck1 left reset at {ck1[:1]}, not near {guess:.3e} s")
+    ck1 = ck1_after_reset(t, data["v(ck1)"], vdd)
     first_ck1 = ck1[0]
     # the driver pulses while the supplies ramp and ck1 is held in reset, so earlier edges are ignored
     rise_tx = [m for m in crossings(t, data["v(dq_tx)"], vdd / 2, rising=True) if m > first_ck1 + WORD / 2]
