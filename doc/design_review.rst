@@ -112,7 +112,10 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - Arm the search after a steady late reading, then require late-to-early followed by
        early-to-late, and never accept lock at the opposite reference edge.
      - Logic bench, case opposite_edge (replica 6 ps longer and 6 ps shorter than the master's zero
-       code). The same cases on the transistor detector come with the slave bench and are pending.
+       code), judged with dll_dead_zone and calibration_unreachable in the project's row
+       dll_controller_cases. The planted fault tests/faults/logic_sweep_arms_on_any_reading.patch,
+       which arms the search on its first reading, fails that row in CI. The same cases on the
+       transistor detector come with the slave bench and are pending.
    * - R5
      - medium
      - Lock declared with the step still at 8 lets a later correction move the master by 8 codes and
@@ -164,7 +167,8 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - The CPU table is rebuilt with every bench's block simulations and fault reruns: 120 core-minutes
        after the logic and model, 170 after the master, 210 at the end.
      - CI prints each bench's CPU and wall time and their total in core-minutes
-       (scripts/bench_times.py). The total of the last run is in the README.
+       (scripts/bench_times.py). The clean-clone CI run of commit be36d70 took 78.8 core-minutes of
+       bench CPU against the 120 after the logic and model (README, Results).
 
 Noted since the plan: the untracked strobe path from the receiver pads to the rising sampler clock at
 code 0 measures 115 ps at tt, 164 ps at ss and 84 ps at ff (bench model, strobe-path run), against about
