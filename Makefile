@@ -59,3 +59,16 @@ $(addprefix sweep-,$(SWEEP_CORNERS)): sweep-%:
 	mkdir -p build/sweep
 	$(PYTHON) benches/delay_line.py --all $* > build/sweep/delay_line_$*.log 2>&1 || (tail -5 build/sweep/delay_line_$*.log; exit 1)
 	tail -20 build/sweep/delay_line_$*.log
+
+# every coarse boundary in use at 16 load phases, each corner, two corners at a time; results in build/code_change/
+CODE_CHANGE_CORNERS := ff tt ss
+
+.PHONY: code-change-all $(addprefix code-change-,$(CODE_CHANGE_CORNERS))
+
+code-change-all: all
+	$(MAKE) -j2 $(addprefix code-change-,$(CODE_CHANGE_CORNERS))
+
+$(addprefix code-change-,$(CODE_CHANGE_CORNERS)): code-change-%:
+	mkdir -p build/code_change
+	$(PYTHON) benches/code_change.py --all $* > build/code_change/code_change_$*.log 2>&1 || (tail -5 build/code_change/code_change_$*.log; exit 1)
+	tail -30 build/code_change/code_change_$*.log

@@ -129,7 +129,7 @@ def bench(corner, folder):
 
 
 # corners for the full sweep, which runs outside signoff
-def corner_files(name, folder):
+def corner_files(name, folder, cells=CELLS):
     limits = tomllib.loads((ROOT / "signoff" / "slice.limits.toml").read_text())
     corners = {corner["name"]: corner for corner in limits["corner"]}
     if name not in corners:
@@ -144,7 +144,7 @@ def corner_files(name, folder):
     header.write_text("\n".join(lines) + "\n")
     netlist = folder / "cells.spice"
     parts = []
-    for cell in CELLS:
+    for cell in cells:
         path = ROOT / "build" / "xschem" / f"{cell}.spice"
         if not path.exists():
             raise SystemExit(f"{path} is missing; run make first")
