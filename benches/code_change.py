@@ -381,6 +381,24 @@ def updates(data, steps, stage, vdd, tstop):
     return result
 
 
+def check(data, vdd, references, start, tstop, tolerance):
+    """clock_edges.bad_edges() of both sampler clocks against the runs without steps."""
+    return {clock: clock_edges.bad_edges(data["time"], data[f"v({clock})"], vdd, PERIOD,
+                                         [references[code][clock] for code in references], start, tstop - HALF,
+                                         tolerance)
+            for clock in CLOCKS}
+
+
+def summary(found):
+    return {
+        "bad_edges": sum(len(items) for items in found.values()),
+        "findings": {clock: [list(item) for item in items] for clock, items in found.items()},
+        "kinds": {kind: sum(item[1] == kind for items in found.values() for item in items) for kind in KINDS},
+        "largest_move_ps": max([size for items in found.values() for _, kind, size, _ in items if kind == "moved"],
+                               default=0.0) * 1e12,
+    }
+
+
 def boundary_run(corner, folder, boundary, timing, register, max_step, loads=PHASES, label=None):
     vdd = corner["vdd"]
     label = label or str(boundary)
@@ -390,22 +408,15 @@ def boundary_run(corner, folder, boundary, timing, register, max_step, loads=PHA
     tstop = steps[-1][0] + LOAD_WIDTH + HOLD + TAIL_PERIODS * PERIOD
     data = run_line(corner, folder, f"steps_{label}", boundary, boundary - 1, steps, tstop, max_step)
     tolerance = one_code(timing)
-    found = {}
-    for clock in CLOCKS:
-        found[clock] = clock_edges.bad_edges(data["time"], data[f"v({clock})"], vdd, PERIOD,
-                                             [references[code][clock] for code in references], base, tstop - HALF,
-                                             tolerance)
+    found = check(data, vdd, references, base, tstop, tolerance)
     stage = boundary // SEGMENT - 1
     moments = updates(data, steps, stage, vdd, tstop)
     crossed = sum(step["crossed"] for step in moments)
     inside = [step["inside"] for step in moments if step["inside"] is not None]
     return {
-        "boundary": boundary, "stage": stage, "loads": crossed, "bad_edges": sum(len(items) for items in found.values()),
-        "findings": {clock: [list(item) for item in items] for clock, items in found.items()},
+        "boundary": boundary, "stage": stage, "loads": crossed,
         "one_code_ps": tolerance * 1e12,
-        "kinds": {kind: sum(item[1] == kind for items in found.values() for item in items) for kind in KINDS},
-        "largest_move_ps": max([size for items in found.values() for _, kind, size, _ in items if kind == "moved"],
-                               default=0.0) * 1e12,
+        **summary(found),
         "updates": moments, "loads_with_edge_inside": len(inside),
         "inside_min_ps": min(inside) * 1e12 if inside else -1.0,
         "inside_max_ps": max(inside) * 1e12 if inside else -1.0,
@@ -486,22 +497,53 @@ def all_boundaries(name):
             "chosen_boundary": chosen}
 
 
+def recheck(name):
+    """Findings of an all-boundaries run worked out again from its waveforms, after a change of the
+    edge check."""
+    output = ROOT / "build" / "code_change" / f"code_change_{name}.json"
+    record = json.loads(output.read_text())
+    vdd = _corner_vdd(name)
+    base = strobe_edge(2 * SETTLE_PERIODS)
+    for boundary, result in record["boundaries"].items():
+        if "error" in result:
+            continue
+        steps = schedule(int(boundary), base)
+        tstop = steps[-1][0] + LOAD_WIDTH + HOLD + TAIL_PERIODS * PERIOD
+        data = waveform.read_wrdata(output.parent / name / f"steps_{boundary}" / f"steps_{boundary}.txt")
+        references = {int(code): value for code, value in result["references"].items()}
+        result.update(summary(check(data, vdd, references, base, tstop, result["one_code_ps"] * 1e-12)))
+        print(f"boundary {boundary}: {result['bad_edges']} bad edges {result['kinds']}, largest move "
+              f"{result['largest_move_ps']:.2f} ps", flush=True)
+    output.write_text(json.dumps(record, indent=1, default=float) + "\n")
+
+
+def _corner_vdd(name):
+    import tomllib
+
+    limits = tomllib.loads((ROOT / "signoff" / "slice.limits.toml").read_text())
+    return float({corner["name"]: corner for corner in limits["corner"]}[name]["vdd"])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--boundary", type=int, help="run this boundary instead of the chosen one")
     parser.add_argument("--all", metavar="CORNER", help="every boundary in use at one corner, outside signoff")
+    parser.add_argument("--recheck", metavar="CORNER", help="findings of an --all run again from its waveforms")
     arguments = parser.parse_args()
     started = time.time()
+    if arguments.recheck:
+        recheck(arguments.recheck)
+        return
     if arguments.all:
         figures = all_boundaries(arguments.all)
-        figures["cpu_seconds"] = cpu_seconds()
+        figures["cpu_seconds"] = cpu_seconds(own=True)
         figures["wall_seconds"] = time.time() - started
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return
     corner = spicerun.environment()
     figures = bench(corner, corner["dir"], arguments.boundary)
-    figures["cpu_seconds"] = cpu_seconds()
+    figures["cpu_seconds"] = cpu_seconds(own=True)
     figures["wall_seconds"] = time.time() - started
     # signoff prefixes each figure with the bench's name
     for name, value in figures.items():

@@ -99,7 +99,9 @@ def bad_edges(t, v, vdd, period, references, start, stop, tolerance):
     # one crossing of each direction in every period, near a reference edge
     claimed = set()
     for direction in ("rise", "fall"):
+        # each run without steps gives its own last edge, so the anchors are brought into one period
         anchors = [reference[direction] for reference in references]
+        anchors = [anchors[0]] + [anchor - period * round((anchor - anchors[0]) / period) for anchor in anchors[1:]]
         first = int(np.floor((start - min(anchors)) / period)) - 1
         last = int(np.ceil((stop - max(anchors)) / period)) + 1
         for index in range(first, last + 1):

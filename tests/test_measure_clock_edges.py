@@ -165,3 +165,12 @@ def test_missing_or_garbled_input_fails():
         clock_edges.bad_edges(t, v, VDD, PERIOD, good, START, 6000 * PS, 0.5 * PS)
     with pytest.raises(ValueError):
         clock_edges.bad_edges(t, v, VDD, PERIOD, good, START, STOP, 0.0)
+
+
+def test_references_whose_last_edges_lie_a_period_apart_agree():
+    t, v = clock(square(shift_from=2000 * PS, shift=0.3 * PS))
+    old, new = references()
+    later = dict(new, rise=new["rise"] + PERIOD)
+    earlier = dict(old, fall=old["fall"] - 2 * PERIOD)
+    assert clock_edges.bad_edges(t, v, VDD, PERIOD, [old, later], START, STOP, 0.5 * PS) == []
+    assert clock_edges.bad_edges(t, v, VDD, PERIOD, [earlier, new], START, STOP, 0.5 * PS) == []
