@@ -59,3 +59,22 @@ $(addprefix sweep-,$(SWEEP_CORNERS)): sweep-%:
 	mkdir -p build/sweep
 	$(PYTHON) benches/delay_line.py --all $* > build/sweep/delay_line_$*.log 2>&1 || (tail -5 build/sweep/delay_line_$*.log; exit 1)
 	tail -20 build/sweep/delay_line_$*.log
+
+# each block's shortest bench at the crossings of the specification's ranges that the locked corners leave
+# out: slow models cold, fast models hot at the low supply, and passives swung against the transistors
+CROSSED_BENCHES := tx_reset lane15 delay_line model
+CROSSING_slow_cold := --corner ss --at temp=-40
+CROSSING_fast_hot_low := --corner ff --at temp=125 --at vdd=0.665
+CROSSING_slow_passives_low := --corner ss --at res_scale=0.8 --at cap_scale=0.8
+CROSSING_fast_passives_high := --corner ff --at res_scale=1.2 --at cap_scale=1.2
+CROSSINGS := slow_cold fast_hot_low slow_passives_low fast_passives_high
+
+.PHONY: crossed $(addprefix crossed-,$(CROSSINGS))
+
+crossed: $(addprefix crossed-,$(CROSSINGS))
+
+$(addprefix crossed-,$(CROSSINGS)): crossed-%: all
+	mkdir -p build/crossed
+	signoff sim signoff/slice.toml $(CROSSED_BENCHES) -j 1 $(CROSSING_$*) --out build/crossed/$* \
+		> build/crossed/$*.log 2>&1 || (tail -20 build/crossed/$*.log; exit 1)
+	grep -E "^(row|[a-z_0-9]+ (ss|ff) )" build/crossed/$*.log
