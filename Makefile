@@ -59,3 +59,14 @@ $(addprefix sweep-,$(SWEEP_CORNERS)): sweep-%:
 	mkdir -p build/sweep
 	$(PYTHON) benches/delay_line.py --all $* > build/sweep/delay_line_$*.log 2>&1 || (tail -5 build/sweep/delay_line_$*.log; exit 1)
 	tail -20 build/sweep/delay_line_$*.log
+
+# pd_window and dll_master: mismatch seeds of the detector, and the master's reading around its lock code
+PD_SEEDS ?= 6
+
+.PHONY: pd-mismatch dll-master-check
+
+pd-mismatch: all
+	$(PYTHON) benches/pd_window.py --mismatch ff $(PD_SEEDS)
+
+dll-master-check: all
+	$(PYTHON) benches/dll_master.py tt

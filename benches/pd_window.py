@@ -39,6 +39,9 @@ HOLD_AROUND = 400e-12
 CK_DLL_PERIOD = 8 * PERIOD
 CK_DLL_TOLERANCE = 5e-12
 
+# mismatch runs, outside signoff
+MISMATCH_SEED = 4101
+
 CELLS = ["ck_buf", "ck_split", "dl_coarse_cell", "dl_interp", "dl_load_gate", "pd_window"]
 
 
@@ -95,6 +98,13 @@ def deck(corner, skews, max_step=MAX_STEP):
     return "\n".join(lines) + "\n"
 
 
+def _vectors(data, names):
+    missing = [name for name in ("time",) + names if name not in data]
+    if missing:
+        raise spicerun.SimulationError(f"no vector {', '.join(missing)} in the run's output")
+    return data["time"]
+
+
 def _rising(t, v, vdd):
     return np.array([moment for moment, direction in line_sweep._directed(t, v, vdd) if direction == "rise"])
 
@@ -116,7 +126,7 @@ def readings(data, vdd, first=WARMUP_PERIODS):
     The skew runs between the mid-rail crossings of the rising edges of ref and fb. up and down are the
     set-reset latches of the early and late samplers, read READ_AFTER each rising edge of ref.
     """
-    t = data["time"]
+    t = _vectors(data, ("v(ref)", "v(fb)", "v(xpd.dec_u)", "v(xpd.dec_d)"))
     ref = _rising(t, data["v(ref)"], vdd)
     fb = _rising(t, data["v(fb)"], vdd)
     if len(ref) <= first or not len(fb):
@@ -181,7 +191,7 @@ def window(rows):
 def output_errors(data, vdd):
     """Rising edges of ck_dll at which upw or dnw differs from the decision that its falling edge took,
     or moves within HOLD_AROUND of it, and ck_dll periods off by more than CK_DLL_TOLERANCE."""
-    t = data["time"]
+    t = _vectors(data, ("v(ck_dll)", "v(upw)", "v(dnw)", "v(xpd.dec_u)", "v(xpd.dec_d)"))
     rises = _rising(t, data["v(ck_dll)"], vdd)
     falls = _falling(t, data["v(ck_dll)"], vdd)
     checked = [moment for moment in rises if len(falls[falls < moment]) and moment + HOLD_AROUND <= t[-1]]
@@ -220,7 +230,43 @@ def dead_zone(corner, folder, name="pd_window", timing=None, max_step=MAX_STEP):
     }
 
 
+def mismatch(name, seeds, first_seed=MISMATCH_SEED):
+    """The dead zone at nominal and with a delvtrand draw on every device of pd_window for each seed,
+    at one corner outside signoff; results in build/pd_window/."""
+    from benches import blocks, delay_line
+
+    folder = ROOT / "build" / "pd_window" / name
+    delay_line.CELLS = CELLS
+    corner = delay_line.corner_files(name, folder)
+    timing = line_sweep.measure_timing(corner, folder, "timing")
+    nominal = corner["netlist"].read_text()
+    leaf = blocks.leaf_text(corner["netlist"], "pd_window")
+    rows = [("nominal", dead_zone(corner, folder, "nominal", timing))]
+    for seed in range(first_seed, first_seed + seeds):
+        text, _ = blocks.mismatch_copy(leaf, "pd_window", "pd_window", np.random.default_rng(seed))
+        netlist = folder / f"cells_{seed}.spice"
+        netlist.write_text(nominal.replace(leaf, text))
+        rows.append((seed, dead_zone(dict(corner, netlist=netlist), folder, f"seed_{seed}", timing)))
+    lines = [f"{'seed':>8} {'early ps':>9} {'late ps':>9} {'width ps':>9} {'codes':>6} {'centre ps':>9} {'both':>4}"]
+    for seed, zone in rows:
+        lines.append(f"{seed:>8} {zone['early_edge_ps']:9.3f} {zone['late_edge_ps']:9.3f} {zone['width_ps']:9.3f} "
+                     f"{zone['codes']:6.2f} {zone['offset_ps']:9.3f} {zone['both_asserted']:4d}")
+    shifts = np.array([[zone["early_edge_ps"], zone["late_edge_ps"]] for _, zone in rows[1:]]) - \
+        np.array([rows[0][1]["early_edge_ps"], rows[0][1]["late_edge_ps"]])
+    step = rows[0][1]["fine_step_ps"]
+    lines.append(f"edge shift under mismatch: rms {np.sqrt(np.mean(shifts ** 2)):.3f} ps "
+                 f"({np.sqrt(np.mean(shifts ** 2)) / step:.2f} codes), largest {np.abs(shifts).max():.3f} ps "
+                 f"({np.abs(shifts).max() / step:.2f} codes), fine step {step:.3f} ps")
+    (ROOT / "build" / "pd_window" / f"mismatch_{name}.txt").write_text("\n".join(lines) + "\n")
+    return "\n".join(lines)
+
+
 def main():
+    if len(sys.argv) > 1:
+        if len(sys.argv) != 4 or sys.argv[1] != "--mismatch":
+            sys.exit("usage: pd_window.py [--mismatch CORNER SEEDS]")
+        print(mismatch(sys.argv[2], int(sys.argv[3])))
+        return
     corner = spicerun.environment()
     started = time.time()
     zone = dead_zone(corner, corner["dir"])
