@@ -78,3 +78,14 @@ $(addprefix crossed-,$(CROSSINGS)): crossed-%: all
 	signoff sim signoff/slice.toml $(CROSSED_BENCHES) -j 1 $(CROSSING_$*) --out build/crossed/$* \
 		> build/crossed/$*.log 2>&1 || (tail -20 build/crossed/$*.log; exit 1)
 	grep -E "^(row|[a-z_0-9]+ (ss|ff) )" build/crossed/$*.log
+
+# pd_window and dll_master: mismatch seeds of the detector, and the master's reading around its lock code
+PD_SEEDS ?= 6
+
+.PHONY: pd-mismatch dll-master-check
+
+pd-mismatch: all
+	$(PYTHON) benches/pd_window.py --mismatch ff $(PD_SEEDS)
+
+dll-master-check: all
+	$(PYTHON) benches/dll_master.py tt
