@@ -12,13 +12,17 @@ if str(ROOT) not in sys.path:
 
 from benches import spicerun  # noqa: E402
 from benches.lane import (UI, WORD, CLOCK_SOURCE_OHMS, FIRST_CK1_GUESS, ROUTES, SUPPLY_RAMP,  # noqa: E402
-                          ck1_after_reset, clock_sources, control, crossings, enables, includes, pwl, supplies,
-                          transmit_side, word_change_times, word_sources)
+                          ck1_after_reset, clock_sources, control, crossings, enables, includes, pwl,
+                          run_settings, supplies, transmit_side, word_change_times, word_sources)
 from measure import waveform  # noqa: E402
 
 # pulse responses are kept on a 1 ps grid from one UI before the launch to the route's span after it,
 # and the next pulse is launched one UI after that
 STEP = 1e-12
+
+# gear first, as every short block deck; the trapezoidal rule only after a time-step stop, which the far
+# route met with passives 20% high on the fast transistors at doubled wires
+ROUTE_SETTINGS = (("gear", 2e-12, ""), ("trap", 2e-12, ""), ("trap", 1.5e-12, ""))
 PULSE_SPAN = {"6mm": 8 * UI, "1p5mm": 5 * UI}
 # a pulse must fall to this share of its peak before the next one starts
 TAIL_LIMIT = 0.01
@@ -145,8 +149,7 @@ def far_route(corner, folder):
     deck += _reference(vdd) + [line.replace(f"rx_{route}", "dq_rx") for line in _receiver_load(vdd, route)]
     tstop = latest + PULSE_SPAN[route] + 20e-12
     vectors = ["v(ck1)", "v(dq_tx)", "v(dq_rx)", "v(dqs_t_rx)", "v(dqs_c_rx)"]
-    deck += control(vectors, tstop, 2e-12, "far.txt")
-    path = spicerun.run("far", "\n".join(deck) + "\n", folder, minutes=20)
+    path, _ = run_settings("far", deck, vectors, tstop, folder, "far.txt", ROUTE_SETTINGS, 20)
     data = waveform.read_wrdata(path / "far.txt")
     t = data["time"]
 

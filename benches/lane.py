@@ -293,22 +293,26 @@ def model_clock_edges(timing, table, strobe, code, start, stop):
 LANE_SETTINGS = (("trap", 2e-12, ""), ("trap", 2e-12, "xmu=0.4"), ("trap", 1.5e-12, ""))
 
 
-def run_lane(deck, vectors, tstop, folder):
-    """Run the lane deck, moving to the next integration setting only when ngspice stops with a time step
-    too small. Such stops come and go with any change to the deck or the solver settings
-    (lane-timestep-stops.rst)."""
-    for attempt, (method, maxstep, options) in enumerate(LANE_SETTINGS, start=1):
+def run_settings(name, deck, vectors, tstop, folder, output, settings, minutes):
+    """Run a deck, moving to the next integration setting only when ngspice stops with a time step too
+    small. Such stops come and go with any change to the deck or the solver settings
+    (lane-timestep-stops.rst). Returns (run folder, number of the setting that ran)."""
+    for attempt, (method, maxstep, options) in enumerate(settings, start=1):
         text = deck + ([f".options {options}"] if options else [])
-        text += control(vectors, tstop, maxstep, "lane.txt", method=method)
+        text += control(vectors, tstop, maxstep, output, method=method)
         try:
-            return spicerun.run("lane6", "\n".join(text) + "\n", folder, minutes=85), attempt
+            return spicerun.run(name, "\n".join(text) + "\n", folder, minutes=minutes), attempt
         except spicerun.SimulationError:
-            log = Path(folder) / "lane6" / "lane6.log"
+            log = Path(folder) / name / f"{name}.log"
             stopped = log.exists() and "timestep too small" in log.read_text(errors="replace").lower()
-            if not stopped or attempt == len(LANE_SETTINGS):
+            if not stopped or attempt == len(settings):
                 raise
-            (Path(folder) / "lane6" / f"lane6_attempt{attempt}.log").write_text(log.read_text(errors="replace"))
-    raise spicerun.SimulationError("no lane setting was tried")
+            (Path(folder) / name / f"{name}_attempt{attempt}.log").write_text(log.read_text(errors="replace"))
+    raise spicerun.SimulationError(f"no setting was tried for {name}")
+
+
+def run_lane(deck, vectors, tstop, folder):
+    return run_settings("lane6", deck, vectors, tstop, folder, "lane.txt", LANE_SETTINGS, 85)
 
 
 def clock_error(predicted, measured):
@@ -320,7 +324,8 @@ def clock_error(predicted, measured):
 
 
 def lane6(corner, folder):
-    # the model bench builds its decks from this module's sources, so it is imported here
+    # the model bench and dll_master build their decks from this module's sources, so they are imported here
+    from benches import dll_master
     from benches import model as model_bench
 
     vdd = corner["vdd"]
@@ -404,6 +409,10 @@ def lane6(corner, folder):
     data_path = shares["ser"] + shares["drv"] + shares["rx"]
     strobe_share = (shares["stb"] + shares["rxs"]) / 16
 
+    # one master serves sixteen data bits, run at the master code that the logic locked on the model
+    master = dll_master.run(corner, folder, trained["master_code"], periods=1, name="lane6_master")
+    master_share = master["energy_j"] / (master["periods"] * dll_master.CK_DLL_PERIOD / UI) / 16
+
     figures = {
         "errors": errors, "bits": prbs_compared, "bits_all": compared,
         "eye_width_ps": width * 1e12, "eye_height_mv": height * 1e3,
@@ -416,6 +425,8 @@ def lane6(corner, folder):
         "data_minus_strobe_ps": timing["data_minus_strobe"] * 1e12, "flight_ps": timing["flight"] * 1e12,
         "ck1_period_ps": period * 1e12,
         "energy_without_master_pj_per_bit": (data_path + strobe_share) * 1e12,
+        "energy_pj_per_bit": (data_path + strobe_share + master_share) * 1e12,
+        "energy_master_pj_per_bit": master_share * 1e12,
         "lane_sim_wall_s": time.time() - started, "lane_sim_cpu_s": lane_cpu, "lane_setting": attempt,
         "cpu_s_per_lane_bit": lane_cpu / len(victim),
     }

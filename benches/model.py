@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
-from benches import blocks, spicerun  # noqa: E402
+from benches import blocks, pd_window, spicerun  # noqa: E402
 from benches.lane import UI, cpu_seconds  # noqa: E402
 from measure import prbs  # noqa: E402
 from model import ber, budget, line  # noqa: E402
@@ -50,21 +50,22 @@ def victim_skew(eye, timing):
     return (skew + UI / 2) % UI - UI / 2
 
 
-def run_training(table, untracked, eye_width, folder, first_skew, seed=TRAIN_SEED):
+def run_training(table, untracked, eye_width, folder, first_skew, detector, seed=TRAIN_SEED):
     """The logic's own training on the model, through the cocotb scenario runner. Pin 0 carries the
-    transistor lane's bit at its own skew, and the other pins skews drawn within 40 ps."""
+    transistor lane's bit at its own skew, and the other pins skews drawn within 40 ps. The detector's
+    window is pd_window's as simulated at the corner (pd_window.dead_zone)."""
     runner = ROOT / "tb" / "run_scenario.py"
     if not runner.exists():
         raise spicerun.SimulationError(f"{runner} is missing, so the logic cannot train on the model")
     rng = np.random.default_rng(seed)
     skews = rng.uniform(-TRAIN_SKEW, TRAIN_SKEW, TRAIN_PINS)
     skews[0] = first_skew
-    lock = line.lock_code(table, STROBE_PERIOD)
     table_ps = (table * 1e12).tolist()
     scenario = {
         "period_ps": STROBE_PERIOD * 1e12, "ui_ps": UI * 1e12,
         "master_table_ps": table_ps, "slave_table_ps": table_ps,
-        "replica_mismatch_ps": 0.0, "dead_zone_ps": 1.5 * float(table[lock] - table[lock - 1]) * 1e12,
+        # a window centred late by offset_ps reads as a replica that much longer
+        "replica_mismatch_ps": detector["offset_ps"], "dead_zone_ps": detector["width_ps"],
         "untracked_ps": untracked * 1e12, "u_codes": line.untracked_codes(table, untracked),
         "strobe_running": True,
         "pins": [{"skew_ps": float(skew), "eye_width_ps": eye_width * 1e12, "word_slip": 0, "dbi": index >= 16}
@@ -116,6 +117,7 @@ def run(corner, folder):
     far.update({side: crosstalk["6mm"][side] for side in ("neighbour_a", "neighbour_b")})
     near = crosstalk["1p5mm"]
     table, measured = block("table", code_table)
+    detector = block("detector", pd_window.dead_zone)
 
     # strobe path at the corner's supply and 15 mV either side
     untracked = strobe["rise"][1]
@@ -167,10 +169,12 @@ def run(corner, folder):
         "lock_code": lock, "untracked_codes": line.untracked_codes(table, untracked),
         "first_bit_tx_ps": far["first_bit_tx"] * 1e12, "flight_ps": far["flight"] * 1e12,
         "data_minus_strobe_ps": far["data_minus_strobe"] * 1e12,
+        "dead_zone_ps": detector["width_ps"], "dead_zone_codes": detector["codes"],
+        "dead_zone_offset_ps": detector["offset_ps"],
     })
 
     # training by the logic on the model
-    trained, training = run_training(table, untracked, eye.width, folder, victim_skew(eye, far))
+    trained, training = run_training(table, untracked, eye.width, folder, victim_skew(eye, far), detector)
     figures.update(trained)
 
     for name, seconds in costs.items():
