@@ -89,3 +89,14 @@ pd-mismatch: all
 
 dll-master-check: all
 	$(PYTHON) benches/dll_master.py tt
+
+# layout stand-in on transistors: the lane and the slave with every leaf net's wire load doubled
+WIRE2_BENCHES := lane6 slave
+
+.PHONY: wire2
+
+wire2: all
+	mkdir -p build
+	signoff sim signoff/slice.toml $(WIRE2_BENCHES) -j 2 --at wire_scale=2 --out build/wire2 \
+		> build/wire2.log 2>&1 || (tail -20 build/wire2.log; exit 1)
+	grep -E "^(row|[a-z_0-9]+ (tt|ss|ff) )" build/wire2.log
