@@ -29,8 +29,9 @@ the crossings of those pairs. Each block's shortest bench is run at four of them
 
 Benches run: tx_reset (tx_ser8), lane15 (driver, near route and sampler on transistors), delay_line (one
 line at every coarse step and three segments of fine steps) and model (every block run of the model, the
-margins at wire_scale 1 and 2, training on the model). The master DLL's benches (pd_window, slave,
-code_change) were built after these runs and were not run at the crossings.
+margins at wire_scale 1 and 2, training on the model), and later pd_window (the master DLL's detector)
+by ``make -k crossed CROSSED_BENCHES=pd_window`` on commit 679043a. The slave and code_change benches were
+not run at the crossings.
 
 Results
 -------
@@ -97,6 +98,11 @@ Schematic (transistors) for lane15, tx_reset and delay_line, model for the margi
      - 1.76 ps (1.11 ps)
      - 1.59 ps (1.83 ps)
      - 1.47 ps (1.91 ps)
+   * - pd_window dead zone, fine codes (ps)
+     - 1.51 (1.25)
+     - 2.24 (1.19)
+     - 2.26 (1.71)
+     - 1.71 (0.82)
 
 What failed
 -----------
