@@ -72,3 +72,44 @@ $(addprefix code-change-,$(CODE_CHANGE_CORNERS)): code-change-%:
 	mkdir -p build/code_change
 	$(PYTHON) benches/code_change.py --all $* > build/code_change/code_change_$*.log 2>&1 || (tail -5 build/code_change/code_change_$*.log; exit 1)
 	tail -30 build/code_change/code_change_$*.log
+
+# each block's shortest bench at the crossings of the specification's ranges that the locked corners leave
+# out: slow models cold, fast models hot at the low supply, and passives swung against the transistors
+CROSSED_BENCHES := tx_reset lane15 delay_line model
+CROSSING_slow_cold := --corner ss --at temp=-40
+CROSSING_fast_hot_low := --corner ff --at temp=125 --at vdd=0.665
+CROSSING_slow_passives_low := --corner ss --at res_scale=0.8 --at cap_scale=0.8
+CROSSING_fast_passives_high := --corner ff --at res_scale=1.2 --at cap_scale=1.2
+CROSSINGS := slow_cold fast_hot_low slow_passives_low fast_passives_high
+
+.PHONY: crossed $(addprefix crossed-,$(CROSSINGS))
+
+crossed: $(addprefix crossed-,$(CROSSINGS))
+
+$(addprefix crossed-,$(CROSSINGS)): crossed-%: all
+	mkdir -p build/crossed
+	signoff sim signoff/slice.toml $(CROSSED_BENCHES) -j 1 $(CROSSING_$*) --out build/crossed/$* \
+		> build/crossed/$*.log 2>&1 || (tail -20 build/crossed/$*.log; exit 1)
+	grep -E "^(row|[a-z_0-9]+ (ss|ff) )" build/crossed/$*.log
+
+# pd_window and dll_master: mismatch seeds of the detector, and the master's reading around its lock code
+PD_SEEDS ?= 6
+
+.PHONY: pd-mismatch dll-master-check
+
+pd-mismatch: all
+	$(PYTHON) benches/pd_window.py --mismatch ff $(PD_SEEDS)
+
+dll-master-check: all
+	$(PYTHON) benches/dll_master.py tt
+
+# layout stand-in on transistors: the lane and the slave with every leaf net's wire load doubled
+WIRE2_BENCHES := lane6 slave
+
+.PHONY: wire2
+
+wire2: all
+	mkdir -p build
+	signoff sim signoff/slice.toml $(WIRE2_BENCHES) -j 2 --at wire_scale=2 --out build/wire2 \
+		> build/wire2.log 2>&1 || (tail -20 build/wire2.log; exit 1)
+	grep -E "^(row|[a-z_0-9]+ (tt|ss|ff) )" build/wire2.log
