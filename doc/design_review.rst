@@ -42,9 +42,12 @@ built yet, the row names the part that will bring it, and the part stands in sig
        edge, read a transient code or lose an edge, which slips the deserialiser by two bits.
      - Each line registers its controls on a clock taken from its own output, the fine code is a
        thermometer so one step moves one wire, and offsets change one code an update.
-     - The delay line is built with a latch register opened by its own output while load is high, and
-       with the thermometer fine code. The transistor run that steps codes under a running strobe
-       comes with the logic and is pending.
+     - Bench code_change at every corner: rx_bit's slave line with its register and the sampler clock
+       path, 16 loads across one coarse boundary in use at 16 phases of the running strobe, edges
+       checked against runs without steps (row code_change_bad_edges). Every load crossed and no edge
+       was lost or doubled, but each boundary step moved an edge by about a coarse step (48, 108 and
+       35 findings at tt, ss and ff, pulses down to 68% at ss). The row stands in signoff/pending
+       (Failures, a coarse boundary step gives an edge in flight a mixed code).
    * - DR4
      - medium
      - A trained offset that held the one-UI move and the untracked path in fixed codes drifted
@@ -87,9 +90,14 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - A control register clocked from the line's output switches a fixed time after an output edge,
        while edges pass the turnaround stage of coarse step n about 19n ps (ss) after entering, so some
        coarse boundary in the range in use switches with an edge inside its stage.
-     - Time each coarse control from the edge passing its own stage. Not built yet.
-     - A transistor run stepping a running slave across every coarse boundary in use, counting edges.
-       Pending with the code-change test.
+     - Time each coarse control from the edge passing its own stage. Not built: the code-change run
+       showed that the fault is a mixed code rather than a stage switching under its edge, which that
+       change does not remove. The register that gives the coarse control and the fine code to the
+       same strobe edge is not built.
+     - Bench code_change (one boundary a corner in CI) and ``make code-change-all`` (every coarse
+       boundary in use at 16 phases, 19, 12 and 8 boundaries at ff, tt and ss): every boundary fails
+       at every corner, none loses or doubles an edge (Code change under a running strobe). Pending
+       as review_R1.
    * - R2
      - high
      - A self-synchronising PRBS checker passes at any bit slip, so pins can train to zero errors
@@ -140,6 +148,8 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - The code that reaches a line moves by at most one code an update, whatever its target does.
        k and the offset are swapped in one update that keeps their sum.
      - Logic bench, case retrain_failure, with every line checked for one code an update throughout.
+       On transistors a single one-code step across a coarse boundary still moves an edge by a coarse
+       step (bench code_change, see DR3).
    * - DR11
      - medium
      - The untracked strobe path (165 ps at ss) is longer than one UI, so with k of 0 or 1 the offset
