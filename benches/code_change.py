@@ -55,9 +55,11 @@ TAIL_PERIODS = 2
 LOCK_DELAY = 250e-12
 
 # timing run: code 128 on a line of six stages, as in the delay-line sweep, with one load up a fine
-# code and one back down to time the register
+# code and one back down to time the register. The register takes a load up to a strobe period after
+# it rises, at the first output edge after a whole low phase under load, so the run ends a period after
+# the second load ends (at ss and -40 C six periods stopped before it was taken).
 TIMING_CODE = 4 * SEGMENT
-TIMING_PERIODS = 6
+TIMING_PERIODS = 7
 
 # the run without steps holds each code this many periods after the settling
 REFERENCE_PERIODS = 3
