@@ -7,6 +7,7 @@ import os
 import re
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -34,6 +35,8 @@ WORKERS = 3
 # controller start for every lock of the bench
 START_STEP = 4
 STEADY_CYCLES = 16
+# a lock this far from one period in the code table is on the wrong edge, whatever mismatch does
+LOCK_TOLERANCE = 40e-12
 CYCLE_LIMIT = 200
 FULL_CYCLE_LIMIT = 600
 
@@ -49,6 +52,17 @@ LOGIC_LOAD = "1f"
 
 # a decision level must sit this far from mid-rail
 LEVEL_MARGIN = 0.25
+# Detector runs. The decision is read from pd_window's set-reset latches (dec_u, dec_d), which its
+# output flip-flops pass to upw and dnw unchanged at the next falling edge of ck_dll. Reading them there
+# needs no known phase of the divider, which the power-up ripple of ref clocks in any state. Every node
+# starts at 0 V with the supply up, and the ripple dies out in about the delay of the cut line, so the
+# first strobe edge comes late enough that reference edge 1 and feedback edge 1 are clean, and the
+# decision is taken at reference edge 2.
+DECISION_FIRST_EDGE = 150e-12
+DECIDING_EDGE = 2
+LATCHES = ("dec_u", "dec_d")
+LATCH_READ = 5e-12
+DECISION_STOP = DECISION_FIRST_EDGE + SOURCE_EDGE + DECIDING_EDGE * PERIOD + 0.3e-9
 
 # slave runs: edges of the strobe, of which the last rising and falling ones are measured
 SLAVE_EDGES = 6
@@ -154,6 +168,9 @@ class Flattened:
         self.cells = {}
 
     def shift(self, path):
+        # a device missing from a seed's draws would run nominal unnoticed
+        if self.draws and path not in self.draws:
+            raise ValueError(f"no mismatch draw for {path}")
         total = self.draws.get(path, 0.0)
         for prefix, value in self.shifts.items():
             if path.startswith(prefix + "."):
@@ -259,6 +276,7 @@ def strobe(vdd, name="strobe", node="dqs"):
 
 
 def transient(vectors, tstop, max_step, output):
+    # every run starts from 0 V on all nodes, because the latches have no unique operating point
     return [
         ".options method=trap",
         ".control",
@@ -275,17 +293,16 @@ def transient(vectors, tstop, max_step, output):
 
 # slave
 
-def slave_deck(corner, code, draws, max_step, library, leaves):
-    """The slave line at `code` and at code 0, each a copy of the same devices with the same draws."""
+def line_deck(corner, flat, lines_run, max_step, library, title):
+    """Delay lines at static codes, each fed by its own strobe buffer and loaded as in rx_bit.
+    lines_run is a list of (label, code, path), the path naming the devices whose draws a line takes."""
     vdd = corner["vdd"]
-    flat = Flattened(library, leaves, draws)
-    lines = [f"* slave line at code {code} and at code 0", f".include {corner['header']}",
-             f".include {corner['netlist']}", ".include cells.sp",
+    lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}", ".include cells.sp",
              f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})", "vload load 0 0"]
     ports = library["delay_line"][0]
-    for label, setting in (("q", code), ("z", 0)):
-        cell = flat.add("slave", "delay_line", {port: level for port, level in
-                                                 zip(ports, _line_levels(ports, setting))})
+    vectors = []
+    for label, setting, path in lines_run:
+        cell = flat.add(path, "delay_line", dict(zip(ports, _line_levels(ports, setting))))
         controls = line_code.controls(setting)
         nodes = [f"in_{label}", f"out_{label}"] + [("vdd" if controls[port] else "0") for port in ports[2:-3]]
         nodes += ["load", "vdd", "0"]
@@ -293,10 +310,22 @@ def slave_deck(corner, code, draws, max_step, library, leaves):
         lines += [f"xline_{label} {' '.join(nodes)} {cell}",
                   f"xsplit_{label} out_{label} ck_{label} ckb_{label} vdd 0 ck_split",
                   f"cck_{label} ck_{label} 0 {LOAD_CAP}", f"cckb_{label} ckb_{label} 0 {LOAD_CAP}"]
+        vectors += [f"v(in_{label})", f"v(out_{label})"]
     tstop = FIRST_EDGE + (SLAVE_EDGES - 1) * HALF + SOURCE_EDGE + SLAVE_SPAN
-    vectors = ["v(in_q)", "v(out_q)", "v(in_z)", "v(out_z)"]
-    lines += transient(vectors, tstop, max_step, "slave.txt")
-    return "\n".join(lines) + "\n", "\n".join(flat.text) + "\n"
+    lines += transient(vectors, tstop, max_step, "lines.txt")
+    return "\n".join(lines) + "\n"
+
+
+def run_lines(corner, folder, name, flat, lines_run, max_step, library, title):
+    """{label: {"rise": s, "fall": s}} of each line of line_deck()."""
+    deck = line_deck(corner, flat, lines_run, max_step, library, title)
+    place = Path(folder) / name
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "cells.sp").write_text("\n".join(flat.text) + "\n")
+    path = spicerun.run(name, deck, folder, minutes=20)
+    data = waveform.read_wrdata(path / "lines.txt")
+    return {label: line_delays(data["time"], data[f"v(in_{label})"], data[f"v(out_{label})"], corner["vdd"])
+            for label, _, _ in lines_run}
 
 
 def _line_levels(ports, code):
@@ -356,17 +385,126 @@ def worst_error(runs):
 
 
 def run_slave(corner, folder, name, code, draws, max_step, library, leaves):
-    deck, cells = slave_deck(corner, code, draws, max_step, library, leaves)
-    place = Path(folder) / name
-    place.mkdir(parents=True, exist_ok=True)
-    (place / "cells.sp").write_text(cells)
-    path = spicerun.run(name, deck, folder, minutes=20)
-    data = waveform.read_wrdata(path / "slave.txt")
-    vdd = corner["vdd"]
-    quarter = line_delays(data["time"], data["v(in_q)"], data["v(out_q)"], vdd)
-    zero = line_delays(data["time"], data["v(in_z)"], data["v(out_z)"], vdd)
-    return slave_delay(quarter, zero)
+    """Slave delay above code 0: the line at `code` and at code 0, two copies of the same devices."""
+    flat = Flattened(library, leaves, draws)
+    delays = run_lines(corner, folder, name, flat, [("q", code, "slave"), ("z", 0, "slave")], max_step, library,
+                       f"slave line at code {code} and at code 0")
+    return slave_delay(delays["q"], delays["z"])
 
+
+
+
+# master
+
+def master_levels(ports, code):
+    """{port: level} of dll_master's ports with the master's controls at `code`."""
+    controls = line_code.controls(code)
+    return {port: controls[port] if port in controls else _level(port, {}) for port in ports}
+
+
+def detector_nets(body):
+    """(ref, fb) nets of the pd_window instance in dll_master's body."""
+    found = [instance(line) for line in body if instance(line) and instance(line)[2] == "pd_window"]
+    if len(found) != 1:
+        raise ValueError(f"dll_master holds {len(found)} pd_window instances, not one")
+    return found[0][1][0], found[0][1][1]
+
+
+def decision_deck(corner, code, flat, max_step, library):
+    vdd = corner["vdd"]
+    ports, body = library["dll_master"]
+    cell = flat.add("master", "dll_master", master_levels(ports, code))
+    ref, fb = detector_nets(body)
+    detector = [line for line in body if instance(line) and instance(line)[2] == "pd_window"][0].split()[0]
+    controls = line_code.controls(code)
+    nodes = []
+    for port in ports:
+        if port in controls:
+            nodes.append(f"c_{port}")
+        elif port == "vss":
+            nodes.append("0")
+        else:
+            nodes.append(port)
+    lines = [f"* dll_master at code {code}", f".include {corner['header']}", f".include {corner['netlist']}",
+             ".include cells.sp", f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})",
+             f"vstrobe strobe 0 pulse(0 {vdd} {DECISION_FIRST_EDGE:.4e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} "
+             f"{HALF - SOURCE_EDGE:.4e} {PERIOD:.4e})",
+             f"rstrobe strobe strobe_in {SOURCE_OHMS}", "xdrive strobe_in dqs vdd 0 ck_buf"]
+    lines += [f"vc_{port} c_{port} 0 pwl(0 0 {SUPPLY_RAMP:.4e} {level * vdd})" for port, level in controls.items()]
+    lines += [f"xdll {' '.join(nodes)} {cell}"]
+    lines += [f"c{net} {net} 0 {LOGIC_LOAD}" for net in ("upw", "dnw", "ck_dll")]
+    vectors = ["v(dqs)", f"v(xdll.{ref})", f"v(xdll.{fb})"] + [f"v(xdll.{detector}.{net})" for net in LATCHES]
+    lines += transient(vectors, DECISION_STOP, max_step, "decision.txt")
+    return "\n".join(lines) + "\n", vectors
+
+
+def crossings_of(t, v, vdd, way, after=None):
+    moments = [moment for moment, direction in line_sweep._directed(t, v, vdd) if direction == way]
+    return [moment for moment in moments if after is None or moment > after]
+
+
+def decision_from(t, dqs, ref, fb, early, late, vdd, edge=DECIDING_EDGE):
+    """Decision and feedback phase from one detector run.
+
+    Reference edge n is the first rising edge of ref after rising strobe edge n. The decision is what
+    the set-reset latches hold just before reference edge `edge` falls, and the phase is the rising
+    feedback edge nearest that reference edge less the reference edge, so one period plus the phase is
+    the master delay above the replica wherever it lies within half a period of one period.
+    """
+    strobes = crossings_of(t, dqs, vdd, "rise")
+    if len(strobes) <= edge:
+        raise spicerun.SimulationError(f"{len(strobes)} rising strobe edges for {edge + 1}")
+    ups = crossings_of(t, ref, vdd, "rise")
+    references = []
+    for moment in strobes[:edge + 1]:
+        later = [rise for rise in ups if rise > moment]
+        if not later or later[0] - moment > HALF:
+            raise spicerun.SimulationError(f"no reference edge within half a period of the strobe edge at "
+                                           f"{moment * 1e12:.1f} ps")
+        references.append(later[0])
+    deciding = references[edge]
+    downs = crossings_of(t, ref, vdd, "fall", deciding)
+    if not downs:
+        raise spicerun.SimulationError("the deciding reference edge does not fall inside the run")
+    feedbacks = crossings_of(t, fb, vdd, "rise")
+    if not feedbacks:
+        raise spicerun.SimulationError("no rising feedback edge")
+    nearest = min(feedbacks, key=lambda moment: abs(moment - deciding))
+    moment = downs[0] - LATCH_READ
+    levels = []
+    for name, wave in (("early", early), ("late", late)):
+        value = float(np.interp(moment, t, wave))
+        if LEVEL_MARGIN * vdd < value < (1 - LEVEL_MARGIN) * vdd:
+            raise spicerun.SimulationError(f"{name} latch at {value * 1e3:.0f} mV")
+        levels.append(int(value > vdd / 2))
+    if levels == [1, 1]:
+        raise spicerun.SimulationError("both latches read set")
+    phase = nearest - deciding
+    return {"upw": levels[0], "dnw": levels[1], "phase": float(phase), "master_delay": float(PERIOD + phase),
+            "compared": float(deciding)}
+
+
+class MasterRuns:
+    """Transistor runs of dll_master at static codes for one seed (or nominal)."""
+
+    def __init__(self, context):
+        self.corner = context["corner"]
+        self.folder = Path(context["folder"])
+        self.max_step = context["max_step"]
+        self.shifts = context.get("shifts", {})
+        self.library, self.leaves = load_library(self.corner)
+        self.draws = seed_draws(context["seed"], self.library)
+
+    def decide(self, code):
+        flat = Flattened(self.library, self.leaves, self.draws, self.shifts)
+        deck, vectors = decision_deck(self.corner, code, flat, self.max_step, self.library)
+        name = f"code{code}"
+        place = self.folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "cells.sp").write_text("\n".join(flat.text) + "\n")
+        path = spicerun.run(name, deck, self.folder, minutes=20)
+        data = waveform.read_wrdata(path / "decision.txt")
+        return decision_from(data["time"], *(data[vector] for vector in vectors), self.corner["vdd"])
 
 
 # decisions
@@ -465,22 +603,260 @@ def run_lock(build, folder, name, context, start, cycle_limit):
     return json.loads(result.read_text())
 
 
-def lock_verdict(result):
-    """The locked code, or LockError for a run that did not lock and hold."""
+def lock_verdict(result, table=None):
+    """The locked code, or LockError for a run that did not lock and hold, or that locked where the
+    code table puts the master more than LOCK_TOLERANCE from one period above code 0 (half a period
+    is the opposite reference edge)."""
     if result["outcome"] != "locked":
         raise LockError(f"no lock: {result['outcome']} after {len(result['cycles'])} cycles at code {result['code']}")
     cycles = result["cycles"]
     if len(cycles) < STEADY_CYCLES or any(cycle["next"] != result["code"] or not cycle["locked"]
                                           for cycle in cycles[-STEADY_CYCLES:]):
         raise LockError("the code moved after lock")
+    if table is not None and abs(table[result["code"]] - LOCK_DELAY) > LOCK_TOLERANCE:
+        raise LockError(f"locked at code {result['code']}, {table[result['code']] * 1e12:.1f} ps above code 0 in "
+                        f"the code table")
     return result["code"]
 
 
-def main():
+
+# corner
+
+def lock_code(table, delay=LOCK_DELAY):
+    """Code whose delay above code 0 in the table is nearest `delay`."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (line_code.CODES,) or not np.all(np.isfinite(table)):
+        raise ValueError("the code table must hold a finite delay for every code")
+    return int(np.argmin(np.abs(table - delay)))
+
+
+def time_step(table):
+    """Largest time step of the corner, a share of its coarse step as line_sweep takes it."""
+    coarse = float(table[2 * line_sweep.SEGMENT] - table[line_sweep.SEGMENT])
+    step = np.floor(coarse * line_sweep.STEP_SHARE / 0.1e-12 + 1e-9) * 0.1e-12
+    return float(min(max(step, line_sweep.MAX_STEP), line_sweep.LARGEST_STEP))
+
+
+def plain(corner):
+    return {key: str(value) if isinstance(value, Path) else value for key, value in corner.items()}
+
+
+# one lock and its slave
+
+def lock_and_slave(corner, folder, build, label, seed, start, table_code, max_step, table, shifts=None,
+                   cycle_limit=CYCLE_LIMIT):
+    """Lock the master from `start` with the decisions of this seed's detector, then run its slave."""
+    place = Path(folder) / label
+    place.mkdir(parents=True, exist_ok=True)
+    context = {"kind": "transistor", "corner": plain(corner), "folder": str(place), "seed": seed,
+               "shifts": shifts or {}, "max_step": max_step, "cache": str(place / "decisions.json")}
+    record = {"label": label, "seed": seed, "start_code": table_code}
+    before = cpu_seconds()
+    try:
+        result = run_lock(build, place, "controller", context, start, cycle_limit)
+        record["cycles"] = len(result["cycles"])
+        record["decision_runs"] = len(json.loads((place / "decisions.json").read_text()))
+        record["master"] = lock_verdict(result, table)
+    except LockError as error:
+        record["failure"] = str(error)
+        record["cpu_s"] = cpu_seconds() - before
+        return record
+    decisions = json.loads((place / "decisions.json").read_text())
+    record["master_delay"] = decisions[str(record["master"])]["master_delay"]
+    record["slave_code"] = int(round(record["master"] / 4))
+    library, leaves = load_library(corner)
+    draws = seed_draws(seed, library)
+    record["slave"] = run_slave(corner, place, "slave", record["slave_code"], draws, max_step, library, leaves)
+    record["cpu_s"] = cpu_seconds() - before
+    return record
+
+
+def bench(corner, folder, seeds=SEEDS):
+    folder = Path(folder)
+    started = time.time()
+    table, _ = line_sweep.code_table(corner, folder)
+    start_code = lock_code(table)
+    max_step = time_step(table)
+    build = folder / "controller"
+    build_controller(build)
+
+    jobs = [("nominal", None)] + [(f"seed{seed}", seed) for seed in seeds]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        records = list(pool.map(lambda job: lock_and_slave(corner, folder, build, job[0], job[1],
+                                                           lock_start(start_code), start_code, max_step, table),
+                                jobs))
+    (folder / "slave.json").write_text(json.dumps(records, indent=1) + "\n")
+    return summary(records, start_code, max_step, started)
+
+
+def summary(records, start_code, max_step, started, nominal_label="nominal"):
+    failed = [record for record in records if "failure" in record]
+    for record in records:
+        if "failure" in record:
+            print(f"{record['label']}: lock failed: {record['failure']}", file=sys.stderr)
+        else:
+            print(f"{record['label']}: master {record['master']} after {record['cycles']} cycles and "
+                  f"{record['decision_runs']} detector runs, slave {record['slave_code']} at "
+                  f"{record['slave']['rise'] * 1e12:.2f} ps rising, {record['slave']['fall'] * 1e12:.2f} ps falling",
+                  file=sys.stderr)
+    locked = {record["label"]: record["slave"] for record in records if "failure" not in record}
+    nominal = next((record for record in records if record["label"] == nominal_label), None)
+    figures = {"locks_failed": len(failed), "lock_code_start": start_code, "time_step_ps": max_step * 1e12,
+               "seeds": sum(1 for record in records if record["seed"] is not None and "failure" not in record)}
+    if locked:
+        worst, label = worst_error(locked)
+        figures["error_ps"] = worst * 1e12
+        figures["worst_seed"] = next(record["seed"] or 0 for record in records if record["label"] == label)
+    if nominal and "failure" not in nominal:
+        figures["nominal_error_ps"] = worst_error({"nominal": nominal["slave"]})[0] * 1e12
+        figures["lock_code_nominal"] = nominal["master"]
+        figures["master_delay_ps"] = nominal["master_delay"] * 1e12
+    figures["decision_runs"] = sum(record.get("decision_runs", 0) for record in records)
+    figures["lock_cycles_max"] = max(record.get("cycles", 0) for record in records)
+    figures["wall_s"] = time.time() - started
+    figures["cpu_seconds"] = cpu_seconds(own=True)
+    return figures, failed
+
+
+
+
+# recorded runs outside signoff: the full sequence from reset, the replica offset cases, many seeds
+
+CELLS = ["ck_buf", "ck_split", "dl_coarse_cell", "dl_interp", "dl_load_gate", "dl_latch", "pd_window"]
+# the replica's zero-code delay is moved by this much either way, through a threshold shift on all of
+# its devices that a calibration run sets
+REPLICA_OFFSET = 6e-12
+CALIBRATION_SHIFT = 20e-3
+
+
+def corner_files(name, folder):
+    from benches.delay_line import MODELS
+
+    limits = tomllib.loads((ROOT / "signoff" / "slice.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    if name not in corners:
+        raise SystemExit(f"unknown corner {name}; the corners are {', '.join(corners)}")
+    corner = corners[name]
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    lines = [f"* {name}", f".include {pdk / 'asap7' / 'models' / 'ngspice' / MODELS[corner['process']]}",
+             ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    header.write_text("\n".join(lines) + "\n")
+    netlist = folder / "cells.spice"
+    parts = []
+    for cell in CELLS:
+        path = ROOT / "build" / "xschem" / f"{cell}.spice"
+        if not path.exists():
+            raise SystemExit(f"{path} is missing; run make first")
+        parts.append(path.read_text())
+    netlist.write_text("".join(parts))
+    return {"header": header, "netlist": netlist, "dir": folder, "vdd": float(corner["vdd"]), "corner": name}
+
+
+def replica_path(library):
+    """Path of the zero-code replica in the master's draws: dll_master's delay line whose controls
+    reach none of dll_master's ports."""
+    ports, body = library["dll_master"]
+    controls = set(line_code.controls(0))
+    line_ports = library["delay_line"][0]
+    found = []
+    for line in body:
+        item = instance(line)
+        if item and item[2] == "delay_line":
+            wired = {node for port, node in zip(line_ports, item[1]) if port in controls}
+            if not wired & (set(ports) - {"vdd", "vss"}):
+                found.append(item[0])
+    if len(found) != 1:
+        raise ValueError(f"dll_master holds {len(found)} delay lines with fixed controls, not one")
+    return f"master.{found[0]}"
+
+
+def replica_shifts(corner, folder, library, leaves, max_step):
+    """Threshold shifts on the replica that make its zero-code delay REPLICA_OFFSET longer and shorter,
+    from one calibration run, and the offsets that a second run measures with them."""
+    flat = Flattened(library, leaves, {}, {"low": -CALIBRATION_SHIFT, "high": CALIBRATION_SHIFT})
+    delays = run_lines(corner, folder, "replica_calibration", flat,
+                       [("n", 0, "nominal"), ("l", 0, "low"), ("h", 0, "high")], max_step, library,
+                       "zero-code line with its thresholds shifted")
+    slope = (delays["h"]["rise"] - delays["l"]["rise"]) / (2 * CALIBRATION_SHIFT)
+    if not slope < 0:
+        raise spicerun.SimulationError("a lower threshold did not shorten the zero-code delay")
+    shifts = {"longer": REPLICA_OFFSET / slope, "shorter": -REPLICA_OFFSET / slope}
+    flat = Flattened(library, leaves, {}, {"longer": shifts["longer"], "shorter": shifts["shorter"]})
+    check = run_lines(corner, folder, "replica_check", flat,
+                      [("n", 0, "nominal"), ("l", 0, "longer"), ("s", 0, "shorter")], max_step, library,
+                      "zero-code line with the replica's shifts")
+    offsets = {"longer": check["l"]["rise"] - check["n"]["rise"], "shorter": check["s"]["rise"] - check["n"]["rise"]}
+    return shifts, offsets
+
+
+def full(name, part, seeds):
+    folder = ROOT / "build" / "slave_full" / name
+    corner = corner_files(name, folder)
+    started = time.time()
+    table, _ = line_sweep.code_table(corner, folder)
+    start_code = lock_code(table)
+    max_step = time_step(table)
+    build = folder / "controller"
+    build_controller(build)
+    library, leaves = load_library(corner)
+
+    extra = {}
+    if part == "sequence":
+        jobs = [("sequence", None, None, {})]
+    elif part == "r4":
+        shifts, offsets = replica_shifts(corner, folder, library, leaves, max_step)
+        replica = replica_path(library)
+        extra = {f"replica_{way}_ps": offsets[way] * 1e12 for way in offsets}
+        extra.update({f"replica_{way}_shift_mv": shifts[way] * 1e3 for way in shifts})
+        jobs = [(f"replica_{way}", None, None, {replica: shifts[way]}) for way in ("longer", "shorter")]
+    else:
+        jobs = [(f"seed{seed}", seed, lock_start(start_code), {}) for seed in seeds]
+
+    def one(job):
+        label, seed, start, shifts = job
+        limit = CYCLE_LIMIT if start else FULL_CYCLE_LIMIT
+        return lock_and_slave(corner, folder / part, build, label, seed, start, start_code, max_step, table,
+                              shifts, limit)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        records = list(pool.map(one, jobs))
+    figures, failed = summary(records, start_code, max_step, started, nominal_label=None)
+    figures.update(extra)
+    record = {"corner": name, "part": part, "figures": figures, "runs": records}
+    (ROOT / "build" / "slave_full" / f"{name}_{part}.json").write_text(json.dumps(record, indent=1) + "\n")
+    return report(figures, failed)
+
+
+def report(figures, failed):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if failed:
+        print(f"slave bench: {len(failed)} lock(s) failed, so the slave rows cannot pass", file=sys.stderr)
+        return 1
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full", metavar="CORNER", help="a recorded run at CORNER, outside signoff")
+    parser.add_argument("--part", choices=("sequence", "r4", "seeds"), default="sequence")
+    parser.add_argument("--seeds", default="1-100", help="first-last seed of --part seeds")
+    arguments = parser.parse_args(argv)
+    if arguments.full:
+        first, last = (int(value) for value in arguments.seeds.split("-"))
+        try:
+            return full(arguments.full, arguments.part, range(first, last + 1))
+        except (spicerun.SimulationError, LockError, ValueError) as error:
+            sys.exit(f"slave bench: {error}")
     corner = spicerun.environment()
-    (corner["dir"] / "env.json").write_text(json.dumps({k: v for k, v in os.environ.items() if k.startswith("SIGNOFF")}, indent=1))
-    print("seeds = 0")
-    return 1
+    try:
+        figures, failed = bench(corner, corner["dir"])
+    except (spicerun.SimulationError, LockError, ValueError) as error:
+        sys.exit(f"slave bench: {error}")
+    return report(figures, failed)
 
 
 if __name__ == "__main__":
