@@ -59,3 +59,27 @@ $(addprefix sweep-,$(SWEEP_CORNERS)): sweep-%:
 	mkdir -p build/sweep
 	$(PYTHON) benches/delay_line.py --all $* > build/sweep/delay_line_$*.log 2>&1 || (tail -5 build/sweep/delay_line_$*.log; exit 1)
 	tail -20 build/sweep/delay_line_$*.log
+
+# slave: the DLL from reset at each corner, the replica 6 ps longer and shorter, 100 seeds from the lock
+# code, and the bench's own locks at doubled wire loads; results in build/slave_full/
+SLAVE_CORNERS := tt ss ff
+SLAVE_PARTS := sequence r4 seeds
+
+.PHONY: slave-full slave-wire2 $(foreach part,$(SLAVE_PARTS),$(addprefix slave-$(part)-,$(SLAVE_CORNERS)))
+
+slave-full: all
+	$(MAKE) -k $(foreach part,$(SLAVE_PARTS),$(addprefix slave-$(part)-,$(SLAVE_CORNERS)))
+
+$(foreach part,$(SLAVE_PARTS),$(addprefix slave-$(part)-,$(SLAVE_CORNERS))): slave-%:
+	mkdir -p build/slave_full
+	$(PYTHON) benches/slave.py --full $(lastword $(subst -, ,$*)) --part $(firstword $(subst -, ,$*)) \
+		> build/slave_full/$*.log 2>&1 || (tail -20 build/slave_full/$*.log; exit 1)
+	tail -20 build/slave_full/$*.log
+
+slave-wire2: all
+	mkdir -p build/slave_full
+	for corner in $(SLAVE_CORNERS); do \
+		$(PYTHON) benches/slave.py --full $$corner --part bench --wire-scale 2 \
+			> build/slave_full/wire2-$$corner.log 2>&1 || status=1; \
+		tail -20 build/slave_full/wire2-$$corner.log; \
+	done; exit $${status:-0}

@@ -53,7 +53,8 @@ LOGIC_LOAD = "1f"
 # a decision level must sit this far from mid-rail
 LEVEL_MARGIN = 0.25
 # Detector runs. The decision is read from pd_window's set-reset latches (dec_u, dec_d), which its
-# output flip-flops pass to upw and dnw unchanged at the next falling edge of ck_dll. Reading them there
+# output flip-flops pass to upw and dnw unchanged at the next falling edge of ck_dll. Both set is
+# passed on as it is, and the controller reads it as in the window. Reading them there
 # needs no known phase of the divider, which the power-up ripple of ref clocks in any state. Every node
 # starts at 0 V with the supply up, and the ripple dies out in about the delay of the cut line, so the
 # first strobe edge comes late enough that reference edge 1 and feedback edge 1 are clean, and the
@@ -335,21 +336,25 @@ def _line_levels(ports, code):
 
 def line_delays(t, v_in, v_out, vdd, edges=SLAVE_EDGES):
     """{"rise": s, "fall": s}: delay of the last rising and the last falling edge among the first
-    `edges` input edges, each to the first output crossing after it, which must go the same way."""
+    `edges` input edges.
+
+    Output crossings before the first input edge are the power-up ripple and are left out. After that
+    the n-th output crossing belongs to the n-th input crossing, as a delay may exceed half a period,
+    and each pair must go the same way.
+    """
     inputs = line_sweep._directed(t, v_in, vdd)[:edges]
-    outputs = line_sweep._directed(t, v_out, vdd)
     if len(inputs) < edges:
         raise spicerun.SimulationError(f"{len(inputs)} input edges for {edges}")
+    outputs = [crossing for crossing in line_sweep._directed(t, v_out, vdd) if crossing[0] > inputs[0][0]]
+    if len(outputs) < edges:
+        raise spicerun.SimulationError(f"{len(outputs)} output edges for {edges} input edges")
     result = {}
-    for direction in ("rise", "fall"):
-        entered = [moment for moment, way in inputs if way == direction]
-        if not entered:
-            raise spicerun.SimulationError(f"no {direction} input edge")
-        start = entered[-1]
-        later = [(moment, way) for moment, way in outputs if moment > start]
-        if not later or later[0][1] != direction:
-            raise spicerun.SimulationError(f"no {direction} output edge after the last {direction} input edge")
-        result[direction] = later[0][0] - start
+    for (entered, way_in), (left, way_out) in zip(inputs, outputs):
+        if way_in != way_out:
+            raise spicerun.SimulationError(f"a {way_in} input edge at {entered * 1e12:.1f} ps came out as a {way_out}")
+        result[way_in] = left - entered
+    if set(result) != {"rise", "fall"}:
+        raise spicerun.SimulationError("the input edges are all of one direction")
     return result
 
 
@@ -423,6 +428,8 @@ def decision_deck(corner, code, flat, max_step, library):
             nodes.append(f"c_{port}")
         elif port == "vss":
             nodes.append("0")
+        elif port == "load":
+            nodes.append("vdd")
         else:
             nodes.append(port)
     lines = [f"* dll_master at code {code}", f".include {corner['header']}", f".include {corner['netlist']}",
@@ -477,8 +484,6 @@ def decision_from(t, dqs, ref, fb, early, late, vdd, edge=DECIDING_EDGE):
         if LEVEL_MARGIN * vdd < value < (1 - LEVEL_MARGIN) * vdd:
             raise spicerun.SimulationError(f"{name} latch at {value * 1e3:.0f} mV")
         levels.append(int(value > vdd / 2))
-    if levels == [1, 1]:
-        raise spicerun.SimulationError("both latches read set")
     phase = nearest - deciding
     return {"upw": levels[0], "dnw": levels[1], "phase": float(phase), "master_delay": float(PERIOD + phase),
             "compared": float(deciding)}
@@ -729,7 +734,7 @@ REPLICA_OFFSET = 6e-12
 CALIBRATION_SHIFT = 20e-3
 
 
-def corner_files(name, folder):
+def corner_files(name, folder, wire_scale=None):
     from benches.delay_line import MODELS
 
     limits = tomllib.loads((ROOT / "signoff" / "slice.limits.toml").read_text())
@@ -742,7 +747,10 @@ def corner_files(name, folder):
     header = folder / "header.spice"
     lines = [f"* {name}", f".include {pdk / 'asap7' / 'models' / 'ngspice' / MODELS[corner['process']]}",
              ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    params = dict(corner.get("params", {}))
+    if wire_scale is not None:
+        params["wire_scale"] = wire_scale
+    lines += [f".param {key}={value}" for key, value in params.items()]
     header.write_text("\n".join(lines) + "\n")
     netlist = folder / "cells.spice"
     parts = []
@@ -792,9 +800,10 @@ def replica_shifts(corner, folder, library, leaves, max_step):
     return shifts, offsets
 
 
-def full(name, part, seeds):
-    folder = ROOT / "build" / "slave_full" / name
-    corner = corner_files(name, folder)
+def full(name, part, seeds, wire_scale=None):
+    label = name if wire_scale is None else f"{name}_wire{wire_scale:g}"
+    folder = ROOT / "build" / "slave_full" / label
+    corner = corner_files(name, folder, wire_scale)
     started = time.time()
     table, _ = line_sweep.code_table(corner, folder)
     start_code = lock_code(table)
@@ -806,6 +815,9 @@ def full(name, part, seeds):
     extra = {}
     if part == "sequence":
         jobs = [("sequence", None, None, {})]
+    elif part == "bench":
+        jobs = [("nominal", None, lock_start(start_code), {})]
+        jobs += [(f"seed{seed}", seed, lock_start(start_code), {}) for seed in SEEDS]
     elif part == "r4":
         shifts, offsets = replica_shifts(corner, folder, library, leaves, max_step)
         replica = replica_path(library)
@@ -823,10 +835,11 @@ def full(name, part, seeds):
 
     with ThreadPoolExecutor(WORKERS) as pool:
         records = list(pool.map(one, jobs))
-    figures, failed = summary(records, start_code, max_step, started, nominal_label=None)
+    figures, failed = summary(records, start_code, max_step, started,
+                              nominal_label="nominal" if part == "bench" else None)
     figures.update(extra)
-    record = {"corner": name, "part": part, "figures": figures, "runs": records}
-    (ROOT / "build" / "slave_full" / f"{name}_{part}.json").write_text(json.dumps(record, indent=1) + "\n")
+    record = {"corner": name, "part": part, "wire_scale": wire_scale, "figures": figures, "runs": records}
+    (ROOT / "build" / "slave_full" / f"{label}_{part}.json").write_text(json.dumps(record, indent=1) + "\n")
     return report(figures, failed)
 
 
@@ -842,13 +855,16 @@ def report(figures, failed):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--full", metavar="CORNER", help="a recorded run at CORNER, outside signoff")
-    parser.add_argument("--part", choices=("sequence", "r4", "seeds"), default="sequence")
+    parser.add_argument("--part", choices=("sequence", "r4", "seeds", "bench"), default="sequence",
+                        help="the full sequence from reset, the replica offsets from reset, seeds from the lock "
+                             "code, or the bench's own locks")
     parser.add_argument("--seeds", default="1-100", help="first-last seed of --part seeds")
+    parser.add_argument("--wire-scale", type=float, help="wire_scale in place of the corner's")
     arguments = parser.parse_args(argv)
     if arguments.full:
         first, last = (int(value) for value in arguments.seeds.split("-"))
         try:
-            return full(arguments.full, arguments.part, range(first, last + 1))
+            return full(arguments.full, arguments.part, range(first, last + 1), arguments.wire_scale)
         except (spicerun.SimulationError, LockError, ValueError) as error:
             sys.exit(f"slave bench: {error}")
     corner = spicerun.environment()

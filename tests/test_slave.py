@@ -183,3 +183,87 @@ def test_controller_locks_from_the_lock_code_and_holds(tmp_path):
     result = slave.run_lock(tmp_path / "build", tmp_path, "short", context, slave.lock_start(424), 60)
     with pytest.raises(slave.LockError):
         slave.lock_verdict(result)
+
+
+def detector_waves(phase, early_level, late_level, stop=0.95e-9, step=1e-12):
+    """Strobe, ref 60 ps behind it, fb one period and `phase` behind ref, and latch levels that hold
+    from the first reference edge on."""
+    first = [slave.DECISION_FIRST_EDGE + slave.SOURCE_EDGE / 2 + index * slave.HALF for index in range(8)]
+    t, dqs, ref = square(first, 60e-12, step=step, stop=stop)
+    _, _, fb = square(first, 60e-12 + slave.PERIOD + phase, step=step, stop=stop)
+    early = np.where(t > first[0] + 80e-12, early_level * VDD, 0.0)
+    late = np.where(t > first[0] + 80e-12, late_level * VDD, 0.0)
+    return t, dqs, ref, fb, early, late
+
+
+def test_decision_reads_the_latches_and_the_phase():
+    for phase in (1.7e-12, -2.4e-12):
+        t, dqs, ref, fb, early, late = detector_waves(phase, 0, 1)
+        entry = slave.decision_from(t, dqs, ref, fb, early, late, VDD)
+        assert (entry["upw"], entry["dnw"]) == (0, 1)
+        assert entry["phase"] == pytest.approx(phase, abs=1e-15)
+        assert entry["master_delay"] == pytest.approx(slave.PERIOD + phase, abs=1e-15)
+        # reference edge 2, the third after the first strobe edge
+        assert entry["compared"] == pytest.approx(slave.DECISION_FIRST_EDGE + slave.SOURCE_EDGE / 2
+                                                  + 2 * slave.PERIOD + 60e-12, abs=1e-15)
+    t, dqs, ref, fb, early, late = detector_waves(0.0, 1, 0)
+    assert slave.decision_from(t, dqs, ref, fb, early, late, VDD)["upw"] == 1
+    t, dqs, ref, fb, early, late = detector_waves(0.0, 0, 0)
+    entry = slave.decision_from(t, dqs, ref, fb, early, late, VDD)
+    assert (entry["upw"], entry["dnw"]) == (0, 0)
+
+
+def test_decision_fails_on_missing_or_garbled_waves():
+    t, dqs, ref, fb, early, late = detector_waves(1e-12, 0, 1)
+    with pytest.raises(spicerun.SimulationError):
+        slave.decision_from(t, dqs, np.zeros_like(t), fb, early, late, VDD)
+    with pytest.raises(spicerun.SimulationError):
+        slave.decision_from(t, dqs, ref, np.zeros_like(t), early, late, VDD)
+    with pytest.raises(spicerun.SimulationError):
+        slave.decision_from(t, dqs, ref, fb, early, np.full_like(t, VDD / 2), VDD)
+    # a run that stops before the deciding reference edge falls
+    short = t < 0.8e-9
+    with pytest.raises(spicerun.SimulationError):
+        slave.decision_from(t[short], dqs[short], ref[short], fb[short], early[short], late[short], VDD)
+
+
+def test_lock_verdict_refuses_the_opposite_edge():
+    table = np.arange(1024) * 0.6e-12
+    cycles = [{"code": 208, "next": 208, "locked": 1}] * slave.STEADY_CYCLES
+    result = {"outcome": "locked", "code": 208, "cycles": cycles}
+    assert slave.lock_verdict(result) == 208
+    with pytest.raises(slave.LockError):
+        slave.lock_verdict(result, table)
+    result = {"outcome": "locked", "code": 417, "cycles": [dict(cycle, code=417, next=417) for cycle in cycles]}
+    assert slave.lock_verdict(result, table) == 417
+    result["cycles"][-1] = dict(result["cycles"][-1], next=416)
+    with pytest.raises(slave.LockError):
+        slave.lock_verdict(result, table)
+
+
+def test_lock_code_and_time_step_from_the_table():
+    table = np.arange(1024) * 0.6e-12
+    assert slave.lock_code(table) == 417
+    assert slave.lock_code(table * 1.5) == 278
+    # 19.2 ps a coarse step, a tenth and a half of it rounded down to 0.1 ps
+    assert slave.time_step(table) == pytest.approx(1.8e-12, abs=1e-18)
+    with pytest.raises(ValueError):
+        slave.lock_code(table[:500])
+    bad = table.copy()
+    bad[3] = np.nan
+    with pytest.raises(ValueError):
+        slave.lock_code(bad)
+
+
+def test_line_delay_longer_than_half_a_period():
+    t, v_in, v_out = square(EDGES, 161e-12)
+    delays = slave.line_delays(t, v_in, v_out, VDD)
+    assert delays["rise"] == pytest.approx(161e-12, abs=1e-15)
+    assert delays["fall"] == pytest.approx(161e-12, abs=1e-15)
+
+
+def test_line_delay_leaves_out_the_power_up_ripple():
+    t, v_in, v_out = square(EDGES, 90e-12)
+    rippled = np.where((t > 40e-12) & (t < 70e-12), VDD, v_out)
+    delays = slave.line_delays(t, v_in, rippled, VDD)
+    assert delays["rise"] == pytest.approx(90e-12, abs=1e-15)
