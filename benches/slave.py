@@ -653,6 +653,8 @@ def lock_and_slave(corner, folder, build, label, seed, start, table_code, max_st
     """Lock the master from `start` with the decisions of this seed's detector, then run its slave."""
     place = Path(folder) / label
     place.mkdir(parents=True, exist_ok=True)
+    # decisions of an earlier run in the same folder are never reused
+    (place / "decisions.json").unlink(missing_ok=True)
     context = {"kind": "transistor", "corner": plain(corner), "folder": str(place), "seed": seed,
                "shifts": shifts or {}, "max_step": max_step, "cache": str(place / "decisions.json")}
     record = {"label": label, "seed": seed, "start_code": table_code}
@@ -668,7 +670,8 @@ def lock_and_slave(corner, folder, build, label, seed, start, table_code, max_st
         return record
     decisions = json.loads((place / "decisions.json").read_text())
     record["master_delay"] = decisions[str(record["master"])]["master_delay"]
-    record["slave_code"] = int(round(record["master"] / 4))
+    # as code_dec rounds, half up
+    record["slave_code"] = (record["master"] + 2) // 4
     library, leaves = load_library(corner)
     draws = seed_draws(seed, library)
     record["slave"] = run_slave(corner, place, "slave", record["slave_code"], draws, max_step, library, leaves)
