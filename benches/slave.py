@@ -803,7 +803,7 @@ def replica_shifts(corner, folder, library, leaves, max_step):
     return shifts, offsets
 
 
-def full(name, part, seeds, wire_scale=None):
+def full(name, part, seeds, wire_scale=None, workers=WORKERS):
     label = name if wire_scale is None else f"{name}_wire{wire_scale:g}"
     folder = ROOT / "build" / "slave_full" / label
     corner = corner_files(name, folder, wire_scale)
@@ -836,13 +836,14 @@ def full(name, part, seeds, wire_scale=None):
         return lock_and_slave(corner, folder / part, build, label, seed, start, start_code, max_step, table,
                               shifts, limit)
 
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         records = list(pool.map(one, jobs))
     figures, failed = summary(records, start_code, max_step, started,
                               nominal_label="nominal" if part == "bench" else None)
     figures.update(extra)
     record = {"corner": name, "part": part, "wire_scale": wire_scale, "figures": figures, "runs": records}
-    (ROOT / "build" / "slave_full" / f"{label}_{part}.json").write_text(json.dumps(record, indent=1) + "\n")
+    name = f"{label}_{part}" + (f"_{seeds[0]}-{seeds[-1]}" if part == "seeds" else "")
+    (ROOT / "build" / "slave_full" / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
     return report(figures, failed)
 
 
@@ -863,11 +864,13 @@ def main(argv=None):
                              "code, or the bench's own locks")
     parser.add_argument("--seeds", default="1-100", help="first-last seed of --part seeds")
     parser.add_argument("--wire-scale", type=float, help="wire_scale in place of the corner's")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="locks run at once, one ngspice run each")
     arguments = parser.parse_args(argv)
     if arguments.full:
         first, last = (int(value) for value in arguments.seeds.split("-"))
         try:
-            return full(arguments.full, arguments.part, range(first, last + 1), arguments.wire_scale)
+            return full(arguments.full, arguments.part, range(first, last + 1), arguments.wire_scale,
+                        arguments.workers)
         except (spicerun.SimulationError, LockError, ValueError) as error:
             sys.exit(f"slave bench: {error}")
     corner = spicerun.environment()
