@@ -19,7 +19,7 @@ if str(ROOT) not in sys.path:
 
 from benches import line_sweep, spicerun  # noqa: E402
 from benches.blocks import device_sigma  # noqa: E402
-from benches.lane import REGISTER_LOAD, cpu_seconds, static_slave_line, subcircuit  # noqa: E402
+from benches.lane import cpu_seconds, static_slave_line  # noqa: E402
 from measure import waveform  # noqa: E402
 from scripts import line_code  # noqa: E402
 
@@ -29,7 +29,6 @@ QUARTER = PERIOD / 4
 LOCK_DELAY = 250e-12
 
 SEEDS = tuple(range(1, 11))
-FULL_SEEDS = tuple(range(1, 101))
 WORKERS = 3
 
 # controller start for every lock of the bench
@@ -44,7 +43,6 @@ FULL_CYCLE_LIMIT = 600
 FIRST_EDGE = 250e-12
 SOURCE_EDGE = 30e-12
 SOURCE_OHMS = 100
-CODE_OHMS = 1000
 SUPPLY_RAMP = 50e-12
 LOAD_CAP = "1f"
 # upw, dnw and ck_dll drive the controller's flops in the logic
@@ -52,13 +50,12 @@ LOGIC_LOAD = "1f"
 
 # a decision level must sit this far from mid-rail
 LEVEL_MARGIN = 0.25
-# Detector runs. The decision is read from pd_window's set-reset latches (dec_u, dec_d), which its
-# output flip-flops pass to upw and dnw unchanged at the next falling edge of ck_dll. Both set is
-# passed on as it is, and the controller reads it as in the window. Reading them there
-# needs no known phase of the divider, which the power-up ripple of ref clocks in any state. Every node
-# starts at 0 V with the supply up, and the ripple dies out in about the delay of the cut line, so the
-# first strobe edge comes late enough that reference edge 1 and feedback edge 1 are clean, and the
-# decision is taken at reference edge 2.
+
+# The decision is read from pd_window's set-reset latches (dec_u, dec_d), which its output flip-flops
+# pass to upw and dnw unchanged at the next falling edge of ck_dll. Reading them there needs no known
+# phase of the divider, which the power-up ripple of ref clocks. Both set is passed on, and the
+# controller reads it as in the window. The first strobe edge comes after the ripple of the cut lines,
+# and the first edge through each line is not compared.
 DECISION_FIRST_EDGE = 150e-12
 DECIDING_EDGE = 2
 LATCHES = ("dec_u", "dec_d")
@@ -73,7 +70,6 @@ SLAVE_SPAN = 300e-12
 SLAVE_TOLERANCE = 40e-12
 
 DLL_FILES = ("delay_line", "dll_master")
-LINE_CELLS = ("dl_coarse_cell", "dl_interp", "dl_load_gate", "dl_latch")
 
 
 class LockError(RuntimeError):
@@ -232,18 +228,6 @@ def _level(node, levels):
     return levels.get(node)
 
 
-def top_levels(nodes, ports, code):
-    """{port: level} of a top instance whose control ports carry `code` through the nets in nodes."""
-    controls = line_code.controls(code)
-    levels = {}
-    for port, node in zip(ports, nodes):
-        if node.startswith("c_") and node[2:] in controls:
-            levels[port] = controls[node[2:]]
-        else:
-            levels[port] = _level(node, {})
-    return levels
-
-
 # netlists
 
 def load_library(corner, files=DLL_FILES):
@@ -259,14 +243,6 @@ def seed_draws(seed, library):
     if seed is None:
         return {}
     return draw_table(np.random.default_rng(seed), [("master", "dll_master"), ("slave", "delay_line")], library)
-
-
-def control_sources(code, vdd):
-    lines = []
-    for port, level in line_code.controls(code).items():
-        lines += [f"vc_{port} c_{port}_src 0 pwl(0 0 {SUPPLY_RAMP:.4e} {level * vdd})",
-                  f"rc_{port} c_{port}_src c_{port} {CODE_OHMS}"]
-    return lines
 
 
 def strobe(vdd, name="strobe", node="dqs"):
