@@ -58,7 +58,10 @@ Each detector run holds dll_master (spice/dll_master.sp) at one static code: the
 replica are lane.static_slave_line() at their codes, each ladder cut after the stage beyond the turning
 one, and the register left out with its gate load kept (10 fF on open and openb). pd_window is complete.
 dqs comes from a strobe source behind 100 ohm through a ck_buf, the controls are tied to their levels,
-load is held high and upw, dnw and ck_dll carry 1 fF each. At ff the deck holds 800 devices.
+load is held high and upw, dnw and ck_dll carry 1 fF each. At ff the deck holds 800 devices. Held high,
+load keeps the master's register clock gate switching on every edge, as in the dll_master bench. With
+load low, as it rests between code updates, the nominal master's delay at the tt lock code was 0.22 ps
+shorter (one run of each), about a third of a fine code.
 
 The run starts from 0 V on every node with the supply ramped in 50 ps, because the latches have no
 unique operating point. The first strobe edge comes at 150 ps, after the power-up ripple of the cut
@@ -208,4 +211,113 @@ part and corner). ``make slave-wire2`` runs the bench's own locks at each corner
 The replica offset is a threshold shift on every device of the replica, set by a calibration run of a
 zero-code line at ±20 mV and checked by a second run.
 
-FULL_RESULTS
+What was run of it, with the worktree at commits 859ec51 to 38f7aa0 (benches/slave.py unchanged in
+what it simulates over that span, the recorded runs as ``python3 benches/slave.py --full CORNER --part
+PART``, seeds in blocks of 25 with ``--workers 1``, never more than three ngspice runs at once):
+
+.. list-table:: Full sequence from reset, nominal (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Locked master code (code table 415, 273, 623)
+     - 415
+     - 274
+     - 624
+   * - Controller cycles to lock and hold
+     - 129
+     - 88
+     - 122
+   * - Detector runs
+     - 58
+     - 40
+     - 82
+   * - Slave code, rising and falling delay above code 0, ps
+     - 104: 61.17, 59.87
+     - 69: 62.42, 61.96
+     - 156: 61.55, 60.84
+   * - CPU, s
+     - 711
+     - 324
+     - 1659
+
+Every sweep armed on the first late reading, turned at 180 and 360 degrees and locked within one code
+of the code table's lock code. The ff run was started before the slave code was rounded half up, but
+its code (624) is a multiple of four, so the rounding does not change it.
+
+.. list-table:: Replica offset of design review finding R4, from reset, nominal (schematic)
+   :header-rows: 1
+
+   * - Case at tt
+     - Replica offset, ps
+     - Threshold shift, mV
+     - Locked code
+     - Cycles
+     - Slave, rising and falling, ps
+   * - replica longer
+     - +6.56
+     - -28.8
+     - 430
+     - 112
+     - 63.08, 61.71
+   * - replica shorter
+     - -5.49
+     - +28.8
+     - 408
+     - 95
+     - 60.58, 59.39
+
+Neither case locked at half a period: the master took up the replica's offset on top of one period
+(about 11 and 7 codes from 415) and the slave stayed within 3.11 ps of 62.5 ps. The two cases cost
+1445 CPU seconds. R4_SS
+
+.. list-table:: Seeds from the lock code (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Seeds run
+     - 1 to 50
+     - 1 to 100
+     - 1 to 25
+   * - Failed locks
+     - 0
+     - 0
+     - 0
+   * - Worst distance from 62.5 ps, both edges (limit 6)
+     - 5.44 (seed 29, falling)
+     - 6.28 (seed 56, rising)
+     - 3.42 (seed 25)
+   * - Seeds past 6 ps
+     - 0
+     - 1
+     - 0
+   * - Rising delay, mean and standard deviation, ps
+     - 61.71, 1.47
+     - 62.30, 1.99
+     - 62.01, 1.04
+   * - Falling delay, mean and standard deviation, ps
+     - 60.01, 1.24
+     - 61.78, 1.22
+     - 61.23, 1.32
+   * - Master delay above the replica at lock, ps
+     - 248.50 to 251.28
+     - 248.46 to 251.84
+     - 249.45 to 250.51
+   * - Detector runs a lock, mean
+     - 3.1
+     - 2.3
+     - 3.2
+   * - CPU, s
+     - 2345
+     - 3012
+     - 2000
+
+Seed 56 at ss misses the specification's 6 ps on its rising edge (68.78 ps). Its master locked
+normally, and the error lies in the slave line's own first stages (slave: one mismatch seed of 100 at
+ss past 6 ps, in the failure notes). Seeds 51 to 100 at tt, 26 to 100 at ff, the replica offset cases
+at ff and ``make slave-wire2`` were not run.
