@@ -103,7 +103,7 @@ edge is its delay at the quarter code less its delay at code 0, and a slave dela
 Results
 -------
 
-.. list-table:: Bench slave (signoff sim, one corner a run, schematic, commit BENCH_COMMIT)
+.. list-table:: Bench slave (signoff sim, one corner a run, schematic, commit 748579f)
    :header-rows: 1
 
    * - Figure
@@ -133,19 +133,19 @@ Results
    * - slave.lock_code_nominal
      - 415
      - 273
-     - 624
+     - 623
    * - slave.master_delay_ps (nominal, above the replica)
      - 249.35
      - 249.68
-     - 250.16
+     - 249.73
    * - Master codes locked over the 10 seeds
      - 412 to 423
      - 269 to 281
-     - 620 to 631
+     - 619 to 629
    * - Slave codes
      - 103 to 106
      - 67 to 70
-     - 155 to 158
+     - 155 to 157
    * - slave.locks_failed
      - 0
      - 0
@@ -157,23 +157,23 @@ Results
    * - Detector runs, all 11 locks
      - 27
      - 23
-     - 32
+     - 29
    * - Longest lock, controller cycles
      - 57
      - 52
-     - 52
+     - 57
 
 The detector compares rising edges only, so the master locks the rising delay. The falling delay of
 the slave is not locked, and at tt it runs 1 to 2 ps shorter than the rising delay (seed 10: 63.61 ps
-rising, 57.83 ps falling), which sets the worst figure there. The rising edge alone stays within
-2.24 ps of 62.5 ps at every corner.
+rising, 57.83 ps falling), which sets the worst figure there. In these runs the rising edge alone
+stays within 2.24 ps of 62.5 ps at every corner.
 
 Cost
 ----
 
-One lock and slave run at ff (seed 1) was timed before the rest of the bench was written: 3 detector
-runs and 33 controller cycles, 63 CPU seconds in all (about 18.5 s a detector run and 7.5 s for the
-slave run). The bench runs three locks at a time, so it never has more than three ngspice runs at once.
+One lock and slave run at ff (seed 1) was timed before the rest of the bench was written, on a first
+cut of dll_master that held the replica's register load high: 3 detector runs and 33 controller
+cycles, 63 CPU seconds in all (about 18.5 s a detector run and 7.5 s for the slave run). The bench runs three locks at a time, so it never has more than three ngspice runs at once.
 
 .. list-table:: CPU of the bench (same runs)
    :header-rows: 1
@@ -182,21 +182,23 @@ slave run). The bench runs three locks at a time, so it never has more than thre
      - CPU, s
      - Wall, s
    * - tt
-     - 417
-     - 176
+     - 419
+     - 178
    * - ss
-     - 392
-     - 172
+     - 278
+     - 125
    * - ff
-     - 713
-     - 288
+     - 683
+     - 260
    * - all three
-     - 1522 (25.4 core-minutes)
+     - 1380 (23.0 core-minutes)
      -
 
 A detector run costs about 12 s of CPU at tt, 10 s at ss and 18 to 21 s at ff, where the master
-keeps 21 of its 33 stages and the step is 1.1 ps. The code table takes 20 to 36 s and a slave run
-about 7.5 s. The bench's budget is 45 core-minutes for the three corners.
+keeps 21 of its 32 ladder stages and the step is 1.1 ps. The code table takes 20 to 36 s and a slave
+run about 7.5 s. The bench's budget is 45 core-minutes for the three corners. An earlier run of the
+same simulations at ss on the same host took 392 s against 278 s here, so the host's load moves these
+figures by up to two fifths.
 
 Recorded runs
 -------------
@@ -211,9 +213,11 @@ part and corner). ``make slave-wire2`` runs the bench's own locks at each corner
 The replica offset is a threshold shift on every device of the replica, set by a calibration run of a
 zero-code line at ±20 mV and checked by a second run.
 
-What was run of it, with the worktree at commits 859ec51 to 38f7aa0 (benches/slave.py unchanged in
-what it simulates over that span, the recorded runs as ``python3 benches/slave.py --full CORNER --part
-PART``, seeds in blocks of 25 with ``--workers 1``, never more than three ngspice runs at once):
+What was run of it is given below. The runs were made with ``python3 benches/slave.py --full CORNER
+--part PART``, seeds in blocks of 25 with ``--workers 1``, never more than three ngspice runs at once,
+from the worktree between commits af8942c and 38f7aa0. Over that span benches/slave.py changed nothing
+that it simulates except the rounding of the slave code, which changes none of the results below (the
+ss sequence was run again after it).
 
 .. list-table:: Full sequence from reset, nominal (schematic)
    :header-rows: 1
@@ -243,35 +247,47 @@ PART``, seeds in blocks of 25 with ``--workers 1``, never more than three ngspic
      - 324
      - 1659
 
-Every sweep armed on the first late reading, turned at 180 and 360 degrees and locked within one code
-of the code table's lock code. The ff run was started before the slave code was rounded half up, but
-its code (624) is a multiple of four, so the rounding does not change it.
+Every sweep armed on the first late reading (code 8), turned at 180 and 360 degrees and locked within
+one code of the code table's lock code.
 
 .. list-table:: Replica offset of design review finding R4, from reset, nominal (schematic)
    :header-rows: 1
 
-   * - Case at tt
+   * - Case
      - Replica offset, ps
      - Threshold shift, mV
-     - Locked code
+     - Locked code (code table)
      - Cycles
      - Slave, rising and falling, ps
-   * - replica longer
+   * - tt, replica longer
      - +6.56
      - -28.8
-     - 430
+     - 430 (415)
      - 112
      - 63.08, 61.71
-   * - replica shorter
+   * - tt, replica shorter
      - -5.49
      - +28.8
-     - 408
+     - 408 (415)
      - 95
      - 60.58, 59.39
+   * - ss, replica longer
+     - +6.36
+     - -18.3
+     - 282 (273)
+     - 89
+     - 63.29, 62.60
+   * - ss, replica shorter
+     - -5.63
+     - +18.3
+     - 268 (273)
+     - 82
+     - 61.43, 61.29
 
-Neither case locked at half a period: the master took up the replica's offset on top of one period
-(about 11 and 7 codes from 415) and the slave stayed within 3.11 ps of 62.5 ps. The two cases cost
-1445 CPU seconds. R4_SS
+No case locked at half a period. The master took up the replica's offset on top of one period, and the
+slave stayed within 3.11 ps of 62.5 ps at tt and 1.21 ps at ss. The cases cost 1445 CPU seconds at tt
+and 630 at ss. The same shift gives a smaller offset in the shorter direction, so the shorter cases
+come out near 5.5 ps rather than 6 ps.
 
 .. list-table:: Seeds from the lock code (schematic)
    :header-rows: 1
