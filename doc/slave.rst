@@ -214,8 +214,9 @@ The replica offset is a threshold shift on every device of the replica, set by a
 zero-code line at ±20 mV and checked by a second run.
 
 What was run of it is given below. The runs were made with ``python3 benches/slave.py --full CORNER
---part PART``, seeds in blocks of 25 with ``--workers 1``, never more than three ngspice runs at once,
-from the worktree between commits af8942c and 38f7aa0. Over that span benches/slave.py changed nothing
+--part PART``, seeds in blocks of 25 with ``--workers 1`` (tt seeds 51 to 100 in one block with three
+workers), never more than three ngspice runs at once, from the worktree between commits af8942c and
+3f5978b. Over that span benches/slave.py changed nothing
 that it simulates except the rounding of the slave code, which changes none of the results below (the
 ss sequence was run again after it).
 
@@ -297,7 +298,7 @@ come out near 5.5 ps rather than 6 ps.
      - ss
      - ff
    * - Seeds run
-     - 1 to 50
+     - 1 to 100
      - 1 to 100
      - 1 to 25
    * - Failed locks
@@ -307,33 +308,33 @@ come out near 5.5 ps rather than 6 ps.
    * - Worst distance from 62.5 ps, both edges (limit 6)
      - 5.44 (seed 29, falling)
      - 6.28 (seed 56, rising)
-     - 3.42 (seed 25)
+     - 3.42 (seed 25, falling)
    * - Seeds past 6 ps
      - 0
      - 1
      - 0
    * - Rising delay, mean and standard deviation, ps
-     - 61.71, 1.47
+     - 61.43, 1.56
      - 62.30, 1.99
      - 62.01, 1.04
    * - Falling delay, mean and standard deviation, ps
-     - 60.01, 1.24
+     - 59.90, 1.10
      - 61.78, 1.22
      - 61.23, 1.32
    * - Master delay above the replica at lock, ps
-     - 248.50 to 251.28
+     - 247.35 to 251.28
      - 248.46 to 251.84
      - 249.45 to 250.51
    * - Detector runs a lock, mean
-     - 3.1
+     - 2.9
      - 2.3
      - 3.2
    * - CPU, s
-     - 2345
+     - 4027
      - 3012
      - 2000
 
 Seed 56 at ss misses the specification's 6 ps on its rising edge (68.78 ps). Its master locked
 normally, and the error lies in the slave line's own first stages (slave: one mismatch seed of 100 at
-ss past 6 ps, in the failure notes). Seeds 51 to 100 at tt, 26 to 100 at ff, the replica offset cases
-at ff and ``make slave-wire2`` were not run.
+ss past 6 ps, in the failure notes). Seeds 26 to 100 at ff, the replica offset cases at ff and
+``make slave-wire2`` were not run.
