@@ -113,3 +113,20 @@ wire2: all
 	signoff sim signoff/slice.toml $(WIRE2_BENCHES) -j 2 --at wire_scale=2 --out build/wire2 \
 		> build/wire2.log 2>&1 || (tail -20 build/wire2.log; exit 1)
 	grep -E "^(row|[a-z_0-9]+ (tt|ss|ff) )" build/wire2.log
+
+# slave: the DLL from reset at each corner, the replica 6 ps longer and shorter, 100 seeds from the lock
+# code; results in build/slave_full/
+SLAVE_CORNERS := tt ss ff
+SLAVE_PARTS := sequence r4 seeds
+
+.PHONY: slave-full $(foreach part,$(SLAVE_PARTS),$(addprefix slave-$(part)-,$(SLAVE_CORNERS)))
+
+slave-full: all
+	$(MAKE) -k $(foreach part,$(SLAVE_PARTS),$(addprefix slave-$(part)-,$(SLAVE_CORNERS)))
+
+$(foreach part,$(SLAVE_PARTS),$(addprefix slave-$(part)-,$(SLAVE_CORNERS))): slave-%:
+	mkdir -p build/slave_full
+	$(PYTHON) benches/slave.py --full $(lastword $(subst -, ,$*)) --part $(firstword $(subst -, ,$*)) \
+		> build/slave_full/$*.log 2>&1 || (tail -20 build/slave_full/$*.log; exit 1)
+	tail -20 build/slave_full/$*.log
+
