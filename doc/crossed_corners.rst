@@ -30,8 +30,9 @@ the crossings of those pairs. Each block's shortest bench is run at four of them
 Benches run: tx_reset (tx_ser8), lane15 (driver, near route and sampler on transistors), delay_line (one
 line at every coarse step and three segments of fine steps) and model (every block run of the model, the
 margins at wire_scale 1 and 2, training on the model), and later pd_window (the master DLL's detector)
-by ``make -k crossed CROSSED_BENCHES=pd_window`` on commit 679043a. The slave and code_change benches were
-not run at the crossings.
+by ``make -k crossed CROSSED_BENCHES=pd_window`` on commit 679043a, and code_change (rx_bit's slave line
+stepped across a coarse boundary under a running strobe) on commit 679043a at the fast crossings and
+after the change of its timing run below at the slow ones. The slave bench was not run at the crossings.
 
 Results
 -------
@@ -103,6 +104,11 @@ Schematic (transistors) for lane15, tx_reset and delay_line, model for the margi
      - 2.24 (1.19)
      - 2.26 (1.71)
      - 1.71 (0.82)
+   * - code_change findings in 16 loads (boundary)
+     - 80 (288)
+     - 39 (96)
+     - 84 (320)
+     - 33 (192)
 
 What failed
 -----------
@@ -127,6 +133,16 @@ Fast with passives 20% high at doubled wires, model bench.
    (Failures, lane time-step stops). The rerun (``signoff sim signoff/slice.toml model --corner ff --at
    res_scale=1.2 --at cap_scale=1.2 --at wire_scale=2``, commit 36edb15) ran on the second setting and gave
    0.640 UI and 362 mV, with the detector window now taken from pd_window.
+
+Slow crossings, code-change bench.
+   The bench's timing run stopped before the register had taken its second load, so the bench gave no
+   figure at slow_cold and slow_passives_low. The register takes a load at the first rising output edge
+   after a whole low phase under load, up to a strobe period after load rises, and the run ended 1.2
+   periods after it. The timing run now lasts one period longer (commit after 679043a, ``signoff sim
+   ... code_change --corner ss --at temp=-40`` and ``--at res_scale=0.8 --at cap_scale=0.8``), and the
+   figures above come from those reruns. The tt figures did not change. Every crossing shows the same
+   failure as the locked corners: a boundary step gives an edge in flight a mixed code (Code change
+   under a running strobe).
 
 Slow and cold at doubled wires, training.
    Training on the model met its row with 5.34 ps of error against 6 ps, the least headroom of every run.
