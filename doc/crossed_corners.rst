@@ -138,7 +138,7 @@ Slow crossings, code-change bench.
    The bench's timing run stopped before the register had taken its second load, so the bench gave no
    figure at slow_cold and slow_passives_low. The register takes a load at the first rising output edge
    after a whole low phase under load, up to a strobe period after load rises, and the run ended 1.2
-   periods after it. The timing run now lasts one period longer (commit after 679043a, ``signoff sim
+   periods after it. The timing run now lasts one period longer (commit f139871, ``signoff sim
    ... code_change --corner ss --at temp=-40`` and ``--at res_scale=0.8 --at cap_scale=0.8``), and the
    figures above come from those reruns. The tt figures did not change. Every crossing shows the same
    failure as the locked corners: a boundary step gives an edge in flight a mixed code (Code change
