@@ -70,7 +70,10 @@ built yet, the row names the part that will bring it, and the part stands in sig
        transistor detector.
      - The full sequence runs once a corner at nominal, each seed starts from the corner's lock code,
        and the bench is allotted 70 core-minutes.
-     - CI prints each bench's CPU and wall time. The slave bench comes with the master DLL.
+     - Bench slave: one lock at ff was timed before the bench was written (3 detector runs, 63 CPU s).
+       Every lock in CI starts from the corner's lock code with a step of 4, and the full sequence
+       from reset runs once a corner in ``make slave-full``. CI prints the bench's CPU (Slave
+       reference).
    * - DR7
      - medium
      - With all three 1.5 mm lines rising together and a 34 ohm driver at ff, overshoot reached about
@@ -122,8 +125,10 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - Logic bench, case opposite_edge (replica 6 ps longer and 6 ps shorter than the master's zero
        code), judged with dll_dead_zone and calibration_unreachable in the project's row
        dll_controller_cases. The planted fault tests/faults/logic_sweep_arms_on_any_reading.patch,
-       which arms the search on its first reading, fails that row in CI. The same cases on the
-       transistor detector come with the slave bench and are pending.
+       which arms the search on its first reading, fails that row in CI. On transistors, ``make
+       slave-r4-tt`` and ``slave-r4-ss`` ran dll_ctrl from reset with the replica's zero-code delay
+       6 ps longer and shorter than the master's: no lock at half a period (Slave reference, Recorded
+       runs).
    * - R5
      - medium
      - Lock declared with the step still at 8 lets a later correction move the master by 8 codes and
@@ -169,7 +174,10 @@ built yet, the row names the part that will bring it, and the part stands in sig
        30 seeded locks) would cost 320 to 490 core-minutes.
      - In CI every lock starts from the corner's lock code with a step of 4, and the full sequence and
        the R4 cases on transistors are a recorded make target.
-     - Comes with the slave bench, which is not built. CI prints each bench's CPU.
+     - Bench slave at every corner: nominal and 10 seeds, each lock from the table's lock code with a
+       step of 4, the detector's decisions from transistor runs fed to dll_ctrl in Icarus (rows
+       slave_quarter_period and slave_mismatch_seeds). ``make slave-full`` ran the full sequence from
+       reset at tt, ss and ff, the R4 cases and 100 seeds a corner (Slave reference, Recorded runs).
    * - DR13
      - high
      - The CI ceilings sat below the plan's own allotments, about 175 minutes on a two-core machine at
