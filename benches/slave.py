@@ -429,7 +429,9 @@ def crossings_of(t, v, vdd, way, after=None):
 def decision_from(t, dqs, ref, fb, early, late, vdd, edge=DECIDING_EDGE):
     """Decision and feedback phase from one detector run.
 
-    Reference edge n is the first rising edge of ref after rising strobe edge n. The decision is what
+    Reference edge n is the first rising edge of ref after rising strobe edge n, which the replica's
+    zero-code delay puts less than a period behind it (more than half a period at ss with doubled wire
+    loads under some seeds). The decision is what
     the set-reset latches hold just before reference edge `edge` falls, and the phase is the rising
     feedback edge nearest that reference edge less the reference edge, so one period plus the phase is
     the master delay above the replica wherever it lies within half a period of one period.
@@ -441,8 +443,8 @@ def decision_from(t, dqs, ref, fb, early, late, vdd, edge=DECIDING_EDGE):
     references = []
     for moment in strobes[:edge + 1]:
         later = [rise for rise in ups if rise > moment]
-        if not later or later[0] - moment > HALF:
-            raise spicerun.SimulationError(f"no reference edge within half a period of the strobe edge at "
+        if not later or later[0] - moment > PERIOD:
+            raise spicerun.SimulationError(f"no reference edge within a period of the strobe edge at "
                                            f"{moment * 1e12:.1f} ps")
         references.append(later[0])
     deciding = references[edge]
