@@ -20,7 +20,10 @@ model closes the logic's loops and judges the margins.
                                     (both neighbours run their own PRBS)      +--> rx_sampler (fall) --+
   ck4 --> tx_strobe --> 2 x tx_driver --> bumps ==== strobe pair ==== bumps --> rx_strobe --> slave delay_line --> ck_split, ck_buf
                                                                                      |               ^ slave code
-                                                                                     +--> dll_master (not built yet)
+                                                                                     +--> dll_master: master delay_line, zero-code replica, pd_window
+                                                                                              | upw, dnw, ck_dll                ^ master code
+                                                                                              v                                 |
+                                                                                       logic: dll_ctrl -> code_dec -------------+
 ```
 
 Results
@@ -118,10 +121,10 @@ Layout of the repository
 | sym/ | FinFET symbols for the ASAP7 BSIM-CMG models |
 | spice/ | hand-written SPICE levels above the leaves |
 | rtl/ | SystemVerilog logic, one module a file |
-| tb/ | logic testbenches: the reset test, the cocotb bench and the scenario runner, the table converter |
+| tb/ | logic testbenches: the reset test, the cocotb bench and the scenario runner, the table converter, and the dll_ctrl harness that the slave bench closes around the transistor detector |
 | model/ | Python peak-distortion model |
-| benches/ | command benches run by `signoff` (lane6, lane15, tx_reset, model, delay_line, logic, reset) and the block simulations |
-| measure/ | measurement code of the benches (PRBS, bit comparison, eye, overshoot, energy) |
+| benches/ | command benches run by `signoff` (lane6, lane15, tx_reset, model, delay_line, pd_window, slave, code_change, logic, reset) and the block simulations |
+| measure/ | measurement code of the benches (PRBS, bit comparison, eye, overshoot, energy, clock edges) |
 | scripts/ | leaf netlister with wire loads, channel generator, code map, plot scripts, CPU summary |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ holds inputs written here (a measured code table, with its generator named inside), tests/fixtures/ those taken from elsewhere; tests/faults/ the planted faults |
