@@ -129,7 +129,7 @@ def bench(corner, folder):
 
 
 # corners for the full sweep, which runs outside signoff
-def corner_files(name, folder, cells=CELLS):
+def corner_files(name, folder, cells=CELLS, wire_scale=None):
     limits = tomllib.loads((ROOT / "signoff" / "slice.limits.toml").read_text())
     corners = {corner["name"]: corner for corner in limits["corner"]}
     if name not in corners:
@@ -140,7 +140,10 @@ def corner_files(name, folder, cells=CELLS):
     header = folder / "header.spice"
     lines = [f"* {name}", f".include {pdk / 'asap7' / 'models' / 'ngspice' / MODELS[corner['process']]}",
              ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    params = dict(corner.get("params", {}))
+    if wire_scale is not None:
+        params["wire_scale"] = wire_scale
+    lines += [f".param {key}={value}" for key, value in params.items()]
     header.write_text("\n".join(lines) + "\n")
     netlist = folder / "cells.spice"
     parts = []

@@ -196,8 +196,7 @@ def main():
     parser.add_argument("--around", type=int, default=3)
     arguments = parser.parse_args()
     folder = ROOT / "build" / "dll_master" / arguments.corner
-    delay_line.CELLS = sorted(set(CELLS) | set(delay_line.CELLS))
-    corner = delay_line.corner_files(arguments.corner, folder)
+    corner = delay_line.corner_files(arguments.corner, folder, sorted(set(CELLS) | set(delay_line.CELLS)))
     started = time.time()
     codes = arguments.codes
     if not codes:

@@ -236,8 +236,7 @@ def mismatch(name, seeds, first_seed=MISMATCH_SEED):
     from benches import blocks, delay_line
 
     folder = ROOT / "build" / "pd_window" / name
-    delay_line.CELLS = CELLS
-    corner = delay_line.corner_files(name, folder)
+    corner = delay_line.corner_files(name, folder, CELLS)
     timing = line_sweep.measure_timing(corner, folder, "timing")
     nominal = corner["netlist"].read_text()
     leaf = blocks.leaf_text(corner["netlist"], "pd_window")

@@ -3,11 +3,9 @@
 
 import argparse
 import json
-import os
 import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -716,32 +714,9 @@ CALIBRATION_SHIFT = 20e-3
 
 
 def corner_files(name, folder, wire_scale=None):
-    from benches.delay_line import MODELS
+    from benches import delay_line
 
-    limits = tomllib.loads((ROOT / "signoff" / "slice.limits.toml").read_text())
-    corners = {corner["name"]: corner for corner in limits["corner"]}
-    if name not in corners:
-        raise SystemExit(f"unknown corner {name}; the corners are {', '.join(corners)}")
-    corner = corners[name]
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    lines = [f"* {name}", f".include {pdk / 'asap7' / 'models' / 'ngspice' / MODELS[corner['process']]}",
-             ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    params = dict(corner.get("params", {}))
-    if wire_scale is not None:
-        params["wire_scale"] = wire_scale
-    lines += [f".param {key}={value}" for key, value in params.items()]
-    header.write_text("\n".join(lines) + "\n")
-    netlist = folder / "cells.spice"
-    parts = []
-    for cell in CELLS:
-        path = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not path.exists():
-            raise SystemExit(f"{path} is missing; run make first")
-        parts.append(path.read_text())
-    netlist.write_text("".join(parts))
-    return {"header": header, "netlist": netlist, "dir": folder, "vdd": float(corner["vdd"]), "corner": name}
+    return delay_line.corner_files(name, folder, CELLS, wire_scale)
 
 
 def replica_path(library):
