@@ -126,9 +126,9 @@ built yet, the row names the part that will bring it, and the part stands in sig
        code), judged with dll_dead_zone and calibration_unreachable in the project's row
        dll_controller_cases. The planted fault tests/faults/logic_sweep_arms_on_any_reading.patch,
        which arms the search on its first reading, fails that row in CI. On transistors, ``make
-       slave-r4-tt`` and ``slave-r4-ss`` ran dll_ctrl from reset with the replica's zero-code delay
-       6 ps longer and shorter than the master's: no lock at half a period (Slave reference, Recorded
-       runs).
+       slave-r4-tt``, ``slave-r4-ss`` and ``slave-r4-ff`` ran dll_ctrl from reset with the replica's
+       zero-code delay about 6 ps longer and shorter than the master's: no lock at half a period at any
+       corner (Slave reference, Recorded runs).
    * - R5
      - medium
      - Lock declared with the step still at 8 lets a later correction move the master by 8 codes and

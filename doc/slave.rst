@@ -284,10 +284,23 @@ one code of the code table's lock code.
      - 268 (273)
      - 82
      - 61.43, 61.29
+   * - ff, replica longer
+     - +6.93
+     - -48.6
+     - 642 (623)
+     - 134
+     - 64.78, 64.18
+   * - ff, replica shorter
+     - -5.23
+     - +48.6
+     - 608 (623)
+     - 120
+     - 59.94, 59.23
 
 No case locked at half a period. The master took up the replica's offset on top of one period, and the
-slave stayed within 3.11 ps of 62.5 ps at tt and 1.21 ps at ss. The cases cost 1445 CPU seconds at tt
-and 630 at ss. The same shift gives a smaller offset in the shorter direction, so the shorter cases
+slave stayed within 3.11 ps of 62.5 ps at tt, 1.21 ps at ss and 3.27 ps at ff. The cases cost 1445 CPU
+seconds at tt, 630 at ss and 2425 at ff. The ff cases ran later, from the main line at commit e966d24
+with two workers (``make slave-r4-ff`` with ``--workers 2``). The same shift gives a smaller offset in the shorter direction, so the shorter cases
 come out near 5.5 ps rather than 6 ps.
 
 .. list-table:: Seeds from the lock code (schematic)
