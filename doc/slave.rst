@@ -300,7 +300,7 @@ one code of the code table's lock code.
 No case locked at half a period. The master took up the replica's offset on top of one period, and the
 slave stayed within 3.11 ps of 62.5 ps at tt, 1.21 ps at ss and 3.27 ps at ff. The cases cost 1445 CPU
 seconds at tt, 630 at ss and 2425 at ff. The ff cases ran later, from the main line at commit e966d24
-with two workers (``make slave-r4-ff`` with ``--workers 2``). The same shift gives a smaller offset in the shorter direction, so the shorter cases
+(``python3 benches/slave.py --full ff --part r4 --workers 2``). The same shift gives a smaller offset in the shorter direction, so the shorter cases
 come out near 5.5 ps rather than 6 ps.
 
 .. list-table:: Seeds from the lock code (schematic)
