@@ -313,7 +313,7 @@ come out near 5.5 ps rather than 6 ps.
    * - Seeds run
      - 1 to 100
      - 1 to 100
-     - 1 to 25
+     - 1 to 100
    * - Failed locks
      - 0
      - 0
@@ -321,7 +321,7 @@ come out near 5.5 ps rather than 6 ps.
    * - Worst distance from 62.5 ps, both edges (limit 6)
      - 5.44 (seed 29, falling)
      - 6.28 (seed 56, rising)
-     - 3.42 (seed 25, falling)
+     - 3.82 (seed 43, falling)
    * - Seeds past 6 ps
      - 0
      - 1
@@ -329,25 +329,27 @@ come out near 5.5 ps rather than 6 ps.
    * - Rising delay, mean and standard deviation, ps
      - 61.43, 1.56
      - 62.30, 1.99
-     - 62.01, 1.04
+     - 61.74, 1.19
    * - Falling delay, mean and standard deviation, ps
      - 59.90, 1.10
      - 61.78, 1.22
-     - 61.23, 1.32
+     - 60.89, 1.18
    * - Master delay above the replica at lock, ps
      - 247.35 to 251.28
      - 248.46 to 251.84
-     - 249.45 to 250.51
+     - 249.24 to 250.60
    * - Detector runs a lock, mean
      - 2.9
      - 2.3
-     - 3.2
+     - 2.9
    * - CPU, s
      - 4027
      - 3012
-     - 2000
+     - 2000 and 4284
 
 Seed 56 at ss misses the specification's 6 ps on its rising edge (68.78 ps). Its master locked
 normally, and the error lies in the slave line's own first stages (slave: one mismatch seed of 100 at
-ss past 6 ps, in the failure notes). Seeds 26 to 100 at ff, the replica offset cases at ff and
-``make slave-wire2`` were not run.
+ss past 6 ps, in the failure notes). Seeds 26 to 100 at ff ran later, from the main line at commit
+e966d24 (``python3 benches/slave.py --full ff --part seeds --seeds 26-100 --workers 2``, 4284 CPU
+seconds), and the ff column covers both blocks. The slave bench at doubled wire loads is in the
+datasheet (Doubled wire loads).
