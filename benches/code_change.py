@@ -538,15 +538,15 @@ def main():
         return
     if arguments.all:
         figures = all_boundaries(arguments.all)
-        figures["cpu_seconds"] = cpu_seconds(own=True)
-        figures["wall_seconds"] = time.time() - started
+        figures["cpu_s"] = cpu_seconds(own=True)
+        figures["wall_s"] = time.time() - started
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return
     corner = spicerun.environment()
     figures = bench(corner, corner["dir"], arguments.boundary)
-    figures["cpu_seconds"] = cpu_seconds(own=True)
-    figures["wall_seconds"] = time.time() - started
+    figures["cpu_s"] = cpu_seconds(own=True)
+    figures["wall_s"] = time.time() - started
     # signoff prefixes each figure with the bench's name
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -274,7 +274,7 @@ def main():
                "offset_ps": zone["offset_ps"], "fine_step_ps": zone["fine_step_ps"],
                "both_asserted": zone["both_asserted"], "misread": zone["misread"], "readings": zone["readings"],
                "output_errors": zone["output_errors"], "ck_dll_edges": zone["ck_dll_edges"],
-               "cpu_seconds": cpu_seconds(own=True), "wall_s": time.time() - started}
+               "cpu_s": cpu_seconds(own=True), "wall_s": time.time() - started}
     # signoff prefixes each figure with the bench's name
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

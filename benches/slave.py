@@ -698,7 +698,7 @@ def summary(records, start_code, max_step, started, nominal_label="nominal"):
     figures["decision_runs"] = sum(record.get("decision_runs", 0) for record in records)
     figures["lock_cycles_max"] = max(record.get("cycles", 0) for record in records)
     figures["wall_s"] = time.time() - started
-    figures["cpu_seconds"] = cpu_seconds(own=True)
+    figures["cpu_s"] = cpu_seconds(own=True)
     return figures, failed
 
 
