@@ -157,6 +157,11 @@ res_scale, cap_scale and wire_scale reach every leaf.
    * - table
      - benches/line_sweep.py code_table
      - rising-edge delay of every code above code 0, lock code, untracked path in codes
+   * - detector
+     - benches/pd_window.py dead_zone: pd_window driven by two ck_buf with the skew of fb stepped from -4
+       to +4 fine codes, and the line's timing run for the fine step
+     - the detector's window and its centre, which the logic's training takes as dead_zone_ps and as a
+       replica offset (replica_mismatch_ps)
 
 At code 0 the edge turns back in coarse stage 0, stage 1 only holds its return output high and the
 other stages stay idle, so the strobe-path deck leaves them out. The sampler's outputs carry only their
