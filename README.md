@@ -29,7 +29,7 @@ model closes the logic's loops and judges the margins.
 Results
 -------
 
-Every figure below comes from `signoff run signoff/slice.toml` in CI on a clean clone (CI script run on a clean clone of commit be36d70, whose benches and circuits this commit keeps).
+Every figure below comes from `signoff run signoff/slice.toml` in CI on a clean clone (CI script run on a clean clone of commit 8db96ed; a second run on da4e17c, which renames only the CPU figures of three benches, gave the same figures).
 Transistor figures come from ngspice on the xschem schematics with estimated wire loads, model figures
 from the peak-distortion model on block simulations made in the same bench at the same corner, and logic
 figures from the RTL in Icarus. No layout exists.
@@ -42,8 +42,8 @@ figures from the RTL in Icarus. No layout exists.
 | Eye height at the sampler input, 6 mm | 544 mV | 353 mV | 607 mV | at least 180 mV at ss | lane6 | transistors |
 | Least sampling margin, 6 mm | 55.7 ps | 44.1 ps | 58.3 ps | reported | lane6 | transistors |
 | Model against transistors on the sampling margin | 1.2% | 3.0% | 5.1% | at most 20% | lane6 | model and transistors |
-| Energy a bit without the master DLL's sixteenth | 0.197 pJ | 0.160 pJ | 0.240 pJ | under 1.2 pJ at tt with it (open) | lane6 | transistors |
-| CPU a lane bit | 2.66 s | 2.45 s | 3.17 s | reported | lane6 | CI host |
+| Energy a bit, with a sixteenth of the strobe and of dll_master | 0.198 pJ | 0.162 pJ | 0.243 pJ | under 1.2 pJ at tt | lane6 | transistors |
+| CPU a lane bit | 2.90 s | 2.64 s | 3.38 s | reported | lane6 | CI host |
 | Overshoot at the 1.5 mm receiver pad | 2.8% | 0.4% | 5.4% | under 15% | lane15 | transistors |
 | Errors / bits over 1.5 mm | 0 / 10^6 | 0 / 10^6 | 0 / 10^6 | 0 in at least 10^6 | model | model |
 | Timing margin after the budget, 6 mm | 0.625 UI | 0.459 UI | 0.673 UI | at least 0 | model | model |
@@ -52,10 +52,14 @@ figures from the RTL in Icarus. No layout exists.
 | Voltage margin, every wire load doubled | 341 mV | 148 mV | 424 mV | at least 0 | model | model |
 | Timing margin with bus inversion off (stretch) | 0.625 UI | 0.459 UI | 0.673 UI | at least 0.35 (stretch) | model | model |
 | Training error, worst of 18 pins, skews within 40 ps | 1.55 ps | 3.11 ps | 0.97 ps | at most 6 ps | model | logic on the model |
-| Training time, lock included | 1879 clocks | 986 clocks | 2018 clocks | at most 5,000 | model | logic on the model |
+| Training time, lock included | 1879 clocks | 986 clocks | 2017 clocks | at most 5,000 | model | logic on the model |
 | Delay line: largest fine step | 2.02 ps | 3.19 ps | 0.98 ps | at most 4 ps at ss | delay_line | transistors |
 | Delay line: reversals | 0 | 0 | 1 | 0 at every corner | delay_line | transistors |
 | Delay line: range above code 0 | 614 ps | 939 ps | 409 ps | at least 250 ps at ff | delay_line | transistors |
+| Phase detector dead zone, fine codes | 1.77 | 2.43 | 1.36 | 1 to 3 (own rows) | pd_window | transistors |
+| Slave above its zero-code delay, worst distance from 62.5 ps, master locked on transistors | 4.67 ps | 2.28 ps | 2.65 ps | at most 6 ps | slave | transistors |
+| Mismatch seeds, failed locks | 10, 0 | 10, 0 | 10, 0 | at least 10 seeds | slave | transistors |
+| Code change across a coarse boundary, edge findings in 16 loads | 48 | 108 | 35 | 0 (own row, open) | code_change | transistors |
 | Logic bench: failures / cases | 1 / 11 |  |  | 0 failures, at least 7 cases | logic | RTL in Icarus |
 | Logic bench: calibration failures reported | 2 |  |  | at least 1 | logic | RTL in Icarus |
 | Logic bench: failed DLL controller cases | 0 |  |  | 0 (own row) | logic | RTL in Icarus |
@@ -69,22 +73,27 @@ the model is an estimate under the noise and jitter that doc/model.rst states. E
 the master code and the slave code that the logic found when it trained all 18 pins on the model at the
 same corner.
 
-CPU in that run, as scripts/bench_times.py prints it: 78.8 core-minutes for the benches over 24 runs
-(signoff run 4,725 s of user time, 15.2 minutes of wall time on 8 cores), against the 120 that the plan
-allots after the logic and model. By bench: lane6 30.1 (tt 9.6, ss 8.6, ff 11.9, where the lane ran at
-its second integration setting after a time-step stop), model 13.1 for six runs and 7.0 for its fault's
-three, delay_line 14.3, lane15 3.8, tx_reset 4.3, logic 3.0 and 3.2 for its fault, reset under a
-second. Build, RTL lint and unit tests took under 20 s. The transistor lane deck cost 2.66 CPU seconds a
-lane bit at tt (168 bits simulated, lane6.cpu_s_per_lane_bit), on a slave line cut after the stage
-beyond the turn and with the register's latches left out, as the datasheet describes. delay_line stays
-over its allotment of 12 core-minutes (doc/delay_line_sweep.rst gives what remains).
+CPU in the run of 8db96ed: 122.3 core-minutes of bench CPU over 48 runs (signoff run 7,328 s of user
+time, 22.9 minutes of wall time on 8 cores), against the 170 that the plan allots after the master DLL.
+That run's scripts/bench_times.py printed 86.9, because pd_window, slave and code_change then printed
+their CPU under another name, which da4e17c renames; their 35.4 core-minutes are read from their logs.
+By bench: lane6 35.3 (tt 11.4, ss 10.2, ff 13.6, where the lane ran at its second integration setting
+after a time-step stop), model 15.4 for six runs and 6.8 for its fault's three, slave 24.2, delay_line
+15.5, code_change 8.7, lane15 3.7, tx_reset 4.5, logic 3.2 and 2.7 for its fault, pd_window 1.3 and 1.2
+for its fault, reset under a second. The transistor lane deck cost 2.90 CPU seconds a lane bit at tt
+(168 bits simulated, lane6.cpu_s_per_lane_bit), on a slave line cut after the stage beyond the turn and
+with the register's latches left out, as the datasheet describes. delay_line stays over its allotment of
+12 core-minutes (doc/delay_line_sweep.rst gives what remains).
 
-Open items are listed in signoff/pending, which CI prints: the master DLL (pd_window, dll_master) with
-the slave bench, the energy row that needs it and the code-change run under a running strobe, the
-OpenROAD flow of the logic and its rows, the logic bench's drift case and one reversal of the delay line
-at ff (each out of reach after three attempts), and the circuit and layout faults that come with those
-parts. The datasheet is doc/datasheet.rst, with the model in doc/model.rst, the logic in
-doc/logic.rst and the delay line's sweeps in doc/delay_line_sweep.rst. The design review is
+Open items are listed in signoff/pending, which CI prints. Out of reach after three attempts: one
+reversal of the delay line at ff and the logic bench's drift case. Open with their figures: the slave
+line's register, which gives an edge in flight the old coarse setting with the new fine code at a coarse
+boundary step (code_change), one seed of 100 at ss past 6 ps and the slave at ss with doubled wire
+loads (8.14 ps), and two delay-line figures at crossed corners. Not built: the OpenROAD flow of the logic
+and its rows, and the layout fault. The datasheet is doc/datasheet.rst, with the model in
+doc/model.rst, the logic in doc/logic.rst, the delay line's sweeps in doc/delay_line_sweep.rst, the phase
+detector and master in doc/pd_window.rst, the master lock and slaves in doc/slave.rst, the code-change
+run in doc/code_change.rst and the crossed corners in doc/crossed_corners.rst. The design review is
 doc/design_review.rst, and notes on design failures are in doc/failures/. Plots: the eye at tt
 (doc/plots/eye_6mm_tt.png) and the channel loss (doc/plots/channel_loss.png).
 
@@ -107,7 +116,11 @@ Run the tests (builds first):
     make test
 
 `make rtl` lints every module of the logic in Verilator and reads the top into Yosys, and `make sweep`
-measures all 1024 codes of the delay line at each corner (hours of CPU). CI runs `.ci/run`, which
+measures all 1024 codes of the delay line at each corner (hours of CPU). The longer runs on transistors
+are make targets whose results the docs record: `make slave-full` (the master locked from reset, the
+replica offsets of design review R4 and 100 mismatch seeds a corner), `make code-change-all` (every
+coarse boundary in use at 16 phases), `make wire2` (lane6 and the slave bench with every wire load
+doubled), `make -k crossed` (each block's shortest bench at the crossed corners) and `make pd-mismatch`. CI runs `.ci/run`, which
 installs the packages, builds everything from source, lints the RTL, runs `make test`, then `signoff run
 signoff/slice.toml`, prints each bench's CPU and wall time, their total and the pending list, and fails
 unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
