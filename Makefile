@@ -75,7 +75,7 @@ $(addprefix code-change-,$(CODE_CHANGE_CORNERS)): code-change-%:
 
 # each block's shortest bench at the crossings of the specification's ranges that the locked corners leave
 # out: slow models cold, fast models hot at the low supply, and passives swung against the transistors
-CROSSED_BENCHES := tx_reset lane15 delay_line model
+CROSSED_BENCHES := tx_reset lane15 delay_line model pd_window code_change
 CROSSING_slow_cold := --corner ss --at temp=-40
 CROSSING_fast_hot_low := --corner ff --at temp=125 --at vdd=0.665
 CROSSING_slow_passives_low := --corner ss --at res_scale=0.8 --at cap_scale=0.8
