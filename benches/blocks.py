@@ -11,8 +11,9 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches import spicerun  # noqa: E402
+from benches.spicerun import control  # noqa: E402
 from benches.lane import (UI, WORD, CLOCK_SOURCE_OHMS, FIRST_CK1_GUESS, ROUTES, SUPPLY_RAMP,  # noqa: E402
-                          ck1_after_reset, clock_sources, control, crossings, enables, includes, pwl,
+                          ck1_after_reset, clock_sources, crossings, enables, includes, pwl,
                           run_settings, supplies, transmit_side, word_change_times, word_sources)
 from measure import waveform  # noqa: E402
 

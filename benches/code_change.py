@@ -166,18 +166,7 @@ def deck(corner, line_file, first, steps, tstop, vectors, output, title, max_ste
     ports = " ".join(f"c_{port}" for port in line_code.controls(0))
     lines += [f"xrx pad vref dqs rstb {ports} c_load " + " ".join(f"w{bit}" for bit in range(8)) + " wck vdd 0 rx_bit"]
     lines += register_state(first, vdd)
-    lines += [
-        f".options method={METHOD}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(vectors),
-        f"tran 0.5p {tstop:.5e} 0 {max_step:.4e} uic",
-        f"wrdata {output} " + " ".join(vectors),
-        spicerun.FINISHED,
-        ".endc",
-        ".end",
-    ]
+    lines += spicerun.control(vectors, tstop, max_step, output, method=METHOD, stop_digits=5)
     return "\n".join(lines) + "\n"
 
 

@@ -87,18 +87,7 @@ def deck(corner, folder, code, periods):
     lines += [f"xdll dqs {code_ports()} c_load upw dnw ck_dll vdd_dll 0 dll_master",
               f"cck_dll ck_dll 0 {CK_DLL_LOAD}", f"cupw upw 0 {OUTPUT_LOAD}", f"cdnw dnw 0 {OUTPUT_LOAD}"]
     vectors = ["v(dqs)", "v(xdll.ref)", "v(xdll.fb)", "v(upw)", "v(dnw)", "v(ck_dll)", "i(vdd_dll)"]
-    lines += [
-        ".options method=trap",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(vectors),
-        f"tran 0.5p {tstop:.5e} 0 {MAX_STEP:.4e} uic",
-        "wrdata dll_master.txt " + " ".join(vectors),
-        spicerun.FINISHED,
-        ".endc",
-        ".end",
-    ]
+    lines += spicerun.control(vectors, tstop, MAX_STEP, "dll_master.txt", method="trap", stop_digits=5)
     return "\n".join(lines) + "\n"
 
 

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
 from benches import line_sweep, spicerun  # noqa: E402
+from benches.spicerun import control  # noqa: E402
 from scripts import line_code  # noqa: E402
 from measure import compare, energy, eye, overshoot, prbs, waveform, words  # noqa: E402
 
@@ -184,23 +185,6 @@ def static_slave_line(code):
 
 def code_ports():
     return " ".join(f"c_{port}" for port in line_code.controls(0))
-
-
-def control(vectors, tstop, maxstep, output, method="gear"):
-    # short block decks use gear, because the trapezoidal rule rings to a time-step failure in rx_bit at
-    # ff; the long lane decks use trap, because gear stops on a ck4 edge at ff after about 13 ns
-    return [
-        f".options method={method}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(vectors),
-        f"tran 0.5p {tstop:.4e} 0 {maxstep:.4e} uic",
-        f"wrdata {output} " + " ".join(vectors),
-        spicerun.FINISHED,
-        ".endc",
-        ".end",
-    ]
 
 
 def crossings(t, v, level, rising=None):

@@ -411,18 +411,7 @@ def deck(corner, held, changes, half, tstop, probes, output, title, max_step=Non
     ]
 
     vectors = [f"v({_node(probe)})" for probe in probes]
-    lines += [
-        f".options method={METHOD}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(vectors),
-        f"tran 0.5p {tstop:.5e} 0 {max_step or MAX_STEP:.4e} uic",
-        f"wrdata {output} " + " ".join(vectors),
-        spicerun.FINISHED,
-        ".endc",
-        ".end",
-    ]
+    lines += spicerun.control(vectors, tstop, max_step or MAX_STEP, output, method=METHOD, stop_digits=5)
     return "\n".join(lines) + "\n"
 
 

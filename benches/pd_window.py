@@ -83,18 +83,7 @@ def deck(corner, skews, max_step=MAX_STEP):
               f"cck_dll ck_dll 0 {CK_DLL_LOAD}", f"cupw upw 0 {OUTPUT_LOAD}", f"cdnw dnw 0 {OUTPUT_LOAD}"]
     tstop = FIRST_EDGE + periods * PERIOD
     vectors = ["v(ref)", "v(fb)", "v(upw)", "v(dnw)", "v(ck_dll)", "v(xpd.dec_u)", "v(xpd.dec_d)"]
-    lines += [
-        ".options method=trap",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(vectors),
-        f"tran 0.5p {tstop:.5e} 0 {max_step:.4e} uic",
-        "wrdata pd_window.txt " + " ".join(vectors),
-        spicerun.FINISHED,
-        ".endc",
-        ".end",
-    ]
+    lines += spicerun.control(vectors, tstop, max_step, "pd_window.txt", method="trap", stop_digits=5)
     return "\n".join(lines) + "\n"
 
 

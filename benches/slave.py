@@ -252,18 +252,7 @@ def strobe(vdd, name="strobe", node="dqs"):
 
 def transient(vectors, tstop, max_step, output):
     # every run starts from 0 V on all nodes, because the latches have no unique operating point
-    return [
-        ".options method=trap",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(vectors),
-        f"tran 0.5p {tstop:.5e} 0 {max_step:.4e} uic",
-        f"wrdata {output} " + " ".join(vectors),
-        spicerun.FINISHED,
-        ".endc",
-        ".end",
-    ]
+    return spicerun.control(vectors, tstop, max_step, output, method="trap", stop_digits=5)
 
 
 # slave

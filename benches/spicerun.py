@@ -62,3 +62,20 @@ def run(name, deck, folder, minutes=60):
 
 # the last control line of every deck, so that a run cut short is caught
 FINISHED = "echo done > status"
+
+
+def control(vectors, tstop, maxstep, output, method="gear", stop_digits=4):
+    # short block decks use gear, because the trapezoidal rule rings to a time-step failure in rx_bit at
+    # ff; the long lane decks use trap, because gear stops on a ck4 edge at ff after about 13 ns
+    return [
+        f".options method={method}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(vectors),
+        f"tran 0.5p {tstop:.{stop_digits}e} 0 {maxstep:.4e} uic",
+        f"wrdata {output} " + " ".join(vectors),
+        FINISHED,
+        ".endc",
+        ".end",
+    ]
