@@ -644,14 +644,18 @@ def lock_and_slave(corner, folder, build, label, seed, start, table_code, max_st
     return record
 
 
+def prepare(corner, folder):
+    """The corner's code table, its lock code and time step, and the controller built in folder."""
+    table, _ = line_sweep.code_table(corner, folder)
+    build = folder / "controller"
+    build_controller(build)
+    return table, lock_code(table), time_step(table), build
+
+
 def bench(corner, folder, seeds=SEEDS):
     folder = Path(folder)
     started = time.time()
-    table, _ = line_sweep.code_table(corner, folder)
-    start_code = lock_code(table)
-    max_step = time_step(table)
-    build = folder / "controller"
-    build_controller(build)
+    table, start_code, max_step, build = prepare(corner, folder)
 
     jobs = [("nominal", None)] + [(f"seed{seed}", seed) for seed in seeds]
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -750,11 +754,7 @@ def full(name, part, seeds, wire_scale=None, workers=WORKERS):
     folder = ROOT / "build" / "slave_full" / label
     corner = corner_files(name, folder, wire_scale)
     started = time.time()
-    table, _ = line_sweep.code_table(corner, folder)
-    start_code = lock_code(table)
-    max_step = time_step(table)
-    build = folder / "controller"
-    build_controller(build)
+    table, start_code, max_step, build = prepare(corner, folder)
     library, leaves = load_library(corner)
 
     extra = {}
