@@ -185,9 +185,9 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - The CPU table is rebuilt with every bench's block simulations and fault reruns: 120 core-minutes
        after the logic and model, 170 after the master, 210 at the end.
      - CI prints each bench's CPU and wall time and their total in core-minutes
-       (scripts/bench_times.py). The clean-clone CI run of commit da4e17c took 130.9 core-minutes of
-       bench CPU against the 170 after the master DLL, with the slave bench at 26.3 and the code-change
-       run at 9.0 (README, Results).
+       (scripts/bench_times.py). The clean-clone CI run of commit f327ae5 took 112.0 core-minutes of
+       bench CPU against the 170 after the master DLL, with the slave bench at 21.8 and the code-change
+       run at 8.0 (README, Results).
 
 Noted since the plan: the untracked strobe path from the receiver pads to the rising sampler clock at
 code 0 measures 115 ps at tt, 164 ps at ss and 84 ps at ff (bench model, strobe-path run), against about

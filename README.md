@@ -29,7 +29,7 @@ model closes the logic's loops and judges the margins.
 Results
 -------
 
-Every figure below comes from `signoff run signoff/slice.toml` in CI on a clean clone (CI script run on a clean clone of commit 8db96ed; a second run on da4e17c, which renames only the CPU figures of three benches, gave the same figures apart from CPU and wall time).
+Every figure below comes from `signoff run signoff/slice.toml` in CI on a clean clone (CI script run on a clean clone of commit 8db96ed; the runs on da4e17c, which renames the CPU figures of three benches, and on f327ae5, which shares the deck writers without changing a deck, gave the same figures apart from CPU and wall time).
 Transistor figures come from ngspice on the xschem schematics with estimated wire loads, model figures
 from the peak-distortion model on block simulations made in the same bench at the same corner, and logic
 figures from the RTL in Icarus. No layout exists.
@@ -73,18 +73,17 @@ the model is an estimate under the noise and jitter that doc/model.rst states. E
 the master code and the slave code that the logic found when it trained all 18 pins on the model at the
 same corner.
 
-CPU in the run of da4e17c, as scripts/bench_times.py prints it: 130.9 core-minutes of bench CPU over 36
-runs (signoff run 7,840 s of user time, 21.7 minutes of wall time on 8 cores), against the 170 that the
-plan allots after the master DLL. By bench: lane6 37.5 (tt 12.0, ss 10.9, ff 14.6, where the lane ran at
-its second integration setting after a time-step stop), slave 26.3, delay_line 16.7, model 16.4 for six
-runs and 7.4 for its fault's three, code_change 9.0, tx_reset 5.0, lane15 3.8, logic 3.4 and 2.9 for its
-fault, pd_window 1.4 and 1.2 for its fault, reset under a second. The run of 8db96ed came to 122.3
-core-minutes on the same host, but its summary printed 86.9, because pd_window, slave and code_change
-then printed their CPU under another name. The transistor lane deck cost 2.90 CPU seconds a lane bit at
-tt in the run of 8db96ed and 3.04 in that of da4e17c (168 bits simulated, lane6.cpu_s_per_lane_bit), on
-a slave line cut after the stage beyond the turn and with the register's latches left out, as the
-datasheet describes. delay_line stays over its allotment of 12 core-minutes (doc/delay_line_sweep.rst
-gives what remains).
+CPU in the run of f327ae5, as scripts/bench_times.py prints it: 112.0 core-minutes of bench CPU over 36
+runs (signoff run 6,711 s of user time, 19.2 minutes of wall time on 8 cores), against the 170 that the
+plan allots after the master DLL. By bench: lane6 32.0 (tt 10.2, ss 9.1, ff 12.6, where the lane ran at
+its second integration setting after a time-step stop), slave 21.8, delay_line 14.1, model 13.9 for six
+runs and 7.3 for its fault's three, code_change 8.0, tx_reset 3.9, lane15 3.1, logic 2.9 and 2.7 for its
+fault, pd_window 1.2 and 1.2 for its fault, reset under a second. The same benches took 130.9
+core-minutes in the run of da4e17c on the same host, which shows how far one host's load moves these
+figures. The transistor lane deck cost 2.55 CPU seconds a lane bit at tt (168 bits simulated,
+lane6.cpu_s_per_lane_bit), on a slave line cut after the stage beyond the turn and with the register's
+latches left out, as the datasheet describes. delay_line stays over its allotment of 12 core-minutes
+(doc/delay_line_sweep.rst gives what remains).
 
 Open items are listed in signoff/pending, which CI prints. Out of reach after three attempts: one
 reversal of the delay line at ff and the logic bench's drift case. Open with their figures: the slave
