@@ -135,6 +135,13 @@ def run(corner, folder):
     timing_margin = budget.timing_margin(eye.width, timing, UI)
     voltage_margin = budget.voltage_margin(eye.height_about_reference, voltage)
 
+    # 6 mm pulses and budget items for the plots
+    saved = {name: far[name] for name in ("low", "step", "start", "flight")}
+    saved.update({name: far[name].tolist() for name in ("victim", "neighbour_a", "neighbour_b")})
+    saved.update({"corner": corner["corner"], "vdd": vdd, "reference": reference, "ui": UI,
+                  "timing_items": timing, "voltage_items": voltage})
+    (Path(folder) / "model_6mm.json").write_text(json.dumps(saved))
+
     # inversion leaves every pattern of three adjacent lines possible, so the worst case is the same
     # with it off
     timing_margin_dbi_off = timing_margin

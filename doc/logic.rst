@@ -452,11 +452,28 @@ Running a scenario
 
 One scenario is run on the RTL with
 
-    python3 tb/run_scenario.py scenario.json result.json [--build FOLDER]
+    python3 tb/run_scenario.py scenario.json result.json [--build FOLDER] [--trace TRACE.csv]
 
 which builds slice_top and slice_tb into FOLDER (kept, and rebuilt only when a source has changed) or
 into a temporary folder, runs the scenario and writes the result. It exits with 2 on a scenario that cannot be read and
-with 1 on any failed simulation or a missing result.
+with 1 on any failed simulation or a missing result. With --trace it also writes one CSV row at every
+rising edge of the core clock from the end of reset, and the result is the same as without it.
+
+.. list-table:: Trace columns
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - clock
+     - core clocks after the end of reset
+   * - locked, train_busy, train_done
+     - the lock flag (master_valid), training in progress, training finished
+   * - dll_code
+     - code of dll_ctrl
+   * - master
+     - the core's master code, 0 until lock
+   * - pin0 to pin17
+     - each slave line's code
 
 .. list-table:: Scenario fields
    :header-rows: 1

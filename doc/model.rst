@@ -185,6 +185,11 @@ Functions for the lane
    * - model.waveform(pulses, victim_bits, neighbour_bits, launch)
      - (t, v) of the superposed sampler input
 
+The bench also writes model_6mm.json into its run folder, with the 6 mm pulse record (victim,
+neighbour_a, neighbour_b, low, step, start), the flight time, vdd, the reference, the UI and the items of
+both budgets, so that model.Pulses.from_block rebuilds the pulses without a simulation.
+scripts/plot_margin_scan.py reads it.
+
 Results
 -------
 

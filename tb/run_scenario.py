@@ -40,8 +40,9 @@ def build(folder):
     stamp.write_text(digest + "\n")
 
 
-def run(folder, scenario_path, result_path, name="scenario"):
-    """Run one scenario file on a build; return the result. Raises SimulationError on any failure."""
+def run(folder, scenario_path, result_path, name="scenario", trace_path=None):
+    """Run one scenario file on a build; return the result. Raises SimulationError on any failure. With
+    trace_path, the lock state and every line code are written there at each core clock (CSV)."""
     from cocotb_tools.runner import get_runner
 
     test_dir = Path(folder) / name
@@ -50,6 +51,8 @@ def run(folder, scenario_path, result_path, name="scenario"):
     result_path.unlink(missing_ok=True)
     environment = {"SCENARIO_FILE": str(Path(scenario_path).resolve()), "RESULT_FILE": str(result_path),
                    "PYTHONPATH": str(HERE) + os.pathsep + os.environ.get("PYTHONPATH", "")}
+    if trace_path is not None:
+        environment["TRACE_FILE"] = str(Path(trace_path).resolve())
     # a runner a run, because a runner keeps the state of its last run
     runner = get_runner("icarus")
     try:
@@ -74,6 +77,7 @@ def main(argv=None):
     parser.add_argument("result", type=Path)
     parser.add_argument("--build", type=Path,
                         help="build folder, kept and reused while the sources are unchanged (default: a temporary one)")
+    parser.add_argument("--trace", type=Path, help="CSV of the lock state and line codes at every core clock")
     arguments = parser.parse_args(argv)
     try:
         line_model.check(json.loads(arguments.scenario.read_text()))
@@ -83,7 +87,7 @@ def main(argv=None):
     folder = arguments.build or Path(tempfile.mkdtemp(prefix="slice_logic_"))
     try:
         build(folder.resolve())
-        run(folder.resolve(), arguments.scenario, arguments.result)
+        run(folder.resolve(), arguments.scenario, arguments.result, trace_path=arguments.trace)
     except SimulationError as error:
         print(error, file=sys.stderr)
         return 1

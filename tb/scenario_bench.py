@@ -276,8 +276,29 @@ async def run(dut, scenario):
     return result
 
 
+async def record(dut, rows):
+    """Lock state, master and slave codes at every core clock from the end of reset."""
+    slaves = [dut.top.decoder.slave[pin].current for pin in range(line_model.PINS)]
+    await FallingEdge(dut.rst_n)
+    await RisingEdge(dut.rst_n)
+    while True:
+        await RisingEdge(dut.ck)
+        rows.append([int(dut.locked.value), int(dut.top.train_busy.value), int(dut.train_done.value),
+                     int(dut.top.dll_code.value), int(dut.top.master.value)]
+                    + [int(slave.value) for slave in slaves])
+
+
 @cocotb.test()
 async def scenario(dut):
     loaded = line_model.check(json.loads(Path(os.environ["SCENARIO_FILE"]).read_text()))
+    trace = os.environ.get("TRACE_FILE")
+    rows = []
+    if trace:
+        cocotb.start_soon(record(dut, rows))
     result = await run(dut, loaded)
     Path(os.environ["RESULT_FILE"]).write_text(json.dumps(result, indent=1) + "\n")
+    if trace:
+        header = ["clock", "locked", "train_busy", "train_done", "dll_code", "master"]
+        header += [f"pin{pin}" for pin in range(line_model.PINS)]
+        lines = [",".join(header)] + [",".join(map(str, [clock] + row)) for clock, row in enumerate(rows)]
+        Path(trace).write_text("\n".join(lines) + "\n")
