@@ -130,3 +130,30 @@ $(foreach part,$(SLAVE_PARTS),$(addprefix slave-$(part)-,$(SLAVE_CORNERS))): sla
 		> build/slave_full/$*.log 2>&1 || (tail -20 build/slave_full/$*.log; exit 1)
 	tail -20 build/slave_full/$*.log
 
+# datasheet plots: lane6 at ss for its eye and the model's margin scan, and the model bench at tt for the
+# scenario whose training is traced; runs in build/plots/
+PLOTS_DIR := build/plots
+
+.PHONY: plots plots-ss plots-tt
+
+plots: plots-ss plots-tt
+
+plots-ss: all
+	rm -rf $(PLOTS_DIR)/lane6_ss
+	mkdir -p $(PLOTS_DIR)
+	signoff sim signoff/slice.toml lane6 --corner ss --out $(PLOTS_DIR)/lane6_ss \
+		> $(PLOTS_DIR)/lane6_ss.log 2>&1 || (tail -20 $(PLOTS_DIR)/lane6_ss.log; exit 1)
+	$(PYTHON) scripts/plot_eye.py $$(dirname $$(find $(PLOTS_DIR)/lane6_ss -name eye.json)) doc/plots/eye_6mm_ss.png
+	$(PYTHON) scripts/plot_margin_scan.py $(PLOTS_DIR)/lane6_ss doc/plots/margin_scan_6mm_ss.png
+
+plots-tt: all
+	rm -rf $(PLOTS_DIR)/model_tt $(PLOTS_DIR)/training_tt
+	mkdir -p $(PLOTS_DIR)/training_tt
+	signoff sim signoff/slice.toml model --corner tt --at wire_scale=1.0 --out $(PLOTS_DIR)/model_tt \
+		> $(PLOTS_DIR)/model_tt.log 2>&1 || (tail -20 $(PLOTS_DIR)/model_tt.log; exit 1)
+	training=$$(dirname $$(find $(PLOTS_DIR)/model_tt -path '*/training/scenario.json')) && \
+	$(PYTHON) tb/run_scenario.py $$training/scenario.json $(PLOTS_DIR)/training_tt/result.json \
+		--build $(PLOTS_DIR)/training_tt/build --trace $(PLOTS_DIR)/training_tt/trace.csv && \
+	cmp $$training/result.json $(PLOTS_DIR)/training_tt/result.json && \
+	$(PYTHON) scripts/plot_training.py $$training/scenario.json $(PLOTS_DIR)/training_tt/trace.csv \
+		doc/plots/training_tt.png

@@ -94,8 +94,10 @@ and its rows, and the layout fault. The datasheet is doc/datasheet.rst, with the
 doc/model.rst, the logic in doc/logic.rst, the delay line's sweeps in doc/delay_line_sweep.rst, the phase
 detector and master in doc/pd_window.rst, the master lock and slaves in doc/slave.rst, the code-change
 run in doc/code_change.rst and the crossed corners in doc/crossed_corners.rst. The design review is
-doc/design_review.rst, and notes on design failures are in doc/failures/. Plots: the eye at tt
-(doc/plots/eye_6mm_tt.png) and the channel loss (doc/plots/channel_loss.png).
+doc/design_review.rst, and notes on design failures are in doc/failures/. Plots: the eyes at tt and ss
+(doc/plots/eye_6mm_tt.png and eye_6mm_ss.png), the model's eye height against sampling phase at ss
+(margin_scan_6mm_ss.png), the training of all 18 pins at tt (training_tt.png) and the channel loss
+(channel_loss.png).
 
 Set-up and use
 --------------
@@ -120,7 +122,9 @@ measures all 1024 codes of the delay line at each corner (hours of CPU). The lon
 are make targets whose results the docs record: `make slave-full` (the master locked from reset, the
 replica offsets of design review R4 and 100 mismatch seeds a corner), `make code-change-all` (every
 coarse boundary in use at 16 phases), `make wire2` (lane6 and the slave bench with every wire load
-doubled), `make -k crossed` (each block's shortest bench at the crossed corners) and `make pd-mismatch`. CI runs `.ci/run`, which
+doubled), `make -k crossed` (each block's shortest bench at the crossed corners) and `make pd-mismatch`.
+`make plots` reruns lane6 at ss and the model bench at tt and redraws the ss eye, the margin scan and
+the training trace in doc/plots/ (about 20 CPU minutes). CI runs `.ci/run`, which
 installs the packages, builds everything from source, lints the RTL, runs `make test`, then `signoff run
 signoff/slice.toml`, prints each bench's CPU and wall time, their total and the pending list, and fails
 unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
