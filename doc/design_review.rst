@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and
 who worked concrete failing cases through it. A second reading of the plan later added cases R1 to R5,
-and a review of the plan after the first lane added DR9 to DR13.
+a review of the plan after the first lane added DR9 to DR13, and a review of the master DLL and corners
+added DR14 to DR26.
 Each finding, its fix and the test or run that covers it are listed below. Where the covering part is not
 built yet, the row names the part that will bring it, and the part stands in signoff/pending.
 
@@ -188,6 +189,175 @@ built yet, the row names the part that will bring it, and the part stands in sig
        (scripts/bench_times.py). The clean-clone CI run of commit f327ae5 took 112.0 core-minutes of
        bench CPU against the 170 after the master DLL, with the slave bench at 21.8 and the code-change
        run at 8.0 (README, Results).
+   * - DR14
+     - high
+     - Both interpolator inputs come from one turn (late is early through one more stage), so a coarse
+       boundary step changes a stage's control, fsel and 15 fine wires in one load. An edge that passed
+       the stage before the load and reaches the interpolator after it mixes the old coarse setting with
+       the new fine code and leaves 31 codes off. At ss an edge needs up to 150 ps from stage 6 to the
+       interpolator, more than the 125 ps between edges, so no timing of the register can avoid it. The
+       half boundary (codes 15 and 16) was never stepped.
+     - Two return chains one coarse step apart, A turning at even stages and B at odd ones, mixed with
+       zero-weight switching. The fine code is reflected in odd segments, a boundary step is two loads
+       (the last weight wire, then the idle chain's turn), and no load changes a weight wire together
+       with a turn or fsel.
+     - Bench code_change and ``make code-change-all`` show the fault on the first cut (see DR3 and R1).
+       Not built: the line with two return chains, a half boundary stepped at 8 phases in code_change
+       beside the coarse boundary at 16, and a logic case that checks the order of loads update by
+       update. The delay line's second cut brings them, judged by code_change_bad_edges (no edge lost,
+       doubled, cut short or moved by more than one code). Pending as review_DR14.
+   * - DR15
+     - high
+     - rx_strobe drives 20 lines (18 slaves, the master and the replica), but every bench loads it with
+       one. With the other 19 line inputs on it at ss, the untracked path grew from 164 to 213 ps, the
+       duty-cycle error from 1.3 to 8.7 ps against the 4 ps of the budget and the supply jitter from
+       10.5 to 13.6 ps, and the strobe's edges slowed to about 60 ps.
+     - dqs_tree carries rx_strobe's output on a trunk across the slices, modelled as an RC ladder from
+       the RC table of the kit's flow platform, with the repeaters that the edges need and a tap buffer
+       for each line. Every bench that holds rx_strobe drives the tree as built with its slave on the
+       far tap, and the budget's supply-jitter line is 16 ps.
+     - The strobe-path run of bench model still loads rx_strobe with one line. Not built: dqs_tree, and
+       the strobe-path run through it at every corner with a duty-cycle row of its own (at most 4 ps),
+       from which the model takes the path, the duty-cycle error and the supply jitter. The strobe
+       distribution brings them. Pending as review_DR15.
+   * - DR16
+     - medium
+     - The master locks rising edges only, and the line's rising and falling delays part at small
+       codes. The nominal slave at tt ran 61.17 ps rising and 59.87 ps falling, seed 10 at tt 63.61 and
+       57.83 ps, and at ss with doubled wires a falling edge came 8.14 ps short of 62.5 ps. The model's
+       duty-cycle item held the strobe path's error alone.
+     - The return stacks are ordered so that rising and falling steps match. The code table carries
+       both edges, the model's duty-cycle item adds the line's own difference between its edges at the
+       trained code, and the slave row is judged on both edges.
+     - Bench delay_line measures both edges at every corner, and bench slave judges
+       slave_quarter_period on the worse edge (Master lock and slave delay, Results). Not built: the
+       matched stacks, which the delay line's second cut brings, and the code table on both edges with
+       the model's duty-cycle item, which come with the strobe distribution. ``make slave-seeds-ss``
+       and ``make wire2`` are to be recorded again on the final line (DR26). Pending as review_DR16.
+   * - DR17
+     - medium
+     - The return gates have their slow series device at the output on even stages only. At ss the
+       rising steps at boundaries switched by even stages (into codes 32, 96, 224 and 288) read 3.08 to
+       3.19 ps against about 2.4 ps at the others, code 32 falls 0.11 ps below code 31 at ff (0.47 ps at
+       ff, 125 °C and 0.665 V), and the largest step reaches 4.37 ps at ss and -40 °C.
+     - The stacks are ordered as in DR16, so that even and odd stages step alike. With the two chains
+       of DR14 a coarse boundary step is an ordinary wire step.
+     - Bench delay_line at every corner (rows fine_step and monotonic) and ``make -k crossed`` show the
+       fault on the first cut, and the rows monotonic, crossed_slow_cold_fine_step and
+       crossed_fast_hot_low_monotonic stand in signoff/pending (Crossed corners). Not built: the ordered
+       stacks, which the delay line's second cut brings, with both runs repeated on it. Pending as
+       review_DR17.
+   * - DR18
+     - medium
+     - No case fails without the rule that declares lock only at a step of one, because the lock state
+       moves one code whatever the step and the bench never reads the step at lock, though R5 names
+       dll_dead_zone. That case holds 1 us after lock and ends before the probe of a held lock (HOLD
+       of 1,024 decisions, about 8 us) moves the master and the slaves. Received words were marked
+       valid two clocks after training ended, while the word path was still settling.
+     - Lock is declared only at a step of one, and a case fails otherwise. The probe moves the master
+       by one code and back, and the slaves by at most one code an update. Words are marked valid only
+       once the word path has settled after training, at least the FIFO's latency.
+     - Not built: logic cases for the step at lock, for dll_dead_zone held past the probe with every
+       line checked for one code an update, and for the first valid word after training, each shown to
+       fail on a copy with its slip planted. The repairs of the logic that come with the strobe
+       distribution bring them. Pending as review_DR18.
+   * - DR19
+     - medium
+     - Yosys maps the logic to 50,731 generic cells with 8,519 flip-flops (Logic of the slice, Lint and
+       synthesis), five times the register-heavy block that the flow's notes quote for ASAP7, so the
+       48 core-minutes allotted to the flow are unproven. The core's toggles pass between ck1 and ck
+       through single flip-flops, which are timed only if ck is declared as generated from ck1.
+     - The flow's constraints declare ck as a generated clock of ck1 in one clock group. ck_dll and wck
+       cross only through the Gray and two-flop synchronisers, constrained by a datapath-only maximum
+       delay. The mapped cell count and the flow's CPU are measured before the bench, and the logic is
+       made leaner if the flow does not fit, never run on fewer pins.
+     - Bench flow (slice_top through the kit's stock OpenROAD flow on 4 threads) prints its CPU, and
+       CI's total must stay under 210 core-minutes. Its setup and hold rows at the kit's slow and fast
+       Liberty time the logic, the path between ck1 and ck included once ck is declared as generated
+       from ck1.
+   * - DR20
+     - low
+     - pd_window's divide-by-8 is clocked from ref itself, so the load on ref and its edge alternate
+       with the divider's state. fb less ref alternated between -0.44 and -0.29 ps at tt, beside an early
+       window edge at -0.28 ps, and the slave bench reads a decision at whichever parity the divider
+       takes after a cold start.
+     - The divider is clocked from a buffer of ref, and decisions are read at the parity that ck_dll
+       uses.
+     - Bench pd_window measures the dead zone at every corner (rows pd_window_dead_zone_min and
+       pd_window_dead_zone_max) with the divider clocked from ref. Not built: the buffered divider
+       clock, its check in bench pd_window and a test that the slave bench reads at the parity of
+       ck_dll. The repairs of the benches that come with the strobe distribution bring them. Pending as
+       review_DR20.
+   * - DR21
+     - low
+     - The neighbour sources keep the driver's tt impedance at every corner (43 ohm on the 6 mm route),
+       while the driver measures 32 ohm at ff. lane15 at ff gave 6.3% overshoot with 44 ohm neighbours
+       against 5.4% with the tt impedance.
+     - The neighbours follow the driver's impedance at the corner, or are instances of tx_driver.
+     - Benches lane15 and lane6 at every corner. Not built: neighbours at the corner's driver
+       impedance, which the repairs of the benches that come with the strobe distribution bring.
+       Pending as review_DR21.
+   * - DR22
+     - high
+     - Walking every line by one code an update, the master included, as the plan first had it, stops the
+       lock. dll_ctrl raises its code by S_INIT (8) a cycle and fails on range past code 1023 at cycle
+       127, when a walked master line would stand near code 120, short of the 180-degree point (about 140
+       codes at ss, 208 at tt and 310 at ff), so every corner would end in a range failure.
+     - code_dec drives the master line in one load for each controller code, because its edges reach
+       only pd_window and the filter drops a disturbed decision. Only the slaves are walked.
+     - code_dec loads the master's controls whole on each ck_dll cycle in which the code changes. Logic
+       bench, case dll_dead_zone, locks the master on the ss and ff tables through those controls,
+       which slice_tb decodes for its detector, and passes in 86 to 162 word clocks (Logic of the
+       slice, Verification). The case is to be run again on code_dec's reflected code (DR24).
+   * - DR23
+     - high
+     - The register's latches have no reset and reach code 0 only because each settles low as the
+       supply ramps. With two independent chains, a power-up state with A turning at stage 0 and B at
+       stage 7 puts the interpolator's inputs 134 ps apart at tt, 9 ps from anti-phase. The output then
+       carries runts, the register that it clocks never loads, and the master times out after every
+       reset.
+     - The register resets asynchronously to code 0 (A at stage 0, B at stage 1, all weight on A) from
+       rx_bit's rstb and from a reset input of dll_master.
+     - Not built: the register's reset, and a short bench at every corner that starts from an .ic with
+       the chains far apart and checks full-swing output edges within three periods with code 0 held.
+       The delay line's second cut brings both. Pending as review_DR23.
+   * - DR24
+     - medium
+     - With 32 stages and the extra late stage removed, the last segment has no later turn, so codes
+       993 to 1023 do not exist, while the range row, the clamps and the range check use 1023. At the
+       half boundary the first cut's decode moves fsel together with 15 weighted wires in one load,
+       which breaks zero-weight switching.
+     - The line has 33 stages. The middle phase is the shared state at the half boundary, so the fine
+       code is also reflected in the upper half of each segment and fsel switches only an input that
+       carries no weight.
+     - Bench delay_line measures code 1023 at every corner (row delay_range, on the first cut). Not
+       built: the 33-stage line with two chains, code_dec's reflected code, the half boundary in
+       code_change and the logic's load-order case (DR14). The delay line's second cut brings them.
+       Pending as review_DR24.
+   * - DR25
+     - medium
+     - The half boundary adds a stepped run and two runs without steps to code_change, and the second
+       chain adds half as many devices again to the line. code_change would take about 21 core-minutes
+       against 14 allotted, and delay_line about 21 against 20.
+     - The half boundary runs at 8 phases. code_change and delay_line are allotted 20 and 21
+       core-minutes, and lane15, tx_reset and the model are trimmed so that the total stays at 210.
+     - CI prints each bench's CPU and wall time and their total (scripts/bench_times.py). In the
+       clean-clone run of f327ae5, on the first cut, code_change took 8.0 and delay_line 14.1
+       core-minutes (README, Results). The figures on the line with two chains come with the delay
+       line's second cut (see DR14).
+   * - DR26
+     - high
+     - On the line with two chains the recorded runs of the corners grow to about 930 core-minutes (100
+       seeds a corner about 290, every coarse and half boundary about 350, doubled wires about 70,
+       crossed corners about 55, and a CI run about 165), which cannot be done beside the redesign.
+     - The second cut meets its CI rows and runs 100 seeds at ss only. The recorded runs on the final
+       line and tree are a later part of the plan, and the items of the redesign stay pending under
+       their own names until then.
+     - ``make slave-full`` (the seeds at each corner), ``make code-change-all``, ``make wire2`` and
+       ``make -k crossed``, each recorded in the docs with its command. The first cut's runs are in
+       Master lock and slave delay (Recorded runs), Code change under a running strobe (Every boundary
+       in use), the datasheet (Doubled wire loads) and Crossed corners. The recorded runs on the final
+       line and tree are not yet made. Pending as review_DR26.
 
 Noted since the plan: the untracked strobe path from the receiver pads to the rising sampler clock at
 code 0 measures 115 ps at tt, 164 ps at ss and 84 ps at ff (bench model, strobe-path run), against about
