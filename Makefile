@@ -157,3 +157,21 @@ plots-tt: all
 	cmp $$training/result.json $(PLOTS_DIR)/training_tt/result.json && \
 	$(PYTHON) scripts/plot_training.py $$training/scenario.json $(PLOTS_DIR)/training_tt/trace.csv \
 		doc/plots/training_tt.png
+
+# logic through the kit's stock OpenROAD flow on 4 threads (FLOW_THREADS), then its figures; results in
+# build/flow/ (hours of CPU on the present logic)
+.PHONY: flow flow-pins
+
+flow:
+	$(PYTHON) benches/flow.py --run build/flow
+
+# the flow's pin placement alone on slice_top's ports and floorplan, checked against the pin plan
+flow-pins:
+	mkdir -p build/flow_pins
+	yosys -q -p "read_slang $(RTL) --top slice_top; hierarchy -top slice_top; blackbox slice_top; \
+		write_verilog -noattr -blackboxes build/flow_pins/ports.v"
+	rm -f build/flow_pins/pins.def
+	PIN_CHECK_PORTS=$(abspath build/flow_pins/ports.v) PIN_CHECK_DEF=$(abspath build/flow_pins/pins.def) \
+		flow/run_flow.sh build/flow_pins run RUN_SCRIPT=$(abspath flow/pin_check.tcl) > build/flow_pins/run.log 2>&1 \
+		|| (tail -20 build/flow_pins/run.log; exit 1)
+	$(PYTHON) -m measure.pin_plan build/flow_pins/pins.def

@@ -271,10 +271,12 @@ built yet, the row names the part that will bring it, and the part stands in sig
        cross only through the Gray and two-flop synchronisers, constrained by a datapath-only maximum
        delay. The mapped cell count and the flow's CPU are measured before the bench, and the logic is
        made leaner if the flow does not fit, never run on fewer pins.
-     - Bench flow (slice_top through the kit's stock OpenROAD flow on 4 threads) prints its CPU, and
-       CI's total must stay under 210 core-minutes. Its setup and hold rows at the kit's slow and fast
-       Liberty time the logic, the path between ck1 and ck included once ck is declared as generated
-       from ck1.
+     - flow/constraint.sdc declares ck as generated from ck1 and bounds the crossings with
+       set_max_delay -ignore_clock_latency and no hold check. ``make flow`` (slice_top through the
+       kit's stock OpenROAD flow on 4 threads) was measured: 55,538 LVT cells after synthesis and 73
+       core-minutes before detailed routing, against 48 for the whole flow (Logic of the slice,
+       Layout). The finding stands: the leaner logic is not built, so the flow is not in CI and its
+       rows and this row are listed in signoff/pending.
    * - DR20
      - low
      - pd_window's divide-by-8 is clocked from ref itself, so the load on ref and its edge alternate

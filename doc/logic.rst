@@ -545,9 +545,103 @@ slice_top into Yosys 0.69 with read_slang, hierarchy -check, proc and check -ass
 a warning. One lint message is switched off in regs: the upper 22 bits of reg_write_data are unused
 (UNUSEDSIGNAL), because no register is wider than ten bits.
 
-A generic synth -flatten of slice_top gives 50,731 Yosys cells, 8,519 of them flip-flops. Mapped onto
-the kit's RVT cells at TT with dfflibmap and abc before the edge search was changed, it took 46,778
-cells and 6,174 um2, half of it in flip-flops. The mapping has not been repeated since. This is above
-the 20,000 cells that the flow was sized for. The largest parts are train (20,021 generic cells), the
-18 PRBS checkers (535 each), code_dec (7,235) and the receive path of each pin (FIFO, gearbox and a
-four-word delay, about 200 flip-flops a pin).
+A generic synth -flatten of slice_top gives 50,731 Yosys cells, 8,519 of them flip-flops. The largest
+parts are train (20,091 generic cells, 2,002 flip-flops, about 1,040 cells a pin), the 18 PRBS checkers
+(526 cells and 82 flip-flops each), code_dec (7,258 cells, 1,045 flip-flops) and the receive path of each
+pin (FIFO, gearbox and a four-word delay, about 200 flip-flops a pin).
+
+Layout
+------
+
+slice_top goes through the kit's stock OpenROAD flow (ORFS, platform asap7) by flow/run_flow.sh, which
+runs the flow's own Makefile on flow/config.mk. ``make flow`` runs it on four threads in build/flow/ and
+prints the figures that benches/flow.py reads from the flow's reports: worst setup and hold slack at the
+slow and fast corners from the extracted routing (6_corner_slack.rpt, written by flow/corner_report.tcl),
+the derate from the final SDC, the violations left by detailed routing (5_2_route.json), the cell count
+(6_report.json) and the pins off the pin plan (6_final.def).
+
+.. list-table:: Flow set-up (flow/config.mk, flow/constraint.sdc)
+   :header-rows: 1
+
+   * - Item
+     - Setting
+   * - Synthesis
+     - Yosys with read_slang, abc at the slow corner (CORNER = WC)
+   * - Cells
+     - the kit's LVT library (ASAP7_USE_VT = LVT)
+   * - Timing corners
+     - slow and fast (CORNERS), with the platform's WC and BC NLDM Liberty lists
+   * - Derate
+     - 5% early and late on cells and nets (set_timing_derate 0.95 and 1.05)
+   * - Uncertainty
+     - 20 ps setup, 10 ps hold, every clock
+   * - Hold margin
+     - 5 ps in repair (HOLD_SLACK_MARGIN)
+   * - Clock tree
+     - built without the flow's own repair, then the SDC sourced again with propagated clocks and timing
+       repaired (POST_CTS_TCL, flow/post_cts.tcl)
+   * - Floorplan
+     - die 128 um x 128 um, core 2 um inside it, placement density 0.60
+   * - Pins
+     - flow/pins.tcl (below), M4 and M5, one track apart at least
+
+The clocks are ck1 (1 GHz), ck (500 MHz, declared as generated from ck1 and divided by two, so that the
+core's toggles between them are timed), ck_dll (500 MHz) and wck (1 GHz). ck_dll and wck are asynchronous
+to ck1 and ck, and every path between those groups goes through the Gray and two-flop synchronisers, so
+each such path has a maximum delay of one ck1 period that ignores clock latency and no hold check. upw
+and dnw arrive 100 ps after the falling edge of ck_dll, because pd_window's output flip-flops change on
+that edge. Every other input and output is given a quarter of its clock's period outside the block.
+
+At the slow corner the RVT library missed 500 MHz by up to 0.64 ns after the clock tree (a run with the
+RVT cells, before the two changes below): the slave code sum in code_dec, the trainer's split of a centre
+into k and offset, and dll_ctrl's path from the detector's decision to its code. Two registers were
+added, each on a value that moves rarely. code_dec registers the four tracked multiples of the master
+code, and train registers the split, so that a pin takes its k and offset one clock after its turn
+(training takes one core clock more). Neither changed a figure of the logic bench or of the training on
+the model at tt apart from that clock. With the LVT cells and the tracked register, the worst setup slack
+after the tree and its repair was -4.9 ps, on the split, in the run before the split was registered.
+
+The 18 analog slices lie below the logic, slice 0 at the left, so the pin plan in flow/pins.tcl gives
+each slice's line controls and words (slave_csel, slave_f, slave_fsel, slave_load, tx_word, rx_word) an
+eighteenth of the bottom edge in slice order. User data, registers and status leave by the top edge, and
+the master DLL's controls, the detector's decisions, the clocks and reset by the left edge.
+measure/pin_plan.py checks a placed DEF against this plan. ``make flow-pins`` runs the flow's pin
+placement step alone on slice_top's ports and the flow's die, in a few seconds, and checks it, so that a
+slip in the plan is caught without a run of the flow. The layout fault of the sign-off
+(tests/faults/flow_pins_slices_from_the_right.patch) counts the slices from the right, and this check
+reports all 1,188 slice pins off the plan.
+
+.. list-table:: CPU of the flow by stage, on the LVT run before the split was registered (hold margin 20 ps)
+   :header-rows: 1
+
+   * - Stage
+     - CPU s
+     - Instances or note
+   * - synthesis
+     - 232
+     - 55,538 cells, 8,519 of them flip-flops
+   * - floorplan
+     - 57
+     -
+   * - placement and repair
+     - 335
+     -
+   * - clock tree and timing repair
+     - 666
+     - 5,106 hold buffers at a 20 ps margin
+   * - global routing
+     - 3,085
+     - pin access 2,267 s on 4 threads
+   * - detailed routing
+     - not finished
+     - its own pin access (about as long again) and routing; the first pass had reached 10% after four
+       minutes on three threads
+
+The flow does not fit its allotment. Before detailed routing it took about 73 core-minutes against 48
+for the whole flow, and the two pin-access passes and detailed routing scale with the number of
+instances (about 66,000 with the port, placement and hold buffers). Holding the hold margin at 5 ps,
+skipping the repair after global routing and reusing global routing's pin access in detailed routing
+(DETAILED_ROUTE_ARGS = -no_pin_access) remove one pass and most of the hold buffers, but not enough. The
+logic must become leaner (per-pin training state, the word delay buffers and the checkers), never run on
+fewer pins, before the flow can run in CI. Until then the flow is a make target, and its six rows stand
+in signoff/pending.

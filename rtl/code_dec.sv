@@ -54,7 +54,8 @@ module code_dec #(
             master_load <= dll_code != master_last;
         end
 
-    // tracked part round((2k+1) * master / 4) for k = 0..3, rounded once so that k adds no error
+    // tracked part round((2k+1) * master / 4) for k = 0..3, rounded once so that k adds no error. It is
+    // registered, since the master code moves rarely and the slave sum behind it fills a core cycle.
     logic [12:0] times [4];
 
     always_comb begin
@@ -62,9 +63,14 @@ module code_dec #(
         times[1] = 13'(master) + 13'({master, 1'b0});
         times[2] = 13'({master, 2'b0}) + 13'(master);
         times[3] = 13'({master, 3'b0}) - 13'(master);
-        for (int j = 0; j < 4; j++)
-            tracked[10 * j +: 10] = 10'((times[j] + 13'd2) >> 2);
     end
+
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n)
+            tracked <= '0;
+        else
+            for (int j = 0; j < 4; j++)
+                tracked[10 * j +: 10] <= 10'((times[j] + 13'd2) >> 2);
 
     // slave codes walk one code an update towards their targets
     for (genvar pin = 0; pin < PINS; pin++) begin : slave

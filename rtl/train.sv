@@ -134,6 +134,20 @@ module train #(
         split_offset  = 12'(split_code) - 12'(split_tracked);
     end
 
+    // the split is registered and a pin takes it a clock later, at index pin + 1, since the mux, the
+    // comparisons and the subtraction behind it fill a core cycle at the slow corner
+    logic [1:0]  split_k_held;
+    logic [11:0] split_offset_held;
+
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n) begin
+            split_k_held      <= '0;
+            split_offset_held <= '0;
+        end else begin
+            split_k_held      <= split_k;
+            split_offset_held <= split_offset;
+        end
+
     // slip search windows, shared by every pin
     assign align_window = phase == ALIGN && align_wait == 4'(ALIGN_WAIT);
     assign align_retry  = align_window && align_watch == 3'd4;
@@ -232,7 +246,7 @@ module train #(
                     end
                 end
                 FINISH:
-                    if (32'(index) == PINS - 1) begin
+                    if (32'(index) == PINS) begin
                         phase <= IDLE;
                         done  <= 1'b1;
                     end else begin
@@ -264,10 +278,11 @@ module train #(
         logic        direct;
         logic        align_found;
         logic [1:0]  phase_seen;
-        logic        mine;
+        logic        mine, finishing;
 
         assign line = line_code[10 * pin +: 10];
-        assign mine = 32'(index) == pin;
+        assign mine      = 32'(index) == pin;
+        assign finishing = 32'(index) == pin + 1;
 
         // in the edge search the line walks one code a clock, so the judged word is LAT codes behind.
         // Once the line rests at code 0, the words in flight still come from the codes above it.
@@ -450,7 +465,7 @@ module train #(
 
                     // hand the centre to k and offset in one update that keeps their sum, or restore
                     FINISH:
-                        if (mine) begin
+                        if (finishing) begin
                             direct <= 1'b0;
                             if (fail[pin] || state != P_DONE || !align_found) begin
                                 fail[pin]   <= 1'b1;
@@ -459,8 +474,8 @@ module train #(
                                 slip_held   <= slip_old;
                                 delay_held  <= delay_old;
                             end else begin
-                                k_held      <= split_k;
-                                offset_held <= split_offset;
+                                k_held      <= split_k_held;
+                                offset_held <= split_offset_held;
                                 delay_held  <= reference_valid ? reference_phase + 2'd2 - phase_seen : 2'd0;
                             end
                             state <= P_IDLE;

@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""slice_top through the kit's stock OpenROAD flow, with slack, derate, routing and pins read from its reports."""
+
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import pin_plan  # noqa: E402
+
+PLATFORM, NICKNAME, VARIANT = "asap7", "slice", "base"
+THREADS = 4
+TIMEOUT_S = 3 * 3600
+CORNERS = ("slow", "fast")
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def stage_folders(work):
+    parts = (PLATFORM, NICKNAME, VARIANT)
+    return {kind: Path(work, kind, *parts) for kind in ("results", "reports", "logs")}
+
+
+def corner_slacks(text):
+    """Setup and hold slack of each corner in ns, from the flow's corner report."""
+    unit = re.search(r"^time_unit\s+(\S+)\s*$", text, re.MULTILINE)
+    if not unit:
+        raise FlowError("corner report gives no time unit")
+    scale = {"ps": 1e-3, "ns": 1.0}.get(unit.group(1))
+    if scale is None:
+        raise FlowError(f"corner report has an unknown time unit {unit.group(1)}")
+    slacks = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] == "time_unit":
+            continue
+        if len(fields) != 3 or fields[0] not in CORNERS or fields[1] not in ("setup", "hold"):
+            raise FlowError(f"unread line in corner report: {line!r}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise FlowError(f"unread slack in corner report: {line!r}") from None
+        # an infinite slack means that no path was timed
+        if not math.isfinite(value):
+            raise FlowError(f"unread slack in corner report: {line!r}")
+        slacks[(fields[0], fields[1])] = value * scale
+    missing = [f"{corner} {check}" for corner in CORNERS for check in ("setup", "hold")
+               if (corner, check) not in slacks]
+    if missing:
+        raise FlowError(f"corner report lacks {', '.join(missing)}")
+    return slacks
+
+
+DERATE = re.compile(r"^set_timing_derate\s+(.*)$", re.MULTILINE)
+
+
+def derate_pct(sdc_text):
+    """The smallest of the early and late derates on cell and net delays, in percent."""
+    found = {}
+    for match in DERATE.finditer(sdc_text):
+        words = match.group(1).split()
+        timing = [word for word in words if word in ("-early", "-late")]
+        kinds = [word for word in words if word in ("-cell_delay", "-net_delay")] or ["-cell_delay", "-net_delay"]
+        values = [word for word in words if re.fullmatch(r"[0-9.]+", word)]
+        if len(timing) != 1 or len(values) != 1:
+            raise FlowError(f"unread derate: {match.group(0)!r}")
+        factor = float(values[0])
+        share = factor - 1.0 if timing[0] == "-late" else 1.0 - factor
+        for kind in kinds:
+            key = (timing[0], kind)
+            found[key] = min(found.get(key, share), share)
+    needed = [(timing, kind) for timing in ("-early", "-late") for kind in ("-cell_delay", "-net_delay")]
+    missing = [" ".join(key) for key in needed if key not in found]
+    if missing:
+        raise FlowError(f"final SDC sets no derate for {', '.join(missing)}")
+    return 100.0 * min(found[key] for key in needed)
+
+
+def route_violations(metrics):
+    """Violations left by detailed routing, from the route step's metrics."""
+    key = "detailedroute__route__drc_errors"
+    if key not in metrics:
+        raise FlowError(f"route metrics lack {key}")
+    return int(metrics[key])
+
+
+def cell_count(metrics):
+    key = "finish__design__instance__count__stdcell"
+    if key not in metrics:
+        raise FlowError(f"final metrics lack {key}")
+    return int(metrics[key])
+
+
+def read_json(path):
+    if not path.is_file():
+        raise FlowError(f"missing flow output {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"unread {path}: {error}") from None
+
+
+def read_text(path):
+    if not path.is_file():
+        raise FlowError(f"missing flow output {path}")
+    return path.read_text(errors="replace")
+
+
+def figures_from(work):
+    folders = stage_folders(work)
+    slacks = corner_slacks(read_text(folders["reports"] / "6_corner_slack.rpt"))
+    misplaced = pin_plan.misplaced(pin_plan.read_def(read_text(folders["results"] / "6_final.def")))
+    return {
+        "setup_slack_slow_ns": round(slacks[("slow", "setup")], 4),
+        "hold_slack_slow_ns": round(slacks[("slow", "hold")], 4),
+        "setup_slack_fast_ns": round(slacks[("fast", "setup")], 4),
+        "hold_slack_fast_ns": round(slacks[("fast", "hold")], 4),
+        "derate_pct": round(derate_pct(read_text(folders["results"] / "6_final.sdc")), 3),
+        "route_violations": route_violations(read_json(folders["logs"] / "5_2_route.json")),
+        "cells": cell_count(read_json(folders["logs"] / "6_report.json")),
+        "pins_misplaced": len(misplaced),
+    }
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in ("--run", "--read"):
+        sys.exit("usage: benches/flow.py --run WORK_DIR | --read WORK_DIR")
+    work = Path(argv[2]).resolve()
+    started = time.time()
+    try:
+        if argv[1] == "--run":
+            work.mkdir(parents=True, exist_ok=True)
+            environment = dict(os.environ)
+            environment.setdefault("FLOW_THREADS", str(THREADS))
+            with open(work / "flow.log", "w") as log:
+                run = subprocess.run([str(ROOT / "flow" / "run_flow.sh"), str(work)], stdout=log,
+                                     stderr=subprocess.STDOUT, env=environment, timeout=TIMEOUT_S)
+            if run.returncode != 0:
+                raise FlowError(f"flow failed with code {run.returncode}, see {work / 'flow.log'}")
+        figures = figures_from(work)
+    except (FlowError, pin_plan.PinError, subprocess.TimeoutExpired, OSError) as error:
+        sys.exit(f"flow: {error}")
+    if argv[1] == "--run":
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures["threads"] = int(os.environ.get("FLOW_THREADS", THREADS))
+        figures["cpu_s"] = round(usage.ru_utime + usage.ru_stime, 1)
+        figures["wall_s"] = round(time.time() - started, 1)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,49 @@
+export PLATFORM        = asap7
+export DESIGN_NAME     = slice_top
+export DESIGN_NICKNAME = slice
+
+export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
+export SLICE_SDC          = $(SDC_FILE)
+
+# the kit's LVT cells: with RVT the slave code sum, the trainer's split and the DLL controller's
+# decision path miss 500 MHz by up to 0.6 ns at the slow corner
+export ASAP7_USE_VT = LVT
+
+# synthesis and repair at the slow corner, timing at slow and fast
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+# a fixed die, about half filled, so that the pin plan can be checked without the cells
+export DIE_AREA  = 0 0 128 128
+export CORE_AREA = 2 2 126 126
+export PLACE_DENSITY    = 0.60
+
+export IO_CONSTRAINTS  = $(PROJECT_ROOT)/flow/pins.tcl
+export PLACE_PINS_ARGS = -min_distance 1 -min_distance_in_tracks
+
+export HOLD_SLACK_MARGIN = 5
+export SETUP_SLACK_MARGIN = 0
+
+# the SDC is sourced again once the tree is built, so that repair sees propagated clocks
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
+export POST_FINAL_REPORT_TCL  = $(PROJECT_ROOT)/flow/corner_report.tcl
+
+# the floorplan's setup repair would size gates ahead of the high-fanout reset and enable nets that
+# placement buffers anyway
+export REMOVE_ABC_BUFFERS = 1
+export SKIP_LAST_GASP     = 1
+
+# the per-stage metrics reports cost minutes each on this design; the final report still runs
+export SKIP_REPORT_METRICS = 1
+export GPL_TIMING_DRIVEN   = 0
+
+# timing is repaired once the tree is built, so global routing neither repairs again nor changes a cell,
+# and detailed routing takes the pin access that global routing found; each pin-access pass costs about
+# 35 core-minutes on this design
+export SKIP_INCREMENTAL_REPAIR = 1
+export DETAILED_ROUTE_ARGS     = -no_pin_access -drc_report_iter_step 5 -verbose 1

@@ -1,0 +1,55 @@
+# times in ps, loads in fF (ASAP7 Liberty units)
+current_design slice_top
+
+set ck1_period 1000
+set io_share 0.25
+
+# ck is ck1 divided by two outside the logic; the core's toggle crosses from ck to ck1 through one flip-flop
+create_clock -name ck1 -period $ck1_period [get_ports ck1]
+create_generated_clock -name ck -source [get_ports ck1] -divide_by 2 [get_ports ck]
+
+# detector clock (strobe / 8) and word clock (strobe / 4) come from the received strobe
+create_clock -name ck_dll -period 2000 [get_ports ck_dll]
+create_clock -name wck -period 1000 [get_ports wck]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+set_clock_uncertainty -setup 20 [all_clocks]
+set_clock_uncertainty -hold 10 [all_clocks]
+
+# on-chip variation, early and late, on cells and nets
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+set_driving_cell -lib_cell [get_name [lindex [get_lib_cells */BUFx4_ASAP7_75t_*] 0]] -pin Y [all_inputs]
+set_load 2.0 [all_outputs]
+
+# crossings between the strobe's clocks and ck1/ck go only through Gray codes and two-flop synchronisers.
+# each keeps a bound of one ck1 period on its data path, with no hold check, rather than a clock group
+foreach {from to} {ck_dll ck  ck ck_dll  wck ck1  ck1 wck  ck_dll ck1  ck1 ck_dll  wck ck  ck wck  ck_dll wck  wck ck_dll} {
+    set_max_delay $ck1_period -ignore_clock_latency -from [get_clocks $from] -to [get_clocks $to]
+    set_false_path -hold -from [get_clocks $from] -to [get_clocks $to]
+}
+
+# master line controls and the detector's decisions. pd_window's output flip-flops change upw and dnw on
+# ck_dll's falling edge, so the controller has half a period less their clock-to-output delay and wire
+set_input_delay 100 -clock ck_dll -clock_fall [get_ports {upw dnw}]
+set_output_delay [expr 2000 * $io_share] -clock ck_dll [get_ports {master_csel* master_fsel master_f* master_load}]
+
+# slave line controls from the core; each line registers them on its own output
+set_output_delay [expr 2000 * $io_share] -clock ck [get_ports {slave_csel* slave_fsel* slave_f* slave_load*}]
+
+# serialiser words on ck1, deserialiser words on wck
+set_output_delay [expr $ck1_period * $io_share] -clock ck1 [get_ports tx_word*]
+set_input_delay [expr $ck1_period * $io_share] -clock wck [get_ports rx_word*]
+
+# user data, registers and status on the core clock
+set core_inputs [get_ports {tx_data* reg_address* reg_write_data* reg_write}]
+set core_outputs [get_ports {rx_data* rx_valid reg_read_data* locked lock_failed train_done retrain_request}]
+set_input_delay [expr 2000 * $io_share] -clock ck $core_inputs
+set_output_delay [expr 2000 * $io_share] -clock ck $core_outputs
+
+# reset is released through one synchroniser a clock
+set_input_delay [expr $ck1_period * $io_share] -clock ck1 [get_ports rst_n]

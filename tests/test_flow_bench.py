@@ -1,0 +1,55 @@
+import pytest
+
+from benches import flow
+
+REPORT = "time_unit ps\nslow setup 12.50\nslow hold 3.00\nfast setup 410.00\nfast hold 0.25\n"
+
+
+def test_corner_slacks_in_ns():
+    slacks = flow.corner_slacks(REPORT)
+    assert slacks[("slow", "setup")] == pytest.approx(0.0125, abs=1e-9)
+    assert slacks[("fast", "hold")] == pytest.approx(0.00025, abs=1e-9)
+    assert slacks[("fast", "setup")] == pytest.approx(0.41, abs=1e-9)
+
+
+def test_negative_slack_keeps_its_sign():
+    slacks = flow.corner_slacks(REPORT.replace("slow hold 3.00", "slow hold -7.00"))
+    assert slacks[("slow", "hold")] == pytest.approx(-0.007, abs=1e-9)
+
+
+def test_corner_report_faults_fail():
+    with pytest.raises(flow.FlowError, match="fast hold"):
+        flow.corner_slacks(REPORT.replace("fast hold 0.25\n", ""))
+    with pytest.raises(flow.FlowError, match="time unit"):
+        flow.corner_slacks(REPORT.replace("time_unit ps\n", ""))
+    with pytest.raises(flow.FlowError, match="unknown time unit"):
+        flow.corner_slacks(REPORT.replace("time_unit ps", "time_unit fs"))
+    with pytest.raises(flow.FlowError, match="unread"):
+        flow.corner_slacks(REPORT.replace("410.00", "INF"))
+    with pytest.raises(flow.FlowError, match="unread"):
+        flow.corner_slacks(REPORT + "typical setup 1.0\n")
+
+
+def test_derate_is_the_smaller_side():
+    both = "set_timing_derate -early 0.9500\nset_timing_derate -late 1.0700\n"
+    assert flow.derate_pct(both) == pytest.approx(5.0, abs=1e-9)
+    other = "set_timing_derate -early 0.9300\nset_timing_derate -late 1.0500\n"
+    assert flow.derate_pct(other) == pytest.approx(5.0, abs=1e-9)
+    split = ("set_timing_derate -early -cell_delay 0.9500\nset_timing_derate -early -net_delay 0.9800\n"
+             "set_timing_derate -late 1.0500\n")
+    assert flow.derate_pct(split) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_missing_derate_fails():
+    with pytest.raises(flow.FlowError, match="-late"):
+        flow.derate_pct("set_timing_derate -early 0.9500\n")
+    with pytest.raises(flow.FlowError):
+        flow.derate_pct("")
+    with pytest.raises(flow.FlowError, match="unread"):
+        flow.derate_pct("set_timing_derate -early\n")
+
+
+def test_route_violations_are_read():
+    assert flow.route_violations({"detailedroute__route__drc_errors": 3}) == 3
+    with pytest.raises(flow.FlowError, match="drc_errors"):
+        flow.route_violations({})

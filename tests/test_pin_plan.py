@@ -1,0 +1,96 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from measure import pin_plan
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# die 180 um wide, so each slice spans 10 um of the bottom edge
+DEF = """VERSION 5.8 ;
+DESIGN slice_top ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 180000 100000 ) ;
+PINS 4 ;
+    - slave_csel\\[96\\] + NET slave_csel\\[96\\] + DIRECTION OUTPUT + USE SIGNAL
+      + PORT
+        + LAYER M5 ( -12 0 ) ( 12 96 )
+        + PLACED ( {x} 0 ) N ;
+    - rx_word[7] + NET rx_word[7] + DIRECTION INPUT + USE SIGNAL
+      + PORT
+        + LAYER M5 ( -12 0 ) ( 12 96 )
+        + PLACED ( 5000 0 ) N ;
+    - tx_data[3] + NET tx_data[3] + DIRECTION INPUT + USE SIGNAL
+      + PORT
+        + LAYER M5 ( -12 0 ) ( 12 96 )
+        + PLACED ( 90000 100000 ) S ;
+    - ck1 + NET ck1 + DIRECTION INPUT + USE SIGNAL
+      + PORT
+        + LAYER M4 ( 0 -12 ) ( 96 12 )
+        + PLACED ( {ck_x} 50000 ) E ;
+END PINS
+END DESIGN
+"""
+
+
+def placement(x=35000, ck_x=0):
+    return pin_plan.read_def(DEF.replace("{x}", str(x)).replace("{ck_x}", str(ck_x)))
+
+
+def test_def_is_read_in_microns():
+    box, pins = placement()
+    assert box == (0.0, 0.0, 180.0, 100.0)
+    assert pins["slave_csel[96]"] == (35.0, 0.0)
+    assert pins["ck1"] == (0.0, 50.0)
+    assert len(pins) == 4
+
+
+def test_pins_in_their_spans_pass():
+    # slave_csel[96] belongs to slice 3 (30 to 40 um), rx_word[7] to slice 0 (0 to 10 um)
+    assert pin_plan.misplaced(placement()) == []
+
+
+def test_pin_in_another_slice_is_found():
+    found = pin_plan.misplaced(placement(x=145000))
+    assert [name for name, _ in found] == ["slave_csel[96]"]
+    assert "slice 3" in found[0][1]
+    # one span too far either way
+    assert pin_plan.misplaced(placement(x=41000))
+    assert pin_plan.misplaced(placement(x=29000))
+
+
+def test_pin_on_the_wrong_edge_is_found():
+    found = pin_plan.misplaced(placement(ck_x=180000))
+    assert found == [("ck1", "on the right edge, not the left")]
+
+
+def test_unknown_port_fails():
+    text = DEF.replace("{x}", "35000").replace("{ck_x}", "0").replace("tx_data[3]", "spare[3]")
+    with pytest.raises(pin_plan.PinError, match="spare"):
+        pin_plan.misplaced(pin_plan.read_def(text))
+
+
+def test_bit_beyond_the_slices_fails():
+    text = DEF.replace("{x}", "35000").replace("{ck_x}", "0").replace("rx_word[7]", "rx_word[144]")
+    with pytest.raises(pin_plan.PinError, match="rx_word"):
+        pin_plan.misplaced(pin_plan.read_def(text))
+
+
+def test_garbled_def_fails():
+    good = DEF.replace("{x}", "35000").replace("{ck_x}", "0")
+    with pytest.raises(pin_plan.PinError):
+        pin_plan.read_def(good.replace("DIEAREA", "DIE"))
+    with pytest.raises(pin_plan.PinError, match="declares"):
+        pin_plan.read_def(good.replace("PINS 4 ;", "PINS 5 ;"))
+    with pytest.raises(pin_plan.PinError, match="not placed"):
+        pin_plan.read_def(good.replace("+ PLACED ( 5000 0 ) N", ""))
+    with pytest.raises(pin_plan.PinError):
+        pin_plan.read_def("")
+
+
+def test_flow_pin_placement_meets_the_plan():
+    # the flow's own pin placement step on slice_top's ports and die, as the layout fault's check runs it
+    run = subprocess.run(["make", "-s", "flow-pins"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "pins on the plan" in run.stdout

@@ -52,7 +52,7 @@ figures from the RTL in Icarus. No layout exists.
 | Voltage margin, every wire load doubled | 341 mV | 148 mV | 424 mV | at least 0 | model | model |
 | Timing margin with bus inversion off (stretch) | 0.625 UI | 0.459 UI | 0.673 UI | at least 0.35 (stretch) | model | model |
 | Training error, worst of 18 pins, skews within 40 ps | 1.55 ps | 3.11 ps | 0.97 ps | at most 6 ps | model | logic on the model |
-| Training time, lock included | 1879 clocks | 986 clocks | 2017 clocks | at most 5,000 | model | logic on the model |
+| Training time, word clocks (the lock takes about 120 more) | 1879 clocks | 986 clocks | 2017 clocks | at most 5,000 | model | logic on the model |
 | Delay line: largest fine step | 2.02 ps | 3.19 ps | 0.98 ps | at most 4 ps at ss | delay_line | transistors |
 | Delay line: reversals | 0 | 0 | 1 | 0 at every corner | delay_line | transistors |
 | Delay line: range above code 0 | 614 ps | 939 ps | 409 ps | at least 250 ps at ff | delay_line | transistors |
@@ -89,8 +89,11 @@ Open items are listed in signoff/pending, which CI prints. Out of reach after th
 reversal of the delay line at ff and the logic bench's drift case. Open with their figures: the slave
 line's register, which gives an edge in flight the old coarse setting with the new fine code at a coarse
 boundary step (code_change), one seed of 100 at ss past 6 ps and the slave at ss with doubled wire
-loads (8.14 ps), and two delay-line figures at crossed corners. Not built: the OpenROAD flow of the logic
-and its rows, and the layout fault. The datasheet is doc/datasheet.rst, with the model in
+loads (8.14 ps), and two delay-line figures at crossed corners. The logic goes through the kit's
+OpenROAD flow as `make flow`, but on the present logic the flow costs more CPU than CI holds (73
+core-minutes before detailed routing, against 48 for the whole flow), so its six rows stay open until
+the logic is made leaner. The layout fault, a pin plan that counts the analog slices from the right, is
+caught in CI by the flow's pin placement step alone (`make flow-pins`). The datasheet is doc/datasheet.rst, with the model in
 doc/model.rst, the logic in doc/logic.rst, the delay line's sweeps in doc/delay_line_sweep.rst, the phase
 detector and master in doc/pd_window.rst, the master lock and slaves in doc/slave.rst, the code-change
 run in doc/code_change.rst and the crossed corners in doc/crossed_corners.rst. The design review is
@@ -103,7 +106,8 @@ Set-up and use
 --------------
 
 The project needs the tools of its machine: ngspice 45 with OSDI, xschem 3.4, Icarus Verilog 13,
-Verilator 5, Yosys with read_slang, the ASAP7 kit under `PDK_ROOT`, Python 3 with the packages in
+Verilator 5, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` (platform
+asap7) and KLayout, the ASAP7 kit under `PDK_ROOT`, Python 3 with the packages in
 requirements.txt (numpy, pytest, cocotb, matplotlib), and the sign-off command `signoff`. `signoff` is the
 project's sign-off: only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
@@ -123,6 +127,9 @@ are make targets whose results the docs record: `make slave-full` (the master lo
 replica offsets of design review R4 and 100 mismatch seeds a corner), `make code-change-all` (every
 coarse boundary in use at 16 phases), `make wire2` (lane6 and the slave bench with every wire load
 doubled), `make -k crossed` (each block's shortest bench at the crossed corners) and `make pd-mismatch`.
+`make flow` takes the logic through the kit's stock OpenROAD flow on four threads and prints its slack,
+derate, routing violations and pin-plan figures (hours of CPU on the present logic), and `make flow-pins`
+runs the flow's pin placement step alone and checks it against the pin plan (seconds).
 `make plots` reruns lane6 at ss and the model bench at tt and redraws the ss eye, the margin scan and
 the training trace in doc/plots/ (about 20 CPU minutes). CI runs `.ci/run`, which
 installs the packages, builds everything from source, lints the RTL, runs `make test`, then `signoff run
@@ -138,10 +145,11 @@ Layout of the repository
 | sym/ | FinFET symbols for the ASAP7 BSIM-CMG models |
 | spice/ | hand-written SPICE levels above the leaves |
 | rtl/ | SystemVerilog logic, one module a file |
+| flow/ | the logic's OpenROAD flow: the script, its configuration and constraints, the pin plan, the post-tree repair and the corner report |
 | tb/ | logic testbenches: the reset test, the cocotb bench and the scenario runner, the table converter, and the dll_ctrl harness that the slave bench closes around the transistor detector |
 | model/ | Python peak-distortion model |
-| benches/ | command benches run by `signoff` (lane6, lane15, tx_reset, model, delay_line, pd_window, slave, code_change, logic, reset) and the block simulations |
-| measure/ | measurement code of the benches (PRBS, bit comparison, eye, overshoot, energy, clock edges) |
+| benches/ | command benches run by `signoff` (lane6, lane15, tx_reset, model, delay_line, pd_window, slave, code_change, logic, reset), the block simulations, and flow.py, which runs the OpenROAD flow and reads its reports |
+| measure/ | measurement code of the benches (PRBS, bit comparison, eye, overshoot, energy, clock edges) and the layout's pin-plan check |
 | scripts/ | leaf netlister with wire loads, channel generator, code map, plot scripts, CPU summary |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ holds inputs written here (a measured code table, with its generator named inside), tests/fixtures/ those taken from elsewhere; tests/faults/ the planted faults |
