@@ -130,13 +130,20 @@ $(foreach part,$(SLAVE_PARTS),$(addprefix slave-$(part)-,$(SLAVE_CORNERS))): sla
 		> build/slave_full/$*.log 2>&1 || (tail -20 build/slave_full/$*.log; exit 1)
 	tail -20 build/slave_full/$*.log
 
-# datasheet plots: lane6 at ss for its eye and the model's margin scan, and the model bench at tt for the
-# scenario whose training is traced; runs in build/plots/
+# datasheet plots: lane6 at ss for its eye and the model's margin scan, lane6 at tt for its eye, and the
+# model bench at tt for the scenario whose training is traced; runs in build/plots/
 PLOTS_DIR := build/plots
 
-.PHONY: plots plots-ss plots-tt
+.PHONY: plots plots-ss plots-tt plots-eye-tt
 
-plots: plots-ss plots-tt
+plots: plots-ss plots-tt plots-eye-tt
+
+plots-eye-tt: all
+	rm -rf $(PLOTS_DIR)/lane6_tt
+	mkdir -p $(PLOTS_DIR)
+	signoff sim signoff/slice.toml lane6 --corner tt --out $(PLOTS_DIR)/lane6_tt \
+		> $(PLOTS_DIR)/lane6_tt.log 2>&1 || (tail -20 $(PLOTS_DIR)/lane6_tt.log; exit 1)
+	$(PYTHON) scripts/plot_eye.py $$(dirname $$(find $(PLOTS_DIR)/lane6_tt -name eye.json)) doc/plots/eye_6mm_tt.png
 
 plots-ss: all
 	rm -rf $(PLOTS_DIR)/lane6_ss
@@ -164,6 +171,14 @@ plots-tt: all
 
 flow:
 	$(PYTHON) benches/flow.py --run build/flow
+
+# picture of the logic's layout from the run in build/flow/ (LAYOUT_STAGE: 5_1_grt, or 6_final once routed)
+LAYOUT_STAGE ?= 6_final
+
+.PHONY: plots-layout
+
+plots-layout:
+	$(PYTHON) scripts/plot_layout.py build/flow $(LAYOUT_STAGE) doc/plots/layout_logic.png
 
 # the flow's pin placement alone on slice_top's ports and floorplan, checked against the pin plan
 flow-pins:

@@ -590,7 +590,9 @@ core's toggles between them are timed), ck_dll (500 MHz) and wck (1 GHz). ck_dll
 to ck1 and ck, and every path between those groups goes through the Gray and two-flop synchronisers, so
 each such path has a maximum delay of one ck1 period that ignores clock latency and no hold check. upw
 and dnw arrive 100 ps after the falling edge of ck_dll, because pd_window's output flip-flops change on
-that edge. Every other input and output is given a quarter of its clock's period outside the block.
+that edge. Every other input and output is given a quarter of its clock's period outside the block. The divider
+that makes ck sits outside the block, so OpenSTA finds no path from ck1 to the ck port and says so
+(STA-1062). The edges of the two ports are then taken as aligned, which is what the divider must deliver.
 
 At the slow corner the RVT library missed 500 MHz by up to 0.64 ns after the clock tree (a run with the
 RVT cells, before the two changes below): the slave code sum in code_dec, the trainer's split of a centre

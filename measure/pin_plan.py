@@ -28,19 +28,25 @@ def read_def(text):
     box = tuple(int(value) * scale for value in die.groups())
 
     pins = {}
+    entries = 0
     for entry in section.group(2).split(";"):
         if not entry.strip():
             continue
         name = re.match(r"\s*-\s+(\S+)", entry)
         if not name:
             raise PinError(f"unread pin entry: {entry.strip()[:60]!r}")
+        entries += 1
         name = name.group(1).replace("\\", "")
+
+        # supply pins belong to the power grid, not to the pin plan
+        if re.search(r"\+\s+USE\s+(POWER|GROUND)\b", entry):
+            continue
         placed = re.search(r"\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)", entry)
         if not placed:
             raise PinError(f"pin {name} is not placed")
         pins[name] = (int(placed.group(1)) * scale, int(placed.group(2)) * scale)
-    if len(pins) != int(section.group(1)):
-        raise PinError(f"PINS section declares {section.group(1)} pins and holds {len(pins)}")
+    if entries != int(section.group(1)):
+        raise PinError(f"PINS section declares {section.group(1)} pins and holds {entries}")
     return box, pins
 
 

@@ -65,6 +65,16 @@ def test_pin_on_the_wrong_edge_is_found():
     assert found == [("ck1", "on the right edge, not the left")]
 
 
+def test_supply_pins_are_left_out():
+    supply = ("    - VDD + NET VDD + SPECIAL + DIRECTION INOUT + USE POWER\n"
+              "      + PORT\n        + LAYER M6 ( -100 0 ) ( 100 200 )\n        + FIXED ( 900 0 ) N ;\n")
+    text = DEF.replace("{x}", "35000").replace("{ck_x}", "0").replace("PINS 4 ;", "PINS 5 ;")
+    text = text.replace("END PINS", supply + "END PINS")
+    box, pins = pin_plan.read_def(text)
+    assert "VDD" not in pins and len(pins) == 4
+    assert pin_plan.misplaced((box, pins)) == []
+
+
 def test_unknown_port_fails():
     text = DEF.replace("{x}", "35000").replace("{ck_x}", "0").replace("tx_data[3]", "spare[3]")
     with pytest.raises(pin_plan.PinError, match="spare"):
