@@ -273,9 +273,9 @@ built yet, the row names the part that will bring it, and the part stands in sig
        made leaner if the flow does not fit, never run on fewer pins.
      - flow/constraint.sdc declares ck as generated from ck1 and bounds the crossings with
        set_max_delay -ignore_clock_latency and no hold check. ``make flow`` (slice_top through the
-       kit's stock OpenROAD flow on 4 threads) was measured: 55,538 LVT cells after synthesis and 73
-       core-minutes before detailed routing, against 48 for the whole flow (Logic of the slice,
-       Layout). The finding stands: the leaner logic is not built, so the flow is not in CI and its
+       kit's stock OpenROAD flow) was measured: 55,538 LVT cells after synthesis, 59 core-minutes
+       before detailed routing and 128 in its first pass, against 48 for the whole flow (Logic of the
+       slice, Layout). The finding stands: the leaner logic is not built, so the flow is not in CI and its
        rows and this row are listed in signoff/pending.
    * - DR20
      - low

@@ -613,37 +613,46 @@ slip in the plan is caught without a run of the flow. The layout fault of the si
 (tests/faults/flow_pins_slices_from_the_right.patch) counts the slices from the right, and this check
 reports all 1,188 slice pins off the plan.
 
-.. list-table:: CPU of the flow by stage, on the LVT run before the split was registered (hold margin 20 ps)
+The flow was run on flow/config.mk of commit 22ba69b, on seven threads while other simulations shared
+the host, and stopped after the first pass of detailed routing. Its stages cost as below.
+
+.. list-table:: CPU of the flow by stage (flow/config.mk of commit 22ba69b, seven threads)
    :header-rows: 1
 
    * - Stage
      - CPU s
-     - Instances or note
+     - Note
    * - synthesis
-     - 232
+     - 224
      - 55,538 cells, 8,519 of them flip-flops
    * - floorplan
      - 57
      -
    * - placement and repair
-     - 335
+     - 502
      -
    * - clock tree and timing repair
-     - 666
-     - 5,106 hold buffers at a 20 ps margin
+     - 315
+     - 2,098 hold buffers at a 5 ps margin, worst setup slack +0.4 ps at the slow corner
    * - global routing
-     - 3,085
-     - pin access 2,267 s on 4 threads
-   * - detailed routing
-     - not finished
-     - its own pin access (about as long again) and routing; the first pass had reached 10% after four
-       minutes on three threads
+     - 2,434
+     - pin access 2,240 s
+   * - detailed routing, first pass
+     - 7,683
+     - 24.6 minutes on seven threads and 17.5 GB at the peak; 14,534 violations left for the passes
+       after it
 
-The flow does not fit its allotment. Before detailed routing it took about 73 core-minutes against 48
-for the whole flow, and the two pin-access passes and detailed routing scale with the number of
-instances (about 66,000 with the port, placement and hold buffers). Holding the hold margin at 5 ps,
-skipping the repair after global routing and reusing global routing's pin access in detailed routing
-(DETAILED_ROUTE_ARGS = -no_pin_access) remove one pass and most of the hold buffers, but not enough. The
-logic must become leaner (per-pin training state, the word delay buffers and the checkers), never run on
-fewer pins, before the flow can run in CI. Until then the flow is a make target, and its six rows stand
-in signoff/pending.
+Global routing is left without its own repair, so that detailed routing can take its pin access. On
+the global routes the worst setup slack at the slow corner is -115.9 ps (registers.control, the PRBS
+select, to a checker's error counter), -26.2 ps on dll_ctrl's decision path and -94.0 ps on a reset
+recovery check, and the worst hold slack at the fast corner is -15.6 ps (a Gray synchroniser in
+rx_fifo). An earlier run with that repair (LVT, a 20 ps hold margin, before the split was registered)
+reached -22.4 ps of setup slack at the slow corner and +20.0 ps of hold slack at the fast corner, and
+spent 2,267 s on the first pin access and as much again on the second.
+
+The flow does not fit its allotment. It took about 59 core-minutes before detailed routing and 128 more
+in the first pass of detailed routing, against 48 for the whole flow, and the pin access and detailed routing scale with the number of instances (about
+63,000 with the port, placement and hold buffers). The logic must become leaner (per-pin training
+state, the word delay buffers and the checkers), never run on fewer pins, before the flow can run in CI,
+and the checker's error counter and dll_ctrl's decision path need a register each. Until then the flow
+is a make target, and its six rows stand in signoff/pending.

@@ -328,12 +328,12 @@ the aperture is the spread plus 1 ps, and the sensitivity figure is the smallest
      - 1.86 ps
      - 1.63 ps
    * - Training: word clocks
-     - 1879
-     - 986
+     - 1880
+     - 983
      - 2018
-     - 1145
-     - 813
-     - 1608
+     - 1146
+     - 814
+     - 1609
    * - Training: failed pins
      - 0
      - 0

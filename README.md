@@ -29,10 +29,15 @@ model closes the logic's loops and judges the margins.
 Results
 -------
 
-Every figure below comes from `signoff run signoff/slice.toml` in CI on a clean clone (CI script run on a clean clone of commit 8db96ed; the runs on da4e17c, which renames the CPU figures of three benches, and on f327ae5, which shares the deck writers without changing a deck, gave the same figures apart from CPU and wall time).
+Every figure in the first table comes from `signoff run signoff/slice.toml` in the CI script on a clean
+clone of commit 22ba69b, except the CPU a lane bit, which is that of the run of f327ae5 on an unloaded
+host. The run of 22ba69b gave the same figures as the runs of 8db96ed, da4e17c and f327ae5 apart from the
+training time, which moved by one to three word clocks because the trainer now registers its split of a
+centre into k and offset, and apart from CPU and wall time.
 Transistor figures come from ngspice on the xschem schematics with estimated wire loads, model figures
 from the peak-distortion model on block simulations made in the same bench at the same corner, and logic
-figures from the RTL in Icarus. No layout exists.
+figures from the RTL in Icarus. The only layout is the logic's, from the kit's OpenROAD flow, whose
+figures are in the second table and come from make targets outside CI.
 
 | Figure | tt | ss | ff | Specification | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -43,7 +48,7 @@ figures from the RTL in Icarus. No layout exists.
 | Least sampling margin, 6 mm | 55.7 ps | 44.1 ps | 58.3 ps | reported | lane6 | transistors |
 | Model against transistors on the sampling margin | 1.2% | 3.0% | 5.1% | at most 20% | lane6 | model and transistors |
 | Energy a bit, with a sixteenth of the strobe and of dll_master | 0.198 pJ | 0.162 pJ | 0.243 pJ | under 1.2 pJ at tt | lane6 | transistors |
-| CPU a lane bit | 2.90 s | 2.64 s | 3.38 s | reported | lane6 | CI host |
+| CPU a lane bit (run of f327ae5) | 2.90 s | 2.64 s | 3.38 s | reported | lane6 | CI host |
 | Overshoot at the 1.5 mm receiver pad | 2.8% | 0.4% | 5.4% | under 15% | lane15 | transistors |
 | Errors / bits over 1.5 mm | 0 / 10^6 | 0 / 10^6 | 0 / 10^6 | 0 in at least 10^6 | model | model |
 | Timing margin after the budget, 6 mm | 0.625 UI | 0.459 UI | 0.673 UI | at least 0 | model | model |
@@ -52,7 +57,7 @@ figures from the RTL in Icarus. No layout exists.
 | Voltage margin, every wire load doubled | 341 mV | 148 mV | 424 mV | at least 0 | model | model |
 | Timing margin with bus inversion off (stretch) | 0.625 UI | 0.459 UI | 0.673 UI | at least 0.35 (stretch) | model | model |
 | Training error, worst of 18 pins, skews within 40 ps | 1.55 ps | 3.11 ps | 0.97 ps | at most 6 ps | model | logic on the model |
-| Training time, word clocks (the lock takes about 120 more) | 1879 clocks | 986 clocks | 2017 clocks | at most 5,000 | model | logic on the model |
+| Training time, word clocks (the lock takes about 120 more) | 1880 clocks | 983 clocks | 2018 clocks | at most 5,000 | model | logic on the model |
 | Delay line: largest fine step | 2.02 ps | 3.19 ps | 0.98 ps | at most 4 ps at ss | delay_line | transistors |
 | Delay line: reversals | 0 | 0 | 1 | 0 at every corner | delay_line | transistors |
 | Delay line: range above code 0 | 614 ps | 939 ps | 409 ps | at least 250 ps at ff | delay_line | transistors |
@@ -67,11 +72,34 @@ figures from the RTL in Icarus. No layout exists.
 | Reset test: output bits checked | 1387 |  |  | at least 64 | reset | RTL in Icarus |
 | tx_ser8 reset cases in the wrong phase (of 5) | 0 | 0 | 0 | 0 (own row) | tx_reset | transistors |
 
+The logic's layout comes from the kit's stock OpenROAD flow (flow/config.mk of commit 22ba69b, run on
+seven threads outside CI). Its slack was read after the clock tree and after global routing, with
+parasitics estimated from the placement and from the global routes, and its routing after the first
+pass of detailed routing, after which the run was stopped. The flow's rows are not judged in CI, because the flow costs more CPU than CI
+holds on the present logic (below), and they stand in signoff/pending.
+
+| Figure | Slow Liberty | Fast Liberty | Specification | Run | Source |
+|---|---|---|---|---|---|
+| Cells after synthesis (LVT), flip-flops | 55,538, 8,519 |  | reported | make flow | layout of the logic |
+| Worst setup slack after the clock tree and its repair | +0.4 ps |  | at least 0 | make flow, stage 4_1_cts | layout of the logic |
+| Worst setup slack after global routing | -115.9 ps | +231.9 ps | at least 0 | make flow, stage 5_1_grt | layout of the logic |
+| Worst hold slack after global routing | +8.7 ps | -15.6 ps | at least 0 | make flow, stage 5_1_grt | layout of the logic |
+| Derate, early and late, cells and nets | 5% | 5% | at least 5% | flow/constraint.sdc | constraints |
+| Violations after detailed routing | 14,534 after the first pass (not finished) |  | 0 | make flow, stage 5_2_route | layout of the logic |
+| Ports off the pin plan | 0 |  | 0 (own check) | make flow, stage 5_1_grt, and make flow-pins | layout of the logic |
+| Layout fault caught (pin plan counted from the right) | yes, 1,188 pins off the plan |  | caught | signoff run, faults | pin placement step |
+
 The lane compares 144 bits of PRBS7 at each corner, a count that proves no low error rate. ngspice adds
 no device noise in transient, so the transistor eye carries no random jitter, and a bit error rate from
 the model is an estimate under the noise and jitter that doc/model.rst states. Each lane6 run samples at
 the master code and the slave code that the logic found when it trained all 18 pins on the model at the
 same corner.
+
+CPU in the run of 22ba69b, as scripts/bench_times.py prints it: 191.4 core-minutes of bench CPU over 37
+runs (signoff run 11,479 s of user time and 44.4 minutes of wall time on 8 cores), on a host that also ran the logic's
+flow on seven threads and a lane6 run during it, so every bench took 30% to 50% more CPU than in the run
+of f327ae5 (lane6 at tt 1,009 s against 685 s). The 37th run is the layout fault's own test, which
+prints no CPU figure and takes a few seconds. The flow is not in that total, since it is not in CI.
 
 CPU in the run of f327ae5, as scripts/bench_times.py prints it: 112.0 core-minutes of bench CPU over 36
 runs (signoff run 6,711 s of user time, 19.2 minutes of wall time on 8 cores), against the 170 that the
@@ -90,9 +118,9 @@ reversal of the delay line at ff and the logic bench's drift case. Open with the
 line's register, which gives an edge in flight the old coarse setting with the new fine code at a coarse
 boundary step (code_change), one seed of 100 at ss past 6 ps and the slave at ss with doubled wire
 loads (8.14 ps), and two delay-line figures at crossed corners. The logic goes through the kit's
-OpenROAD flow as `make flow`, but on the present logic the flow costs more CPU than CI holds (73
-core-minutes before detailed routing, against 48 for the whole flow), so its six rows stay open until
-the logic is made leaner. The layout fault, a pin plan that counts the analog slices from the right, is
+OpenROAD flow as `make flow`, but on the present logic the flow costs more CPU than CI holds (59
+core-minutes before detailed routing and 128 in its first pass, against 48 for the whole flow), so its
+six rows stay open until the logic is made leaner. The layout fault, a pin plan that counts the analog slices from the right, is
 caught in CI by the flow's pin placement step alone (`make flow-pins`). The datasheet is doc/datasheet.rst, with the model in
 doc/model.rst, the logic in doc/logic.rst, the delay line's sweeps in doc/delay_line_sweep.rst, the phase
 detector and master in doc/pd_window.rst, the master lock and slaves in doc/slave.rst, the code-change
