@@ -275,8 +275,10 @@ built yet, the row names the part that will bring it, and the part stands in sig
        set_max_delay -ignore_clock_latency and no hold check. ``make flow`` (slice_top through the
        kit's stock OpenROAD flow) was measured: 55,538 LVT cells after synthesis, 59 core-minutes
        before detailed routing and 128 in its first pass, against 48 for the whole flow (Logic of the
-       slice, Layout). The finding stands: the leaner logic is not built, so the flow is not in CI and its
-       rows and this row are listed in signoff/pending.
+       slice, Layout). A nine-pin build measured about three CPU seconds a cell to the end of the first
+       routing pass, so 48 core-minutes hold about a fifth of the present logic. The finding stands:
+       the leaner logic is not built and the flow's budget is to be reviewed with it, so the flow is
+       not in CI and its rows and this row are listed in signoff/pending.
    * - DR20
      - low
      - pd_window's divide-by-8 is clocked from ref itself, so the load on ref and its edge alternate

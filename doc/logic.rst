@@ -651,8 +651,15 @@ reached -22.4 ps of setup slack at the slow corner and +20.0 ps of hold slack at
 spent 2,267 s on the first pin access and as much again on the second.
 
 The flow does not fit its allotment. It took about 59 core-minutes before detailed routing and 128 more
-in the first pass of detailed routing, against 48 for the whole flow, and the pin access and detailed routing scale with the number of instances (about
-63,000 with the port, placement and hold buffers). The logic must become leaner (per-pin training
-state, the word delay buffers and the checkers), never run on fewer pins, before the flow can run in CI,
-and the checker's error counter and dll_ctrl's decision path need a register each. Until then the flow
-is a make target, and its six rows stand in signoff/pending.
+in the first pass of detailed routing, against 48 for the whole flow. To see how the cost scales, the
+same configuration was run once on slice_top built with PINS = 9 (a measurement only, never a
+configuration of the product), without the pin plan and on a 92 um die, while other simulations shared
+the host. It gave 30,231 cells and 865 hold buffers, took 37 core-minutes before detailed routing (28 of
+them in pin access) and 55 in the first pass of detailed routing, which left 7,744 violations. The cost
+therefore falls about in proportion to the cells, at roughly three CPU seconds a cell up to the end of
+the first routing pass, so a flow of 48 core-minutes holds a logic of about 10,000 cells, a fifth of the
+present one. Making the logic leaner (per-pin training state, the word delay buffers and the checkers),
+never by running fewer pins, is the fix that the plan names, but on this measurement it cannot reach the
+allotment by itself, and the plan's budget for the flow has to be reviewed with it. The checker's error
+counter and dll_ctrl's decision path also need a register each. Until then the flow is a make target,
+and its six rows stand in signoff/pending.

@@ -95,6 +95,13 @@ the model is an estimate under the noise and jitter that doc/model.rst states. E
 the master code and the slave code that the logic found when it trained all 18 pins on the model at the
 same corner.
 
+`signoff run signoff/slice.toml --release` was tried on a clean clone of commit 1bc4dc7 and ended in
+SIGNOFF FAIL (exit 1): 30 of the 39 rows met and faults 4 of 4 caught, as in CI, and at a release no
+pending row may stand, so the nine open rows failed it. These are monotonic, logic_bench, the six flow
+rows and code_change_bad_edges. monotonic and logic_bench are out of reach after three recorded
+attempts, but the locked rows carry no record of those attempts (out_of_reach), which only the locked
+limits can add.
+
 CPU in the run of 22ba69b, as scripts/bench_times.py prints it: 191.4 core-minutes of bench CPU over 37
 runs (signoff run 11,479 s of user time and 44.4 minutes of wall time on 8 cores), on a host that also ran the logic's
 flow on seven threads and a lane6 run during it, so every bench took 30% to 50% more CPU than in the run
@@ -120,7 +127,9 @@ boundary step (code_change), one seed of 100 at ss past 6 ps and the slave at ss
 loads (8.14 ps), and two delay-line figures at crossed corners. The logic goes through the kit's
 OpenROAD flow as `make flow`, but on the present logic the flow costs more CPU than CI holds (59
 core-minutes before detailed routing and 128 in its first pass, against 48 for the whole flow), so its
-six rows stay open until the logic is made leaner. The layout fault, a pin plan that counts the analog slices from the right, is
+six rows stay open. A nine-pin build measured about three CPU seconds a cell to the end of the first
+routing pass, so the allotment holds about a fifth of the present logic, and the leaner logic and the
+flow's budget are to be reviewed together (Logic of the slice, Layout). The layout fault, a pin plan that counts the analog slices from the right, is
 caught in CI by the flow's pin placement step alone (`make flow-pins`). The datasheet is doc/datasheet.rst, with the model in
 doc/model.rst, the logic in doc/logic.rst, the delay line's sweeps in doc/delay_line_sweep.rst, the phase
 detector and master in doc/pd_window.rst, the master lock and slaves in doc/slave.rst, the code-change
