@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """slice_top through the kit's stock OpenROAD flow, with slack, derate, routing and pins read from its reports."""
 
-import json
 import math
 import os
 import re
@@ -42,7 +41,7 @@ def corner_slacks(text):
     slacks = {}
     for line in text.splitlines():
         fields = line.split()
-        if not fields or fields[0] == "time_unit":
+        if not fields or fields[0] in ("time_unit", "instances"):
             continue
         if len(fields) != 3 or fields[0] not in CORNERS or fields[1] not in ("setup", "hold"):
             raise FlowError(f"unread line in corner report: {line!r}")
@@ -86,28 +85,23 @@ def derate_pct(sdc_text):
     return 100.0 * min(found[key] for key in needed)
 
 
-def route_violations(metrics):
-    """Violations left by detailed routing, from the route step's metrics."""
-    key = "detailedroute__route__drc_errors"
-    if key not in metrics:
-        raise FlowError(f"route metrics lack {key}")
-    return int(metrics[key])
+VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 
 
-def cell_count(metrics):
-    key = "finish__design__instance__count__stdcell"
-    if key not in metrics:
-        raise FlowError(f"final metrics lack {key}")
-    return int(metrics[key])
+def route_violations(log_text):
+    """Violations left by detailed routing: the count after its last pass, from the route step's log."""
+    counts = VIOLATIONS.findall(log_text)
+    if not counts:
+        raise FlowError("route log gives no count of violations")
+    return int(counts[-1])
 
 
-def read_json(path):
-    if not path.is_file():
-        raise FlowError(f"missing flow output {path}")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise FlowError(f"unread {path}: {error}") from None
+def instance_count(text):
+    """Instances of the routed design, from the flow's corner report."""
+    match = re.search(r"^instances\s+(\d+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise FlowError("corner report gives no instance count")
+    return int(match.group(1))
 
 
 def read_text(path):
@@ -118,7 +112,8 @@ def read_text(path):
 
 def figures_from(work):
     folders = stage_folders(work)
-    slacks = corner_slacks(read_text(folders["reports"] / "6_corner_slack.rpt"))
+    report = read_text(folders["reports"] / "6_corner_slack.rpt")
+    slacks = corner_slacks(report)
     misplaced = pin_plan.misplaced(pin_plan.read_def(read_text(folders["results"] / "6_final.def")))
     return {
         "setup_slack_slow_ns": round(slacks[("slow", "setup")], 4),
@@ -126,8 +121,8 @@ def figures_from(work):
         "setup_slack_fast_ns": round(slacks[("fast", "setup")], 4),
         "hold_slack_fast_ns": round(slacks[("fast", "hold")], 4),
         "derate_pct": round(derate_pct(read_text(folders["results"] / "6_final.sdc")), 3),
-        "route_violations": route_violations(read_json(folders["logs"] / "5_2_route.json")),
-        "cells": cell_count(read_json(folders["logs"] / "6_report.json")),
+        "route_violations": route_violations(read_text(folders["logs"] / "5_2_route.log")),
+        "instances": instance_count(report),
         "pins_misplaced": len(misplaced),
     }
 

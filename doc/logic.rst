@@ -556,9 +556,9 @@ Layout
 slice_top goes through the kit's stock OpenROAD flow (ORFS, platform asap7) by flow/run_flow.sh, which
 runs the flow's own Makefile on flow/config.mk. ``make flow`` runs it on four threads in build/flow/ and
 prints the figures that benches/flow.py reads from the flow's reports: worst setup and hold slack at the
-slow and fast corners from the extracted routing (6_corner_slack.rpt, written by flow/corner_report.tcl),
-the derate from the final SDC, the violations left by detailed routing (5_2_route.json), the cell count
-(6_report.json) and the pins off the pin plan (6_final.def).
+slow and fast corners from the extracted routing and the instance count (6_corner_slack.rpt, written by
+flow/corner_report.tcl), the derate from the final SDC, the violations left by the last pass of detailed
+routing (its log) and the pins off the pin plan (6_final.def).
 
 .. list-table:: Flow set-up (flow/config.mk, flow/constraint.sdc)
    :header-rows: 1
@@ -636,7 +636,7 @@ the host, and stopped after the first pass of detailed routing. Its stages cost 
      - 2,098 hold buffers at a 5 ps margin, worst setup slack +0.4 ps at the slow corner
    * - global routing
      - 2,434
-     - pin access 2,240 s
+     - pin access 2,240 s; 69,160 instances with the port, placement, hold and tap cells
    * - detailed routing, first pass
      - 7,683
      - 24.6 minutes on seven threads and 17.5 GB at the peak; 14,534 violations left for the passes

@@ -38,12 +38,13 @@ export POST_FINAL_REPORT_TCL  = $(PROJECT_ROOT)/flow/corner_report.tcl
 export REMOVE_ABC_BUFFERS = 1
 export SKIP_LAST_GASP     = 1
 
-# the per-stage metrics reports cost minutes each on this design; the final report still runs
+# the flow's metrics reports cost minutes each on this design, so they are skipped at every stage;
+# flow/corner_report.tcl writes what benches/flow.py reads
 export SKIP_REPORT_METRICS = 1
 export GPL_TIMING_DRIVEN   = 0
 
-# timing is repaired once the tree is built, so global routing neither repairs again nor changes a cell,
-# and detailed routing takes the pin access that global routing found; each pin-access pass costs about
-# 35 core-minutes on this design
+# global routing does not repair again, so that no cell changes after its pin access and detailed
+# routing can take that access instead of its own (about 35 core-minutes a pass on this design); the
+# repair it skips leaves negative setup slack on the global routes
 export SKIP_INCREMENTAL_REPAIR = 1
 export DETAILED_ROUTE_ARGS     = -no_pin_access -drc_report_iter_step 5 -verbose 1

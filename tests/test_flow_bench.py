@@ -49,7 +49,29 @@ def test_missing_derate_fails():
         flow.derate_pct("set_timing_derate -early\n")
 
 
-def test_route_violations_are_read():
-    assert flow.route_violations({"detailedroute__route__drc_errors": 3}) == 3
-    with pytest.raises(flow.FlowError, match="drc_errors"):
-        flow.route_violations({})
+ROUTE_LOG = """[INFO DRT-0195] Start 0th optimization iteration.
+[INFO DRT-0199]   Number of violations = 14534.
+[INFO DRT-0195] Start 1st optimization iteration.
+[INFO DRT-0199]   Number of violations = 212.
+[INFO DRT-0195] Start 2nd optimization iteration.
+[INFO DRT-0199]   Number of violations = 0.
+"""
+
+
+def test_route_violations_are_those_of_the_last_pass():
+    assert flow.route_violations(ROUTE_LOG) == 0
+    assert flow.route_violations(ROUTE_LOG.rsplit("[INFO DRT-0195] Start 2nd", 1)[0]) == 212
+
+
+def test_route_log_without_a_count_fails():
+    with pytest.raises(flow.FlowError, match="violations"):
+        flow.route_violations("[INFO DRT-0195] Start 0th optimization iteration.\n")
+    with pytest.raises(flow.FlowError):
+        flow.route_violations("")
+
+
+def test_instances_are_read_beside_the_slack():
+    assert flow.instance_count("instances 63120\n" + REPORT) == 63120
+    assert flow.corner_slacks("instances 63120\n" + REPORT)[("slow", "setup")] == pytest.approx(0.0125, abs=1e-9)
+    with pytest.raises(flow.FlowError, match="instance"):
+        flow.instance_count(REPORT)
