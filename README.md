@@ -145,7 +145,7 @@ Set-up and use
 The project needs the tools of its machine: ngspice 45 with OSDI, xschem 3.4, Icarus Verilog 13,
 Verilator 5, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` (platform
 asap7) and KLayout, the ASAP7 kit under `PDK_ROOT`, Python 3 with the packages in
-requirements.txt (numpy, pytest, cocotb, matplotlib), and the sign-off command `signoff`. `signoff` is the
+requirements.txt (numpy, pytest, cocotb, matplotlib, pillow), and the sign-off command `signoff`. `signoff` is the
 project's sign-off: only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
