@@ -102,11 +102,15 @@ rows and code_change_bad_edges. monotonic and logic_bench are out of reach after
 attempts, but the locked rows carry no record of those attempts (out_of_reach), which only the locked
 limits can add.
 
-CPU in the run of 22ba69b, as scripts/bench_times.py prints it: 191.4 core-minutes of bench CPU over 37
-runs (signoff run 11,479 s of user time and 44.4 minutes of wall time on 8 cores), on a host that also ran the logic's
-flow on seven threads and a lane6 run during it, so every bench took 30% to 50% more CPU than in the run
-of f327ae5 (lane6 at tt 1,009 s against 685 s). The 37th run is the layout fault's own test, which
-prints no CPU figure and takes a few seconds. The flow is not in that total, since it is not in CI.
+CPU in the CI script's run on a clean clone of d91ea23, which gave every figure of the run of 22ba69b
+again, as scripts/bench_times.py prints it: 219.3 core-minutes of bench CPU over 37 runs (signoff run
+13,149 s of user time and 36.0 minutes of wall time on the host's 8 virtual cores, with nothing else
+running but a one-minute query of a flow result). The same benches took 112.0 core-minutes in the run
+of f327ae5 (lane6 at tt 1,202 s against 685 s), and 191.4 in the run of 22ba69b, which had the flow and
+a lane6 run beside it, so the CPU that a bench is charged moves by up to two times between hosts and
+over time, and on this run the plan's total of 210 is exceeded before the flow is counted. The 37th run is the layout fault's own test,
+which prints no CPU figure and takes a few seconds. The flow is not in these totals, since it is not in
+CI.
 
 CPU in the run of f327ae5, as scripts/bench_times.py prints it: 112.0 core-minutes of bench CPU over 36
 runs (signoff run 6,711 s of user time, 19.2 minutes of wall time on 8 cores), against the 170 that the
