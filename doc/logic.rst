@@ -598,9 +598,10 @@ At the slow corner the RVT library missed 500 MHz by up to 0.64 ns after the clo
 RVT cells, before the two changes below): the slave code sum in code_dec, the trainer's split of a centre
 into k and offset, and dll_ctrl's path from the detector's decision to its code. Two registers were
 added, each on a value that moves rarely. code_dec registers the four tracked multiples of the master
-code, and train registers the split, so that a pin takes its k and offset one clock after its turn
-(training takes one core clock more). Neither changed a figure of the logic bench or of the training on
-the model at tt apart from that clock. With the LVT cells and the tracked register, the worst setup slack
+code, and train registers the split, so that a pin takes its k and offset one clock after its turn.
+Neither changed a figure of the logic bench, and the training on the model kept its centre errors at
+every corner while its time moved by one to three word clocks (1880, 983 and 2018 at tt, ss and ff in
+the CI run of 22ba69b, against 1879, 986 and 2017 before). With the LVT cells and the tracked register, the worst setup slack
 after the tree and its repair was -4.9 ps, on the split, in the run before the split was registered.
 
 The 18 analog slices lie below the logic, slice 0 at the left, so the pin plan in flow/pins.tcl gives
