@@ -9,9 +9,10 @@ routing pass too, so the cost falls in proportion to the cells and the allotment
 them.
 
 The cause is the size of the logic: per-pin training state of about 100 flip-flops and 1,000 cells a pin,
-a four-word delay buffer a pin and a PRBS checker with its own counter a pin. Skipping the flow's metrics
-reports, the repair after global routing and detailed routing's second pin access saved about a third
-of the time before detailed routing, at a cost in slack.
+a four-word delay buffer a pin and a PRBS checker with its own counter a pin. Lowering the hold margin to
+5 ps and skipping the repair after global routing took the time before detailed routing from 73 to 59
+core-minutes, and reusing global routing's pin access spares detailed routing its own (about 37
+core-minutes), at a cost in slack on the global routes.
 
 Not fixed. The flow is a make target outside CI and its six rows stand in signoff/pending. A leaner
 logic (per-pin training state, the word delay buffers and the checkers, never fewer pins) is the fix that
