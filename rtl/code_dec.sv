@@ -13,18 +13,12 @@ module code_dec #(
     // slave lines, on the core clock
     input  logic              ck,
     input  logic              rst_n,
-    input  logic              master_valid,
     input  logic [9:0]        master,
     input  logic [2*PINS-1:0] k,
     input  logic [12*PINS-1:0] offset,
-    input  logic [PINS-1:0]   direct_target,
-    input  logic [10*PINS-1:0] direct_code,
     output logic [39:0]       tracked,
-    output logic [10*PINS-1:0] line_code,
-    output logic [32*PINS-1:0] slave_csel,
-    output logic [PINS-1:0]   slave_fsel,
-    output logic [16*PINS-1:0] slave_f,
-    output logic [PINS-1:0]   slave_load
+    output logic [PINS-1:0]   scan_hit,
+    output logic [9:0]        scan_goal
 );
 
     // thermometer codes, so that one code step moves one wire
@@ -72,41 +66,20 @@ module code_dec #(
             for (int j = 0; j < 4; j++)
                 tracked[10 * j +: 10] <= 10'((times[j] + 13'd2) >> 2);
 
-    // slave codes walk one code an update towards their targets
-    for (genvar pin = 0; pin < PINS; pin++) begin : slave
-        logic signed [13:0] sum;
-        logic [9:0]         target;
-        logic [9:0]         current;
-        logic [9:0]         next_code;
+    // tracked goals, one pin a clock, which slave_code keeps: the master moves one code in many
+    // microseconds, so a goal may be up to PINS clocks old
+    logic [4:0]         scan;
+    logic signed [13:0] sum;
 
-        assign sum = $signed({4'b0, tracked[10 * k[2 * pin +: 2] +: 10]}) + 14'($signed(offset[12 * pin +: 12]));
-        assign target = direct_target[pin] ? direct_code[10 * pin +: 10] :
-                        (sum < 0 ? 10'd0 : (sum > 14'sd1023 ? 10'd1023 : sum[9:0]));
+    assign sum       = $signed({4'b0, tracked[10 * k[2 * scan +: 2] +: 10]}) + 14'($signed(offset[12 * scan +: 12]));
+    assign scan_goal = sum < 0 ? 10'd0 : (sum > 14'sd1023 ? 10'd1023 : sum[9:0]);
 
-        always_comb
-            if (!master_valid || target == current)
-                next_code = current;
-            else if (target > current)
-                next_code = current + 10'd1;
-            else
-                next_code = current - 10'd1;
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n) scan <= '0;
+        else scan <= 32'(scan) == PINS - 1 ? 5'd0 : scan + 5'd1;
 
-        always_ff @(posedge ck or negedge rst_n)
-            if (!rst_n) begin
-                current                 <= '0;
-                slave_csel[32 * pin +: 32] <= '0;
-                slave_fsel[pin]         <= 1'b0;
-                slave_f[16 * pin +: 16] <= '0;
-                slave_load[pin]         <= 1'b0;
-            end else begin
-                current                 <= next_code;
-                slave_csel[32 * pin +: 32] <= coarse_lines(next_code[9:5]);
-                slave_fsel[pin]         <= next_code[4];
-                slave_f[16 * pin +: 16] <= fine_lines(next_code[3:0]);
-                slave_load[pin]         <= next_code != current;
-            end
-
-        assign line_code[10 * pin +: 10] = current;
+    for (genvar pin = 0; pin < PINS; pin++) begin : scan_turn
+        assign scan_hit[pin] = 32'(scan) == pin;
     end
 
 endmodule

@@ -5,7 +5,6 @@ module prbs_chk (
     input  logic [15:0] word,
     input  logic        clear,
     input  logic        resync,
-    output logic        word_error,
     output logic        locked,
     output logic [15:0] errors
 );
@@ -52,12 +51,10 @@ module prbs_chk (
             received   <= '0;
             expected   <= '0;
             filled     <= '0;
-            word_error <= 1'b1;
             locked     <= 1'b0;
             errors     <= '0;
         end else begin
             received   <= {word, received[30:16]};
-            word_error <= (miss != 16'd0) || stuck || (filled != 2'd2);
             if (filled != 2'd2)
                 filled <= filled + 2'd1;
 

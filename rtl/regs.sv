@@ -28,7 +28,8 @@ module regs #(
     input  logic [9:0]         master_trained,
     input  logic [PINS-1:0]    fail,
     input  logic [PINS-1:0]    moved,
-    input  logic [PINS-1:0]    checker_locked,
+    output logic [4:0]         check_pin,
+    input  logic               checker_locked,
     input  logic [15:0]        lock_clocks,
     input  logic [15:0]        train_clocks,
     input  logic [10*PINS-1:0] line_code,
@@ -36,13 +37,12 @@ module regs #(
     input  logic [12*PINS-1:0] offset,
     input  logic [4*PINS-1:0]  slip,
     input  logic [2*PINS-1:0]  word_delay,
-    input  logic [16*PINS-1:0] errors
+    input  logic [15:0]        errors
 );
 
     localparam logic [6:0] CONTROL = 7'h00, COMMAND = 7'h01, STATUS = 7'h02, MASTER = 7'h03, U_CODES = 7'h04,
                            FAILED = 7'h05, LOCK_CLOCKS = 7'h06, TRAIN_CLOCKS = 7'h07, MOVED = 7'h08,
-                           SYNCED = 7'h09, PIN_CODE = 7'h20,
-                           PIN_ERRORS = 7'h40;
+                           SYNCED = 7'h09, CHECK = 7'h0a, ERRORS = 7'h0b, PIN_CODE = 7'h20;
 
     logic [6:0] control;
     logic [4:0] pin;
@@ -63,6 +63,7 @@ module regs #(
             retrain_grant <= 1'b0;
             error_clear   <= 1'b0;
             resync        <= 1'b0;
+            check_pin     <= '0;
         end else begin
             train_start   <= write && address == COMMAND && write_data[0];
             retrain_grant <= write && address == COMMAND && write_data[1];
@@ -72,6 +73,8 @@ module regs #(
                 control <= write_data[6:0];
             if (write && address == U_CODES)
                 u <= write_data[9:0];
+            if (write && address == CHECK && 32'(write_data[4:0]) < PINS)
+                check_pin <= write_data[4:0];
         end
 
     // read back
@@ -88,14 +91,14 @@ module regs #(
                 FAILED:       read_data <= 32'(fail);
                 MOVED:        read_data <= 32'(moved);
                 SYNCED:       read_data <= 32'(checker_locked);
+                CHECK:        read_data <= {27'd0, check_pin};
+                ERRORS:       read_data <= {16'd0, errors};
                 LOCK_CLOCKS:  read_data <= {16'd0, lock_clocks};
                 TRAIN_CLOCKS: read_data <= {16'd0, train_clocks};
                 default:
                     if (address[6:5] == PIN_CODE[6:5] && 32'(pin) < PINS)
                         read_data <= {2'd0, word_delay[2 * pin +: 2], slip[4 * pin +: 4], offset[12 * pin +: 12],
                                       k[2 * pin +: 2], line_code[10 * pin +: 10]};
-                    else if (address[6:5] == PIN_ERRORS[6:5] && 32'(pin) < PINS)
-                        read_data <= {16'd0, errors[16 * pin +: 16]};
             endcase
         end
 

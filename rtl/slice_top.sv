@@ -71,14 +71,14 @@ module slice_top #(
     logic [15:0] status;
     logic [15:0] lock_clocks, train_clocks;
     logic [9:0]  master, master_trained;
-    logic [PINS-1:0]    train_fail, moved, word_error, checker_locked;
+    logic [PINS-1:0]    train_fail, moved;
     logic [10*PINS-1:0] line_code;
     logic [2*PINS-1:0]  k, word_delay;
     logic [12*PINS-1:0] offset;
     logic [4*PINS-1:0]  slip;
-    logic [PINS-1:0]    direct_target;
-    logic [10*PINS-1:0] direct_code;
-    logic [16*PINS-1:0] errors;
+    logic [4:0]         check_pin;
+    logic [15:0]        errors;
+    logic               checker_locked;
     logic               train_busy;
 
     regs #(.PINS(PINS), .U_RESET(U_RESET)) registers (
@@ -86,7 +86,8 @@ module slice_top #(
         .read_data(reg_read_data), .dll_enable(dll_enable), .auto_train(auto_train), .dbi_enable(dbi_enable),
         .prbs_select(prbs_select), .send_prbs(send_prbs), .u(u), .train_start(train_start),
         .retrain_grant(retrain_grant), .error_clear(error_clear), .resync(resync), .status(status),
-        .master(master), .master_trained(master_trained), .fail(train_fail), .moved(moved), .checker_locked(checker_locked),
+        .master(master), .master_trained(master_trained), .fail(train_fail), .moved(moved),
+        .check_pin(check_pin), .checker_locked(checker_locked),
         .lock_clocks(lock_clocks),
         .train_clocks(train_clocks), .line_code(line_code), .k(k), .offset(offset), .slip(slip),
         .word_delay(word_delay), .errors(errors));
@@ -155,22 +156,26 @@ module slice_top #(
 
     assign locked = master_valid;
 
-    // line codes
-    logic [39:0] tracked;
+    // master controls, and the tracked goals of the slaves
+    logic [39:0]     tracked;
+    logic [PINS-1:0] scan_hit;
+    logic [9:0]      scan_goal;
 
     code_dec #(.PINS(PINS)) decoder (
         .ck_dll(ck_dll), .dll_rst_n(rst_dll_n), .dll_code(dll_code), .master_csel(master_csel),
         .master_fsel(master_fsel), .master_f(master_f), .master_load(master_load), .ck(ck), .rst_n(rst_core_n),
-        .master_valid(master_valid), .master(master), .k(k), .offset(offset),
-        .direct_target(direct_target), .direct_code(direct_code), .tracked(tracked),
-        .line_code(line_code), .slave_csel(slave_csel), .slave_fsel(slave_fsel), .slave_f(slave_f),
-        .slave_load(slave_load));
+        .master(master), .k(k), .offset(offset), .tracked(tracked), .scan_hit(scan_hit), .scan_goal(scan_goal));
 
     // training on start, on a granted request, or once after the first lock
-    logic [15:0]        rx_core [PINS];
-    logic [16*PINS-1:0] rx_flat;
-    logic [1:0]         tx_mode, frame;
+    logic [10*PINS-1:0] targets;
+    logic [PINS-1:0]    settled, finished, marker_seen, finishing;
+    logic [2*PINS-1:0]  marker_phase;
+    logic [1:0]         tx_mode, frame, split_k, reference_phase;
+    logic [11:0]        split_offset;
+    logic [9:0]         sweep_code, sweep_seen, quarter_code, upper_code;
     logic [2:0]         train_phase;
+    logic               begin_training, sweeping, judged, centring, aligning, slip_reset, align_window,
+                        align_retry, reference_valid;
     logic               auto_started, train_go;
 
     assign train_go = train_start || (retrain_grant && retrain_request) || (auto_train && !auto_started && master_valid);
@@ -180,14 +185,17 @@ module slice_top #(
         else if (!auto_train) auto_started <= 1'b0;
         else if (master_valid && !train_busy) auto_started <= 1'b1;
 
-    train #(.PINS(PINS), .MARKER(MARKER)) trainer (
+    train #(.PINS(PINS)) trainer (
         .ck(ck), .rst_n(rst_core_n), .start(train_go && !train_busy), .master_valid(master_valid),
-        .master(master), .tracked(tracked), .u(u), .line_code(line_code), .word_error(word_error),
-        .rx_word(rx_flat), .k(k), .offset(offset), .direct_target(direct_target), .direct_code(direct_code),
-        .slip(slip), .word_delay(word_delay), .tx_mode(tx_mode),
-        .frame(frame), .phase(train_phase), .busy(train_busy), .done(train_done), .fail(train_fail),
-        .moved(moved), .clocks(train_clocks));
-
+        .master(master), .tracked(tracked), .u(u), .line_code(line_code[9:0]), .targets(targets),
+        .settled(settled), .finished(finished), .aligned(marker_seen), .marker_phase(marker_phase),
+        .fail(train_fail), .begin_training(begin_training), .sweeping(sweeping), .judged(judged),
+        .centring(centring), .aligning(aligning), .finishing(finishing), .slip_reset(slip_reset),
+        .sweep_code(sweep_code), .sweep_seen(sweep_seen), .quarter_code(quarter_code), .upper_code(upper_code),
+        .align_window(align_window), .align_retry(align_retry), .split_k_held(split_k),
+        .split_offset_held(split_offset), .reference_valid(reference_valid), .reference_phase(reference_phase),
+        .tx_mode(tx_mode), .frame(frame), .phase(train_phase), .busy(train_busy), .done(train_done),
+        .clocks(train_clocks));
     // retraining is requested once the master has moved more than 1/32 since the last training
     logic [10:0] master_change;
 
@@ -204,25 +212,26 @@ module slice_top #(
     assign status = {5'd0, train_phase, 1'b0, rx_valid, retrain_request, |train_fail, train_done, train_busy, lock_failed,
                      locked};
 
-    // transmit words
-    logic [15:0]  prbs_word;
+    // transmit words: training sends PRBS7 whatever the checker's polynomial, since the pins judge it
+    logic [15:0]  prbs_word, pattern;
+    logic [1:0]   pattern_select;
     logic [287:0] encoded;
-    logic [15:0]  tx_core [PINS];
+    logic         use_pattern;
 
-    prbs_gen generator (.ck(ck), .rst_n(rst_core_n), .sel(prbs_select), .word(prbs_word));
+    assign pattern_select = train_busy ? 2'd0 : prbs_select;
+
+    prbs_gen generator (.ck(ck), .rst_n(rst_core_n), .sel(pattern_select), .word(prbs_word));
 
     dbi_enc encoder (.ck(ck), .rst_n(rst_core_n), .enable(dbi_enable), .data(tx_data), .pins(encoded));
 
     always_ff @(posedge ck or negedge rst_core_n)
-        if (!rst_core_n)
-            for (int pin = 0; pin < PINS; pin++) tx_core[pin] <= '0;
-        else
-            for (int pin = 0; pin < PINS; pin++)
-                case (tx_mode)
-                    2'd2:    tx_core[pin] <= frame == 2'd0 ? MARKER : 16'd0;
-                    2'd1:    tx_core[pin] <= prbs_word;
-                    default: tx_core[pin] <= send_prbs ? prbs_word : encoded[16 * pin +: 16];
-                endcase
+        if (!rst_core_n) begin
+            pattern     <= '0;
+            use_pattern <= 1'b0;
+        end else begin
+            pattern     <= tx_mode == 2'd2 ? (frame == 2'd0 ? MARKER : 16'd0) : prbs_word;
+            use_pattern <= tx_mode != 2'd0 || send_prbs;
+        end
 
     // ck1 edges that coincide with a core edge
     logic toggle, toggle_seen, toggle_last, gear_load;
@@ -242,42 +251,45 @@ module slice_top #(
     assign gear_load = toggle_seen ^ toggle_last;
 
     // each pin
+    logic [15:0]  rx_core [PINS];
     logic [287:0] aligned_flat;
 
     for (genvar pin = 0; pin < PINS; pin++) begin : lane
-        logic [7:0]  fifo_out;
-        logic [15:0] gear_word;
-        logic [15:0] delayed [4];
-
-        gearbox_tx serialiser (
-            .ck1(ck1), .rst_n(rst_ck1_n), .load(gear_load), .word(tx_core[pin]), .out(tx_word[8 * pin +: 8]));
-
-        rx_fifo fifo (
-            .wck(wck), .wrst_n(rst_wck_n), .din(rx_word[8 * pin +: 8]), .ck1(ck1), .rrst_n(rst_ck1_n),
-            .dout(fifo_out));
-
-        gearbox_rx deserialiser (
-            .ck1(ck1), .rst_n(rst_ck1_n), .load(gear_load), .slip(slip[4 * pin +: 4]), .in(fifo_out),
-            .word(gear_word));
-
-        always_ff @(posedge ck or negedge rst_core_n)
-            if (!rst_core_n) begin
-                rx_core[pin] <= '0;
-                for (int i = 0; i < 4; i++) delayed[i] <= '0;
-            end else begin
-                rx_core[pin] <= gear_word;
-                delayed[0]   <= rx_core[pin];
-                for (int i = 1; i < 4; i++) delayed[i] <= delayed[i - 1];
-            end
-
-        prbs_chk prbs_checker (
-            .ck(ck), .rst_n(rst_core_n), .sel(prbs_select), .word(rx_core[pin]), .clear(error_clear),
-            .resync(resync || train_busy), .word_error(word_error[pin]), .locked(checker_locked[pin]),
-            .errors(errors[16 * pin +: 16]));
-
-        assign rx_flat[16 * pin +: 16]      = rx_core[pin];
-        assign aligned_flat[16 * pin +: 16] = delayed[word_delay[2 * pin +: 2]];
+        pin_lane #(.MARKER(MARKER)) slice (
+            .ck1(ck1), .ck(ck), .wck(wck), .rst_ck1_n(rst_ck1_n), .rst_core_n(rst_core_n), .rst_wck_n(rst_wck_n),
+            .gear_load(gear_load), .tx_word(tx_word[8 * pin +: 8]), .rx_word(rx_word[8 * pin +: 8]),
+            .slave_csel(slave_csel[32 * pin +: 32]), .slave_fsel(slave_fsel[pin]), .slave_f(slave_f[16 * pin +: 16]),
+            .slave_load(slave_load[pin]), .use_pattern(use_pattern), .pattern(pattern),
+            .data(encoded[16 * pin +: 16]), .word(rx_core[pin]), .aligned_word(aligned_flat[16 * pin +: 16]),
+            .master_valid(master_valid), .scan_hit(scan_hit[pin]), .scan_goal(scan_goal),
+            .line_code(line_code[10 * pin +: 10]), .begin_training(begin_training), .sweeping(sweeping),
+            .judged(judged), .centring(centring), .aligning(aligning), .finishing(finishing[pin]),
+            .slip_reset(slip_reset), .sweep_code(sweep_code), .sweep_seen(sweep_seen), .quarter_code(quarter_code),
+            .upper_code(upper_code), .align_window(align_window), .align_retry(align_retry), .frame(frame),
+            .split_k(split_k), .split_offset(split_offset), .reference_valid(reference_valid),
+            .reference_phase(reference_phase), .target(targets[10 * pin +: 10]), .settled(settled[pin]),
+            .finished(finished[pin]), .marker_seen(marker_seen[pin]), .marker_phase(marker_phase[2 * pin +: 2]),
+            .fail(train_fail[pin]), .moved(moved[pin]), .k(k[2 * pin +: 2]), .offset(offset[12 * pin +: 12]),
+            .slip(slip[4 * pin +: 4]), .word_delay(word_delay[2 * pin +: 2]));
     end
+
+    // one PRBS checker with its error counter, on the pin that the register selects
+    logic [4:0]  checked_pin;
+    logic [15:0] checked_word;
+
+    always_ff @(posedge ck or negedge rst_core_n)
+        if (!rst_core_n) begin
+            checked_pin  <= '0;
+            checked_word <= '0;
+        end else begin
+            checked_pin  <= check_pin;
+            checked_word <= rx_core[check_pin];
+        end
+
+    prbs_chk prbs_checker (
+        .ck(ck), .rst_n(rst_core_n), .sel(prbs_select), .word(checked_word), .clear(error_clear),
+        .resync(resync || train_busy || checked_pin != check_pin), .locked(checker_locked),
+        .errors(errors));
 
     // received data
     logic [255:0] decoded;

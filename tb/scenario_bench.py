@@ -14,12 +14,12 @@ import line_model
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scripts import line_code  # noqa: E402
 
-CONTROL, COMMAND, STATUS, MASTER, U_CODES, FAILED, LOCK_CLOCKS, TRAIN_CLOCKS, MOVED, SYNCED = range(10)
-PIN_CODE, PIN_ERRORS = 0x20, 0x40
+CONTROL, COMMAND, STATUS, MASTER, U_CODES, FAILED, LOCK_CLOCKS, TRAIN_CLOCKS, MOVED, SYNCED, CHECK, ERRORS = range(12)
+PIN_CODE = 0x20
 DLL_ENABLE, AUTO_TRAIN, DBI_ENABLE, SEND_PRBS = 1, 2, 4, 32
 TRAIN_START, RETRAIN_GRANT, ERROR_CLEAR, RESYNC = 1, 2, 4, 8
 PRBS_SELECT = {7: 0, 15: 1, 31: 2}
-REFIND = 4
+CENTRE = 3
 LOCK_WAIT_NS = 3000
 TRAIN_WAIT_NS = 14000
 
@@ -71,7 +71,7 @@ def controls_match(dut):
     lines = {"csel": int(dut.slave_csel.value), "fsel": int(dut.slave_fsel.value), "f": int(dut.slave_f.value)}
     widths = {"csel": 32, "fsel": 1, "f": 16}
     for pin in range(line_model.PINS):
-        code = int(dut.top.decoder.slave[pin].current.value)
+        code = int(dut.top.lane[pin].slice.line_code.value)
         for port, level in line_code.controls(code).items():
             name = port.rstrip("0123456789")
             index = int(port[len(name):] or 0)
@@ -101,32 +101,36 @@ async def traffic(dut, words, enabled, seed):
 
 
 async def count_injected(dut, request):
-    """Inject single-bit errors on one pin under each polynomial and read every checker back."""
+    """Inject single-bit errors on one pin under each polynomial, with the checker on that pin and then on
+    the next one."""
     outcome = []
     control = await read_register(dut, CONTROL)
+    other = (request["pin"] + 1) % line_model.PINS
     for prbs in request.get("polys", [7, 15, 31]):
         await write_register(dut, CONTROL, (control & ~(3 << 3)) | SEND_PRBS | (PRBS_SELECT[prbs] << 3))
-        for _ in range(8):
-            await RisingEdge(dut.ck)
-        await write_register(dut, COMMAND, RESYNC)
-        for _ in range(16):
-            await RisingEdge(dut.ck)
-        await write_register(dut, COMMAND, ERROR_CLEAR)
-        for count in range(request["count"]):
-            dut.inject_pin.value = request["pin"]
-            dut.inject_bit.value = count % 8
-            dut.inject_request.value = 1 - int(dut.inject_request.value)
-            for _ in range(24):
+        counts, synced = [], []
+        for checked in (request["pin"], other):
+            await write_register(dut, CHECK, checked)
+            for _ in range(8):
                 await RisingEdge(dut.ck)
-        for _ in range(16):
-            await RisingEdge(dut.ck)
-        await FallingEdge(dut.ck)
-        synced = await read_register(dut, SYNCED)
-        counts = [await read_register(dut, PIN_ERRORS + pin) for pin in range(line_model.PINS)]
-        outcome.append({"prbs": prbs, "pin": request["pin"], "injected": request["count"],
-                        "counted": counts[request["pin"]],
-                        "other_pins": sum(count for pin, count in enumerate(counts) if pin != request["pin"]),
-                        "synced": synced == (1 << line_model.PINS) - 1})
+            await write_register(dut, COMMAND, RESYNC)
+            for _ in range(16):
+                await RisingEdge(dut.ck)
+            await write_register(dut, COMMAND, ERROR_CLEAR)
+            for count in range(request["count"]):
+                dut.inject_pin.value = request["pin"]
+                dut.inject_bit.value = count % 8
+                dut.inject_request.value = 1 - int(dut.inject_request.value)
+                for _ in range(24):
+                    await RisingEdge(dut.ck)
+            for _ in range(16):
+                await RisingEdge(dut.ck)
+            await FallingEdge(dut.ck)
+            synced.append(await read_register(dut, SYNCED) == 1)
+            counts.append(await read_register(dut, ERRORS))
+        outcome.append({"prbs": prbs, "pin": request["pin"], "injected": request["count"], "counted": counts[0],
+                        "other_pins": counts[1], "synced": all(synced)})
+    await write_register(dut, CHECK, 0)
     await write_register(dut, CONTROL, control)
     for _ in range(8):
         await RisingEdge(dut.ck)
@@ -157,7 +161,7 @@ async def register_checks(dut):
     await write_register(dut, CONTROL, control)
     for pin in (0, 9, 17):
         word = await read_register(dut, PIN_CODE + pin)
-        if word & 1023 != int(dut.top.decoder.slave[pin].current.value):
+        if word & 1023 != int(dut.top.lane[pin].slice.line_code.value):
             misses.append(f"code of pin {pin}")
     if await read_register(dut, PIN_CODE + 18) != 0:
         misses.append("pin 18 reads non-zero")
@@ -238,9 +242,9 @@ async def run(dut, scenario):
                 started = started or dut.top.train_busy.value == 1
                 await RisingEdge(dut.ck)
             if "close_pin" in event:
-                # shut the pin's eye once the one-UI moves are done and the edges are searched again
+                # shut the pin's eye once the sweep has found its centre one UI on
                 for _ in range(TRAIN_WAIT_NS // 2):
-                    if int(dut.top.trainer.phase.value) == REFIND or dut.top.train_busy.value == 0:
+                    if int(dut.top.trainer.phase.value) == CENTRE or dut.top.train_busy.value == 0:
                         break
                     await RisingEdge(dut.ck)
                 result["closed_in_phase"] = int(dut.top.trainer.phase.value)
@@ -278,7 +282,7 @@ async def run(dut, scenario):
 
 async def record(dut, rows):
     """Lock state, master and slave codes at every core clock from the end of reset."""
-    slaves = [dut.top.decoder.slave[pin].current for pin in range(line_model.PINS)]
+    slaves = [dut.top.lane[pin].slice.line_code for pin in range(line_model.PINS)]
     await FallingEdge(dut.rst_n)
     await RisingEdge(dut.rst_n)
     while True:
