@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""slice_top through the kit's stock OpenROAD flow, with slack, derate, routing and pins read from its reports."""
+"""slice_top through the kit's stock OpenROAD flow, its lane hardened first as a block, with slack, derate, routing
+and pins read from the reports of both."""
 
 import math
 import os
@@ -15,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure import pin_plan  # noqa: E402
 
-PLATFORM, NICKNAME, VARIANT = "asap7", "slice", "base"
+PLATFORM, VARIANT = "asap7", "base"
+TOP, LANE = "slice", "slice_pin_lane"
 THREADS = 4
 TIMEOUT_S = 3 * 3600
 CORNERS = ("slow", "fast")
@@ -25,8 +27,8 @@ class FlowError(RuntimeError):
     pass
 
 
-def stage_folders(work):
-    parts = (PLATFORM, NICKNAME, VARIANT)
+def stage_folders(work, nickname=TOP):
+    parts = (PLATFORM, nickname, VARIANT)
     return {kind: Path(work, kind, *parts) for kind in ("results", "reports", "logs")}
 
 
@@ -110,26 +112,39 @@ def read_text(path):
     return path.read_text(errors="replace")
 
 
-def figures_from(work):
-    folders = stage_folders(work)
+def design_figures(work, nickname):
+    folders = stage_folders(work, nickname)
     report = read_text(folders["reports"] / "6_corner_slack.rpt")
-    slacks = corner_slacks(report)
-    misplaced = pin_plan.misplaced(pin_plan.read_def(read_text(folders["results"] / "6_final.def")))
-    return {
-        "setup_slack_slow_ns": round(slacks[("slow", "setup")], 4),
-        "hold_slack_slow_ns": round(slacks[("slow", "hold")], 4),
-        "setup_slack_fast_ns": round(slacks[("fast", "setup")], 4),
-        "hold_slack_fast_ns": round(slacks[("fast", "hold")], 4),
-        "derate_pct": round(derate_pct(read_text(folders["results"] / "6_final.sdc")), 3),
-        "route_violations": route_violations(read_text(folders["logs"] / "5_2_route.log")),
-        "instances": instance_count(report),
+    return {"slacks": corner_slacks(report), "instances": instance_count(report),
+            "derate": derate_pct(read_text(folders["results"] / "6_final.sdc")),
+            "violations": route_violations(read_text(folders["logs"] / "5_2_route.log"))}
+
+
+def figures_from(work):
+    """The worse of the lane's and the top's figure, and their violations together. Every path that crosses
+    a lane's edge is timed at the top on the lane's model, and every path inside it in the lane's own run."""
+    lane, top = design_figures(work, LANE), design_figures(work, TOP)
+    misplaced = pin_plan.misplaced(pin_plan.read_def(read_text(stage_folders(work)["results"] / "6_final.def")))
+    figures = {}
+    for corner in CORNERS:
+        for check in ("setup", "hold"):
+            worst = min(lane["slacks"][(corner, check)], top["slacks"][(corner, check)])
+            figures[f"{check}_slack_{corner}_ns"] = round(worst, 4)
+    figures.update({
+        "derate_pct": round(min(lane["derate"], top["derate"]), 3),
+        "route_violations": lane["violations"] + top["violations"],
+        "instances": top["instances"],
+        "lane_instances": lane["instances"],
         "pins_misplaced": len(misplaced),
-    }
+    })
+    return figures
 
 
 def main(argv):
+    if len(argv) == 2 and argv[1] == "--run" and os.environ.get("SIGNOFF_DIR"):
+        argv = argv + [os.environ["SIGNOFF_DIR"]]
     if len(argv) != 3 or argv[1] not in ("--run", "--read"):
-        sys.exit("usage: benches/flow.py --run WORK_DIR | --read WORK_DIR")
+        sys.exit("usage: benches/flow.py --run [WORK_DIR] | --read WORK_DIR (WORK_DIR defaults to $SIGNOFF_DIR)")
     work = Path(argv[2]).resolve()
     started = time.time()
     try:

@@ -21,16 +21,24 @@ domains.
      - Function
    * - slice_top
      - all
-     - reset synchronisers, lock time-out, Gray crossing of the master code, transmit mode, word delay
+     - reset synchronisers, lock time-out, Gray crossing of the master code, transmit pattern, PRBS
+       checker on the selected pin, received data
+   * - pin_lane
+     - ck1, ck, wck
+     - everything that one pin owns: gearbox_tx, rx_fifo, gearbox_rx, word delay, word_check, slave_code
+       and train_pin
    * - dll_ctrl
      - ck_dll
      - master search and lock
    * - code_dec
      - ck_dll, ck
-     - master controls, slave codes walked one code an update, slave controls
-   * - train
+     - master controls, tracked part of the slave codes, one pin's tracked goal a clock
+   * - slave_code
      - ck
-     - per-pin sweep, one-UI move, edge search, marker alignment, split into k and offset, restore
+     - a slave's code walked one code an update towards its goal, and its controls
+   * - train, train_pin
+     - ck
+     - the sweep and its sequence, and each pin's eye search, marker alignment, k and offset
    * - gearbox_tx, gearbox_rx
      - ck1
      - 16:8 and 8:16, bit slip 0 to 15
@@ -40,6 +48,9 @@ domains.
    * - dbi_enc, dbi_dec
      - ck
      - byte-wise bus inversion
+   * - word_check
+     - ck
+     - a pin's received word against the PRBS7 recurrence, for training
    * - prbs_gen, prbs_chk
      - ck
      - PRBS7, PRBS15 and PRBS31, checker with error counter
@@ -174,17 +185,21 @@ Registers
    * - 0x09
      - SYNCED
      - read
-     - 17..0 PRBS checker locked
+     - 0 PRBS checker locked
+   * - 0x0a
+     - CHECK
+     - read, write
+     - 4..0 pin that the PRBS checker follows; a write above 17 is ignored
+   * - 0x0b
+     - ERRORS
+     - read
+     - 15..0 bit errors counted by the checker, held at 0xffff
    * - 0x20 + p
      - PIN_CODE
      - read
      - 9..0 line code, 11..10 k, 23..12 offset (two's complement), 27..24 slip, 29..28 word delay
-   * - 0x40 + p
-     - PIN_ERRORS
-     - read
-     - 15..0 bit errors counted by the pin's checker, held at 0xffff
 
-Writes to read-only registers are ignored, and addresses 0x20 + p and 0x40 + p read 0 for p above 17.
+Writes to read-only registers are ignored, and address 0x20 + p reads 0 for p above 17.
 
 Master DLL
 ----------
@@ -240,41 +255,41 @@ With k from 0 to 3 and a signed offset, the target code of a slave is
     round((2k + 1) · master / 4) + offset, clamped to 0 to 1023.
 
 This equals round(master/4) + k·round(master/2) up to rounding, which is done once here so that k adds
-no error of its own. Before lock every slave holds its code. After it, each slave's code moves by one
-code a core clock towards its target, whatever the target does, so a change of master, a one-UI move,
-a new k and a restore are all walked. During training the target is set directly by train.
+no error of its own. code_dec computes this goal for one pin a clock, in turn, and slave_code keeps it,
+so a goal is at most 18 clocks old, against a master that moves one code in several microseconds.
+Before lock every slave holds its code. After it, each slave's code moves by one code a core clock
+towards its target, whatever the target does, so a change of master, a one-UI move, a new k and a
+restore are all walked. During training the target is set directly by train, and the goal follows it,
+so that the goal is already right when training hands the code back to k and offset.
 
 Training
 --------
 
 Training starts once the synchronised lock flag is set and auto_train is set, or on train_start. All
-18 pins train together with PRBS on every pin, the checkers held self-synchronising:
+18 pins train together on PRBS7, whatever the checker's polynomial, because each pin judges its words
+with word_check, which needs no state of its own: every bit of a word must equal the XOR of the bits
+six and seven before it, counting back into the previous word, and an all-zero word fails.
 
 1. Every line walks to code 0.
-2. All lines sweep from code 0 to the master code M, one code a clock. The checker's verdict on each
-   word is paired with the line code LAT clocks earlier, and the first whole eye of each pin (a passing
-   run preceded by a failing one and at least MIN_WIDTH codes wide) is kept.
-3. Its centre is kept between round(M/4) and round(M/4) + round(M/2). A centre below is moved one UI
-   up, and one above is moved one UI down.
-4. From the new centre each line walks down until a word fails and then up until a word fails. The
-   checker's latency shifts the two edges by the same amount in opposite directions, so the centre
-   between them is free of it. A line that reaches code 0 is held there until the words of the codes
-   above it have been judged and code 0 has passed twice, because a left edge a few codes above 0 is
-   judged up to LAT clocks after the line gets there.
-5. The sweep reads a left edge one or two codes late (the checker fails the first clean word after
-   errors), so a centre that it placed just inside the window can land outside it here. A centre more
-   than one code below round(M/4) or above round(M/4) + round(M/2) is moved one UI once more, and both
-   edges are searched again from there.
-6. Every pin sends a marker word (0xb5a7) once in four words. Each pin is slipped one bit at a time
-   until the marker shows, and the frame phase at which it shows gives the pin's word delay (0 to 3),
-   so that all pins deliver each word in the same core clock.
-7. Each centre c is split into k, the whole number of UIs nearest to (c + u - round(M/4)) / round(M/2),
+2. All lines sweep from code 0 to the master code M, one code a clock. The verdict on each word is
+   paired with the line code LAT clocks earlier. A pin's eye is a passing run after a failing word, at
+   least MIN_WIDTH + 1 codes long, and its centre is (left + right + 1) / 2.
+3. Each pin keeps the first eye whose centre lies between round(M/4) and round(M/4) + round(M/2). A
+   sweep of one period holds two UIs, so exactly one eye centre falls in that window and its eye lies
+   inside the sweep. When an eye came before it, the pin is marked as moved by one UI. Its edges are
+   those measured on the line there, so the line's own steps, not UI/2 in codes, set the centre.
+4. Every line walks to its centre.
+5. Every pin sends a marker word (0xb5a7) once in four words. Each pin is slipped one bit at a time
+   until the marker shows, and the frame phase at which it shows gives the pin's word delay (0 to 2
+   words against the lowest pin that saw the marker, one word for that pin), so that all pins deliver
+   each word in the same core clock.
+6. Each centre c is split into k, the whole number of UIs nearest to (c + u - round(M/4)) / round(M/2),
    and offset = c minus the tracked part for that k, in one update that leaves the code unchanged.
 
-A pin fails when no whole eye is found, when code 0 or 1023 passes in the edge search, when its eye is
-narrower than MIN_WIDTH codes, when the edge search exceeds REFIND_LIMIT clocks, when no slip shows the
-marker, or when the training exceeds TRAIN_LIMIT clocks. A failed pin is flagged in FAILED and gets
-back its k, offset, slip and word delay from before the training, which its line then walks to.
+A pin fails when no eye with its centre in the window is found, when no slip shows the marker, when its
+word delay would be three words, or when the training exceeds TRAIN_LIMIT clocks. A failed pin is
+flagged in FAILED, keeps the k, offset and word delay that it had and gets its old slip back, and its
+line walks back to its old code.
 
 Retraining is requested (retrain_request) when the master code has moved by more than 1/32 (3.1%) of
 its value at the last training. It starts only when retrain_grant is written. While any training runs,
@@ -287,11 +302,9 @@ failed retraining, whose pins are back on their old codes.
    * - Parameter
      - Value
    * - LAT
-     - 6 core clocks from a line code to the checker's verdict on it
+     - 5 core clocks from a line code to word_check's verdict on it
    * - MIN_WIDTH
      - 6 codes
-   * - REFIND_LIMIT
-     - 2047 core clocks
    * - TRAIN_LIMIT
      - 8191 core clocks
    * - MARKER
@@ -308,10 +321,10 @@ With dbi_enable set, each UI of a byte is inverted when that leaves fewer transi
 nine wires (eight data pins and the bus-inversion pin) than sending it as it is, counted against the
 wires of the previous UI. Nine wires never tie. With dbi_enable clear the bus-inversion pins stay low.
 
-prbs_gen sends the selected sequence on every pin when training or when send_prbs is set. prbs_chk
-predicts each word from the received bits until a clean word lets it lock, and after that from its
-own sequence, so each wrong bit is counted once in PIN_ERRORS. resync returns it to the received
-bits.
+prbs_gen sends PRBS7 on every pin while training and the selected sequence when send_prbs is set.
+There is one prbs_chk, on the pin that CHECK selects. It predicts each word from the received bits
+until a clean word lets it lock, and after that from its own sequence, so each wrong bit is counted
+once in ERRORS. resync, training or a new CHECK returns it to the received bits.
 
 Verification
 ------------
@@ -382,8 +395,8 @@ coarse boundaries, and one period falls at code 273.7.
      - as untracked_through_ui, with data compared across all pins
      - pass
    * - retrain_failure (R3, DR10, R5)
-     - ss, drift of 4.5%, then retraining with the eye of a pin that moves one UI shut during its edge
-       search
+     - ss, drift of 4.5%, then retraining with the eye of a pin that moves one UI shut once the sweep
+       has found its centre
      - request raised, no training before the grant, retraining on it, that pin flagged with its old k,
        offset and code, the others trained, one code an update on every line, data aligned
      - pass
@@ -396,8 +409,9 @@ coarse boundaries, and one period falls at code 273.7.
      - every UI's choice against a brute-force count of the nine wires, data compared after training
      - pass, no fault in 3,808 byte UIs each
    * - prbs_counter
-     - tt, 7 single-bit errors on pin 5 under PRBS7, PRBS15 and PRBS31
-     - counted exactly, none on other pins
+     - tt, 7 single-bit errors on pin 5 under PRBS7, PRBS15 and PRBS31, with the checker on pin 5 and
+       then on pin 6
+     - counted exactly on pin 5, none on pin 6
      - pass
    * - registers
      - tt
@@ -509,8 +523,8 @@ rising edge of the core clock from the end of reset, and the result is the same 
    * - events
      - optional list, in order after training: {"type": "drift", "factor", "settle_ns"} grows every line
        delay and the untracked path and sends random data for settle_ns; {"type": "retrain",
-       "close_pin"} writes retrain_grant and, with close_pin, shuts that pin's eye once the edge search
-       starts and opens it again after training
+       "close_pin"} writes retrain_grant and, with close_pin, shuts that pin's eye once the sweep has
+       ended and opens it again after training
    * - prbs_inject, register_check
      - optional: {"pin", "count", "polys"} injects single-bit errors under each listed PRBS; true runs the
        register checks

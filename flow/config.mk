@@ -11,11 +11,18 @@ export SLICE_SDC          = $(SDC_FILE)
 # decision path miss 500 MHz by up to 0.6 ns at the slow corner
 export ASAP7_USE_VT = LVT
 
+# the 18 lanes are one block, hardened once by flow/pin_lane/config.mk and placed as 18 macros
+export BLOCKS              = pin_lane
+export MACRO_PLACEMENT_TCL = $(PROJECT_ROOT)/flow/macros.tcl
+export MACRO_PLACE_HALO    = 0.4 0.54
+export MACRO_ROWS_HALO_X   = 0.4
+export MACRO_ROWS_HALO_Y   = 0.54
+
 # synthesis and repair at the slow corner, timing at slow and fast
 export CORNER          = WC
 export CORNERS         = slow fast
-export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
-export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES) $(BLOCK_SLOW_LIBS)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES) $(BLOCK_FAST_LIBS)
 
 # a fixed die, about half filled, so that the pin plan can be checked without the cells
 export DIE_AREA  = 0 0 128 128

@@ -1,6 +1,4 @@
-module pin_lane #(
-    parameter logic [15:0] MARKER = 16'hb5a7
-) (
+module pin_lane (
     input  logic        ck1,
     input  logic        ck,
     input  logic        wck,
@@ -19,6 +17,7 @@ module pin_lane #(
 
     // words
     input  logic        use_pattern,
+    input  logic        send_marker,
     input  logic [15:0] pattern,
     input  logic [15:0] data,
     output logic [15:0] word,
@@ -62,13 +61,17 @@ module pin_lane #(
     output logic [1:0]  word_delay
 );
 
+    // the word that training slips each pin to; the lane is hardened once, so it is fixed here
+    localparam logic [15:0] MARKER = 16'hb5a7;
+
     logic [7:0]  fifo_out;
     logic [15:0] delayed [2];
     logic        word_error, direct, at_target;
     logic [9:0]  direct_code;
 
     gearbox_tx serialiser (
-        .ck1(ck1), .rst_n(rst_ck1_n), .load(gear_load), .word(use_pattern ? pattern : data), .out(tx_word));
+        .ck1(ck1), .rst_n(rst_ck1_n), .load(gear_load),
+        .word(send_marker ? MARKER : (use_pattern ? pattern : data)), .out(tx_word));
 
     rx_fifo fifo (
         .wck(wck), .wrst_n(rst_wck_n), .din(rx_word), .ck1(ck1), .rrst_n(rst_ck1_n), .dout(fifo_out));

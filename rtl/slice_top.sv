@@ -1,8 +1,7 @@
 module slice_top #(
     parameter int PINS = 18,
     parameter logic [9:0] U_RESET = 10'd193,
-    parameter int LOCK_TIMEOUT = 1024,
-    parameter logic [15:0] MARKER = 16'hb5a7
+    parameter int LOCK_TIMEOUT = 1024
 ) (
     input  logic               ck1,
     input  logic               ck,
@@ -216,7 +215,7 @@ module slice_top #(
     logic [15:0]  prbs_word, pattern;
     logic [1:0]   pattern_select;
     logic [287:0] encoded;
-    logic         use_pattern;
+    logic         use_pattern, send_marker;
 
     assign pattern_select = train_busy ? 2'd0 : prbs_select;
 
@@ -227,9 +226,11 @@ module slice_top #(
     always_ff @(posedge ck or negedge rst_core_n)
         if (!rst_core_n) begin
             pattern     <= '0;
+            send_marker <= 1'b0;
             use_pattern <= 1'b0;
         end else begin
-            pattern     <= tx_mode == 2'd2 ? (frame == 2'd0 ? MARKER : 16'd0) : prbs_word;
+            pattern     <= tx_mode == 2'd2 ? 16'd0 : prbs_word;
+            send_marker <= tx_mode == 2'd2 && frame == 2'd0;
             use_pattern <= tx_mode != 2'd0 || send_prbs;
         end
 
@@ -255,11 +256,12 @@ module slice_top #(
     logic [287:0] aligned_flat;
 
     for (genvar pin = 0; pin < PINS; pin++) begin : lane
-        pin_lane #(.MARKER(MARKER)) slice (
+        pin_lane slice (
             .ck1(ck1), .ck(ck), .wck(wck), .rst_ck1_n(rst_ck1_n), .rst_core_n(rst_core_n), .rst_wck_n(rst_wck_n),
             .gear_load(gear_load), .tx_word(tx_word[8 * pin +: 8]), .rx_word(rx_word[8 * pin +: 8]),
             .slave_csel(slave_csel[32 * pin +: 32]), .slave_fsel(slave_fsel[pin]), .slave_f(slave_f[16 * pin +: 16]),
-            .slave_load(slave_load[pin]), .use_pattern(use_pattern), .pattern(pattern),
+            .slave_load(slave_load[pin]), .use_pattern(use_pattern), .send_marker(send_marker),
+            .pattern(pattern),
             .data(encoded[16 * pin +: 16]), .word(rx_core[pin]), .aligned_word(aligned_flat[16 * pin +: 16]),
             .master_valid(master_valid), .scan_hit(scan_hit[pin]), .scan_goal(scan_goal),
             .line_code(line_code[10 * pin +: 10]), .begin_training(begin_training), .sweeping(sweeping),

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from benches import flow
@@ -75,3 +77,47 @@ def test_instances_are_read_beside_the_slack():
     assert flow.corner_slacks("instances 63120\n" + REPORT)[("slow", "setup")] == pytest.approx(0.0125, abs=1e-9)
     with pytest.raises(flow.FlowError, match="instance"):
         flow.instance_count(REPORT)
+
+
+def write_design(work, nickname, report, sdc, route_log, def_text=None):
+    for kind in ("results", "reports", "logs"):
+        Path(work, kind, "asap7", nickname, "base").mkdir(parents=True, exist_ok=True)
+    Path(work, "reports", "asap7", nickname, "base", "6_corner_slack.rpt").write_text(report)
+    Path(work, "results", "asap7", nickname, "base", "6_final.sdc").write_text(sdc)
+    Path(work, "logs", "asap7", nickname, "base", "5_2_route.log").write_text(route_log)
+    if def_text is not None:
+        Path(work, "results", "asap7", nickname, "base", "6_final.def").write_text(def_text)
+
+
+TOP_DEF = """VERSION 5.8 ;
+DESIGN slice_top ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 180000 100000 ) ;
+PINS 1 ;
+    - rx_word[7] + NET rx_word[7] + DIRECTION INPUT + USE SIGNAL
+      + PORT
+        + LAYER M5 ( -12 0 ) ( 12 96 )
+        + PLACED ( 5000 0 ) N ;
+END PINS
+END DESIGN
+"""
+SDC = "set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n"
+
+
+def test_lane_and_top_give_the_worse_slack_and_their_violations_together(tmp_path):
+    write_design(tmp_path, flow.TOP, "instances 9000\n" + REPORT, SDC, ROUTE_LOG, TOP_DEF)
+    lane_report = "instances 1600\n" + REPORT.replace("slow hold 3.00", "slow hold 1.00").replace(
+        "slow setup 12.50", "slow setup 40.00")
+    write_design(tmp_path, flow.LANE, lane_report, SDC, ROUTE_LOG.replace("= 0.", "= 2."))
+    figures = flow.figures_from(tmp_path)
+    assert figures["setup_slack_slow_ns"] == pytest.approx(0.0125)
+    assert figures["hold_slack_slow_ns"] == pytest.approx(0.001)
+    assert figures["route_violations"] == 2
+    assert figures["instances"] == 9000 and figures["lane_instances"] == 1600
+    assert figures["pins_misplaced"] == 0
+
+
+def test_a_missing_lane_run_fails(tmp_path):
+    write_design(tmp_path, flow.TOP, "instances 9000\n" + REPORT, SDC, ROUTE_LOG, TOP_DEF)
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.figures_from(tmp_path)

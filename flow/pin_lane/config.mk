@@ -1,0 +1,43 @@
+export PLATFORM        = asap7
+export DESIGN_NAME     = pin_lane
+export DESIGN_NICKNAME = slice_pin_lane
+
+export VERILOG_FILES      = $(addprefix $(PROJECT_ROOT)/rtl/,pin_lane.sv gearbox_tx.sv gearbox_rx.sv rx_fifo.sv \
+                            word_check.sv slave_code.sv train_pin.sv)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(PROJECT_ROOT)/flow/pin_lane/constraint.sdc
+export SLICE_SDC          = $(SDC_FILE)
+
+export ASAP7_USE_VT = LVT
+
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+# one lane above its analog slice, inside an eighteenth of the top's width with room for the halo
+export DIE_AREA      = 0 0 5.994 81.0
+export CORE_AREA     = 0.216 0.27 5.778 80.73
+export PLACE_DENSITY = 0.60
+export PDN_TCL       = $(PROJECT_ROOT)/flow/pin_lane/pdn.tcl
+
+# the top routes over the lanes from M6 up
+export MAX_ROUTING_LAYER = M5
+
+export IO_CONSTRAINTS  = $(PROJECT_ROOT)/flow/pin_lane/pins.tcl
+# no pin under the two pairs of M5 supply stripes, which run down to the core's bottom edge
+export PLACE_PINS_ARGS = -min_distance 1 -min_distance_in_tracks -exclude bottom:1.5-2.05 -exclude bottom:4.5-5.05
+
+export HOLD_SLACK_MARGIN  = 5
+export SETUP_SLACK_MARGIN = 0
+
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
+export POST_FINAL_REPORT_TCL  = $(PROJECT_ROOT)/flow/corner_report.tcl
+
+export REMOVE_ABC_BUFFERS  = 1
+export SKIP_LAST_GASP      = 1
+export SKIP_REPORT_METRICS = 1
+export GPL_TIMING_DRIVEN   = 0
+export SKIP_INCREMENTAL_REPAIR = 1
+export DETAILED_ROUTE_ARGS     = -no_pin_access -drc_report_iter_step 5 -verbose 1
