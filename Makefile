@@ -31,7 +31,7 @@ clean:
 
 # logic: Verilator lint of every module, then the top read into Yosys
 RTL := $(sort $(wildcard rtl/*.sv))
-RTL_MODULES := $(basename $(notdir $(RTL)))
+RTL_MODULES := $(basename $(notdir $(filter-out %_pkg.sv,$(RTL))))
 
 .PHONY: rtl rtl-lint rtl-elaborate
 

@@ -61,9 +61,6 @@ module pin_lane (
     output logic [1:0]  word_delay
 );
 
-    // the word that training slips each pin to; the lane is hardened once, so it is fixed here
-    localparam logic [15:0] MARKER = 16'hb5a7;
-
     logic [7:0]  fifo_out;
     logic [15:0] delayed [2];
     logic        word_error, direct, at_target;
@@ -71,7 +68,7 @@ module pin_lane (
 
     gearbox_tx serialiser (
         .ck1(ck1), .rst_n(rst_ck1_n), .load(gear_load),
-        .word(send_marker ? MARKER : (use_pattern ? pattern : data)), .out(tx_word));
+        .word(send_marker ? marker_pkg::MARKER : (use_pattern ? pattern : data)), .out(tx_word));
 
     rx_fifo fifo (
         .wck(wck), .wrst_n(rst_wck_n), .din(rx_word), .ck1(ck1), .rrst_n(rst_ck1_n), .dout(fifo_out));
@@ -100,7 +97,7 @@ module pin_lane (
         .scan_hit(scan_hit), .scan_goal(scan_goal), .code(line_code), .at_target(at_target), .csel(slave_csel),
         .fsel(slave_fsel), .f(slave_f), .load(slave_load));
 
-    train_pin #(.MARKER(MARKER)) trainer (
+    train_pin trainer (
         .ck(ck), .rst_n(rst_core_n), .begin_training(begin_training), .sweeping(sweeping), .judged(judged),
         .centring(centring), .aligning(aligning), .finishing(finishing), .slip_reset(slip_reset),
         .sweep_code(sweep_code), .sweep_seen(sweep_seen), .quarter_code(quarter_code), .upper_code(upper_code),

@@ -1,6 +1,5 @@
 module train_pin #(
-    parameter int MIN_WIDTH = 6,
-    parameter logic [15:0] MARKER = 16'hb5a7
+    parameter int MIN_WIDTH = 6
 ) (
     input  logic        ck,
     input  logic        rst_n,
@@ -121,7 +120,7 @@ module train_pin #(
 
             // slip by bits until the marker word shows, then note the frame phase it came in
             if (aligning && !fail && !aligned) begin
-                if (align_window && word == MARKER) begin
+                if (align_window && word == marker_pkg::MARKER) begin
                     aligned      <= 1'b1;
                     marker_phase <= frame;
                 end else if (align_retry) begin

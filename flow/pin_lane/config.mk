@@ -2,7 +2,7 @@ export PLATFORM        = asap7
 export DESIGN_NAME     = pin_lane
 export DESIGN_NICKNAME = slice_pin_lane
 
-export VERILOG_FILES      = $(addprefix $(PROJECT_ROOT)/rtl/,pin_lane.sv gearbox_tx.sv gearbox_rx.sv rx_fifo.sv \
+export VERILOG_FILES      = $(addprefix $(PROJECT_ROOT)/rtl/,marker_pkg.sv pin_lane.sv gearbox_tx.sv gearbox_rx.sv rx_fifo.sv \
                             word_check.sv slave_code.sv train_pin.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_ROOT)/flow/pin_lane/constraint.sdc
@@ -25,8 +25,9 @@ export PDN_TCL       = $(PROJECT_ROOT)/flow/pin_lane/pdn.tcl
 export MAX_ROUTING_LAYER = M5
 
 export IO_CONSTRAINTS  = $(PROJECT_ROOT)/flow/pin_lane/pins.tcl
-# no pin under the two pairs of M5 supply stripes, which run down to the core's bottom edge
-export PLACE_PINS_ARGS = -min_distance 1 -min_distance_in_tracks -exclude bottom:1.5-2.05 -exclude bottom:4.5-5.05
+# no pin under the two pairs of M5 supply stripes, which run to the core's edges
+export PLACE_PINS_ARGS = -min_distance 1 -min_distance_in_tracks -exclude bottom:1.5-2.05 -exclude bottom:4.5-5.05 \
+                         -exclude top:1.5-2.05 -exclude top:4.5-5.05
 
 export HOLD_SLACK_MARGIN  = 5
 export SETUP_SLACK_MARGIN = 0
