@@ -554,39 +554,44 @@ rising edge of the core clock from the end of reset, and the result is the same 
 Lint and synthesis
 ------------------
 
-make rtl lints every module with Verilator 5.046 (--lint-only -Wall, each module as top) and reads
-slice_top into Yosys 0.69 with read_slang, hierarchy -check, proc and check -assert. Both pass without
-a warning. One lint message is switched off in regs: the upper 22 bits of reg_write_data are unused
-(UNUSEDSIGNAL), because no register is wider than ten bits.
+make rtl lints every module with Verilator 5.046 (--lint-only -Wall, each module as top with every
+file) and reads slice_top into Yosys 0.69 with read_slang, hierarchy -check, proc and check -assert.
+Both pass without a warning. Two lint messages are switched off: in regs the upper 22 bits of
+reg_write_data are unused (UNUSEDSIGNAL), because no register is wider than ten bits, and in
+marker_pkg the marker word is unused (UNUSEDPARAM) when a module that never sends or looks for it is
+linted as top.
 
-A generic synth -flatten of slice_top gives 50,731 Yosys cells, 8,519 of them flip-flops. The largest
-parts are train (20,091 generic cells, 2,002 flip-flops, about 1,040 cells a pin), the 18 PRBS checkers
-(526 cells and 82 flip-flops each), code_dec (7,258 cells, 1,045 flip-flops) and the receive path of each
-pin (FIFO, gearbox and a four-word delay, about 200 flip-flops a pin).
+A generic synth -flatten of slice_top gives 28,289 Yosys cells, 6,005 of them flip-flops. Each
+pin_lane is 1,118 of them with 267 flip-flops (FIFO, both gearboxes, the two-word delay, the slave code
+with its registered controls and the pin's training state), so the 18 lanes hold 71% of the logic.
 
 Layout
 ------
 
 slice_top goes through the kit's stock OpenROAD flow (ORFS, platform asap7) by flow/run_flow.sh, which
-runs the flow's own Makefile on flow/config.mk. ``make flow`` runs it on four threads in build/flow/ and
-prints the figures that benches/flow.py reads from the flow's reports: worst setup and hold slack at the
-slow and fast corners from the extracted routing and the instance count (6_corner_slack.rpt, written by
-flow/corner_report.tcl), the derate from the final SDC, the violations left by the last pass of detailed
-routing (its log) and the pins off the pin plan (6_final.def).
+runs the flow's own Makefile twice. The first run hardens pin_lane as a block (flow/pin_lane/config.mk)
+and writes its abstract, a LEF and a timing model for each corner. The second runs slice_top on
+flow/config.mk with the 18 lanes as macros of that block (BLOCKS = pin_lane), each placed by
+flow/macros.tcl above its analog slice. Every path inside a lane is timed in the lane's own run, and
+every path that crosses a lane's edge is timed at the top on the lane's model. ``make flow`` runs both
+on four threads in build/flow/ and prints what benches/flow.py reads from the reports of both: worst
+setup and hold slack at the slow and fast corners from the extracted routing (6_corner_slack.rpt,
+written by flow/corner_report.tcl), the derate from the final SDC, the violations left by the last pass
+of detailed routing, the instance counts and the pins off the pin plan.
 
-.. list-table:: Flow set-up (flow/config.mk, flow/constraint.sdc)
+.. list-table:: Flow set-up (flow/config.mk, flow/pin_lane/config.mk, their SDC files)
    :header-rows: 1
 
    * - Item
      - Setting
    * - Synthesis
-     - Yosys with read_slang, abc at the slow corner (CORNER = WC)
+     - Yosys with read_slang, abc at the slow corner (CORNER = WC); the top reads the lane as a black box
    * - Cells
      - the kit's LVT library (ASAP7_USE_VT = LVT)
    * - Timing corners
-     - slow and fast (CORNERS), with the platform's WC and BC NLDM Liberty lists
+     - slow and fast (CORNERS), with the platform's WC and BC NLDM Liberty lists and the lane's models
    * - Derate
-     - 5% early and late on cells and nets (set_timing_derate 0.95 and 1.05)
+     - 5% early and late on cells and nets (set_timing_derate 0.95 and 1.05), in both runs
    * - Uncertainty
      - 20 ps setup, 10 ps hold, every clock
    * - Hold margin
@@ -594,87 +599,106 @@ routing (its log) and the pins off the pin plan (6_final.def).
    * - Clock tree
      - built without the flow's own repair, then the SDC sourced again with propagated clocks and timing
        repaired (POST_CTS_TCL, flow/post_cts.tcl)
-   * - Floorplan
-     - die 128 um x 128 um, core 2 um inside it, placement density 0.60
+   * - Top floorplan
+     - die 392.4 um x 42 um, core 2 um inside it, the 18 lanes in a row 1.08 um above the core's bottom
+       edge, the shared logic above them
+   * - Lane floorplan
+     - die 19.98 um x 21.06 um, routed on M2 to M5 so that the top can cross it from M6 up, the
+       platform's block supply grid without its ring (flow/pin_lane/pdn.tcl)
    * - Pins
-     - flow/pins.tcl (below), M4 and M5, one track apart at least
+     - top: flow/pins.tcl (below), M4 and M5, one track apart at least; lane: flow/pin_lane/pins.tcl,
+       line controls and words at the bottom, clocks and resets placed by hand four M5 tracks apart,
+       every other signal at the top, none under the M5 supply stripes
 
 The clocks are ck1 (1 GHz), ck (500 MHz, declared as generated from ck1 and divided by two, so that the
 core's toggles between them are timed), ck_dll (500 MHz) and wck (1 GHz). ck_dll and wck are asynchronous
 to ck1 and ck, and every path between those groups goes through the Gray and two-flop synchronisers, so
 each such path has a maximum delay of one ck1 period that ignores clock latency and no hold check. upw
 and dnw arrive 100 ps after the falling edge of ck_dll, because pd_window's output flip-flops change on
-that edge. Every other input and output is given a quarter of its clock's period outside the block. The divider
-that makes ck sits outside the block, so OpenSTA finds no path from ck1 to the ck port and says so
-(STA-1062). The edges of the two ports are then taken as aligned, which is what the divider must deliver.
+that edge. Every other input and output of slice_top is given a quarter of its clock's period outside
+the block. The divider that makes ck sits outside the block, so OpenSTA finds no path from ck1 to the ck
+port and says so (STA-1062). The edges of the two ports are then taken as aligned, which is what the
+divider must deliver. The lane's own SDC gives the core's controls 500 ps before the lane and its state
+outputs 600 ps after it, so that a control that passes straight to an output (sweeping to settled)
+keeps 900 ps, and the transmit word 300 ps, since it reaches the serialiser one ck1 period after the
+core edge that launched it.
 
 At the slow corner the RVT library missed 500 MHz by up to 0.64 ns after the clock tree (a run with the
-RVT cells, before the two changes below): the slave code sum in code_dec, the trainer's split of a centre
-into k and offset, and dll_ctrl's path from the detector's decision to its code. Two registers were
-added, each on a value that moves rarely. code_dec registers the four tracked multiples of the master
-code, and train registers the split, so that a pin takes its k and offset one clock after its turn.
-Neither changed a figure of the logic bench, and the training on the model kept its centre errors at
-every corner while its time moved by one to three word clocks (1880, 983 and 2018 at tt, ss and ff in
-the CI run of 22ba69b, against 1879, 986 and 2017 before). With the LVT cells and the tracked register, the worst setup slack
-after the tree and its repair was -4.9 ps, on the split, in the run before the split was registered.
+RVT cells, on the first logic): the slave code sum in code_dec, the trainer's split of a centre into k
+and offset, and dll_ctrl's path from the detector's decision to its code. code_dec registers the four
+tracked multiples of the master code, and train registers the split, so that a pin takes its k and
+offset one clock after its turn.
 
 The 18 analog slices lie below the logic, slice 0 at the left, so the pin plan in flow/pins.tcl gives
 each slice's line controls and words (slave_csel, slave_f, slave_fsel, slave_load, tx_word, rx_word) an
-eighteenth of the bottom edge in slice order. User data, registers and status leave by the top edge, and
-the master DLL's controls, the detector's decisions, the clocks and reset by the left edge.
-measure/pin_plan.py checks a placed DEF against this plan. ``make flow-pins`` runs the flow's pin
-placement step alone on slice_top's ports and the flow's die, in a few seconds, and checks it, so that a
-slip in the plan is caught without a run of the flow. The layout fault of the sign-off
+eighteenth of the bottom edge in slice order, under that slice's lane. User data, registers and status
+leave by the top edge, and the master DLL's controls, the detector's decisions, the clocks and reset by
+the left edge. measure/pin_plan.py checks a placed DEF against this plan. ``make flow-pins`` runs the
+flow's pin placement step alone on slice_top's ports and the flow's die, in a few seconds, and checks it,
+so that a slip in the plan is caught without a run of the flow. The layout fault of the sign-off
 (tests/faults/flow_pins_slices_from_the_right.patch) counts the slices from the right, and this check
 reports all 1,188 slice pins off the plan.
 
-The flow was run on flow/config.mk of commit 22ba69b, on seven threads while other simulations shared
-the host, and stopped after the first pass of detailed routing. Its stages cost as below.
+The flow does not fit the 48 core-minutes that the plan gives it, and it is not in CI. Three set-ups
+were run, each outside CI on four threads (seven for the first) while other work shared the host.
 
-.. list-table:: CPU of the flow by stage (flow/config.mk of commit 22ba69b, seven threads)
+.. list-table:: Flow attempts (CPU in core-minutes)
    :header-rows: 1
 
-   * - Stage
-     - CPU s
-     - Note
-   * - synthesis
-     - 224
-     - 55,538 cells, 8,519 of them flip-flops
-   * - floorplan
-     - 57
-     -
-   * - placement and repair
-     - 502
-     -
-   * - clock tree and timing repair
-     - 315
-     - 2,098 hold buffers at a 5 ps margin, worst setup slack +0.4 ps at the slow corner
-   * - global routing
-     - 2,434
-     - pin access 2,240 s; 69,160 instances with the port, placement, hold and tap cells
-   * - detailed routing, first pass
-     - 7,683
-     - 24.6 minutes on seven threads and 17.5 GB at the peak; 14,534 violations left for the passes
-       after it
+   * - Attempt
+     - Cells after synthesis
+     - To global routing
+     - First pass of detailed routing
+     - Outcome
+   * - the first logic on one 128 um die (flow/config.mk of 22ba69b)
+     - 55,538 LVT, 8,519 flip-flops
+     - 59 (pin access 37)
+     - 128, 14,534 violations left
+     - stopped after the first pass
+   * - the leaner logic on the same die (1df4be0)
+     - 35,927, 6,317 flip-flops
+     - 40 (pin access 27)
+     - 97, 9,266 violations left
+     - stopped after the first pass
+   * - the leaner logic with the lane hardened once and 18 lanes at the top, on the strip
+     - lane 1,543; top 8,886 and 18 lanes
+     - lane 13.6 in all, routed with no violation; top 17.5
+     - top 79, 8,091 violations left
+     - stopped after the first pass; on the global routes -497.0 ps of setup slack at the slow corner
 
-Global routing is left without its own repair, so that detailed routing can take its pin access. On
-the global routes the worst setup slack at the slow corner is -115.9 ps (registers.control, the PRBS
-select, to a checker's error counter), -26.2 ps on dll_ctrl's decision path and -94.0 ps on a reset
-recovery check, and the worst hold slack at the fast corner is -15.6 ps (a Gray synchroniser in
-rx_fifo). An earlier run with that repair (LVT, a 20 ps hold margin, before the split was registered)
-reached -22.4 ps of setup slack at the slow corner and +20.0 ps of hold slack at the fast corner, and
-spent 2,267 s on the first pin access and as much again on the second.
+Between the second and third attempts, the lanes were first placed on the 128 um die, 81 um tall and
+six wide, with their signals to the core on their sides. Global routing of that top overflowed by
+104,016 tracks on the vertical layers (M3, M5, M7), because every lane's 200 signals had to climb
+80 um through a one-micron channel or over the lane on M7. On the strip the same routing overflowed by
+80 tracks on the horizontal layers, which its own iterations removed. The lane's own floorplans are in
+the design failure note "flow: the lane's first floorplans did not route".
 
-The flow does not fit its allotment. It took about 59 core-minutes before detailed routing and 128 more
-in the first pass of detailed routing, against 48 for the whole flow. To see how the cost scales, the
-same configuration was run once on slice_top built with PINS = 9 (a measurement only, never a
-configuration of the product), without the pin plan and on a 92 um die, while other simulations shared
-the host. It gave 30,231 cells and 865 hold buffers, took 37 core-minutes before detailed routing (28 of
-them in pin access) and 55 in the first pass of detailed routing, which left 7,744 violations. The cost
-therefore falls about in proportion to the cells, at roughly three CPU seconds a cell up to the end of
-the first routing pass, so a flow of 48 core-minutes holds a logic of about 10,000 cells, a fifth of the
-present one. Making the logic leaner (per-pin training state, the word delay buffers and the checkers),
-never by running fewer pins, is the fix that the plan names, but on this measurement it cannot reach the
-allotment by itself, and the plan's budget for the flow has to be reviewed with it. The checker's error
-counter and dll_ctrl's decision path also need a register each. Until then the flow is a make target,
-and its six rows stand in signoff/pending.
+The lane routes cleanly in about 14 core-minutes with positive slack at both corners (below), so the
+cost lies in the top. Its routing carries about 281 mm of wire: each of about 100 controls is broadcast
+to all 18 lanes along the 388 um strip, and about 80 state bits of each lane return to the shared logic.
+Detailed routing of that top costs more by itself than the whole flow's allotment. Meeting it needs
+either a top with far less wire, which means a narrower interface between the lanes and the shared
+logic (the sweep and window codes, the split and the read-back of each pin's state), or an allotment
+that holds the top's routing, which the plan's CPU table must give.
+
+.. list-table:: The lane's routed figures (flow/pin_lane/config.mk, the third attempt)
+   :header-rows: 1
+
+   * - Figure
+     - Slow Liberty
+     - Fast Liberty
+   * - Worst setup slack
+     - +171.0 ps
+     - +321.2 ps
+   * - Worst hold slack
+     - +27.5 ps
+     - +9.1 ps
+   * - Violations after detailed routing
+     - 0 (three passes)
+     -
+   * - Instances (cells, taps and fill)
+     - 4,276
+     -
+   * - CPU of the lane's flow
+     - 815 s
+     -

@@ -24,9 +24,10 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES) $(BLOCK_SLOW_LIBS)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES) $(BLOCK_FAST_LIBS)
 
-# a fixed die, about half filled, so that the pin plan can be checked without the cells
-export DIE_AREA  = 0 0 128 128
-export CORE_AREA = 2 2 126 126
+# a strip along the 18 analog slices: a lane above each slice, the shared logic above the lanes. The die
+# is fixed, so that the pin plan can be checked without the cells.
+export DIE_AREA  = 0 0 392.4 42
+export CORE_AREA = 2 2 390.4 40
 export PLACE_DENSITY    = 0.60
 
 export IO_CONSTRAINTS  = $(PROJECT_ROOT)/flow/pins.tcl
