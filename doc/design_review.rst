@@ -272,13 +272,13 @@ built yet, the row names the part that will bring it, and the part stands in sig
        delay. The mapped cell count and the flow's CPU are measured before the bench, and the logic is
        made leaner if the flow does not fit, never run on fewer pins.
      - flow/constraint.sdc declares ck as generated from ck1 and bounds the crossings with
-       set_max_delay -ignore_clock_latency and no hold check. ``make flow`` (slice_top through the
-       kit's stock OpenROAD flow) was measured: 55,538 LVT cells after synthesis, 59 core-minutes
-       before detailed routing and 128 in its first pass, against 48 for the whole flow (Logic of the
-       slice, Layout). A nine-pin build measured about three CPU seconds a cell to the end of the first
-       routing pass, so 48 core-minutes hold about a fifth of the present logic. The finding stands:
-       the leaner logic is not built and the flow's budget is to be reviewed with it, so the flow is
-       not in CI and its rows and this row are listed in signoff/pending.
+       set_max_delay -ignore_clock_latency and no hold check. ``make flow`` was measured three times
+       (Logic of the slice, Layout): the first logic (55,538 LVT cells) took 59 core-minutes before
+       detailed routing and 128 in its first pass; the leaner logic (35,927 cells, every pin kept) 40
+       and 97; the same logic with its lane hardened once as a block and placed 18 times took 13.6 for
+       the lane, routed with no violation, and 17.5 and 79 for the top, against 48 for the whole flow.
+       The finding stands, so the flow is not in CI and its rows and this row are listed in
+       signoff/pending.
    * - DR20
      - low
      - pd_window's divide-by-8 is clocked from ref itself, so the load on ref and its edge alternate

@@ -311,8 +311,13 @@ failed retraining, whose pins are back on their old codes.
      - 0xb5a7
 
 Training time counts the lock separately (LOCK_CLOCKS and TRAIN_CLOCKS). The specification's 5,000
-word clocks are held against their sum, which was 2,125 at most on the bench (the skew sweep on a line
-of 640 codes a period).
+word clocks are held against their sum, which was 1,498 at most on the bench (bus_inversion on the ff
+table, 620 codes a period).
+
+The sweep reads a left edge one code late, because word_check judges a word with the one before it and
+the first clean word after a failing one still fails, while the right edge is read at the first failing
+word. Each centre therefore sits about half a code above the eye's own centre (0.2 to 0.5 ps), which the
+centre errors above include.
 
 Bus inversion and PRBS
 ----------------------
@@ -377,19 +382,19 @@ coarse boundaries, and one period falls at code 273.7.
      - ss, untracked 165, 196, 228 and 259 ps, and 90.5 ps with +40 ps skew on pin 0
      - no pin fails, every centre within 6 ps, codes between a quarter and three quarters of M, lock
        and training within 5,000 word clocks, words aligned
-     - pass, worst centre 2.0 ps, 1,110 to 1,161 word clocks with the lock
+     - pass, worst centre 3.7 ps, 838 to 885 word clocks with the lock
    * - skew_sweep
      - eight lines of 260 to 640 codes a period, untracked 80 to 210 ps, skews from -40 to +40 ps, 111 ps
        eyes
      - as untracked_through_ui
-     - pass, worst centre 3.0 ps, 1,137 to 2,125 word clocks with the lock
+     - pass, worst centre 3.7 ps, 841 to 1,493 word clocks with the lock
    * - drift_after_training (DR4, DR11)
      - ss, lines and untracked path grown 4.5% after training, master relocked; the same on a table with
        a quarter of the bow and on the measured ss table, which also grows by 2% and 3.4%
      - every centre moves at most 3 ps, master follows, user data error-free while it does, one code an
        update
-     - fail: 3.87 ps on the ss table, 1.81 ps with a quarter of the bow; measured table 2.56 ps at 4.5%,
-       3.63 ps at 2% and 5.95 ps at 3.4%
+     - fail: 3.48 ps on the ss table; measured table 3.60 ps at 4.5%, 3.23 ps at 2% and 5.78 ps at
+       3.4%; with a quarter of the bow it passes
    * - word_alignment (R2)
      - tt, every word slip from 0 to 15, bus inversion on
      - as untracked_through_ui, with data compared across all pins
@@ -436,7 +441,10 @@ and each code it moves gives the slaves 1.25 codes, so a growth that moves the m
 moves a slave by one or two codes wherever its local step lies. Neither effect depends on k or on
 rounding. They can only be removed with knowledge of the table.
 
-Three attempts were made. None of them meets 3 ps on every table.
+Three attempts were made, on the logic before the single sweep, when the same case moved a centre by
+3.87 ps on the ss table. None of them meets 3 ps on every table. With the single sweep the case moves a
+centre by 3.48 ps on the ss table and 3.60, 3.23 and 5.78 ps on the measured table at 4.5%, 2% and 3.4%
+(logic bench on commit 7cd2767, RTL unchanged since).
 
 .. list-table:: Drift attempts
    :header-rows: 1

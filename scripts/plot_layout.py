@@ -9,7 +9,7 @@ from pathlib import Path
 from PIL import Image
 
 ROOT = Path(__file__).resolve().parent.parent
-SIDE = 480
+SIDE = 960
 
 
 def main(argv):

@@ -24,9 +24,20 @@ block. Four floorplans were run before the lane routed without a violation.
      - two spacing violations between adjacent M4 pins (ck1 beside rst_ck1_n, ck beside rst_core_n) that
        sixteen passes kept, stopped
      - pins one track apart on the left edge, and the clock pins' wires are wider
-   * - the same, with clocks, resets and gear_load on the top edge, three tracks apart
-     - (run below)
+   * - the same, with clocks, resets and gear_load on the top edge, in a region 23 tracks wide
+     - three spacing violations between the same pins, now on M5 at the top edge
+     - place_pins packed the seven pins one track apart at one end of their region
+   * - the same, the seven placed by hand four M5 tracks apart
+     - routed with no violation after three passes
      -
 
+The top on this lane, 81 um tall and 6 um wide, did not route. Every lane's 200 signals to the core
+left its sides and had to climb 80 um through the one-micron channel between lanes or over the lane on
+M7, and global routing overflowed by 104,016 tracks on M3, M5 and M7. The lane was made 19.98 um wide
+and 21.06 um tall for a top that is a strip along the slices (392.4 um x 42 um), with every signal to
+the core at its top edge, and that lane also routed with no violation after three passes, with positive
+slack at both corners.
+
 The lane now uses flow/pin_lane/pdn.tcl (the platform's block grid without the ring), keeps its pins
-out of the stripes' spans, and brings clocks and resets in at the top edge.
+out of the stripes' spans, places clocks and resets by hand, and sends its signals to the core from its
+top edge.

@@ -72,22 +72,26 @@ figures are in the second table and come from make targets outside CI.
 | Reset test: output bits checked | 1387 |  |  | at least 64 | reset | RTL in Icarus |
 | tx_ser8 reset cases in the wrong phase (of 5) | 0 | 0 | 0 | 0 (own row) | tx_reset | transistors |
 
-The logic's layout comes from the kit's stock OpenROAD flow (flow/config.mk of commit 22ba69b, run on
-seven threads outside CI). Its slack was read after the clock tree and after global routing, with
-parasitics estimated from the placement and from the global routes, and its routing after the first
-pass of detailed routing, after which the run was stopped. The flow's rows are not judged in CI, because the flow costs more CPU than CI
-holds on the present logic (below), and they stand in signoff/pending.
+The logic's layout comes from the kit's stock OpenROAD flow, run outside CI on four threads by `make
+flow`: pin_lane is hardened once as a block and placed above each of the 18 analog slices in a top that
+is a strip along them (flow/config.mk and flow/pin_lane/config.mk of commit 252fc93). The lane routes
+with no violation and positive slack. The top was stopped after the first pass of detailed routing,
+because the flow costs about twice the CPU that the plan allots it (below), so the flow's rows are not
+judged in CI and stand in signoff/pending.
 
 | Figure | Slow Liberty | Fast Liberty | Specification | Run | Source |
 |---|---|---|---|---|---|
-| Cells after synthesis (LVT), flip-flops | 55,538, 8,519 |  | reported | make flow | layout of the logic |
-| Worst setup slack after the clock tree and its repair | +0.4 ps |  | at least 0 | make flow, stage 4_1_cts | layout of the logic |
-| Worst setup slack after global routing | -115.9 ps | +231.9 ps | at least 0 | make flow, stage 5_1_grt | layout of the logic |
-| Worst hold slack after global routing | +8.7 ps | -15.6 ps | at least 0 | make flow, stage 5_1_grt | layout of the logic |
-| Derate, early and late, cells and nets | 5% | 5% | at least 5% | flow/constraint.sdc | constraints |
-| Violations after detailed routing | 14,534 after the first pass (not finished) |  | 0 | make flow, stage 5_2_route | layout of the logic |
-| Ports off the pin plan | 0 |  | 0 (own check) | make flow, stage 5_1_grt, and make flow-pins | layout of the logic |
+| Cells after synthesis (LVT): one lane; the top without its lanes | 1,543; 8,886 |  | reported | make flow | layout of the logic |
+| Lane, routed: worst setup slack | +171.0 ps | +321.2 ps | at least 0 | make flow, lane 6_final | layout of the logic |
+| Lane, routed: worst hold slack | +27.5 ps | +9.1 ps | at least 0 | make flow, lane 6_final | layout of the logic |
+| Lane: violations after detailed routing | 0 |  | 0 | make flow, lane 5_2_route | layout of the logic |
+| Top, global routes before repair: worst setup slack | -497.0 ps | +265.1 ps | at least 0 | make flow, top 5_1_grt | layout of the logic |
+| Top, global routes before repair: worst hold slack | -31.3 ps | -12.1 ps | at least 0 | make flow, top 5_1_grt | layout of the logic |
+| Top: violations after detailed routing | 8,091 after the first pass (not finished) |  | 0 | make flow, top 5_2_route | layout of the logic |
+| Derate, early and late, cells and nets | 5% | 5% | at least 5% | flow/constraint.sdc, flow/pin_lane/constraint.sdc | constraints |
+| Ports off the pin plan | 0 |  | 0 (own check) | make flow-pins | pin placement step |
 | Layout fault caught (pin plan counted from the right) | yes, 1,188 pins off the plan |  | caught | signoff run, faults | pin placement step |
+| CPU of the flow | lane 13.6, top 17.5 to global routing and 79 in the first pass |  | 48 core-minutes (plan) | make flow | CPU |
 
 The lane compares 144 bits of PRBS7 at each corner, a count that proves no low error rate. ngspice adds
 no device noise in transient, so the transistor eye carries no random jitter, and a bit error rate from
@@ -129,11 +133,10 @@ reversal of the delay line at ff and the logic bench's drift case. Open with the
 line's register, which gives an edge in flight the old coarse setting with the new fine code at a coarse
 boundary step (code_change), one seed of 100 at ss past 6 ps and the slave at ss with doubled wire
 loads (8.14 ps), and two delay-line figures at crossed corners. The logic goes through the kit's
-OpenROAD flow as `make flow`, but on the present logic the flow costs more CPU than CI holds (59
-core-minutes before detailed routing and 128 in its first pass, against 48 for the whole flow), so its
-six rows stay open. A nine-pin build measured about three CPU seconds a cell to the end of the first
-routing pass, so the allotment holds about a fifth of the present logic, and the leaner logic and the
-flow's budget are to be reviewed together (Logic of the slice, Layout). The layout fault, a pin plan that counts the analog slices from the right, is
+OpenROAD flow as `make flow`, but the flow's six rows are out of reach of CI's CPU after three recorded
+attempts: the first logic on one die, the leaner logic on one die, and the leaner logic with its lane
+hardened once and placed 18 times, each stopped after the first pass of detailed routing at 187, 137 and
+110 core-minutes against 48 for the whole flow (Logic of the slice, Layout). The layout fault, a pin plan that counts the analog slices from the right, is
 caught in CI by the flow's pin placement step alone (`make flow-pins`). The datasheet is doc/datasheet.rst, with the model in
 doc/model.rst, the logic in doc/logic.rst, the delay line's sweeps in doc/delay_line_sweep.rst, the phase
 detector and master in doc/pd_window.rst, the master lock and slaves in doc/slave.rst, the code-change
