@@ -4,14 +4,9 @@ export DESIGN_NICKNAME = slice_pin_lane
 
 export VERILOG_FILES      = $(addprefix $(PROJECT_ROOT)/rtl/,marker_pkg.sv pin_lane.sv gearbox_tx.sv gearbox_rx.sv rx_fifo.sv \
                             word_check.sv slave_code.sv train_pin.sv)
-export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_ROOT)/flow/pin_lane/constraint.sdc
 export SLICE_SDC          = $(SDC_FILE)
 
-export ASAP7_USE_VT = LVT
-
-export CORNER          = WC
-export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
@@ -31,16 +26,4 @@ STRIPE_SPANS = 1.55-2.05 4.53-5.03 7.50-8.00 10.48-10.98 13.45-13.95 16.43-16.93
 export PLACE_PINS_ARGS = -min_distance 1 -min_distance_in_tracks \
                          $(foreach span,$(STRIPE_SPANS),-exclude top:$(span) -exclude bottom:$(span))
 
-export HOLD_SLACK_MARGIN  = 5
-export SETUP_SLACK_MARGIN = 0
-
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
-export POST_FINAL_REPORT_TCL  = $(PROJECT_ROOT)/flow/corner_report.tcl
-
-export REMOVE_ABC_BUFFERS  = 1
-export SKIP_LAST_GASP      = 1
-export SKIP_REPORT_METRICS = 1
-export GPL_TIMING_DRIVEN   = 0
-export SKIP_INCREMENTAL_REPAIR = 1
-export DETAILED_ROUTE_ARGS     = -no_pin_access -drc_report_iter_step 5 -verbose 1
+include $(PROJECT_ROOT)/flow/common.mk
