@@ -274,10 +274,13 @@ six and seven before it, counting back into the previous word, and an all-zero w
 2. All lines sweep from code 0 to the master code M, one code a clock. The verdict on each word is
    paired with the line code LAT clocks earlier. A pin's eye is a passing run after a failing word, at
    least MIN_WIDTH + 1 codes long, and its centre is (left + right + 1) / 2.
-3. Each pin keeps the first eye whose centre lies between round(M/4) and round(M/4) + round(M/2). A
-   sweep of one period holds two UIs, so exactly one eye centre falls in that window and its eye lies
-   inside the sweep. When an eye came before it, the pin is marked as moved by one UI. Its edges are
-   those measured on the line there, so the line's own steps, not UI/2 in codes, set the centre.
+3. Each pin keeps the eye whose centre lies nearest round(M/2), the middle of the window from round(M/4)
+   to round(M/4) + round(M/2). A sweep of one period holds two UIs, so the eye kept lies inside the
+   sweep with its centre in or within a code or two of that window, even where the line's steps make a
+   UI in codes differ from round(M/2) (design failure note "logic: one pin found no eye centre inside
+   the window at doubled wires"). When an eye came before it, the pin is marked as moved by one UI. Its
+   edges are those measured on the line there, so the line's own steps, not UI/2 in codes, set the
+   centre.
 4. Every line walks to its centre.
 5. Every pin sends a marker word (0xb5a7) once in four words. Each pin is slipped one bit at a time
    until the marker shows, and the frame phase at which it shows gives the pin's word delay (0 to 2
@@ -286,7 +289,7 @@ six and seven before it, counting back into the previous word, and an all-zero w
 6. Each centre c is split into k, the whole number of UIs nearest to (c + u - round(M/4)) / round(M/2),
    and offset = c minus the tracked part for that k, in one update that leaves the code unchanged.
 
-A pin fails when no eye with its centre in the window is found, when no slip shows the marker, when its
+A pin fails when no whole eye is found, when no slip shows the marker, when its
 word delay would be three words, or when the training exceeds TRAIN_LIMIT clocks. A failed pin is
 flagged in FAILED, keeps the k, offset and word delay that it had and gets its old slip back, and its
 line walks back to its old code.

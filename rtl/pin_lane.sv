@@ -39,8 +39,7 @@ module pin_lane (
     input  logic        slip_reset,
     input  logic [9:0]  sweep_code,
     input  logic [9:0]  sweep_seen,
-    input  logic [9:0]  quarter_code,
-    input  logic [9:0]  upper_code,
+    input  logic [9:0]  middle_code,
     input  logic        align_window,
     input  logic        align_retry,
     input  logic [1:0]  frame,
@@ -100,7 +99,7 @@ module pin_lane (
     train_pin trainer (
         .ck(ck), .rst_n(rst_core_n), .begin_training(begin_training), .sweeping(sweeping), .judged(judged),
         .centring(centring), .aligning(aligning), .finishing(finishing), .slip_reset(slip_reset),
-        .sweep_code(sweep_code), .sweep_seen(sweep_seen), .quarter_code(quarter_code), .upper_code(upper_code),
+        .sweep_code(sweep_code), .sweep_seen(sweep_seen), .middle_code(middle_code),
         .align_window(align_window), .align_retry(align_retry), .frame(frame), .split_k(split_k),
         .split_offset(split_offset), .reference_valid(reference_valid), .reference_phase(reference_phase),
         .word_error(word_error), .word(word), .at_target(at_target), .direct(direct), .direct_code(direct_code),

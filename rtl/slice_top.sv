@@ -171,7 +171,7 @@ module slice_top #(
     logic [2*PINS-1:0]  marker_phase;
     logic [1:0]         tx_mode, frame, split_k, reference_phase;
     logic [11:0]        split_offset;
-    logic [9:0]         sweep_code, sweep_seen, quarter_code, upper_code;
+    logic [9:0]         sweep_code, sweep_seen, middle_code;
     logic [2:0]         train_phase;
     logic               begin_training, sweeping, judged, centring, aligning, slip_reset, align_window,
                         align_retry, reference_valid;
@@ -190,7 +190,7 @@ module slice_top #(
         .settled(settled), .finished(finished), .aligned(marker_seen), .marker_phase(marker_phase),
         .fail(train_fail), .begin_training(begin_training), .sweeping(sweeping), .judged(judged),
         .centring(centring), .aligning(aligning), .finishing(finishing), .slip_reset(slip_reset),
-        .sweep_code(sweep_code), .sweep_seen(sweep_seen), .quarter_code(quarter_code), .upper_code(upper_code),
+        .sweep_code(sweep_code), .sweep_seen(sweep_seen), .middle_code(middle_code),
         .align_window(align_window), .align_retry(align_retry), .split_k_held(split_k),
         .split_offset_held(split_offset), .reference_valid(reference_valid), .reference_phase(reference_phase),
         .tx_mode(tx_mode), .frame(frame), .phase(train_phase), .busy(train_busy), .done(train_done),
@@ -266,8 +266,8 @@ module slice_top #(
             .master_valid(master_valid), .scan_hit(scan_hit[pin]), .scan_goal(scan_goal),
             .line_code(line_code[10 * pin +: 10]), .begin_training(begin_training), .sweeping(sweeping),
             .judged(judged), .centring(centring), .aligning(aligning), .finishing(finishing[pin]),
-            .slip_reset(slip_reset), .sweep_code(sweep_code), .sweep_seen(sweep_seen), .quarter_code(quarter_code),
-            .upper_code(upper_code), .align_window(align_window), .align_retry(align_retry), .frame(frame),
+            .slip_reset(slip_reset), .sweep_code(sweep_code), .sweep_seen(sweep_seen), .middle_code(middle_code),
+            .align_window(align_window), .align_retry(align_retry), .frame(frame),
             .split_k(split_k), .split_offset(split_offset), .reference_valid(reference_valid),
             .reference_phase(reference_phase), .target(targets[10 * pin +: 10]), .settled(settled[pin]),
             .finished(finished[pin]), .marker_seen(marker_seen[pin]), .marker_phase(marker_phase[2 * pin +: 2]),

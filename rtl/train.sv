@@ -28,8 +28,7 @@ module train #(
     output logic               slip_reset,
     output logic [9:0]         sweep_code,
     output logic [9:0]         sweep_seen,
-    output logic [9:0]         quarter_code,
-    output logic [9:0]         upper_code,
+    output logic [9:0]         middle_code,
     output logic               align_window,
     output logic               align_retry,
     output logic [1:0]         split_k_held,
@@ -142,8 +141,7 @@ module train #(
             sweep_code   <= '0;
             sweep_last   <= '0;
             period_code  <= '0;
-            quarter_code <= '0;
-            upper_code   <= '0;
+            middle_code  <= '0;
             frame        <= '0;
             index        <= '0;
             align_wait   <= '0;
@@ -166,8 +164,7 @@ module train #(
                         wait_count   <= '0;
                         sweep_code   <= '0;
                         period_code  <= master;
-                        quarter_code <= 10'((11'(master) + 11'd2) >> 2);
-                        upper_code   <= 10'((11'(master) + 11'd2) >> 2) + 10'((11'(master) + 11'd1) >> 1);
+                        middle_code  <= 10'((11'(master) + 11'd1) >> 1);
                     end
                 WALK:
                     if (&settled) begin

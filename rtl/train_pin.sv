@@ -14,8 +14,7 @@ module train_pin #(
     input  logic        slip_reset,
     input  logic [9:0]  sweep_code,
     input  logic [9:0]  sweep_seen,
-    input  logic [9:0]  quarter_code,
-    input  logic [9:0]  upper_code,
+    input  logic [9:0]  middle_code,
     input  logic        align_window,
     input  logic        align_retry,
     input  logic [1:0]  frame,
@@ -43,17 +42,17 @@ module train_pin #(
     output logic [1:0]  word_delay
 );
 
-    logic [9:0] left_edge, centre;
+    logic [9:0] left_edge, centre, distance, best;
     logic [3:0] width, slip_old;
     logic [1:0] delay_new;
     logic       started, saw_fail, eye_seen, found;
-    logic       wide, in_window;
+    logic       wide;
 
     // an eye ends at the first failing code after it; its centre is (left + right + 1) / 2 with right
     // one code below the failing one
     assign centre    = 10'((11'(left_edge) + 11'(sweep_seen)) >> 1);
     assign wide      = width > 4'(MIN_WIDTH);
-    assign in_window = centre >= quarter_code && centre < upper_code;
+    assign distance  = centre > middle_code ? centre - middle_code : middle_code - centre;
     assign delay_new = reference_phase + 2'd1 - marker_phase;
 
     assign direct_code = sweeping ? sweep_code : target;
@@ -77,6 +76,7 @@ module train_pin #(
             found        <= 1'b0;
             left_edge    <= '0;
             width        <= '0;
+            best         <= '0;
             aligned      <= 1'b0;
             marker_phase <= '0;
         end else begin
@@ -92,17 +92,18 @@ module train_pin #(
                 aligned  <= 1'b0;
             end
 
-            // sweep one strobe period and keep the eye centred between a quarter and three quarters of the
-            // master code. An eye before it marks the pin as moved by one UI.
-            if (judged && !found) begin
+            // sweep one strobe period and keep the eye centred nearest half the master code, which lies
+            // between a quarter and three quarters of it. An eye before it marks the pin as moved by one UI.
+            if (judged) begin
                 if (word_error) begin
                     saw_fail <= 1'b1;
                     started  <= 1'b0;
                     if (started && wide) begin
                         eye_seen <= 1'b1;
-                        if (in_window) begin
+                        if (!found || distance < best) begin
                             found  <= 1'b1;
                             target <= centre;
+                            best   <= distance;
                             moved  <= eye_seen;
                         end
                     end

@@ -44,7 +44,7 @@ set_input_delay 250 -clock wck [get_ports rst_wck_n]
 # training and code controls from the core, and the lane's words and state back to it. A control that
 # passes straight through to a state output (sweeping to settled) keeps 900 ps of the core cycle.
 set core_inputs [get_ports {master_valid scan_hit scan_goal* begin_training sweeping judged centring aligning
-                            finishing slip_reset sweep_code* sweep_seen* quarter_code* upper_code* align_window
+                            finishing slip_reset sweep_code* sweep_seen* middle_code* align_window
                             align_retry frame* split_k* split_offset* reference_valid reference_phase*}]
 set_input_delay 500 -clock ck $core_inputs
 set_output_delay 500 -clock ck [get_ports {word* aligned_word*}]
