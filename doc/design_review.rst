@@ -33,8 +33,9 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - Training chose the shorter of reaching back or moving one UI, so a centre could fall anywhere
        from 0 to 125 ps. With a 90.5 ps untracked path and +40 ps skew the left eye edge lies below
        code 0.
-     - Every centre lies between a quarter and three quarters of the master code, the sweep covers
-       one strobe period, and the edges are found again after a one-UI move.
+     - Every centre lies between a quarter and three quarters of the master code and the sweep covers
+       one strobe period. The edges were first found again after a one-UI move; the logic now keeps
+       the eye one UI on from the same sweep, measured there on the line, nearest half the master code.
      - Logic bench, case untracked_through_ui (the untracked delay stepped through one UI, and a
        directed case with the centre at 12 ps). Bench model trains all 18 pins at every corner.
    * - DR3
