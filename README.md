@@ -30,10 +30,11 @@ Results
 -------
 
 Every figure in the first table comes from `signoff run signoff/slice.toml` in the CI script on a clean
-clone of commit 22ba69b, except the CPU a lane bit, which is that of the run of f327ae5 on an unloaded
-host. The run of 22ba69b gave the same figures as the runs of 8db96ed, da4e17c and f327ae5 apart from the
-training time, which moved by one to three word clocks because the trainer now registers its split of a
-centre into k and offset, and apart from CPU and wall time.
+clone of commit 37f151b, except the CPU a lane bit, which is that of the run of f327ae5 on an unloaded
+host. That run gave the figures of the earlier runs (8db96ed, da4e17c, f327ae5, 22ba69b) again apart from
+CPU, wall time and the figures that follow the trained codes: the training rows, and lane6's slave codes
+(one or two codes higher) with its figures at the sampling phase, since the logic now trains with one
+sweep.
 Transistor figures come from ngspice on the xschem schematics with estimated wire loads, model figures
 from the peak-distortion model on block simulations made in the same bench at the same corner, and logic
 figures from the RTL in Icarus. The only layout is the logic's, from the kit's OpenROAD flow, whose
@@ -43,10 +44,10 @@ figures are in the second table and come from make targets outside CI.
 |---|---|---|---|---|---|---|
 | PRBS7 errors over 6 mm, both neighbours switching | 0 | 0 | 0 | 0 at every corner | lane6 | transistors |
 | PRBS7 bits compared | 144 | 144 | 144 | at least 127 | lane6 | transistors |
-| Eye width at the sampler input, 6 mm | 111.7 ps | 91.7 ps | 118.9 ps | at least 62.5 ps at ss | lane6 | transistors |
-| Eye height at the sampler input, 6 mm | 544 mV | 353 mV | 607 mV | at least 180 mV at ss | lane6 | transistors |
-| Least sampling margin, 6 mm | 55.7 ps | 44.1 ps | 58.3 ps | reported | lane6 | transistors |
-| Model against transistors on the sampling margin | 1.2% | 3.0% | 5.1% | at most 20% | lane6 | model and transistors |
+| Eye width at the sampler input, 6 mm | 111.7 ps | 91.7 ps | 119.0 ps | at least 62.5 ps at ss | lane6 | transistors |
+| Eye height at the sampler input, 6 mm | 544 mV | 353 mV | 619 mV | at least 180 mV at ss | lane6 | transistors |
+| Least sampling margin, 6 mm | 54.8 ps | 43.6 ps | 56.3 ps | reported | lane6 | transistors |
+| Model against transistors on the sampling margin | 1.2% | 6.8% | 3.0% | at most 20% | lane6 | model and transistors |
 | Energy a bit, with a sixteenth of the strobe and of dll_master | 0.198 pJ | 0.162 pJ | 0.243 pJ | under 1.2 pJ at tt | lane6 | transistors |
 | CPU a lane bit (run of f327ae5) | 2.90 s | 2.64 s | 3.38 s | reported | lane6 | CI host |
 | Overshoot at the 1.5 mm receiver pad | 2.8% | 0.4% | 5.4% | under 15% | lane15 | transistors |
@@ -56,8 +57,8 @@ figures are in the second table and come from make targets outside CI.
 | Timing margin, every wire load doubled | 0.612 UI | 0.428 UI | 0.662 UI | at least 0 | model | model |
 | Voltage margin, every wire load doubled | 341 mV | 148 mV | 424 mV | at least 0 | model | model |
 | Timing margin with bus inversion off (stretch) | 0.625 UI | 0.459 UI | 0.673 UI | at least 0.35 (stretch) | model | model |
-| Training error, worst of 18 pins, skews within 40 ps | 1.55 ps | 3.11 ps | 0.97 ps | at most 6 ps | model | logic on the model |
-| Training time, word clocks (the lock takes about 120 more) | 1880 clocks | 983 clocks | 2018 clocks | at most 5,000 | model | logic on the model |
+| Training error, worst of 18 pins, skews within 40 ps | 1.99 ps | 4.62 ps | 2.39 ps | at most 6 ps | model | logic on the model |
+| Training time, word clocks (the lock takes about 120 more) | 1019 clocks | 706 clocks | 1373 clocks | at most 5,000 | model | logic on the model |
 | Delay line: largest fine step | 2.02 ps | 3.19 ps | 0.98 ps | at most 4 ps at ss | delay_line | transistors |
 | Delay line: reversals | 0 | 0 | 1 | 0 at every corner | delay_line | transistors |
 | Delay line: range above code 0 | 614 ps | 939 ps | 409 ps | at least 250 ps at ff | delay_line | transistors |
