@@ -165,8 +165,8 @@ plots-tt: all
 	$(PYTHON) scripts/plot_training.py $$training/scenario.json $(PLOTS_DIR)/training_tt/trace.csv \
 		doc/plots/training_tt.png
 
-# logic through the kit's stock OpenROAD flow on 4 threads (FLOW_THREADS), then its figures; results in
-# build/flow/ (hours of CPU on the present logic)
+# logic through the kit's stock OpenROAD flow on 4 threads (FLOW_THREADS), the lane as a block and then the
+# top with 18 lanes, then their figures; results in build/flow/ (about two core-hours)
 .PHONY: flow flow-pins
 
 flow:

@@ -107,15 +107,14 @@ rows and code_change_bad_edges. monotonic and logic_bench are out of reach after
 attempts, but the locked rows carry no record of those attempts (out_of_reach), which only the locked
 limits can add.
 
-CPU in the CI script's run on a clean clone of d91ea23, which gave every figure of the run of 22ba69b
-again, as scripts/bench_times.py prints it: 219.3 core-minutes of bench CPU over 37 runs (signoff run
-13,149 s of user time and 36.0 minutes of wall time on the host's 8 virtual cores, with nothing else
-running but a one-minute query of a flow result). The same benches took 112.0 core-minutes in the run
-of f327ae5 (lane6 at tt 1,202 s against 685 s), and 191.4 in the run of 22ba69b, which had the flow and
-a lane6 run beside it, so the CPU that a bench is charged moves by up to two times between hosts and
-over time, and on this run the plan's total of 210 is exceeded before the flow is counted. The 37th run is the layout fault's own test,
-which prints no CPU figure and takes a few seconds. The flow is not in these totals, since it is not in
-CI.
+CPU in the CI script's run on a clean clone of 37f151b, as scripts/bench_times.py prints it: 238.3
+core-minutes of bench CPU over 37 runs (signoff run 14,285 s of user time and 43.9 minutes of wall time
+on the host's 8 virtual cores, with a model run for the training plot beside it for its first ten
+minutes). The runs of d91ea23 and 22ba69b took 219.3 and 191.4, and the run of f327ae5 112.0 on an
+unloaded host (lane6 at tt 1,255 s here against 685 s there), so the CPU that a bench is charged moves
+by up to two times between hosts and over time, and on these runs the plan's total of 210 is exceeded
+before the flow is counted. The 37th run is the layout fault's own test, which prints no CPU figure
+and takes a few seconds. The flow is not in these totals, since it is not in CI.
 
 CPU in the run of f327ae5, as scripts/bench_times.py prints it: 112.0 core-minutes of bench CPU over 36
 runs (signoff run 6,711 s of user time, 19.2 minutes of wall time on 8 cores), against the 170 that the
@@ -172,8 +171,9 @@ are make targets whose results the docs record: `make slave-full` (the master lo
 replica offsets of design review R4 and 100 mismatch seeds a corner), `make code-change-all` (every
 coarse boundary in use at 16 phases), `make wire2` (lane6 and the slave bench with every wire load
 doubled), `make -k crossed` (each block's shortest bench at the crossed corners) and `make pd-mismatch`.
-`make flow` takes the logic through the kit's stock OpenROAD flow on four threads and prints its slack,
-derate, routing violations and pin-plan figures (hours of CPU on the present logic), and `make flow-pins`
+`make flow` takes the logic through the kit's stock OpenROAD flow on four threads, the lane as a block
+and then the top with its 18 lanes, and prints the slack, derate, routing violations and pin-plan
+figures of both (about two core-hours, most of it in the top's detailed routing), and `make flow-pins`
 runs the flow's pin placement step alone and checks it against the pin plan (seconds).
 `make plots` reruns lane6 at ss and the model bench at tt and redraws the ss eye, the margin scan and
 the training trace in doc/plots/ (about 20 CPU minutes). CI runs `.ci/run`, which
