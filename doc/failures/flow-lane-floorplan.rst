@@ -2,8 +2,9 @@ flow: the lane's first floorplans did not route
 ===============================================
 
 pin_lane is hardened once and placed above each of the 18 analog slices, so it must fit an eighteenth
-of the top's core (6.9 um) with room for a halo, and every one of its 270 pins must leave a 6 um wide
-block. Four floorplans were run before the lane routed without a violation.
+of the top's core with room for a halo, and every one of its 270 pins must leave it. On the first top,
+128 um wide, that left a lane 6 um wide. Five floorplans of that lane were run before it routed without
+a violation, and the top on it did not route (below).
 
 .. list-table:: Lane floorplans (flow/pin_lane/config.mk, four threads)
    :header-rows: 1
