@@ -28,7 +28,9 @@ def figures_from(text):
 
 
 def simulate(folder, rtl=ROOT / "rtl"):
-    sources = sorted(str(path) for path in Path(rtl).glob("*.sv")) + [str(ROOT / "tb" / "reset_tb.sv")]
+    # packages first, since Icarus reads the files in order
+    rtl_files = sorted(Path(rtl).glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
+    sources = [str(path) for path in rtl_files] + [str(ROOT / "tb" / "reset_tb.sv")]
     image = folder / "reset_tb.vvp"
     compile_run = subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image)] + sources,
                                  capture_output=True, text=True, timeout=300)

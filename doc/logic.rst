@@ -260,7 +260,9 @@ so a goal is at most 18 clocks old, against a master that moves one code in seve
 Before lock every slave holds its code. After it, each slave's code moves by one code a core clock
 towards its target, whatever the target does, so a change of master, a one-UI move, a new k and a
 restore are all walked. During training the target is set directly by train, and the goal follows it,
-so that the goal is already right when training hands the code back to k and offset.
+so that the goal is already right when training hands the code back to k and offset. A pin that fails
+keeps its old k and offset instead, so its goal is the code that training last set until its turn in
+the scan comes, at most 18 clocks later, and its line walks from there back to its old code.
 
 Training
 --------
@@ -569,7 +571,7 @@ make rtl lints every module with Verilator 5.046 (--lint-only -Wall, each module
 file) and reads slice_top into Yosys 0.69 with read_slang, hierarchy -check, proc and check -assert.
 Both pass without a warning. Two lint messages are switched off: in regs the upper 22 bits of
 reg_write_data are unused (UNUSEDSIGNAL), because no register is wider than ten bits, and in
-marker_pkg the marker word is unused (UNUSEDPARAM) when a module that never sends or looks for it is
+slice_pkg the marker word is unused (UNUSEDPARAM) when a module that never sends or looks for it is
 linted as top.
 
 A generic synth -flatten of slice_top gives 28,289 Yosys cells, 6,005 of them flip-flops. Each

@@ -21,15 +21,6 @@ module code_dec #(
     output logic [9:0]        scan_goal
 );
 
-    // thermometer codes, so that one code step moves one wire
-    function automatic logic [31:0] coarse_lines(input logic [4:0] coarse);
-        return (32'd1 << coarse) - 32'd1;
-    endfunction
-
-    function automatic logic [15:0] fine_lines(input logic [3:0] fine);
-        return (16'd1 << fine) - 16'd1;
-    endfunction
-
     // master controls
     logic [9:0] master_last;
 
@@ -42,9 +33,9 @@ module code_dec #(
             master_load <= 1'b0;
         end else begin
             master_last <= dll_code;
-            master_csel <= coarse_lines(dll_code[9:5]);
+            master_csel <= slice_pkg::coarse_lines(dll_code[9:5]);
             master_fsel <= dll_code[4];
-            master_f    <= fine_lines(dll_code[3:0]);
+            master_f    <= slice_pkg::fine_lines(dll_code[3:0]);
             master_load <= dll_code != master_last;
         end
 

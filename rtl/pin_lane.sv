@@ -67,7 +67,7 @@ module pin_lane (
 
     gearbox_tx serialiser (
         .ck1(ck1), .rst_n(rst_ck1_n), .load(gear_load),
-        .word(send_marker ? marker_pkg::MARKER : (use_pattern ? pattern : data)), .out(tx_word));
+        .word(send_marker ? slice_pkg::MARKER : (use_pattern ? pattern : data)), .out(tx_word));
 
     rx_fifo fifo (
         .wck(wck), .wrst_n(rst_wck_n), .din(rx_word), .ck1(ck1), .rrst_n(rst_ck1_n), .dout(fifo_out));

@@ -14,15 +14,6 @@ module slave_code (
     output logic        load
 );
 
-    // thermometer codes, so that one code step moves one wire
-    function automatic logic [31:0] coarse_lines(input logic [4:0] coarse);
-        return (32'd1 << coarse) - 32'd1;
-    endfunction
-
-    function automatic logic [15:0] fine_lines(input logic [3:0] fine);
-        return (16'd1 << fine) - 16'd1;
-    endfunction
-
     // the tracked goal is refreshed when code_dec's scan comes by. While the line takes its code directly
     // the goal follows that code, and training splits it into k and offset with the same sum, so the goal
     // is right when the line is handed back.
@@ -53,9 +44,9 @@ module slave_code (
             else if (scan_hit)
                 goal <= scan_goal;
             code <= next_code;
-            csel <= coarse_lines(next_code[9:5]);
+            csel <= slice_pkg::coarse_lines(next_code[9:5]);
             fsel <= next_code[4];
-            f    <= fine_lines(next_code[3:0]);
+            f    <= slice_pkg::fine_lines(next_code[3:0]);
             load <= next_code != code;
         end
 

@@ -195,6 +195,7 @@ module slice_top #(
         .split_offset_held(split_offset), .reference_valid(reference_valid), .reference_phase(reference_phase),
         .tx_mode(tx_mode), .frame(frame), .phase(train_phase), .busy(train_busy), .done(train_done),
         .clocks(train_clocks));
+
     // retraining is requested once the master has moved more than 1/32 since the last training
     logic [10:0] master_change;
 

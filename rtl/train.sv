@@ -76,7 +76,7 @@ module train #(
             end
     end
 
-    // line code of the word that the checker judges now; every line holds the same code in the sweep
+    // line code of the word that word_check judges now; every line holds the same code in the sweep
     logic [9:0] sweep_history [LAT];
     logic [9:0] sweep_last;
 

@@ -121,7 +121,7 @@ module train_pin #(
 
             // slip by bits until the marker word shows, then note the frame phase it came in
             if (aligning && !fail && !aligned) begin
-                if (align_window && word == marker_pkg::MARKER) begin
+                if (align_window && word == slice_pkg::MARKER) begin
                     aligned      <= 1'b1;
                     marker_phase <= frame;
                 end else if (align_retry) begin

@@ -17,7 +17,9 @@ sys.path.insert(0, str(HERE))
 
 import line_model  # noqa: E402
 
-SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [HERE / "slice_tb.sv"]
+# packages first, since Icarus reads the files in order
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name)) + [
+    HERE / "slice_tb.sv"]
 
 
 class SimulationError(RuntimeError):

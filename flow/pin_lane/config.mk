@@ -2,7 +2,7 @@ export PLATFORM        = asap7
 export DESIGN_NAME     = pin_lane
 export DESIGN_NICKNAME = slice_pin_lane
 
-export VERILOG_FILES      = $(addprefix $(PROJECT_ROOT)/rtl/,marker_pkg.sv pin_lane.sv gearbox_tx.sv gearbox_rx.sv rx_fifo.sv \
+export VERILOG_FILES      = $(addprefix $(PROJECT_ROOT)/rtl/,slice_pkg.sv pin_lane.sv gearbox_tx.sv gearbox_rx.sv rx_fifo.sv \
                             word_check.sv slave_code.sv train_pin.sv)
 export SDC_FILE           = $(PROJECT_ROOT)/flow/pin_lane/constraint.sdc
 export SLICE_SDC          = $(SDC_FILE)
