@@ -16,13 +16,13 @@ export PROJECT_ROOT="$root"
 cd "$work"
 flow=(make -f "$FLOW_HOME/Makefile" WORK_HOME="$work" NUM_CORES="${FLOW_THREADS:-4}")
 
-# the lane first, unless the flow only runs a script of ours (target run). The flow names a block's model
-# for synthesis after its single-corner case, so the top takes the slow model there, as it synthesises
-# at the slow corner.
+# the lane first, unless the flow only runs a script of ours (target run); the flow's own make redoes only
+# the stages whose inputs changed. The flow names a block's model for synthesis after its single-corner
+# case, so the top takes the slow model there, as it synthesises at the slow corner.
 lane="$work/results/asap7/slice_pin_lane/base"
-if [ "$1" != run ] && { [ ! -f "$lane/pin_lane.lef" ] || [ ! -f "$lane/pin_lane_typ.lib" ]; }; then
+if [ "$1" != run ]; then
     "${flow[@]}" DESIGN_CONFIG="$root/flow/pin_lane/config.mk" generate_abstract
-    cp "$lane/pin_lane_slow.lib" "$lane/pin_lane_typ.lib"
+    cmp -s "$lane/pin_lane_slow.lib" "$lane/pin_lane_typ.lib" || cp "$lane/pin_lane_slow.lib" "$lane/pin_lane_typ.lib"
 fi
 
 exec "${flow[@]}" DESIGN_CONFIG="$root/flow/config.mk" "$@"
