@@ -1,22 +1,105 @@
-"""Control lines of delay_line for a 10-bit code."""
+"""Control lines of delay_line for a 10-bit code.
+
+The line has a forward chain of 33 stages and two return chains: chain A turns the edge back at even
+stages and chain B at odd ones. Code c lies in segment s = c >> 5 with fine code c & 31. In segment s
+one chain turns at stage s and the other at stage s + 1, so the two interpolator inputs are one coarse
+step apart: in an even segment A is early and B late, in an odd one B is early and A late.
+
+The interpolator mixes an outer input X, which fsel sets to chain A (0) or chain B (1), with the middle
+phase, the merge of A and B. Leg i of its 16 legs is on the middle phase when f[i] is 1 and on X when 0.
+In the lower half of a segment X is the early chain and the legs move onto the middle phase as the fine
+code rises; in the upper half X is the late chain and they move back off it, so the fine code is
+reflected in the upper half, and fsel, which follows the early chain, is reflected in odd segments.
+
+At a coarse boundary all the weight is on one chain and at a half boundary all of it is on the middle
+phase. A step across either is two loads: first the last weight wire, then the turn of the chain with
+no weight (two stages on) or fsel. Going down the same two loads come in reverse order. So no load
+changes a weight wire together with a turn or fsel.
+"""
 
 CODES = 1024
-STAGES = 32
+STAGES = 33
 LEGS = 16
+SEGMENT = 32
+HALF = 16
+
+
+def _check(code):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise ValueError(f"code must be an integer from 0 to {CODES - 1}, got {code!r}")
+    return code
+
+
+def turns(code):
+    """(stage where chain A turns, stage where chain B turns) for a code."""
+    segment = _check(code) >> 5
+    return (segment, segment + 1) if segment % 2 == 0 else (segment + 1, segment)
+
+
+def fsel(code):
+    """1 when the interpolator's outer input is chain B: the early chain in the lower half of a segment,
+    the late one in the upper half."""
+    segment, fine = _check(code) >> 5, code & 31
+    early_is_b = segment % 2
+    return early_is_b ^ int(fine >= HALF)
+
+
+def middle_legs(code):
+    """Legs on the middle phase: the fine code in the lower half, reflected in the upper half."""
+    fine = _check(code) & 31
+    return fine if fine < HALF else SEGMENT - fine
 
 
 def controls(code):
-    """Return {port: 0 or 1} for csel0..csel31, fsel and f0..f15.
-
-    Bits 9..5 give the number of coarse stages that pass the edge on before one turns it
-    back, and csel is high for exactly those stages (csel31 stays low). Bit 4 selects the
-    late half of the coarse step, and bits 3..0 give the number of fine legs moved to the
-    later phase, one f wire each.
-    """
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
-        raise ValueError(f"code must be an integer from 0 to {CODES - 1}, got {code!r}")
-    coarse, half, fine = code >> 5, (code >> 4) & 1, code & 15
-    lines = {f"csel{stage}": int(stage < coarse) for stage in range(STAGES)}
-    lines["fsel"] = half
-    lines.update({f"f{leg}": int(leg < fine) for leg in range(LEGS)})
+    """Return {port: 0 or 1} for turn0..turn32, fsel and f0..f15 of one code."""
+    a, b = turns(code)
+    lines = {f"turn{stage}": int(stage in (a, b)) for stage in range(STAGES)}
+    lines["fsel"] = fsel(code)
+    legs = middle_legs(code)
+    lines.update({f"f{leg}": int(leg < legs) for leg in range(LEGS)})
     return lines
+
+
+def two_loads(code):
+    """True when the step from code to code + 1 crosses a half or coarse boundary, which takes two
+    loads."""
+    return _check(code) < CODES - 1 and code % HALF == HALF - 1
+
+
+def between(code):
+    """Controls of the state between code and code + 1 at a boundary: the turns and fsel of code with
+    the weight wires of code + 1."""
+    if not two_loads(code):
+        raise ValueError(f"no boundary between codes {code} and {code + 1}")
+    lines = controls(code)
+    upper = controls(code + 1)
+    lines.update({f"f{leg}": upper[f"f{leg}"] for leg in range(LEGS)})
+    return lines
+
+
+def walk(start, stop):
+    """Control states, one a load, that step the line from code start to code stop one code at a time,
+    with the state between two codes at every boundary. The first entry is start's own controls."""
+    _check(start)
+    _check(stop)
+    states = [controls(start)]
+    code = start
+    while code != stop:
+        if stop > code:
+            if two_loads(code):
+                states.append(between(code))
+            code += 1
+        else:
+            if two_loads(code - 1):
+                states.append(between(code - 1))
+            code -= 1
+        states.append(controls(code))
+    return states
+
+
+def value(lines):
+    """The code whose controls are `lines`; a state between two codes raises ValueError."""
+    for code in range(CODES):
+        if controls(code) == {port: lines[port] for port in controls(0)}:
+            return code
+    raise ValueError("controls of no code")
