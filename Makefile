@@ -47,8 +47,9 @@ rtl-elaborate:
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL) --top slice_top; hierarchy -check -top slice_top; proc; check -assert; tee -q -o build/rtl/stat.txt stat"
 
-# every code of the delay line at each corner, two corners at a time; results in build/sweep/
+# every code of the delay line at each corner, two corners at a time, or codes 0 to SWEEP_TOP; results in build/sweep/
 SWEEP_CORNERS := tt ss ff
+SWEEP_TOP ?= 1023
 
 .PHONY: sweep $(addprefix sweep-,$(SWEEP_CORNERS))
 
@@ -57,7 +58,7 @@ sweep: all
 
 $(addprefix sweep-,$(SWEEP_CORNERS)): sweep-%:
 	mkdir -p build/sweep
-	$(PYTHON) benches/delay_line.py --all $* > build/sweep/delay_line_$*.log 2>&1 || (tail -5 build/sweep/delay_line_$*.log; exit 1)
+	$(PYTHON) benches/delay_line.py --all $* --top $(SWEEP_TOP) > build/sweep/delay_line_$*.log 2>&1 || (tail -5 build/sweep/delay_line_$*.log; exit 1)
 	tail -20 build/sweep/delay_line_$*.log
 
 # every coarse boundary in use at 16 load phases, each corner, two corners at a time; results in build/code_change/

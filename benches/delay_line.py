@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from benches import line_sweep, spicerun  # noqa: E402
 
 SEGMENT = line_sweep.SEGMENT
+SEGMENTS = line_sweep.SEGMENTS
 CODES = 1024
 
 # delays above code 0 whose segments are measured code by code: a slave at a quarter of the strobe
@@ -36,11 +37,11 @@ def segments_for(estimate, targets=TARGETS):
     chosen = {}
     for name, target in targets.items():
         segment = 0
-        while segment < 31 and estimate((segment + 1) * SEGMENT) - zero <= target:
+        while segment < SEGMENTS - 1 and estimate((segment + 1) * SEGMENT) - zero <= target:
             segment += 1
         while segment in chosen.values():
             segment += 1
-        if segment > 31:
+        if segment > SEGMENTS - 1:
             raise ValueError(f"no free segment for the {name} delay of {target * 1e12:.1f} ps")
         chosen[name] = segment
     return chosen
@@ -49,7 +50,7 @@ def segments_for(estimate, targets=TARGETS):
 def bench_codes(segments):
     # code 31 is kept for the first coarse boundary, the only one whose turning stage is driven from
     # outside the ladder
-    codes = {coarse * SEGMENT for coarse in range(32)} | {SEGMENT - 1, CODES - 1}
+    codes = {coarse * SEGMENT for coarse in range(SEGMENTS)} | {SEGMENT - 1, CODES - 1}
     for segment in segments:
         codes |= {segment * SEGMENT + fine for fine in range(SEGMENT)}
     return sorted(codes)
@@ -156,7 +157,8 @@ def corner_files(name, folder, cells=CELLS, wire_scale=None):
     return {"header": header, "netlist": netlist, "dir": folder, "vdd": float(corner["vdd"]), "corner": name}
 
 
-def full_sweep(name):
+def full_sweep(name, top=CODES - 1):
+    """Codes 0 to `top` at one corner, recorded in build/sweep/delay_line_CORNER.json as each run ends."""
     folder = ROOT / "build" / "sweep" / name
     corner = corner_files(name, folder)
     output = ROOT / "build" / "sweep" / f"delay_line_{name}.json"
@@ -167,7 +169,7 @@ def full_sweep(name):
         record(output, name, delays, {"wall_s": time.time() - started})
         print(f"{len(delays)} codes measured, up to code {max(delays)}", flush=True)
 
-    measured = line_sweep.measure(corner, folder, range(CODES), "sweep", store=store)
+    measured = line_sweep.measure(corner, folder, range(top + 1), "sweep", store=store)
     delays = {code: (edges["rise"], edges["fall"]) for code, edges in measured.items()}
     result, reversed_codes = figures(delays)
     record(output, name, delays, {"wall_s": time.time() - started, "reversed_codes": reversed_codes})
@@ -215,13 +217,16 @@ def cut_check(name, step):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--all", metavar="CORNER", help="every code at one corner, outside signoff")
+    parser.add_argument("--top", type=int, default=CODES - 1, metavar="CODE", help="last code of --all")
     parser.add_argument("--cut-check", metavar="CORNER", help="a few codes on the cut and on the full line")
     arguments = parser.parse_args()
+    if not 0 < arguments.top < CODES:
+        parser.error(f"--top must lie between 1 and {CODES - 1}")
     started = time.time()
     if arguments.cut_check:
         result = cut_check(arguments.cut_check, line_sweep.MAX_STEP)
     elif arguments.all:
-        result = full_sweep(arguments.all)
+        result = full_sweep(arguments.all, arguments.top)
     else:
         corner = spicerun.environment()
         result = bench(corner, corner["dir"])

@@ -2,6 +2,7 @@
 
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -14,7 +15,11 @@ from measure import waveform  # noqa: E402
 from scripts import line_code  # noqa: E402
 
 STAGES = line_code.STAGES
-SEGMENT = 32
+LEGS = line_code.LEGS
+SEGMENT = line_code.SEGMENT
+SEGMENTS = line_code.CODES // SEGMENT
+CHAINS = ("a", "b")
+
 # the input toggles every half strobe period, or more slowly where the control changes need it
 HALF = 125e-12
 FIRST_EDGE = 250e-12
@@ -31,40 +36,40 @@ LOAD_CAP = "1f"
 # integration
 METHOD = "trap"
 MAX_STEP = 1e-12
-# the largest step follows the corner's coarse step, as the error of a step between codes does: 1.8 ps at
-# tt, 2 ps at ss and 1.2 ps at ff read every step within 0.09 ps of a 1 ps run, where 1.5 ps at ff
-# misread the first coarse boundary by 0.05 ps
+# the largest step follows the corner's coarse step, as the error of a step between codes does
 STEP_SHARE = 1 / 10.5
 LARGEST_STEP = 2e-12
 # the table feeds a model, which needs delays to a few tenths of a ps more than it needs the CPU
 TABLE_STEP = 2e-12
 
-# timing run: four stages pass, so that the forward and return delay of a stage can be read
+# timing run: chain A turns at stage 4 and chain B at stage 5, all weight on A
 TIMING_CODE = 4 * SEGMENT
-TIMING_STOP = FIRST_EDGE + 0.55e-9
+TIMING_STAGES = 5
+TIMING_STOP = FIRST_EDGE + 0.6e-9
 
-# control changes sit GUARD after the last edge of a code was due at the stage that changes, and the
-# next edge must reach that stage no sooner than the settling time after it
+# control changes sit GUARD after the last edge of a code was due at the part of the line that
+# changes, and the next edge must reach that part no sooner than the settling time after it
 GUARD = 20e-12
-COARSE_SETTLE = 30e-12
-FINE_SETTLE = 35e-12
+TURN_SETTLE = 30e-12
+WEIGHT_SETTLE = 35e-12
 QUIET_BEFORE = 5e-12
-# the expected edge times are extrapolated from four stages, and the first stage is faster than the
+# the expected edge times are extrapolated from five stages, and the first stage is faster than the
 # rest because the core's input drives it, so changes are placed this much further from the next edge
 MARGIN = 10e-12
 TOLERANCE = 30e-12
 SETTLED = 120e-12
 
-# the first edge after a control change comes out up to 0.5 ps early, because nodes of the
+# the first edge after a weight change comes out up to 0.5 ps early, because nodes of the
 # interpolator that float between edges still hold the old code's charge, so it is never measured
 SWEEP_EDGES = 3
-TABLE_EDGES = 2
 WARMUP_EDGES = 2
+# a turn moves only on a chain without weight, and the weight leaves it at least one edge before
+BETWEEN_EDGES = 1
 
 CODES_PER_RUN = 160
 TABLE_SEGMENT = 3
 # fine codes of the table's segment that are measured, close together where each half of the segment
-# starts and its delay bends most; the rest lie within 0.09 ps of a cubic through their neighbours
+# starts and its delay bends most
 TABLE_FINE = (0, 1, 2, 6, 11, 15, 16, 17, 18, 22, 27, 31)
 # the model and the training use codes up to the master's lock code, a strobe period above code 0, so
 # the table measures coarse codes up to two segments past the segment that the timing run puts it in
@@ -74,37 +79,78 @@ TABLE_MARGIN = 2
 # position, even or odd
 EXTENSION_STEPS = 6
 
-# run cost in coarse stages: the interpolator, late-phase stage, driver and load cost about as much CPU
-# as 6 stages, and a new run spends about eight edges on power-up, warm-up and the last code's delay
+# run cost in coarse stages: the interpolator, driver and load cost about as much CPU as 6 stages, and
+# a new run spends about eight edges on power-up, warm-up and the last code's delay
 FIXED_STAGES = 6
 RUN_EDGES = 8
 
 
+# line states
+class State(NamedTuple):
+    """Controls held for one input edge: the weights (fsel, f) of `code` and the turns of `turns`."""
+
+    code: int
+    turns: int
+
+    @property
+    def between(self):
+        return self.code != self.turns
+
+
+def as_state(value):
+    if isinstance(value, State):
+        return value
+    code = _check_code(value)
+    return State(code, code)
+
+
 def core_ports():
-    return [f"pass{stage}" for stage in range(STAGES - 1)] + ["fsel_q"] + [f"f{leg}_q" for leg in range(16)]
+    return ([f"turn{stage}_q" for stage in range(STAGES)] + ["fsel_q"]
+            + [f"f{leg}_q" for leg in range(LEGS)])
 
 
-def levels(code):
-    """Control levels (0 or 1) on the delay_core ports for one code."""
-    lines = line_code.controls(code)
-    result = {f"pass{stage}": lines[f"csel{stage}"] for stage in range(STAGES - 1)}
-    result["fsel_q"] = lines["fsel"]
-    result.update({f"f{leg}_q": lines[f"f{leg}"] for leg in range(16)})
+def levels(value):
+    """Control levels (0 or 1) on the delay_core ports for a code or a State."""
+    state = as_state(value)
+    weights = line_code.controls(state.code)
+    turns = line_code.controls(state.turns)
+    result = {f"turn{stage}_q": turns[f"turn{stage}"] for stage in range(STAGES)}
+    result["fsel_q"] = weights["fsel"]
+    result.update({f"f{leg}_q": weights[f"f{leg}"] for leg in range(LEGS)})
     return result
 
 
+def turn_stages(value):
+    """{chain: stage where it turns} for a code or a State."""
+    a, b = line_code.turns(as_state(value).turns)
+    return {"a": a, "b": b}
+
+
+def weighted_chains(value):
+    """Chains that carry weight at the interpolator's output."""
+    code = as_state(value).code
+    legs = line_code.middle_legs(code)
+    outer = "b" if line_code.fsel(code) else "a"
+    chains = set() if legs == LEGS else {outer}
+    if legs:
+        chains |= set(CHAINS)
+    return chains
+
+
 def sequence(codes):
-    """Codes in the order that one run steps through, lowest first, with every coarse step between two
-    of them added. Opening two stages at once sends a false edge down the line, so the coarse part moves
-    by one stage at most from one code to the next."""
+    """Codes in the order that one run steps through, lowest first.
+
+    A run enters a new segment at its coarse code, where all the weight sits on the chain that keeps
+    its turn, so every coarse code between two wanted codes is added.
+    """
     wanted = sorted({_check_code(code) for code in codes})
     if not wanted:
         raise ValueError("no codes to sweep")
     order = [wanted[0]]
     for code in wanted[1:]:
-        previous = order[-1] >> 5
-        for coarse in range(previous + 1, code >> 5):
-            order.append(coarse * SEGMENT)
+        for coarse in range((order[-1] >> 5) + 1, (code >> 5) + 1):
+            if coarse * SEGMENT != code:
+                order.append(coarse * SEGMENT)
         order.append(code)
     return order
 
@@ -116,32 +162,37 @@ def _check_code(code):
 
 
 # line cut after the last stage that a run can reach
-def last_stage(codes):
-    return min(max(code >> 5 for code in codes) + 1, STAGES - 1)
+def last_stage(values):
+    return min(max(max(turn_stages(value).values()) for value in values) + 1, STAGES - 1)
+
+
+def idle_level(chain, stage):
+    """Level of a return chain's net at `stage` beyond every turn: chain A is high at odd stages and
+    chain B at even ones, so that a turning stage passes the edge."""
+    return "vdd" if (stage % 2 == 1) == (chain == "a") else "vss"
 
 
 def short_core(last):
     """delay_core with stages 0 to `last` only, and the same ports.
 
-    At coarse setting c stage c turns the edge and holds its forward output high, so stage c+1 returns
-    a steady high and every stage beyond is still. Codes up to coarse setting last-1 therefore see the
-    same devices and loads on the cut line, with the return input of stage `last` tied high where the
-    full line holds it.
+    Stage `last` keeps its own devices and loads but takes its return inputs from the levels that the
+    stages beyond it hold (idle_level()). A code whose later turn is below `last` sees the same devices
+    and loads on its path on the cut line. The forward chain beyond `last` is dropped, though it runs
+    on in the full line, because no turn reads it.
     """
     if not 0 < last < STAGES:
         raise ValueError(f"the line needs stages 0 to 1 at least and has {STAGES}, got {last}")
     text = (ROOT / "spice" / "delay_line.sp").read_text()
     core = text[text.index(".subckt delay_core"):text.index(".ends delay_core")].splitlines()
+    ties = {return_node(chain, last + 1): idle_level(chain, last + 1) for chain in CHAINS}
     kept = []
     for row in core:
         if row.startswith("xstage"):
             stage = int(row.split()[0][6:])
             if stage > last:
                 continue
-            if stage == last and last < STAGES - 1:
-                nodes = row.split()
-                nodes[3] = "vdd"
-                row = " ".join(nodes)
+            if stage == last:
+                row = " ".join(ties.get(node, node) for node in row.split())
         kept.append(row)
     stages = sum(row.startswith("xstage") for row in kept)
     if stages != last + 1:
@@ -150,7 +201,7 @@ def short_core(last):
 
 
 def split(order, edges_per_code):
-    """Pieces of `order` for separate runs, each on a line cut after its highest coarse setting.
+    """Pieces of `order` for separate runs, each on a line cut after its highest turn.
 
     The split minimises the estimated CPU: the edges of a run, warm-up included, times the stages kept
     plus FIXED_STAGES. A piece holds at most CODES_PER_RUN codes.
@@ -163,9 +214,10 @@ def split(order, edges_per_code):
     for end in range(1, size + 1):
         highest = 0
         for start in range(end - 1, max(end - CODES_PER_RUN, 0) - 1, -1):
-            highest = max(highest, order[start] >> 5)
-            stages = min(highest + 1, STAGES - 1) + 1
-            cost = best[start] + (RUN_EDGES + (end - start) * edges_per_code) * (stages + FIXED_STAGES)
+            highest = max(highest, last_stage([order[start]]))
+            segments = (order[end - 1] >> 5) - (order[start] >> 5)
+            edges = RUN_EDGES + (end - start) * edges_per_code + segments * BETWEEN_EDGES
+            cost = best[start] + edges * (highest + 1 + FIXED_STAGES)
             if cost < best[end]:
                 best[end], cut[end] = cost, start
     pieces = []
@@ -178,11 +230,13 @@ def split(order, edges_per_code):
 
 # edge timing from the timing run
 class Timing:
-    """Where an edge entering delay_core is expected, for each code, from one run at TIMING_CODE.
+    """Where an edge entering delay_core is expected, from one run at TIMING_CODE.
 
     Times are measured from the crossing at the core's input and kept for a rising and a falling input
-    edge. Stages beyond the fourth are extrapolated, which is only used to place control changes; every
-    change is checked against the waveforms afterwards.
+    edge. The figures of a chain come from its own turn and return: chain A turns at even stages and
+    chain B at odd ones, so each chain's turn is measured where it can turn. Stages beyond the fifth
+    are extrapolated, which is only used to place control changes; every change is checked against the
+    waveforms afterwards.
     """
 
     def __init__(self, figures):
@@ -194,29 +248,56 @@ class Timing:
             return 0.0
         return figure["fwd1"] + (stage - 1) * figure["forward_stage"]
 
-    def returned(self, edge, code, stage):
-        """Time at which an edge leaves stage `stage` on its way back (ret{stage}, early for stage 0)."""
+    def returned(self, edge, chain, turn, stage):
+        """Time at which an edge leaves stage `stage` on chain `chain`, which turns at `turn`. Stage 0
+        is the chain's input at the interpolator."""
         figure = self.figures[edge]
-        coarse = code >> 5
-        if stage > coarse:
-            raise ValueError(f"an edge at code {code} never reaches stage {stage}")
-        turned = self.forward(edge, coarse) + figure["turn"]
-        if stage > 0:
-            return turned + (coarse - stage) * figure["return_stage"]
-        return turned + coarse * figure["return_stage"] + figure["early_extra"]
+        if stage > turn:
+            raise ValueError(f"an edge turning at stage {turn} never returns from stage {stage}")
+        turned = self.forward(edge, turn) + figure[f"turn_{chain}"]
+        back = turned + (turn - stage) * figure[f"return_{chain}"]
+        return back + (figure[f"extra_{chain}"] if stage == 0 else 0.0)
 
-    def early(self, edge, code):
-        return self.returned(edge, code, 0)
+    def leaves(self, edge, value, stage):
+        """Time at which the last of an edge's chains leaves stage `stage`."""
+        times = [self.returned(edge, chain, turn, stage) for chain, turn in turn_stages(value).items()
+                 if turn >= stage]
+        if not times:
+            raise ValueError(f"no chain of {as_state(value)} returns from stage {stage}")
+        return max(times)
 
-    def late(self, edge, code):
-        return self.early(edge, code) + self.figures[edge]["late"]
+    def arrivals(self, edge, value):
+        """{chain: time at the interpolator}."""
+        return {chain: self.returned(edge, chain, turn, 0) for chain, turn in turn_stages(value).items()}
 
-    def out(self, edge, code):
-        figure = self.figures[edge]
-        return self.early(edge, code) + figure["mix"] + (code % SEGMENT) / SEGMENT * figure["late"]
+    def early(self, edge, value):
+        return min(self.arrivals(edge, value).values())
+
+    def late(self, edge, value):
+        return max(self.arrivals(edge, value).values())
+
+    def out(self, edge, value):
+        """Output crossing: the weights of a State set the delay, on the turns of its own code."""
+        code = as_state(value).code
+        early, late = self.early(edge, code), self.late(edge, code)
+        return early + self.figures[edge]["mix"] + (code % SEGMENT) / SEGMENT * (late - early)
 
     def source_to_input(self, edge):
         return self.figures[edge]["input"]
+
+
+def forward_node(stage):
+    return "in" if stage == 0 else f"fwd{stage}"
+
+
+def return_node(chain, stage):
+    return f"ret{chain}{stage}"
+
+
+def timing_probes():
+    return (["in"] + [forward_node(stage) for stage in range(1, TIMING_STAGES + 1)]
+            + [return_node(chain, stage) for chain, turn in turn_stages(TIMING_CODE).items()
+               for stage in range(turn + 1)] + ["out"])
 
 
 def time_step(timing):
@@ -230,39 +311,45 @@ def time_step(timing):
 def timing_from_crossings(crossings, first_rise, first_fall):
     """Timing figures from the first crossing of each probed node after each input edge.
 
-    crossings maps a node name (in, fwd1..fwd4, ret1..ret4, early, late, out) to its crossing times.
-    first_rise and first_fall are the times at which the source's rising and falling edges were centred.
+    crossings maps each name of timing_probes() to its crossing times. first_rise and first_fall are
+    the times at which the source's rising and falling edges were centred. At TIMING_CODE chain A
+    turns at stage 4 and chain B at stage 5.
     """
+    turns = turn_stages(TIMING_CODE)
     figures = {}
-    names = ["fwd1", "fwd2", "fwd3", "fwd4", "ret4", "ret3", "ret2", "ret1", "early", "late", "out"]
     for edge, source in (("rise", first_rise), ("fall", first_fall)):
         entered = [moment for moment in crossings["in"] if moment > source - SOURCE_EDGE]
         if not entered:
             raise spicerun.SimulationError(f"timing run: no {edge} edge at the core's input")
         start = entered[0]
         seen = {}
-        previous = start
-        for name in names:
-            later = [moment for moment in crossings[name] if moment > previous]
-            if name == "late":
-                later = [moment for moment in crossings[name] if moment > seen["early"]]
-            if not later:
-                raise spicerun.SimulationError(f"timing run: the {edge} edge never reached {name}")
-            seen[name] = later[0]
-            if name != "late":
-                previous = later[0]
+
+        def follow(names, after):
+            for name in names:
+                later = [moment for moment in crossings[name] if moment > after]
+                if not later:
+                    raise spicerun.SimulationError(f"timing run: the {edge} edge never reached {name}")
+                seen[name] = after = later[0]
+
+        follow([forward_node(stage) for stage in range(1, TIMING_STAGES + 1)], start)
+        for chain, turn in turns.items():
+            follow([return_node(chain, stage) for stage in range(turn, -1, -1)], seen[forward_node(turn)])
+        follow(["out"], seen[return_node("a", 0)])
         relative = {name: moment - start for name, moment in seen.items()}
+
         figure = {
             "input": start - source,
             "fwd1": relative["fwd1"],
-            "forward_stage": (relative["fwd4"] - relative["fwd1"]) / 3,
-            "turn": relative["ret4"] - relative["fwd4"],
-            "return_stage": (relative["ret1"] - relative["ret4"]) / 3,
-            "late": relative["late"] - relative["early"],
-            "mix": relative["out"] - relative["early"],
+            "forward_stage": (relative[forward_node(TIMING_STAGES)] - relative["fwd1"]) / (TIMING_STAGES - 1),
+            "mix": relative["out"] - relative[return_node("a", 0)],
         }
-        figure["early_extra"] = relative["early"] - relative["ret1"] - figure["return_stage"]
-        for name in ("fwd1", "forward_stage", "turn", "return_stage", "late", "mix"):
+        for chain, turn in turns.items():
+            figure[f"turn_{chain}"] = relative[return_node(chain, turn)] - relative[forward_node(turn)]
+            figure[f"return_{chain}"] = ((relative[return_node(chain, 1)] - relative[return_node(chain, turn)])
+                                         / (turn - 1))
+            figure[f"extra_{chain}"] = (relative[return_node(chain, 0)] - relative[return_node(chain, 1)]
+                                        - figure[f"return_{chain}"])
+        for name in ("fwd1", "forward_stage", "turn_a", "turn_b", "return_a", "return_b", "mix"):
             if not 0 < figure[name] < HALF:
                 raise spicerun.SimulationError(f"timing run: {name} of the {edge} edge is "
                                                f"{figure[name] * 1e12:.1f} ps")
@@ -270,28 +357,39 @@ def timing_from_crossings(crossings, first_rise, first_fall):
     return Timing(figures)
 
 
-# input edges and the code that each one sees
+# input edges and the state that each one sees
 def polarity(edge):
     return "rise" if edge % 2 == 0 else "fall"
 
 
-def plan(order, edges_per_code, last_rise=False):
-    """The code held at each input edge, and the edges that are measured.
+def quiet_polarity(stage):
+    """Input edge after which the forward input of `stage` rests low. A turn that moves after such an
+    edge leaves every node of its chain at rest, because both turn gates are held off by the forward
+    chain."""
+    return "fall" if stage % 2 == 0 else "rise"
+
+
+def plan(order, edges_per_code):
+    """The State held at each input edge, and the edges that are measured.
 
     The first code is also held for the warm-up edges after power-up. Each code then holds for
-    `edges_per_code` edges, of which all but the first are measured. With last_rise the warm-up is
-    shortened by one edge where needed so that every code ends on a rising edge.
+    `edges_per_code` edges, of which all but the first are measured. A step into a new segment first
+    holds the new code's weights on the old turns for BETWEEN_EDGES edges, or one more so that the last
+    of them is of quiet_polarity(), and then moves the turn of the chain that has lost its weight.
     """
     if edges_per_code < 2:
         raise ValueError("a code needs at least two edges, because the first one is not measured")
-    warmup = WARMUP_EDGES
-    if last_rise and (warmup + edges_per_code - 1) % 2:
-        warmup -= 1
-    held = [order[0]] * warmup
+    order = [_check_code(code) for code in order]
+    held = [State(order[0], order[0])] * WARMUP_EDGES
     measured = []
-    for code in order:
+    for index, code in enumerate(order):
+        if index and code >> 5 != order[index - 1] >> 5:
+            count = BETWEEN_EDGES
+            if polarity(len(held) + count - 1) != quiet_polarity(order[index - 1] >> 5):
+                count += 1
+            held += [State(code, order[index - 1])] * count
         start = len(held)
-        held += [code] * edges_per_code
+        held += [State(code, code)] * edges_per_code
         measured += [(edge, code) for edge in range(start + 1, start + edges_per_code)]
     return held, measured
 
@@ -306,23 +404,51 @@ def source_edge(edge, half=HALF):
     return FIRST_EDGE + edge * half + SOURCE_EDGE / 2
 
 
+def _weights(value):
+    return {port: level for port, level in levels(value).items() if not port.startswith("turn")}
+
+
+def change(old, new):
+    """("weight", None), ("turn", stage) or None for the step from State old to State new.
+
+    A turn step moves one chain by two stages while that chain has no weight, and `stage` is the lower
+    of its two turns. A step that moves a turn and a weight at once, or a chain with weight, is
+    refused.
+    """
+    old, new = as_state(old), as_state(new)
+    moved_weights = _weights(old) != _weights(new)
+    before, after = turn_stages(old), turn_stages(new)
+    moved = [chain for chain in CHAINS if before[chain] != after[chain]]
+    if moved and moved_weights:
+        raise ValueError(f"{old} to {new} moves a turn and a weight at once")
+    if not moved:
+        return ("weight", None) if moved_weights else None
+    if len(moved) > 1 or abs(before[moved[0]] - after[moved[0]]) != 2:
+        raise ValueError(f"{old} to {new} is not a move of one chain by two stages")
+    if moved[0] in weighted_chains(old):
+        raise ValueError(f"{old} to {new} moves the turn of chain {moved[0].upper()}, which has weight")
+    return "turn", min(before[moved[0]], after[moved[0]])
+
+
+def _window(kind, stage, old, new, before, after, timing):
+    """(last edge due after `leaving`, next edge due after `entering`, settling time) of one change."""
+    if kind == "turn":
+        return timing.leaves(before, old, stage), timing.forward(after, stage), TURN_SETTLE
+    return (max(timing.out(before, old), timing.late(before, old)), timing.early(after, new), WEIGHT_SETTLE)
+
+
 def half_time(held, timing):
-    """Half period of the input that lets every control change settle between the last edge of one code
+    """Half period of the input that lets every control change settle between the last edge of one state
     and the first edge of the next, rounded up to 5 ps and never under HALF."""
     need = HALF
     for edge in range(1, len(held)):
-        old, new = held[edge - 1], held[edge]
-        if old == new:
+        step = change(held[edge - 1], held[edge])
+        if step is None:
             continue
         before, after = polarity(edge - 1), polarity(edge)
         offset = timing.source_to_input(before) - timing.source_to_input(after)
-        if old >> 5 != new >> 5:
-            stage = min(old >> 5, new >> 5)
-            need = max(need, timing.returned(before, old, stage) + GUARD + COARSE_SETTLE + MARGIN
-                       - timing.forward(after, stage) + offset)
-        if old % SEGMENT != new % SEGMENT:
-            need = max(need, timing.out(before, old) + GUARD + FINE_SETTLE + MARGIN
-                       - timing.early(after, new) + offset)
+        last, next_edge, settle = _window(*step, held[edge - 1], held[edge], before, after, timing)
+        need = max(need, last + GUARD + settle + MARGIN - next_edge + offset)
     return float(np.ceil(need / 5e-12 - 1e-9) * 5e-12)
 
 
@@ -331,55 +457,66 @@ def schedule(held, timing, half):
     """Control changes between the input edges of a run.
 
     Returns a list of (time, edge, kind, stage): the change comes after input edge `edge - 1`, kind is
-    "coarse" (stage is the stage whose control moves) or "fine" (stage is None). Raises if an edge of
-    the new code would reach the changing stage before the new control has settled.
+    "turn" (stage is the lower turn of the chain that moves) or "weight" (stage is None). Raises if an
+    edge of the new state would reach the changing part of the line before the change has settled.
     """
+    held = [as_state(value) for value in held]
     changes = []
     for edge in range(1, len(held)):
-        old, new = held[edge - 1], held[edge]
-        if old == new:
+        step = change(held[edge - 1], held[edge])
+        if step is None:
             continue
+        kind, stage = step
         before, after = polarity(edge - 1), polarity(edge)
-        leaving = input_time(edge - 1, half, timing)
-        entering = input_time(edge, half, timing)
-        if old >> 5 != new >> 5:
-            if abs((old >> 5) - (new >> 5)) > 1:
-                raise ValueError(f"code {old} to {new} moves more than one coarse stage")
-            stage = min(old >> 5, new >> 5)
-            moment = leaving + timing.returned(before, old, stage) + GUARD
-            arrival = entering + timing.forward(after, stage)
-            if arrival < moment + COARSE_SETTLE + MARGIN - 1e-15:
-                raise spicerun.SimulationError(f"code {old} to {new}: the next edge reaches stage {stage} "
-                                               f"{(arrival - moment) * 1e12:.0f} ps after the change")
-            changes.append((moment, edge, "coarse", stage))
-        if old % SEGMENT != new % SEGMENT:
-            moment = leaving + timing.out(before, old) + GUARD
-            arrival = entering + timing.early(after, new)
-            if arrival < moment + FINE_SETTLE + MARGIN - 1e-15:
-                raise spicerun.SimulationError(f"code {old} to {new}: the next edge reaches the interpolator "
-                                               f"{(arrival - moment) * 1e12:.0f} ps after the change")
-            changes.append((moment, edge, "fine", None))
+        last, next_edge, settle = _window(kind, stage, held[edge - 1], held[edge], before, after, timing)
+        moment = input_time(edge - 1, half, timing) + last + GUARD
+        arrival = input_time(edge, half, timing) + next_edge
+        if arrival < moment + settle + MARGIN - 1e-15:
+            place = "the interpolator" if kind == "weight" else f"stage {stage}"
+            raise spicerun.SimulationError(f"{held[edge - 1]} to {held[edge]}: the next edge reaches {place} "
+                                           f"{(arrival - moment) * 1e12:.0f} ps after the change")
+        changes.append((moment, edge, kind, stage))
     return changes
 
 
 def control_sources(held, changes, vdd):
     """One PWL source behind CONTROL_OHMS for every control port."""
-    when = {(edge, kind): moment for moment, edge, kind, _ in changes}
+    when = {edge: moment for moment, edge, _, _ in changes}
+    held = [as_state(value) for value in held]
+    states = [levels(value) for value in held]
     lines = []
     for port in core_ports():
-        kind = "fine" if port.startswith("f") else "coarse"
-        level = levels(held[0])[port]
+        level = states[0][port]
         points = [(0.0, 0), (SUPPLY_RAMP, level)]
         for edge in range(1, len(held)):
-            target = levels(held[edge])[port]
+            target = states[edge][port]
             if target == level:
                 continue
-            moment = when[(edge, kind)]
+            moment = when[edge]
             points += [(moment, level), (moment + CONTROL_EDGE, target)]
             level = target
         text = " ".join(f"{moment:.5e} {value * vdd:.4f}" for moment, value in points)
         lines += [f"vc_{port} c_{port}_src 0 pwl({text})", f"rc_{port} c_{port}_src c_{port} {CONTROL_OHMS}"]
     return lines
+
+
+def _ports(netlist, cell):
+    for row in Path(netlist).read_text().splitlines():
+        words = row.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise spicerun.SimulationError(f"no subcircuit {cell} in {netlist}")
+
+
+def load_gate(netlist):
+    """The register's clock gate on the output, with load low and any reset released."""
+    connections = {"ck": "out", "load": "load", "g": "open", "gb": "openb", "vdd": "vdd", "vss": "0",
+                   "rstb": "vdd", "resetb": "vdd"}
+    ports = _ports(netlist, "dl_load_gate")
+    unknown = [port for port in ports if port not in connections]
+    if unknown:
+        raise spicerun.SimulationError(f"dl_load_gate has ports {unknown} that the bench does not drive")
+    return "xgate " + " ".join(connections[port] for port in ports) + " dl_load_gate"
 
 
 def deck(corner, held, changes, half, tstop, probes, output, title, max_step=None, core="delay_core.sp"):
@@ -402,7 +539,7 @@ def deck(corner, held, changes, half, tstop, probes, output, title, max_step=Non
     lines += [
         "vload load_src 0 0",
         f"rload load_src load {CONTROL_OHMS}",
-        "xgate out load open openb vdd 0 dl_load_gate",
+        load_gate(corner["netlist"]),
         "copen open 0 10f",
         "copenb openb 0 10f",
         "xsplit out split_ck split_ckb vdd 0 ck_split",
@@ -430,8 +567,9 @@ def _crossings(data, names, vdd):
 
 
 def measure_timing(corner, folder, name, max_step=None):
-    probes = ["in", "fwd1", "fwd2", "fwd3", "fwd4", "ret4", "ret3", "ret2", "ret1", "early", "late", "out"]
-    text = deck(corner, [TIMING_CODE], [], HALF, TIMING_STOP, probes, "timing.txt",
+    probes = timing_probes()
+    held = [State(TIMING_CODE, TIMING_CODE)]
+    text = deck(corner, held, [], HALF, TIMING_STOP, probes, "timing.txt",
                 f"delay_core edge timing at code {TIMING_CODE}", max_step)
     path = _run(name, text, folder, short_core(last_stage([TIMING_CODE])), 10)
     data = waveform.read_wrdata(path / "timing.txt")
@@ -447,13 +585,22 @@ def _run(name, text, folder, core, minutes):
     return spicerun.run(name, text, folder, minutes=minutes)
 
 
-def run_codes(corner, folder, order, timing, name, edges_per_code=SWEEP_EDGES, last_rise=False, max_step=None,
-              half=None, full_line=False):
+def change_probes(changes):
+    """Nodes that check_changes() reads for a list of changes."""
+    probes = {"in", "out", return_node("a", 0), return_node("b", 0)}
+    for _, _, kind, stage in changes:
+        if kind == "turn":
+            probes |= {forward_node(stage)} | {return_node(chain, stage) for chain in CHAINS}
+    return sorted(probes)
+
+
+def run_codes(corner, folder, order, timing, name, edges_per_code=SWEEP_EDGES, max_step=None, half=None,
+              full_line=False):
     """{code: {"rise": s, "fall": s}} for the measured edges of every code of `order`, which must
     already be a valid sequence. The line is cut after the stages that `order` can reach unless
     full_line is set. half, when given, must be at least what the run needs."""
     vdd = corner["vdd"]
-    held, measured = plan(order, edges_per_code, last_rise)
+    held, measured = plan(order, edges_per_code)
     need = half_time(held, timing)
     if half is None:
         half = need
@@ -461,13 +608,12 @@ def run_codes(corner, folder, order, timing, name, edges_per_code=SWEEP_EDGES, l
         raise ValueError(f"a half period of {half * 1e12:.0f} ps is shorter than the {need * 1e12:.0f} ps "
                          f"that the run needs")
     changes = schedule(held, timing, half)
-    stages = sorted({stage for _, _, kind, stage in changes if kind == "coarse" and stage > 0})
-    probes = ["in", "out", "early", "late"] + [f"{node}{stage}" for stage in stages for node in ("fwd", "ret")]
+    probes = change_probes(changes)
     last = len(held) - 1
     tstop = input_time(last, half, timing) + timing.out(polarity(last), held[last]) + 100e-12
     text = deck(corner, held, changes, half, tstop, probes, "sweep.txt",
                 f"delay_core at {len(order)} codes from {order[0]} to {order[-1]}", max_step)
-    core = short_core(STAGES - 1 if full_line else last_stage(order))
+    core = short_core(STAGES - 1 if full_line else last_stage(held))
     path = _run(name, text, folder, core, max(10, len(held) // 5))
     data = waveform.read_wrdata(path / "sweep.txt")
     crossings = _crossings(data, probes, vdd)
@@ -480,26 +626,28 @@ def run_codes(corner, folder, order, timing, name, edges_per_code=SWEEP_EDGES, l
 
 
 def check_changes(crossings, held, changes, timing, half):
-    """Every control change must fall where the stage it moves is quiet, after the last edge of the old
-    code has left that stage, so that no edge saw a control move under it."""
+    """Every control change must fall where the part of the line that it moves is quiet, after the last
+    edge of the old state has left it, so that no edge saw a control move under it."""
+    held = [as_state(value) for value in held]
     for moment, edge, kind, stage in changes:
         old, before = held[edge - 1], polarity(edge - 1)
         leaving = input_time(edge - 1, half, timing)
-        if kind == "coarse":
-            due = {("in" if stage == 0 else f"fwd{stage}"): timing.forward(before, stage),
-                   ("early" if stage == 0 else f"ret{stage}"): timing.returned(before, old, stage)}
-            settle = COARSE_SETTLE
+        if kind == "turn":
+            due = {forward_node(stage): timing.forward(before, stage)}
+            due.update({return_node(chain, stage): timing.returned(before, chain, turn, stage)
+                        for chain, turn in turn_stages(old).items() if turn >= stage})
+            settle = TURN_SETTLE
         else:
-            due = {"early": timing.early(before, old), "late": timing.late(before, old),
-                   "out": timing.out(before, old)}
-            settle = FINE_SETTLE
+            due = {return_node(chain, 0): arrival for chain, arrival in timing.arrivals(before, old).items()}
+            due["out"] = timing.out(before, old)
+            settle = WEIGHT_SETTLE
         for node, expected in due.items():
             times = np.asarray(crossings[node])
             passed = times[(times >= leaving + expected - TOLERANCE) & (times < moment - QUIET_BEFORE)]
             inside = times[(times >= moment - QUIET_BEFORE) & (times <= moment + settle)]
             if len(passed) != 1 or len(inside):
                 raise spicerun.SimulationError(
-                    f"code {old} to {held[edge]}: {kind} change at {moment * 1e12:.1f} ps is not clear of "
+                    f"{old} to {held[edge]}: {kind} change at {moment * 1e12:.1f} ps is not clear of "
                     f"the edges at {node} ({len(passed)} edge(s) before it, {len(inside)} inside)")
 
 
@@ -511,6 +659,7 @@ def delays_from_crossings(t, v_in, v_out, vdd, held, timing):
     belongs to the n-th input crossing. Each pair must have one direction and a delay within TOLERANCE
     of the expected one, so that a lost or extra edge fails the run.
     """
+    held = [as_state(value) for value in held]
     inputs = _directed(t, v_in, vdd)
     if len(inputs) < len(held):
         raise spicerun.SimulationError(f"{len(inputs)} input edges for {len(held)}")
@@ -519,15 +668,15 @@ def delays_from_crossings(t, v_in, v_out, vdd, held, timing):
     if len(outputs) < len(held):
         raise spicerun.SimulationError(f"{len(outputs)} output edges for {len(held)} input edges")
     delays = []
-    for edge, code in enumerate(held):
+    for edge, state in enumerate(held):
         direction = polarity(edge)
         (entered, direction_in), (left, direction_out) = inputs[edge], outputs[edge]
         if direction_in != direction or direction_out != direction:
-            raise spicerun.SimulationError(f"edge {edge} at code {code} is not a {direction} at both ends")
+            raise spicerun.SimulationError(f"edge {edge} at {state} is not a {direction} at both ends")
         delay = left - entered
-        expected = timing.out(direction, code)
+        expected = timing.out(direction, state)
         if abs(delay - expected) > TOLERANCE + 0.1 * expected:
-            raise spicerun.SimulationError(f"code {code}: {direction} delay {delay * 1e12:.1f} ps, expected about "
+            raise spicerun.SimulationError(f"{state}: {direction} delay {delay * 1e12:.1f} ps, expected about "
                                            f"{expected * 1e12:.1f} ps, so an edge was lost or added")
         delays.append(float(delay))
     return delays
@@ -575,8 +724,7 @@ def _cubic_crossing(t, v, index, level):
     return float(moment)
 
 
-def measure(corner, folder, codes, name, edges_per_code=SWEEP_EDGES, last_rise=False, timing=None, store=None,
-            max_step=None):
+def measure(corner, folder, codes, name, edges_per_code=SWEEP_EDGES, timing=None, store=None, max_step=None):
     """Delays of every code of sequence(codes) as {code: {"rise": s, "fall": s}}, in the runs that
     split() gives. store, when given, is called with the results after each run."""
     order = sequence(codes)
@@ -584,12 +732,11 @@ def measure(corner, folder, codes, name, edges_per_code=SWEEP_EDGES, last_rise=F
         timing = measure_timing(corner, folder, f"{name}_timing", max_step)
 
     # every run toggles at the half period of the whole order, as one long run would
-    half = half_time(plan(order, edges_per_code, last_rise)[0], timing)
+    half = half_time(plan(order, edges_per_code)[0], timing)
 
     result = {}
     for part, piece in enumerate(split(order, edges_per_code)):
-        result.update(run_codes(corner, folder, piece, timing, f"{name}_{part}", edges_per_code, last_rise,
-                                max_step, half))
+        result.update(run_codes(corner, folder, piece, timing, f"{name}_{part}", edges_per_code, max_step, half))
         if store is not None:
             store(result)
     return result
@@ -601,19 +748,18 @@ def sweep(corner, folder, codes, name="sweep"):
     The delay runs from the 50% crossing at the core's input to the 50% crossing at its output. The
     input comes from a ck_buf fed by a strobe source behind SOURCE_OHMS, and the output carries the
     register's clock gate and the ck_split of rx_bit. Controls are static levels behind CONTROL_OHMS on
-    the core's ports, past the register. The strobe toggles every HALF (longer at a corner whose
-    interpolator needs it), each code is held for three of its edges and the last two are measured,
-    and the controls move between edges where no edge is inside the stage that changes, as the
-    register does in the slice.
+    the core's ports, past the register. Each code is held for three edges and the last two are
+    measured, and the controls move between edges where no edge is inside the part of the line that
+    changes.
     """
     wanted = {_check_code(code) for code in codes}
     measured = measure(corner, folder, wanted, name)
     return {code: (measured[code]["rise"], measured[code]["fall"]) for code in sorted(wanted)}
 
 
-def table_codes(segment=TABLE_SEGMENT, top=STAGES - 1):
-    """Codes that the table measures: the coarse codes up to coarse setting `top` and the TABLE_FINE
-    codes of `segment`."""
+def table_codes(segment=TABLE_SEGMENT, top=SEGMENTS - 1):
+    """Codes that the table measures: the coarse codes up to segment `top` and the TABLE_FINE codes of
+    `segment`."""
     return sorted({coarse * SEGMENT for coarse in range(top + 1)}
                   | {segment * SEGMENT + fine for fine in TABLE_FINE})
 
@@ -645,28 +791,29 @@ def segment_shape(delays):
     return result
 
 
-def build_table(rise, segment=TABLE_SEGMENT):
-    """1024 rising-edge delays above code 0 from the coarse codes and one segment.
+def build_table(delays, segment=TABLE_SEGMENT):
+    """1024 delays of one edge above code 0 from the coarse codes and one segment.
 
-    rise maps code to rising delay and must hold the TABLE_FINE codes of `segment` and the coarse codes
+    delays maps code to delay and must hold the TABLE_FINE codes of `segment` and the coarse codes
     from 0 up to a highest one, at least one segment above `segment`. Each segment takes the measured
     segment's shape (segment_shape()), as a share of its own coarse step, on its own coarse step.
     Coarse codes above the highest measured one take the mean of the last measured steps of the same
     position, because the steps alternate between stages of even and odd position. The last segment
     takes the step below it.
     """
-    if not 0 <= segment < STAGES - 1:
+    segments = SEGMENTS
+    if not 0 <= segment < segments - 1:
         raise ValueError(f"segment {segment} has no coarse code above it")
     top = 0
-    while top + 1 < STAGES and (top + 1) * SEGMENT in rise:
+    while top + 1 < segments and (top + 1) * SEGMENT in delays:
         top += 1
     needed = table_codes(segment, top)
-    missing = [code for code in needed if code not in rise]
+    missing = [code for code in needed if code not in delays]
     if top <= segment:
         missing = [(segment + 1) * SEGMENT]
     if missing:
         raise ValueError(f"codes {missing[:8]} are missing from the measured delays")
-    values = {code: float(rise[code]) for code in needed}
+    values = {code: float(delays[code]) for code in needed}
     bad = [code for code, value in values.items() if not np.isfinite(value)]
     if bad:
         raise ValueError(f"delay at code {bad[0]} is not finite")
@@ -674,7 +821,7 @@ def build_table(rise, segment=TABLE_SEGMENT):
     coarse = [values[stage * SEGMENT] for stage in range(top + 1)]
     measured_steps = np.diff(coarse)
     steps = list(measured_steps)
-    while len(coarse) < STAGES:
+    while len(coarse) < segments:
         recent = measured_steps[-EXTENSION_STEPS:]
         alike = recent[(len(measured_steps) - len(recent) + np.arange(len(recent))) % 2 == len(steps) % 2]
         step = float(np.mean(alike)) if len(alike) else float(recent[-1])
@@ -696,27 +843,30 @@ def lock_segment(timing, delay=LOCK_DELAY):
     """Segment that holds `delay` above code 0, from the timing run's rising delays."""
     zero = timing.out("rise", 0)
     segment = 0
-    while segment < STAGES - 1 and timing.out("rise", (segment + 1) * SEGMENT) - zero <= delay:
+    while segment < SEGMENTS - 1 and timing.out("rise", (segment + 1) * SEGMENT) - zero <= delay:
         segment += 1
     return segment
 
 
 def code_table(corner, folder, name="table"):
-    """Rising-edge delay of delay_core above code 0 at all 1024 codes, and the codes really simulated.
+    """Delay of delay_core above code 0 at all 1024 codes on both edges, and the codes really simulated.
 
-    Measured on transistors as in sweep(), at a TABLE_STEP largest time step, with each code held for
-    two edges, a falling edge that is not measured and the rising edge that is: the TABLE_FINE codes of
+    Measured on transistors as in sweep(), at a TABLE_STEP largest time step: the TABLE_FINE codes of
     segment TABLE_SEGMENT (codes 96 to 127, where the slaves sit at a quarter of the lock code) and the
     coarse codes (c*32) up to TABLE_MARGIN segments past the lock segment that the timing run predicts.
-    The other codes are built by build_table(). The run fails when the lock code of the table lies
-    outside the measured coarse codes. Returns (table, measured), where table is a numpy array of 1024
-    delays in seconds and measured is {code: rise_s} of every code simulated, as absolute delays.
+    The other codes are built by build_table() for each edge. The run fails when the lock code of the
+    rising table lies outside the measured coarse codes. Returns a dict, delays in seconds:
+
+    - table: numpy array of the 1024 rising delays above the rising delay of code 0
+    - table_fall: numpy array of the 1024 falling delays above the falling delay of code 0
+    - measured: {code: rising delay} of every code simulated, absolute
+    - measured_fall: {code: falling delay} of the same codes, absolute
     """
     timing = measure_timing(corner, folder, f"{name}_timing", TABLE_STEP)
-    top = min(lock_segment(timing) + TABLE_MARGIN, STAGES - 1)
-    measured = measure(corner, folder, table_codes(top=top), name, edges_per_code=TABLE_EDGES, last_rise=True,
-                       timing=timing, max_step=TABLE_STEP)
+    top = min(lock_segment(timing) + TABLE_MARGIN, SEGMENTS - 1)
+    measured = measure(corner, folder, table_codes(top=top), name, timing=timing, max_step=TABLE_STEP)
     rise = {code: edges["rise"] for code, edges in measured.items()}
+    fall = {code: edges["fall"] for code, edges in measured.items()}
     table = build_table(rise)
 
     # every code up to the lock code must rest on measured coarse codes
@@ -724,4 +874,4 @@ def code_table(corner, folder, name="table"):
     if (lock >> 5) + 1 > top:
         raise spicerun.SimulationError(f"the lock code {lock} lies beyond coarse code {top * SEGMENT}, the "
                                        f"highest one measured")
-    return table, rise
+    return {"table": table, "table_fall": build_table(fall), "measured": rise, "measured_fall": fall}

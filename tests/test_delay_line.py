@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from benches import delay_line
+from benches import delay_line, line_sweep
 
 PS = 1e-12
 
@@ -111,6 +111,12 @@ def test_bench_codes_hold_every_coarse_code_and_whole_segments():
     assert [code for code in codes if code % 32 == 0] == [coarse * 32 for coarse in range(32)]
     assert set(range(96, 128)) <= set(codes) and set(range(288, 320)) <= set(codes)
     assert 31 in codes and 1023 in codes and len(codes) == 32 + 62 + 2
+
+
+def test_bench_codes_need_no_codes_added_to_run_in_order():
+    codes = delay_line.bench_codes([2, 8, 11])
+    assert line_sweep.sequence(codes) == codes
+    assert len(codes) == 127 and codes[-1] == 1023
 
 
 def test_lock_code_is_the_first_code_past_the_target():

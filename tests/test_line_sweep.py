@@ -3,6 +3,7 @@ import pytest
 
 from benches import line_sweep, spicerun
 from measure import waveform
+from scripts import line_code
 
 PS = 1e-12
 
@@ -17,16 +18,19 @@ def linear_line(zero=60 * PS, coarse_step=20 * PS):
     return {code: zero + code * coarse_step / 32 for code in range(1024)}
 
 
-# sweep order
-def test_sequence_runs_lowest_first_and_fills_coarse_gaps():
+# sweep order and line states
+def test_sequence_runs_lowest_first_and_enters_each_segment_at_its_coarse_code():
     order = line_sweep.sequence([130, 5, 0, 97])
-    assert order == [0, 5, 32, 64, 97, 130]
+    assert order == [0, 5, 32, 64, 96, 97, 128, 130]
 
 
-def test_sequence_moves_one_coarse_stage_at_most():
-    order = line_sweep.sequence([1023, 0])
-    assert order[0] == 0 and order[-1] == 1023
-    assert all(abs((a >> 5) - (b >> 5)) <= 1 for a, b in zip(order, order[1:]))
+def test_sequence_moves_one_segment_at_a_time():
+    order = line_sweep.sequence([1023, 0, 40])
+    assert order[:3] == [0, 32, 40] and order[-1] == 1023
+    for old, new in zip(order, order[1:]):
+        assert (new >> 5) - (old >> 5) in (0, 1)
+        if new >> 5 != old >> 5:
+            assert new % 32 == 0
 
 
 @pytest.mark.parametrize("codes", [[], [1024], [-1], [3.0], [True]])
@@ -37,16 +41,53 @@ def test_sequence_rejects_bad_codes(codes):
 
 def test_levels_follow_the_code_map():
     lines = line_sweep.levels(32 * 3 + 16 + 5)
-    assert [lines[f"pass{stage}"] for stage in range(5)] == [1, 1, 1, 0, 0]
-    assert lines["fsel_q"] == 1
-    assert [lines[f"f{leg}_q"] for leg in range(7)] == [1, 1, 1, 1, 1, 0, 0]
-    assert "pass31" not in lines
+    # segment 3: chain B turns at 3 and chain A at 4, the upper half has chain A outside
+    assert [stage for stage in range(33) if lines[f"turn{stage}_q"]] == [3, 4]
+    assert lines["fsel_q"] == 0
+    assert sum(lines[f"f{leg}_q"] for leg in range(16)) == 11
+    assert set(lines) == set(line_sweep.core_ports())
+    assert len(line_sweep.core_ports()) == 33 + 1 + 16
+
+
+def test_state_between_segments_is_the_boundary_state_of_the_code_map():
+    for segment in range(31):
+        code = 32 * segment + 31
+        state = line_sweep.State(code + 1, code)
+        expected = line_code.between(code)
+        assert line_sweep.levels(state) == {f"{port}_q": level for port, level in expected.items()}
+
+
+def test_weight_sits_on_the_outer_chain_or_on_both():
+    assert line_sweep.weighted_chains(0) == {"a"}
+    assert line_sweep.weighted_chains(32) == {"b"}
+    assert line_sweep.weighted_chains(33) == {"a", "b"}
+    assert line_sweep.weighted_chains(16) == {"a", "b"}
+    assert line_sweep.weighted_chains(line_sweep.State(64, 63)) == {"a"}
+
+
+def test_a_step_moves_a_weight_or_the_turn_of_a_chain_without_weight():
+    assert line_sweep.change(5, 6) == ("weight", None)
+    assert line_sweep.change(15, 16) == ("weight", None)
+    assert line_sweep.change(5, 5) is None
+    assert line_sweep.change(line_sweep.State(32, 31), 32) == ("turn", 0)
+    assert line_sweep.change(line_sweep.State(64, 32), 64) == ("turn", 1)
+
+
+@pytest.mark.parametrize("old, new", [
+    (31, 32),                                  # weight and turn at once
+    (line_sweep.State(40, 0), 40),             # chain A still has weight
+    (line_sweep.State(64, 0), 64),             # both chains move
+])
+def test_a_step_that_breaks_zero_weight_switching_is_refused(old, new):
+    with pytest.raises(ValueError):
+        line_sweep.change(old, new)
 
 
 # table from coarse codes and one segment
 def test_table_of_a_linear_line_is_linear():
     rise = linear_line()
     table = line_sweep.build_table({code: rise[code] for code in line_sweep.table_codes()})
+    assert line_sweep.table_codes()[-1] == 992
     assert table.shape == (1024,)
     assert table[0] == 0
     assert table[1023] == near(1023 * 20 * PS / 32)
@@ -114,118 +155,184 @@ def test_table_fails_on_a_segment_without_a_coarse_step():
 
 
 # timing run
-def chain_crossings(start, forward, turn, back, early_extra, late, mix, stages=4):
-    """Crossings of the probed nodes for one edge entering at `start`."""
+RISE = {"forward": 10, "turn_a": 16, "turn_b": 17, "back_a": 8, "back_b": 9, "extra_a": 4, "extra_b": 5}
+FALL = {"forward": 11, "turn_a": 18, "turn_b": 19, "back_a": 9, "back_b": 10, "extra_a": 6, "extra_b": 7}
+
+
+def chain_crossings(start, figure, mix):
+    """Crossings of the probed nodes for one edge entering at `start`, with chain A turning at stage 4
+    and chain B at stage 5 (figure in ps)."""
     times = {"in": start}
-    for stage in range(1, stages + 1):
-        times[f"fwd{stage}"] = start + forward * stage
-    times[f"ret{stages}"] = times[f"fwd{stages}"] + turn
-    for stage in range(stages - 1, 0, -1):
-        times[f"ret{stage}"] = times[f"ret{stage + 1}"] + back
-    times["early"] = times["ret1"] + back + early_extra
-    times["late"] = times["early"] + late
-    times["out"] = times["early"] + mix
+    for stage in range(1, 6):
+        times[f"fwd{stage}"] = start + figure["forward"] * stage * PS
+    for chain, turn in (("a", 4), ("b", 5)):
+        times[f"ret{chain}{turn}"] = times[f"fwd{turn}"] + figure[f"turn_{chain}"] * PS
+        for stage in range(turn - 1, 0, -1):
+            times[f"ret{chain}{stage}"] = times[f"ret{chain}{stage + 1}"] + figure[f"back_{chain}"] * PS
+        times[f"ret{chain}0"] = times[f"ret{chain}1"] + (figure[f"back_{chain}"] + figure[f"extra_{chain}"]) * PS
+    times["out"] = times["reta0"] + mix
     return times
 
 
 def timing_crossings(rise_start=300 * PS, fall_start=425 * PS, mix=30 * PS):
-    rise = chain_crossings(rise_start, 10 * PS, 16 * PS, 8 * PS, 4 * PS, 20 * PS, mix)
-    fall = chain_crossings(fall_start, 11 * PS, 18 * PS, 9 * PS, 6 * PS, 21 * PS, mix + 2 * PS)
+    rise = chain_crossings(rise_start, RISE, mix)
+    fall = chain_crossings(fall_start, FALL, mix + 2 * PS)
     return {name: sorted([rise[name], fall[name]]) for name in rise}
 
 
-def test_timing_reads_stage_delays_and_predicts_other_codes():
-    source_rise, source_fall = 280 * PS, 405 * PS
-    timing = line_sweep.timing_from_crossings(timing_crossings(), source_rise, source_fall)
+def made_timing(**options):
+    return line_sweep.timing_from_crossings(timing_crossings(**options), 280 * PS, 405 * PS)
+
+
+def arrival(figure, chain, turn):
+    """Arrival of a chain at the interpolator in ps, from the figures of chain_crossings."""
+    forward = figure["forward"] * turn
+    return forward + figure[f"turn_{chain}"] + turn * figure[f"back_{chain}"] + figure[f"extra_{chain}"]
+
+
+def test_timing_probes_follow_both_chains():
+    probes = line_sweep.timing_probes()
+    assert set(probes) == set(timing_crossings())
+
+
+def test_timing_reads_stage_delays_of_both_chains():
+    timing = made_timing()
     assert timing.source_to_input("rise") == near(20 * PS)
     assert timing.forward("rise", 7) == near(70 * PS)
     assert timing.forward("fall", 7) == near(77 * PS)
-    # code 0 turns at the first stage: turn, then the early extra and the interpolator
-    assert timing.out("rise", 0) == near(16 * PS + 4 * PS + 30 * PS)
-    # each coarse step adds a forward and a return stage
-    assert timing.out("rise", 64) - timing.out("rise", 32) == near(18 * PS)
-    assert timing.out("rise", 16) - timing.out("rise", 0) == near(10 * PS)
-    assert timing.returned("fall", 96, 1) == near(33 * PS + 18 * PS + 2 * 9 * PS)
+    for name, value in (("turn_a", 16), ("turn_b", 17), ("return_a", 8), ("return_b", 9), ("extra_a", 4),
+                        ("extra_b", 5), ("mix", 30)):
+        assert timing.figures["rise"][name] == near(value * PS)
+    assert timing.figures["fall"]["return_b"] == near(10 * PS)
+
+
+def test_timing_predicts_the_chains_of_other_codes():
+    timing = made_timing()
+    # code 0: chain A turns at stage 0 and has all the weight
+    assert timing.out("rise", 0) == near((arrival(RISE, "a", 0) + 30) * PS)
+    assert timing.early("rise", 0) == near(arrival(RISE, "a", 0) * PS)
+    assert timing.late("rise", 0) == near(arrival(RISE, "b", 1) * PS)
+    # code 32: chain B turns at stage 1 and is early, chain A at stage 2
+    assert timing.out("fall", 32) == near((arrival(FALL, "b", 1) + 32) * PS)
+    # halfway through segment 3 the output sits halfway between B at 3 and A at 4
+    middle = (arrival(RISE, "b", 3) + arrival(RISE, "a", 4)) / 2 + 30
+    assert timing.out("rise", 96 + 16) == near(middle * PS)
+    assert timing.returned("fall", "a", 6, 2) == near((6 * 11 + 18 + 4 * 9) * PS)
+    assert timing.leaves("rise", 96, 3) == near((4 * 10 + 16 + 8) * PS)
+
+
+def test_timing_of_a_state_between_segments():
+    timing = made_timing()
+    between = line_sweep.State(32, 31)
+    # all weight on chain B at stage 1, while chain A still turns at stage 0
+    assert timing.out("rise", between) == near(timing.out("rise", 32))
+    assert timing.early("rise", between) == near(arrival(RISE, "a", 0) * PS)
 
 
 def test_time_step_follows_the_coarse_step():
-    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
-    # 10 ps forward and 8 ps back on the rising edge, 11 and 9 on the falling
-    assert line_sweep.time_step(timing) == near(1.7 * PS)
+    timing = made_timing()
+    coarse = min(arrival(figure, "a", 2) - arrival(figure, "b", 1) for figure in (RISE, FALL))
+    assert line_sweep.time_step(timing) == near(np.floor(coarse / 10.5 * 10) / 10 * PS)
     slow = line_sweep.Timing({edge: dict(figure, forward_stage=3 * figure["forward_stage"])
                               for edge, figure in timing.figures.items()})
     assert line_sweep.time_step(slow) == near(line_sweep.LARGEST_STEP)
-    fast = line_sweep.Timing({edge: dict(figure, forward_stage=1 * PS, return_stage=1 * PS)
+    fast = line_sweep.Timing({edge: dict(figure, forward_stage=1 * PS, return_a=1 * PS, return_b=1 * PS)
                               for edge, figure in timing.figures.items()})
     assert line_sweep.time_step(fast) == near(line_sweep.MAX_STEP)
 
 
 def test_lock_segment_holds_the_lock_delay():
-    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
-    # 18 ps a coarse step on the rising edge
-    assert line_sweep.lock_segment(timing, 250 * PS) == 13
+    timing = made_timing()
+    zero = timing.out("rise", 0)
+    segment = line_sweep.lock_segment(timing, 250 * PS)
+    assert timing.out("rise", segment * 32) - zero <= 250 * PS < timing.out("rise", (segment + 1) * 32) - zero
     assert line_sweep.lock_segment(timing, 5 * PS) == 0
 
 
 def test_timing_fails_when_an_edge_does_not_arrive():
     crossings = timing_crossings()
-    crossings["ret2"] = crossings["ret2"][:1]
+    crossings["retb2"] = crossings["retb2"][:1]
     with pytest.raises(spicerun.SimulationError):
         line_sweep.timing_from_crossings(crossings, 280 * PS, 405 * PS)
 
 
 def test_timing_fails_on_a_negative_stage_delay():
     crossings = timing_crossings()
-    crossings["fwd4"] = [moment - 40 * PS for moment in crossings["fwd4"]]
+    crossings["fwd5"] = [moment - 60 * PS for moment in crossings["fwd5"]]
     with pytest.raises(spicerun.SimulationError):
         line_sweep.timing_from_crossings(crossings, 280 * PS, 405 * PS)
 
 
 def test_an_edge_never_returns_from_a_stage_it_did_not_reach():
-    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    timing = made_timing()
     with pytest.raises(ValueError):
-        timing.returned("rise", 64, 3)
+        timing.returned("rise", "a", 2, 3)
 
 
-# input edges and the codes they see
+# input edges and the states they see
 def test_plan_holds_each_code_and_drops_the_first_edge_after_a_change():
     held, measured = line_sweep.plan([5, 6], 3)
     warmup = line_sweep.WARMUP_EDGES
-    assert held == [5] * warmup + [5, 5, 5, 6, 6, 6]
+    assert held == [line_sweep.State(5, 5)] * (warmup + 3) + [line_sweep.State(6, 6)] * 3
     assert measured == [(warmup + 1, 5), (warmup + 2, 5), (warmup + 4, 6), (warmup + 5, 6)]
 
 
-def test_plan_can_end_every_code_on_a_rising_edge():
-    held, measured = line_sweep.plan([5, 6, 7], 2, last_rise=True)
-    assert [line_sweep.polarity(edge) for edge, _ in measured] == ["rise"] * 3
-    assert [code for _, code in measured] == [5, 6, 7]
+def test_plan_measures_both_edges_of_every_code():
+    _, measured = line_sweep.plan([5, 6, 32, 33], 3)
+    for code in (5, 6, 32, 33):
+        assert sorted(line_sweep.polarity(edge) for edge, held in measured if held == code) == ["fall", "rise"]
     with pytest.raises(ValueError):
         line_sweep.plan([5], 1)
 
 
-def test_schedule_places_changes_after_the_old_code_and_before_the_new():
-    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+def test_plan_holds_the_new_weights_on_the_old_turns_before_a_turn_moves():
+    held, measured = line_sweep.plan([31, 32], 3)
+    start = line_sweep.WARMUP_EDGES + 3
+    # chain A leaves stage 0 after a falling edge, when the forward input of stage 0 is low
+    assert line_sweep.polarity(start) == "fall"
+    assert held[start] == line_sweep.State(32, 31)
+    assert held[start + 1:] == [line_sweep.State(32, 32)] * 3
+    assert [edge for edge, code in measured if code == 32] == [start + 2, start + 3]
+    held, _ = line_sweep.plan([0, 31, 32], 3)
+    assert held[start + 3:start + 5] == [line_sweep.State(32, 31)] * 2
+
+
+def test_every_turn_moves_after_an_edge_that_leaves_its_stage_at_rest():
+    held, _ = line_sweep.plan(line_sweep.sequence(range(0, 1024, 32)) + [1023], 3)
+    moves = [(edge, line_sweep.change(held[edge - 1], held[edge])) for edge in range(1, len(held))]
+    moves = [(edge, step[1]) for edge, step in moves if step and step[0] == "turn"]
+    assert len(moves) == 31
+    for edge, stage in moves:
+        assert line_sweep.polarity(edge - 1) == line_sweep.quiet_polarity(stage)
+        assert held[edge - 1].between
+
+
+def test_schedule_places_changes_after_the_old_state_and_before_the_new():
+    timing = made_timing()
     held, _ = line_sweep.plan([64, 95, 96], 3)
     half = line_sweep.half_time(held, timing)
     changes = line_sweep.schedule(held, timing, half)
     start = line_sweep.WARMUP_EDGES
     kinds = [(edge, kind, stage) for _, edge, kind, stage in changes]
-    assert kinds == [(start + 3, "fine", None), (start + 6, "coarse", 2), (start + 6, "fine", None)]
+    # chain A moves from stage 2 to 4 once the weight has left it, after a falling edge
+    assert kinds == [(start + 3, "weight", None), (start + 6, "weight", None), (start + 8, "turn", 2)]
     for moment, edge, kind, stage in changes:
         before, after = line_sweep.polarity(edge - 1), line_sweep.polarity(edge)
         leaving = line_sweep.input_time(edge - 1, half, timing)
         entering = line_sweep.input_time(edge, half, timing)
-        if kind == "fine":
+        if kind == "weight":
             assert moment > leaving + timing.out(before, held[edge - 1])
-            assert moment + line_sweep.FINE_SETTLE <= entering + timing.early(after, held[edge]) + 1e-15
+            assert moment > leaving + timing.late(before, held[edge - 1])
+            assert moment + line_sweep.WEIGHT_SETTLE <= entering + timing.early(after, held[edge]) + 1e-15
         else:
-            assert moment > leaving + timing.returned(before, held[edge - 1], stage)
-            assert moment + line_sweep.COARSE_SETTLE <= entering + timing.forward(after, stage) + 1e-15
+            assert moment > leaving + timing.returned(before, "b", 3, stage)
+            assert moment > leaving + timing.returned(before, "a", 2, stage)
+            assert moment + line_sweep.TURN_SETTLE <= entering + timing.forward(after, stage) + 1e-15
 
 
 def test_half_period_grows_with_the_interpolator_delay():
-    fast = line_sweep.timing_from_crossings(timing_crossings(mix=30 * PS), 280 * PS, 405 * PS)
-    slow = line_sweep.timing_from_crossings(timing_crossings(mix=110 * PS), 280 * PS, 405 * PS)
+    fast = made_timing(mix=30 * PS)
+    slow = made_timing(mix=110 * PS)
     held, _ = line_sweep.plan([95, 96], 3)
     assert line_sweep.half_time(held, fast) == near(line_sweep.HALF)
     half = line_sweep.half_time(held, slow)
@@ -235,25 +342,39 @@ def test_half_period_grows_with_the_interpolator_delay():
         line_sweep.schedule(held, slow, line_sweep.HALF)
 
 
-def test_schedule_refuses_two_coarse_stages_at_once():
-    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+def test_half_period_covers_the_return_of_a_deep_turn():
+    timing = made_timing()
+    held, _ = line_sweep.plan([640, 672], 3)
+    half = line_sweep.half_time(held, timing)
+    line_sweep.schedule(held, timing, half)
+    with pytest.raises(spicerun.SimulationError):
+        line_sweep.schedule(held, timing, half - 10 * PS)
+
+
+def test_schedule_refuses_a_turn_and_a_weight_in_one_step():
+    timing = made_timing()
     with pytest.raises(ValueError):
-        line_sweep.schedule([0, 0, 64, 64], timing, 400 * PS)
+        line_sweep.schedule([0, 0, 32, 32], timing, 400 * PS)
 
 
 def test_control_sources_step_at_the_scheduled_times():
-    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    timing = made_timing()
     held, _ = line_sweep.plan([31, 32, 33], 3)
     changes = line_sweep.schedule(held, timing, line_sweep.half_time(held, timing))
     lines = line_sweep.control_sources(held, changes, 0.7)
-    pass0 = next(line for line in lines if line.startswith("vc_pass0 "))
-    values = [float(word) for word in pass0.split("pwl(")[1].rstrip(")").split()]
-    coarse_moment = next(moment for moment, _, kind, _ in changes if kind == "coarse")
-    assert values[1::2] == [0, 0, 0, 0.7]
-    assert values[4] == pytest.approx(coarse_moment, abs=1e-16)
-    f0 = next(line for line in lines if line.startswith("vc_f0_q "))
-    values = [float(word) for word in f0.split("pwl(")[1].rstrip(")").split()]
-    assert values[1::2] == [0, 0.7, 0.7, 0, 0, 0.7]
+
+    def points(port):
+        line = next(line for line in lines if line.startswith(f"vc_{port} "))
+        return [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+
+    turn_moment = next(moment for moment, _, kind, _ in changes if kind == "turn")
+    for port, levels in (("turn0_q", [0, 0.7, 0.7, 0]), ("turn2_q", [0, 0, 0, 0.7])):
+        values = points(port)
+        assert values[1::2] == levels
+        assert values[4] == pytest.approx(turn_moment, abs=1e-16)
+    assert points("turn1_q")[1::2] == [0, 0.7]
+    assert points("f0_q")[1::2] == [0, 0.7, 0.7, 0, 0, 0.7]
+    assert points("fsel_q")[1::2] == [0, 0.7]
 
 
 # delays from the waveforms
@@ -282,7 +403,7 @@ def fake_run(held, timing, shift=None):
 
 
 def test_delays_pair_each_output_edge_with_its_input_edge():
-    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    timing = made_timing()
     held = [160, 160, 199, 199, 200]
     shift = {2: 3 * PS, 1: -2 * PS}
     t, v_in, v_out, vdd = fake_run(held, timing, shift)
@@ -294,7 +415,7 @@ def test_delays_pair_each_output_edge_with_its_input_edge():
 
 
 def test_delays_leave_out_the_power_up_ripple():
-    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    timing = made_timing()
     held = [160, 160, 199]
     t, v_in, v_out, vdd = fake_run(held, timing)
     v_out = np.where((t > 40 * PS) & (t < 90 * PS), vdd, v_out)
@@ -303,7 +424,7 @@ def test_delays_leave_out_the_power_up_ripple():
 
 
 def test_delays_fail_on_a_lost_edge():
-    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    timing = made_timing()
     held = [160, 160, 199, 199]
     t, v_in, v_out, vdd = fake_run(held, timing)
     # the output misses the first pulse
@@ -313,7 +434,7 @@ def test_delays_fail_on_a_lost_edge():
 
 
 def test_delays_fail_when_the_output_is_far_from_the_expected_delay():
-    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    timing = made_timing()
     held = [160, 160, 199, 199]
     t, v_in, v_out, vdd = fake_run(held, timing, {2: 80 * PS})
     with pytest.raises(spicerun.SimulationError):
@@ -334,69 +455,119 @@ def test_crossings_on_a_cubic_are_closer_than_a_straight_line():
 
 
 def test_delays_fail_on_an_inverted_output():
-    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    timing = made_timing()
     held = [160, 160, 199, 199]
     t, v_in, v_out, vdd = fake_run(held, timing)
     with pytest.raises(spicerun.SimulationError):
         line_sweep.delays_from_crossings(t, v_in, vdd - v_out, vdd, held, timing)
 
 
-def test_change_check_catches_an_edge_under_a_control_change():
-    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+def test_change_check_catches_an_edge_under_a_weight_change():
+    timing = made_timing()
     held = [96, 97]
     half = line_sweep.half_time(held, timing)
     changes = line_sweep.schedule(held, timing, half)
     moment = changes[0][0]
     leaving = line_sweep.input_time(0, half, timing)
-    good = {"early": [leaving + timing.early("rise", 96)], "late": [leaving + timing.late("rise", 96)],
+    arrivals = timing.arrivals("rise", 96)
+    good = {"reta0": [leaving + arrivals["a"]], "retb0": [leaving + arrivals["b"]],
             "out": [leaving + timing.out("rise", 96)]}
     line_sweep.check_changes(good, held, changes, timing, half)
     late_edge = dict(good, out=[moment + 2 * PS])
     with pytest.raises(spicerun.SimulationError):
         line_sweep.check_changes(late_edge, held, changes, timing, half)
-    missing = dict(good, late=[])
+    missing = dict(good, retb0=[])
     with pytest.raises(spicerun.SimulationError):
         line_sweep.check_changes(missing, held, changes, timing, half)
 
 
+def test_change_check_reads_both_chains_at_a_turn():
+    timing = made_timing()
+    held = [line_sweep.State(96, 95), line_sweep.State(96, 96)]
+    half = line_sweep.half_time(held, timing)
+    changes = line_sweep.schedule(held, timing, half)
+    (moment, _, kind, stage), = changes
+    assert (kind, stage) == ("turn", 2)
+    assert set(line_sweep.change_probes(changes)) >= {"fwd2", "reta2", "retb2"}
+    leaving = line_sweep.input_time(0, half, timing)
+    good = {"fwd2": [leaving + timing.forward("rise", 2)],
+            "reta2": [leaving + timing.returned("rise", "a", 2, 2)],
+            "retb2": [leaving + timing.returned("rise", "b", 3, 2)]}
+    line_sweep.check_changes(good, held, changes, timing, half)
+    with pytest.raises(spicerun.SimulationError):
+        line_sweep.check_changes(dict(good, retb2=[moment + 3 * PS]), held, changes, timing, half)
+
+
 # line cut after the reachable stages
+def drawn_core(stages=33):
+    """delay_core rows in the form of the line: odd stages with chains A and B swapped."""
+    ports = " ".join([f"turn{stage}_q" for stage in range(stages)] + ["fsel_q"] + [f"f{leg}_q" for leg in range(16)])
+    rows = [f".subckt delay_core in out {ports} vdd vss"]
+    for stage in range(stages):
+        forward = "in" if stage == 0 else f"fwd{stage}"
+        a_in, a_out = (f"reta{stage + 1}" if stage < stages - 1 else "vdd"), f"reta{stage}"
+        b_in, b_out = (f"retb{stage + 1}" if stage < stages - 1 else "vss"), f"retb{stage}"
+        chains = (a_in, a_out, b_in, b_out) if stage % 2 == 0 else (b_in, b_out, a_in, a_out)
+        rows.append(f"xstage{stage} {forward} fwd{stage + 1} {' '.join(chains)} turn{stage}_q vdd vss dl_coarse_cell")
+    rows += ["xmix reta0 retb0 fsel_q f0_q out vdd vss dl_interp", ".ends delay_core"]
+    return "\n".join(rows) + "\n"
+
+
+@pytest.fixture
+def drawn(tmp_path, monkeypatch):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "delay_line.sp").write_text(drawn_core())
+    monkeypatch.setattr(line_sweep, "ROOT", tmp_path)
+
+
 def stage_rows(text):
     return [row for row in text.splitlines() if row.startswith("xstage")]
 
 
-def test_short_core_keeps_the_reachable_stages_and_ties_the_last_return_high():
+def test_short_core_keeps_the_reachable_stages_and_ties_the_last_returns_idle(drawn):
     rows = stage_rows(line_sweep.short_core(4))
     assert [row.split()[0] for row in rows] == [f"xstage{stage}" for stage in range(5)]
-    assert rows[4].split()[1:5] == ["fwd4", "fwd5", "vdd", "ret4"]
-    assert rows[3].split()[3] == "ret4"
+    # beyond stage 4 chain A rests high at odd stages and chain B low
+    assert rows[4].split()[1:8] == ["fwd4", "fwd5", "vdd", "reta4", "vss", "retb4", "turn4_q"]
+    assert rows[3].split()[3:7] == ["retb4", "retb3", "reta4", "reta3"]
+    rows = stage_rows(line_sweep.short_core(5))
+    assert rows[5].split()[3:7] == ["vdd", "retb5", "vss", "reta5"]
 
 
-def test_short_core_keeps_the_ports_and_the_interpolator():
-    full = line_sweep.short_core(31)
-    short = line_sweep.short_core(1)
+def test_idle_levels_meet_the_ends_of_the_drawn_line():
+    assert line_sweep.idle_level("a", 33) == "vdd" and line_sweep.idle_level("b", 33) == "vss"
+    for stage in range(33):
+        turning = "a" if stage % 2 == 0 else "b"
+        assert line_sweep.idle_level(turning, stage + 1) == "vdd"
+
+
+def test_short_core_keeps_the_ports_and_the_interpolator(drawn):
+    full = line_sweep.short_core(32)
+    short = line_sweep.short_core(2)
     assert short.splitlines()[0] == full.splitlines()[0]
     assert any(row.startswith("xmix ") for row in short.splitlines())
-    assert any(row.startswith("xstep ") for row in short.splitlines())
     assert short.rstrip().endswith(".ends delay_core")
+    assert stage_rows(full) == stage_rows(drawn_core())
 
 
 def test_full_core_is_the_netlist_as_drawn():
     text = (line_sweep.ROOT / "spice" / "delay_line.sp").read_text()
     drawn = text[text.index(".subckt delay_core"):text.index(".ends delay_core")]
-    assert stage_rows(line_sweep.short_core(31)) == stage_rows(drawn)
+    assert stage_rows(line_sweep.short_core(32)) == stage_rows(drawn)
+    assert len(stage_rows(drawn)) == 33
 
 
-@pytest.mark.parametrize("last", [0, 32, -1])
-def test_short_core_rejects_a_line_without_a_turn(last):
+@pytest.mark.parametrize("last", [0, 33, -1])
+def test_short_core_rejects_a_line_without_a_turn(last, drawn):
     with pytest.raises(ValueError):
         line_sweep.short_core(last)
 
 
-def test_last_stage_is_one_past_the_highest_coarse_setting():
-    assert line_sweep.last_stage([0, 31]) == 1
-    assert line_sweep.last_stage([96, 5]) == 4
-    assert line_sweep.last_stage([5, 96]) == 4
-    assert line_sweep.last_stage([1023]) == 31
+def test_last_stage_is_one_past_the_later_turn():
+    assert line_sweep.last_stage([0, 31]) == 2
+    assert line_sweep.last_stage([96, 5]) == 5
+    assert line_sweep.last_stage([line_sweep.State(128, 127)]) == 5
+    assert line_sweep.last_stage([1023]) == 32
 
 
 def test_split_keeps_the_order_and_cuts_low_codes_short():
@@ -404,7 +575,7 @@ def test_split_keeps_the_order_and_cuts_low_codes_short():
     pieces = line_sweep.split(order, 3)
     assert [code for piece in pieces for code in piece] == order
     assert all(len(piece) <= line_sweep.CODES_PER_RUN for piece in pieces)
-    assert line_sweep.last_stage(pieces[0]) == 1
+    assert line_sweep.last_stage(pieces[0]) == 2
     assert pieces[0][-1] == 31
     assert pieces[-1][-1] == 1023
 
@@ -420,7 +591,7 @@ def test_split_of_nothing_fails():
 
 
 def test_run_refuses_a_half_period_too_short_for_its_codes(tmp_path):
-    timing = line_sweep.timing_from_crossings(timing_crossings(mix=60 * PS), 280 * PS, 405 * PS)
+    timing = made_timing(mix=60 * PS)
     with pytest.raises(ValueError):
         line_sweep.run_codes({"vdd": 0.7}, tmp_path, [0, 1, 2], timing, "short", half=line_sweep.HALF)
     assert not (tmp_path / "short").exists()
@@ -436,7 +607,7 @@ def test_segment_shape_is_exact_for_a_cubic_in_each_half():
 
 
 def test_code_table_fails_when_the_lock_code_lies_past_the_measured_codes(monkeypatch, tmp_path):
-    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+    timing = made_timing()
     # the timing run predicts 18 ps a coarse step, the line gives 4 ps
     rise = linear_line(zero=60 * PS, coarse_step=4 * PS)
     monkeypatch.setattr(line_sweep, "measure_timing", lambda *arguments: timing)
@@ -446,17 +617,22 @@ def test_code_table_fails_when_the_lock_code_lies_past_the_measured_codes(monkey
         line_sweep.code_table({"vdd": 0.7}, tmp_path)
 
 
-def test_code_table_measures_up_to_two_segments_past_the_lock(monkeypatch, tmp_path):
-    timing = line_sweep.timing_from_crossings(timing_crossings(), 280 * PS, 405 * PS)
+def test_code_table_measures_up_to_two_segments_past_the_lock_on_both_edges(monkeypatch, tmp_path):
+    timing = made_timing()
     rise = linear_line(zero=60 * PS, coarse_step=18 * PS)
+    fall = linear_line(zero=63 * PS, coarse_step=19 * PS)
     asked = []
 
     def measure(corner, folder, codes, *arguments, **options):
         asked.extend(codes)
-        return {code: {"rise": rise[code], "fall": rise[code]} for code in line_sweep.sequence(codes)}
+        return {code: {"rise": rise[code], "fall": fall[code]} for code in line_sweep.sequence(codes)}
 
     monkeypatch.setattr(line_sweep, "measure_timing", lambda *arguments: timing)
     monkeypatch.setattr(line_sweep, "measure", measure)
-    table, measured = line_sweep.code_table({"vdd": 0.7}, tmp_path)
-    assert max(asked) == 15 * 32
-    assert table[1023] == near(rise[1023] - rise[0])
+    table = line_sweep.code_table({"vdd": 0.7}, tmp_path)
+    assert set(table) == {"table", "table_fall", "measured", "measured_fall"}
+    assert max(asked) == (line_sweep.lock_segment(timing) + 2) * 32
+    assert table["table"][1023] == near(rise[1023] - rise[0])
+    assert table["table_fall"][1023] == near(fall[1023] - fall[0])
+    assert table["measured"][96] == rise[96] and table["measured_fall"][96] == fall[96]
+    assert set(table["measured"]) == set(table["measured_fall"]) == set(line_sweep.sequence(asked))
