@@ -1,9 +1,9 @@
 * rx_bit: slave line, samplers and 1:8 deserialiser of one data bit
 
-.subckt rx_bit pad vref dqs rstb csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 csel8 csel9 csel10 csel11 csel12 csel13 csel14 csel15 csel16 csel17 csel18 csel19 csel20 csel21 csel22 csel23 csel24 csel25 csel26 csel27 csel28 csel29 csel30 csel31 fsel f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 load w0 w1 w2 w3 w4 w5 w6 w7 wck vdd vss
+.subckt rx_bit pad vref dqs rstb turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 turn15 turn16 turn17 turn18 turn19 turn20 turn21 turn22 turn23 turn24 turn25 turn26 turn27 turn28 turn29 turn30 turn31 turn32 fsel f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 load w0 w1 w2 w3 w4 w5 w6 w7 wck vdd vss
 
 * slave line and sampler clocks
-xline dqs strobe_delayed csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 csel8 csel9 csel10 csel11 csel12 csel13 csel14 csel15 csel16 csel17 csel18 csel19 csel20 csel21 csel22 csel23 csel24 csel25 csel26 csel27 csel28 csel29 csel30 csel31 fsel f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 load vdd vss delay_line
+xline dqs strobe_delayed rstb turn0 turn1 turn2 turn3 turn4 turn5 turn6 turn7 turn8 turn9 turn10 turn11 turn12 turn13 turn14 turn15 turn16 turn17 turn18 turn19 turn20 turn21 turn22 turn23 turn24 turn25 turn26 turn27 turn28 turn29 turn30 turn31 turn32 fsel f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 load vdd vss delay_line
 xsplit strobe_delayed split_rise split_fall vdd vss ck_split
 xbuf_rise split_rise ck_rise vdd vss ck_buf
 xbuf_fall split_fall ck_fall vdd vss ck_buf
