@@ -169,7 +169,9 @@ def full_sweep(name, top=CODES - 1):
         record(output, name, delays, {"wall_s": time.time() - started})
         print(f"{len(delays)} codes measured, up to code {max(delays)}", flush=True)
 
-    measured = line_sweep.measure(corner, folder, range(top + 1), "sweep", store=store)
+    timing = line_sweep.measure_timing(corner, folder, "timing")
+    measured = line_sweep.measure(corner, folder, range(top + 1), "sweep", timing=timing, store=store,
+                                  max_step=line_sweep.time_step(timing))
     delays = {code: (edges["rise"], edges["fall"]) for code, edges in measured.items()}
     result, reversed_codes = figures(delays)
     record(output, name, delays, {"wall_s": time.time() - started, "reversed_codes": reversed_codes})

@@ -2,7 +2,6 @@
 
 import sys
 from pathlib import Path
-from typing import NamedTuple
 
 import numpy as np
 
@@ -36,9 +35,10 @@ LOAD_CAP = "1f"
 # integration
 METHOD = "trap"
 MAX_STEP = 1e-12
-# the largest step follows the corner's coarse step, as the error of a step between codes does
-STEP_SHARE = 1 / 10.5
-LARGEST_STEP = 2e-12
+# the largest step follows the corner's coarse step, as the error of a step between codes does: a ninth
+# of it (3 ps at ss, 1.6 ps at ff) read every step within 0.035 ps of a 1 ps run
+STEP_SHARE = 1 / 9
+LARGEST_STEP = 3e-12
 # the table feeds a model, which needs delays to a few tenths of a ps more than it needs the CPU
 TABLE_STEP = 2e-12
 
@@ -59,12 +59,9 @@ MARGIN = 10e-12
 TOLERANCE = 30e-12
 SETTLED = 120e-12
 
-# the first edge after a weight change comes out up to 0.5 ps early, because nodes of the
-# interpolator that float between edges still hold the old code's charge, so it is never measured
+# the first edge after a control change is never measured, because it comes out up to 0.43 ps off
 SWEEP_EDGES = 3
 WARMUP_EDGES = 2
-# a turn moves only on a chain without weight, and the weight leaves it at least one edge before
-BETWEEN_EDGES = 1
 
 CODES_PER_RUN = 160
 TABLE_SEGMENT = 3
@@ -79,56 +76,35 @@ TABLE_MARGIN = 2
 # position, even or odd
 EXTENSION_STEPS = 6
 
-# run cost in coarse stages: the interpolator, driver and load cost about as much CPU as 6 stages, and
+# run cost in coarse stages: the interpolator, driver and load hold as many devices as 10 stages, and
 # a new run spends about eight edges on power-up, warm-up and the last code's delay
-FIXED_STAGES = 6
+FIXED_STAGES = 10
 RUN_EDGES = 8
 
 
 # line states
-class State(NamedTuple):
-    """Controls held for one input edge: the weights (fsel, f) of `code` and the turns of `turns`."""
-
-    code: int
-    turns: int
-
-    @property
-    def between(self):
-        return self.code != self.turns
-
-
-def as_state(value):
-    if isinstance(value, State):
-        return value
-    code = _check_code(value)
-    return State(code, code)
-
-
 def core_ports():
     return ([f"turn{stage}_q" for stage in range(STAGES)] + ["fsel_q"]
             + [f"f{leg}_q" for leg in range(LEGS)])
 
 
-def levels(value):
-    """Control levels (0 or 1) on the delay_core ports for a code or a State."""
-    state = as_state(value)
-    weights = line_code.controls(state.code)
-    turns = line_code.controls(state.turns)
-    result = {f"turn{stage}_q": turns[f"turn{stage}"] for stage in range(STAGES)}
-    result["fsel_q"] = weights["fsel"]
-    result.update({f"f{leg}_q": weights[f"f{leg}"] for leg in range(LEGS)})
+def levels(code):
+    """Control levels (0 or 1) on the delay_core ports for a code."""
+    lines = line_code.controls(_check_code(code))
+    result = {f"turn{stage}_q": lines[f"turn{stage}"] for stage in range(STAGES)}
+    result["fsel_q"] = lines["fsel"]
+    result.update({f"f{leg}_q": lines[f"f{leg}"] for leg in range(LEGS)})
     return result
 
 
-def turn_stages(value):
-    """{chain: stage where it turns} for a code or a State."""
-    a, b = line_code.turns(as_state(value).turns)
+def turn_stages(code):
+    """{chain: stage where it turns}."""
+    a, b = line_code.turns(_check_code(code))
     return {"a": a, "b": b}
 
 
-def weighted_chains(value):
+def weighted_chains(code):
     """Chains that carry weight at the interpolator's output."""
-    code = as_state(value).code
     legs = line_code.middle_legs(code)
     outer = "b" if line_code.fsel(code) else "a"
     chains = set() if legs == LEGS else {outer}
@@ -162,8 +138,8 @@ def _check_code(code):
 
 
 # line cut after the last stage that a run can reach
-def last_stage(values):
-    return min(max(max(turn_stages(value).values()) for value in values) + 1, STAGES - 1)
+def last_stage(codes):
+    return min(max(max(turn_stages(code).values()) for code in codes) + 1, STAGES - 1)
 
 
 def idle_level(chain, stage):
@@ -215,8 +191,7 @@ def split(order, edges_per_code):
         highest = 0
         for start in range(end - 1, max(end - CODES_PER_RUN, 0) - 1, -1):
             highest = max(highest, last_stage([order[start]]))
-            segments = (order[end - 1] >> 5) - (order[start] >> 5)
-            edges = RUN_EDGES + (end - start) * edges_per_code + segments * BETWEEN_EDGES
+            edges = RUN_EDGES + (end - start) * edges_per_code
             cost = best[start] + edges * (highest + 1 + FIXED_STAGES)
             if cost < best[end]:
                 best[end], cut[end] = cost, start
@@ -258,27 +233,25 @@ class Timing:
         back = turned + (turn - stage) * figure[f"return_{chain}"]
         return back + (figure[f"extra_{chain}"] if stage == 0 else 0.0)
 
-    def leaves(self, edge, value, stage):
+    def leaves(self, edge, code, stage):
         """Time at which the last of an edge's chains leaves stage `stage`."""
-        times = [self.returned(edge, chain, turn, stage) for chain, turn in turn_stages(value).items()
+        times = [self.returned(edge, chain, turn, stage) for chain, turn in turn_stages(code).items()
                  if turn >= stage]
         if not times:
-            raise ValueError(f"no chain of {as_state(value)} returns from stage {stage}")
+            raise ValueError(f"no chain of code {code} returns from stage {stage}")
         return max(times)
 
-    def arrivals(self, edge, value):
+    def arrivals(self, edge, code):
         """{chain: time at the interpolator}."""
-        return {chain: self.returned(edge, chain, turn, 0) for chain, turn in turn_stages(value).items()}
+        return {chain: self.returned(edge, chain, turn, 0) for chain, turn in turn_stages(code).items()}
 
-    def early(self, edge, value):
-        return min(self.arrivals(edge, value).values())
+    def early(self, edge, code):
+        return min(self.arrivals(edge, code).values())
 
-    def late(self, edge, value):
-        return max(self.arrivals(edge, value).values())
+    def late(self, edge, code):
+        return max(self.arrivals(edge, code).values())
 
-    def out(self, edge, value):
-        """Output crossing: the weights of a State set the delay, on the turns of its own code."""
-        code = as_state(value).code
+    def out(self, edge, code):
         early, late = self.early(edge, code), self.late(edge, code)
         return early + self.figures[edge]["mix"] + (code % SEGMENT) / SEGMENT * (late - early)
 
@@ -364,32 +337,28 @@ def polarity(edge):
 
 def quiet_polarity(stage):
     """Input edge after which the forward input of `stage` rests low. A turn that moves after such an
-    edge leaves every node of its chain at rest, because both turn gates are held off by the forward
-    chain."""
+    edge leaves every node of its chain at rest, because the forward input holds both turn gates off."""
     return "fall" if stage % 2 == 0 else "rise"
 
 
 def plan(order, edges_per_code):
-    """The State held at each input edge, and the edges that are measured.
+    """The code held at each input edge, and the edges that are measured.
 
     The first code is also held for the warm-up edges after power-up. Each code then holds for
-    `edges_per_code` edges, of which all but the first are measured. A step into a new segment first
-    holds the new code's weights on the old turns for BETWEEN_EDGES edges, or one more so that the last
-    of them is of quiet_polarity(), and then moves the turn of the chain that has lost its weight.
+    `edges_per_code` edges, of which all but the first are measured. A code that the run leaves for a
+    new segment holds one edge more where needed, so that the turn moves after an edge of
+    quiet_polarity().
     """
     if edges_per_code < 2:
         raise ValueError("a code needs at least two edges, because the first one is not measured")
     order = [_check_code(code) for code in order]
-    held = [State(order[0], order[0])] * WARMUP_EDGES
+    held = [order[0]] * WARMUP_EDGES
     measured = []
     for index, code in enumerate(order):
-        if index and code >> 5 != order[index - 1] >> 5:
-            count = BETWEEN_EDGES
-            if polarity(len(held) + count - 1) != quiet_polarity(order[index - 1] >> 5):
-                count += 1
-            held += [State(code, order[index - 1])] * count
+        if index and code >> 5 != held[-1] >> 5 and polarity(len(held) - 1) != quiet_polarity(held[-1] >> 5):
+            held.append(held[-1])
         start = len(held)
-        held += [State(code, code)] * edges_per_code
+        held += [code] * edges_per_code
         measured += [(edge, code) for edge in range(start + 1, start + edges_per_code)]
     return held, measured
 
@@ -404,30 +373,29 @@ def source_edge(edge, half=HALF):
     return FIRST_EDGE + edge * half + SOURCE_EDGE / 2
 
 
-def _weights(value):
-    return {port: level for port, level in levels(value).items() if not port.startswith("turn")}
+def _weights(code):
+    return {port: level for port, level in levels(code).items() if not port.startswith("turn")}
 
 
-def change(old, new):
-    """("weight", None), ("turn", stage) or None for the step from State old to State new.
+def changes_between(old, new):
+    """Changes of the step from code old to code new: ("weight", None) when fsel or a weight wire moves
+    and ("turn", stage) when a chain moves its turn, `stage` being the lower of its two turns.
 
-    A turn step moves one chain by two stages while that chain has no weight, and `stage` is the lower
-    of its two turns. A step that moves a turn and a weight at once, or a chain with weight, is
-    refused.
+    A turn may move only by two stages, on one chain, and onto a chain that has no weight in the new
+    code, so every edge sees either the old code or the new one whole. Other steps are refused.
     """
-    old, new = as_state(old), as_state(new)
-    moved_weights = _weights(old) != _weights(new)
+    steps = []
+    if _weights(old) != _weights(new):
+        steps.append(("weight", None))
     before, after = turn_stages(old), turn_stages(new)
     moved = [chain for chain in CHAINS if before[chain] != after[chain]]
-    if moved and moved_weights:
-        raise ValueError(f"{old} to {new} moves a turn and a weight at once")
-    if not moved:
-        return ("weight", None) if moved_weights else None
-    if len(moved) > 1 or abs(before[moved[0]] - after[moved[0]]) != 2:
-        raise ValueError(f"{old} to {new} is not a move of one chain by two stages")
-    if moved[0] in weighted_chains(old):
-        raise ValueError(f"{old} to {new} moves the turn of chain {moved[0].upper()}, which has weight")
-    return "turn", min(before[moved[0]], after[moved[0]])
+    if moved:
+        if len(moved) > 1 or abs(before[moved[0]] - after[moved[0]]) != 2:
+            raise ValueError(f"code {old} to {new} is not a move of one chain by two stages")
+        if moved[0] in weighted_chains(new):
+            raise ValueError(f"code {old} to {new} moves the turn of chain {moved[0].upper()} onto a weight")
+        steps.append(("turn", min(before[moved[0]], after[moved[0]])))
+    return steps
 
 
 def _window(kind, stage, old, new, before, after, timing):
@@ -438,17 +406,15 @@ def _window(kind, stage, old, new, before, after, timing):
 
 
 def half_time(held, timing):
-    """Half period of the input that lets every control change settle between the last edge of one state
+    """Half period of the input that lets every control change settle between the last edge of one code
     and the first edge of the next, rounded up to 5 ps and never under HALF."""
     need = HALF
     for edge in range(1, len(held)):
-        step = change(held[edge - 1], held[edge])
-        if step is None:
-            continue
         before, after = polarity(edge - 1), polarity(edge)
         offset = timing.source_to_input(before) - timing.source_to_input(after)
-        last, next_edge, settle = _window(*step, held[edge - 1], held[edge], before, after, timing)
-        need = max(need, last + GUARD + settle + MARGIN - next_edge + offset)
+        for kind, stage in changes_between(held[edge - 1], held[edge]):
+            last, next_edge, settle = _window(kind, stage, held[edge - 1], held[edge], before, after, timing)
+            need = max(need, last + GUARD + settle + MARGIN - next_edge + offset)
     return float(np.ceil(need / 5e-12 - 1e-9) * 5e-12)
 
 
@@ -457,42 +423,43 @@ def schedule(held, timing, half):
     """Control changes between the input edges of a run.
 
     Returns a list of (time, edge, kind, stage): the change comes after input edge `edge - 1`, kind is
-    "turn" (stage is the lower turn of the chain that moves) or "weight" (stage is None). Raises if an
-    edge of the new state would reach the changing part of the line before the change has settled.
+    "turn" (stage is the lower turn of the chain that moves) or "weight" (stage is None). A turn moves
+    only after an edge of quiet_polarity(). Raises if an edge of the new code would reach the changing
+    part of the line before the change has settled.
     """
-    held = [as_state(value) for value in held]
     changes = []
     for edge in range(1, len(held)):
-        step = change(held[edge - 1], held[edge])
-        if step is None:
-            continue
-        kind, stage = step
+        old, new = held[edge - 1], held[edge]
         before, after = polarity(edge - 1), polarity(edge)
-        last, next_edge, settle = _window(kind, stage, held[edge - 1], held[edge], before, after, timing)
-        moment = input_time(edge - 1, half, timing) + last + GUARD
-        arrival = input_time(edge, half, timing) + next_edge
-        if arrival < moment + settle + MARGIN - 1e-15:
-            place = "the interpolator" if kind == "weight" else f"stage {stage}"
-            raise spicerun.SimulationError(f"{held[edge - 1]} to {held[edge]}: the next edge reaches {place} "
-                                           f"{(arrival - moment) * 1e12:.0f} ps after the change")
-        changes.append((moment, edge, kind, stage))
+        for kind, stage in changes_between(old, new):
+            if kind == "turn" and before != quiet_polarity(stage):
+                raise ValueError(f"code {old} to {new}: the turn at stage {stage} would move after a {before} "
+                                 f"edge, which leaves its forward input high")
+            last, next_edge, settle = _window(kind, stage, old, new, before, after, timing)
+            moment = input_time(edge - 1, half, timing) + last + GUARD
+            arrival = input_time(edge, half, timing) + next_edge
+            if arrival < moment + settle + MARGIN - 1e-15:
+                place = "the interpolator" if kind == "weight" else f"stage {stage}"
+                raise spicerun.SimulationError(f"code {old} to {new}: the next edge reaches {place} "
+                                               f"{(arrival - moment) * 1e12:.0f} ps after the change")
+            changes.append((moment, edge, kind, stage))
     return changes
 
 
 def control_sources(held, changes, vdd):
     """One PWL source behind CONTROL_OHMS for every control port."""
-    when = {edge: moment for moment, edge, _, _ in changes}
-    held = [as_state(value) for value in held]
-    states = [levels(value) for value in held]
+    when = {(edge, kind): moment for moment, edge, kind, _ in changes}
+    states = [levels(code) for code in held]
     lines = []
     for port in core_ports():
+        kind = "turn" if port.startswith("turn") else "weight"
         level = states[0][port]
         points = [(0.0, 0), (SUPPLY_RAMP, level)]
         for edge in range(1, len(held)):
             target = states[edge][port]
             if target == level:
                 continue
-            moment = when[edge]
+            moment = when[(edge, kind)]
             points += [(moment, level), (moment + CONTROL_EDGE, target)]
             level = target
         text = " ".join(f"{moment:.5e} {value * vdd:.4f}" for moment, value in points)
@@ -568,8 +535,7 @@ def _crossings(data, names, vdd):
 
 def measure_timing(corner, folder, name, max_step=None):
     probes = timing_probes()
-    held = [State(TIMING_CODE, TIMING_CODE)]
-    text = deck(corner, held, [], HALF, TIMING_STOP, probes, "timing.txt",
+    text = deck(corner, [TIMING_CODE], [], HALF, TIMING_STOP, probes, "timing.txt",
                 f"delay_core edge timing at code {TIMING_CODE}", max_step)
     path = _run(name, text, folder, short_core(last_stage([TIMING_CODE])), 10)
     data = waveform.read_wrdata(path / "timing.txt")
@@ -613,7 +579,7 @@ def run_codes(corner, folder, order, timing, name, edges_per_code=SWEEP_EDGES, m
     tstop = input_time(last, half, timing) + timing.out(polarity(last), held[last]) + 100e-12
     text = deck(corner, held, changes, half, tstop, probes, "sweep.txt",
                 f"delay_core at {len(order)} codes from {order[0]} to {order[-1]}", max_step)
-    core = short_core(STAGES - 1 if full_line else last_stage(held))
+    core = short_core(STAGES - 1 if full_line else last_stage(order))
     path = _run(name, text, folder, core, max(10, len(held) // 5))
     data = waveform.read_wrdata(path / "sweep.txt")
     crossings = _crossings(data, probes, vdd)
@@ -627,8 +593,7 @@ def run_codes(corner, folder, order, timing, name, edges_per_code=SWEEP_EDGES, m
 
 def check_changes(crossings, held, changes, timing, half):
     """Every control change must fall where the part of the line that it moves is quiet, after the last
-    edge of the old state has left it, so that no edge saw a control move under it."""
-    held = [as_state(value) for value in held]
+    edge of the old code has left it, so that no edge saw a control move under it."""
     for moment, edge, kind, stage in changes:
         old, before = held[edge - 1], polarity(edge - 1)
         leaving = input_time(edge - 1, half, timing)
@@ -647,7 +612,7 @@ def check_changes(crossings, held, changes, timing, half):
             inside = times[(times >= moment - QUIET_BEFORE) & (times <= moment + settle)]
             if len(passed) != 1 or len(inside):
                 raise spicerun.SimulationError(
-                    f"{old} to {held[edge]}: {kind} change at {moment * 1e12:.1f} ps is not clear of "
+                    f"code {old} to {held[edge]}: {kind} change at {moment * 1e12:.1f} ps is not clear of "
                     f"the edges at {node} ({len(passed)} edge(s) before it, {len(inside)} inside)")
 
 
@@ -659,7 +624,6 @@ def delays_from_crossings(t, v_in, v_out, vdd, held, timing):
     belongs to the n-th input crossing. Each pair must have one direction and a delay within TOLERANCE
     of the expected one, so that a lost or extra edge fails the run.
     """
-    held = [as_state(value) for value in held]
     inputs = _directed(t, v_in, vdd)
     if len(inputs) < len(held):
         raise spicerun.SimulationError(f"{len(inputs)} input edges for {len(held)}")
@@ -668,15 +632,15 @@ def delays_from_crossings(t, v_in, v_out, vdd, held, timing):
     if len(outputs) < len(held):
         raise spicerun.SimulationError(f"{len(outputs)} output edges for {len(held)} input edges")
     delays = []
-    for edge, state in enumerate(held):
+    for edge, code in enumerate(held):
         direction = polarity(edge)
         (entered, direction_in), (left, direction_out) = inputs[edge], outputs[edge]
         if direction_in != direction or direction_out != direction:
-            raise spicerun.SimulationError(f"edge {edge} at {state} is not a {direction} at both ends")
+            raise spicerun.SimulationError(f"edge {edge} at code {code} is not a {direction} at both ends")
         delay = left - entered
-        expected = timing.out(direction, state)
+        expected = timing.out(direction, code)
         if abs(delay - expected) > TOLERANCE + 0.1 * expected:
-            raise spicerun.SimulationError(f"{state}: {direction} delay {delay * 1e12:.1f} ps, expected about "
+            raise spicerun.SimulationError(f"code {code}: {direction} delay {delay * 1e12:.1f} ps, expected about "
                                            f"{expected * 1e12:.1f} ps, so an edge was lost or added")
         delays.append(float(delay))
     return delays
@@ -726,17 +690,14 @@ def _cubic_crossing(t, v, index, level):
 
 def measure(corner, folder, codes, name, edges_per_code=SWEEP_EDGES, timing=None, store=None, max_step=None):
     """Delays of every code of sequence(codes) as {code: {"rise": s, "fall": s}}, in the runs that
-    split() gives. store, when given, is called with the results after each run."""
+    split() gives, each at the half period that its own codes need. store, when given, is called with
+    the results after each run."""
     order = sequence(codes)
     if timing is None:
         timing = measure_timing(corner, folder, f"{name}_timing", max_step)
-
-    # every run toggles at the half period of the whole order, as one long run would
-    half = half_time(plan(order, edges_per_code)[0], timing)
-
     result = {}
     for part, piece in enumerate(split(order, edges_per_code)):
-        result.update(run_codes(corner, folder, piece, timing, f"{name}_{part}", edges_per_code, max_step, half))
+        result.update(run_codes(corner, folder, piece, timing, f"{name}_{part}", edges_per_code, max_step))
         if store is not None:
             store(result)
     return result

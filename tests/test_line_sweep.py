@@ -49,38 +49,41 @@ def test_levels_follow_the_code_map():
     assert len(line_sweep.core_ports()) == 33 + 1 + 16
 
 
-def test_state_between_segments_is_the_boundary_state_of_the_code_map():
-    for segment in range(31):
-        code = 32 * segment + 31
-        state = line_sweep.State(code + 1, code)
-        expected = line_code.between(code)
-        assert line_sweep.levels(state) == {f"{port}_q": level for port, level in expected.items()}
-
-
 def test_weight_sits_on_the_outer_chain_or_on_both():
     assert line_sweep.weighted_chains(0) == {"a"}
     assert line_sweep.weighted_chains(32) == {"b"}
     assert line_sweep.weighted_chains(33) == {"a", "b"}
     assert line_sweep.weighted_chains(16) == {"a", "b"}
-    assert line_sweep.weighted_chains(line_sweep.State(64, 63)) == {"a"}
 
 
-def test_a_step_moves_a_weight_or_the_turn_of_a_chain_without_weight():
-    assert line_sweep.change(5, 6) == ("weight", None)
-    assert line_sweep.change(15, 16) == ("weight", None)
-    assert line_sweep.change(5, 5) is None
-    assert line_sweep.change(line_sweep.State(32, 31), 32) == ("turn", 0)
-    assert line_sweep.change(line_sweep.State(64, 32), 64) == ("turn", 1)
+def test_a_step_moves_weights_and_the_turn_of_a_chain_left_without_weight():
+    assert line_sweep.changes_between(5, 6) == [("weight", None)]
+    assert line_sweep.changes_between(15, 16) == [("weight", None)]
+    assert line_sweep.changes_between(5, 5) == []
+    assert line_sweep.changes_between(31, 32) == [("weight", None), ("turn", 0)]
+    assert line_sweep.changes_between(32, 64) == [("weight", None), ("turn", 1)]
+
+
+def test_the_code_map_crosses_every_segment_as_the_sweep_does():
+    # at a coarse code the weight sits on the chain that keeps its turn, as in the state between the
+    # two loads of the code map
+    for segment in range(31):
+        code = 32 * segment + 31
+        between = line_code.between(code)
+        assert {f"{port}_q": level for port, level in between.items() if not port.startswith("turn")} \
+            == line_sweep._weights(code + 1)
+        line_sweep.changes_between(code, code + 1)
+        line_sweep.changes_between(32 * segment, code + 1)
 
 
 @pytest.mark.parametrize("old, new", [
-    (31, 32),                                  # weight and turn at once
-    (line_sweep.State(40, 0), 40),             # chain A still has weight
-    (line_sweep.State(64, 0), 64),             # both chains move
+    (0, 40),      # chain A moves onto a weight
+    (0, 64),      # both chains move
+    (64, 32),     # chain A moves down onto its weight
 ])
 def test_a_step_that_breaks_zero_weight_switching_is_refused(old, new):
     with pytest.raises(ValueError):
-        line_sweep.change(old, new)
+        line_sweep.changes_between(old, new)
 
 
 # table from coarse codes and one segment
@@ -221,18 +224,12 @@ def test_timing_predicts_the_chains_of_other_codes():
     assert timing.leaves("rise", 96, 3) == near((4 * 10 + 16 + 8) * PS)
 
 
-def test_timing_of_a_state_between_segments():
-    timing = made_timing()
-    between = line_sweep.State(32, 31)
-    # all weight on chain B at stage 1, while chain A still turns at stage 0
-    assert timing.out("rise", between) == near(timing.out("rise", 32))
-    assert timing.early("rise", between) == near(arrival(RISE, "a", 0) * PS)
-
-
 def test_time_step_follows_the_coarse_step():
     timing = made_timing()
     coarse = min(arrival(figure, "a", 2) - arrival(figure, "b", 1) for figure in (RISE, FALL))
-    assert line_sweep.time_step(timing) == near(np.floor(coarse / 10.5 * 10) / 10 * PS)
+    # a ninth of 15 ps
+    assert coarse == 15
+    assert line_sweep.time_step(timing) == near(1.6 * PS)
     slow = line_sweep.Timing({edge: dict(figure, forward_stage=3 * figure["forward_stage"])
                               for edge, figure in timing.figures.items()})
     assert line_sweep.time_step(slow) == near(line_sweep.LARGEST_STEP)
@@ -273,49 +270,48 @@ def test_an_edge_never_returns_from_a_stage_it_did_not_reach():
 def test_plan_holds_each_code_and_drops_the_first_edge_after_a_change():
     held, measured = line_sweep.plan([5, 6], 3)
     warmup = line_sweep.WARMUP_EDGES
-    assert held == [line_sweep.State(5, 5)] * (warmup + 3) + [line_sweep.State(6, 6)] * 3
+    assert held == [5] * (warmup + 3) + [6] * 3
     assert measured == [(warmup + 1, 5), (warmup + 2, 5), (warmup + 4, 6), (warmup + 5, 6)]
 
 
 def test_plan_measures_both_edges_of_every_code():
-    _, measured = line_sweep.plan([5, 6, 32, 33], 3)
-    for code in (5, 6, 32, 33):
+    _, measured = line_sweep.plan([5, 6, 32, 33, 64], 3)
+    for code in (5, 6, 32, 33, 64):
         assert sorted(line_sweep.polarity(edge) for edge, held in measured if held == code) == ["fall", "rise"]
     with pytest.raises(ValueError):
         line_sweep.plan([5], 1)
 
 
-def test_plan_holds_the_new_weights_on_the_old_turns_before_a_turn_moves():
+def test_plan_holds_a_code_one_edge_more_before_a_turn_moves_after_the_wrong_edge():
     held, measured = line_sweep.plan([31, 32], 3)
     start = line_sweep.WARMUP_EDGES + 3
-    # chain A leaves stage 0 after a falling edge, when the forward input of stage 0 is low
-    assert line_sweep.polarity(start) == "fall"
-    assert held[start] == line_sweep.State(32, 31)
-    assert held[start + 1:] == [line_sweep.State(32, 32)] * 3
-    assert [edge for edge, code in measured if code == 32] == [start + 2, start + 3]
+    # chain A leaves stage 0 after a falling edge, which leaves the forward input of stage 0 low
+    assert line_sweep.polarity(start - 1) == "rise"
+    assert held[start:] == [31] + [32] * 3
+    assert [edge for edge, code in measured if code == 31] == [start - 2, start - 1]
     held, _ = line_sweep.plan([0, 31, 32], 3)
-    assert held[start + 3:start + 5] == [line_sweep.State(32, 31)] * 2
+    assert line_sweep.polarity(start + 2) == "fall"
+    assert held[start + 2:start + 4] == [31, 32]
 
 
 def test_every_turn_moves_after_an_edge_that_leaves_its_stage_at_rest():
     held, _ = line_sweep.plan(line_sweep.sequence(range(0, 1024, 32)) + [1023], 3)
-    moves = [(edge, line_sweep.change(held[edge - 1], held[edge])) for edge in range(1, len(held))]
-    moves = [(edge, step[1]) for edge, step in moves if step and step[0] == "turn"]
+    moves = [(edge, step[1]) for edge in range(1, len(held))
+             for step in line_sweep.changes_between(held[edge - 1], held[edge]) if step[0] == "turn"]
     assert len(moves) == 31
     for edge, stage in moves:
         assert line_sweep.polarity(edge - 1) == line_sweep.quiet_polarity(stage)
-        assert held[edge - 1].between
 
 
-def test_schedule_places_changes_after_the_old_state_and_before_the_new():
+def test_schedule_places_changes_after_the_old_code_and_before_the_new():
     timing = made_timing()
     held, _ = line_sweep.plan([64, 95, 96], 3)
     half = line_sweep.half_time(held, timing)
     changes = line_sweep.schedule(held, timing, half)
     start = line_sweep.WARMUP_EDGES
     kinds = [(edge, kind, stage) for _, edge, kind, stage in changes]
-    # chain A moves from stage 2 to 4 once the weight has left it, after a falling edge
-    assert kinds == [(start + 3, "weight", None), (start + 6, "weight", None), (start + 8, "turn", 2)]
+    # chain A moves from stage 2 to 4 after a falling edge, the last of code 95
+    assert kinds == [(start + 3, "weight", None), (start + 6, "weight", None), (start + 6, "turn", 2)]
     for moment, edge, kind, stage in changes:
         before, after = line_sweep.polarity(edge - 1), line_sweep.polarity(edge)
         leaving = line_sweep.input_time(edge - 1, half, timing)
@@ -342,19 +338,22 @@ def test_half_period_grows_with_the_interpolator_delay():
         line_sweep.schedule(held, slow, line_sweep.HALF)
 
 
-def test_half_period_covers_the_return_of_a_deep_turn():
-    timing = made_timing()
+def test_half_period_covers_the_return_past_a_moving_turn():
+    timing = line_sweep.Timing({edge: dict(figure, return_b=3 * figure["return_b"], turn_b=3 * figure["turn_b"])
+                                for edge, figure in made_timing().figures.items()})
     held, _ = line_sweep.plan([640, 672], 3)
     half = line_sweep.half_time(held, timing)
+    assert half > line_sweep.HALF
     line_sweep.schedule(held, timing, half)
     with pytest.raises(spicerun.SimulationError):
         line_sweep.schedule(held, timing, half - 10 * PS)
 
 
-def test_schedule_refuses_a_turn_and_a_weight_in_one_step():
+def test_schedule_refuses_a_turn_after_an_edge_that_leaves_its_stage_high():
     timing = made_timing()
     with pytest.raises(ValueError):
-        line_sweep.schedule([0, 0, 32, 32], timing, 400 * PS)
+        line_sweep.schedule([0, 0, 0, 32, 32], timing, 400 * PS)
+    line_sweep.schedule([0, 0, 32, 32], timing, 400 * PS)
 
 
 def test_control_sources_step_at_the_scheduled_times():
@@ -368,12 +367,16 @@ def test_control_sources_step_at_the_scheduled_times():
         return [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
 
     turn_moment = next(moment for moment, _, kind, _ in changes if kind == "turn")
+    weight_moment = next(moment for moment, edge, kind, _ in changes if kind == "weight")
+    assert turn_moment < weight_moment
     for port, levels in (("turn0_q", [0, 0.7, 0.7, 0]), ("turn2_q", [0, 0, 0, 0.7])):
         values = points(port)
         assert values[1::2] == levels
-        assert values[4] == pytest.approx(turn_moment, abs=1e-16)
+        assert values[4] == pytest.approx(turn_moment, abs=1e-14)
     assert points("turn1_q")[1::2] == [0, 0.7]
-    assert points("f0_q")[1::2] == [0, 0.7, 0.7, 0, 0, 0.7]
+    f0 = points("f0_q")
+    assert f0[1::2] == [0, 0.7, 0.7, 0, 0, 0.7]
+    assert f0[4] == pytest.approx(weight_moment, abs=1e-14)
     assert points("fsel_q")[1::2] == [0, 0.7]
 
 
@@ -483,19 +486,30 @@ def test_change_check_catches_an_edge_under_a_weight_change():
 
 def test_change_check_reads_both_chains_at_a_turn():
     timing = made_timing()
-    held = [line_sweep.State(96, 95), line_sweep.State(96, 96)]
+    held = [95, 95, 96]
     half = line_sweep.half_time(held, timing)
     changes = line_sweep.schedule(held, timing, half)
-    (moment, _, kind, stage), = changes
-    assert (kind, stage) == ("turn", 2)
-    assert set(line_sweep.change_probes(changes)) >= {"fwd2", "reta2", "retb2"}
-    leaving = line_sweep.input_time(0, half, timing)
-    good = {"fwd2": [leaving + timing.forward("rise", 2)],
-            "reta2": [leaving + timing.returned("rise", "a", 2, 2)],
-            "retb2": [leaving + timing.returned("rise", "b", 3, 2)]}
+    (moment, _, kind, stage), = [change for change in changes if change[2] == "turn"]
+    assert stage == 2
+    assert set(line_sweep.change_probes(changes)) >= {"fwd2", "reta2", "retb2", "reta0", "retb0", "out"}
+
+    # one crossing of each node for each edge of code 95
+    good = {name: [] for name in ("fwd2", "reta2", "retb2", "reta0", "retb0", "out")}
+    for edge in (0, 1):
+        leaving = line_sweep.input_time(edge, half, timing)
+        direction = line_sweep.polarity(edge)
+        arrivals = timing.arrivals(direction, 95)
+        good["fwd2"].append(leaving + timing.forward(direction, 2))
+        good["reta2"].append(leaving + timing.returned(direction, "a", 2, 2))
+        good["retb2"].append(leaving + timing.returned(direction, "b", 3, 2))
+        good["reta0"].append(leaving + arrivals["a"])
+        good["retb0"].append(leaving + arrivals["b"])
+        good["out"].append(leaving + timing.out(direction, 95))
     line_sweep.check_changes(good, held, changes, timing, half)
+    # a pulse on the chain that moves, as a turn moved after the wrong edge would send
     with pytest.raises(spicerun.SimulationError):
-        line_sweep.check_changes(dict(good, retb2=[moment + 3 * PS]), held, changes, timing, half)
+        line_sweep.check_changes(dict(good, reta2=good["reta2"] + [moment + 3 * PS, moment + 20 * PS]),
+                                 held, changes, timing, half)
 
 
 # line cut after the reachable stages
@@ -566,7 +580,6 @@ def test_short_core_rejects_a_line_without_a_turn(last, drawn):
 def test_last_stage_is_one_past_the_later_turn():
     assert line_sweep.last_stage([0, 31]) == 2
     assert line_sweep.last_stage([96, 5]) == 5
-    assert line_sweep.last_stage([line_sweep.State(128, 127)]) == 5
     assert line_sweep.last_stage([1023]) == 32
 
 
