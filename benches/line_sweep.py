@@ -36,7 +36,7 @@ LOAD_CAP = "1f"
 METHOD = "trap"
 MAX_STEP = 1e-12
 # the largest step follows the corner's coarse step, as the error of a step between codes does: a ninth
-# of it (3 ps at ss, 1.6 ps at ff) read every step within 0.035 ps of a 1 ps run
+# of it (2.4 ps at tt, 3 ps at ss, 1.6 ps at ff) read every step within 0.07 ps of a 1 ps run
 STEP_SHARE = 1 / 9
 LARGEST_STEP = 3e-12
 # the table feeds a model, which needs delays to a few tenths of a ps more than it needs the CPU
@@ -690,14 +690,18 @@ def _cubic_crossing(t, v, index, level):
 
 def measure(corner, folder, codes, name, edges_per_code=SWEEP_EDGES, timing=None, store=None, max_step=None):
     """Delays of every code of sequence(codes) as {code: {"rise": s, "fall": s}}, in the runs that
-    split() gives, each at the half period that its own codes need. store, when given, is called with
-    the results after each run."""
+    split() gives. store, when given, is called with the results after each run."""
     order = sequence(codes)
     if timing is None:
         timing = measure_timing(corner, folder, f"{name}_timing", max_step)
+
+    # every run toggles at the half period of the whole order, as one long run would, because a code's
+    # delay moves with the period
+    half = half_time(plan(order, edges_per_code)[0], timing)
+
     result = {}
     for part, piece in enumerate(split(order, edges_per_code)):
-        result.update(run_codes(corner, folder, piece, timing, f"{name}_{part}", edges_per_code, max_step))
+        result.update(run_codes(corner, folder, piece, timing, f"{name}_{part}", edges_per_code, max_step, half))
         if store is not None:
             store(result)
     return result
