@@ -649,3 +649,19 @@ def test_code_table_measures_up_to_two_segments_past_the_lock_on_both_edges(monk
     assert table["table_fall"][1023] == near(fall[1023] - fall[0])
     assert table["measured"][96] == rise[96] and table["measured_fall"][96] == fall[96]
     assert set(table["measured"]) == set(table["measured_fall"]) == set(line_sweep.sequence(asked))
+
+
+def test_every_run_toggles_at_the_half_period_of_the_whole_order(monkeypatch, tmp_path):
+    timing = made_timing(mix=80 * PS)
+    halves = []
+
+    def run_codes(corner, folder, order, timing, name, edges_per_code, max_step, half):
+        halves.append(half)
+        return {code: {"rise": 1e-10, "fall": 1e-10} for code in order}
+
+    monkeypatch.setattr(line_sweep, "run_codes", run_codes)
+    codes = list(range(0, 1024, 32)) + list(range(96, 128))
+    line_sweep.measure({"vdd": 0.7}, tmp_path, codes, "sweep", timing=timing)
+    order = line_sweep.sequence(codes)
+    assert len(halves) > 1
+    assert set(halves) == {line_sweep.half_time(line_sweep.plan(order, 3)[0], timing)}
