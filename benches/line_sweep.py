@@ -341,10 +341,10 @@ def quiet_polarity(stage):
     return "fall" if stage % 2 == 0 else "rise"
 
 
-def plan(order, edges_per_code):
+def plan(order, edges_per_code, warmup=WARMUP_EDGES):
     """The code held at each input edge, and the edges that are measured.
 
-    The first code is also held for the warm-up edges after power-up. Each code then holds for
+    The first code is also held for `warmup` edges after power-up. Each code then holds for
     `edges_per_code` edges, of which all but the first are measured. A code that the run leaves for a
     new segment holds one edge more where needed, so that the turn moves after an edge of
     quiet_polarity().
@@ -352,7 +352,7 @@ def plan(order, edges_per_code):
     if edges_per_code < 2:
         raise ValueError("a code needs at least two edges, because the first one is not measured")
     order = [_check_code(code) for code in order]
-    held = [order[0]] * WARMUP_EDGES
+    held = [order[0]] * warmup
     measured = []
     for index, code in enumerate(order):
         if index and code >> 5 != held[-1] >> 5 and polarity(len(held) - 1) != quiet_polarity(held[-1] >> 5):
@@ -560,31 +560,49 @@ def change_probes(changes):
     return sorted(probes)
 
 
+def ripple_edges(first, last, timing, half):
+    """Input edges that come too early after power-up on a line of stages 0 to `last` at code `first`.
+
+    From power-up the return chains settle from the far end of the line, one return stage at a time,
+    and a chain that is still settling holds its turning stage shut. An edge is left out while its
+    output would fall less than SETTLED after the ripple has crossed the interpolator.
+    """
+    figures = timing.figures.values()
+    back = max(figure[f"return_{chain}"] for figure in figures for chain in CHAINS)
+    ripple = SUPPLY_RAMP + (last + 1) * back + max(figure["mix"] for figure in figures)
+    edges = 0
+    while input_time(edges, half, timing) + timing.early(polarity(edges), first) - SETTLED < ripple:
+        edges += 1
+    return edges
+
+
 def run_codes(corner, folder, order, timing, name, edges_per_code=SWEEP_EDGES, max_step=None, half=None,
               full_line=False):
     """{code: {"rise": s, "fall": s}} for the measured edges of every code of `order`, which must
     already be a valid sequence. The line is cut after the stages that `order` can reach unless
     full_line is set. half, when given, must be at least what the run needs."""
     vdd = corner["vdd"]
-    held, measured = plan(order, edges_per_code)
+    last_kept = STAGES - 1 if full_line else last_stage(order)
+    held, _ = plan(order, edges_per_code)
     need = half_time(held, timing)
     if half is None:
         half = need
     elif half < need - 1e-15:
         raise ValueError(f"a half period of {half * 1e12:.0f} ps is shorter than the {need * 1e12:.0f} ps "
                          f"that the run needs")
+    skip = ripple_edges(order[0], last_kept, timing, half)
+    held, measured = plan(order, edges_per_code, WARMUP_EDGES + skip)
     changes = schedule(held, timing, half)
     probes = change_probes(changes)
     last = len(held) - 1
     tstop = input_time(last, half, timing) + timing.out(polarity(last), held[last]) + 100e-12
     text = deck(corner, held, changes, half, tstop, probes, "sweep.txt",
                 f"delay_core at {len(order)} codes from {order[0]} to {order[-1]}", max_step)
-    core = short_core(STAGES - 1 if full_line else last_stage(order))
-    path = _run(name, text, folder, core, max(10, len(held) // 5))
+    path = _run(name, text, folder, short_core(last_kept), max(10, len(held) // 5))
     data = waveform.read_wrdata(path / "sweep.txt")
     crossings = _crossings(data, probes, vdd)
     check_changes(crossings, held, changes, timing, half)
-    delays = delays_from_crossings(data["time"], data["v(in)"], data["v(out)"], vdd, held, timing)
+    delays = delays_from_crossings(data["time"], data["v(in)"], data["v(out)"], vdd, held, timing, skip)
     result = {}
     for edge, code in measured:
         result.setdefault(code, {})[polarity(edge)] = delays[edge]
@@ -616,25 +634,25 @@ def check_changes(crossings, held, changes, timing, half):
                     f"the edges at {node} ({len(passed)} edge(s) before it, {len(inside)} inside)")
 
 
-def delays_from_crossings(t, v_in, v_out, vdd, held, timing):
-    """Delay of every input edge of a run, in the order of `held`.
+def delays_from_crossings(t, v_in, v_out, vdd, held, timing, skip=0):
+    """Delay of every input edge of a run from edge `skip` on, in the order of `held` (None before it).
 
-    The line settles from power-up in a ripple that runs ahead of the first edge, so output crossings
-    earlier than SETTLED before the first edge is due are left out. After that the n-th output crossing
-    belongs to the n-th input crossing. Each pair must have one direction and a delay within TOLERANCE
-    of the expected one, so that a lost or extra edge fails the run.
+    The line settles from power-up in a ripple, so output crossings earlier than SETTLED before the
+    output of edge `skip` is due are left out. After that the n-th output crossing belongs to the n-th
+    input crossing from edge `skip`. Each pair must have one direction and a delay within TOLERANCE of
+    the expected one, so that a lost or extra edge fails the run.
     """
     inputs = _directed(t, v_in, vdd)
     if len(inputs) < len(held):
         raise spicerun.SimulationError(f"{len(inputs)} input edges for {len(held)}")
-    start = inputs[0][0] + timing.out("rise", held[0]) - SETTLED
+    start = inputs[skip][0] + timing.out(polarity(skip), held[skip]) - SETTLED
     outputs = [crossing for crossing in _directed(t, v_out, vdd) if crossing[0] > start]
-    if len(outputs) < len(held):
-        raise spicerun.SimulationError(f"{len(outputs)} output edges for {len(held)} input edges")
-    delays = []
-    for edge, code in enumerate(held):
+    if len(outputs) < len(held) - skip:
+        raise spicerun.SimulationError(f"{len(outputs)} output edges for {len(held) - skip} input edges")
+    delays = [None] * skip
+    for edge, code in enumerate(held[skip:], start=skip):
         direction = polarity(edge)
-        (entered, direction_in), (left, direction_out) = inputs[edge], outputs[edge]
+        (entered, direction_in), (left, direction_out) = inputs[edge], outputs[edge - skip]
         if direction_in != direction or direction_out != direction:
             raise spicerun.SimulationError(f"edge {edge} at code {code} is not a {direction} at both ends")
         delay = left - entered

@@ -665,3 +665,30 @@ def test_every_run_toggles_at_the_half_period_of_the_whole_order(monkeypatch, tm
     order = line_sweep.sequence(codes)
     assert len(halves) > 1
     assert set(halves) == {line_sweep.half_time(line_sweep.plan(order, 3)[0], timing)}
+
+
+def test_edges_during_the_power_up_ripple_of_a_long_line_are_left_out():
+    timing = made_timing()
+    assert line_sweep.ripple_edges(0, 2, timing, line_sweep.HALF) == 0
+    assert line_sweep.ripple_edges(576, 32, timing, line_sweep.HALF) == 0
+    skip = line_sweep.ripple_edges(0, 32, timing, line_sweep.HALF)
+    ripple = line_sweep.SUPPLY_RAMP + 33 * 10 * PS + 32 * PS
+    assert line_sweep.input_time(skip, line_sweep.HALF, timing) + timing.early("rise", 0) - line_sweep.SETTLED \
+        >= ripple > line_sweep.input_time(skip - 1, line_sweep.HALF, timing) + timing.early("fall", 0) \
+        - line_sweep.SETTLED
+
+
+def test_delays_pair_edges_from_the_first_one_after_the_ripple():
+    timing = made_timing()
+    held = [160] * 4 + [199] * 2
+    t, v_in, _, vdd = fake_run(held, timing)
+    # the first two edges are lost in the ripple, which toggles the output once, up and down
+    outs = [line_sweep.input_time(edge, line_sweep.HALF, timing) + timing.out(line_sweep.polarity(edge), code)
+            for edge, code in enumerate(held)][2:]
+    pulse = outs[0] - line_sweep.SETTLED - 40 * PS
+    v_out = square(t, [pulse, pulse + 20 * PS] + outs, vdd)
+    with pytest.raises(spicerun.SimulationError):
+        line_sweep.delays_from_crossings(t, v_in, v_out, vdd, held, timing)
+    delays = line_sweep.delays_from_crossings(t, v_in, v_out, vdd, held, timing, skip=2)
+    assert delays[:2] == [None, None]
+    assert delays[5] == pytest.approx(timing.out("fall", 199), abs=0.05 * PS)
