@@ -48,7 +48,10 @@ xmix reta0 retb0 fsel_q f0_q f1_q f2_q f3_q f4_q f5_q f6_q f7_q f8_q f9_q f10_q 
 * the latches are open while out is high and load was high at the last low phase of out, so the
 * controls change just after a rising output edge. rstb low closes them and clears them to code 0,
 * which turns chain A at stage 0 and chain B at stage 1 with every leg on chain A.
-xgate out load rstb open openb vdd vss dl_load_gate
+* the load gate is clocked from a buffer of out, because its own devices switch only on the edges
+* that open and close the register and would move exactly those output edges.
+xtap out out_tap vdd vss ck_buf
+xgate out_tap load rstb open openb vdd vss dl_load_gate
 xturn0 turn0 open openb rstb turn0_q vdd vss dl_latch_set
 xturn1 turn1 open openb rstb turn1_q vdd vss dl_latch_set
 xturn2 turn2 open openb rstb turn2_q vdd vss dl_latch
