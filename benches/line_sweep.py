@@ -407,14 +407,21 @@ def _window(kind, stage, old, new, before, after, timing):
 
 def half_time(held, timing):
     """Half period of the input that lets every control change settle between the last edge of one code
-    and the first edge of the next, rounded up to 5 ps and never under HALF."""
+    and the first edge of the next, rounded up to 5 ps and never under HALF.
+
+    A weight change is taken after an edge of either polarity, so that the half period does not hang on
+    how many edges a run spends on its warm-up.
+    """
     need = HALF
     for edge in range(1, len(held)):
-        before, after = polarity(edge - 1), polarity(edge)
-        offset = timing.source_to_input(before) - timing.source_to_input(after)
         for kind, stage in changes_between(held[edge - 1], held[edge]):
-            last, next_edge, settle = _window(kind, stage, held[edge - 1], held[edge], before, after, timing)
-            need = max(need, last + GUARD + settle + MARGIN - next_edge + offset)
+            edges = [("rise", "fall"), ("fall", "rise")]
+            if kind == "turn":
+                edges = [pair for pair in edges if pair[0] == quiet_polarity(stage)]
+            for before, after in edges:
+                offset = timing.source_to_input(before) - timing.source_to_input(after)
+                last, next_edge, settle = _window(kind, stage, held[edge - 1], held[edge], before, after, timing)
+                need = max(need, last + GUARD + settle + MARGIN - next_edge + offset)
     return float(np.ceil(need / 5e-12 - 1e-9) * 5e-12)
 
 
@@ -476,9 +483,9 @@ def _ports(netlist, cell):
 
 
 def load_gate(netlist):
-    """The register's clock gate on the output, with load low and any reset released."""
-    connections = {"ck": "out", "load": "load", "g": "open", "gb": "openb", "vdd": "vdd", "vss": "0",
-                   "rstb": "vdd", "resetb": "vdd"}
+    """The register's clock gate on the output's tap buffer, with load low and reset released."""
+    connections = {"ck": "out_tap", "load": "load", "g": "open", "gb": "openb", "vdd": "vdd", "vss": "0",
+                   "rstb": "vdd"}
     ports = _ports(netlist, "dl_load_gate")
     unknown = [port for port in ports if port not in connections]
     if unknown:
@@ -502,8 +509,9 @@ def deck(corner, held, changes, half, tstop, probes, output, title, max_step=Non
     lines += control_sources(held, changes, vdd)
     lines += ["xcore in out " + " ".join(f"c_{port}" for port in core_ports()) + " vdd 0 delay_core"]
 
-    # register clock gate and the clock splitter of rx_bit on the output
+    # register tap and clock gate, and the clock splitter of rx_bit on the output
     lines += [
+        "xtap out out_tap vdd 0 ck_buf",
         "vload load_src 0 0",
         f"rload load_src load {CONTROL_OHMS}",
         load_gate(corner["netlist"]),

@@ -338,6 +338,13 @@ def test_half_period_grows_with_the_interpolator_delay():
         line_sweep.schedule(held, slow, line_sweep.HALF)
 
 
+def test_half_period_does_not_hang_on_the_warm_up():
+    timing = made_timing(mix=80 * PS)
+    order = line_sweep.sequence(list(range(0, 1024, 32)) + list(range(96, 128)) + [1023])
+    halves = {line_sweep.half_time(line_sweep.plan(order, 3, warmup)[0], timing) for warmup in (2, 3, 4, 7)}
+    assert len(halves) == 1
+
+
 def test_half_period_covers_the_return_past_a_moving_turn():
     timing = line_sweep.Timing({edge: dict(figure, return_b=3 * figure["return_b"], turn_b=3 * figure["turn_b"])
                                 for edge, figure in made_timing().figures.items()})
