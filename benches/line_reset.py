@@ -28,11 +28,11 @@ JUDGED_PERIODS = 1
 STOP = RELEASE + (LIMIT_PERIODS + JUDGED_PERIODS) * PERIOD
 MAX_STEP = 3e-12
 FULL_SWING = 0.9
-# code 1 lies at least 0.35 ps from code 0 at every corner, so a smaller offset is code 0
-TOLERANCE = 0.2e-12
+# code 1 lies 0.16 ps from code 0 at ff on the falling edge, so an offset of half that or less is code 0
+TOLERANCE = 0.08e-12
 
-# register state at power-up: chain A turning at stage 0, chain B at stage 7 and half the legs on the
-# middle phase, so that both chains carry weight while they are far apart
+# register state at power-up: chain A turning at stage 0, chain B at stage 7 and every leg on the middle
+# phase, so that both chains carry weight while they are far apart
 START_TURNS = (0, 7)
 START_LEGS = 16
 # the line under test keeps the stages that the start state reaches, the reference only those of code 0
@@ -88,13 +88,18 @@ def line_text(text):
 
 
 def register_state(instance, stages, turns, legs, vdd):
-    """.ic of the latches of one line's register: chains turning at the stages `turns`, `legs` legs on the
-    middle phase and fsel low. q is the net of the line, qb the latch's own node."""
+    """.ic of one line's register: chains turning at the stages `turns`, `legs` legs on the middle phase and
+    fsel low, with the latches closed. q is the net of the line, qb the latch's own node."""
     levels = {(f"xturn{stage}", f"turn{stage}_q"): int(stage in turns) for stage in range(stages)}
     levels[("xfsel", "fsel_q")] = 0
     levels.update({(f"xfine{leg}", f"f{leg}_q"): int(leg < legs) for leg in range(line_code.LEGS)})
-    return ".ic " + " ".join(f"v({instance}.{net})={level * vdd:g} v({instance}.{latch}.qb)={(1 - level) * vdd:g}"
-                             for (latch, net), level in levels.items())
+    nodes = [f"v({instance}.{net})={level * vdd:g} v({instance}.{latch}.qb)={(1 - level) * vdd:g}"
+             for (latch, net), level in levels.items()]
+    # every other node starts at 0 V, which would open the pmos of every pass gate through gb until the
+    # load gate settles and write the inputs' code 0 into the register without the reset
+    closed = {"open": 0, "openb": 1, "xgate.gate_n": 1, "xgate.gate_p": 0, "xgate.held": 0, "xgate.heldb": 1}
+    nodes += [f"v({instance}.{node})={level * vdd:g}" for node, level in closed.items()]
+    return ".ic " + " ".join(nodes)
 
 
 def deck(header, netlist, line, vdd):
@@ -132,7 +137,8 @@ def deck(header, netlist, line, vdd):
 
         register_state("xline", LINE_STAGES, START_TURNS, START_LEGS, vdd),
         register_state("xreference", REFERENCE_STAGES, (0, 1), 0, vdd),
-        ".options method=trap",
+        # gear, because the trapezoidal rule stops at ff on a time step too small at the strobe node
+        ".options method=gear",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

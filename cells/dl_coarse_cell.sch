@@ -13,30 +13,30 @@ C {opin.sym} -300 200 0 0 {name=p6 lab=retb_out}
 C {ipin.sym} -300 240 0 0 {name=p7 lab=enter}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=vss}
-C {pfet.sym} 200 200 0 0 {name=N1a model=pmos_rvt nfin=1}
+C {pfet.sym} 200 200 0 0 {name=N1a model=pmos_rvt nfin=2}
 C {lab_pin.sym} 220 170 0 0 {name=l1 lab=fwd_out}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=fwd_in}
 C {lab_pin.sym} 220 230 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 200 0 0 {name=l4 lab=vdd}
-T {1 fin, rises as fast as the 2-fin stack falls} 160 245 0 0 0.2 0.2 {}
-C {pfet.sym} 620 200 0 0 {name=N1b model=pmos_rvt nfin=1}
+T {2 fins, twice a return gate for the next forward and turn gates} 160 245 0 0 0.2 0.2 {}
+C {pfet.sym} 620 200 0 0 {name=N1b model=pmos_rvt nfin=2}
 C {lab_pin.sym} 640 170 0 0 {name=l5 lab=fwd_out}
 C {lab_pin.sym} 600 200 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 640 230 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 640 200 0 0 {name=l8 lab=vdd}
-T {1 fin, tied off, output load of a return gate} 580 245 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 200 0 0 {name=N1c model=nmos_rvt nfin=2}
+T {2 fins, tied off, output load of the gate on} 580 245 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 200 0 0 {name=N1c model=nmos_rvt nfin=4}
 C {lab_pin.sym} 1060 170 0 0 {name=l9 lab=fwd_out}
 C {lab_pin.sym} 1020 200 0 0 {name=l10 lab=fwd_in}
 C {lab_pin.sym} 1060 230 0 0 {name=l11 lab=fm}
 C {lab_pin.sym} 1060 200 0 0 {name=l12 lab=vss}
-T {2 fins, input at the output, fast fall as in a passing return gate} 1000 245 0 0 0.2 0.2 {}
-C {nfet.sym} 1460 200 0 0 {name=N1d model=nmos_rvt nfin=2}
+T {4 fins, input at the output, fast fall as in a passing return gate} 1000 245 0 0 0.2 0.2 {}
+C {nfet.sym} 1460 200 0 0 {name=N1d model=nmos_rvt nfin=4}
 C {lab_pin.sym} 1480 170 0 0 {name=l13 lab=fm}
 C {lab_pin.sym} 1440 200 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 1480 230 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1480 200 0 0 {name=l16 lab=vss}
-T {2 fins, tied on, stack of a return gate} 1420 245 0 0 0.2 0.2 {}
+T {4 fins, tied on, stack of a return gate} 1420 245 0 0 0.2 0.2 {}
 C {pfet.sym} 1880 200 0 0 {name=N2a model=pmos_rvt nfin=1}
 C {lab_pin.sym} 1900 170 0 0 {name=l17 lab=turn}
 C {lab_pin.sym} 1860 200 0 0 {name=l18 lab=enter}

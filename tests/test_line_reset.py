@@ -158,7 +158,8 @@ def test_register_state_sets_every_latch_of_the_start():
     assert "v(xline.turn1_q)=0 v(xline.xturn1.qb)=0.7" in text
     assert "v(xline.fsel_q)=0 " in text
     assert all(f"v(xline.f{leg}_q)=0.7" in text for leg in range(line_code.LEGS))
-    assert text.count("v(") == 2 * (9 + 1 + line_code.LEGS)
+    assert text.count("v(") == 2 * (9 + 1 + line_code.LEGS) + 6
+    assert "v(xline.openb)=0.7" in text and "v(xline.open)=0 " in text
 
 
 def test_bench_fails_without_its_environment(monkeypatch):
