@@ -216,6 +216,12 @@ On the full line at ff (codes 0, 991 to 993, 1022 and 1023, 1 ps step) code 0 re
 there were 0.18 to 0.42 ps. Code 0 read 0.26 ps longer on the full line than on the line cut after
 stage 2, a difference whose cause was not isolated.
 
+At ss, codes 94 to 129 read steps of 0.35 to 1.27 ps (code 112, falling) with no reversal. At ff, codes
+159 to 164 held with a half period of 250 ps read steps of 0.19 to 0.33 ps. The same ff codes held with
+a half period of 150 ps, so that a fine change came 14 ps after an output edge, read falling steps that
+alternate between +0.9 and -0.3 ps (delay_line: a fine change just after an output edge moves the falling
+delay).
+
 The codes above hold every kind of step of the line: the first leg of a half (codes 1, 17, 33), the half
 boundary (16, 48) and the coarse boundary (32, 64, 96), on both chains and on stage 0, whose forward and
 turn gates take their edge from the driver rather than from a ladder stage. Near 62.5 ps above code 0
