@@ -15,5 +15,6 @@ A leg that is moved while mix and the leg nodes are still settling from an edge 
 shifts the falling delay by up to about 0.5 ps at ff. The node that holds it was not found. In the
 slice the register changes the controls shortly after a rising output edge, always in the same phase,
 so the shift is the same at every change, but a code table measured with changes in another phase can
-differ from the line in use by that much. Not fixed. The static figures in the delay line reference
-were taken with changes at least 40 ps after an output edge, except where stated.
+differ from the line in use by that much. Not fixed. The other static figures in the delay line
+reference were taken with each change 23 ps or more after an output edge (23 ps at ss at code 129, 30 ps
+at tt at code 97, more elsewhere).
