@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Self-checking bench of the logic: slice_top in Icarus, closed around the line and detector model."""
 
+import argparse
 import json
 import os
 import random
@@ -87,6 +88,15 @@ def lock_misses(model, result, hold=True):
     return misses
 
 
+def edge_errors(entry):
+    """A pin's centre error on each strobe edge. The falling edge is left out where it equals the rising
+    one, as on a table without falling-edge delays."""
+    errors = {"rising": entry["centre_error_ps"]}
+    if entry.get("fall_error_ps", entry["centre_error_ps"]) != entry["centre_error_ps"]:
+        errors["falling"] = entry["fall_error_ps"]
+    return errors
+
+
 def training_misses(model, result, stage="train", centre_limit=CENTRE_LIMIT):
     misses = []
     if not result["train_done"]:
@@ -100,8 +110,10 @@ def training_misses(model, result, stage="train", centre_limit=CENTRE_LIMIT):
     for pin, entry in enumerate(entries):
         if entry["failed"]:
             misses.append(f"pin {pin} failed")
-        elif abs(entry["centre_error_ps"]) > centre_limit:
-            misses.append(f"pin {pin} {entry['centre_error_ps']} ps from its centre")
+        else:
+            for edge, error in edge_errors(entry).items():
+                if abs(error) > centre_limit:
+                    misses.append(f"pin {pin} {error} ps from its centre on the {edge} edge")
         if stage == "train" and not low <= entry["code"] <= high:
             misses.append(f"pin {pin} code {entry['code']} outside {low}..{high}")
     if not result["stages"][stage]["aligned"]:
@@ -116,6 +128,40 @@ def step_misses(result):
               for pin, entry in enumerate(result.get("pins", [])) if entry["largest_step"] > 1]
     if result.get("master_max_step_after_lock", 0) > 1:
         misses.append(f"master moved {result['master_max_step_after_lock']} codes in one update after lock")
+    return misses + order_misses(result, crossings=0)
+
+
+# boundary steps that each slave must take each way, coarse and half, for the load order to count as tried
+CROSSINGS = 3
+
+
+def order_misses(result, crossings=CROSSINGS):
+    """Loads of the slave lines out of the order that zero-weight switching needs."""
+    misses = []
+    for pin, entry in enumerate(result.get("pins", [])):
+        loads = entry.get("loads")
+        if loads is None:
+            if crossings:
+                misses.append(f"pin {pin} has no load counts")
+            continue
+        for name, text in (("mixed_loads", "loads changed a weight wire with a turn or fsel"),
+                           ("early_weight_loads", "weight-wire loads came within two updates of their input's turn"),
+                           ("invalid_states", "loads set controls of no code")):
+            if loads[name]:
+                misses.append(f"pin {pin}: {loads[name]} {text}")
+        short = [name for name in ("coarse_up", "coarse_down", "half_up", "half_down") if loads[name] < crossings]
+        if short:
+            misses.append(f"pin {pin} crossed too few boundaries ({', '.join(f'{name} {loads[name]}' for name in short)})")
+    return misses
+
+
+def master_misses(model, result):
+    """Lock, with the master line holding the controller's code of the cycle before at every cycle."""
+    misses = lock_misses(model, result)
+    if result.get("master_off_code") is None:
+        misses.append("no count of master cycles off the controller's code")
+    elif result["master_off_code"]:
+        misses.append(f"master line off the controller's code in {result['master_off_code']} cycles")
     return misses
 
 
@@ -184,9 +230,10 @@ def drift_misses(model, result):
     before = result["stages"]["train"]["pins"]
     after = result["stages"]["drift_0"]["pins"]
     for pin, (old, new) in enumerate(zip(before, after)):
-        move = new["centre_error_ps"] - old["centre_error_ps"]
-        if abs(move) > DRIFT_LIMIT:
-            misses.append(f"pin {pin} centre moved {move:.2f} ps")
+        for edge, error in edge_errors(new).items():
+            move = error - edge_errors(old).get(edge, old["centre_error_ps"])
+            if abs(move) > DRIFT_LIMIT:
+                misses.append(f"pin {pin} centre moved {move:.2f} ps on the {edge} edge")
     if result["stages"]["drift_0"]["master_code"] >= result["master_code"]:
         misses.append("master did not follow the drift")
     if not all(result.get("aligned_during_drift", [False])):
@@ -195,8 +242,13 @@ def drift_misses(model, result):
 
 
 def measured_table():
+    """Scenario fields of the line swept on transistors: its rising table for the master and the slaves,
+    and the slaves' falling table where the sweep holds one."""
     record = json.loads(MEASURED_TABLE.read_text())
-    return record["table_ps"]
+    fields = {"lines": record["table_ps"]}
+    if "fall_table_ps" in record:
+        fields["fall_table_ps"] = record["fall_table_ps"]
+    return fields
 
 
 def case_drift():
@@ -207,9 +259,9 @@ def case_drift():
     measured = measured_table()
     return [(scenario("ss", seed=21, events=events(1.045)), drift_misses),
             (scenario("ss", seed=21, lines=table("ss", bow=0.02), events=events(1.045)), drift_misses),
-            (scenario("ss", seed=21, lines=measured, events=events(1.045)), drift_misses),
-            (scenario("ss", seed=21, lines=measured, events=events(1.02)), drift_misses),
-            (scenario("ss", seed=21, lines=measured, events=events(1.034)), drift_misses)]
+            (scenario("ss", seed=21, events=events(1.045), **measured), drift_misses),
+            (scenario("ss", seed=21, events=events(1.02), **measured), drift_misses),
+            (scenario("ss", seed=21, events=events(1.034), **measured), drift_misses)]
 
 
 def case_word_alignment():
@@ -258,7 +310,7 @@ def case_retrain_failure():
                     misses.append(f"pin {pin} did not get its old k and offset back")
                 if abs(entry["code"] - drifted_pins[pin]["code"]) > 1:
                     misses.append(f"pin {pin} at code {entry['code']}, {drifted_pins[pin]['code']} before")
-            elif entry["failed"] or abs(entry["centre_error_ps"]) > CENTRE_LIMIT:
+            elif entry["failed"] or max(abs(error) for error in edge_errors(entry).values()) > CENTRE_LIMIT:
                 misses.append(f"pin {pin} failed or {entry['centre_error_ps']} ps off after retraining")
         if not stages["retrain_1"]["aligned"]:
             misses.append("words not aligned after the failed retraining")
@@ -306,6 +358,19 @@ def case_registers():
     return [(scenario("tt", seed=71, register_check=True), clean)]
 
 
+def case_master_load():
+    return [(scenario(corner, train=False, hold_ns=1000), master_misses) for corner in ("ss", "ff")]
+
+
+def case_load_order():
+    # training sweeps every line up from code 0 and walks it down to its centre; at ss, where the walk down
+    # is short, a second training started by train_start walks each line down to code 0 and sweeps it again
+    def ordered(model, result):
+        return training_misses(model, result) + step_misses(result) + order_misses(result)
+    return [(scenario("ss", seed=91, events=[{"type": "retrain", "start": True}]), ordered),
+            (scenario("ff", seed=92), ordered)]
+
+
 CASES = {
     "dll_dead_zone": case_dead_zone,
     "calibration_unreachable": case_unreachable,
@@ -318,20 +383,25 @@ CASES = {
     "bus_inversion": case_bus_inversion,
     "prbs_counter": case_prbs_counter,
     "registers": case_registers,
+    "master_load": case_master_load,
+    "slave_load_order": case_load_order,
 }
 
 # cases that judge dll_ctrl alone, whose own row stands while a training case fails
 DLL_CASES = ("dll_dead_zone", "calibration_unreachable", "opposite_edge")
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+def run_cases(folder, names=None, rtl=run_scenario.RTL):
+    """Run the named cases (every case by default) on the RTL in rtl. Returns {case: misses} and each
+    scenario's (case, misses)."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    started = time.time()
-    run_scenario.build(folder / "sim")
+    run_scenario.build(folder / "sim", rtl)
 
     jobs = []
     for case, make in CASES.items():
+        if names is not None and case not in names:
+            continue
         for index, (model, check) in enumerate(make()):
             name = f"{case}_{index}"
             path = folder / f"{name}.json"
@@ -346,13 +416,27 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         outcomes = list(pool.map(simulate, jobs))
 
-    verdicts, unreachable = {}, 0
+    verdicts, scenarios = {}, []
     for (case, name, _path, _model, _check), misses in zip(jobs, outcomes):
         verdicts.setdefault(case, []).extend(f"{name}: {miss}" for miss in misses)
-        if case == "calibration_unreachable" and not misses:
-            unreachable += 1
-    failures = sum(1 for misses in verdicts.values() if misses)
-    dll_failures = sum(1 for case in DLL_CASES if verdicts.get(case, ["case did not run"]))
+        scenarios.append((case, misses))
+    return verdicts, scenarios
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--case", action="append", choices=sorted(CASES),
+                        help="run this case only (may be repeated; every case by default)")
+    parser.add_argument("--rtl", type=Path, default=run_scenario.RTL, help="folder of the RTL (default rtl/)")
+    arguments = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    started = time.time()
+    verdicts, scenarios = run_cases(folder, arguments.case, arguments.rtl.resolve())
+
+    def failed(cases):
+        return sum(1 for case in cases if verdicts.get(case, ["case did not run"]))
+
+    unreachable = sum(1 for case, misses in scenarios if case == "calibration_unreachable" and not misses)
     for case, misses in verdicts.items():
         print(f"{case}: {'pass' if not misses else 'FAIL'}", file=sys.stderr)
         for miss in misses:
@@ -361,9 +445,11 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
-    figures = {"failures": failures, "dll_failures": dll_failures, "cases": len(verdicts),
-               "unreachable_reported": unreachable,
-               "scenarios": len(jobs), "cpu_s": usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime,
+    figures = {"failures": failed(verdicts), "dll_failures": failed(DLL_CASES),
+               "master_load_failures": failed(("master_load",)),
+               "load_order_failures": failed(("slave_load_order",)), "cases": len(verdicts),
+               "unreachable_reported": unreachable, "scenarios": len(scenarios),
+               "cpu_s": usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime,
                "wall_s": time.time() - started}
     # signoff prefixes each figure with the bench's name
     for name, value in figures.items():

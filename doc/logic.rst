@@ -32,10 +32,12 @@ domains.
      - master search and lock
    * - code_dec
      - ck_dll, ck
-     - master controls, tracked part of the slave codes, one pin's tracked goal a clock
+     - master controls in one load a code, tracked part of the slave codes, one pin's tracked goal a
+       clock
    * - slave_code
      - ck
-     - a slave's code walked one code an update towards its goal, and its controls
+     - a slave's code walked one code an update towards its goal, with two loads at each boundary, and
+       its controls
    * - train, train_pin
      - ck
      - the sweep and its sequence, and each pin's eye search, marker alignment, k and offset
@@ -88,16 +90,16 @@ wide port, and an 8-bit word at bits 8p to 8p+7. Pins 16 and 17 are the bus-inve
      - 1
      - ck_dll
      - detector: feedback early (raise the code) or late (lower it); neither or both is in-window
-   * - master_csel, master_fsel, master_f, master_load
+   * - master_turn, master_fsel, master_f, master_load
      - out
-     - 32, 1, 16, 1
+     - 33, 1, 16, 1
      - ck_dll
      - master line controls and load
-   * - slave_csel, slave_fsel, slave_f, slave_load
+   * - slave_turn, slave_fsel, slave_f, slave_load
      - out
-     - 576, 18, 288, 18
+     - 594, 18, 288, 18
      - ck
-     - slave line controls and loads, 32, 1 and 16 lines a pin
+     - slave line controls and loads, 33, 1 and 16 lines a pin
    * - tx_word
      - out
      - 144
@@ -129,10 +131,14 @@ wide port, and an 8-bit word at bits 8p to 8p+7. Pins 16 and 17 are the bus-inve
      - ck
      - status
 
-The line controls follow the code map of the delay line (scripts/line_code.py). Bits 9 to 5 of a code
-set that many csel lines from csel0 up, bit 4 is fsel, and bits 3 to 0 set that many f lines from f0
-up, so one code step moves one coarse boundary or one fine wire. csel31 is never set. Controls are
-registered, and load is high for the one clock in which they change.
+The line controls follow the code map of the delay line (scripts/line_code.py), which slice_pkg
+holds as turn_lines, fsel_line and weight_lines. Code c lies in segment s = c[9:5], which sets turn s
+and turn s + 1, so chain A turns at the even one of the two stages and chain B at the odd one. fsel
+puts the interpolator's outer input on chain B when c[5] XOR c[4] is 1, which is the early chain in the
+lower half of a segment and the late chain in the upper half. Wires f0 up to f(n - 1) put their legs on
+the middle phase, with n = c[3:0] in the lower half and 16 - c[3:0] in the upper half. Controls are
+registered, reset to code 0 (turn0, turn1, all other lines low), and load is high for the one clock in
+which they change.
 
 Registers
 ---------
@@ -231,6 +237,12 @@ arrives later is ignored. A stopped strobe stops ck_dll, so this time-out runs o
 The master code crosses to the core in Gray code through two flops, and the core takes it only while
 the synchronised lock flag is set, when it moves by at most one code a cycle.
 
+code_dec gives the master line each code of dll_ctrl in one load, on the ck_dll edge after the code
+changes, however far it moves. The master's edges reach only pd_window, and a decision that a load
+disturbs is dropped by the filter. A master walked one code a cycle would stand near code 120 when the
+search, rising by S_INIT a cycle, fails on range at cycle 127, short of the 180 degree point at every
+corner (about 140 codes at ss, 208 at tt and 310 at ff).
+
 .. list-table:: dll_ctrl and lock parameters
    :header-rows: 1
 
@@ -257,12 +269,47 @@ With k from 0 to 3 and a signed offset, the target code of a slave is
 This equals round(master/4) + k·round(master/2) up to rounding, which is done once here so that k adds
 no error of its own. code_dec computes this goal for one pin a clock, in turn, and slave_code keeps it,
 so a goal is at most 18 clocks old, against a master that moves one code in several microseconds.
-Before lock every slave holds its code. After it, each slave's code moves by one code a core clock
-towards its target, whatever the target does, so a change of master, a one-UI move, a new k and a
-restore are all walked. During training the target is set directly by train, and the goal follows it,
+Before lock every slave holds its code. After it, each slave's code moves by one code an update (a
+core clock) towards its target, whatever the target does, so a change of master, a one-UI move, a new
+k and a restore are all walked. During training the target is set directly by train, and the goal follows it,
 so that the goal is already right when training hands the code back to k and offset. A pin that fails
 keeps its old k and offset instead, so its goal is the code that training last set until its turn in
 the scan comes, at most 18 clocks later, and its line walks from there back to its old code.
+
+A step from code 16m + 15 to 16m + 16 crosses a half boundary (m even) or a coarse boundary (m odd)
+and takes two loads, so that no load changes a weight wire together with a turn or fsel. Between them
+the line holds the turns and fsel of the lower code with the weight wires of the upper one, which puts
+all the weight on the middle phase at a half boundary and on the late chain at a coarse one. The second
+load then moves only an input without weight. Going down, the same two loads come in reverse order.
+A load that moves a turn or fsel is followed by an update without a load, so a weight wire that gives
+weight to an input is loaded at least two updates after that input's turn or selection last changed.
+A boundary step therefore takes three updates, and slave_code keeps two flip-flops for it beside the
+code (between, set while the line holds the state between two codes, and settling, set for the update
+after a turn or fsel load).
+
+.. list-table:: Loads of a boundary step in segment s (update n is the first load)
+   :header-rows: 1
+
+   * - Step
+     - Update n
+     - Update n + 1
+     - Update n + 2
+   * - 32s + 15 to 32s + 16, half, up
+     - f15 set, every leg on the middle phase
+     - fsel inverted, onto the chain without weight
+     - no load
+   * - 32s + 31 to 32s + 32, coarse, up
+     - f0 cleared, every leg on the late chain
+     - turn s cleared and turn s + 2 set, moving the chain without weight two stages on
+     - no load
+   * - 32s + 16 to 32s + 15, half, down
+     - fsel inverted
+     - no load
+     - f15 cleared
+   * - 32s + 32 to 32s + 31, coarse, down
+     - turn s + 2 cleared and turn s set
+     - no load
+     - f0 set
 
 Training
 --------
@@ -273,8 +320,10 @@ with word_check, which needs no state of its own: every bit of a word must equal
 six and seven before it, counting back into the previous word, and an all-zero word fails.
 
 1. Every line walks to code 0.
-2. All lines sweep from code 0 to the master code M, one code a clock. The verdict on each word is
-   paired with the line code LAT clocks earlier. A pin's eye is a passing run after a failing word, at
+2. The sweep code rises from 0 to the master code M, one code a clock, and every line walks after it,
+   falling two updates further behind at each boundary. The sweep ends once every line has reached
+   M. The verdict on each word is paired with the line code LAT clocks earlier, so a code held for
+   more than one clock is judged once. A pin's eye is a passing run after a failing word, at
    least MIN_WIDTH + 1 codes long, and its centre is (left + right + 1) / 2.
 3. Each pin keeps the eye whose centre lies nearest round(M/2), the middle of the window from round(M/4)
    to round(M/4) + round(M/2). A sweep of one period holds two UIs, so the eye kept lies inside the
@@ -344,9 +393,41 @@ each scenario through cocotb in its own simulation, two at a time. slice_tb clos
 line model of tb/line_model.py. The master's detector reads the master controls a ck_dll cycle late and
 answers a cycle later. Each pin's received stream is its transmitted stream delayed by 16 bits plus its
 word slip, less the whole UIs by which the pin samples later than its own eye, and it carries random
-bit errors whenever its sampling time lies outside the eye. The sampling time of a pin is the pad strobe
-edge plus untracked_ps plus the slave table at the pin's code, which slice_tb decodes from the pin's
-control lines. Its eye centre at the pad is the strobe edge plus UI/2 plus skew_ps, modulo one UI.
+bit errors whenever either strobe edge samples outside the eye. The rising edge's sampling time is the
+pad strobe edge plus untracked_ps plus the slave table at the pin's code, and the falling edge's is the
+falling pad edge plus untracked_ps plus the falling table (fall_table_ps, the slave table unless the
+scenario gives one). The eye centre at the pad is the strobe edge plus UI/2 plus skew_ps, modulo one UI.
+
+slice_tb keeps its own copy of the code map, apart from slice_pkg, and decodes each line's controls
+into the code whose delay they give. The state between two codes weights only the chains of the code
+above, so it takes that code's delay. Controls that are neither a code nor such a state are counted as
+invalid. Two monitors judge the loads over the whole run.
+
+.. list-table:: Load monitors of slice_tb
+   :header-rows: 1
+
+   * - Count
+     - Counted when
+   * - master_off_code
+     - at a ck_dll edge after reset the master controls are not exactly the code map of the controller's
+       code at the edge before
+   * - mixed_loads
+     - a slave load changes a weight wire together with a turn or fsel
+   * - early_weight_loads
+     - a slave load sets a wire (weight to the middle phase) within two updates of a change of either
+       turn, or clears one (weight to the outer input) within two updates of a change of fsel or of the
+       turn of the chain that fsel selects
+   * - invalid_states
+     - a slave load sets controls that are neither a code nor the state between two codes
+   * - coarse_up, coarse_down, half_up, half_down
+     - a slave load moves a turn (coarse) or fsel alone (half) from the state between two codes to a
+       code (up) or from a code to that state (down)
+
+tests/test_tb_code_map.py checks slice_pkg against scripts/line_code.py bit for bit in Icarus, with
+tb/code_map_tb.sv. code_dec is given every controller code and its master controls must be that
+code's controls. A slave_code walks from code 0 to 1023 and back, and its loads must be exactly the
+states of line_code.walk in both directions, with every weight-wire load at least two updates after
+the last turn or fsel load.
 
 The bench builds its tables from the mean fine steps of the first lane (0.9, 0.6 and 0.4 ps a code
 for ss, tt and ff, lock points near codes 278, 420 and 620, untracked paths of 165, 116 and 84 ps).

@@ -36,10 +36,10 @@ foreach {from to} {ck_dll ck  ck ck_dll  wck ck1  ck1 wck  ck_dll ck1  ck1 ck_dl
 # master line controls and the detector's decisions. pd_window's output flip-flops change upw and dnw on
 # ck_dll's falling edge, so the controller has half a period less their clock-to-output delay and wire
 set_input_delay 100 -clock ck_dll -clock_fall [get_ports {upw dnw}]
-set_output_delay [expr 2000 * $io_share] -clock ck_dll [get_ports {master_csel* master_fsel master_f* master_load}]
+set_output_delay [expr 2000 * $io_share] -clock ck_dll [get_ports {master_turn* master_fsel master_f* master_load}]
 
 # slave line controls from the core; each line registers them on its own output
-set_output_delay [expr 2000 * $io_share] -clock ck [get_ports {slave_csel* slave_fsel* slave_f* slave_load*}]
+set_output_delay [expr 2000 * $io_share] -clock ck [get_ports {slave_turn* slave_fsel* slave_f* slave_load*}]
 
 # serialiser words on ck1, deserialiser words on wck
 set_output_delay [expr $ck1_period * $io_share] -clock ck1 [get_ports tx_word*]

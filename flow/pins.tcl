@@ -2,7 +2,7 @@
 # line controls and words leave the bottom edge inside its own eighteenth of the die's width
 
 set slices 18
-set slice_buses {slave_csel 32 slave_f 16 slave_fsel 1 slave_load 1 tx_word 8 rx_word 8}
+set slice_buses {slave_turn 33 slave_f 16 slave_fsel 1 slave_load 1 tx_word 8 rx_word 8}
 
 lassign [ord::get_die_area] die_left die_bottom die_right die_top
 set span [expr {($die_right - $die_left) / $slices}]

@@ -5,10 +5,10 @@ import sys
 from pathlib import Path
 
 SLICES = 18
-SLICE_BUSES = {"slave_csel": 32, "slave_f": 16, "slave_fsel": 1, "slave_load": 1, "tx_word": 8, "rx_word": 8}
+SLICE_BUSES = {"slave_turn": 33, "slave_f": 16, "slave_fsel": 1, "slave_load": 1, "tx_word": 8, "rx_word": 8}
 TOP = ("tx_data", "rx_data", "rx_valid", "reg_address", "reg_write_data", "reg_write", "reg_read_data",
        "locked", "lock_failed", "train_done", "retrain_request")
-LEFT = ("master_csel", "master_fsel", "master_f", "master_load", "upw", "dnw", "ck1", "ck", "ck_dll", "wck",
+LEFT = ("master_turn", "master_fsel", "master_f", "master_load", "upw", "dnw", "ck1", "ck", "ck_dll", "wck",
         "rst_n")
 
 

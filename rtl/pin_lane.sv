@@ -10,7 +10,7 @@ module pin_lane (
     // analog slice
     output logic [7:0]  tx_word,
     input  logic [7:0]  rx_word,
-    output logic [31:0] slave_csel,
+    output logic [32:0] slave_turn,
     output logic        slave_fsel,
     output logic [15:0] slave_f,
     output logic        slave_load,
@@ -93,7 +93,7 @@ module pin_lane (
 
     slave_code walker (
         .ck(ck), .rst_n(rst_core_n), .master_valid(master_valid), .direct(direct), .direct_code(direct_code),
-        .scan_hit(scan_hit), .scan_goal(scan_goal), .code(line_code), .at_target(at_target), .csel(slave_csel),
+        .scan_hit(scan_hit), .scan_goal(scan_goal), .code(line_code), .at_target(at_target), .turn(slave_turn),
         .fsel(slave_fsel), .f(slave_f), .load(slave_load));
 
     train_pin trainer (

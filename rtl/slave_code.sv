@@ -8,7 +8,7 @@ module slave_code (
     input  logic [9:0]  scan_goal,
     output logic [9:0]  code,
     output logic        at_target,
-    output logic [31:0] csel,
+    output logic [32:0] turn,
     output logic        fsel,
     output logic [15:0] f,
     output logic        load
@@ -18,36 +18,64 @@ module slave_code (
     // the goal follows that code, and training splits it into k and offset with the same sum, so the goal
     // is right when the line is handed back.
     logic [9:0] goal, target, next_code;
+    logic       between, next_between, settling, rising, half_top, half_bottom;
 
-    assign target    = direct ? direct_code : goal;
-    assign at_target = target == code;
+    assign target      = direct ? direct_code : goal;
+    assign at_target   = target == code && !between;
+    assign rising      = target > code;
+    assign half_top    = code[3:0] == 4'hf;
+    assign half_bottom = code[3:0] == 4'h0;
 
-    always_comb
-        if (!master_valid || at_target)
-            next_code = code;
-        else if (target > code)
-            next_code = code + 10'd1;
-        else
-            next_code = code - 10'd1;
+    // one code an update. A step across a half or coarse boundary (code % 16 = 15 and the code above)
+    // passes through the state between the two codes: the turns and fsel of the lower code with the
+    // weight wires of the upper one. Going up the weight wire loads first and the turn or fsel second,
+    // going down the reverse.
+    always_comb begin
+        next_code    = code;
+        next_between = between;
+        if (master_valid && !at_target && !settling) begin
+            if (between) begin
+                next_between = 1'b0;
+                if (rising)
+                    next_code = code + 10'd1;
+            end else if (rising) begin
+                if (half_top)
+                    next_between = 1'b1;
+                else
+                    next_code = code + 10'd1;
+            end else begin
+                next_code    = code - 10'd1;
+                next_between = half_bottom;
+            end
+        end
+    end
 
+    // a load that moves a turn or fsel is followed by an update without a load, so that a weight wire
+    // never gives weight to an input within two updates of that input's turn or selection changing
     always_ff @(posedge ck or negedge rst_n)
         if (!rst_n) begin
-            goal <= '0;
-            code <= '0;
-            csel <= '0;
-            fsel <= 1'b0;
-            f    <= '0;
-            load <= 1'b0;
+            goal     <= '0;
+            code     <= '0;
+            between  <= 1'b0;
+            settling <= 1'b0;
+            turn     <= slice_pkg::turn_lines('0);
+            fsel     <= slice_pkg::fsel_line(1'b0, 1'b0);
+            f        <= slice_pkg::weight_lines(1'b0, '0);
+            load     <= 1'b0;
         end else begin
             if (direct)
                 goal <= direct_code;
             else if (scan_hit)
                 goal <= scan_goal;
-            code <= next_code;
-            csel <= slice_pkg::coarse_lines(next_code[9:5]);
-            fsel <= next_code[4];
-            f    <= slice_pkg::fine_lines(next_code[3:0]);
-            load <= next_code != code;
+            code     <= next_code;
+            between  <= next_between;
+            settling <= next_code != code && (between || next_between);
+            turn     <= slice_pkg::turn_lines(next_code[9:5]);
+            fsel     <= slice_pkg::fsel_line(next_code[5], next_code[4]);
+            // between two codes the weights are those of the code above: every leg on the middle phase
+            // at a half boundary, none at a coarse one
+            f        <= next_between ? {16{!next_code[4]}} : slice_pkg::weight_lines(next_code[4], next_code[3:0]);
+            load     <= next_code != code || next_between != between;
         end
 
 endmodule

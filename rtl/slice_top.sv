@@ -12,13 +12,13 @@ module slice_top #(
     // master DLL
     input  logic               upw,
     input  logic               dnw,
-    output logic [31:0]        master_csel,
+    output logic [32:0]        master_turn,
     output logic               master_fsel,
     output logic [15:0]        master_f,
     output logic               master_load,
 
     // slave lines
-    output logic [32*PINS-1:0] slave_csel,
+    output logic [33*PINS-1:0] slave_turn,
     output logic [PINS-1:0]    slave_fsel,
     output logic [16*PINS-1:0] slave_f,
     output logic [PINS-1:0]    slave_load,
@@ -161,7 +161,7 @@ module slice_top #(
     logic [9:0]      scan_goal;
 
     code_dec #(.PINS(PINS)) decoder (
-        .ck_dll(ck_dll), .dll_rst_n(rst_dll_n), .dll_code(dll_code), .master_csel(master_csel),
+        .ck_dll(ck_dll), .dll_rst_n(rst_dll_n), .dll_code(dll_code), .master_turn(master_turn),
         .master_fsel(master_fsel), .master_f(master_f), .master_load(master_load), .ck(ck), .rst_n(rst_core_n),
         .master(master), .k(k), .offset(offset), .tracked(tracked), .scan_hit(scan_hit), .scan_goal(scan_goal));
 
@@ -260,7 +260,7 @@ module slice_top #(
         pin_lane slice (
             .ck1(ck1), .ck(ck), .wck(wck), .rst_ck1_n(rst_ck1_n), .rst_core_n(rst_core_n), .rst_wck_n(rst_wck_n),
             .gear_load(gear_load), .tx_word(tx_word[8 * pin +: 8]), .rx_word(rx_word[8 * pin +: 8]),
-            .slave_csel(slave_csel[32 * pin +: 32]), .slave_fsel(slave_fsel[pin]), .slave_f(slave_f[16 * pin +: 16]),
+            .slave_turn(slave_turn[33 * pin +: 33]), .slave_fsel(slave_fsel[pin]), .slave_f(slave_f[16 * pin +: 16]),
             .slave_load(slave_load[pin]), .use_pattern(use_pattern), .send_marker(send_marker),
             .pattern(pattern),
             .data(encoded[16 * pin +: 16]), .word(rx_core[pin]), .aligned_word(aligned_flat[16 * pin +: 16]),

@@ -175,14 +175,18 @@ module train #(
                             wait_count <= wait_count + 5'd1;
                         end
                     end
+                // the lines fall behind the sweep code by the extra updates of each boundary step, so
+                // the sweep ends once they have reached the master code
                 SWEEP:
                     if (sweep_code != period_code) begin
                         sweep_code <= sweep_code + 10'd1;
-                    end else if (wait_count == 5'(FLUSH)) begin
-                        phase      <= CENTRE;
-                        wait_count <= '0;
-                    end else begin
-                        wait_count <= wait_count + 5'd1;
+                    end else if (&settled) begin
+                        if (wait_count == 5'(FLUSH)) begin
+                            phase      <= CENTRE;
+                            wait_count <= '0;
+                        end else begin
+                            wait_count <= wait_count + 5'd1;
+                        end
                     end
                 CENTRE:
                     if (&settled) begin

@@ -47,6 +47,13 @@ def check(scenario):
         raise ScenarioError("period_ps and ui_ps must be positive and dead_zone_ps not negative")
     result["master_table_ps"] = _table(scenario["master_table_ps"], "master_table_ps")
     result["slave_table_ps"] = _table(scenario.get("slave_table_ps", scenario["master_table_ps"]), "slave_table_ps")
+    if "fall_table_ps" in scenario:
+        fall = scenario["fall_table_ps"]
+        if not isinstance(fall, list) or len(fall) != CODES:
+            raise ScenarioError(f"fall_table_ps must hold {CODES} delays")
+        result["fall_table_ps"] = [_number(value, f"fall_table_ps[{index}]") for index, value in enumerate(fall)]
+    else:
+        result["fall_table_ps"] = list(result["slave_table_ps"])
     u_codes = scenario["u_codes"]
     if isinstance(u_codes, bool) or not isinstance(u_codes, int) or not 0 <= u_codes < CODES:
         raise ScenarioError(f"u_codes must be an integer code, got {u_codes!r}")
@@ -89,25 +96,32 @@ def decision(scenario, code):
     return DOWN if error > 0 else UP
 
 
-def sampling(scenario, pin, code):
-    """(centre error in ps, whole UIs from the eye of the strobe edge) for one pin at one slave code."""
+def sampling(scenario, pin, code, edge="rise"):
+    """(centre error in ps, whole UIs from the eye of the strobe edge) for one pin at one slave code.
+
+    The rising strobe edge samples the even bits and the falling edge, half a period and so one UI later,
+    the odd ones; each takes the line's delay for its own edge.
+    """
     ui = scenario["ui_ps"]
-    sample = scenario["untracked_ps"] + scenario["slave_table_ps"][code]
+    table = scenario["slave_table_ps"] if edge == "rise" else scenario["fall_table_ps"]
+    sample = scenario["untracked_ps"] + table[code]
     centre = ui / 2 + scenario["pins"][pin]["skew_ps"]
     offset = sample - centre
     whole = math.floor(offset / ui + 0.5)
     return offset - whole * ui, whole
 
 
-def centre_error_ps(scenario, pin, code):
-    return sampling(scenario, pin, code)[0]
+def centre_error_ps(scenario, pin, code, edge="rise"):
+    return sampling(scenario, pin, code, edge)[0]
 
 
 def pin_state(scenario, pin, code):
-    """(outside the eye, stream delay in bits) that the testbench applies to a pin's words"""
+    """(outside the eye, stream delay in bits) that the testbench applies to a pin's words. A pin is
+    outside when either edge samples outside its eye."""
     error, whole = sampling(scenario, pin, code)
+    fall_error = sampling(scenario, pin, code, "fall")[0]
     width = scenario["pins"][pin]["eye_width_ps"]
-    outside = width <= 0 or abs(error) >= width / 2
+    outside = width <= 0 or max(abs(error), abs(fall_error)) >= width / 2
     delay = BASE_DELAY_BITS + scenario["pins"][pin]["word_slip"] - whole
     return outside, min(max(delay, 0), MAX_DELAY_BITS)
 
@@ -130,6 +144,7 @@ def scaled(scenario, factor):
     result = dict(scenario)
     result["master_table_ps"] = [value * factor for value in scenario["master_table_ps"]]
     result["slave_table_ps"] = [value * factor for value in scenario["slave_table_ps"]]
+    result["fall_table_ps"] = [value * factor for value in scenario["fall_table_ps"]]
     result["untracked_ps"] = scenario["untracked_ps"] * factor
     return result
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Line table for the logic bench from a delay-line sweep on transistors."""
+"""Line tables for the logic bench from a delay-line sweep on transistors, both edges."""
 
 import argparse
 import json
@@ -8,37 +8,43 @@ import sys
 from pathlib import Path
 
 CODES = 1024
-SEGMENT = 32
+# chains A and B swap roles from one segment to the next, so the line repeats itself every two segments
+PERIOD = 64
 
 
-def table_from_sweep(sweep):
-    """1024 rising-edge delays in ps above code 0 from a `make sweep` record.
+def tables_from_sweep(sweep):
+    """Rising and falling delays of codes 0 to 1023 in ps above the rising delay of code 0, from a
+    `make sweep` record whose delays_s holds [rising, falling] in seconds for each code.
 
     Every code from 0 up to the highest measured code must be present. Each code above it takes the
-    delay 32 codes below it plus the last coarse step that the sweep holds whole.
+    delay 64 codes below it plus the span of the last two whole segments that the sweep holds.
     """
     delays = sweep.get("delays_s") if isinstance(sweep, dict) else None
     if not isinstance(delays, dict) or not delays:
         raise ValueError("the sweep holds no delays_s")
     try:
-        measured = {int(code): float(edges[0]) * 1e12 for code, edges in delays.items()}
+        measured = {int(code): (float(edges[0]) * 1e12, float(edges[1]) * 1e12) for code, edges in delays.items()}
     except (TypeError, ValueError, IndexError) as error:
         raise ValueError(f"unreadable delay: {error}") from error
     top = max(measured)
     missing = [code for code in range(top + 1) if code not in measured]
     if missing:
         raise ValueError(f"codes {missing[:8]} are missing from the sweep")
-    if any(not math.isfinite(value) for value in measured.values()):
+    if any(not math.isfinite(value) for edges in measured.values() for value in edges):
         raise ValueError("a delay is not finite")
-    if top + 1 < 2 * SEGMENT:
-        raise ValueError("the sweep holds less than two segments")
+    if top + 1 < 2 * PERIOD:
+        raise ValueError("the sweep holds less than four segments")
 
-    table = [measured[code] - measured[0] for code in range(top + 1)]
-    last = (top + 1) // SEGMENT * SEGMENT - SEGMENT
-    span = table[last] - table[last - SEGMENT]
-    for code in range(top + 1, CODES):
-        table.append(table[code - SEGMENT] + span)
-    return table
+    reference = measured[0][0]
+    tables = []
+    for edge in (0, 1):
+        table = [measured[code][edge] - reference for code in range(top + 1)]
+        last = (top + 1) // PERIOD * PERIOD - PERIOD
+        span = table[last] - table[last - PERIOD]
+        for code in range(top + 1, CODES):
+            table.append(table[code - PERIOD] + span)
+        tables.append(table)
+    return tables
 
 
 def main(argv=None):
@@ -48,14 +54,15 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         sweep = json.loads(arguments.sweep.read_text())
-        table = table_from_sweep(sweep)
+        rising, falling = tables_from_sweep(sweep)
     except (OSError, ValueError) as error:
         print(f"measured table: {error}", file=sys.stderr)
         return 1
     measured = len(sweep["delays_s"])
     record = {"generator": f"python3 tb/measured_table.py {arguments.sweep} {arguments.output}",
-              "source": f"make sweep on transistors, corner {sweep.get('corner')}, rising edge",
-              "measured_codes": measured, "table_ps": [round(value, 4) for value in table]}
+              "source": f"make sweep on transistors, corner {sweep.get('corner')}, both edges",
+              "measured_codes": measured, "table_ps": [round(value, 4) for value in rising],
+              "fall_table_ps": [round(value, 4) for value in falling]}
     arguments.output.write_text(json.dumps(record) + "\n")
     return 0
 

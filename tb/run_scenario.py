@@ -17,27 +17,33 @@ sys.path.insert(0, str(HERE))
 
 import line_model  # noqa: E402
 
-# packages first, since Icarus reads the files in order
-SOURCES = sorted((ROOT / "rtl").glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name)) + [
-    HERE / "slice_tb.sv"]
+RTL = ROOT / "rtl"
+
+
+def sources(rtl=RTL):
+    # packages first, since Icarus reads the files in order
+    return sorted(Path(rtl).glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name)) + [
+        HERE / "slice_tb.sv"]
 
 
 class SimulationError(RuntimeError):
     pass
 
 
-def build(folder):
-    """Compile the RTL and testbench into folder, unless the sources there are the ones compiled."""
+def build(folder, rtl=RTL):
+    """Compile the RTL in rtl and the testbench into folder, unless the sources there are the ones
+    compiled."""
     from cocotb_tools.runner import get_runner
 
     folder = Path(folder)
-    digest = hashlib.sha256(b"".join(path.read_bytes() for path in SOURCES)).hexdigest()
+    files = sources(rtl)
+    digest = hashlib.sha256(b"".join(path.read_bytes() for path in files)).hexdigest()
     stamp = folder / "sources.sha256"
     if (folder / "sim.vvp").exists() and stamp.exists() and stamp.read_text().strip() == digest:
         return
     stamp.unlink(missing_ok=True)
     runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel="slice_tb", build_dir=folder, timescale=("1ns", "1ps"),
+    runner.build(sources=files, hdl_toplevel="slice_tb", build_dir=folder, timescale=("1ns", "1ps"),
                  log_file=folder / "build.log", always=True)
     stamp.write_text(digest + "\n")
 

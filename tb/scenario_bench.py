@@ -57,7 +57,8 @@ async def pins_now(dut, scenario):
         code = word & 1023
         pins.append({"code": code, "k": (word >> 10) & 3, "offset": signed12((word >> 12) & 4095),
                      "slip": (word >> 24) & 15, "word_delay": (word >> 28) & 3,
-                     "centre_error_ps": round(line_model.centre_error_ps(scenario, pin, code), 3)})
+                     "centre_error_ps": round(line_model.centre_error_ps(scenario, pin, code), 3),
+                     "fall_error_ps": round(line_model.centre_error_ps(scenario, pin, code, "fall"), 3)})
     failed = await read_register(dut, FAILED)
     moved = await read_register(dut, MOVED)
     for pin, entry in enumerate(pins):
@@ -68,8 +69,8 @@ async def pins_now(dut, scenario):
 
 def controls_match(dut):
     """Slave control lines against the delay line's code map, for every pin."""
-    lines = {"csel": int(dut.slave_csel.value), "fsel": int(dut.slave_fsel.value), "f": int(dut.slave_f.value)}
-    widths = {"csel": 32, "fsel": 1, "f": 16}
+    lines = {"turn": int(dut.slave_turn.value), "fsel": int(dut.slave_fsel.value), "f": int(dut.slave_f.value)}
+    widths = {"turn": 33, "fsel": 1, "f": 16}
     for pin in range(line_model.PINS):
         code = int(dut.top.lane[pin].slice.line_code.value)
         for port, level in line_code.controls(code).items():
@@ -78,6 +79,15 @@ def controls_match(dut):
             if (lines[name] >> (widths[name] * pin + index)) & 1 != level:
                 return False
     return True
+
+
+LOAD_COUNTS = ("mixed_loads", "early_weight_loads", "invalid_states", "coarse_up", "coarse_down", "half_up",
+               "half_down")
+
+
+def load_counts(dut, pin):
+    """The load-order monitor's counts of one slave line over the whole run."""
+    return {name: int(getattr(dut, name)[pin].value) for name in LOAD_COUNTS}
 
 
 async def traffic(dut, words, enabled, seed):
@@ -193,6 +203,7 @@ async def run(dut, scenario):
     result["locked"] = bool(status & 1)
     result["lock_failed"] = bool(status & 2)
     if not result["locked"]:
+        result["master_off_code"] = int(dut.master_off_code.value)
         # a failed calibration must stay failed
         await Timer(scenario.get("hold_ns", 1000), "ns")
         status = await read_register(dut, STATUS)
@@ -209,6 +220,7 @@ async def run(dut, scenario):
         await Timer(scenario.get("hold_ns", 1000), "ns")
         result["master_moves_after_lock"] = int(dut.master_moves.value) - moves_at_lock
         result["master_code_after_hold"] = int(dut.top.master.value)
+        result["master_off_code"] = int(dut.master_off_code.value)
         return result
 
     # training
@@ -236,7 +248,7 @@ async def run(dut, scenario):
             during = await traffic(dut, event.get("settle_ns", 3000) // 2, scenario.get("dbi", False), 100 + index)
             result.setdefault("aligned_during_drift", []).append(during[0])
         else:
-            await write_register(dut, COMMAND, RETRAIN_GRANT)
+            await write_register(dut, COMMAND, TRAIN_START if event.get("start") else RETRAIN_GRANT)
             started = False
             for _ in range(8):
                 started = started or dut.top.train_busy.value == 1
@@ -273,9 +285,11 @@ async def run(dut, scenario):
         result["register_misses"] = await register_checks(dut)
 
     result["master_max_step_after_lock"] = int(dut.master_step.value)
+    result["master_off_code"] = int(dut.master_off_code.value)
     final = result["stages"][list(result["stages"])[-1]]["pins"]
     for pin, entry in enumerate(final):
         entry["largest_step"] = int(dut.slave_step[pin].value)
+        entry["loads"] = load_counts(dut, pin)
     result["pins"] = final
     return result
 

@@ -13,7 +13,7 @@ DESIGN slice_top ;
 UNITS DISTANCE MICRONS 1000 ;
 DIEAREA ( 0 0 ) ( 180000 100000 ) ;
 PINS 4 ;
-    - slave_csel\\[96\\] + NET slave_csel\\[96\\] + DIRECTION OUTPUT + USE SIGNAL
+    - slave_turn\\[99\\] + NET slave_turn\\[99\\] + DIRECTION OUTPUT + USE SIGNAL
       + PORT
         + LAYER M5 ( -12 0 ) ( 12 96 )
         + PLACED ( {x} 0 ) N ;
@@ -41,19 +41,19 @@ def placement(x=35000, ck_x=0):
 def test_def_is_read_in_microns():
     box, pins = placement()
     assert box == (0.0, 0.0, 180.0, 100.0)
-    assert pins["slave_csel[96]"] == (35.0, 0.0)
+    assert pins["slave_turn[99]"] == (35.0, 0.0)
     assert pins["ck1"] == (0.0, 50.0)
     assert len(pins) == 4
 
 
 def test_pins_in_their_spans_pass():
-    # slave_csel[96] belongs to slice 3 (30 to 40 um), rx_word[7] to slice 0 (0 to 10 um)
+    # slave_turn[99] belongs to slice 3 (30 to 40 um), rx_word[7] to slice 0 (0 to 10 um)
     assert pin_plan.misplaced(placement()) == []
 
 
 def test_pin_in_another_slice_is_found():
     found = pin_plan.misplaced(placement(x=145000))
-    assert [name for name, _ in found] == ["slave_csel[96]"]
+    assert [name for name, _ in found] == ["slave_turn[99]"]
     assert "slice 3" in found[0][1]
     # one span too far either way
     assert pin_plan.misplaced(placement(x=41000))

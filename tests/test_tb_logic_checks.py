@@ -127,3 +127,46 @@ def test_skew_sweep_covers_both_ends_in_small_steps():
     assert min(untracked) == 80.0 and max(untracked) == 210.0
     first = line_model.check(runs[0][0])
     assert 12.3 in [pin["skew_ps"] for pin in first["pins"]] and first["u_codes"] == 161
+
+
+def with_loads(**counts):
+    loads = {"mixed_loads": 0, "early_weight_loads": 0, "invalid_states": 0, "coarse_up": 5, "coarse_down": 5,
+             "half_up": 5, "half_down": 5}
+    loads.update(counts)
+    result = trained([0.0] * 18)
+    for entry in result["pins"]:
+        entry["loads"] = dict(loads)
+    return result
+
+
+def test_load_order_passes_only_with_clean_loads_and_enough_crossings():
+    assert logic.order_misses(with_loads()) == []
+    assert any("with a turn or fsel" in miss for miss in logic.order_misses(with_loads(mixed_loads=1)))
+    assert any("within two updates" in miss for miss in logic.order_misses(with_loads(early_weight_loads=2)))
+    assert any("no code" in miss for miss in logic.order_misses(with_loads(invalid_states=1)))
+    assert any("half_down 2" in miss for miss in logic.order_misses(with_loads(half_down=logic.CROSSINGS - 1)))
+    assert logic.order_misses(trained([0.0] * 18)) != []
+
+
+def test_every_step_check_counts_bad_loads_but_needs_no_crossings():
+    assert logic.step_misses(trained([0.0] * 18)) == []
+    assert logic.step_misses(with_loads(coarse_up=0)) == []
+    assert logic.step_misses(with_loads(mixed_loads=1)) != []
+
+
+def test_master_off_the_controller_code_fails():
+    model = linear()
+    assert logic.master_misses(model, locked(250) | {"master_off_code": 0}) == []
+    assert logic.master_misses(model, locked(250) | {"master_off_code": 3}) != []
+    assert logic.master_misses(model, locked(250)) != []
+
+
+def test_falling_edge_is_judged_beside_the_rising_one():
+    model = linear()
+    result = trained([1.0] * 18)
+    result["pins"][2]["fall_error_ps"] = 6.5
+    assert any("pin 2" in miss and "falling" in miss for miss in logic.training_misses(model, result))
+    before, after = [1.0] * 18, [1.0] * 18
+    result = drifted(before, after)
+    result["stages"]["drift_0"]["pins"][5]["fall_error_ps"] = 4.5
+    assert any("pin 5" in miss and "falling" in miss for miss in logic.drift_misses(model, result))

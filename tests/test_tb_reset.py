@@ -2,11 +2,11 @@ import pytest
 
 from benches import reset
 
-GOOD = "unknown_bits_in_reset = 0\nunknown_bits = 3\noutput_bits = 1387\n"
+GOOD = "unknown_bits_in_reset = 0\nunknown_bits = 3\noutput_bits = 1406\n"
 
 
 def test_figures_are_read():
-    assert reset.figures_from(GOOD) == {"unknown_bits_in_reset": 0, "unknown_bits": 3, "output_bits": 1387}
+    assert reset.figures_from(GOOD) == {"unknown_bits_in_reset": 0, "unknown_bits": 3, "output_bits": 1406}
 
 
 def test_missing_figure_fails():
@@ -18,7 +18,7 @@ def test_missing_figure_fails():
 
 def test_garbled_figure_fails():
     with pytest.raises(reset.BenchError, match="unknown_bits"):
-        reset.figures_from("unknown_bits_in_reset = 0\nunknown_bits = x\noutput_bits = 1387\n")
+        reset.figures_from("unknown_bits_in_reset = 0\nunknown_bits = x\noutput_bits = 1406\n")
 
 
 def test_a_register_without_reset_is_counted(tmp_path):
@@ -33,4 +33,4 @@ def test_a_register_without_reset_is_counted(tmp_path):
     figures = reset.simulate(tmp_path, rtl)
     # eight tx_word bits a pin stay unknown until the first word loads
     assert figures["unknown_bits_in_reset"] == 8 * 18
-    assert figures["output_bits"] == 1387
+    assert figures["output_bits"] == 1406

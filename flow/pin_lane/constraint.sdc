@@ -30,7 +30,7 @@ foreach {from to} {wck ck1  ck1 wck  wck ck  ck wck} {
 # analog slice
 set_output_delay [expr $ck1_period / 4] -clock ck1 [get_ports tx_word*]
 set_input_delay [expr $ck1_period / 4] -clock wck [get_ports rx_word*]
-set_output_delay 500 -clock ck [get_ports {slave_csel* slave_fsel slave_f* slave_load}]
+set_output_delay 500 -clock ck [get_ports {slave_turn* slave_fsel slave_f* slave_load}]
 
 # the transmit word reaches the serialiser one ck1 period after the core edge that launched it
 set_input_delay 300 -clock ck [get_ports {use_pattern send_marker pattern* data*}]

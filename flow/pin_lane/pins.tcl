@@ -1,6 +1,6 @@
 # the line controls and words leave the bottom edge, towards the analog slice; every other signal
 # leaves the top edge, towards the core above the lanes
-set slice_buses {slave_csel slave_fsel slave_f slave_load tx_word rx_word}
+set slice_buses {slave_turn slave_fsel slave_f slave_load tx_word rx_word}
 set clocks {ck1 ck wck rst_ck1_n rst_core_n rst_wck_n gear_load}
 set bottom {}
 set top {}
