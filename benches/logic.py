@@ -149,9 +149,10 @@ def order_misses(result, crossings=CROSSINGS):
                            ("invalid_states", "loads set controls of no code")):
             if loads[name]:
                 misses.append(f"pin {pin}: {loads[name]} {text}")
-        short = [name for name in ("coarse_up", "coarse_down", "half_up", "half_down") if loads[name] < crossings]
+        short = [f"{name} {loads[name]}" for name in ("coarse_up", "coarse_down", "half_up", "half_down")
+                 if loads[name] < crossings]
         if short:
-            misses.append(f"pin {pin} crossed too few boundaries ({', '.join(f'{name} {loads[name]}' for name in short)})")
+            misses.append(f"pin {pin} crossed too few boundaries ({', '.join(short)})")
     return misses
 
 

@@ -594,6 +594,9 @@ rising edge of the core clock from the end of reset, and the result is the same 
      - 1024 delays of the master line above its zero-code delay, the first 0
    * - slave_table_ps
      - the same for the slave lines (optional, the master's by default)
+   * - fall_table_ps
+     - 1024 falling-edge delays of the slave lines above their rising zero-code delay (optional, the
+       slave table by default)
    * - replica_mismatch_ps
      - zero-code delay of the replica less the master's zero-code delay
    * - dead_zone_ps
@@ -617,8 +620,8 @@ rising edge of the core clock from the end of reset, and the result is the same 
    * - events
      - optional list, in order after training: {"type": "drift", "factor", "settle_ns"} grows every line
        delay and the untracked path and sends random data for settle_ns; {"type": "retrain",
-       "close_pin"} writes retrain_grant and, with close_pin, shuts that pin's eye once the sweep has
-       ended and opens it again after training
+       "close_pin", "start"} writes retrain_grant (train_start with start true) and, with close_pin,
+       shuts that pin's eye once the sweep has ended and opens it again after training
    * - prbs_inject, register_check
      - optional: {"pin", "count", "polys"} injects single-bit errors under each listed PRBS; true runs the
        register checks
@@ -638,9 +641,12 @@ rising edge of the core clock from the end of reset, and the result is the same 
      - train and each event (drift_N, retrain_N): pins, aligned, latency_words, inversion_faults, and for
        events master_code, retrain_request, train_word_clocks
    * - pins
-     - the last stage's pins: code, k, offset, slip, word_delay, centre_error_ps (sampling time less eye
-       centre, from the tables), failed, moved, largest_step (largest code change of the line in one core
-       clock over the whole run)
+     - the last stage's pins: code, k, offset, slip, word_delay, centre_error_ps and fall_error_ps
+       (sampling time of the rising and the falling edge less the eye centre, from the tables), failed,
+       moved, largest_step (largest code change of the line in one core clock over the whole run), loads
+       (the slave load monitor's counts over the whole run)
+   * - master_off_code
+     - ck_dll cycles in which the master line was off the controller's code
    * - controls_match_codes, aligned_during_drift, retrain_started, closed_in_phase, prbs_counts,
        register_misses
      - outcomes of the checks that the scenario asked for
@@ -655,9 +661,13 @@ reg_write_data are unused (UNUSEDSIGNAL), because no register is wider than ten 
 slice_pkg the marker word is unused (UNUSEDPARAM) when a module that never sends or looks for it is
 linted as top.
 
-A generic synth -flatten of slice_top gives 28,289 Yosys cells, 6,005 of them flip-flops. Each
-pin_lane is 1,118 of them with 267 flip-flops (FIFO, both gearboxes, the two-word delay, the slave code
-with its registered controls and the pin's training state), so the 18 lanes hold 71% of the logic.
+A generic synth -flatten of slice_top (Yosys 0.69 with read_slang, on branch decode after the
+second-cut code map) gives 31,393 Yosys cells, 6,326 of them flip-flops. Each pin_lane is 1,280 of
+them with 285 flip-flops (FIFO, both gearboxes, the two-word delay, the slave code with its registered
+controls and the pin's training state), so the 18 lanes hold 73% of the logic. The same synthesis of
+the first cut's map gave 29,596 cells and 6,176 flip-flops, with 1,204 cells and 277 flip-flops a lane.
+The slave's controls grow from 47 registered lines to 50, since the first cut's thermometer never set
+csel31 or f15, and the walk adds between and settling.
 
 Layout
 ------
@@ -724,14 +734,14 @@ tracked multiples of the master code, and train registers the split, so that a p
 offset one clock after its turn.
 
 The 18 analog slices lie below the logic, slice 0 at the left, so the pin plan in flow/pins.tcl gives
-each slice's line controls and words (slave_csel, slave_f, slave_fsel, slave_load, tx_word, rx_word) an
+each slice's line controls and words (slave_turn, slave_f, slave_fsel, slave_load, tx_word, rx_word) an
 eighteenth of the bottom edge in slice order, under that slice's lane. User data, registers and status
 leave by the top edge, and the master DLL's controls, the detector's decisions, the clocks and reset by
 the left edge. measure/pin_plan.py checks a placed DEF against this plan. ``make flow-pins`` runs the
 flow's pin placement step alone on slice_top's ports and the flow's die, in a few seconds, and checks it,
 so that a slip in the plan is caught without a run of the flow. The layout fault of the sign-off
 (tests/faults/flow_pins_slices_from_the_right.patch) counts the slices from the right, and this check
-reports all 1,188 slice pins off the plan.
+reports all 1,206 slice pins off the plan.
 
 The flow does not fit the 48 core-minutes that the plan gives it, and it is not in CI. Three set-ups
 were run, each outside CI on four threads (seven for the first) while other work shared the host.

@@ -26,10 +26,9 @@ module slave_code (
     assign half_top    = code[3:0] == 4'hf;
     assign half_bottom = code[3:0] == 4'h0;
 
-    // one code an update. A step across a half or coarse boundary (code % 16 = 15 and the code above)
-    // passes through the state between the two codes: the turns and fsel of the lower code with the
-    // weight wires of the upper one. Going up the weight wire loads first and the turn or fsel second,
-    // going down the reverse.
+    // a step across a half or coarse boundary (code % 16 = 15 and the code above) passes through the
+    // state between the two codes, which has the turns and fsel of the lower code and the weight wires of
+    // the upper one, so that no load moves a weight wire together with a turn or fsel
     always_comb begin
         next_code    = code;
         next_between = between;
@@ -72,9 +71,9 @@ module slave_code (
             settling <= next_code != code && (between || next_between);
             turn     <= slice_pkg::turn_lines(next_code[9:5]);
             fsel     <= slice_pkg::fsel_line(next_code[5], next_code[4]);
-            // between two codes the weights are those of the code above: every leg on the middle phase
-            // at a half boundary, none at a coarse one
-            f        <= next_between ? {16{!next_code[4]}} : slice_pkg::weight_lines(next_code[4], next_code[3:0]);
+            // every leg on the middle phase between two codes at a half boundary, none at a coarse one
+            f        <= next_between ? {16{!next_code[4]}}
+                                     : slice_pkg::weight_lines(next_code[4], next_code[3:0]);
             load     <= next_code != code || next_between != between;
         end
 

@@ -20,8 +20,8 @@ SLIPS = [("logic_master_walked.patch", "master_load", "off the controller's code
 @pytest.mark.parametrize("patch, case, miss, figure", SLIPS)
 def test_case_fails_on_its_planted_slip(tmp_path, patch, case, miss, figure):
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    applied = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(ROOT / "tests" / "faults" / patch)],
-                             capture_output=True, text=True, timeout=60)
+    applied = subprocess.run(["patch", "-p1", "--fuzz=0", "-d", str(tmp_path), "-i",
+                              str(ROOT / "tests" / "faults" / patch)], capture_output=True, text=True, timeout=60)
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
     # the cocotb runner refuses its relative results file while PYTEST_CURRENT_TEST is set, so the bench

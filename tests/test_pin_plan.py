@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -104,3 +105,17 @@ def test_flow_pin_placement_meets_the_plan():
     run = subprocess.run(["make", "-s", "flow-pins"], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "pins on the plan" in run.stdout
+
+
+def test_layout_fault_is_caught(tmp_path):
+    # the sign-off's layout fault on a copy: slices counted from the right put every slice pin off the plan
+    for folder in ("flow", "measure", "rtl"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    patch = ROOT / "tests" / "faults" / "flow_pins_slices_from_the_right.patch"
+    applied = subprocess.run(["patch", "-p1", "--fuzz=0", "-d", str(tmp_path), "-i", str(patch)], capture_output=True,
+                             text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    run = subprocess.run(["make", "-s", "flow-pins"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    assert run.returncode != 0
+    assert "pins off the plan: 1206" in run.stdout + run.stderr
