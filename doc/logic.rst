@@ -468,12 +468,12 @@ coarse boundaries, and one period falls at code 273.7.
      - ss, untracked 165, 196, 228 and 259 ps, and 90.5 ps with +40 ps skew on pin 0
      - no pin fails, every centre within 6 ps, codes between a quarter and three quarters of M, lock
        and training within 5,000 word clocks, words aligned
-     - pass, worst centre 3.7 ps, 838 to 885 word clocks with the lock
+     - pass, worst centre 3.7 ps, 898 to 945 word clocks with the lock
    * - skew_sweep
      - eight lines of 260 to 640 codes a period, untracked 80 to 210 ps, skews from -40 to +40 ps, 111 ps
        eyes
      - as untracked_through_ui
-     - pass, worst centre 3.7 ps, 841 to 1,493 word clocks with the lock
+     - pass, worst centre 3.7 ps, 897 to 1,629 word clocks with the lock
    * - drift_after_training (DR4, DR11)
      - ss, lines and untracked path grown 4.5% after training, master relocked; the same on a table with
        a quarter of the bow and on the measured ss table, which also grows by 2% and 3.4%
@@ -509,12 +509,45 @@ coarse boundaries, and one period falls at code 273.7.
      - writes and reads, read-only status, unused bits, pin codes against the decoder, controls against
        the code map
      - pass
+   * - master_load (DR22)
+     - ss and ff tables, held 1 us after lock
+     - as dll_dead_zone, and the master line on the controller's code of the cycle before at every
+       ck_dll edge (master_off_code 0)
+     - pass, codes 278 and 620
+   * - slave_load_order (DR14, DR24)
+     - ss with a second training started by train_start, ff with one training
+     - as untracked_through_ui and one code an update, and on every slave no mixed, early or invalid
+       load and at least 3 coarse and 3 half boundary steps each way
+     - pass, at least 8 coarse and 8 half steps each way on every line
 
 The bench prints failures (cases with a miss), dll_failures (misses among dll_dead_zone,
-calibration_unreachable and opposite_edge, the cases that judge dll_ctrl alone), cases,
-unreachable_reported (calibration cases that ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its folder. A
-run of its 35 scenarios took 187 to 228 s of CPU (95 to 115 s of wall time). A case that fails stays
-in the count.
+calibration_unreachable and opposite_edge, the cases that judge dll_ctrl alone), master_load_failures
+and load_order_failures (the cases of the same names), cases, unreachable_reported (calibration cases
+that ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its
+folder. ``--case NAME`` runs one case and ``--rtl FOLDER`` runs the bench on another copy of the RTL.
+A run of its 39 scenarios took 287 s of CPU and 145 s of wall time (``signoff sim signoff/slice.toml
+logic reset -j 2`` on branch decode at ec01770, with the rest of the host busy). A case that fails
+stays in the count.
+
+Each case of the line's decode is shown to fail on a copy of rtl/ with a slip planted by a patch in
+tests/faults/. tests/test_logic_faults.py applies each patch to a copy and runs the case there with
+``--case`` and ``--rtl``, and the case must fail with the miss below.
+
+.. list-table:: Planted slips of the line's decode
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Case and miss
+   * - logic_master_walked.patch
+     - code_dec walks the master line one code a ck_dll cycle
+     - master_load, master line off the controller's code
+   * - logic_walker_weight_after_turn.patch
+     - slave_code drops the update without a load after a turn or fsel load
+     - slave_load_order, weight-wire loads within two updates of their input's turn
+   * - logic_walker_boundary_in_one_load.patch
+     - slave_code steps across every boundary in one load
+     - slave_load_order, loads that change a weight wire with a turn or fsel
 
 Drift after training
 --------------------
@@ -530,7 +563,8 @@ rounding. They can only be removed with knowledge of the table.
 Three attempts were made, on the logic before the single sweep, when the same case moved a centre by
 3.87 ps on the ss table. None of them meets 3 ps on every table. With the single sweep the case moves a
 centre by 3.48 ps on the ss table and 3.60, 3.23 and 5.78 ps on the measured table at 4.5%, 2% and 3.4%
-(logic bench on commit 7cd2767, RTL unchanged since).
+(logic bench on commit 7cd2767, and the same figures with the second cut's decode on branch decode
+at ec01770).
 
 .. list-table:: Drift attempts
    :header-rows: 1
