@@ -247,8 +247,8 @@ def measured_table():
     and the slaves' falling table where the sweep holds one."""
     record = json.loads(MEASURED_TABLE.read_text())
     fields = {"lines": record["table_ps"]}
-    if "fall_table_ps" in record:
-        fields["fall_table_ps"] = record["fall_table_ps"]
+    if "table_fall_ps" in record:
+        fields["slave_table_fall_ps"] = record["table_fall_ps"]
     return fields
 
 

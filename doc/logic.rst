@@ -395,8 +395,8 @@ answers a cycle later. Each pin's received stream is its transmitted stream dela
 word slip, less the whole UIs by which the pin samples later than its own eye, and it carries random
 bit errors whenever either strobe edge samples outside the eye. The rising edge's sampling time is the
 pad strobe edge plus untracked_ps plus the slave table at the pin's code, and the falling edge's is the
-falling pad edge plus untracked_ps plus the falling table (fall_table_ps, the slave table unless the
-scenario gives one). The eye centre at the pad is the strobe edge plus UI/2 plus skew_ps, modulo one UI.
+falling pad edge plus untracked_ps plus the falling table (slave_table_fall_ps, the slave table unless
+the scenario gives one). The eye centre at the pad is the strobe edge plus UI/2 plus skew_ps, modulo one UI.
 
 slice_tb keeps its own copy of the code map, apart from slice_pkg, and decodes each line's controls
 into the code whose delay they give. The state between two codes weights only the chains of the code
@@ -628,7 +628,7 @@ rising edge of the core clock from the end of reset, and the result is the same 
      - 1024 delays of the master line above its zero-code delay, the first 0
    * - slave_table_ps
      - the same for the slave lines (optional, the master's by default)
-   * - fall_table_ps
+   * - slave_table_fall_ps
      - 1024 falling-edge delays of the slave lines above their rising zero-code delay (optional, the
        slave table by default)
    * - replica_mismatch_ps

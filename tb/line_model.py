@@ -47,13 +47,14 @@ def check(scenario):
         raise ScenarioError("period_ps and ui_ps must be positive and dead_zone_ps not negative")
     result["master_table_ps"] = _table(scenario["master_table_ps"], "master_table_ps")
     result["slave_table_ps"] = _table(scenario.get("slave_table_ps", scenario["master_table_ps"]), "slave_table_ps")
-    if "fall_table_ps" in scenario:
-        fall = scenario["fall_table_ps"]
+    if "slave_table_fall_ps" in scenario:
+        fall = scenario["slave_table_fall_ps"]
         if not isinstance(fall, list) or len(fall) != CODES:
-            raise ScenarioError(f"fall_table_ps must hold {CODES} delays")
-        result["fall_table_ps"] = [_number(value, f"fall_table_ps[{index}]") for index, value in enumerate(fall)]
+            raise ScenarioError(f"slave_table_fall_ps must hold {CODES} delays")
+        result["slave_table_fall_ps"] = [_number(value, f"slave_table_fall_ps[{index}]")
+                                         for index, value in enumerate(fall)]
     else:
-        result["fall_table_ps"] = list(result["slave_table_ps"])
+        result["slave_table_fall_ps"] = list(result["slave_table_ps"])
     u_codes = scenario["u_codes"]
     if isinstance(u_codes, bool) or not isinstance(u_codes, int) or not 0 <= u_codes < CODES:
         raise ScenarioError(f"u_codes must be an integer code, got {u_codes!r}")
@@ -103,7 +104,7 @@ def sampling(scenario, pin, code, edge="rise"):
     the odd ones; each takes the line's delay for its own edge.
     """
     ui = scenario["ui_ps"]
-    table = scenario["slave_table_ps"] if edge == "rise" else scenario["fall_table_ps"]
+    table = scenario["slave_table_ps"] if edge == "rise" else scenario["slave_table_fall_ps"]
     sample = scenario["untracked_ps"] + table[code]
     centre = ui / 2 + scenario["pins"][pin]["skew_ps"]
     offset = sample - centre
@@ -144,7 +145,7 @@ def scaled(scenario, factor):
     result = dict(scenario)
     result["master_table_ps"] = [value * factor for value in scenario["master_table_ps"]]
     result["slave_table_ps"] = [value * factor for value in scenario["slave_table_ps"]]
-    result["fall_table_ps"] = [value * factor for value in scenario["fall_table_ps"]]
+    result["slave_table_fall_ps"] = [value * factor for value in scenario["slave_table_fall_ps"]]
     result["untracked_ps"] = scenario["untracked_ps"] * factor
     return result
 

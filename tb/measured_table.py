@@ -62,7 +62,7 @@ def main(argv=None):
     record = {"generator": f"python3 tb/measured_table.py {arguments.sweep} {arguments.output}",
               "source": f"make sweep on transistors, corner {sweep.get('corner')}, both edges",
               "measured_codes": measured, "table_ps": [round(value, 4) for value in rising],
-              "fall_table_ps": [round(value, 4) for value in falling]}
+              "table_fall_ps": [round(value, 4) for value in falling]}
     arguments.output.write_text(json.dumps(record) + "\n")
     return 0
 

@@ -185,7 +185,7 @@ def test_inversion_check_refuses_short_or_unequal_input():
 
 def test_falling_edge_takes_its_own_table():
     fall = [value + 40.0 for value in LINEAR]
-    model = scenario(fall_table_ps=fall)
+    model = scenario(slave_table_fall_ps=fall)
     assert line_model.centre_error_ps(model, 0, 0) == pytest.approx(37.5)
     assert line_model.centre_error_ps(model, 0, 0, "fall") == pytest.approx(-47.5)
     # code 0 samples inside a 90 ps eye on the rising edge but outside it on the falling one
@@ -194,10 +194,10 @@ def test_falling_edge_takes_its_own_table():
     rising_only = scenario()
     rising_only["pins"][0]["eye_width_ps"] = 90.0
     assert not line_model.pin_state(rising_only, 0, 0)[0]
-    assert line_model.scaled(model, 2.0)["fall_table_ps"][10] == pytest.approx(100.0)
+    assert line_model.scaled(model, 2.0)["slave_table_fall_ps"][10] == pytest.approx(100.0)
 
 
 def test_falling_table_defaults_to_the_slave_table_and_must_be_whole():
-    assert scenario()["fall_table_ps"] == LINEAR
-    with pytest.raises(line_model.ScenarioError, match="fall_table_ps"):
-        scenario(fall_table_ps=LINEAR[:100])
+    assert scenario()["slave_table_fall_ps"] == LINEAR
+    with pytest.raises(line_model.ScenarioError, match="slave_table_fall_ps"):
+        scenario(slave_table_fall_ps=LINEAR[:100])

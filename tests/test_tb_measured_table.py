@@ -66,5 +66,5 @@ def test_committed_table_names_its_generator():
     table = record["table_ps"]
     assert len(table) == 1024 and table[0] == 0.0
     assert all(later > earlier for earlier, later in zip(table, table[1:]))
-    if "fall_table_ps" in record:
-        assert len(record["fall_table_ps"]) == 1024
+    if "table_fall_ps" in record:
+        assert len(record["table_fall_ps"]) == 1024
