@@ -271,8 +271,8 @@ no error of its own. code_dec computes this goal for one pin a clock, in turn, a
 so a goal is at most 18 clocks old, against a master that moves one code in several microseconds.
 Before lock every slave holds its code. After it, each slave's code moves by one code an update (a
 core clock) towards its target, whatever the target does, so a change of master, a one-UI move, a new
-k and a restore are all walked. During training the target is set directly by train, and the goal follows it,
-so that the goal is already right when training hands the code back to k and offset. A pin that fails
+k and a restore are all walked. During training the target is set directly by train, and the goal
+follows it, so that the goal is already right when training hands the code back to k and offset. A pin that fails
 keeps its old k and offset instead, so its goal is the code that training last set until its turn in
 the scan comes, at most 18 clocks later, and its line walks from there back to its old code.
 
@@ -365,8 +365,9 @@ failed retraining, whose pins are back on their old codes.
      - 0xb5a7
 
 Training time counts the lock separately (LOCK_CLOCKS and TRAIN_CLOCKS). The specification's 5,000
-word clocks are held against their sum, which was 1,498 at most on the bench (bus_inversion on the ff
-table, 620 codes a period).
+word clocks are held against their sum, which was 1,630 at most on the bench (bus_inversion on the ff
+table, 620 codes a period). The first cut's decode took 1,498 there. Each boundary step now adds two
+updates to the sweep and to the walks.
 
 The sweep reads a left edge one code late, because word_check judges a word with the one before it and
 the first clean word after a failing one still fails, while the right edge is read at the first failing
@@ -396,7 +397,8 @@ word slip, less the whole UIs by which the pin samples later than its own eye, a
 bit errors whenever either strobe edge samples outside the eye. The rising edge's sampling time is the
 pad strobe edge plus untracked_ps plus the slave table at the pin's code, and the falling edge's is the
 falling pad edge plus untracked_ps plus the falling table (slave_table_fall_ps, the slave table unless
-the scenario gives one). The eye centre at the pad is the strobe edge plus UI/2 plus skew_ps, modulo one UI.
+the scenario gives one). The eye centre at the pad is the strobe edge plus UI/2 plus skew_ps, modulo
+one UI.
 
 slice_tb keeps its own copy of the code map, apart from slice_pkg, and decodes each line's controls
 into the code whose delay they give. The state between two codes weights only the chains of the code
