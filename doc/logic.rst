@@ -444,10 +444,15 @@ as the model gave with every wire load doubled. The first line is linear, at 291
 138.7 ps untracked (u = 161), and pin 0 has +12.3 ps of skew. That pin failed to train before the
 edge search was changed (design failure note "logic: left edge near code 0 not found").
 
-The measured ss table (tests/cases/delay_line_ss_table.json) holds the rising-edge delays of codes 0 to
-479 from `make sweep` on transistors, with the codes above repeated from the segment below. It is made
-by tb/measured_table.py. Its fine steps run from 0.42 to 1.47 ps inside a segment and reach 3.2 ps at
-coarse boundaries, and one period falls at code 273.7.
+The measured ss table (tests/cases/delay_line_ss_table.json) holds the rising and falling delays of
+codes 0 to 351 of the second cut, swept by `make sweep` on transistors, both above the rising delay of
+code 0. The codes above 351 repeat the two segments below them, since chains A and B swap roles from
+one segment to the next. It is made by tb/measured_table.py, and the slaves take its falling table.
+Its rising steps run from 0.36 to 1.21 ps, smallest next to the boundaries (0.29 to 0.69 ps across a
+coarse boundary, 0.94 to 1.04 ps across a half boundary) and largest inside each half. The falling
+delay differs from the rising one by -0.89 to +1.91 ps, and one period falls at code 285.0. The first
+cut's table, which the case used before, had steps from 0.42 to 1.47 ps inside a segment and 3.2 ps
+at coarse boundaries.
 
 .. list-table:: Logic bench cases (python3 benches/logic.py, RTL in Icarus around the line model)
    :header-rows: 1
@@ -481,8 +486,9 @@ coarse boundaries, and one period falls at code 273.7.
        a quarter of the bow and on the measured ss table, which also grows by 2% and 3.4%
      - every centre moves at most 3 ps, master follows, user data error-free while it does, one code an
        update
-     - fail: 3.48 ps on the ss table; measured table 3.60 ps at 4.5%, 3.23 ps at 2% and 5.78 ps at
-       3.4%; with a quarter of the bow it passes
+     - fail: 3.48 ps on the ss table; measured table 7.02 ps at 4.5%, 3.67 ps at 2% and 5.27 ps at
+       3.4% on the rising edge (5.84, 2.38 and 3.99 ps on the falling edge); with a quarter of the bow
+       it passes at 1.87 ps
    * - word_alignment (R2)
      - tt, every word slip from 0 to 15, bus inversion on
      - as untracked_through_ui, with data compared across all pins
@@ -528,7 +534,8 @@ and load_order_failures (the cases of the same names), cases, unreachable_report
 that ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its
 folder. ``--case NAME`` runs one case and ``--rtl FOLDER`` runs the bench on another copy of the RTL.
 A run of its 39 scenarios took 287 s of CPU and 145 s of wall time (``signoff sim signoff/slice.toml
-logic reset -j 2`` on branch decode at ec01770, with the rest of the host busy). A case that fails
+logic reset -j 2`` on branch decode at ec01770, with the rest of the host busy), and 352 s and 192 s
+with the second cut's measured table at 357a459. A case that fails
 stays in the count.
 
 Each case of the line's decode is shown to fail on a copy of rtl/ with a slip planted by a patch in
@@ -564,9 +571,16 @@ rounding. They can only be removed with knowledge of the table.
 
 Three attempts were made, on the logic before the single sweep, when the same case moved a centre by
 3.87 ps on the ss table. None of them meets 3 ps on every table. With the single sweep the case moves a
-centre by 3.48 ps on the ss table and 3.60, 3.23 and 5.78 ps on the measured table at 4.5%, 2% and 3.4%
-(logic bench on commit 7cd2767, and the same figures with the second cut's decode on branch decode
-at ec01770).
+centre by 3.48 ps on the ss table, and by 3.60, 3.23 and 5.78 ps on the first cut's measured table at
+4.5%, 2% and 3.4% (logic bench on commit 7cd2767, the same with the second cut's decode at ec01770).
+
+On the second cut's measured table the same growths move a centre by 7.02, 3.67 and 5.27 ps on the
+rising edge and 5.84, 2.38 and 3.99 ps on the falling edge (``signoff sim signoff/slice.toml logic``
+on branch decode at 357a459). The master relocks from 285 to 275, 280 and 277. This table bows more
+inside each half than the first cut's did, with steps three to four times larger in the middle of a
+half than next to its boundaries, so the slaves' own codes and the tracked part drift further apart.
+Training on it leaves every centre within 4.01 ps on both edges, and lock and training take 909 word
+clocks.
 
 .. list-table:: Drift attempts
    :header-rows: 1
