@@ -448,9 +448,10 @@ The measured ss table (tests/cases/delay_line_ss_table.json) holds the rising an
 codes 0 to 351 of the second cut, swept by `make sweep` on transistors, both above the rising delay of
 code 0. The codes above 351 repeat the two segments below them, since chains A and B swap roles from
 one segment to the next. It is made by tb/measured_table.py, and the slaves take its falling table.
-Its rising steps run from 0.36 to 1.21 ps, smallest next to the boundaries (0.29 to 0.69 ps across a
-coarse boundary, 0.94 to 1.04 ps across a half boundary) and largest inside each half. The falling
-delay differs from the rising one by -0.89 to +1.91 ps, and one period falls at code 285.0. The first
+Over the measured codes its rising steps run from 0.36 to 1.21 ps. Inside each segment they grow from
+about 0.4 ps after a coarse boundary to about 1.1 ps around the half boundary and fall to 0.56 to
+0.69 ps at the next coarse boundary. The falling delay differs from the rising one by -0.89 to
++1.91 ps, and one period falls at code 285.0. The first
 cut's table, which the case used before, had steps from 0.42 to 1.47 ps inside a segment and 3.2 ps
 at coarse boundaries.
 
@@ -576,11 +577,10 @@ centre by 3.48 ps on the ss table, and by 3.60, 3.23 and 5.78 ps on the first cu
 
 On the second cut's measured table the same growths move a centre by 7.02, 3.67 and 5.27 ps on the
 rising edge and 5.84, 2.38 and 3.99 ps on the falling edge (``signoff sim signoff/slice.toml logic``
-on branch decode at 357a459). The master relocks from 285 to 275, 280 and 277. This table bows more
-inside each half than the first cut's did, with steps three to four times larger in the middle of a
-half than next to its boundaries, so the slaves' own codes and the tracked part drift further apart.
-Training on it leaves every centre within 4.01 ps on both edges, and lock and training take 909 word
-clocks.
+on branch decode at 357a459). The master relocks from 285 to 275, 280 and 277. The table bows over
+each whole segment, with steps near 0.4 ps after a coarse boundary and near 1.1 ps around the half
+boundary, where the synthetic table bows within each half. Training on it leaves every centre within
+4.01 ps on both edges, and lock and training take 909 word clocks.
 
 .. list-table:: Drift attempts
    :header-rows: 1
