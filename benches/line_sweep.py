@@ -36,7 +36,7 @@ LOAD_CAP = "1f"
 METHOD = "trap"
 MAX_STEP = 1e-12
 # the largest step follows the corner's coarse step, as the error of a step between codes does: a ninth
-# of it (2.4 ps at tt, 3 ps at ss, 1.6 ps at ff) read every step within 0.07 ps of a 1 ps run
+# of it read every step within 0.07 ps of a 1 ps run
 STEP_SHARE = 1 / 9
 LARGEST_STEP = 3e-12
 # the table feeds a model, which needs delays to a few tenths of a ps more than it needs the CPU

@@ -71,8 +71,11 @@ The turn gate of a stage is a NAND of its forward input and its turn control. Wh
 is low both turn gates of a move are held off, so the move changes no node of its chain. The forward
 input of an even stage is low after a falling input edge and that of an odd stage after a rising one,
 so a turn moves only after that edge, and a code before a new segment holds for a fourth edge where
-the order needs it. After the other edge the turn gate at the old stage would release a pulse down the
-chain. A turn that moves after an edge of the wrong polarity fails the run.
+the order needs it. After the other edge the turn gate at the old stage releases a pulse down the
+chain. A run at tt on the line of commit da965ff with every turn moved after the other edge sent a
+pulse of 12 to 18 ps down the idle chain to the interpolator at each move (codes 31 to 32 and 63 to
+64), and it failed the check of the next weight change. A turn scheduled after an edge of the wrong
+polarity is now refused before the run.
 
 After the run every change is checked against the waveforms of the nodes that it moves (the forward
 node and both return nodes of the stage for a turn, both interpolator inputs and the output for a
@@ -87,8 +90,8 @@ settling.
 
 Every run of an order toggles at the half period that the whole order needs, rounded up to 5 ps, as a
 single run would. A weight change after a code high in the upper half of a segment needs the most,
-since its output edge comes late after the early chain. The half period came out at TBD ps at tt, TBD
-ps at ss and TBD ps at ff. A code's delay moves with the period. In a bench run at ss on the line of
+since its output edge comes late after the early chain. In the bench on the line of commit da965ff the
+half period came out at 130 ps at tt, 155 ps at ss and 125 ps at ff. A code's delay moves with the period. In a bench run at ss on the line of
 commit 48da884 with a half period for each run, the runs of coarse codes alone toggled at 135 ps where
 the others needed 165 ps. They read the falling delay of coarse codes up to 0.54 ps shorter (code 704)
 than a run of the whole order at 165 ps, and the falling step from code 255 to code 256, which fell
@@ -110,9 +113,9 @@ From power-up each return chain settles from the far end of the line one return 
 a chain that is still settling holds its turning stage shut. On all 33 stages at ss the chain reached
 the interpolator about 490 ps after the start and the first rising edge was lost. A run therefore
 holds its first code for further edges, which are left out, until the output of the first measured
-one falls at least 120 ps after the ripple has crossed the interpolator. Runs on the cut line need no
-such edge, since their chains end at most two stages beyond the turns or their first code has a long
-delay.
+one falls at least 120 ps after the ripple has crossed the interpolator. No run of the bench on the
+line of commit da965ff needed such an edge, since a cut line ends soon after the turns of its first
+code or that code has a long delay, but the full line of the cut check does.
 
 `python3 benches/delay_line.py --cut-check CORNER` runs codes 0, 1, 31 to 33, 63 and 64 and codes 384,
 385, 400, 415 and 416 once on the cut line and once on all 33 stages, at the 1 ps step. At ss on the
@@ -155,8 +158,8 @@ at larger steps:
      - 0.55
 
 The bench and the sweep take their largest step from the coarse step of the timing run, divided by 9,
-rounded down to 0.1 ps and held between 1 and 3 ps. That gives 2.4 ps at tt, 3 ps at ss and 1.6 ps at
-ff. A larger step reads every delay a little long, by up to 0.4 ps, which the range and the steps
+rounded down to 0.1 ps and held between 1 and 3 ps. On the line of commit da965ff that gives 1.9 ps at
+tt, 3 ps at ss and 1.2 ps at ff. A larger step reads every delay a little long, by up to 0.4 ps, which the range and the steps
 between codes of one run share.
 
 Crossings at the input and output are placed on the cubic through the two samples either side of
@@ -175,9 +178,106 @@ ps (the upper end of the training range, where a slave sits one UI further) and 
 lock) above code 0, chosen from the delays that the timing run predicts at the corner. Code 31 is kept
 because the first coarse boundary is the only one whose turning stage is driven from outside the
 ladder. Each figure is taken on the worse of the two edges. Figures come from `signoff sim
-signoff/slice.toml delay_line --corner CORNER --out FOLDER`, run TBD.
+signoff/slice.toml delay_line --corner CORNER --out /tmp/sweep_signoff_CORNER` on the line of commit
+da965ff, at ss and ff one after the other beside the sweep at ss, then at tt, on one machine beside
+other jobs (load average 5 to 6 on 8 cores).
 
-TBD table
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Specification
+   * - Largest step between adjacent codes, either edge (ps)
+     - 0.84 (code 112, falling)
+     - 1.28 (code 304, falling)
+     - 0.58 (code 176, falling)
+     - at most 4 at ss
+   * - Smallest step (ps)
+     - 0.227 (code 417, rising)
+     - 0.381 (code 289, rising)
+     - 0.144 (code 641, falling)
+     -
+   * - Reversals
+     - 0
+     - 0
+     - 0
+     - 0 at every corner
+   * - Range, code 1023 above code 0, shorter edge (ps)
+     - 583.3
+     - 897.3
+     - 388.0
+     - at least 250 at ff
+   * - Delay at code 0, rising and falling (ps)
+     - 62.7, 62.9
+     - 92.9, 92.0
+     - 43.9, 44.7
+     -
+   * - Coarse step, smallest and largest (ps)
+     - 17.90, 18.56
+     - 27.72, 28.75
+     - 11.67, 12.57
+     -
+   * - Segments measured (quarter, three quarters, lock)
+     - 3, 10, 13
+     - 2, 6, 9
+     - 5, 15, 20
+     -
+   * - First measured code at 250 ps above code 0
+     - 440
+     - 288
+     - 661
+     -
+   * - Runs (stages of each)
+     - 4 (6, 13, 16, 33)
+     - 5 (5, 9, 12, 21, 33)
+     - 4 (8, 18, 23, 33)
+     -
+   * - Largest time step (ps)
+     - 1.9
+     - 3.0
+     - 1.2
+     -
+   * - Half period of the input (ps)
+     - 130
+     - 155
+     - 125
+     -
+   * - CPU (s)
+     - 714
+     - 589
+     - 1179
+     -
+
+Every row of the specification is met at every corner. The largest step is the falling step across
+the half boundary of a segment at every corner (codes 112, 304 and 176), and the smallest is the first
+step of a segment (codes 417, 289 and 641).
+
+The CPU budget allots 21 core-minutes to the three corners together, and the bench took 41.4, so it
+is over by 20.4 core-minutes. The runs took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs: codes, stages and CPU (s)
+   * - tt
+     - 0 to 127 on 6 stages 147, 128 to 351 on 13 stages 195, 352 to 447 on 16 stages 191, 448 to 1023
+       on 33 stages 183, timing 13
+   * - ss
+     - 0 to 95 on 5 stages 104, 96 to 223 on 9 stages 128, 224 to 319 on 12 stages 147, 320 to 576 on
+       21 stages 65, 608 to 1023 on 33 stages 135, timing 14
+   * - ff
+     - 0 to 191 on 8 stages 213, 192 to 511 on 18 stages 373, 512 to 671 on 23 stages 416, 672 to 1023
+       on 33 stages 191, timing 13
+
+Most of it goes to the segments at 187.5 and 250 ps, which at ff sit on lines of 18 and 23 stages and
+run at the 1.2 ps step that the corner's coarse step of 11.7 ps gives. On the line of commit 48da884,
+where the coarse step at ff was 14.1 ps, the bench took 476, 413 and 722 s at tt, ss and ff (26.9
+core-minutes). A 2 ps step at ff would read steps up to about 0.07 ps off (Accuracy). Neither a larger
+step at ff nor an input that slows only before the first edge of a code has been tried in the bench.
 
 Code table
 ----------
@@ -229,6 +329,30 @@ Full sweep
 corners at a time, in runs of at most 160 codes at the bench's step. Each run adds its codes to
 build/sweep/delay_line_CORNER.json (the rising and falling delay of every code under "delays_s") as it
 finishes, so a sweep that stops leaves what it measured. tb/measured_table.py builds the logic bench's
-ss table from that record.
+ss table from that record, and it needs every code from 0 up to past the master's lock code.
 
-TBD
+`make sweep-ss SWEEP_TOP=351` was run once on the line of commit da965ff, which measures codes 0 to
+351 at ss (two segments past the lock code) at the 3 ps step, beside the bench at ss and ff and other
+jobs. tt and ff were not swept, nor the codes above 351 at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, codes 0 to 351
+   * - Largest step (ps, code, edge)
+     - 1.32, 272, falling
+   * - Smallest step (ps, code, edge)
+     - 0.357, 227, rising
+   * - Codes whose delay falls below the code before
+     - none
+   * - Code 351 above code 0, shorter edge (ps)
+     - 307.9
+   * - Delay at code 0, rising and falling (ps)
+     - 92.9, 92.0
+   * - First code at 250 ps above code 0, rising edge
+     - 286
+   * - Half period of the input (ps)
+     - 155
+   * - Runs (stages of each), CPU
+     - 6 (3, 5, 7, 9, 11, 13), 1197 s
