@@ -119,7 +119,7 @@ code or that code has a long delay, but the full line of the cut check does.
 
 `python3 benches/delay_line.py --cut-check CORNER` runs codes 0, 1, 31 to 33, 63 and 64 and codes 384,
 385, 400, 415 and 416 once on the cut line and once on all 33 stages, at the 1 ps step. At ss on the
-line of commit 177dab9 the cut lines held 5 and 16 stages, and the largest difference on either edge
+line of commit da965ff the cut lines held 5 and 16 stages, and the largest difference on either edge
 was 0.0001 ps (code 64, falling) and 0.0015 ps (code 385, falling). The check took 354 s of CPU.
 
 Accuracy
