@@ -83,7 +83,7 @@ weight). Every output edge must lie near its expected delay, so a lost or extra 
 
 The first edge after a change is off its settled delay. Codes 512 to 704 in steps of 32 were held for
 six edges at ss on the line of commit 48da884, at the 2 ps step. The first edge after the weight
-change and turn move came out 0.27 to 0.43 ps long, the second and third read up to 0.023 ps short of
+change and turn move came out 0.28 to 0.43 ps long, the second and third read up to 0.023 ps short of
 the fourth and fifth, and the fourth and the sixth agreed within 0.005 ps. The last edge before the
 next move is therefore not disturbed by it, and the measured edges carry up to about 0.02 ps of
 settling.
@@ -91,11 +91,13 @@ settling.
 Every run of an order toggles at the half period that the whole order needs, rounded up to 5 ps, as a
 single run would. A weight change after a code high in the upper half of a segment needs the most,
 since its output edge comes late after the early chain. In the bench on the line of commit da965ff the
-half period came out at 130 ps at tt, 155 ps at ss and 125 ps at ff. A code's delay moves with the period. In a bench run at ss on the line of
-commit 48da884 with a half period for each run, the runs of coarse codes alone toggled at 135 ps where
-the others needed 165 ps. They read the falling delay of coarse codes up to 0.54 ps shorter (code 704)
-than a run of the whole order at 165 ps, and the falling step from code 255 to code 256, which fell
-between two runs, read -0.30 ps where the single half period gives -0.014 ps.
+half period came out at 130 ps at tt, 155 ps at ss and 125 ps at ff.
+
+A code's delay moves with the period. In a bench run at ss on the line of commit 48da884 with a half
+period for each run, the runs of coarse codes alone toggled at 135 ps where the others needed 165 ps.
+They read the falling delay of coarse codes up to 0.54 ps shorter (code 704) than a run of the whole
+order at 165 ps, and the falling step from code 255 to code 256, which fell between two runs, read
+-0.30 ps where the single half period gives -0.004 ps.
 
 Cut line
 --------
