@@ -161,8 +161,8 @@ at larger steps:
 
 The bench and the sweep take their largest step from the coarse step of the timing run, divided by 9,
 rounded down to 0.1 ps and held between 1 and 3 ps. On the line of commit da965ff that gives 1.9 ps at
-tt, 3 ps at ss and 1.2 ps at ff. A larger step reads every delay a little long, by up to 0.4 ps, which the range and the steps
-between codes of one run share.
+tt, 3 ps at ss and 1.2 ps at ff. A larger step reads every delay a little long, by up to 0.4 ps, which
+the range and the steps between codes of one run share.
 
 Crossings at the input and output are placed on the cubic through the two samples either side of
 them. The first cut (32 stages, one return chain) settled this and the integration method. On that line
