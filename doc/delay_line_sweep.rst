@@ -181,8 +181,8 @@ lock) above code 0, chosen from the delays that the timing run predicts at the c
 because the first coarse boundary is the only one whose turning stage is driven from outside the
 ladder. Each figure is taken on the worse of the two edges. Figures come from `signoff sim
 signoff/slice.toml delay_line --corner CORNER --out /tmp/sweep_signoff_CORNER` on the line of commit
-da965ff, at ss and ff one after the other beside the sweep at ss, then at tt, on one machine beside
-other jobs (load average 5 to 6 on 8 cores).
+da965ff, at ss and then ff beside the sweep at ss and at tt beside ff, on one machine beside other
+jobs (load average 5 to 6 on 8 cores).
 
 .. list-table::
    :header-rows: 1
