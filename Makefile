@@ -60,7 +60,8 @@ $(addprefix sweep-,$(SWEEP_CORNERS)): sweep-%:
 	$(PYTHON) benches/delay_line.py --all $* > build/sweep/delay_line_$*.log 2>&1 || (tail -5 build/sweep/delay_line_$*.log; exit 1)
 	tail -20 build/sweep/delay_line_$*.log
 
-# every coarse boundary in use at 16 load phases, each corner, two corners at a time; results in build/code_change/
+# every coarse boundary in use at 16 load phases and every half boundary at 8, each corner, two corners at a time;
+# results in build/code_change/
 CODE_CHANGE_CORNERS := ff tt ss
 
 .PHONY: code-change-all $(addprefix code-change-,$(CODE_CHANGE_CORNERS))

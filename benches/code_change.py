@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Code change bench: the slave line of rx_bit stepped across a coarse boundary under a running strobe."""
+"""Code change bench: the slave line of rx_bit stepped across a coarse and a half boundary under a running
+strobe."""
 
 import argparse
 import json
+import re
 import sys
 import time
 from pathlib import Path
@@ -18,10 +20,15 @@ from benches.lane import cpu_seconds, subcircuit  # noqa: E402
 from measure import clock_edges, waveform  # noqa: E402
 from scripts import line_code  # noqa: E402
 
-SEGMENT = line_sweep.SEGMENT
+SEGMENT = line_code.SEGMENT
 PERIOD = 250e-12
 HALF = PERIOD / 2
 PHASES = 16
+
+# the logic updates a slave's controls on its core clock
+UPDATE = 2e-9
+COARSE_LOADS = 16
+HALF_LOADS = 8
 
 # strobe at the pads, as the strobe-path run drives rx_strobe
 STROBE_SWING = 0.35
@@ -29,12 +36,9 @@ STROBE_EDGE = 40e-12
 PAD_OHMS = 43
 FIRST_EDGE = 200e-12
 
-# code and load come from core flops
+# controls and load come from core flops
 CONTROL_OHMS = 1000
 CONTROL_EDGE = 20e-12
-
-# the dividers of the deserialiser leave reset before the strobe starts
-RESET_RELEASE = 100e-12
 
 # the pad sits 50 mV above vref, so the samplers resolve at once and load their clocks as in service
 PAD_OFFSET = 50e-3
@@ -42,36 +46,68 @@ VREF_OHMS = 200
 VREF_FARADS = "200f"
 
 # load is high for more than a period, so that one whole rising edge of the line's output always takes
-# it, and the code holds for one period after load falls, as the register needs
+# it, and the controls hold for one period after load falls, as the register needs
 LOAD_WIDTH = PERIOD + 3 * PERIOD / 16
 HOLD = PERIOD
 
-# runs start with the line at its first code, the register's latches set by .ic, and the first loads
-# come after two strobe periods, once the power-up ripple has left the line
+# runs start with the register set by .ic, and the first load comes after two strobe periods, once the
+# power-up ripple has left the line
 SETTLE_PERIODS = 2
 TAIL_PERIODS = 2
+
+# edges that were inside the line at an update have left it this long after the update
+CLEAR = 3 * PERIOD
 
 # a lock code is 250 ps of line above code 0
 LOCK_DELAY = 250e-12
 
-# timing run: code 128 on a line of six stages, as in the delay-line sweep, with one load up a fine
-# code and one back down to time the register. The register takes a load up to a strobe period after
-# it rises, at the first output edge after a whole low phase under load, so the run ends a period after
-# the second load ends (at ss and -40 C six periods stopped before it was taken).
+# timing run: code 128 on a short line, with one load up a fine code and one back down to time the
+# register, which takes a load up to a period after it rises
 TIMING_CODE = 4 * SEGMENT
 TIMING_PERIODS = 7
 
-# the run without steps holds each code this many periods after the settling
 REFERENCE_PERIODS = 3
 
-CELLS = ["rx_strobe", "dl_coarse_cell", "dl_interp", "dl_latch", "dl_load_gate", "ck_split", "ck_buf",
+# loads in one stepped run, all of them when None
+LOADS_PER_RUN = None
+
+CELLS = ["rx_strobe", "dl_coarse_cell", "dl_interp", "dl_latch", "dl_latch_set", "dl_load_gate", "ck_split", "ck_buf",
          "rx_sampler", "des_dff", "clk_div2"]
 
 LINE = "xrx.xline"
 CLOCKS = ("xrx.ck_rise", "xrx.ck_fall")
+OUTPUT = "xrx.strobe_delayed"
 
 METHOD = "trap"
 LARGEST_STEP = 2e-12
+
+WEIGHT = re.compile(r"f\d+$")
+TURN = re.compile(r"turn\d+$")
+
+
+# line and register
+def subcircuit_ports(name):
+    """Port names of a leaf cell as the build netlisted it."""
+    text = (ROOT / "build" / "xschem" / f"{name}.spice").read_text()
+    rows = subcircuit(text, name)
+    header = " ".join([rows[0]] + [row[1:] for row in rows[1:] if row.startswith("+")])
+    return header.split()[2:]
+
+
+def register_latches(rows):
+    """{control port: (latch instance, output net)} of the register in the rows of delay_line."""
+    ports = subcircuit_ports("dl_latch")
+    data, output = ports.index("d"), ports.index("q")
+    latches = {}
+    for row in rows:
+        nodes = row.split()
+        if nodes and nodes[-1] == "dl_latch":
+            latches[nodes[1 + data]] = (nodes[0], nodes[1 + output])
+    expected = set(line_code.controls(0))
+    if set(latches) != expected:
+        raise ValueError(f"delay_line's register latches {sorted(set(latches) ^ expected)[:6]} do not match the "
+                         f"code map")
+    return latches
 
 
 def slave_line(last):
@@ -83,45 +119,97 @@ def slave_line(last):
     return "\n".join([line_sweep.short_core(last)] + subcircuit(line, "delay_line") + [""] + bit) + "\n"
 
 
-def register_state(code, vdd):
-    """.ic lines that start every latch of the register, and the load gate, at `code` with load low."""
-    levels = line_code.controls(code)
-    outputs = {f"pass{stage}": levels[f"csel{stage}"] for stage in range(line_code.STAGES - 1)}
-    outputs["fsel_q"] = levels["fsel"]
-    outputs.update({f"f{leg}_q": levels[f"f{leg}"] for leg in range(line_code.LEGS)})
-    latches = {f"pass{stage}": f"xpass{stage}" for stage in range(line_code.STAGES - 1)}
-    latches["fsel_q"] = "xfsel"
-    latches.update({f"f{leg}_q": f"xfine{leg}" for leg in range(line_code.LEGS)})
+def register_state(lines, vdd):
+    """.ic lines that start every latch of the register, and the load gate, at the controls `lines` with
+    load low."""
+    latches = register_latches(subcircuit((ROOT / "spice" / "delay_line.sp").read_text(), "delay_line"))
     values = []
-    for node, level in outputs.items():
-        values += [f"v({LINE}.{node})={level * vdd:.4f}", f"v({LINE}.{latches[node]}.qb)={(1 - level) * vdd:.4f}"]
+    for port, (instance, output) in latches.items():
+        level = lines[port]
+        values += [f"v({LINE}.{output})={level * vdd:.4f}", f"v({LINE}.{instance}.qb)={(1 - level) * vdd:.4f}"]
     values += [f"v({LINE}.xgate.held)=0", f"v({LINE}.xgate.heldb)={vdd:.4f}"]
     return [".ic " + " ".join(values[index:index + 6]) for index in range(0, len(values), 6)]
 
 
-def control_sources(steps, first, vdd):
-    """PWL sources behind CONTROL_OHMS for every code line and load.
+# loads as the logic issues them
+def load_kind(before, after):
+    """(kind, ports) of one load: weight when only f wires move, turn when only turns move, fsel when only
+    fsel moves."""
+    changed = [port for port in before if before[port] != after[port]]
+    kinds = {"weight" if WEIGHT.match(port) else "turn" if TURN.match(port) else "fsel" for port in changed}
+    if len(kinds) != 1:
+        raise ValueError(f"a load moves {sorted(changed)}, which is no single kind")
+    return kinds.pop(), changed
 
-    steps is a list of (request time, code): the code lines move to the code at the request, and load
-    rises with them and falls LOAD_WIDTH later.
+
+def code_of(lines):
+    try:
+        return line_code.value(lines)
+    except ValueError:
+        return None
+
+
+def schedule(boundary, base, loads):
+    """Loads that step the line from code boundary-1 up across `boundary` and back, as the logic issues
+    them.
+
+    Each step is line_code.walk(), so it takes two loads. A load comes at least one update after the
+    load before it, and a weight load at least two updates after the last turn or fsel load. Load j is
+    requested 3j/loads of a period after a rising strobe edge at the source, so the loads visit `loads`
+    phases evenly spread over the period. Returns one dict a load.
+    """
+    if not line_code.two_loads(boundary - 1):
+        raise ValueError(f"{boundary} is no coarse or half boundary")
+    if loads % 4 or PHASES % loads:
+        raise ValueError(f"{loads} loads are no whole number of round trips on the phase grid")
+    cycle = []
+    for start, stop, direction in ((boundary - 1, boundary, "up"), (boundary, boundary - 1, "down")):
+        states = line_code.walk(start, stop)
+        for before, after in zip(states, states[1:]):
+            kind, changed = load_kind(before, after)
+            cycle.append({"direction": direction, "kind": kind, "changed": changed, "lines": after,
+                          "before": before, "code": code_of(after)})
+
+    steps = []
+    earliest = base
+    selection = -np.inf
+    for index in range(loads):
+        step = dict(cycle[index % len(cycle)])
+        if step["kind"] == "weight":
+            earliest = max(earliest, selection + 2 * UPDATE)
+        phase = (3 * index % loads) * (PHASES // loads)
+        offset = phase * PERIOD / PHASES
+        periods = int(np.ceil((earliest - base - offset) / PERIOD - 1e-9))
+        step.update(request=base + periods * PERIOD + offset, phase=phase)
+        steps.append(step)
+        if step["kind"] != "weight":
+            selection = step["request"]
+        earliest = step["request"] + UPDATE
+    return steps
+
+
+def control_sources(start, steps, vdd):
+    """PWL sources behind CONTROL_OHMS for every control line and load.
+
+    The lines move to each step's controls at its request, and load rises with them and falls LOAD_WIDTH
+    later.
     """
     lines = []
-    ports = list(line_code.controls(0)) + ["load"]
-    for port in ports:
+    for port in list(start) + ["load"]:
         if port == "load":
             level = 0
             changes = []
-            for moment, _ in steps:
-                changes += [(moment, 1), (moment + LOAD_WIDTH, 0)]
+            for step in steps:
+                changes += [(step["request"], 1), (step["request"] + LOAD_WIDTH, 0)]
         else:
-            level = line_code.controls(first)[port]
-            changes = [(moment, line_code.controls(code)[port]) for moment, code in steps]
+            level = start[port]
+            changes = [(step["request"], step["lines"][port]) for step in steps]
         points = [(0.0, level)]
         for moment, target in changes:
             if target == level:
                 continue
-            start = moment - CONTROL_EDGE / 2
-            points += [(start, level), (start + CONTROL_EDGE, target)]
+            begin = moment - CONTROL_EDGE / 2
+            points += [(begin, level), (begin + CONTROL_EDGE, target)]
             level = target
         if len(points) == 1:
             lines += [f"vc_{port} c_{port}_src 0 {level * vdd:.4f}"]
@@ -137,7 +225,7 @@ def strobe_edge(index):
     return FIRST_EDGE + index * HALF + STROBE_EDGE / 2
 
 
-def deck(corner, line_file, first, steps, tstop, vectors, output, title, max_step):
+def deck(corner, line_file, start, steps, tstop, vectors, output, title, max_step):
     vdd = corner["vdd"]
     swing = STROBE_SWING * vdd
     low, high = vdd / 2 - swing / 2, vdd / 2 + swing / 2
@@ -154,29 +242,33 @@ def deck(corner, line_file, first, steps, tstop, vectors, output, title, max_ste
         f"rsp sp_src dqs_t {PAD_OHMS}",
         f"rsn sn_src dqs_c {PAD_OHMS}",
         "xrxs dqs_t dqs_c dqs dqsb vdd 0 rx_strobe",
-        f"vrstb rstb_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + CONTROL_EDGE:.4e} {vdd})",
-        f"rrstb rstb_src rstb {CONTROL_OHMS}",
+
+        # rstb stays high, because a reset would put the register at code 0 over its .ic. The dividers
+        # then find their phase on the first clock edges, which no figure reads.
+        f"vrstb rstb 0 {vdd}",
         f"vpad pad_src 0 {vdd / 2 + PAD_OFFSET:.4f}",
         f"rpad pad_src pad {PAD_OHMS}",
         f"vvref vref_src 0 {vdd / 2:.4f}",
         f"rvref vref_src vref {VREF_OHMS}",
         f"cvref vref 0 {VREF_FARADS}",
     ]
-    lines += control_sources(steps, first, vdd)
-    ports = " ".join(f"c_{port}" for port in line_code.controls(0))
-    lines += [f"xrx pad vref dqs rstb {ports} c_load " + " ".join(f"w{bit}" for bit in range(8)) + " wck vdd 0 rx_bit"]
-    lines += register_state(first, vdd)
+    lines += control_sources(start, steps, vdd)
+    ports = " ".join(f"c_{port}" for port in start)
+    words = " ".join(f"w{bit}" for bit in range(8))
+    lines += [f"xrx pad vref dqs rstb {ports} c_load {words} wck vdd 0 rx_bit"]
+    lines += register_state(start, vdd)
     lines += spicerun.control(vectors, tstop, max_step, output, method=METHOD, stop_digits=5)
     return "\n".join(lines) + "\n"
 
 
-KINDS = ("lost", "doubled", "moved", "narrow", "swing", "runt")
+KINDS = ("lost", "doubled", "moved", "narrow", "swing", "runt", "between")
 
-# CPU of each ngspice run, for the record
+# CPU and simulated time of each ngspice run, for the record
 RUN_CPU = {}
+RUN_NS = {}
 
 
-def _run(name, folder, last, text_of):
+def _run(name, folder, last, tstop, text_of):
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
     line_file = place / "slave_line.sp"
@@ -184,14 +276,15 @@ def _run(name, folder, last, text_of):
     before = cpu_seconds()
     path = spicerun.run(name, text_of(line_file.resolve()), folder, minutes=30)
     RUN_CPU[name] = cpu_seconds() - before
+    RUN_NS[name] = tstop * 1e9
     return path
 
 
 # timing of the line and of its register
-TIMING_NODES = {"in": "dqs", "out": "xrx.strobe_delayed", "early": f"{LINE}.xcore.early",
-                "late": f"{LINE}.xcore.late",
-                **{f"fwd{stage}": f"{LINE}.xcore.fwd{stage}" for stage in range(1, 5)},
-                **{f"ret{stage}": f"{LINE}.xcore.ret{stage}" for stage in range(1, 5)}}
+def timing_nodes():
+    nodes = {name: f"{LINE}.xcore.{name}" for name in line_sweep.timing_probes()}
+    nodes.update({"in": "dqs", "out": OUTPUT})
+    return nodes
 
 
 def measure_timing(corner, folder, max_step=LARGEST_STEP):
@@ -199,24 +292,29 @@ def measure_timing(corner, folder, max_step=LARGEST_STEP):
     edge to its outputs, for a rising and a falling control."""
     vdd = corner["vdd"]
     up = strobe_edge(2 * 3) - HALF / 2
-    steps = [(up, TIMING_CODE + 1), (up + 2 * PERIOD, TIMING_CODE)]
+    start = line_code.controls(TIMING_CODE)
+    steps = [{"request": up, "lines": line_code.controls(TIMING_CODE + 1)},
+             {"request": up + 2 * PERIOD, "lines": start}]
     tstop = strobe_edge(2 * TIMING_PERIODS)
-    vectors = [f"v({node})" for node in TIMING_NODES.values()] + [f"v({LINE}.f0_q)"]
+    latch = register_latches(subcircuit((ROOT / "spice" / "delay_line.sp").read_text(), "delay_line"))["f0"][1]
+    nodes = timing_nodes()
+    vectors = [f"v({node})" for node in nodes.values()] + [f"v({LINE}.{latch})"]
     last = line_sweep.last_stage([TIMING_CODE + 1])
-    path = _run("timing", folder, last, lambda line: deck(
-        corner, line, TIMING_CODE, steps, tstop, vectors, "timing.txt", f"slave line timing at code {TIMING_CODE}",
+    path = _run("timing", folder, last, tstop, lambda line: deck(
+        corner, line, start, steps, tstop, vectors, "timing.txt", f"slave line timing at code {TIMING_CODE}",
         max_step))
     data = waveform.read_wrdata(path / "timing.txt")
     t = data["time"]
-    crossings = {name: list(waveform.crossings(t, data[f"v({node})"], vdd / 2)) for name, node in TIMING_NODES.items()}
+    crossings = {name: list(waveform.crossings(t, data[f"v({node})"], vdd / 2)) for name, node in nodes.items()}
     timing = line_sweep.timing_from_crossings(crossings, strobe_edge(2), strobe_edge(3))
 
-    # register: output edge to f0_q, up at the first load and down at the second
+    # register: output edge to f0's latch output, up at the first load and down at the second
     register = {}
-    out_rise = list(waveform.crossings(t, data[f"v({TIMING_NODES['out']})"], vdd / 2, "rise"))
-    for (moment, _), direction in zip(steps, ("rise", "fall")):
-        changes = list(waveform.crossings(t, data[f"v({LINE}.f0_q)"], vdd / 2, direction))
-        changes = [change for change in changes if change > moment]
+    out_rise = list(waveform.crossings(t, data[f"v({OUTPUT})"], vdd / 2, "rise"))
+    for step, direction in zip(steps, ("rise", "fall")):
+        moment = step["request"]
+        changes = [change for change in waveform.crossings(t, data[f"v({LINE}.{latch})"], vdd / 2, direction)
+                   if change > moment]
         if not changes:
             raise spicerun.SimulationError(f"timing run: the register never took the load at {moment * 1e12:.0f} ps")
         edges = [edge for edge in out_rise if moment < edge < changes[0]]
@@ -226,7 +324,6 @@ def measure_timing(corner, folder, max_step=LARGEST_STEP):
     return timing, register
 
 
-# boundaries in use and where the register meets an edge
 def lock_code(timing):
     zero = timing.out("rise", 0)
     for code in range(line_code.CODES):
@@ -236,79 +333,12 @@ def lock_code(timing):
 
 
 def boundaries_in_use(lock):
-    """Coarse boundaries from code 32 up to the lock code: training sweeps a slave from code 0 to the
-    master code, and tracking keeps it between a quarter and three quarters of it."""
-    return [coarse * SEGMENT for coarse in range(1, lock // SEGMENT + 1)]
-
-
-def edges_at_update(timing, register, boundary, direction):
-    """Edges in the line when the register moves a slave across `boundary`.
-
-    The register updates register[control] after a rising output edge of the old code. Returns a list
-    of dicts, one for each later input edge inside the line at that moment: behind (half periods after
-    the rising edge), polarity, and entered and left (s), the time that the edge had spent in the
-    switching stage and the time that it still needed to leave it. Both are positive while it is
-    inside.
-    """
-    stage = boundary // SEGMENT - 1
-    old = boundary - 1 if direction == "up" else boundary
-    control = "rise" if direction == "up" else "fall"
-    update = timing.out("rise", old) + register[control]
-    result = []
-    for behind in range(1, 5):
-        polarity = "fall" if behind % 2 else "rise"
-        age = update - behind * HALF - (timing.source_to_input(polarity) - timing.source_to_input("rise"))
-        if age < -HALF / 2 or age > timing.out(polarity, old):
-            continue
-        begin = timing.forward(polarity, stage)
-        end = timing.returned(polarity, old, stage)
-        result.append({"behind": behind, "polarity": polarity, "entered": age - begin, "left": end - age,
-                       "to_early": timing.early(polarity, old) - age})
-    return result
-
-
-def depth(edge):
-    return min(edge["entered"], edge["left"])
-
-
-def choose_boundary(timing, register, boundaries):
-    """The boundary whose switching stage holds an edge deepest inside, taking the shallower of the up
-    and the down step, with the edge that does so in each direction."""
-    best = None
-    for boundary in boundaries:
-        worst = {}
-        for direction in ("up", "down"):
-            edges = edges_at_update(timing, register, boundary, direction)
-            worst[direction] = max(edges, key=depth) if edges else None
-        if None in worst.values():
-            continue
-        score = min(depth(edge) for edge in worst.values())
-        if best is None or score > best[0]:
-            best = (score, boundary, worst)
-    if best is None:
-        raise spicerun.SimulationError("no boundary in use has an edge in the line at the update")
-    return best[1], best[2]
-
-
-# load requests
-def schedule(boundary, base, loads=PHASES):
-    """(request time, code, phase) for each load, alternately up to `boundary` and back down.
-
-    Load j lands 3j sixteenths of a period after a rising strobe edge at the source (modulo a period),
-    so 16 loads visit every phase; a second round of 16 moves every phase by one sixteenth, so that the
-    up and the down steps swap phases. Each request waits for the load before it and the hold after it.
-    """
-    steps = []
-    earliest = base
-    for index in range(loads):
-        phase = (3 * index + index // PHASES) % PHASES
-        offset = phase * PERIOD / PHASES
-        periods = int(np.ceil((earliest - base - offset) / PERIOD - 1e-9))
-        moment = base + periods * PERIOD + offset
-        code = boundary if index % 2 == 0 else boundary - 1
-        steps.append((moment, code, phase))
-        earliest = moment + LOAD_WIDTH + HOLD
-    return steps
+    """Coarse and half boundaries from code 16 up to the lock code: training sweeps a slave from code 0 to
+    the master code, and tracking keeps it between a quarter and three quarters of it."""
+    coarse = [segment * SEGMENT for segment in range(1, lock // SEGMENT + 1)]
+    half = [segment * SEGMENT + line_code.HALF for segment in range((lock - line_code.HALF) // SEGMENT + 1)
+            if lock >= line_code.HALF]
+    return coarse, half
 
 
 def one_code(timing):
@@ -317,59 +347,152 @@ def one_code(timing):
     return float(np.mean(steps)) / SEGMENT
 
 
-# runs
-def probes(stage):
-    entry = "dqs" if stage == 0 else f"{LINE}.xcore.fwd{stage}"
-    leaving = f"{LINE}.xcore.early" if stage == 0 else f"{LINE}.xcore.ret{stage}"
-    return {"entry": entry, "leaving": leaving, "control": f"{LINE}.pass{stage}"}
+# where edges are when a load lands
+def edges_at_update(timing, register, code, window):
+    """Input edges inside the line when the register takes a load at `code`.
+
+    The register updates register["rise"] after a rising output edge. window(polarity) gives the span
+    (entry, exit) after an edge crosses the line's input that counts as inside. Returns one dict for each
+    later input edge that is inside at the update: behind (half periods after the rising edge that
+    clocks the register), polarity, entered and left (s), the time spent in the span and the time still
+    to go.
+    """
+    update = timing.out("rise", code) + register["rise"]
+    result = []
+    for behind in range(1, 6):
+        polarity = "fall" if behind % 2 else "rise"
+        age = update - behind * HALF - (timing.source_to_input(polarity) - timing.source_to_input("rise"))
+        begin, end = window(polarity)
+        if begin <= age <= end:
+            result.append({"behind": behind, "polarity": polarity, "entered": age - begin, "left": end - age})
+    return result
 
 
-def run_line(corner, folder, name, boundary, first, steps, tstop, max_step):
+def depth(edge):
+    return min(edge["entered"], edge["left"])
+
+
+def coarse_window(timing, boundary):
+    """The forward chain from the stage whose turn moves to the stage two on, which the chain with weight
+    passes on its way to its turn between them."""
     stage = boundary // SEGMENT - 1
-    nodes = list(CLOCKS) + list(probes(stage).values())
+    return lambda polarity: (timing.forward(polarity, stage), timing.forward(polarity, stage + 2))
+
+
+def half_window(timing, boundary):
+    """From the early chain's output to the line's output, the edge's way through the interpolator."""
+    return lambda polarity: (timing.early(polarity, boundary), timing.out(polarity, boundary))
+
+
+def choose(timing, register, boundaries, window):
+    """The boundary whose turn or fsel load finds an edge deepest inside its window, with that edge.
+
+    Both loads that change a turn or fsel land while the line holds the delay of the upper code, so one
+    placement serves the step up and the step down.
+    """
+    best = None
+    for boundary in boundaries:
+        edges = edges_at_update(timing, register, boundary, window(timing, boundary))
+        if not edges:
+            continue
+        deepest = max(edges, key=depth)
+        if best is None or depth(deepest) > depth(best[1]):
+            best = (boundary, deepest)
+    if best is None:
+        raise spicerun.SimulationError("no boundary in use has an edge in its window at the update")
+    return best
+
+
+# runs
+def last_stage(boundary):
+    """Highest stage that a run across `boundary` turns at."""
+    return line_sweep.last_stage([boundary - 1, boundary])
+
+
+def latch_outputs(ports):
+    latches = register_latches(subcircuit((ROOT / "spice" / "delay_line.sp").read_text(), "delay_line"))
+    return {port: f"{LINE}.{latches[port][1]}" for port in ports}
+
+
+def run_line(corner, folder, name, boundary, start, steps, tstop, ports, max_step):
+    nodes = list(CLOCKS) + [OUTPUT, "dqs"] + list(latch_outputs(ports).values())
     vectors = [f"v({node})" for node in nodes]
-    last = line_sweep.last_stage([boundary])
-    path = _run(name, folder, last, lambda line: deck(
-        corner, line, first, [(moment, code) for moment, code, *_ in steps], tstop, vectors, f"{name}.txt",
-        f"slave line at code {first}" + (f", {len(steps)} loads across {boundary}" if steps else ""), max_step))
+    title = f"slave line from code {code_of(start)}" + (f", {len(steps)} loads across {boundary}" if steps else "")
+    path = _run(name, folder, last_stage(boundary), tstop, lambda line: deck(
+        corner, line, start, steps, tstop, vectors, f"{name}.txt", title, max_step))
     return waveform.read_wrdata(path / f"{name}.txt")
 
 
 def reference(corner, folder, boundary, code, base, max_step):
     """steady() of both sampler clocks in a run without steps at `code`."""
     tstop = base + (REFERENCE_PERIODS + 0.5) * PERIOD
-    data = run_line(corner, folder, f"steady_{code}", boundary, code, [], tstop, max_step)
+    data = run_line(corner, folder, f"steady_{code}", boundary, line_code.controls(code), [], tstop, [],
+                    max_step)
     vdd = corner["vdd"]
     return {clock: clock_edges.steady(data["time"], data[f"v({clock})"], vdd, PERIOD, base, tstop - HALF / 2)
             for clock in CLOCKS}
 
 
-def updates(data, steps, stage, vdd, tstop):
-    """For each load: the crossings of the switching stage's control before the next load, and how long
-    an edge had been inside that stage at the first of them (None when the stage held no edge)."""
+def landings(data, steps, vdd, tstop):
+    """For each load: whether every latch that it moves crossed mid-rail once, in its direction, before the
+    next request, and when the first of them did (the update)."""
     t = data["time"]
-    names = probes(stage)
-    entries = np.array(waveform.crossings(t, data[f"v({names['entry']})"], vdd / 2))
-    leaves = np.array(waveform.crossings(t, data[f"v({names['leaving']})"], vdd / 2))
-    ends = [moment for moment, *_ in steps[1:]] + [tstop]
+    ends = [step["request"] for step in steps[1:]] + [tstop]
+    outputs = latch_outputs({port for step in steps for port in step["changed"]})
     result = []
-    for (moment, code, phase), end in zip(steps, ends):
-        direction = "rise" if code % SEGMENT == 0 else "fall"
-        moved = [float(crossing) for crossing in waveform.crossings(t, data[f"v({names['control']})"], vdd / 2)
-                 if moment < crossing < end]
-        right = [float(crossing) for crossing in waveform.crossings(t, data[f"v({names['control']})"], vdd / 2,
-                                                                    direction) if moment < crossing < end]
-        inside = None
-        if moved:
-            entered = entries[entries < moved[0]]
-            if entered.size:
-                left = leaves[leaves > entered[-1]]
-                if left.size and left[0] > moved[0]:
-                    inside = moved[0] - float(entered[-1])
-        result.append({"request": moment, "code": code, "phase": phase, "crossings": len(moved),
-                       "crossed": len(moved) == 1 and len(right) == 1, "update": moved[0] if moved else None,
-                       "inside": inside})
+    for step, end in zip(steps, ends):
+        landed = True
+        moments = []
+        for port in step["changed"]:
+            trace = data[f"v({outputs[port]})"]
+            every = [float(moment) for moment in waveform.crossings(t, trace, vdd / 2) if step["request"] < moment < end]
+            direction = "rise" if step["lines"][port] else "fall"
+            right = [float(moment) for moment in waveform.crossings(t, trace, vdd / 2, direction)
+                     if step["request"] < moment < end]
+            landed = landed and len(every) == 1 and len(right) == 1
+            moments += every
+        result.append({"landed": landed, "update": min(moments) if moments else None})
     return result
+
+
+def resting(steps, moments, start, base, tstop):
+    """Spans where the line rests in one state with no edge of an earlier state inside it, as
+    (begin, end, lines)."""
+    spans = []
+    begin, lines = base, start
+    for step, moment in zip(steps, moments):
+        end = moment["update"] if moment["update"] is not None else step["request"]
+        spans.append((begin, end, lines))
+        if moment["update"] is None:
+            return spans
+        begin, lines = moment["update"] + CLEAR, step["lines"]
+    spans.append((begin, tstop - HALF, lines))
+    return [(begin, end, lines) for begin, end, lines in spans if end > begin]
+
+
+def between_check(data, references, spans, boundary, vdd, tolerance):
+    """Edges of both clocks while the line rests between two codes, against the run without steps at
+    `boundary`, whose delay that state has: all weight on the chain that turns at the upper code's stage,
+    or on the middle phase at a half boundary. Returns the findings and the largest distance."""
+    t = data["time"]
+    found = []
+    largest = 0.0
+    for begin, end, lines in spans:
+        if code_of(lines) is not None:
+            continue
+        for clock in CLOCKS:
+            anchors = references[boundary][clock]
+            for direction in ("rise", "fall"):
+                for moment in waveform.crossings(t, data[f"v({clock})"], vdd / 2, direction):
+                    if not begin <= moment <= end:
+                        continue
+                    error = abs((moment - anchors[direction] + HALF) % PERIOD - HALF)
+                    largest = max(largest, error)
+                    if error > tolerance:
+                        found.append((float(moment), "between", error,
+                                      f"{direction} edge at {moment * 1e12:.1f} ps is {error * 1e12:.2f} ps from code "
+                                      f"{boundary}, between codes {boundary - 1} and {boundary}"))
+    return found, largest
 
 
 def check(data, vdd, references, start, tstop, tolerance):
@@ -380,76 +503,117 @@ def check(data, vdd, references, start, tstop, tolerance):
             for clock in CLOCKS}
 
 
-def summary(found):
-    return {
-        "bad_edges": sum(len(items) for items in found.values()),
-        "findings": {clock: [list(item) for item in items] for clock, items in found.items()},
-        "kinds": {kind: sum(item[1] == kind for items in found.values() for item in items) for kind in KINDS},
-        "largest_move_ps": max([size for items in found.values() for _, kind, size, _ in items if kind == "moved"],
-                               default=0.0) * 1e12,
-    }
+def attribute(findings, steps, moments):
+    """The load before each finding: its index, kind, direction and phase, and the time since its update."""
+    result = []
+    for moment, kind, size, text in findings:
+        before = [index for index, landing in enumerate(moments)
+                  if landing["update"] is not None and landing["update"] <= moment]
+        if before:
+            index = before[-1]
+            step = steps[index]
+            cause = {"load": index, "load_kind": step["kind"], "direction": step["direction"], "phase": step["phase"],
+                     "after_ps": (moment - moments[index]["update"]) * 1e12}
+        else:
+            cause = {"load": None}
+        result.append({"time_ps": moment * 1e12, "kind": kind, "size": size, "text": text, **cause})
+    return result
 
 
-def boundary_run(corner, folder, boundary, timing, register, max_step, loads=PHASES, label=None):
+def pieces(steps, start, base, size):
+    """The loads in runs of `size`, as (index of the first load, controls at the start, loads).
+
+    A run starts at rest in the state before its first load, which lands at its own phase after base;
+    the loads after it keep their spacing.
+    """
+    result = []
+    for first in range(0, len(steps), size):
+        part = steps[first:first + size]
+        before = start if first == 0 else steps[first - 1]["lines"]
+        shift = part[0]["request"] - (base + part[0]["phase"] * PERIOD / PHASES)
+        result.append((first, before, [dict(step, request=step["request"] - shift) for step in part]))
+    return result
+
+
+def boundary_run(corner, folder, boundary, timing, loads, max_step):
+    """Runs without steps at both codes and the stepped runs across `boundary`, with their findings."""
     vdd = corner["vdd"]
-    label = label or str(boundary)
     base = strobe_edge(2 * SETTLE_PERIODS)
+    tolerance = one_code(timing)
     references = {code: reference(corner, folder, boundary, code, base, max_step) for code in (boundary - 1, boundary)}
     steps = schedule(boundary, base, loads)
-    tstop = steps[-1][0] + LOAD_WIDTH + HOLD + TAIL_PERIODS * PERIOD
-    data = run_line(corner, folder, f"steps_{label}", boundary, boundary - 1, steps, tstop, max_step)
-    tolerance = one_code(timing)
-    found = check(data, vdd, references, base, tstop, tolerance)
-    stage = boundary // SEGMENT - 1
-    moments = updates(data, steps, stage, vdd, tstop)
-    crossed = sum(step["crossed"] for step in moments)
-    inside = [step["inside"] for step in moments if step["inside"] is not None]
+    ports = sorted({port for step in steps for port in step["changed"]})
+    findings, by_load, moments = [], [], []
+    offset = 0.0
+    for first, start, part in pieces(steps, line_code.controls(boundary - 1), base, LOADS_PER_RUN or loads):
+        tstop = part[-1]["request"] + LOAD_WIDTH + HOLD + TAIL_PERIODS * PERIOD
+        data = run_line(corner, folder, f"steps_{boundary}_{first}", boundary, start, part, tstop, ports, max_step)
+        found = check(data, vdd, references, base, tstop, tolerance)
+        landed = landings(data, part, vdd, tstop)
+        between, largest = between_check(data, references, resting(part, landed, start, base, tstop), boundary,
+                                         vdd, tolerance)
+        offset = max(offset, largest)
+        items = sorted([item for items in found.values() for item in items] + between, key=lambda item: item[0])
+        findings += items
+        for item in attribute(items, part, landed):
+            if item["load"] is not None:
+                item["load"] += first
+            by_load.append(item)
+        moments += landed
+    kinds = {kind: sum(item[1] == kind for item in findings) for kind in KINDS}
     return {
-        "boundary": boundary, "stage": stage, "loads": crossed,
-        "one_code_ps": tolerance * 1e12,
-        **summary(found),
-        "updates": moments, "loads_with_edge_inside": len(inside),
-        "inside_min_ps": min(inside) * 1e12 if inside else -1.0,
-        "inside_max_ps": max(inside) * 1e12 if inside else -1.0,
+        "boundary": boundary, "loads": sum(landing["landed"] for landing in moments), "requested": len(steps),
+        "bad_edges": len(findings), "kinds": kinds,
+        "largest_move_ps": max([size for _, kind, size, _ in findings if kind == "moved"], default=0.0) * 1e12,
+        "between_offset_ps": offset * 1e12,
+        "findings": by_load,
+        "after": {kind: sum(item.get("load_kind") == kind for item in by_load) for kind in ("weight", "turn", "fsel")},
+        "steps": [{key: step[key] for key in ("direction", "kind", "changed", "code", "request", "phase")} | landing
+                  for step, landing in zip(steps, moments)],
         "references": {str(code): value for code, value in references.items()},
-        "simulated_ns": (tstop + 2 * (base + (REFERENCE_PERIODS + 0.5) * PERIOD)) * 1e9,
+        "one_code_ps": tolerance * 1e12,
     }
 
 
-def bench(corner, folder, boundary=None):
+def bench(corner, folder):
     timing, register = measure_timing(corner, folder)
     lock = lock_code(timing)
-    in_use = boundaries_in_use(lock)
-    chosen, edges = choose_boundary(timing, register, in_use)
-    if boundary is None:
-        boundary = chosen
-    elif boundary not in in_use:
-        raise SystemExit(f"boundary {boundary} is not in use at {corner['corner']} (lock code {lock})")
-    step = LARGEST_STEP
-    result = boundary_run(corner, folder, boundary, timing, register, step)
-    predicted = {direction: max(edges_at_update(timing, register, boundary, direction), key=depth)
-                 for direction in ("up", "down")}
+    coarse, half = boundaries_in_use(lock)
+    chosen = {"coarse": choose(timing, register, coarse, coarse_window),
+              "half": choose(timing, register, half, half_window)}
+    loads = {"coarse": COARSE_LOADS, "half": HALF_LOADS}
+    results = {name: boundary_run(corner, folder, boundary, timing, loads[name], LARGEST_STEP)
+               for name, (boundary, _) in chosen.items()}
+    coarse_run, half_run = results["coarse"], results["half"]
     figures = {
-        "bad_edges": result["bad_edges"], "loads": result["loads"], "boundary": boundary, "stage": result["stage"],
-        "lock_code": lock, "boundaries_in_use": len(in_use), "chosen_boundary": chosen,
-        "edge_half_periods_behind": predicted["up"]["behind"],
-        "edge_in_stage_up_ps": predicted["up"]["entered"] * 1e12,
-        "edge_to_leave_up_ps": predicted["up"]["left"] * 1e12,
-        "edge_in_stage_down_ps": predicted["down"]["entered"] * 1e12,
-        "edge_to_leave_down_ps": predicted["down"]["left"] * 1e12,
-        **{f"{kind}_edges": count for kind, count in result["kinds"].items()},
-        "largest_move_ps": result["largest_move_ps"],
-        "loads_with_edge_inside": result["loads_with_edge_inside"],
-        "measured_in_stage_min_ps": result["inside_min_ps"], "measured_in_stage_max_ps": result["inside_max_ps"],
+        "bad_edges": coarse_run["bad_edges"] + half_run["bad_edges"],
+        "loads": coarse_run["loads"],
+        "half_loads": half_run["loads"],
+        "coarse_bad_edges": coarse_run["bad_edges"], "half_bad_edges": half_run["bad_edges"],
+        **{f"{kind}_edges": coarse_run["kinds"][kind] + half_run["kinds"][kind] for kind in KINDS},
+        **{f"bad_edges_after_{kind}": coarse_run["after"][kind] + half_run["after"][kind]
+           for kind in ("weight", "turn", "fsel")},
+        "largest_move_ps": max(coarse_run["largest_move_ps"], half_run["largest_move_ps"]),
+        "coarse_between_offset_ps": coarse_run["between_offset_ps"],
+        "half_between_offset_ps": half_run["between_offset_ps"],
+        "coarse_boundary": chosen["coarse"][0], "half_boundary": chosen["half"][0],
+        "lock_code": lock, "coarse_boundaries_in_use": len(coarse), "half_boundaries_in_use": len(half),
+        "coarse_edge_entered_ps": chosen["coarse"][1]["entered"] * 1e12,
+        "coarse_edge_left_ps": chosen["coarse"][1]["left"] * 1e12,
+        "half_edge_entered_ps": chosen["half"][1]["entered"] * 1e12,
+        "half_edge_left_ps": chosen["half"][1]["left"] * 1e12,
         "register_rise_ps": register["rise"] * 1e12, "register_fall_ps": register["fall"] * 1e12,
-        "one_code_ps": result["one_code_ps"], "time_step_ps": step * 1e12,
+        "one_code_ps": coarse_run["one_code_ps"], "time_step_ps": LARGEST_STEP * 1e12,
+        "simulated_ns": sum(RUN_NS.values()),
     }
-    record = {"corner": corner["corner"], "figures": figures, "run": result, "run_cpu_s": RUN_CPU,
-              "timing": timing.figures, "register": register}
+    record = {"corner": corner["corner"], "figures": figures, "runs": results, "run_cpu_s": RUN_CPU,
+              "run_ns": RUN_NS, "timing": timing.figures, "register": register}
     (Path(folder) / "code_change.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
-    for clock, items in result["findings"].items():
-        for _, kind, _, text in items:
-            print(f"{clock}: {kind}: {text}", file=sys.stderr)
+    for name, result in results.items():
+        for item in result["findings"]:
+            cause = (f"load {item['load']} ({item['load_kind']} {item['direction']}, phase {item['phase']}, "
+                     f"{item['after_ps']:.0f} ps after its update)" if item["load"] is not None else "before any load")
+            print(f"{name} boundary {result['boundary']}: {item['kind']}: {item['text']}, {cause}", file=sys.stderr)
     return figures
 
 
@@ -463,79 +627,42 @@ def all_boundaries(name):
     started = time.time()
     timing, register = measure_timing(corner, folder)
     lock = lock_code(timing)
-    in_use = boundaries_in_use(lock)
-    chosen, _ = choose_boundary(timing, register, in_use)
-    record = {"corner": name, "lock_code": lock, "chosen_boundary": chosen, "time_step_ps": LARGEST_STEP * 1e12,
-              "timing": timing.figures, "register": register, "boundaries": {}}
-    for boundary in in_use:
+    coarse, half = boundaries_in_use(lock)
+    record = {"corner": name, "lock_code": lock, "time_step_ps": LARGEST_STEP * 1e12, "timing": timing.figures,
+              "register": register, "boundaries": {}}
+    plan = [(boundary, COARSE_LOADS) for boundary in coarse] + [(boundary, HALF_LOADS) for boundary in half]
+    for boundary, loads in sorted(plan):
         before = cpu_seconds()
         try:
-            result = boundary_run(corner, folder, boundary, timing, register, LARGEST_STEP)
+            result = boundary_run(corner, folder, boundary, timing, loads, LARGEST_STEP)
         except (spicerun.SimulationError, ValueError) as error:
             result = {"boundary": boundary, "error": str(error)}
-        result["predicted"] = {direction: edges_at_update(timing, register, boundary, direction)
-                               for direction in ("up", "down")}
         result["cpu_s"] = cpu_seconds() - before
         record["boundaries"][str(boundary)] = result
         record["wall_s"] = time.time() - started
         output.write_text(json.dumps(record, indent=1, default=float) + "\n")
         print(f"boundary {boundary}: " + (f"error {result['error']}" if "error" in result else
-              f"{result['bad_edges']} bad edges {result['kinds']}, {result['loads']} loads, largest move "
-              f"{result['largest_move_ps']:.2f} ps"), flush=True)
+              f"{result['bad_edges']} bad edges {result['kinds']}, {result['loads']} of {loads} loads, largest "
+              f"move {result['largest_move_ps']:.2f} ps"), flush=True)
     failed = [boundary for boundary, result in record["boundaries"].items()
-              if "error" in result or result["bad_edges"] or result["loads"] < PHASES]
-    return {"boundaries": len(in_use), "failed_boundaries": len(failed), "lock_code": lock,
-            "chosen_boundary": chosen}
-
-
-def recheck(name):
-    """Findings of an all-boundaries run worked out again from its waveforms, after a change of the
-    edge check."""
-    output = ROOT / "build" / "code_change" / f"code_change_{name}.json"
-    record = json.loads(output.read_text())
-    vdd = _corner_vdd(name)
-    base = strobe_edge(2 * SETTLE_PERIODS)
-    for boundary, result in record["boundaries"].items():
-        if "error" in result:
-            continue
-        steps = schedule(int(boundary), base)
-        tstop = steps[-1][0] + LOAD_WIDTH + HOLD + TAIL_PERIODS * PERIOD
-        data = waveform.read_wrdata(output.parent / name / f"steps_{boundary}" / f"steps_{boundary}.txt")
-        references = {int(code): value for code, value in result["references"].items()}
-        result.update(summary(check(data, vdd, references, base, tstop, result["one_code_ps"] * 1e-12)))
-        print(f"boundary {boundary}: {result['bad_edges']} bad edges {result['kinds']}, largest move "
-              f"{result['largest_move_ps']:.2f} ps", flush=True)
-    output.write_text(json.dumps(record, indent=1, default=float) + "\n")
-
-
-def _corner_vdd(name):
-    import tomllib
-
-    limits = tomllib.loads((ROOT / "signoff" / "slice.limits.toml").read_text())
-    return float({corner["name"]: corner for corner in limits["corner"]}[name]["vdd"])
+              if "error" in result or result["bad_edges"] or result["loads"] < result["requested"]]
+    return {"boundaries": len(plan), "failed_boundaries": len(failed), "lock_code": lock}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--boundary", type=int, help="run this boundary instead of the chosen one")
-    parser.add_argument("--all", metavar="CORNER", help="every boundary in use at one corner, outside signoff")
-    parser.add_argument("--recheck", metavar="CORNER", help="findings of an --all run again from its waveforms")
+    parser.add_argument("--all", metavar="CORNER", help="every coarse and half boundary in use at one corner, "
+                                                        "outside signoff")
     arguments = parser.parse_args()
     started = time.time()
-    if arguments.recheck:
-        recheck(arguments.recheck)
-        return
     if arguments.all:
         figures = all_boundaries(arguments.all)
-        figures["cpu_s"] = cpu_seconds(own=True)
-        figures["wall_s"] = time.time() - started
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        return
-    corner = spicerun.environment()
-    figures = bench(corner, corner["dir"], arguments.boundary)
+    else:
+        corner = spicerun.environment()
+        figures = bench(corner, corner["dir"])
     figures["cpu_s"] = cpu_seconds(own=True)
     figures["wall_s"] = time.time() - started
+
     # signoff prefixes each figure with the bench's name
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,9 +1,13 @@
+import numpy as np
 import pytest
 
 from benches import code_change, line_sweep, spicerun
+from scripts import line_code
 
 PS = 1e-12
+NS = 1e-9
 PERIOD = code_change.PERIOD
+BASE = 1 * NS
 
 
 def timing(forward=10 * PS, back=8 * PS, turn=16 * PS):
@@ -12,70 +16,201 @@ def timing(forward=10 * PS, back=8 * PS, turn=16 * PS):
     return line_sweep.Timing({"rise": dict(figure), "fall": dict(figure)})
 
 
-def test_schedule_visits_every_phase_once_and_alternates():
-    steps = code_change.schedule(64, 1e-9)
-    assert sorted(phase for _, _, phase in steps) == list(range(16))
-    assert [code for _, code, _ in steps] == [64, 63] * 8
-    for moment, _, phase in steps:
-        offset = (moment - 1e-9) % PERIOD
-        assert offset == pytest.approx(phase * PERIOD / 16, abs=1e-15) or offset == pytest.approx(PERIOD, abs=1e-15)
+# scheduling
+def test_each_step_is_the_walk_of_the_code_map():
+    steps = code_change.schedule(64, BASE, 4)
+    assert [step["lines"] for step in steps[:2]] == line_code.walk(63, 64)[1:]
+    assert [step["lines"] for step in steps[2:]] == line_code.walk(64, 63)[1:]
+    assert [step["code"] for step in steps] == [None, 64, None, 63]
 
 
-def test_schedule_leaves_the_load_and_the_hold_between_requests():
-    steps = code_change.schedule(64, 1e-9)
-    gaps = [later[0] - earlier[0] for earlier, later in zip(steps, steps[1:])]
-    assert min(gaps) >= code_change.LOAD_WIDTH + code_change.HOLD - 1e-15
-    assert max(gaps) < code_change.LOAD_WIDTH + code_change.HOLD + PERIOD
+def test_a_coarse_step_moves_the_last_weight_wire_then_the_idle_chain_turn():
+    steps = code_change.schedule(64, BASE, 4)
+    assert [(step["direction"], step["kind"]) for step in steps] == [
+        ("up", "weight"), ("up", "turn"), ("down", "turn"), ("down", "weight")]
+    assert steps[0]["changed"] == ["f0"]
+    assert sorted(steps[1]["changed"]) == ["turn1", "turn3"]
 
 
-def test_second_round_swaps_the_phases_of_steps_up_and_down():
-    steps = code_change.schedule(64, 1e-9, loads=32)
-    up = {phase for _, code, phase in steps if code == 64}
-    down = {phase for _, code, phase in steps if code == 63}
-    assert up == down == set(range(16))
+def test_a_half_step_moves_the_last_weight_wire_then_fsel():
+    steps = code_change.schedule(48, BASE, 4)
+    assert [(step["direction"], step["kind"], step["changed"]) for step in steps] == [
+        ("up", "weight", ["f15"]), ("up", "fsel", ["fsel"]), ("down", "fsel", ["fsel"]),
+        ("down", "weight", ["f15"])]
+
+
+@pytest.mark.parametrize("boundary, loads", [(64, 16), (96, 16), (48, 8), (16, 8)])
+def test_loads_keep_the_logic_spacing(boundary, loads):
+    steps = code_change.schedule(boundary, BASE, loads)
+    for earlier, later in zip(steps, steps[1:]):
+        assert later["request"] - earlier["request"] >= code_change.UPDATE - 1e-15
+    for index, step in enumerate(steps):
+        if step["kind"] != "weight":
+            continue
+        selections = [earlier["request"] for earlier in steps[:index] if earlier["kind"] != "weight"]
+        if selections:
+            assert step["request"] - selections[-1] >= 2 * code_change.UPDATE - 1e-15
+
+
+@pytest.mark.parametrize("loads", [16, 8])
+def test_loads_visit_evenly_spread_phases(loads):
+    steps = code_change.schedule(64, BASE, loads)
+    phases = [step["phase"] for step in steps]
+    assert sorted(phases) == list(range(0, 16, 16 // loads))
+    for step in steps:
+        offset = (step["request"] - BASE) % PERIOD
+        assert min(abs(offset - step["phase"] * PERIOD / 16), PERIOD - offset) < 1e-15
+
+
+def test_every_kind_of_load_meets_spread_phases():
+    steps = code_change.schedule(64, BASE, 16)
+    for direction, kind in (("up", "weight"), ("up", "turn"), ("down", "turn"), ("down", "weight")):
+        phases = sorted(step["phase"] for step in steps if (step["direction"], step["kind"]) == (direction, kind))
+        assert len(phases) == 4
+        assert np.diff(phases).tolist() == [4, 4, 4]
+
+
+def test_loads_that_are_no_round_trip_are_refused():
+    with pytest.raises(ValueError):
+        code_change.schedule(64, BASE, 6)
+    with pytest.raises(ValueError):
+        code_change.schedule(65, BASE, 16)
+
+
+def test_a_load_that_mixes_a_weight_and_a_turn_is_refused():
+    with pytest.raises(ValueError):
+        code_change.load_kind(line_code.controls(63), line_code.controls(64))
+
+
+def test_control_sources_follow_the_steps():
+    steps = code_change.schedule(64, BASE, 4)
+    lines = code_change.control_sources(line_code.controls(63), steps, 0.7)
+    text = {row.split()[0]: row for row in lines}
+    assert text["vc_turn5"].endswith(" 0.0000")
+    assert "pwl(" in text["vc_turn1"] and "pwl(" in text["vc_turn3"] and "pwl(" in text["vc_f0"]
+    assert "pwl(" not in text["vc_f1"]
+    load = text["vc_load"]
+    assert load.count(" 0.7000") == 2 * 4
 
 
 def test_boundaries_in_use_run_up_to_the_lock_code():
-    assert code_change.boundaries_in_use(415) == [32 * coarse for coarse in range(1, 13)]
-    assert code_change.boundaries_in_use(416) == [32 * coarse for coarse in range(1, 14)]
-    assert code_change.boundaries_in_use(31) == []
+    coarse, half = code_change.boundaries_in_use(280)
+    assert coarse == [32 * segment for segment in range(1, 9)]
+    assert half == [32 * segment + 16 for segment in range(9)]
+    assert code_change.boundaries_in_use(15) == ([], [])
 
 
+# the landing of each load, from the latch outputs
+def square(t, edges, start, vdd):
+    """0/vdd levels that toggle at each time of `edges`."""
+    toggles = np.searchsorted(np.sort(edges), t, side="right")
+    return np.where((toggles + start) % 2, vdd, 0.0)
+
+
+def test_landings_count_one_crossing_a_moved_latch(monkeypatch):
+    monkeypatch.setattr(code_change, "latch_outputs", lambda ports: {port: port for port in ports})
+    steps = code_change.schedule(64, BASE, 4)
+    t = np.arange(0, 12 * NS, 1 * PS)
+    vdd = 0.7
+    updates = [step["request"] + 300 * PS for step in steps]
+    data = {"time": t,
+            "v(f0)": square(t, [updates[0], updates[3]], 1, vdd),
+            "v(turn1)": square(t, [updates[1], updates[2]], 1, vdd),
+            "v(turn3)": square(t, [updates[1], updates[2]], 0, vdd)}
+    result = code_change.landings(data, steps, vdd, 12 * NS)
+    assert [landing["landed"] for landing in result] == [True] * 4
+    assert [landing["update"] for landing in result] == pytest.approx(updates, abs=2 * PS)
+
+    # a latch that never moved, and one that moved twice
+    data["v(turn3)"] = np.zeros_like(t)
+    data["v(f0)"] = square(t, [updates[0], updates[0] + 50 * PS, updates[0] + 100 * PS, updates[3]], 1, vdd)
+    result = code_change.landings(data, steps, vdd, 12 * NS)
+    assert [landing["landed"] for landing in result] == [False, False, False, True]
+
+
+def test_resting_spans_skip_the_edges_in_flight():
+    steps = code_change.schedule(64, BASE, 4)
+    moments = [{"update": step["request"] + 300 * PS} for step in steps]
+    spans = code_change.resting(steps, moments, line_code.controls(63), BASE, 12 * NS)
+    assert len(spans) == 5
+    assert spans[0][:2] == (BASE, moments[0]["update"])
+    assert spans[1][0] == pytest.approx(moments[0]["update"] + code_change.CLEAR)
+    assert [code_change.code_of(lines) for _, _, lines in spans] == [63, None, 64, None, 63]
+
+    # a load that never landed ends the spans
+    moments[1]["update"] = None
+    assert len(code_change.resting(steps, moments, line_code.controls(63), BASE, 12 * NS)) == 2
+
+
+def clock(t, rise, high, vdd, edge=10 * PS):
+    """A clock with linear edges that cross mid-rail at rise and rise + high, every period."""
+    phase = (t - rise + edge / 2) % PERIOD
+    up = np.clip(phase / edge, 0, 1)
+    down = np.clip((phase - high) / edge, 0, 1)
+    return vdd * (up - down)
+
+
+def test_the_state_between_two_codes_is_checked_against_the_upper_code():
+    vdd = 0.7
+    t = np.arange(0, 6 * NS, 0.5 * PS)
+    lower = {"rise": 100 * PS, "fall": 225 * PS, "high": 125 * PS, "low": 125 * PS}
+    upper = {"rise": 101 * PS, "fall": 226 * PS, "high": 125 * PS, "low": 125 * PS}
+    references = {63: {name: lower for name in code_change.CLOCKS}, 64: {name: upper for name in code_change.CLOCKS}}
+    between = line_code.between(63)
+    spans = [(1 * NS, 5 * NS, between)]
+
+    # between state at the upper code's delay
+    data = {"time": t, **{f"v({name})": clock(t, 101 * PS, 125 * PS, vdd) for name in code_change.CLOCKS}}
+    found, largest = code_change.between_check(data, references, spans, 64, vdd, 0.6 * PS)
+    assert found == [] and largest < 0.1 * PS
+
+    # between state at the lower code's delay fails, though both codes are references
+    data = {"time": t, **{f"v({name})": clock(t, 100 * PS, 125 * PS, vdd) for name in code_change.CLOCKS}}
+    found, largest = code_change.between_check(data, references, spans, 64, vdd, 0.6 * PS)
+    assert len(found) == 2 * 2 * 16 and all(item[1] == "between" for item in found)
+    assert largest == pytest.approx(1 * PS, abs=0.1 * PS)
+
+    # spans at a code are not checked here
+    found, _ = code_change.between_check(data, references, [(1 * NS, 5 * NS, line_code.controls(63))], 64, vdd,
+                                         0.6 * PS)
+    assert found == []
+
+
+def test_findings_are_put_to_the_load_before_them():
+    steps = code_change.schedule(64, BASE, 4)
+    moments = [{"update": step["request"] + 300 * PS} for step in steps]
+    findings = [(BASE - 10 * PS, "moved", 2 * PS, "early"), (moments[1]["update"] + 40 * PS, "moved", 3 * PS, "x")]
+    result = code_change.attribute(findings, steps, moments)
+    assert result[0]["load"] is None
+    assert result[1]["load"] == 1 and result[1]["load_kind"] == "turn" and result[1]["direction"] == "up"
+    assert result[1]["after_ps"] == pytest.approx(40)
+
+
+# where edges are at the update
 def test_edge_position_at_the_update_follows_the_line_timing():
     line = timing()
     register = {"rise": 30 * PS, "fall": 30 * PS}
-    edges = code_change.edges_at_update(line, register, 96, "up")
-    falling = [edge for edge in edges if edge["behind"] == 1][0]
-    update = line.out("rise", 95) + 30 * PS
-    age = update - code_change.HALF
-    assert falling["polarity"] == "fall"
-    assert falling["entered"] == pytest.approx(age - line.forward("fall", 2), abs=1e-15)
-    assert falling["left"] == pytest.approx(line.returned("fall", 95, 2) - age, abs=1e-15)
+    window = code_change.coarse_window(line, 96)
+    edges = code_change.edges_at_update(line, register, 96, window)
+    update = line.out("rise", 96) + 30 * PS
+    for edge in edges:
+        age = update - edge["behind"] * code_change.HALF
+        begin, end = window(edge["polarity"])
+        assert edge["entered"] == pytest.approx(age - begin, abs=1e-15)
+        assert edge["left"] == pytest.approx(end - age, abs=1e-15)
+        assert edge["entered"] >= 0 and edge["left"] >= 0
 
 
-# timing run of the code-change bench at ff, rounded to 0.01 ps
-FF = {"rise": {"input": 16.86, "fwd1": 6.06, "forward_stage": 7.37, "turn": 11.11, "return_stage": 5.67,
-               "late": 13.36, "mix": 33.06, "early_extra": 2.96},
-      "fall": {"input": 16.76, "fwd1": 5.02, "forward_stage": 7.24, "turn": 11.82, "return_stage": 5.48,
-               "late": 14.52, "mix": 35.76, "early_extra": 4.31}}
-
-
-def test_chosen_boundary_holds_an_edge_inside_its_stage():
-    line = line_sweep.Timing({edge: {name: value * PS for name, value in figure.items()} for edge, figure in FF.items()})
-    register = {"rise": 27.3 * PS, "fall": 27.0 * PS}
-    lock = code_change.lock_code(line)
-    assert 600 < lock < 640
-    chosen, edges = code_change.choose_boundary(line, register, code_change.boundaries_in_use(lock))
-    assert chosen == 256
-    for edge in edges.values():
-        assert edge["behind"] == 1 and edge["polarity"] == "fall"
-        assert code_change.depth(edge) > 3 * PS
-    assert edges["up"]["entered"] == pytest.approx(4.0 * PS, abs=0.1 * PS)
+def test_coarse_window_spans_the_moving_turn_and_the_one_two_stages_on():
+    line = timing()
+    begin, end = code_change.coarse_window(line, 96)("rise")
+    assert begin == pytest.approx(line.forward("rise", 2))
+    assert end == pytest.approx(line.forward("rise", 4))
 
 
 def test_no_boundary_in_use_fails():
     with pytest.raises(spicerun.SimulationError):
-        code_change.choose_boundary(timing(), {"rise": 30 * PS, "fall": 30 * PS}, [])
+        code_change.choose(timing(), {"rise": 30 * PS, "fall": 30 * PS}, [], code_change.coarse_window)
 
 
 def test_one_code_is_a_coarse_step_over_32():
@@ -83,11 +218,20 @@ def test_one_code_is_a_coarse_step_over_32():
     assert code_change.one_code(line) == pytest.approx(18 * PS / 32, abs=1e-16)
 
 
-def test_register_state_sets_every_latch():
-    lines = code_change.register_state(33, 0.7)
-    text = " ".join(lines)
-    assert text.count(".qb)=") == 31 + 1 + 16
-    assert f"v({code_change.LINE}.pass0)=0.7000" in text
-    assert f"v({code_change.LINE}.pass1)=0.0000" in text
-    assert f"v({code_change.LINE}.f0_q)=0.7000" in text
-    assert f"v({code_change.LINE}.fsel_q)=0.0000" in text
+def test_pieces_start_each_run_in_the_state_before_its_first_load():
+    steps = code_change.schedule(64, BASE, 8)
+    parts = code_change.pieces(steps, line_code.controls(63), BASE, 1)
+    assert [first for first, _, _ in parts] == list(range(8))
+    assert parts[0][1] == line_code.controls(63)
+    for first, start, part in parts[1:]:
+        assert start == steps[first - 1]["lines"]
+    for first, _, part in parts:
+        assert part[0]["request"] == pytest.approx(BASE + steps[first]["phase"] * PERIOD / 16, abs=1e-15)
+        assert part[0]["lines"] == steps[first]["lines"]
+
+
+def test_one_piece_keeps_the_whole_schedule():
+    steps = code_change.schedule(64, BASE, 8)
+    ((first, start, part),) = code_change.pieces(steps, line_code.controls(63), BASE, 8)
+    assert first == 0 and start == line_code.controls(63)
+    assert [step["request"] for step in part] == pytest.approx([step["request"] for step in steps], abs=1e-15)
