@@ -34,7 +34,7 @@ HALF_LOADS = 8
 STROBE_SWING = 0.35
 STROBE_EDGE = 40e-12
 PAD_OHMS = 43
-FIRST_EDGE = 200e-12
+FIRST_EDGE = 100e-12
 
 # controls and load come from core flops
 CONTROL_OHMS = 1000
@@ -55,9 +55,6 @@ HOLD = PERIOD
 SETTLE_PERIODS = 2
 TAIL_PERIODS = 2
 
-# edges that were inside the line at an update have left it this long after the update
-CLEAR = 3 * PERIOD
-
 # a lock code is 250 ps of line above code 0
 LOCK_DELAY = 250e-12
 
@@ -69,12 +66,19 @@ TIMING_PERIODS = 7
 REFERENCE_PERIODS = 3
 
 # loads in one stepped run, all of them when None
-LOADS_PER_RUN = None
+LOADS_PER_RUN = 1
 
 CELLS = ["rx_strobe", "dl_coarse_cell", "dl_interp", "dl_latch", "dl_latch_set", "dl_load_gate", "ck_split", "ck_buf",
          "rx_sampler", "des_dff", "clk_div2"]
 
+# the flip-flops and dividers behind the sampler clocks, replaced by the load of their clock pins: these
+# capacitors move each clock edge as they do within 0.1 fF at every corner (about 0.3 ps at ss)
+DESERIALISER = ("des_dff", "clk_div2")
+CLOCK_PINS = {"ck_rise": "2.0f", "ck_fall": "2.1f"}
+
 LINE = "xrx.xline"
+LATCHES = ("dl_latch", "dl_latch_set")
+HELD = "dl_latch_held"
 CLOCKS = ("xrx.ck_rise", "xrx.ck_fall")
 OUTPUT = "xrx.strobe_delayed"
 
@@ -89,20 +93,22 @@ TURN = re.compile(r"turn\d+$")
 def subcircuit_ports(name):
     """Port names of a leaf cell as the build netlisted it."""
     text = (ROOT / "build" / "xschem" / f"{name}.spice").read_text()
-    rows = subcircuit(text, name)
-    header = " ".join([rows[0]] + [row[1:] for row in rows[1:] if row.startswith("+")])
-    return header.split()[2:]
+    match = re.search(rf"^\.subckt {name}\s(.*)$", text, re.MULTILINE)
+    if not match:
+        raise ValueError(f"no subcircuit {name} in build/xschem/{name}.spice")
+    return match.group(1).split()
 
 
 def register_latches(rows):
     """{control port: (latch instance, output net)} of the register in the rows of delay_line."""
-    ports = subcircuit_ports("dl_latch")
-    data, output = ports.index("d"), ports.index("q")
     latches = {}
-    for row in rows:
-        nodes = row.split()
-        if nodes and nodes[-1] == "dl_latch":
-            latches[nodes[1 + data]] = (nodes[0], nodes[1 + output])
+    for cell in LATCHES:
+        ports = subcircuit_ports(cell)
+        data, output = ports.index("d"), ports.index("q")
+        for row in rows:
+            nodes = row.split()
+            if nodes and nodes[-1] == cell:
+                latches[nodes[1 + data]] = (nodes[0], nodes[1 + output])
     expected = set(line_code.controls(0))
     if set(latches) != expected:
         raise ValueError(f"delay_line's register latches {sorted(set(latches) ^ expected)[:6]} do not match the "
@@ -110,21 +116,50 @@ def register_latches(rows):
     return latches
 
 
-def slave_line(last):
+def held_latch():
+    """A latch that holds its input throughout a run, cut to the two pass devices that load open and
+    openb, with its output tied to its input."""
+    text = (ROOT / "build" / "xschem" / "dl_latch.spice").read_text()
+    ports = subcircuit_ports("dl_latch")
+    rows = []
+    for row in text.splitlines():
+        nodes = row.split()
+        if nodes and nodes[0][0] in "Nn" and nodes[2] in ("g", "gb"):
+            rows.append(row)
+        if nodes and nodes[0][0] in "Cc" and nodes[1] in ("d", "g", "gb", "q"):
+            rows.append(row)
+    if sum(row[0] in "Nn" for row in rows) != 2:
+        raise ValueError("dl_latch has no pair of pass devices on g and gb")
+    return [f".subckt {HELD} {' '.join(ports)}"] + rows + ["rtie q d 1", f".ends {HELD}"]
+
+
+def slave_line(last, moving=None):
     """delay_core cut after stage `last` (line_sweep.short_core), delay_line with its register, and rx_bit
-    without its word registers, which ck1 and ck1_late clock rather than the sampler clocks."""
-    line = (ROOT / "spice" / "delay_line.sp").read_text()
+    with its deserialiser replaced by CLOCK_PINS. When `moving` is given, the latches of every other
+    control are held_latch()."""
+    text = (ROOT / "spice" / "delay_line.sp").read_text()
+    line = subcircuit(text, "delay_line")
+    extra = []
+    if moving is not None:
+        held = {instance for port, (instance, _) in register_latches(line).items() if port not in moving}
+        line = [" ".join(row.split()[:-1] + [HELD]) if row.split() and row.split()[0] in held else row
+                for row in line]
+        extra = held_latch()
     bit = [row for row in subcircuit((ROOT / "spice" / "rx_bit.sp").read_text(), "rx_bit")
-           if not row.startswith("xword")]
-    return "\n".join([line_sweep.short_core(last)] + subcircuit(line, "delay_line") + [""] + bit) + "\n"
+           if not row.split() or row.split()[-1] not in DESERIALISER]
+    ending = bit.pop()
+    bit += [f"cpins_{clock} {clock} vss {farads}" for clock, farads in CLOCK_PINS.items()] + [ending]
+    return "\n".join([line_sweep.short_core(last)] + extra + line + [""] + bit) + "\n"
 
 
-def register_state(lines, vdd):
+def register_state(lines, vdd, moving=None):
     """.ic lines that start every latch of the register, and the load gate, at the controls `lines` with
     load low."""
     latches = register_latches(subcircuit((ROOT / "spice" / "delay_line.sp").read_text(), "delay_line"))
     values = []
     for port, (instance, output) in latches.items():
+        if moving is not None and port not in moving:
+            continue
         level = lines[port]
         values += [f"v({LINE}.{output})={level * vdd:.4f}", f"v({LINE}.{instance}.qb)={(1 - level) * vdd:.4f}"]
     values += [f"v({LINE}.xgate.held)=0", f"v({LINE}.xgate.heldb)={vdd:.4f}"]
@@ -225,7 +260,7 @@ def strobe_edge(index):
     return FIRST_EDGE + index * HALF + STROBE_EDGE / 2
 
 
-def deck(corner, line_file, start, steps, tstop, vectors, output, title, max_step):
+def deck(corner, line_file, start, steps, tstop, vectors, output, title, max_step, moving=None):
     vdd = corner["vdd"]
     swing = STROBE_SWING * vdd
     low, high = vdd / 2 - swing / 2, vdd / 2 + swing / 2
@@ -256,7 +291,7 @@ def deck(corner, line_file, start, steps, tstop, vectors, output, title, max_ste
     ports = " ".join(f"c_{port}" for port in start)
     words = " ".join(f"w{bit}" for bit in range(8))
     lines += [f"xrx pad vref dqs rstb {ports} c_load {words} wck vdd 0 rx_bit"]
-    lines += register_state(start, vdd)
+    lines += register_state(start, vdd, moving)
     lines += spicerun.control(vectors, tstop, max_step, output, method=METHOD, stop_digits=5)
     return "\n".join(lines) + "\n"
 
@@ -268,11 +303,11 @@ RUN_CPU = {}
 RUN_NS = {}
 
 
-def _run(name, folder, last, tstop, text_of):
+def _run(name, folder, last, tstop, text_of, moving=None):
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
     line_file = place / "slave_line.sp"
-    line_file.write_text(slave_line(last))
+    line_file.write_text(slave_line(last, moving))
     before = cpu_seconds()
     path = spicerun.run(name, text_of(line_file.resolve()), folder, minutes=30)
     RUN_CPU[name] = cpu_seconds() - before
@@ -302,7 +337,7 @@ def measure_timing(corner, folder, max_step=LARGEST_STEP):
     last = line_sweep.last_stage([TIMING_CODE + 1])
     path = _run("timing", folder, last, tstop, lambda line: deck(
         corner, line, start, steps, tstop, vectors, "timing.txt", f"slave line timing at code {TIMING_CODE}",
-        max_step))
+        max_step, ["f0"]), ["f0"])
     data = waveform.read_wrdata(path / "timing.txt")
     t = data["time"]
     crossings = {name: list(waveform.crossings(t, data[f"v({node})"], vdd / 2)) for name, node in nodes.items()}
@@ -349,13 +384,13 @@ def one_code(timing):
 
 # where edges are when a load lands
 def edges_at_update(timing, register, code, window):
-    """Input edges inside the line when the register takes a load at `code`.
+    """Where the input edges that follow the register's clock edge are when it takes a load at `code`.
 
     The register updates register["rise"] after a rising output edge. window(polarity) gives the span
     (entry, exit) after an edge crosses the line's input that counts as inside. Returns one dict for each
-    later input edge that is inside at the update: behind (half periods after the rising edge that
-    clocks the register), polarity, entered and left (s), the time spent in the span and the time still
-    to go.
+    of the next five input edges: behind (half periods after the rising edge that clocks the register),
+    polarity, entered and left (s), the time spent in the span and the time still to go, negative
+    outside it.
     """
     update = timing.out("rise", code) + register["rise"]
     result = []
@@ -363,8 +398,7 @@ def edges_at_update(timing, register, code, window):
         polarity = "fall" if behind % 2 else "rise"
         age = update - behind * HALF - (timing.source_to_input(polarity) - timing.source_to_input("rise"))
         begin, end = window(polarity)
-        if begin <= age <= end:
-            result.append({"behind": behind, "polarity": polarity, "entered": age - begin, "left": end - age})
+        result.append({"behind": behind, "polarity": polarity, "entered": age - begin, "left": end - age})
     return result
 
 
@@ -373,10 +407,11 @@ def depth(edge):
 
 
 def coarse_window(timing, boundary):
-    """The forward chain from the stage whose turn moves to the stage two on, which the chain with weight
-    passes on its way to its turn between them."""
+    """From the edge's arrival at the stage whose turn moves until it leaves that stage again on the chain
+    with weight, which turns one stage on."""
     stage = boundary // SEGMENT - 1
-    return lambda polarity: (timing.forward(polarity, stage), timing.forward(polarity, stage + 2))
+    chain = next(chain for chain, turn in line_sweep.turn_stages(boundary).items() if turn == stage + 1)
+    return lambda polarity: (timing.forward(polarity, stage), timing.returned(polarity, chain, stage + 1, stage))
 
 
 def half_window(timing, boundary):
@@ -385,22 +420,17 @@ def half_window(timing, boundary):
 
 
 def choose(timing, register, boundaries, window):
-    """The boundary whose turn or fsel load finds an edge deepest inside its window, with that edge.
+    """The boundary whose turn or fsel load finds an edge deepest inside its window, or nearest to it, with
+    that edge.
 
     Both loads that change a turn or fsel land while the line holds the delay of the upper code, so one
     placement serves the step up and the step down.
     """
-    best = None
-    for boundary in boundaries:
-        edges = edges_at_update(timing, register, boundary, window(timing, boundary))
-        if not edges:
-            continue
-        deepest = max(edges, key=depth)
-        if best is None or depth(deepest) > depth(best[1]):
-            best = (boundary, deepest)
-    if best is None:
-        raise spicerun.SimulationError("no boundary in use has an edge in its window at the update")
-    return best
+    if not boundaries:
+        raise spicerun.SimulationError("no boundary is in use")
+    placed = [(boundary, max(edges_at_update(timing, register, boundary, window(timing, boundary)), key=depth))
+              for boundary in boundaries]
+    return max(placed, key=lambda item: depth(item[1]))
 
 
 # runs
@@ -414,20 +444,19 @@ def latch_outputs(ports):
     return {port: f"{LINE}.{latches[port][1]}" for port in ports}
 
 
-def run_line(corner, folder, name, boundary, start, steps, tstop, ports, max_step):
+def run_line(corner, folder, name, boundary, start, steps, tstop, ports, max_step, moving=None):
     nodes = list(CLOCKS) + [OUTPUT, "dqs"] + list(latch_outputs(ports).values())
     vectors = [f"v({node})" for node in nodes]
     title = f"slave line from code {code_of(start)}" + (f", {len(steps)} loads across {boundary}" if steps else "")
     path = _run(name, folder, last_stage(boundary), tstop, lambda line: deck(
-        corner, line, start, steps, tstop, vectors, f"{name}.txt", title, max_step))
+        corner, line, start, steps, tstop, vectors, f"{name}.txt", title, max_step, moving), moving)
     return waveform.read_wrdata(path / f"{name}.txt")
 
 
-def reference(corner, folder, boundary, code, base, max_step):
-    """steady() of both sampler clocks in a run without steps at `code`."""
+def reference(corner, folder, boundary, name, lines, base, max_step, moving=None):
+    """steady() of both sampler clocks in a run without steps at the controls `lines`."""
     tstop = base + (REFERENCE_PERIODS + 0.5) * PERIOD
-    data = run_line(corner, folder, f"steady_{code}", boundary, line_code.controls(code), [], tstop, [],
-                    max_step)
+    data = run_line(corner, folder, f"steady_{name}", boundary, lines, [], tstop, [], max_step, moving)
     vdd = corner["vdd"]
     return {clock: clock_edges.steady(data["time"], data[f"v({clock})"], vdd, PERIOD, base, tstop - HALF / 2)
             for clock in CLOCKS}
@@ -455,43 +484,21 @@ def landings(data, steps, vdd, tstop):
     return result
 
 
-def resting(steps, moments, start, base, tstop):
-    """Spans where the line rests in one state with no edge of an earlier state inside it, as
-    (begin, end, lines)."""
-    spans = []
-    begin, lines = base, start
-    for step, moment in zip(steps, moments):
-        end = moment["update"] if moment["update"] is not None else step["request"]
-        spans.append((begin, end, lines))
-        if moment["update"] is None:
-            return spans
-        begin, lines = moment["update"] + CLEAR, step["lines"]
-    spans.append((begin, tstop - HALF, lines))
-    return [(begin, end, lines) for begin, end, lines in spans if end > begin]
-
-
-def between_check(data, references, spans, boundary, vdd, tolerance):
-    """Edges of both clocks while the line rests between two codes, against the run without steps at
-    `boundary`, whose delay that state has: all weight on the chain that turns at the upper code's stage,
-    or on the middle phase at a half boundary. Returns the findings and the largest distance."""
-    t = data["time"]
+def between_check(references, boundary, tolerance):
+    """The state between codes boundary-1 and boundary against the run without steps at `boundary`,
+    whose delay it has: all weight on the chain that keeps its turn, or on the middle phase at a half
+    boundary. Returns a finding for each edge of either clock that lies more than one code from it, and
+    the largest distance."""
     found = []
     largest = 0.0
-    for begin, end, lines in spans:
-        if code_of(lines) is not None:
-            continue
-        for clock in CLOCKS:
-            anchors = references[boundary][clock]
-            for direction in ("rise", "fall"):
-                for moment in waveform.crossings(t, data[f"v({clock})"], vdd / 2, direction):
-                    if not begin <= moment <= end:
-                        continue
-                    error = abs((moment - anchors[direction] + HALF) % PERIOD - HALF)
-                    largest = max(largest, error)
-                    if error > tolerance:
-                        found.append((float(moment), "between", error,
-                                      f"{direction} edge at {moment * 1e12:.1f} ps is {error * 1e12:.2f} ps from code "
-                                      f"{boundary}, between codes {boundary - 1} and {boundary}"))
+    for clock in CLOCKS:
+        for direction in ("rise", "fall"):
+            moment = references["between"][clock][direction]
+            error = abs((moment - references[boundary][clock][direction] + HALF) % PERIOD - HALF)
+            largest = max(largest, error)
+            if error > tolerance:
+                found.append((moment, "between", error, f"{clock} {direction} edge between codes {boundary - 1} and "
+                                                        f"{boundary} is {error * 1e12:.2f} ps from code {boundary}"))
     return found, largest
 
 
@@ -540,20 +547,24 @@ def boundary_run(corner, folder, boundary, timing, loads, max_step):
     vdd = corner["vdd"]
     base = strobe_edge(2 * SETTLE_PERIODS)
     tolerance = one_code(timing)
-    references = {code: reference(corner, folder, boundary, code, base, max_step) for code in (boundary - 1, boundary)}
     steps = schedule(boundary, base, loads)
     ports = sorted({port for step in steps for port in step["changed"]})
-    findings, by_load, moments = [], [], []
-    offset = 0.0
+    references = {code: reference(corner, folder, boundary, str(code), line_code.controls(code), base, max_step, ports)
+                  for code in (boundary - 1, boundary)}
+    between = reference(corner, folder, boundary, f"between_{boundary}", line_code.between(boundary - 1), base,
+                        max_step, ports)
+    findings, offset = between_check(references | {"between": between}, boundary, tolerance)
+    by_load = [{"time_ps": moment * 1e12, "kind": kind, "size": size, "text": text, "load": None}
+               for moment, kind, size, text in findings]
+    moments = []
     for first, start, part in pieces(steps, line_code.controls(boundary - 1), base, LOADS_PER_RUN or loads):
         tstop = part[-1]["request"] + LOAD_WIDTH + HOLD + TAIL_PERIODS * PERIOD
-        data = run_line(corner, folder, f"steps_{boundary}_{first}", boundary, start, part, tstop, ports, max_step)
+        data = run_line(corner, folder, f"steps_{boundary}_{first}", boundary, start, part, tstop, ports, max_step,
+                        ports)
         found = check(data, vdd, references, base, tstop, tolerance)
-        landed = landings(data, part, vdd, tstop)
-        between, largest = between_check(data, references, resting(part, landed, start, base, tstop), boundary,
-                                         vdd, tolerance)
-        offset = max(offset, largest)
-        items = sorted([item for items in found.values() for item in items] + between, key=lambda item: item[0])
+        landed = [dict(landing, run_request=step["request"]) for step, landing in
+                  zip(part, landings(data, part, vdd, tstop))]
+        items = sorted([item for items in found.values() for item in items], key=lambda item: item[0])
         findings += items
         for item in attribute(items, part, landed):
             if item["load"] is not None:
@@ -570,7 +581,7 @@ def boundary_run(corner, folder, boundary, timing, loads, max_step):
         "after": {kind: sum(item.get("load_kind") == kind for item in by_load) for kind in ("weight", "turn", "fsel")},
         "steps": [{key: step[key] for key in ("direction", "kind", "changed", "code", "request", "phase")} | landing
                   for step, landing in zip(steps, moments)],
-        "references": {str(code): value for code, value in references.items()},
+        "references": {str(code): value for code, value in references.items()} | {"between": between},
         "one_code_ps": tolerance * 1e12,
     }
 

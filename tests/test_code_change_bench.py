@@ -11,8 +11,8 @@ BASE = 1 * NS
 
 
 def timing(forward=10 * PS, back=8 * PS, turn=16 * PS):
-    figure = {"input": 20 * PS, "fwd1": forward, "forward_stage": forward, "turn": turn, "return_stage": back,
-              "late": 2 * (forward + back), "mix": 45 * PS, "early_extra": 4 * PS}
+    figure = {"input": 20 * PS, "fwd1": forward, "forward_stage": forward, "turn_a": turn, "turn_b": turn,
+              "return_a": back, "return_b": back, "extra_a": 4 * PS, "extra_b": 4 * PS, "mix": 45 * PS}
     return line_sweep.Timing({"rise": dict(figure), "fall": dict(figure)})
 
 
@@ -128,52 +128,22 @@ def test_landings_count_one_crossing_a_moved_latch(monkeypatch):
     assert [landing["landed"] for landing in result] == [False, False, False, True]
 
 
-def test_resting_spans_skip_the_edges_in_flight():
-    steps = code_change.schedule(64, BASE, 4)
-    moments = [{"update": step["request"] + 300 * PS} for step in steps]
-    spans = code_change.resting(steps, moments, line_code.controls(63), BASE, 12 * NS)
-    assert len(spans) == 5
-    assert spans[0][:2] == (BASE, moments[0]["update"])
-    assert spans[1][0] == pytest.approx(moments[0]["update"] + code_change.CLEAR)
-    assert [code_change.code_of(lines) for _, _, lines in spans] == [63, None, 64, None, 63]
-
-    # a load that never landed ends the spans
-    moments[1]["update"] = None
-    assert len(code_change.resting(steps, moments, line_code.controls(63), BASE, 12 * NS)) == 2
-
-
-def clock(t, rise, high, vdd, edge=10 * PS):
-    """A clock with linear edges that cross mid-rail at rise and rise + high, every period."""
-    phase = (t - rise + edge / 2) % PERIOD
-    up = np.clip(phase / edge, 0, 1)
-    down = np.clip((phase - high) / edge, 0, 1)
-    return vdd * (up - down)
-
-
-def test_the_state_between_two_codes_is_checked_against_the_upper_code():
-    vdd = 0.7
-    t = np.arange(0, 6 * NS, 0.5 * PS)
+def test_the_state_between_two_codes_is_held_to_the_upper_code():
     lower = {"rise": 100 * PS, "fall": 225 * PS, "high": 125 * PS, "low": 125 * PS}
     upper = {"rise": 101 * PS, "fall": 226 * PS, "high": 125 * PS, "low": 125 * PS}
-    references = {63: {name: lower for name in code_change.CLOCKS}, 64: {name: upper for name in code_change.CLOCKS}}
-    between = line_code.between(63)
-    spans = [(1 * NS, 5 * NS, between)]
 
-    # between state at the upper code's delay
-    data = {"time": t, **{f"v({name})": clock(t, 101 * PS, 125 * PS, vdd) for name in code_change.CLOCKS}}
-    found, largest = code_change.between_check(data, references, spans, 64, vdd, 0.6 * PS)
-    assert found == [] and largest < 0.1 * PS
+    def runs(between):
+        return {63: {name: lower for name in code_change.CLOCKS}, 64: {name: upper for name in code_change.CLOCKS},
+                "between": {name: between for name in code_change.CLOCKS}}
 
-    # between state at the lower code's delay fails, though both codes are references
-    data = {"time": t, **{f"v({name})": clock(t, 100 * PS, 125 * PS, vdd) for name in code_change.CLOCKS}}
-    found, largest = code_change.between_check(data, references, spans, 64, vdd, 0.6 * PS)
-    assert len(found) == 2 * 2 * 16 and all(item[1] == "between" for item in found)
-    assert largest == pytest.approx(1 * PS, abs=0.1 * PS)
+    # at the upper code's delay, a period later
+    found, largest = code_change.between_check(runs(dict(upper, rise=351 * PS, fall=476.2 * PS)), 64, 0.6 * PS)
+    assert found == [] and largest == pytest.approx(0.2 * PS, abs=1e-15)
 
-    # spans at a code are not checked here
-    found, _ = code_change.between_check(data, references, [(1 * NS, 5 * NS, line_code.controls(63))], 64, vdd,
-                                         0.6 * PS)
-    assert found == []
+    # at the lower code's delay it fails on every edge, though the lower code is a reference too
+    found, largest = code_change.between_check(runs(lower), 64, 0.6 * PS)
+    assert len(found) == 2 * 2 and all(item[1] == "between" for item in found)
+    assert largest == pytest.approx(1 * PS, abs=1e-15)
 
 
 def test_findings_are_put_to_the_load_before_them():
@@ -193,19 +163,36 @@ def test_edge_position_at_the_update_follows_the_line_timing():
     window = code_change.coarse_window(line, 96)
     edges = code_change.edges_at_update(line, register, 96, window)
     update = line.out("rise", 96) + 30 * PS
+    assert [edge["behind"] for edge in edges] == [1, 2, 3, 4, 5]
     for edge in edges:
         age = update - edge["behind"] * code_change.HALF
         begin, end = window(edge["polarity"])
         assert edge["entered"] == pytest.approx(age - begin, abs=1e-15)
         assert edge["left"] == pytest.approx(end - age, abs=1e-15)
-        assert edge["entered"] >= 0 and edge["left"] >= 0
 
 
-def test_coarse_window_spans_the_moving_turn_and_the_one_two_stages_on():
+def test_coarse_window_runs_from_the_moving_turn_out_and_back_on_the_chain_with_weight():
     line = timing()
+
+    # code 96 turns chain B at stage 3, and chain A moves from stage 2 to 4
     begin, end = code_change.coarse_window(line, 96)("rise")
     assert begin == pytest.approx(line.forward("rise", 2))
-    assert end == pytest.approx(line.forward("rise", 4))
+    assert end == pytest.approx(line.returned("rise", "b", 3, 2))
+
+
+def test_the_boundary_nearest_an_edge_is_chosen_when_none_holds_one():
+    line = timing()
+    register = {"rise": 30 * PS, "fall": 30 * PS}
+
+    def narrow(timing, boundary):
+        return lambda polarity: (0.0, 0.1 * PS)
+
+    boundary, edge = code_change.choose(line, register, [32, 64, 96], narrow)
+    assert boundary in (32, 64, 96) and code_change.depth(edge) < 0
+    depths = [max(code_change.depth(item) for item in code_change.edges_at_update(line, register, other,
+                                                                                 narrow(line, other)))
+              for other in (32, 64, 96)]
+    assert code_change.depth(edge) == pytest.approx(max(depths))
 
 
 def test_no_boundary_in_use_fails():
