@@ -65,7 +65,8 @@ TIMING_PERIODS = 7
 
 REFERENCE_PERIODS = 3
 
-# loads in one stepped run, all of them when None
+# each load runs from rest in a deck of its own, because the logic leaves the line at rest for at least
+# an update before every load and simulating that wait would cost eight periods a load
 LOADS_PER_RUN = 1
 
 CELLS = ["rx_strobe", "dl_coarse_cell", "dl_interp", "dl_latch", "dl_latch_set", "dl_load_gate", "ck_split", "ck_buf",
@@ -133,32 +134,28 @@ def held_latch():
     return [f".subckt {HELD} {' '.join(ports)}"] + rows + ["rtie q d 1", f".ends {HELD}"]
 
 
-def slave_line(last, moving=None):
-    """delay_core cut after stage `last` (line_sweep.short_core), delay_line with its register, and rx_bit
-    with its deserialiser replaced by CLOCK_PINS. When `moving` is given, the latches of every other
-    control are held_latch()."""
+def slave_line(last, moving):
+    """delay_core cut after stage `last` (line_sweep.short_core), delay_line with the latches of every
+    control but those in `moving` as held_latch(), and rx_bit with its deserialiser replaced by
+    CLOCK_PINS."""
     text = (ROOT / "spice" / "delay_line.sp").read_text()
     line = subcircuit(text, "delay_line")
-    extra = []
-    if moving is not None:
-        held = {instance for port, (instance, _) in register_latches(line).items() if port not in moving}
-        line = [" ".join(row.split()[:-1] + [HELD]) if row.split() and row.split()[0] in held else row
-                for row in line]
-        extra = held_latch()
+    held = {instance for port, (instance, _) in register_latches(line).items() if port not in moving}
+    line = [" ".join(row.split()[:-1] + [HELD]) if row.split() and row.split()[0] in held else row for row in line]
     bit = [row for row in subcircuit((ROOT / "spice" / "rx_bit.sp").read_text(), "rx_bit")
            if not row.split() or row.split()[-1] not in DESERIALISER]
     ending = bit.pop()
     bit += [f"cpins_{clock} {clock} vss {farads}" for clock, farads in CLOCK_PINS.items()] + [ending]
-    return "\n".join([line_sweep.short_core(last)] + extra + line + [""] + bit) + "\n"
+    return "\n".join([line_sweep.short_core(last)] + held_latch() + line + [""] + bit) + "\n"
 
 
-def register_state(lines, vdd, moving=None):
-    """.ic lines that start every latch of the register, and the load gate, at the controls `lines` with
-    load low."""
+def register_state(lines, vdd, moving):
+    """.ic lines that start the complete latches of the register (those in `moving`) and the load gate at
+    the controls `lines` with load low."""
     latches = register_latches(subcircuit((ROOT / "spice" / "delay_line.sp").read_text(), "delay_line"))
     values = []
     for port, (instance, output) in latches.items():
-        if moving is not None and port not in moving:
+        if port not in moving:
             continue
         level = lines[port]
         values += [f"v({LINE}.{output})={level * vdd:.4f}", f"v({LINE}.{instance}.qb)={(1 - level) * vdd:.4f}"]
@@ -203,7 +200,7 @@ def schedule(boundary, base, loads):
         for before, after in zip(states, states[1:]):
             kind, changed = load_kind(before, after)
             cycle.append({"direction": direction, "kind": kind, "changed": changed, "lines": after,
-                          "before": before, "code": code_of(after)})
+                          "code": code_of(after)})
 
     steps = []
     earliest = base
@@ -260,7 +257,7 @@ def strobe_edge(index):
     return FIRST_EDGE + index * HALF + STROBE_EDGE / 2
 
 
-def deck(corner, line_file, start, steps, tstop, vectors, output, title, max_step, moving=None):
+def deck(corner, line_file, start, steps, tstop, vectors, output, title, max_step, moving):
     vdd = corner["vdd"]
     swing = STROBE_SWING * vdd
     low, high = vdd / 2 - swing / 2, vdd / 2 + swing / 2
@@ -278,8 +275,7 @@ def deck(corner, line_file, start, steps, tstop, vectors, output, title, max_ste
         f"rsn sn_src dqs_c {PAD_OHMS}",
         "xrxs dqs_t dqs_c dqs dqsb vdd 0 rx_strobe",
 
-        # rstb stays high, because a reset would put the register at code 0 over its .ic. The dividers
-        # then find their phase on the first clock edges, which no figure reads.
+        # rstb stays high, because a reset would put the register at code 0 over its .ic
         f"vrstb rstb 0 {vdd}",
         f"vpad pad_src 0 {vdd / 2 + PAD_OFFSET:.4f}",
         f"rpad pad_src pad {PAD_OHMS}",
@@ -303,7 +299,7 @@ RUN_CPU = {}
 RUN_NS = {}
 
 
-def _run(name, folder, last, tstop, text_of, moving=None):
+def _run(name, folder, last, tstop, text_of, moving):
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
     line_file = place / "slave_line.sp"
@@ -435,7 +431,7 @@ def choose(timing, register, boundaries, window):
 
 # runs
 def last_stage(boundary):
-    """Highest stage that a run across `boundary` turns at."""
+    """Last stage of the cut line for a run across `boundary`, one above its highest turn."""
     return line_sweep.last_stage([boundary - 1, boundary])
 
 
@@ -444,7 +440,7 @@ def latch_outputs(ports):
     return {port: f"{LINE}.{latches[port][1]}" for port in ports}
 
 
-def run_line(corner, folder, name, boundary, start, steps, tstop, ports, max_step, moving=None):
+def run_line(corner, folder, name, boundary, start, steps, tstop, ports, max_step, moving):
     nodes = list(CLOCKS) + [OUTPUT, "dqs"] + list(latch_outputs(ports).values())
     vectors = [f"v({node})" for node in nodes]
     title = f"slave line from code {code_of(start)}" + (f", {len(steps)} loads across {boundary}" if steps else "")
@@ -453,7 +449,7 @@ def run_line(corner, folder, name, boundary, start, steps, tstop, ports, max_ste
     return waveform.read_wrdata(path / f"{name}.txt")
 
 
-def reference(corner, folder, boundary, name, lines, base, max_step, moving=None):
+def reference(corner, folder, boundary, name, lines, base, max_step, moving):
     """steady() of both sampler clocks in a run without steps at the controls `lines`."""
     tstop = base + (REFERENCE_PERIODS + 0.5) * PERIOD
     data = run_line(corner, folder, f"steady_{name}", boundary, lines, [], tstop, [], max_step, moving)
@@ -557,7 +553,7 @@ def boundary_run(corner, folder, boundary, timing, loads, max_step):
     by_load = [{"time_ps": moment * 1e12, "kind": kind, "size": size, "text": text, "load": None}
                for moment, kind, size, text in findings]
     moments = []
-    for first, start, part in pieces(steps, line_code.controls(boundary - 1), base, LOADS_PER_RUN or loads):
+    for first, start, part in pieces(steps, line_code.controls(boundary - 1), base, LOADS_PER_RUN):
         tstop = part[-1]["request"] + LOAD_WIDTH + HOLD + TAIL_PERIODS * PERIOD
         data = run_line(corner, folder, f"steps_{boundary}_{first}", boundary, start, part, tstop, ports, max_step,
                         ports)

@@ -222,3 +222,34 @@ def test_one_piece_keeps_the_whole_schedule():
     ((first, start, part),) = code_change.pieces(steps, line_code.controls(63), BASE, 8)
     assert first == 0 and start == line_code.controls(63)
     assert [step["request"] for step in part] == pytest.approx([step["request"] for step in steps], abs=1e-15)
+
+
+# deck of a run
+def test_only_the_latches_that_move_stay_complete():
+    text = code_change.slave_line(8, ["f0", "turn5", "turn7"])
+    rows = [row.split() for row in text.splitlines() if row.strip()]
+    complete = [row[0] for row in rows if row[-1] in code_change.LATCHES]
+    held = [row[0] for row in rows if row[-1] == code_change.HELD and row[0].startswith("x")]
+    assert sorted(complete) == ["xfine0", "xturn5", "xturn7"]
+    assert len(held) == line_code.STAGES + 1 + line_code.LEGS - 3
+    definition = text[text.index(f".subckt {code_change.HELD}"):text.index(f".ends {code_change.HELD}")]
+    assert sum(row.startswith("N") for row in definition.splitlines()) == 2
+
+
+def test_the_deserialiser_is_replaced_by_its_clock_pins():
+    text = code_change.slave_line(4, ["f15", "fsel"])
+    bit = text[text.index(".subckt rx_bit"):]
+    assert "des_dff" not in bit and "clk_div2" not in bit
+    assert "rx_sampler" in bit
+    for clock, farads in code_change.CLOCK_PINS.items():
+        assert f" {clock} vss {farads}" in bit
+
+
+def test_ic_sets_the_complete_latches_and_the_load_gate():
+    lines = code_change.register_state(line_code.between(191), 0.7, ["f0", "turn5", "turn7"])
+    text = " ".join(lines)
+    assert text.count(".qb)=") == 3
+    assert f"v({code_change.LINE}.f0_q)=0.0000" in text
+    assert f"v({code_change.LINE}.turn5_q)=0.7000" in text
+    assert f"v({code_change.LINE}.turn7_q)=0.0000" in text
+    assert f"v({code_change.LINE}.xgate.held)=0" in text
