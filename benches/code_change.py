@@ -506,6 +506,21 @@ def check(data, vdd, references, start, tstop, tolerance):
             for clock in CLOCKS}
 
 
+def distance(data, vdd, references, start, tstop):
+    """The largest distance of a clock edge in the window of check() from the nearer run without steps."""
+    t = data["time"]
+    largest = 0.0
+    for clock in CLOCKS:
+        for direction in ("rise", "fall"):
+            moments = np.array([moment for moment in waveform.crossings(t, data[f"v({clock})"], vdd / 2, direction)
+                                if start <= moment <= tstop - HALF])
+            if moments.size:
+                gaps = [np.abs((moments - reference[clock][direction] + HALF) % PERIOD - HALF)
+                        for reference in references.values()]
+                largest = max(largest, float(np.min(gaps, axis=0).max()))
+    return largest
+
+
 def attribute(findings, steps, moments):
     """The load before each finding: its index, kind, direction and phase, and the time since its update."""
     result = []
@@ -553,11 +568,13 @@ def boundary_run(corner, folder, boundary, timing, loads, max_step):
     by_load = [{"time_ps": moment * 1e12, "kind": kind, "size": size, "text": text, "load": None}
                for moment, kind, size, text in findings]
     moments = []
+    farthest = 0.0
     for first, start, part in pieces(steps, line_code.controls(boundary - 1), base, LOADS_PER_RUN):
         tstop = part[-1]["request"] + LOAD_WIDTH + HOLD + TAIL_PERIODS * PERIOD
         data = run_line(corner, folder, f"steps_{boundary}_{first}", boundary, start, part, tstop, ports, max_step,
                         ports)
         found = check(data, vdd, references, base, tstop, tolerance)
+        farthest = max(farthest, distance(data, vdd, references, base, tstop))
         landed = [dict(landing, run_request=step["request"]) for step, landing in
                   zip(part, landings(data, part, vdd, tstop))]
         items = sorted([item for items in found.values() for item in items], key=lambda item: item[0])
@@ -572,6 +589,7 @@ def boundary_run(corner, folder, boundary, timing, loads, max_step):
         "boundary": boundary, "loads": sum(landing["landed"] for landing in moments), "requested": len(steps),
         "bad_edges": len(findings), "kinds": kinds,
         "largest_move_ps": max([size for _, kind, size, _ in findings if kind == "moved"], default=0.0) * 1e12,
+        "largest_distance_ps": farthest * 1e12,
         "between_offset_ps": offset * 1e12,
         "findings": by_load,
         "after": {kind: sum(item.get("load_kind") == kind for item in by_load) for kind in ("weight", "turn", "fsel")},
@@ -601,6 +619,8 @@ def bench(corner, folder):
         **{f"bad_edges_after_{kind}": coarse_run["after"][kind] + half_run["after"][kind]
            for kind in ("weight", "turn", "fsel")},
         "largest_move_ps": max(coarse_run["largest_move_ps"], half_run["largest_move_ps"]),
+        "coarse_largest_distance_ps": coarse_run["largest_distance_ps"],
+        "half_largest_distance_ps": half_run["largest_distance_ps"],
         "coarse_between_offset_ps": coarse_run["between_offset_ps"],
         "half_between_offset_ps": half_run["between_offset_ps"],
         "coarse_boundary": chosen["coarse"][0], "half_boundary": chosen["half"][0],

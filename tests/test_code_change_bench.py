@@ -253,3 +253,21 @@ def test_ic_sets_the_complete_latches_and_the_load_gate():
     assert f"v({code_change.LINE}.turn5_q)=0.7000" in text
     assert f"v({code_change.LINE}.turn7_q)=0.0000" in text
     assert f"v({code_change.LINE}.xgate.held)=0" in text
+
+
+def test_distance_is_taken_from_the_nearer_run_without_steps():
+    vdd = 0.7
+    t = np.arange(0, 3 * NS, 0.5 * PS)
+    lower = {"rise": 100 * PS, "fall": 225 * PS, "high": 125 * PS, "low": 125 * PS}
+    upper = {"rise": 101 * PS, "fall": 226 * PS, "high": 125 * PS, "low": 125 * PS}
+    references = {63: {name: lower for name in code_change.CLOCKS}, 64: {name: upper for name in code_change.CLOCKS}}
+
+    def clock(rise):
+        """A clock with 10 ps linear edges that cross mid-rail at rise and half a period later."""
+        phase = (t - rise + 5 * PS) % PERIOD
+        return vdd * (np.clip(phase / (10 * PS), 0, 1) - np.clip((phase - PERIOD / 2) / (10 * PS), 0, 1))
+
+    data = {"time": t, **{f"v({name})": clock(101.3 * PS) for name in code_change.CLOCKS}}
+    assert code_change.distance(data, vdd, references, 0.5 * NS, 2.5 * NS) == pytest.approx(0.3 * PS, abs=0.02 * PS)
+    data = {"time": t, **{f"v({name})": clock(99.2 * PS) for name in code_change.CLOCKS}}
+    assert code_change.distance(data, vdd, references, 0.5 * NS, 2.5 * NS) == pytest.approx(0.8 * PS, abs=0.02 * PS)
