@@ -72,8 +72,8 @@ LOADS_PER_RUN = 1
 CELLS = ["rx_strobe", "dl_coarse_cell", "dl_interp", "dl_latch", "dl_latch_set", "dl_load_gate", "ck_split", "ck_buf",
          "rx_sampler", "des_dff", "clk_div2"]
 
-# the flip-flops and dividers behind the sampler clocks, replaced by the load of their clock pins: these
-# capacitors move each clock edge as they do within 0.1 fF at every corner (about 0.3 ps at ss)
+# the flip-flops and dividers behind the sampler clocks, replaced by the load of their clock pins. These
+# capacitors move each clock edge as they do within 0.12 fF at every corner, 0.3 ps at most.
 DESERIALISER = ("des_dff", "clk_div2")
 CLOCK_PINS = {"ck_rise": "2.0f", "ck_fall": "2.1f"}
 
@@ -669,8 +669,8 @@ def all_boundaries(name):
         record["wall_s"] = time.time() - started
         output.write_text(json.dumps(record, indent=1, default=float) + "\n")
         print(f"boundary {boundary}: " + (f"error {result['error']}" if "error" in result else
-              f"{result['bad_edges']} bad edges {result['kinds']}, {result['loads']} of {loads} loads, largest "
-              f"move {result['largest_move_ps']:.2f} ps"), flush=True)
+              f"{result['bad_edges']} bad edges {result['kinds']}, {result['loads']} of {loads} loads, edges up to "
+              f"{result['largest_distance_ps']:.2f} ps from the nearer code"), flush=True)
     failed = [boundary for boundary, result in record["boundaries"].items()
               if "error" in result or result["bad_edges"] or result["loads"] < result["requested"]]
     return {"boundaries": len(plan), "failed_boundaries": len(failed), "lock_code": lock}

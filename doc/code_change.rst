@@ -37,7 +37,7 @@ Loads
 The logic issues at most one load an update of its 500 MHz core clock, and it loads no weight wire
 within two updates of a turn or fsel load. The bench keeps that spacing, so every load comes at least
 2 ns after the one before it and a weight load at least 4 ns after the last turn or fsel load. Load j
-of n is requested 3j/n of a strobe period after a rising strobe edge at the source. The coarse boundary
+of n is requested (3j mod n)/n of a strobe period after a rising strobe edge at the source. The coarse boundary
 takes 16 loads (four round trips) on all 16 phases, which puts each kind of load on four phases a
 quarter period apart. The half boundary takes 8 loads on every second phase, each kind on two phases
 half a period apart. The controls move with the request, load stays high for 1 3/16 periods, which
@@ -73,8 +73,8 @@ Testbench
    * - Clocks and loads
      - ck_split, both ck_buf and both samplers of rx_bit. The six shift-register flip-flops, the
        retiming flip-flop and both dividers are replaced by the capacitance of their clock pins, 2.0 fF
-       on ck_rise and 2.1 fF on ck_fall, which moves each clock edge as they do within 0.1 fF (about
-       0.3 ps) at every corner. The word registers are left out
+       on ck_rise and 2.1 fF on ck_fall, which moves each clock edge as they do within 0.12 fF (0.3 ps
+       at most) at every corner. The word registers are left out
    * - Sampler inputs
      - pad 50 mV above vref behind 43 ohm, vref behind 200 ohm and 200 fF
    * - Controls and load
@@ -120,7 +120,10 @@ upper code has it, on the chain that keeps its turn at a coarse boundary and on 
 half boundary. A third run without steps holds that state and is compared with the upper code. One code
 is the mean coarse step of the corner's timing run over 32. code_change.bad_edges is the number of
 findings at both boundaries, and each kind is also printed (code_change.moved_edges and so on), with
-the largest distance of a moved edge (code_change.largest_move_ps). Each finding is put to the load
+the largest distance of a moved edge (code_change.largest_move_ps). The largest distance of any clock
+edge from the nearer code is printed for each boundary (code_change.coarse_largest_distance_ps and
+half_largest_distance_ps), and that of the state between two codes from the upper code as
+coarse_between_offset_ps and half_between_offset_ps. Each finding is put to the load
 whose update came last before it, and the findings after weight, turn and fsel loads are printed as
 code_change.bad_edges_after_weight, bad_edges_after_turn and bad_edges_after_fsel. A finding before
 the update of its run's load is put to no load.
@@ -143,8 +146,8 @@ Results in the sign-off
 -----------------------
 
 The figures come from `signoff sim signoff/slice.toml code_change --corner CORNER --out FOLDER` on the
-first functional second cut (commit 48da884 of the line, merged into branch codechange with the bench
-of commit 3a1d2f0), with two runs at a time on a shared machine.
+final second cut of the line (line commit da965ff), merged into branch codechange at commit c7f1f13
+with the bench of commit b9ae313, two runs at a time on a shared machine.
 
 .. list-table:: code_change (signoff run, transistors)
    :header-rows: 1
@@ -154,69 +157,67 @@ of commit 3a1d2f0), with two runs at a time on a shared machine.
      - ss
      - ff
      - Row
-   * - Lock code, boundaries in use (coarse, half)
-     - 366, 11 and 11
-     - 238, 7 and 7
-     - 551, 17 and 17
+   * - Lock code, coarse and half boundaries in use
+     - 443, 13 and 14
+     - 290, 9 and 9
+     - 660, 20 and 21
      -
    * - Register, output edge to latch output, control rising and falling (ps)
-     - 41.1, 39.4
-     - 60.2, 55.5
-     - 29.2, 29.1
+     - 53.2, 51.3
+     - 78.4, 72.0
+     - 38.2, 38.0
      -
    * - One code (ps)
-     - 0.70
-     - 1.08
-     - 0.46
+     - 0.57
+     - 0.88
+     - 0.38
      -
-   * - Coarse and half boundary
-     - 96, 48
-     - 192, 48
-     - 256, 48
+   * - Coarse boundary, edge in its span at the update and left to go (ps)
+     - 64, 19.4 and 20.2
+     - 192, 30.5 and 29.7
+     - 256, 14.7 and 11.7
+     -
+   * - Half boundary, edge in its span at the update and left to go (ps)
+     - 48, -21.3 and 72.3
+     - 16, 27.5 and 44.4
+     - 48, -50.8 and 87.8
      -
    * - Loads that landed, coarse and half boundary
      - 16 of 16, 8 of 8
      - 16 of 16, 8 of 8
      - 16 of 16, 8 of 8
      - at least 16 at the coarse boundary (met)
-   * - Findings, coarse and half boundary
-     - 38, 6
-     - 18, 0
-     - 28, 12
-     - at most 0 in all (missed)
-   * - Lost, doubled, narrow, swing, runt
+   * - Findings of every kind, both boundaries
      - 0
      - 0
      - 0
+     - at most 0 (met)
+   * - Largest distance of a clock edge from the nearer code, coarse and half boundary (ps)
+     - 0.18, 0.35
+     - 0.25, 0.64
+     - 0.27, 0.21
      -
-   * - Moved edges, distance from the nearer code (ps)
-     - 44, 0.70 to 1.02
-     - 18, 1.10 to 1.34
-     - 40, 0.48 to 0.86
-     -
-   * - Findings after weight, turn and fsel loads
-     - 10, 16, 4
-     - 8, 10, 0
-     - 15, 16, 8
+   * - State between two codes, largest distance from the upper code, coarse and half (ps)
+     - 0.13, 0.33
+     - 0.24, 0.53
+     - 0.09, 0.14
      -
    * - CPU (s)
-     - 549
-     - 590
-     - 694
-     - 1,200 for the three corners
+     - 734
+     - 763
+     - 878
+     - 1,200 for the three corners (missed)
 
-These runs checked the state between two codes against the upper code in the stepped runs rather than
-in a run of its own, so they count no between finding.
+No edge was lost, doubled, moved, cut short or short of full swing, and every load landed. The half
+boundary leaves the least margin, 0.64 ps at ss against a code of 0.88 ps. Its state between codes 15
+and 16 differs from code 16 only in fsel, which chooses the chain that drives the outer units of the
+legs, and no leg has weight on those units there, yet it sits 0.53 ps past code 16.
 
-Failure
--------
-
-Every load moves the output edges around its update, whatever it changes (delay_line: a load moves
-the line's output edges). A load at ss that changed no control delayed the rising output edge that
-opened the register by 0.33 ps and the falling edge that closed it by 0.71 ps, and the sampler clock
-edges by up to 0.81 ps. A code step of about one code comes on top, so the edge that follows the
-update lands 1.1 to 1.5 codes from the nearer run without steps at every corner, at every phase and
-after every kind of load. No edge was lost, doubled or cut short, and every load landed.
+On the first functional second cut (line commit 48da884) the bench found 44, 31 and 40 bad edges
+at tt, ss and ff, each an edge moved just past one code around the update. A load that changed no
+control moved those edges by up to 0.81 ps, because dl_load_gate took its clock from the line's output
+(delay_line: a load moves the line's output edges). With the load gate behind a buffer (line commit
+177dab9) the run found no bad edge at any corner.
 
 Every boundary in use
 ---------------------
@@ -231,10 +232,12 @@ Time step and CPU
 -----------------
 
 The bench runs at a 2 ps largest step at every corner. An ASAP7 deck of this size costs about 0.025
-CPU seconds a device-nanosecond here, so devices and simulated time were cut before any load. The
-register's held latches, the deserialiser and the separate run for each load each took about a fifth
-to a third off the runs they touch. A stepped run holds about 500 devices at ss and simulates 1.7 to
-1.9 ns.
+CPU seconds a device-nanosecond here, so devices and simulated time were cut before any load. Each load
+runs from rest in a deck of its own, 1.7 to 1.9 ns of simulated time, where the idle updates between
+loads would take about 40 ns for the coarse boundary alone. The held latches keep only their pass
+devices and the deserialiser is replaced by its clock pins, which took a fifth and a third off a run of
+the first functional line. A stepped run at ss holds 588 devices, of which the interpolator is 214, and
+costs 20 to 30 s.
 
 .. list-table:: CPU of the signoff runs above (s)
    :header-rows: 1
@@ -244,29 +247,30 @@ to a third off the runs they touch. A stepped run holds about 500 devices at ss 
      - ss
      - ff
    * - Timing run
-     - 24
-     - 17
-     - 21
-   * - Four runs without steps
-     - 62
-     - 66
-     - 81
+     - 27
+     - 25
+     - 30
+   * - Six runs without steps
+     - 117
+     - 121
+     - 145
    * - 16 loads at the coarse boundary
-     - 310
-     - 362
-     - 437
+     - 395
+     - 440
+     - 494
    * - 8 loads at the half boundary
-     - 147
-     - 139
-     - 149
-   * - Bench
-     - 549
-     - 590
-     - 694
+     - 190
+     - 172
+     - 204
+   * - Bench, with Python
+     - 734
+     - 763
+     - 878
 
-The three corners took 30.6 core-minutes against an allotment of 20, and the runs without steps at
-the state between two codes add about 1.5 core-minutes. A load run costs 18 to 27 s, and the 24 loads
-need more than the allotment by themselves.
+The three corners took 39.6 core-minutes against an allotment of 20, so the bench misses its
+allotment. The 24 loads alone take 10 to 12 core-minutes a corner. The allotment holds only with fewer
+loads, which the row of 16 loads and the half boundary's 8 phases rule out, or with a cheaper deck than
+the line, its register and the samplers as built.
 
 The first cut
 -------------

@@ -271,3 +271,26 @@ def test_distance_is_taken_from_the_nearer_run_without_steps():
     assert code_change.distance(data, vdd, references, 0.5 * NS, 2.5 * NS) == pytest.approx(0.3 * PS, abs=0.02 * PS)
     data = {"time": t, **{f"v({name})": clock(99.2 * PS) for name in code_change.CLOCKS}}
     assert code_change.distance(data, vdd, references, 0.5 * NS, 2.5 * NS) == pytest.approx(0.8 * PS, abs=0.02 * PS)
+
+
+def test_every_boundary_in_use_is_run_with_its_loads(monkeypatch, tmp_path):
+    from benches import delay_line
+
+    runs = []
+
+    def boundary_run(corner, folder, boundary, timing, loads, max_step):
+        runs.append((boundary, loads))
+        return {"boundary": boundary, "bad_edges": 0, "kinds": {}, "loads": loads, "requested": loads,
+                "largest_distance_ps": 0.1}
+
+    monkeypatch.setattr(code_change, "ROOT", tmp_path)
+    monkeypatch.setattr(delay_line, "corner_files", lambda name, folder, cells: {"corner": name})
+    monkeypatch.setattr(code_change, "measure_timing", lambda corner, folder: (timing(), {"rise": 0, "fall": 0}))
+    monkeypatch.setattr(code_change, "boundary_run", boundary_run)
+    (tmp_path / "build" / "code_change").mkdir(parents=True)
+    result = code_change.all_boundaries("tt")
+    lock = code_change.lock_code(timing())
+    coarse, half = code_change.boundaries_in_use(lock)
+    assert sorted(runs) == sorted([(boundary, 16) for boundary in coarse] + [(boundary, 8) for boundary in half])
+    assert result["failed_boundaries"] == 0 and result["boundaries"] == len(coarse) + len(half)
+    assert (tmp_path / "build" / "code_change" / "code_change_tt.json").exists()

@@ -2,9 +2,10 @@ delay_line: a load moves the line's output edges
 ================================================
 
 The code-change run on the first functional second cut (line commit 48da884, `signoff sim
-signoff/slice.toml code_change --corner CORNER`) found 44, 18 and 40 bad edges at tt, ss and ff. Every
-finding is a sampler clock edge moved just past one code, and every load landed. No edge was lost,
-doubled or cut short.
+signoff/slice.toml code_change --corner CORNER` with the bench of commit a758809, at ff with the same
+bench before it had its run at the state between two codes) found 44, 31 and 40 bad edges at tt, ss
+and ff. Every finding is a sampler clock edge moved just past one code, and every load landed. No edge
+was lost, doubled or cut short.
 
 .. list-table::
    :header-rows: 1
@@ -15,17 +16,17 @@ doubled or cut short.
    * - tt, 96 and 48
      - 0.70 ps
      - 44, 0.70 to 1.02 ps
-   * - ss, 192 and 48
+   * - ss, 224 and 48
      - 1.08 ps
-     - 18, 1.10 to 1.34 ps
+     - 31, 1.08 to 1.29 ps
    * - ff, 256 and 48
      - 0.46 ps
      - 40, 0.48 to 0.86 ps
 
 The moved edges are the same at every load phase and after every kind of load. They are the rising
-output edge that opens the register, the falling edge that follows it, and at tt and ff the edge
-before them while load is high. A run at each corner that pulsed load with the controls of the upper
-code unchanged, with the same deck and the same request, moved those edges without any code change.
+output edge that opens the register, the falling edge that follows it, and the edge before them while
+load is high. A run at each corner that pulsed load with the controls of the upper code unchanged, with
+the same deck and the same request, moved those edges without any code change.
 
 .. list-table:: Load with no code change, delay added to the line's output and to the sampler clocks
    :header-rows: 1
@@ -54,10 +55,12 @@ and close the register, and their 32-fin drivers on open and openb switch at the
 step of about one code comes on top of that added delay, so the edge lands more than one code from both
 runs without steps. At tt and ff a load with no code change already moves an edge by more than a code.
 
-The state between two codes also sits 0.3 ps past the upper code at tt and ss, and at ss the falling
-edge of code 192 is 0.2 ps earlier than that of code 191.
+Runs without steps at the state between two codes put it 0.34 ps (tt, boundary 96) and 0.58 ps (ss,
+boundary 224) past the upper code, within one code, and at ss the falling edge of code 192 came 0.2 ps
+before that of code 191.
 
-Not fixed. Clocking dl_load_gate from a buffer of the output,
-as pd_window's divider takes ref through a buffer (design review, DR20), would keep the register's
-activity off the edges that reach the samplers. The delay line, slave and lane benches would then be
-run again, since the buffer changes the load on the output.
+The load gate now takes its clock from a ck_buf on the output (line commit 177dab9), as pd_window's
+divider takes ref through a buffer (design review, DR20). The buffer adds 9 to 16 ps to the
+register's delay from an output edge to a latch output. On that line the same run found no bad edge
+at tt, ss or ff, every load landed, and no sampler clock edge lay farther from the nearer run without
+steps than 0.37 ps at tt, 0.57 ps at ss and 0.34 ps at ff, against one code of 0.70, 1.08 and 0.46 ps.
