@@ -14,7 +14,8 @@ from benches import spicerun  # noqa: E402
 from benches.spicerun import control  # noqa: E402
 from benches.lane import (UI, WORD, CLOCK_SOURCE_OHMS, FIRST_CK1_GUESS, ROUTES, SUPPLY_RAMP,  # noqa: E402
                           ck1_after_reset, clock_sources, crossings, enables, includes, pwl,
-                          run_settings, supplies, transmit_side, word_change_times, word_sources)
+                          instance_line, ports_of, run_settings, static_slave_line, supplies, transmit_side,
+                          word_change_times, word_sources)
 from measure import waveform  # noqa: E402
 
 # pulse responses are kept on a 1 ps grid from one UI before the launch to the route's span after it,
@@ -408,15 +409,11 @@ def strobe_path_deck(corner, supplies_list):
     swing = STROBE_SWING * vdd
     period = 2 * UI
     deck = ["* strobe path at code 0"] + includes(corner)
-    # at code 0 the edge enters stage 0 and turns back, stage 1 only holds ret1 high, and the rest of
-    # the ladder is idle, so it is left out
-    deck += [".subckt path_code0 in out vdd vss",
-             "xstage0 in fwd1 ret1 early vss vdd vss dl_coarse_cell",
-             "xstage1 fwd1 fwd2 vdd ret1 vss vdd vss dl_coarse_cell",
-             "xstep early step_fwd vdd late vss vdd vss dl_coarse_cell",
-             "xmix early late vss " + " ".join(["vss"] * 16) + " out vdd vss dl_interp",
-             "xgate out vss open openb vdd vss dl_load_gate",
-             ".ends path_code0"]
+    # the slave line at code 0 with its ladder cut after the last stage that the edge reaches and its
+    # register reset and never loaded
+    _, line = static_slave_line(0, fixed=True)
+    deck += [line]
+    line_ports = ports_of(line, "delay_line")
     deck += [f"vsp sp_src 0 pulse({vdd / 2 - swing / 2:.4f} {vdd / 2 + swing / 2:.4f} 200p 40p 40p "
              f"{UI - 40e-12:.4e} {period:.4e})",
              f"vsn sn_src 0 pulse({vdd / 2 + swing / 2:.4f} {vdd / 2 - swing / 2:.4f} 200p 40p 40p "
@@ -429,7 +426,7 @@ def strobe_path_deck(corner, supplies_list):
                  f"rref{s} vref_src vref{s} {VREF_OHMS}", f"cref{s} vref{s} 0 {VREF_FARADS}",
                  f"rrst{s} rst_src rstb{s} 1k",
                  f"xrxs{s} dqs_t{s} dqs_c{s} dqs{s} dqsb{s} vdd{s} 0 rx_strobe",
-                 f"xline{s} dqs{s} delayed{s} vdd{s} 0 path_code0",
+                 path_line(f"xline{s}", line_ports, s),
                  f"xsplit{s} delayed{s} split_rise{s} split_fall{s} vdd{s} 0 ck_split",
                  f"xbuf_rise{s} split_rise{s} ck_rise{s} vdd{s} 0 ck_buf",
                  f"xbuf_fall{s} split_fall{s} ck_fall{s} vdd{s} 0 ck_buf",
@@ -445,6 +442,13 @@ def strobe_path_deck(corner, supplies_list):
                  f"xf3{s} f2{s} ck_fall{s} f3{s} vdd{s} 0 des_dff",
                  f"xrt{s} ck2{s} ck_fall{s} ck2l{s} vdd{s} 0 des_dff"]
     return deck
+
+
+def path_line(name, ports, suffix):
+    """The code-0 line of the strobe path, controls and load low and rstb on the supply."""
+    nodes = {port: "0" for port in ports}
+    nodes.update({"in": f"dqs{suffix}", "out": f"delayed{suffix}", "rstb": f"vdd{suffix}", "vdd": f"vdd{suffix}"})
+    return instance_line(name, "delay_line", ports, nodes)
 
 
 def strobe_path(corner, folder):

@@ -14,7 +14,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches import line_sweep, spicerun  # noqa: E402
-from benches.lane import code_ports, code_sources, cpu_seconds, static_slave_line  # noqa: E402
+from benches.lane import (RESET_RELEASE, code_nodes, code_sources, cpu_seconds, instance_line, ports_of,  # noqa: E402
+                          pwl, static_slave_line)
 from measure import energy, waveform  # noqa: E402
 
 PERIOD = 250e-12
@@ -40,12 +41,14 @@ UP, DOWN, WINDOW = "up", "down", "window"
 def lines_for(code):
     """Master and replica delay lines cut for a static code, as master_line and replica_line.
 
-    Each is lane.static_slave_line(), whose ladder is cut after the stage past the turning one and whose
-    register is left out with its gate load kept, under its own subcircuit names.
+    Each is lane.static_slave_line(), whose ladder is cut after the last stage that the edge reaches and
+    whose register is left out with its gate load kept, under its own subcircuit names. The replica
+    takes code 0 inside its cut line, because its register never loads and holds the code that rstb
+    reset it to, whatever its control ports are tied to.
     """
     text = []
-    for prefix, line_code in (("master", code), ("replica", 0)):
-        _, line = static_slave_line(line_code)
+    for prefix, setting, fixed in (("master", code, False), ("replica", 0, True)):
+        _, line = static_slave_line(setting, fixed=fixed)
         line = re.sub(r"\bdelay_core\b", f"{prefix}_core", line)
         text.append(re.sub(r"\bdelay_line\b", f"{prefix}_line", line))
     return "\n".join(text)
@@ -83,8 +86,10 @@ def deck(corner, folder, code, periods):
              f"{PERIOD / 2 - SOURCE_EDGE:.4e} {PERIOD:.4e})",
              f"rstrobe strobe_src strobe {SOURCE_OHMS}",
              "xdrive strobe dqs vdd_src 0 ck_buf"]
-    lines += code_sources(code, vdd)
-    lines += [f"xdll dqs {code_ports()} c_load upw dnw ck_dll vdd_dll 0 dll_master",
+    lines += code_sources(code, vdd) + pwl("rstb", "rstb", [(RESET_RELEASE, 1)], vdd)
+    nodes = dict(code_nodes(), dqs="dqs", rstb="rstb", upw="upw", dnw="dnw", ck_dll="ck_dll", vdd="vdd_dll", vss="0")
+    ports = ports_of((ROOT / "spice" / "dll_master.sp").read_text(), "dll_master")
+    lines += [instance_line("xdll", "dll_master", ports, nodes),
               f"cck_dll ck_dll 0 {CK_DLL_LOAD}", f"cupw upw 0 {OUTPUT_LOAD}", f"cdnw dnw 0 {OUTPUT_LOAD}"]
     vectors = ["v(dqs)", "v(xdll.ref)", "v(xdll.fb)", "v(upw)", "v(dnw)", "v(ck_dll)", "i(vdd_dll)"]
     lines += spicerun.control(vectors, tstop, MAX_STEP, "dll_master.txt", method="trap", stop_digits=5)
@@ -189,7 +194,9 @@ def main():
     started = time.time()
     codes = arguments.codes
     if not codes:
-        table, _ = line_sweep.code_table(corner, folder)
+        from benches import model as model_bench
+
+        table = model_bench.code_table(corner, folder)["table"]
         lock = lock_code(table)
         print(f"lock code {lock}: {table[lock] * 1e12:.2f} ps above code 0", flush=True)
         codes = [lock - arguments.around, lock, lock + arguments.around]

@@ -30,8 +30,8 @@ WORD_SOURCE_OHMS = 200
 CLOCK_SOURCE_OHMS = 25
 CODE_SOURCE_OHMS = 1000
 
-# the gates of delay_line's 48 register latches on open and on openb: 10 fF draws the latches' charge from
-# the load gate within 8% at ss, 2% at tt and 5% at ff
+# the gates of delay_line's register latches on open and on openb: 10 fF drew the charge of the first
+# cut's 48 latches from the load gate within 8% at ss, 2% at tt and 5% at ff
 REGISTER_LOAD = "10f"
 
 # driver legs en0..en3 for each route and the tt impedance that they give, which the neighbours copy
@@ -132,6 +132,13 @@ def enables(route, vdd, prefix, ohms=None):
     return lines
 
 
+def receiver():
+    """rx_bit on the lane's nets, its line's rstb on the lane's reset."""
+    nodes = dict(code_nodes(), pad="dq_rx", vref="vref", dqs="dqs", rstb="rstb", wck="wck", vdd="vdd_rx", vss="0")
+    nodes.update({f"w{i}": f"w{i}" for i in range(8)})
+    return instance_line("xrx", "rx_bit", ports_of((ROOT / "spice" / "rx_bit.sp").read_text(), "rx_bit"), nodes)
+
+
 def code_sources(code, vdd):
     # the codes rise with the supplies, because they reach the ladder's gates from the start past the register
     lines = []
@@ -150,41 +157,82 @@ def subcircuit(text, name):
     return text[start.start():end.end()].splitlines()
 
 
-def static_slave_line(code):
+def static_slave_line(code, fixed=False):
     """delay_line and delay_core of spice/delay_line.sp as the lane runs them at one static code.
 
-    The ladder is cut after stage c+1 for coarse setting c. Stage c turns the edge and holds its forward
-    output high, so stage c+1 returns a steady high whatever its return input, which is tied high, and
-    the stages beyond never switch. The register's latches are left out and each control reaches the
-    ladder and the interpolator past them. With load high and codes that never change, every latch is
-    transparent on each high phase of the line's output and holds its input otherwise, so its output
-    equals its input once the supplies are up. dl_load_gate stays on the output with its load, and the
-    latches' gates on open and openb are kept as REGISTER_LOAD.
+    The ladder is line_sweep.short_core(), cut after the last stage that the code's edge reaches. The
+    register's latches are left out and each control reaches the ladder and the interpolator past them.
+    With load high and codes that never change, every latch is transparent on each high phase of the
+    line's output and holds its input otherwise, so its output equals its input once the supplies are up
+    and rstb is released. dl_load_gate stays on the output with its load, and the latches' gates on
+    open and openb are kept as REGISTER_LOAD. With fixed set the core takes the code's own levels and
+    the control ports reach nothing, as a register that never loads holds the code it was reset to.
     """
     text = (ROOT / "spice" / "delay_line.sp").read_text()
     last = line_sweep.last_stage([code])
     core = line_sweep.short_core(last).splitlines()
+    rows = subcircuit(text, "delay_line")
+    ports = {word for word in rows[0].split()[2:] if "=" not in word}
+    controls = line_code.controls(code)
+    core_row = next((row for row in rows if row.split() and row.split()[-1] == "delay_core"), None)
+    gate_row = next((row for row in rows if row.split() and row.split()[-1] == "dl_load_gate"), None)
+    if core_row is None or gate_row is None:
+        raise ValueError("delay_line holds no delay_core or no dl_load_gate")
+    core_nodes = set(core_row.split()[1:-1])
+    gate_nodes = set(gate_row.split()[1:-1]) - ports
 
+    # each latch is known by its pins, whatever its cell and their order: the control port it takes, the
+    # core input it drives and the gate nets of dl_load_gate
     line, wires, gates = [], {}, set()
-    for row in subcircuit(text, "delay_line"):
+    for row in rows:
         nodes = row.split()
-        if nodes and nodes[-1] == "dl_latch":
-            data, gate, gate_bar, output = nodes[1:5]
-            wires[output] = data
-            gates.update((gate, gate_bar))
+        if nodes and nodes[0][0] in "xX" and nodes[-1].startswith("dl_latch"):
+            pins = nodes[1:-1]
+            data = [pin for pin in pins if pin in controls]
+            driven = [pin for pin in pins if pin in core_nodes and pin not in ports]
+            if len(data) != 1 or len(driven) != 1:
+                raise ValueError(f"latch {nodes[0]} has no single control and core input: {row}")
+            wires[driven[0]] = data[0]
+            gates.update(pin for pin in pins if pin in gate_nodes)
             continue
         line.append(row)
-    if len(wires) != 48 or len(gates) != 2:
-        raise ValueError(f"delay_line's register has {len(wires)} latches on {len(gates)} gate nets, not 48 on 2")
-    line = [" ".join(wires.get(node, node) for node in row.split()) if row.startswith("xcore") else row
-            for row in line]
+    if len(wires) != len(controls) or sorted(wires.values()) != sorted(controls) or len(gates) != 2:
+        raise ValueError(f"delay_line's register has {len(wires)} latches on {len(gates)} gate nets, not "
+                         f"{len(controls)} on 2")
+
+    def source(node):
+        if node not in wires:
+            return node
+        if fixed:
+            return "vdd" if controls[wires[node]] else "vss"
+        return wires[node]
+
+    line = [" ".join(source(node) for node in row.split()) if row is core_row else row for row in line]
     ending = line.pop()
     line += [f"cregister_{net} {net} vss {REGISTER_LOAD}" for net in sorted(gates)] + [ending]
     return last, "\n".join(core + [""] + line) + "\n"
 
 
-def code_ports():
-    return " ".join(f"c_{port}" for port in line_code.controls(0))
+def ports_of(text, cell):
+    """Ports of a .subckt in a netlist text, from its .subckt line."""
+    found = re.search(rf"^\.subckt {cell}\s.*$", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    return [word for word in found.group(0).split()[2:] if "=" not in word]
+
+
+def instance_line(name, cell, ports, nodes):
+    """An instance of `cell` with each port on the node that `nodes` gives for it by name. A port that
+    `nodes` leaves out stops the deck, because a floating control would run unnoticed."""
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise ValueError(f"{name}: no node for port(s) {', '.join(missing)} of {cell}")
+    return f"{name} {' '.join(nodes[port] for port in ports)} {cell}"
+
+
+def code_nodes(prefix="c_"):
+    """Nodes of the code lines and load as code_sources() drives them, by port name."""
+    return {port: f"{prefix}{port}" for port in list(line_code.controls(0)) + ["load"]}
 
 
 def crossings(t, v, level, rising=None):
@@ -256,8 +304,8 @@ def transmit_timing(corner, folder, route):
 def model_clock_edges(timing, table, strobe, code, start, stop):
     """Sampler clock edges that the model predicts from its own tables: strobe crossings at the receiver
     pads from the 6 mm run, the untracked path at code 0 from the strobe-path run, and the line's delay at
-    the code from the code table. The falling-edge clock takes the code's rising-edge delay too, because
-    the table holds rising edges only."""
+    the code from the code table. The falling-edge clock takes the code's rising-edge delay too, as the
+    model does. The line's own difference between its edges at the code is printed beside it."""
     period = 2 * UI
     edges = []
     for first, untracked in ((timing["strobe_rise_rx"], strobe["rise"][1]), (timing["strobe_fall_rx"], strobe["fall"][1])):
@@ -341,9 +389,7 @@ def lane6(corner, folder):
                           enable_ohms=CODE_SOURCE_OHMS)
     deck += [f"vvref vref_src 0 {vdd / 2}", "rvref vref_src vref 200", "cvref vref 0 200f"]
     deck += code_sources(code, vdd)
-    deck += ["xrxs dqs_t_rx dqs_c_rx dqs dqsb vdd_rxs 0 rx_strobe",
-             f"xrx dq_rx vref dqs rstb {code_ports()} c_load " + " ".join(f"w{i}" for i in range(8))
-             + " wck vdd_rx 0 rx_bit"]
+    deck += ["xrxs dqs_t_rx dqs_c_rx dqs dqsb vdd_rxs 0 rx_strobe", receiver()]
     last_bit_rx = first_bit + (len(preamble) + PRBS_BITS) * UI + timing["flight"]
     tstop = last_bit_rx + LANE_TAIL
     vectors = ["v(dq_rx)", "v(vref)", f"v({SAMPLER_CLOCK_RISE})", f"v({SAMPLER_CLOCK_FALL})", "v(wck)"]
@@ -405,6 +451,7 @@ def lane6(corner, folder):
         "model_sampling_margin_ps": model_margin * 1e12, "margin_disagreement_pct": disagreement,
         "slave_code": code, "master_code": trained["master_code"], "slave_k": trained["victim_k"],
         "slave_offset": trained["victim_offset"], "slave_stages": last_stage + 1,
+        "slave_fall_minus_rise_ps": (context["table_fall"][code] - context["table"][code]) * 1e12,
         "model_clock_error_ps": clock_error(predicted, sampling) * 1e12,
         "data_minus_strobe_ps": timing["data_minus_strobe"] * 1e12, "flight_ps": timing["flight"] * 1e12,
         "ck1_period_ps": period * 1e12,

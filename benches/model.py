@@ -27,15 +27,21 @@ STROBE_PERIOD = 2 * UI
 
 
 def code_table(corner, folder):
-    """The slave line's measured code table. A missing sweep stops the bench, because no figure that
-    rests on the table may stand without it."""
+    """The slave line's measured code table on both edges, as line_sweep.code_table() gives it, each
+    edge checked. A missing sweep stops the bench, because no figure that rests on the table may stand
+    without it."""
     try:
         from benches import line_sweep
     except ImportError:
         raise spicerun.SimulationError("benches/line_sweep.py is missing, so the line's code table "
                                        "cannot be measured") from None
-    table, measured = line_sweep.code_table(corner, folder)
-    return line.check_table(table), measured
+    tables = line_sweep.code_table(corner, folder)
+    if not isinstance(tables, dict):
+        raise ValueError("the sweep gave no code table of both edges")
+    missing = [key for key in ("table", "table_fall", "measured", "measured_fall") if key not in tables]
+    if missing:
+        raise ValueError(f"the sweep's code table lacks {', '.join(missing)}")
+    return dict(tables, table=line.check_table(tables["table"]), table_fall=line.check_table(tables["table_fall"]))
 
 
 def near_streams(count):
@@ -116,7 +122,8 @@ def run(corner, folder):
     crosstalk = block("crosstalk", blocks.crosstalk)
     far.update({side: crosstalk["6mm"][side] for side in ("neighbour_a", "neighbour_b")})
     near = crosstalk["1p5mm"]
-    table, measured = block("table", code_table)
+    tables = block("table", code_table)
+    table = tables["table"]
     detector = block("detector", pd_window.dead_zone)
 
     # strobe path at the corner's supply and 15 mV either side
@@ -188,7 +195,8 @@ def run(corner, folder):
         figures[f"cpu_{name}_s"] = seconds
     figures["wall_s"] = time.time() - started
     context.update({"far": far_pulses, "near": near_pulses, "eye": eye, "timing": far, "strobe": strobe,
-                    "sampler": sampler, "table": table, "measured": measured, "untracked": untracked,
+                    "sampler": sampler, "table": table, "table_fall": tables["table_fall"],
+                    "measured": tables["measured"], "untracked": untracked,
                     "duty_error": duty_error, "offsets": (offset_mean, offset_sigma), "training": training})
     return figures, context
 

@@ -12,7 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches import line_sweep, spicerun  # noqa: E402
-from benches.lane import REGISTER_LOAD, cpu_seconds  # noqa: E402
+from benches.lane import REGISTER_LOAD, cpu_seconds, instance_line, ports_of  # noqa: E402
 from measure import waveform  # noqa: E402
 
 PERIOD = 250e-12
@@ -73,10 +73,14 @@ def deck(corner, skews, max_step=MAX_STEP):
              f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})"]
     lines += source("ref", "ref", [0.0] * periods, vdd) + source("fb", "fb", skews, vdd)
 
-    # register clock gates of the replica and master lines, load held low
-    lines += ["vload load 0 0"]
+    # register clock gates of the replica and master lines, load held low and reset released with the
+    # supply
+    lines += ["vload load 0 0", f"vrstb rstb 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})"]
+    gate_ports = ports_of(Path(corner["netlist"]).read_text(), "dl_load_gate")
     for node in ("ref", "fb"):
-        lines += [f"xgate_{node} {node} load open_{node} openb_{node} vdd 0 dl_load_gate",
+        pins = {"ck": node, "load": "load", "g": f"open_{node}", "gb": f"openb_{node}", "rstb": "rstb",
+                "vdd": "vdd", "vss": "0"}
+        lines += [instance_line(f"xgate_{node}", "dl_load_gate", gate_ports, pins),
                   f"copen_{node} open_{node} 0 {REGISTER_LOAD}", f"copenb_{node} openb_{node} 0 {REGISTER_LOAD}"]
 
     lines += ["xpd ref fb upw dnw ck_dll vdd 0 pd_window",

@@ -16,8 +16,9 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches import line_sweep, spicerun  # noqa: E402
+from benches import model as model_bench  # noqa: E402
 from benches.blocks import device_sigma  # noqa: E402
-from benches.lane import cpu_seconds, static_slave_line  # noqa: E402
+from benches.lane import cpu_seconds, instance_line, static_slave_line  # noqa: E402
 from measure import waveform  # noqa: E402
 from scripts import line_code  # noqa: E402
 
@@ -42,6 +43,11 @@ FIRST_EDGE = 250e-12
 SOURCE_EDGE = 30e-12
 SOURCE_OHMS = 100
 SUPPLY_RAMP = 50e-12
+# rstb reaches only the load gates of the cut lines, and is released before the first strobe edge of
+# every deck
+RESET_RELEASE = 100e-12
+RESET_EDGE = 20e-12
+RESET_OHMS = 200
 LOAD_CAP = "1f"
 # upw, dnw and ck_dll drive the controller's flops in the logic
 LOGIC_LOAD = "1f"
@@ -137,12 +143,17 @@ def draw_table(rng, tops, library):
 
 
 def code_of(levels):
-    """The code whose controls are `levels`, {csel0..csel31, fsel, f0..f15: 0 or 1}."""
-    coarse = sum(levels[f"csel{stage}"] for stage in range(line_code.STAGES))
-    code = (coarse << 5) | (levels["fsel"] << 4) | sum(levels[f"f{leg}"] for leg in range(line_code.LEGS))
-    if line_code.controls(code) != {port: levels[port] for port in line_code.controls(0)}:
-        raise ValueError("the control levels of a line are not a valid code")
-    return code
+    """The code that a delay_line holds with static levels on its ports ({port: 0, 1 or None}).
+
+    A line whose load is tied low never loads its register, which holds code 0 from reset whatever
+    its control ports carry. Any other line holds the code of its control levels, which must be one.
+    """
+    if levels.get("load") == 0:
+        return 0
+    missing = [port for port in line_code.controls(0) if levels.get(port) not in (0, 1)]
+    if missing:
+        raise ValueError(f"control {missing[0]} of a line has no static level")
+    return line_code.value(levels)
 
 
 class Flattened:
@@ -173,10 +184,11 @@ class Flattened:
         return total
 
     def line_cell(self, code):
-        """Name of the static line at `code`, whose definitions join the library on first use."""
+        """Name of the static line at `code`, whose definitions join the library on first use. The code
+        is set inside the cut line, so its control ports reach nothing."""
         name = f"delay_line_c{code}"
         if name not in self.library:
-            _, text = static_slave_line(code)
+            _, text = static_slave_line(code, fixed=True)
             text = re.sub(r"\bdelay_core\b", f"delay_core_c{code}", text)
             text = re.sub(r"\bdelay_line\b", name, text)
             self.library = dict(self.library, **definitions(text))
@@ -186,7 +198,7 @@ class Flattened:
         """Subcircuit name for the instance at `path` of `cell`, whose ports carry `levels`."""
         self.count += 1
         if cell == "delay_line":
-            cell = self.line_cell(code_of({port: levels.get(port) for port in line_code.controls(0)}))
+            cell = self.line_cell(code_of(levels))
         table = self.leaves if cell in self.leaves else self.library
         if cell not in table:
             raise ValueError(f"no subcircuit {cell} for {path}")
@@ -257,21 +269,28 @@ def transient(vectors, tstop, max_step, output):
 
 # slave
 
+def reset_release(vdd):
+    """rstb, low from the start and released before the first strobe edge."""
+    return [f"vrstb rstb_src 0 pwl(0 0 {RESET_RELEASE - RESET_EDGE / 2:.4e} 0 {RESET_RELEASE + RESET_EDGE / 2:.4e} "
+            f"{vdd})", f"rrstb rstb_src rstb {RESET_OHMS}"]
+
+
 def line_deck(corner, flat, lines_run, max_step, library, title):
     """Delay lines at static codes, each fed by its own strobe buffer and loaded as in rx_bit.
     lines_run is a list of (label, code, path), the path naming the devices whose draws a line takes."""
     vdd = corner["vdd"]
     lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}", ".include cells.sp",
-             f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})", "vload load 0 0"]
+             f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})", "vload load 0 0"] + reset_release(vdd)
     ports = library["delay_line"][0]
     vectors = []
     for label, setting, path in lines_run:
-        cell = flat.add(path, "delay_line", dict(zip(ports, _line_levels(ports, setting))))
         controls = line_code.controls(setting)
-        nodes = [f"in_{label}", f"out_{label}"] + [("vdd" if controls[port] else "0") for port in ports[2:-3]]
-        nodes += ["load", "vdd", "0"]
+        cell = flat.add(path, "delay_line", dict(controls, load=1))
+        nodes = {port: ("vdd" if level else "0") for port, level in controls.items()}
+        nodes.update({"in": f"in_{label}", "out": f"out_{label}", "rstb": "rstb", "load": "load", "vdd": "vdd",
+                      "vss": "0"})
         lines += strobe(vdd, f"strobe_{label}", f"in_{label}")
-        lines += [f"xline_{label} {' '.join(nodes)} {cell}",
+        lines += [instance_line(f"xline_{label}", cell, ports, nodes),
                   f"xsplit_{label} out_{label} ck_{label} ckb_{label} vdd 0 ck_split",
                   f"cck_{label} ck_{label} 0 {LOAD_CAP}", f"cckb_{label} ckb_{label} 0 {LOAD_CAP}"]
         vectors += [f"v(in_{label})", f"v(out_{label})"]
@@ -290,11 +309,6 @@ def run_lines(corner, folder, name, flat, lines_run, max_step, library, title):
     data = waveform.read_wrdata(path / "lines.txt")
     return {label: line_delays(data["time"], data[f"v(in_{label})"], data[f"v(out_{label})"], corner["vdd"])
             for label, _, _ in lines_run}
-
-
-def _line_levels(ports, code):
-    controls = line_code.controls(code)
-    return [controls.get(port) for port in ports]
 
 
 def line_delays(t, v_in, v_out, vdd, edges=SLAVE_EDGES):
@@ -335,16 +349,17 @@ def slave_delay(quarter, zero):
     return result
 
 
-def worst_error(runs):
-    """(largest |delay - 62.5 ps| over runs and edges, its run label), from {label: {"rise": s, "fall": s}}."""
+def worst_error(runs, edges=("rise", "fall")):
+    """(largest |delay - 62.5 ps| over runs and the given edges, its run label), from
+    {label: {"rise": s, "fall": s}}."""
     if not runs:
         raise ValueError("no slave runs")
     worst, label = -1.0, None
     for name, delays in runs.items():
         if set(delays) != {"rise", "fall"}:
             raise ValueError(f"run {name} lacks an edge")
-        for value in delays.values():
-            error = abs(value - QUARTER)
+        for direction in edges:
+            error = abs(delays[direction] - QUARTER)
             if not np.isfinite(error):
                 raise ValueError(f"run {name} has a delay that is not finite")
             if error > worst:
@@ -385,23 +400,16 @@ def decision_deck(corner, code, flat, max_step, library):
     ref, fb = detector_nets(body)
     detector = [line for line in body if instance(line) and instance(line)[2] == "pd_window"][0].split()[0]
     controls = line_code.controls(code)
-    nodes = []
-    for port in ports:
-        if port in controls:
-            nodes.append(f"c_{port}")
-        elif port == "vss":
-            nodes.append("0")
-        elif port == "load":
-            nodes.append("vdd")
-        else:
-            nodes.append(port)
+    nodes = {port: f"c_{port}" for port in controls}
+    nodes.update({"dqs": "dqs", "rstb": "rstb", "load": "vdd", "upw": "upw", "dnw": "dnw", "ck_dll": "ck_dll",
+                  "vdd": "vdd", "vss": "0"})
     lines = [f"* dll_master at code {code}", f".include {corner['header']}", f".include {corner['netlist']}",
-             ".include cells.sp", f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})",
-             f"vstrobe strobe 0 pulse(0 {vdd} {DECISION_FIRST_EDGE:.4e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} "
+             ".include cells.sp", f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})"] + reset_release(vdd)
+    lines += [f"vstrobe strobe 0 pulse(0 {vdd} {DECISION_FIRST_EDGE:.4e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} "
              f"{HALF - SOURCE_EDGE:.4e} {PERIOD:.4e})",
              f"rstrobe strobe strobe_in {SOURCE_OHMS}", "xdrive strobe_in dqs vdd 0 ck_buf"]
     lines += [f"vc_{port} c_{port} 0 pwl(0 0 {SUPPLY_RAMP:.4e} {level * vdd})" for port, level in controls.items()]
-    lines += [f"xdll {' '.join(nodes)} {cell}"]
+    lines += [instance_line("xdll", cell, ports, nodes)]
     lines += [f"c{net} {net} 0 {LOGIC_LOAD}" for net in ("upw", "dnw", "ck_dll")]
     vectors = ["v(dqs)", f"v(xdll.{ref})", f"v(xdll.{fb})"] + [f"v(xdll.{detector}.{net})" for net in LATCHES]
     lines += transient(vectors, DECISION_STOP, max_step, "decision.txt")
@@ -646,7 +654,7 @@ def lock_and_slave(corner, folder, build, label, seed, start, table_code, max_st
 
 def prepare(corner, folder):
     """The corner's code table, its lock code and time step, and the controller built in folder."""
-    table, _ = line_sweep.code_table(corner, folder)
+    table = model_bench.code_table(corner, folder)["table"]
     build = folder / "controller"
     build_controller(build)
     return table, lock_code(table), time_step(table), build
@@ -684,6 +692,8 @@ def summary(records, start_code, max_step, started, nominal_label="nominal"):
         worst, label = worst_error(locked)
         figures["error_ps"] = worst * 1e12
         figures["worst_seed"] = next(record["seed"] or 0 for record in records if record["label"] == label)
+        figures["error_rise_ps"] = worst_error(locked, ("rise",))[0] * 1e12
+        figures["error_fall_ps"] = worst_error(locked, ("fall",))[0] * 1e12
     if nominal and "failure" not in nominal:
         figures["nominal_error_ps"] = worst_error({"nominal": nominal["slave"]})[0] * 1e12
         figures["lock_code_nominal"] = nominal["master"]

@@ -1,6 +1,7 @@
 import pytest
 
-from benches import lane, spicerun
+from benches import lane, line_sweep, spicerun
+from scripts import line_code
 
 UI = lane.UI
 
@@ -121,46 +122,82 @@ def stage_rows(text):
     return [row.split() for row in text.splitlines() if row.startswith("xstage")]
 
 
-def test_slave_line_is_cut_after_the_stage_beyond_the_turn():
-    last, text = lane.static_slave_line(124)
-    stages = stage_rows(text)
-    assert last == 4
-    assert [row[0] for row in stages] == [f"xstage{stage}" for stage in range(5)]
-    assert stages[-1][3] == "vdd" and stages[-2][3] == "ret4"
-    assert "xstep" in text and "xmix" in text
+def core_row(text):
+    return next(row for row in text.splitlines() if row.startswith("xcore")).split()
+
+
+@pytest.mark.parametrize("code", [0, 124, 415, 990])
+def test_slave_line_keeps_the_stages_of_the_sweep_cut(code):
+    last, text = lane.static_slave_line(code)
+    assert last == line_sweep.last_stage([code])
+    assert [row[0] for row in stage_rows(text)] == [f"xstage{stage}" for stage in range(last + 1)]
+    assert "xcore" in text and ".subckt delay_core " in text
 
 
 def test_slave_line_keeps_every_stage_at_the_top_codes():
-    for code in (30 * 32, 31 * 32 + 5):
-        last, text = lane.static_slave_line(code)
-        stages = stage_rows(text)
-        assert last == 31 and len(stages) == 32
-        assert all(row[3] != "vdd" for row in stages[:-1])
+    for code in (1023, 31 * 32 + 5):
+        _, text = lane.static_slave_line(code)
+        assert len(stage_rows(text)) == line_code.STAGES
 
 
 def test_slave_line_passes_the_controls_past_the_register():
     _, text = lane.static_slave_line(257)
     assert "dl_latch" not in text
-    core = next(row for row in text.splitlines() if row.startswith("xcore")).split()
+    core = core_row(text)
     assert core[1:3] == ["in", "out"]
-    assert core[3:34] == [f"csel{stage}" for stage in range(31)]
-    assert core[34:51] == ["fsel"] + [f"f{leg}" for leg in range(16)]
-    gate = next(row for row in text.splitlines() if row.startswith("xgate")).split()
-    assert gate[1:3] == ["out", "load"]
+    assert core[3:36] == [f"turn{stage}" for stage in range(33)]
+    assert core[36:53] == ["fsel"] + [f"f{leg}" for leg in range(16)]
+    gate = next(row for row in text.splitlines() if row.split() and row.split()[-1] == "dl_load_gate").split()
+    assert "out" in gate and "load" in gate and "rstb" in gate
     loads = [row.split() for row in text.splitlines() if row.startswith("cregister")]
     assert sorted(row[1] for row in loads) == ["open", "openb"]
     assert all(row[3] == lane.REGISTER_LOAD for row in loads)
     assert text.rstrip().endswith(".ends delay_line")
 
 
+def test_fixed_slave_line_holds_its_code_inside():
+    # code 98: segment 3, so B turns at 3 and A at 4, with B early and two legs on the middle phase
+    _, text = lane.static_slave_line(98, fixed=True)
+    core = core_row(text)
+    levels = dict(zip([f"turn{stage}" for stage in range(33)] + ["fsel"] + [f"f{leg}" for leg in range(16)],
+                      core[3:53]))
+    high = {port for port, node in levels.items() if node == "vdd"}
+    assert high == {"turn3", "turn4", "fsel", "f0", "f1"}
+    assert {node for node in levels.values()} == {"vdd", "vss"}
+    ports = lane.ports_of(text, "delay_line")
+    assert ports[:3] == ["in", "out", "rstb"] and "turn32" in ports
+
+
 def test_code_sources_rise_with_the_supplies():
-    lines = lane.code_sources(32 * 3 + 16 + 2, 0.7)
+    lines = lane.code_sources(32 * 3 + 2, 0.7)
     ramps = {}
     for line in lines:
         if line.startswith("v"):
             points = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
             ramps[line.split()[0][3:]] = points
-    assert len(ramps) == 50
+    assert len(ramps) == 33 + 1 + 16 + 1
     assert all(points[:3] == [0, 0, lane.SUPPLY_RAMP] for points in ramps.values())
     high = {port for port, points in ramps.items() if points[3] == 0.7}
-    assert high == {"csel0", "csel1", "csel2", "fsel", "f0", "f1", "load"}
+    assert high == {"turn3", "turn4", "fsel", "f0", "f1", "load"}
+    assert set(lane.code_nodes()) == set(ramps)
+
+
+def test_instances_are_wired_by_port_name():
+    text = ".subckt cell b a vdd vss\n.ends cell\n"
+    ports = lane.ports_of(text, "cell")
+    assert ports == ["b", "a", "vdd", "vss"]
+    assert lane.instance_line("x1", "cell", ports, {"a": "na", "b": "nb", "vdd": "v", "vss": "0"}) == \
+        "x1 nb na v 0 cell"
+    with pytest.raises(ValueError):
+        lane.instance_line("x1", "cell", ports, {"a": "na", "vdd": "v", "vss": "0"})
+    with pytest.raises(ValueError):
+        lane.ports_of(text, "other")
+
+
+def test_lane_drives_every_port_of_rx_bit():
+    ports = lane.ports_of((lane.ROOT / "spice" / "rx_bit.sp").read_text(), "rx_bit")
+    assert "rstb" in ports and "turn32" in ports
+    row = lane.receiver().split()
+    wired = dict(zip(ports, row[1:-1]))
+    assert wired["rstb"] == "rstb" and wired["turn5"] == "c_turn5" and wired["load"] == "c_load"
+    assert wired["pad"] == "dq_rx" and wired["w7"] == "w7" and row[-1] == "rx_bit"

@@ -82,6 +82,13 @@ def test_worst_error_in_both_orders():
     assert worst == pytest.approx(4.5e-12, abs=1e-15) and label == "a"
 
 
+def test_worst_error_of_one_edge():
+    runs = {"a": {"rise": 62.0e-12, "fall": 57.5e-12}, "b": {"rise": 64.5e-12, "fall": 62.0e-12}}
+    assert slave.worst_error(runs, ("rise",)) == (pytest.approx(2.0e-12, abs=1e-15), "b")
+    assert slave.worst_error(runs, ("fall",)) == (pytest.approx(5.0e-12, abs=1e-15), "a")
+    assert slave.worst_error(runs)[0] == pytest.approx(5.0e-12, abs=1e-15)
+
+
 def test_worst_error_fails_on_missing_or_garbled_runs():
     with pytest.raises(ValueError):
         slave.worst_error({})
@@ -128,12 +135,24 @@ def test_table_decision_wraps_at_half_a_period():
 
 
 def test_code_of_inverts_the_line_controls():
-    for code in (0, 1, 31, 32, 415, 623, 1023):
-        assert slave.code_of(line_code.controls(code)) == code
-    levels = line_code.controls(100)
-    levels["csel7"] = 1
+    for code in (0, 1, 15, 16, 31, 32, 415, 623, 1023):
+        assert slave.code_of(dict(line_code.controls(code), load=1)) == code
+    levels = dict(line_code.controls(100), load=1)
+    levels["turn7"] = 1
     with pytest.raises(ValueError):
         slave.code_of(levels)
+    # the state between two codes at a boundary is no code that a static line can hold
+    with pytest.raises(ValueError):
+        slave.code_of(dict(line_code.between(15), load=1))
+    with pytest.raises(ValueError):
+        slave.code_of(dict(line_code.controls(100), load=1, fsel=None))
+
+
+def test_a_line_that_never_loads_holds_code_zero():
+    assert slave.code_of(dict(line_code.controls(415), load=0)) == 0
+    assert slave.code_of(dict({port: 0 for port in line_code.controls(0)}, load=0)) == 0
+    with pytest.raises(ValueError):
+        slave.code_of(dict({port: 0 for port in line_code.controls(0)}, load=None))
 
 
 LIBRARY = """.subckt inv a y vdd vss
