@@ -119,10 +119,14 @@ wire2: all
 SLAVE_CORNERS := tt ss ff
 SLAVE_PARTS := sequence r4 seeds
 
-.PHONY: slave-full $(foreach part,$(SLAVE_PARTS),$(addprefix slave-$(part)-,$(SLAVE_CORNERS)))
+.PHONY: slave-full slave-seeds $(foreach part,$(SLAVE_PARTS),$(addprefix slave-$(part)-,$(SLAVE_CORNERS)))
 
 slave-full: all
 	$(MAKE) -k $(foreach part,$(SLAVE_PARTS),$(addprefix slave-$(part)-,$(SLAVE_CORNERS)))
+
+# the 100 seeds at ss alone, the corner where one seed of the first cut missed
+slave-seeds: all
+	$(MAKE) slave-seeds-ss
 
 $(foreach part,$(SLAVE_PARTS),$(addprefix slave-$(part)-,$(SLAVE_CORNERS))): slave-%:
 	mkdir -p build/slave_full

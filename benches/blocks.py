@@ -17,6 +17,7 @@ from benches.lane import (UI, WORD, CLOCK_SOURCE_OHMS, FIRST_CK1_GUESS, ROUTES, 
                           instance_line, ports_of, run_settings, static_slave_line, supplies, transmit_side,
                           word_change_times, word_sources)
 from measure import waveform  # noqa: E402
+from scripts import line_code  # noqa: E402
 
 # pulse responses are kept on a 1 ps grid from one UI before the launch to the route's span after it,
 # and the next pulse is launched one UI after that
@@ -446,7 +447,7 @@ def strobe_path_deck(corner, supplies_list):
 
 def path_line(name, ports, suffix):
     """The code-0 line of the strobe path, controls and load low and rstb on the supply."""
-    nodes = {port: "0" for port in ports}
+    nodes = {port: "0" for port in list(line_code.controls(0)) + ["load", "vss"]}
     nodes.update({"in": f"dqs{suffix}", "out": f"delayed{suffix}", "rstb": f"vdd{suffix}", "vdd": f"vdd{suffix}"})
     return instance_line(name, "delay_line", ports, nodes)
 

@@ -80,3 +80,15 @@ def test_pulse_tail_check():
     ringing[-50:] = 0.02
     with pytest.raises(spicerun.SimulationError):
         blocks._check_tail(ringing, "ringing")
+
+
+def test_strobe_path_line_sits_at_code_zero_with_reset_released():
+    ports = ["in", "out", "rstb"] + [f"turn{stage}" for stage in range(33)] + ["fsel"] + \
+        [f"f{leg}" for leg in range(16)] + ["load", "vdd", "vss"]
+    row = blocks.path_line("xline_1", ports, "_1").split()
+    wired = dict(zip(ports, row[1:-1]))
+    assert (wired["in"], wired["out"], wired["rstb"], wired["vdd"]) == ("dqs_1", "delayed_1", "vdd_1", "vdd_1")
+    assert all(wired[port] == "0" for port in ports[3:] if port != "vdd")
+    assert row[-1] == "delay_line"
+    with pytest.raises(ValueError):
+        blocks.path_line("xline_1", ports + ["trim"], "_1")

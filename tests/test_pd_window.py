@@ -190,8 +190,9 @@ def test_outputs_fail_without_ck_dll():
 
 # fine step of the corner
 def timing(forward_stage, return_stage):
-    figure = {"input": 5 * PS, "fwd1": 12 * PS, "forward_stage": forward_stage, "turn": 11 * PS,
-              "return_stage": return_stage, "late": 19 * PS, "mix": 15 * PS, "early_extra": 2 * PS}
+    figure = {"input": 5 * PS, "fwd1": 12 * PS, "forward_stage": forward_stage, "mix": 15 * PS}
+    for chain in ("a", "b"):
+        figure.update({f"turn_{chain}": 11 * PS, f"return_{chain}": return_stage, f"extra_{chain}": 2 * PS})
     return line_sweep.Timing({"rise": figure, "fall": dict(figure, forward_stage=2 * forward_stage)})
 
 
@@ -230,7 +231,27 @@ def test_master_block_uses_the_cut_lines():
     assert rows["xmaster"][-1] == "master_line"
     assert rows["xreplica"][-1] == "replica_line"
     assert rows["xpd"][1:3] == ["ref", "fb"]
-    assert all(node == "vss" for node in rows["xreplica"][3:52])
+
+
+def test_replica_holds_code_zero_inside_its_cut_line():
+    text = dll_master.lines_for(420)
+    replica = text[text.index(".subckt replica_line "):]
+    core = next(row for row in replica.splitlines() if row.startswith("xcore")).split()
+    # turn0 and turn1 high, every other control low, whatever the replica's ports are tied to
+    assert core[3:5] == ["vdd", "vdd"] and set(core[5:53]) == {"vss"}
+    master = text[text.index(".subckt master_line "):text.index(".subckt replica_core ")]
+    core = next(row for row in master.splitlines() if row.startswith("xcore")).split()
+    assert core[3:36] == [f"turn{stage}" for stage in range(33)]
+
+
+def test_dll_master_deck_drives_the_reset_and_every_port(tmp_path):
+    corner = {"vdd": 0.7, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    text = dll_master.deck(corner, tmp_path / "run", 420, 1)
+    row = next(line for line in text.splitlines() if line.startswith("xdll ")).split()
+    ports = dll_master.ports_of((dll_master.ROOT / "spice" / "dll_master.sp").read_text(), "dll_master")
+    wired = dict(zip(ports, row[1:-1]))
+    assert wired["rstb"] == "rstb" and wired["turn13"] == "c_turn13" and wired["dqs"] == "dqs"
+    assert any(line.startswith("vrstb rstb_src 0 pwl(") for line in text.splitlines())
 
 
 def test_cut_lines_are_renamed_apart():
@@ -238,3 +259,16 @@ def test_cut_lines_are_renamed_apart():
     assert ".subckt master_line " in text and ".subckt replica_line " in text
     assert ".subckt master_core " in text and ".subckt replica_core " in text
     assert "delay_line" not in text and "delay_core" not in text
+
+
+def test_deck_wires_the_load_gates_by_port_name(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dl_load_gate ck load rstb g gb vdd vss\n.ends\n")
+    corner = {"vdd": 0.7, "header": tmp_path / "header.spice", "netlist": netlist}
+    text = pd_window.deck(corner, [0.0, 1e-12])
+    gates = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("xgate_")}
+    assert gates["xgate_ref"][1:-1] == ["ref", "load", "rstb", "open_ref", "openb_ref", "vdd", "0"]
+    assert gates["xgate_fb"][1] == "fb"
+    netlist.write_text(".subckt dl_load_gate ck load trim g gb vdd vss\n.ends\n")
+    with pytest.raises(ValueError):
+        pd_window.deck(corner, [0.0, 1e-12])
