@@ -28,7 +28,8 @@ QUARTER = PERIOD / 4
 LOCK_DELAY = 250e-12
 
 SEEDS = tuple(range(1, 11))
-WORKERS = 3
+# locks run at once, one ngspice run each, which a machine of two cores holds
+WORKERS = 2
 
 # controller start for every lock of the bench
 START_STEP = 4
@@ -709,7 +710,8 @@ def summary(records, start_code, max_step, started, nominal_label="nominal"):
 
 # recorded runs outside signoff: the full sequence from reset, the replica offset cases, many seeds
 
-CELLS = ["ck_buf", "ck_split", "dl_coarse_cell", "dl_interp", "dl_load_gate", "dl_latch", "pd_window"]
+CELLS = ["ck_buf", "ck_split", "dl_coarse_cell", "dl_interp", "dl_load_gate", "dl_latch", "dl_latch_set",
+         "pd_window"]
 # the replica's zero-code delay is moved by this much either way, through a threshold shift on all of
 # its devices that a calibration run sets
 REPLICA_OFFSET = 6e-12
