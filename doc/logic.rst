@@ -32,10 +32,12 @@ domains.
      - master search and lock
    * - code_dec
      - ck_dll, ck
-     - master controls, tracked part of the slave codes, one pin's tracked goal a clock
+     - master controls in one load a code, tracked part of the slave codes, one pin's tracked goal a
+       clock
    * - slave_code
      - ck
-     - a slave's code walked one code an update towards its goal, and its controls
+     - a slave's code walked one code an update towards its goal, with two loads at each boundary, and
+       its controls
    * - train, train_pin
      - ck
      - the sweep and its sequence, and each pin's eye search, marker alignment, k and offset
@@ -88,16 +90,16 @@ wide port, and an 8-bit word at bits 8p to 8p+7. Pins 16 and 17 are the bus-inve
      - 1
      - ck_dll
      - detector: feedback early (raise the code) or late (lower it); neither or both is in-window
-   * - master_csel, master_fsel, master_f, master_load
+   * - master_turn, master_fsel, master_f, master_load
      - out
-     - 32, 1, 16, 1
+     - 33, 1, 16, 1
      - ck_dll
      - master line controls and load
-   * - slave_csel, slave_fsel, slave_f, slave_load
+   * - slave_turn, slave_fsel, slave_f, slave_load
      - out
-     - 576, 18, 288, 18
+     - 594, 18, 288, 18
      - ck
-     - slave line controls and loads, 32, 1 and 16 lines a pin
+     - slave line controls and loads, 33, 1 and 16 lines a pin
    * - tx_word
      - out
      - 144
@@ -129,10 +131,14 @@ wide port, and an 8-bit word at bits 8p to 8p+7. Pins 16 and 17 are the bus-inve
      - ck
      - status
 
-The line controls follow the code map of the delay line (scripts/line_code.py). Bits 9 to 5 of a code
-set that many csel lines from csel0 up, bit 4 is fsel, and bits 3 to 0 set that many f lines from f0
-up, so one code step moves one coarse boundary or one fine wire. csel31 is never set. Controls are
-registered, and load is high for the one clock in which they change.
+The line controls follow the code map of the delay line (scripts/line_code.py), which slice_pkg
+holds as turn_lines, fsel_line and weight_lines. Code c lies in segment s = c[9:5], which sets turn s
+and turn s + 1, so chain A turns at the even one of the two stages and chain B at the odd one. fsel
+puts the interpolator's outer input on chain B when c[5] XOR c[4] is 1, which is the early chain in the
+lower half of a segment and the late chain in the upper half. Wires f0 up to f(n - 1) put their legs on
+the middle phase, with n = c[3:0] in the lower half and 16 - c[3:0] in the upper half. Controls are
+registered, reset to code 0 (turn0, turn1, all other lines low), and load is high for the one clock in
+which they change.
 
 Registers
 ---------
@@ -231,6 +237,12 @@ arrives later is ignored. A stopped strobe stops ck_dll, so this time-out runs o
 The master code crosses to the core in Gray code through two flops, and the core takes it only while
 the synchronised lock flag is set, when it moves by at most one code a cycle.
 
+code_dec gives the master line each code of dll_ctrl in one load, on the ck_dll edge after the code
+changes, however far it moves. The master's edges reach only pd_window, and a decision that a load
+disturbs is dropped by the filter. A master walked one code a cycle would stand near code 120 when the
+search, rising by S_INIT a cycle, fails on range at cycle 127, short of the 180 degree point at every
+corner (about 140 codes at ss, 208 at tt and 310 at ff).
+
 .. list-table:: dll_ctrl and lock parameters
    :header-rows: 1
 
@@ -257,12 +269,47 @@ With k from 0 to 3 and a signed offset, the target code of a slave is
 This equals round(master/4) + k·round(master/2) up to rounding, which is done once here so that k adds
 no error of its own. code_dec computes this goal for one pin a clock, in turn, and slave_code keeps it,
 so a goal is at most 18 clocks old, against a master that moves one code in several microseconds.
-Before lock every slave holds its code. After it, each slave's code moves by one code a core clock
-towards its target, whatever the target does, so a change of master, a one-UI move, a new k and a
-restore are all walked. During training the target is set directly by train, and the goal follows it,
-so that the goal is already right when training hands the code back to k and offset. A pin that fails
+Before lock every slave holds its code. After it, each slave's code moves by one code an update (a
+core clock) towards its target, whatever the target does, so a change of master, a one-UI move, a new
+k and a restore are all walked. During training the target is set directly by train, and the goal
+follows it, so that the goal is already right when training hands the code back to k and offset. A pin that fails
 keeps its old k and offset instead, so its goal is the code that training last set until its turn in
 the scan comes, at most 18 clocks later, and its line walks from there back to its old code.
+
+A step from code 16m + 15 to 16m + 16 crosses a half boundary (m even) or a coarse boundary (m odd)
+and takes two loads, so that no load changes a weight wire together with a turn or fsel. Between them
+the line holds the turns and fsel of the lower code with the weight wires of the upper one, which puts
+all the weight on the middle phase at a half boundary and on the late chain at a coarse one. The second
+load then moves only an input without weight. Going down, the same two loads come in reverse order.
+A load that moves a turn or fsel is followed by an update without a load, so a weight wire that gives
+weight to an input is loaded at least two updates after that input's turn or selection last changed.
+A boundary step therefore takes three updates, and slave_code keeps two flip-flops for it beside the
+code (between, set while the line holds the state between two codes, and settling, set for the update
+after a turn or fsel load).
+
+.. list-table:: Loads of a boundary step in segment s (update n is the first load)
+   :header-rows: 1
+
+   * - Step
+     - Update n
+     - Update n + 1
+     - Update n + 2
+   * - 32s + 15 to 32s + 16, half, up
+     - f15 set, every leg on the middle phase
+     - fsel inverted, onto the chain without weight
+     - no load
+   * - 32s + 31 to 32s + 32, coarse, up
+     - f0 cleared, every leg on the late chain
+     - turn s cleared and turn s + 2 set, moving the chain without weight two stages on
+     - no load
+   * - 32s + 16 to 32s + 15, half, down
+     - fsel inverted
+     - no load
+     - f15 cleared
+   * - 32s + 32 to 32s + 31, coarse, down
+     - turn s + 2 cleared and turn s set
+     - no load
+     - f0 set
 
 Training
 --------
@@ -273,8 +320,10 @@ with word_check, which needs no state of its own: every bit of a word must equal
 six and seven before it, counting back into the previous word, and an all-zero word fails.
 
 1. Every line walks to code 0.
-2. All lines sweep from code 0 to the master code M, one code a clock. The verdict on each word is
-   paired with the line code LAT clocks earlier. A pin's eye is a passing run after a failing word, at
+2. The sweep code rises from 0 to the master code M, one code a clock, and every line walks after it,
+   falling two updates further behind at each boundary. The sweep ends once every line has reached
+   M. The verdict on each word is paired with the line code LAT clocks earlier, so a code held for
+   more than one clock is judged once. A pin's eye is a passing run after a failing word, at
    least MIN_WIDTH + 1 codes long, and its centre is (left + right + 1) / 2.
 3. Each pin keeps the eye whose centre lies nearest round(M/2), the middle of the window from round(M/4)
    to round(M/4) + round(M/2). A sweep of one period holds two UIs, so the eye kept lies inside the
@@ -316,8 +365,9 @@ failed retraining, whose pins are back on their old codes.
      - 0xb5a7
 
 Training time counts the lock separately (LOCK_CLOCKS and TRAIN_CLOCKS). The specification's 5,000
-word clocks are held against their sum, which was 1,498 at most on the bench (bus_inversion on the ff
-table, 620 codes a period).
+word clocks are held against their sum, which was 1,630 at most on the bench (bus_inversion on the ff
+table, 620 codes a period). The first cut's decode took 1,498 there. Each boundary step now adds two
+updates to the sweep and to the walks.
 
 The sweep reads a left edge one code late, because word_check judges a word with the one before it and
 the first clean word after a failing one still fails, while the right edge is read at the first failing
@@ -344,9 +394,42 @@ each scenario through cocotb in its own simulation, two at a time. slice_tb clos
 line model of tb/line_model.py. The master's detector reads the master controls a ck_dll cycle late and
 answers a cycle later. Each pin's received stream is its transmitted stream delayed by 16 bits plus its
 word slip, less the whole UIs by which the pin samples later than its own eye, and it carries random
-bit errors whenever its sampling time lies outside the eye. The sampling time of a pin is the pad strobe
-edge plus untracked_ps plus the slave table at the pin's code, which slice_tb decodes from the pin's
-control lines. Its eye centre at the pad is the strobe edge plus UI/2 plus skew_ps, modulo one UI.
+bit errors whenever either strobe edge samples outside the eye. The rising edge's sampling time is the
+pad strobe edge plus untracked_ps plus the slave table at the pin's code, and the falling edge's is the
+falling pad edge plus untracked_ps plus the falling table (slave_table_fall_ps, the slave table unless
+the scenario gives one). The eye centre at the pad is the strobe edge plus UI/2 plus skew_ps, modulo
+one UI.
+
+slice_tb keeps its own copy of the code map, apart from slice_pkg, and decodes each line's controls
+into the code whose delay they give. The state between two codes weights only the chains of the code
+above, so it takes that code's delay. Controls that are neither a code nor such a state are counted as
+invalid. Two monitors judge the loads over the whole run.
+
+.. list-table:: Load monitors of slice_tb
+   :header-rows: 1
+
+   * - Count
+     - Counted when
+   * - master_off_code
+     - at a ck_dll edge after reset the master controls are not exactly the code map of the controller's
+       code at the edge before
+   * - mixed_loads
+     - a slave load changes a weight wire together with a turn or fsel
+   * - early_weight_loads
+     - a slave load sets a wire (weight to the middle phase) within two updates of a change of either
+       turn, or clears one (weight to the outer input) within two updates of a change of fsel or of the
+       turn of the chain that fsel selects
+   * - invalid_states
+     - a slave load sets controls that are neither a code nor the state between two codes
+   * - coarse_up, coarse_down, half_up, half_down
+     - a slave load moves a turn (coarse) or fsel alone (half) from the state between two codes to a
+       code (up) or from a code to that state (down)
+
+tests/test_tb_code_map.py checks slice_pkg against scripts/line_code.py bit for bit in Icarus, with
+tb/code_map_tb.sv. code_dec is given every controller code and its master controls must be that
+code's controls. A slave_code walks from code 0 to 1023 and back, and its loads must be exactly the
+states of line_code.walk in both directions, with every weight-wire load at least two updates after
+the last turn or fsel load.
 
 The bench builds its tables from the mean fine steps of the first lane (0.9, 0.6 and 0.4 ps a code
 for ss, tt and ff, lock points near codes 278, 420 and 620, untracked paths of 165, 116 and 84 ps).
@@ -387,12 +470,12 @@ coarse boundaries, and one period falls at code 273.7.
      - ss, untracked 165, 196, 228 and 259 ps, and 90.5 ps with +40 ps skew on pin 0
      - no pin fails, every centre within 6 ps, codes between a quarter and three quarters of M, lock
        and training within 5,000 word clocks, words aligned
-     - pass, worst centre 3.7 ps, 838 to 885 word clocks with the lock
+     - pass, worst centre 3.7 ps, 898 to 945 word clocks with the lock
    * - skew_sweep
      - eight lines of 260 to 640 codes a period, untracked 80 to 210 ps, skews from -40 to +40 ps, 111 ps
        eyes
      - as untracked_through_ui
-     - pass, worst centre 3.7 ps, 841 to 1,493 word clocks with the lock
+     - pass, worst centre 3.7 ps, 897 to 1,629 word clocks with the lock
    * - drift_after_training (DR4, DR11)
      - ss, lines and untracked path grown 4.5% after training, master relocked; the same on a table with
        a quarter of the bow and on the measured ss table, which also grows by 2% and 3.4%
@@ -428,12 +511,45 @@ coarse boundaries, and one period falls at code 273.7.
      - writes and reads, read-only status, unused bits, pin codes against the decoder, controls against
        the code map
      - pass
+   * - master_load (DR22)
+     - ss and ff tables, held 1 us after lock
+     - as dll_dead_zone, and the master line on the controller's code of the cycle before at every
+       ck_dll edge (master_off_code 0)
+     - pass, codes 278 and 620
+   * - slave_load_order (DR14, DR24)
+     - ss with a second training started by train_start, ff with one training
+     - as untracked_through_ui and one code an update, and on every slave no mixed, early or invalid
+       load and at least 3 coarse and 3 half boundary steps each way
+     - pass, at least 8 coarse and 8 half steps each way on every line
 
 The bench prints failures (cases with a miss), dll_failures (misses among dll_dead_zone,
-calibration_unreachable and opposite_edge, the cases that judge dll_ctrl alone), cases,
-unreachable_reported (calibration cases that ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its folder. A
-run of its 35 scenarios took 187 to 228 s of CPU (95 to 115 s of wall time). A case that fails stays
-in the count.
+calibration_unreachable and opposite_edge, the cases that judge dll_ctrl alone), master_load_failures
+and load_order_failures (the cases of the same names), cases, unreachable_reported (calibration cases
+that ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its
+folder. ``--case NAME`` runs one case and ``--rtl FOLDER`` runs the bench on another copy of the RTL.
+A run of its 39 scenarios took 287 s of CPU and 145 s of wall time (``signoff sim signoff/slice.toml
+logic reset -j 2`` on branch decode at ec01770, with the rest of the host busy). A case that fails
+stays in the count.
+
+Each case of the line's decode is shown to fail on a copy of rtl/ with a slip planted by a patch in
+tests/faults/. tests/test_logic_faults.py applies each patch to a copy and runs the case there with
+``--case`` and ``--rtl``, and the case must fail with the miss below.
+
+.. list-table:: Planted slips of the line's decode
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Case and miss
+   * - logic_master_walked.patch
+     - code_dec walks the master line one code a ck_dll cycle
+     - master_load, master line off the controller's code
+   * - logic_walker_weight_after_turn.patch
+     - slave_code drops the update without a load after a turn or fsel load
+     - slave_load_order, weight-wire loads within two updates of their input's turn
+   * - logic_walker_boundary_in_one_load.patch
+     - slave_code steps across every boundary in one load
+     - slave_load_order, loads that change a weight wire with a turn or fsel
 
 Drift after training
 --------------------
@@ -449,7 +565,8 @@ rounding. They can only be removed with knowledge of the table.
 Three attempts were made, on the logic before the single sweep, when the same case moved a centre by
 3.87 ps on the ss table. None of them meets 3 ps on every table. With the single sweep the case moves a
 centre by 3.48 ps on the ss table and 3.60, 3.23 and 5.78 ps on the measured table at 4.5%, 2% and 3.4%
-(logic bench on commit 7cd2767, RTL unchanged since).
+(logic bench on commit 7cd2767, and the same figures with the second cut's decode on branch decode
+at ec01770).
 
 .. list-table:: Drift attempts
    :header-rows: 1
@@ -513,6 +630,9 @@ rising edge of the core clock from the end of reset, and the result is the same 
      - 1024 delays of the master line above its zero-code delay, the first 0
    * - slave_table_ps
      - the same for the slave lines (optional, the master's by default)
+   * - slave_table_fall_ps
+     - 1024 falling-edge delays of the slave lines above their rising zero-code delay (optional, the
+       slave table by default)
    * - replica_mismatch_ps
      - zero-code delay of the replica less the master's zero-code delay
    * - dead_zone_ps
@@ -536,8 +656,8 @@ rising edge of the core clock from the end of reset, and the result is the same 
    * - events
      - optional list, in order after training: {"type": "drift", "factor", "settle_ns"} grows every line
        delay and the untracked path and sends random data for settle_ns; {"type": "retrain",
-       "close_pin"} writes retrain_grant and, with close_pin, shuts that pin's eye once the sweep has
-       ended and opens it again after training
+       "close_pin", "start"} writes retrain_grant (train_start with start true) and, with close_pin,
+       shuts that pin's eye once the sweep has ended and opens it again after training
    * - prbs_inject, register_check
      - optional: {"pin", "count", "polys"} injects single-bit errors under each listed PRBS; true runs the
        register checks
@@ -557,9 +677,12 @@ rising edge of the core clock from the end of reset, and the result is the same 
      - train and each event (drift_N, retrain_N): pins, aligned, latency_words, inversion_faults, and for
        events master_code, retrain_request, train_word_clocks
    * - pins
-     - the last stage's pins: code, k, offset, slip, word_delay, centre_error_ps (sampling time less eye
-       centre, from the tables), failed, moved, largest_step (largest code change of the line in one core
-       clock over the whole run)
+     - the last stage's pins: code, k, offset, slip, word_delay, centre_error_ps and fall_error_ps
+       (sampling time of the rising and the falling edge less the eye centre, from the tables), failed,
+       moved, largest_step (largest code change of the line in one core clock over the whole run), loads
+       (the slave load monitor's counts over the whole run)
+   * - master_off_code
+     - ck_dll cycles in which the master line was off the controller's code
    * - controls_match_codes, aligned_during_drift, retrain_started, closed_in_phase, prbs_counts,
        register_misses
      - outcomes of the checks that the scenario asked for
@@ -574,9 +697,13 @@ reg_write_data are unused (UNUSEDSIGNAL), because no register is wider than ten 
 slice_pkg the marker word is unused (UNUSEDPARAM) when a module that never sends or looks for it is
 linted as top.
 
-A generic synth -flatten of slice_top gives 28,289 Yosys cells, 6,005 of them flip-flops. Each
-pin_lane is 1,118 of them with 267 flip-flops (FIFO, both gearboxes, the two-word delay, the slave code
-with its registered controls and the pin's training state), so the 18 lanes hold 71% of the logic.
+A generic synth -flatten of slice_top (Yosys 0.69 with read_slang, on branch decode after the
+second-cut code map) gives 31,393 Yosys cells, 6,326 of them flip-flops. Each pin_lane is 1,280 of
+them with 285 flip-flops (FIFO, both gearboxes, the two-word delay, the slave code with its registered
+controls and the pin's training state), so the 18 lanes hold 73% of the logic. The same synthesis of
+the first cut's map gave 29,596 cells and 6,176 flip-flops, with 1,204 cells and 277 flip-flops a lane.
+The slave's controls grow from 47 registered lines to 50, since the first cut's thermometer never set
+csel31 or f15, and the walk adds between and settling.
 
 Layout
 ------
@@ -643,14 +770,14 @@ tracked multiples of the master code, and train registers the split, so that a p
 offset one clock after its turn.
 
 The 18 analog slices lie below the logic, slice 0 at the left, so the pin plan in flow/pins.tcl gives
-each slice's line controls and words (slave_csel, slave_f, slave_fsel, slave_load, tx_word, rx_word) an
+each slice's line controls and words (slave_turn, slave_f, slave_fsel, slave_load, tx_word, rx_word) an
 eighteenth of the bottom edge in slice order, under that slice's lane. User data, registers and status
 leave by the top edge, and the master DLL's controls, the detector's decisions, the clocks and reset by
 the left edge. measure/pin_plan.py checks a placed DEF against this plan. ``make flow-pins`` runs the
 flow's pin placement step alone on slice_top's ports and the flow's die, in a few seconds, and checks it,
 so that a slip in the plan is caught without a run of the flow. The layout fault of the sign-off
 (tests/faults/flow_pins_slices_from_the_right.patch) counts the slices from the right, and this check
-reports all 1,188 slice pins off the plan.
+reports all 1,206 slice pins off the plan.
 
 The flow does not fit the 48 core-minutes that the plan gives it, and it is not in CI. Three set-ups
 were run, each outside CI on four threads (seven for the first) while other work shared the host.

@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -13,7 +14,7 @@ DESIGN slice_top ;
 UNITS DISTANCE MICRONS 1000 ;
 DIEAREA ( 0 0 ) ( 180000 100000 ) ;
 PINS 4 ;
-    - slave_csel\\[96\\] + NET slave_csel\\[96\\] + DIRECTION OUTPUT + USE SIGNAL
+    - slave_turn\\[99\\] + NET slave_turn\\[99\\] + DIRECTION OUTPUT + USE SIGNAL
       + PORT
         + LAYER M5 ( -12 0 ) ( 12 96 )
         + PLACED ( {x} 0 ) N ;
@@ -41,19 +42,19 @@ def placement(x=35000, ck_x=0):
 def test_def_is_read_in_microns():
     box, pins = placement()
     assert box == (0.0, 0.0, 180.0, 100.0)
-    assert pins["slave_csel[96]"] == (35.0, 0.0)
+    assert pins["slave_turn[99]"] == (35.0, 0.0)
     assert pins["ck1"] == (0.0, 50.0)
     assert len(pins) == 4
 
 
 def test_pins_in_their_spans_pass():
-    # slave_csel[96] belongs to slice 3 (30 to 40 um), rx_word[7] to slice 0 (0 to 10 um)
+    # slave_turn[99] belongs to slice 3 (30 to 40 um), rx_word[7] to slice 0 (0 to 10 um)
     assert pin_plan.misplaced(placement()) == []
 
 
 def test_pin_in_another_slice_is_found():
     found = pin_plan.misplaced(placement(x=145000))
-    assert [name for name, _ in found] == ["slave_csel[96]"]
+    assert [name for name, _ in found] == ["slave_turn[99]"]
     assert "slice 3" in found[0][1]
     # one span too far either way
     assert pin_plan.misplaced(placement(x=41000))
@@ -104,3 +105,17 @@ def test_flow_pin_placement_meets_the_plan():
     run = subprocess.run(["make", "-s", "flow-pins"], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "pins on the plan" in run.stdout
+
+
+def test_layout_fault_is_caught(tmp_path):
+    # the sign-off's layout fault on a copy: slices counted from the right put every slice pin off the plan
+    for folder in ("flow", "measure", "rtl"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    patch = ROOT / "tests" / "faults" / "flow_pins_slices_from_the_right.patch"
+    applied = subprocess.run(["patch", "-p1", "--fuzz=0", "-d", str(tmp_path), "-i", str(patch)], capture_output=True,
+                             text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    run = subprocess.run(["make", "-s", "flow-pins"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    assert run.returncode != 0
+    assert "pins off the plan: 1206" in run.stdout + run.stderr
