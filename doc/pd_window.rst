@@ -83,10 +83,10 @@ ref 3 ps later than fb at equal source edges.
 Master DLL
 ----------
 
-spice/dll_master.sp holds the master delay_line (fb), a delay_line with every code input and load tied
-to vss as the zero-code replica (ref), and pd_window. Both lines take dqs. The replica's register never
-loads, so it keeps the code 0 that every latch settles to at power-up. No wire loads are added at this
-level, as in the other hand-written levels.
+spice/dll_master.sp holds the master delay_line (fb), a second delay_line as the zero-code replica
+(ref), and pd_window. Both lines take dqs and both registers take rstb. The replica's code inputs are
+tied to code 0 (turn0 and turn1 high, every other input low) and its load to vss, so its register holds
+the code 0 that rstb sets. No wire loads are added at this level, as in the other hand-written levels.
 
 .. list-table:: Ports of dll_master
    :header-rows: 1
@@ -95,17 +95,21 @@ level, as in the other hand-written levels.
      - Function
    * - dqs
      - strobe from rx_strobe
-   * - csel0 to csel31, fsel, f0 to f15, load
+   * - rstb
+     - reset of both line registers to code 0, low to reset
+   * - turn0 to turn32, fsel, f0 to f15, load
      - the master line's code and register load, as in delay_line
    * - upw, dnw, ck_dll
      - the detector's outputs
    * - vdd, vss
      - supply
 
-benches/dll_master.py runs dll_master at one static master code with both ladders cut after the
-stage past the turning one and the registers left out with their gate load kept, as the lane does for
-its slave line. decision() returns (upw, dnw) at the last rising edge of ck_dll, and supply_energy()
-the energy that dll_master draws over whole ck_dll periods.
+benches/dll_master.py runs dll_master at one static master code. Both ladders are cut after the last
+stage that the edge reaches (line_sweep.short_core()) and the registers are left out with their gate
+load kept, as the lane does for its slave line. The master's controls reach its ladder past the
+register, and the replica's cut line holds code 0 inside. rstb is released 400 ps into the run, as in
+the lane. decision() returns (upw, dnw) at the last rising edge of ck_dll, and supply_energy() the
+energy that dll_master draws over whole ck_dll periods.
 
 Dead zone
 ---------
@@ -119,7 +123,7 @@ readings that bound it. The fine step is the average one of the corner, the risi
 line_sweep's timing run over 32. The bench also checks that upw and dnw carry the decision taken on each
 falling edge of ck_dll and hold for 400 ps either side of the rising edge, and that ck_dll runs at 2 ns.
 
-.. list-table:: Dead zone at nominal (signoff sim, bench pd_window, schematic, commit 42b642b)
+.. list-table:: Dead zone at nominal (``signoff sim signoff/slice.toml pd_window --corner CORNER``, schematic, second-cut line of commit 48da884)
    :header-rows: 1
 
    * - Figure
@@ -128,28 +132,28 @@ falling edge of ck_dll and hold for 400 ps either side of the rising edge, and t
      - ff
    * - Dead zone, fine codes (limit 1 to 3)
      - 1.77
-     - 2.43
-     - 1.36
+     - 2.02
+     - 1.16
    * - Dead zone, ps
-     - 1.07
-     - 2.25
-     - 0.55
+     - 1.19
+     - 2.14
+     - 0.50
    * - Early edge, ps
-     - -0.28
-     - -0.80
-     - -0.15
+     - -0.32
+     - -0.90
+     - -0.08
    * - Late edge, ps
-     - 0.79
-     - 1.44
-     - 0.40
+     - 0.87
+     - 1.24
+     - 0.42
    * - Centre of the window, ps
-     - 0.25
-     - 0.32
-     - 0.12
+     - 0.27
+     - 0.17
+     - 0.17
    * - Average fine step, ps
-     - 0.606
-     - 0.925
-     - 0.405
+     - 0.671
+     - 1.058
+     - 0.434
    * - Readings with both outputs high
      - 0
      - 0
@@ -159,16 +163,24 @@ falling edge of ck_dll and hold for 400 ps either side of the rising edge, and t
      - 0
      - 0
    * - CPU, s
-     - 33
-     - 37
-     - 33
+     - 35 and 42
+     - 51 and 61
+     - 57 and 58
+
+The figures came out the same in two runs of each corner, and the CPU of the two runs is given. The
+three corners take 2.4 to 2.7 core-minutes against the 2 allotted. The detector deck did not change
+with the second cut, but the line's timing run, which gives the fine step, passes five stages of both
+return chains, and the load gate of each line gained its reset. On the first cut's line the same bench
+took 1.7 core-minutes. A trial with the skew swept over ±3 codes only, to save a quarter of the
+detector's run, moved the dead zone by up to 0.43 code (1.16 to 1.59 codes at ff) and at ss met a
+decision that had not reached a rail, so the sweep keeps ±4 codes.
 
 The window is relatively wider at ss than at ff, because it is set by a current ratio against the
 slope of the edges, which do not scale exactly as the line's step. The positive centre means that the
 loop locks with fb up to 0.3 ps late, under a third of a code at every corner.
 
-The fine step near the lock code is not the average one. At tt the lock code of the code table is 415
-(249.8 ps above code 0), the last code of its segment, and there fb moved by about 1 ps a code.
+The fine step near the lock code is not the average one. On the first cut's line the lock code at tt
+was 415, the last code of its segment, and there fb moved by about 1 ps a code.
 
 Mismatch
 --------

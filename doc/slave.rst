@@ -54,14 +54,15 @@ cycle at that code reads. A cache serves one lock only, because each seed has it
 Detector runs
 -------------
 
-Each detector run holds dll_master (spice/dll_master.sp) at one static code: the master line and the
-replica are lane.static_slave_line() at their codes, each ladder cut after the stage beyond the turning
-one, and the register left out with its gate load kept (10 fF on open and openb). pd_window is complete.
-dqs comes from a strobe source behind 100 ohm through a ck_buf, the controls are tied to their levels,
-load is held high and upw, dnw and ck_dll carry 1 fF each. At ff the deck holds 800 devices. Held high,
-load keeps the master's register clock gate switching on every edge, as in the dll_master bench. With
-load low, as it rests between code updates, the nominal master's delay at the tt lock code was 0.22 ps
-shorter (one run of each), about a third of a fine code.
+Each detector run holds dll_master (spice/dll_master.sp) at one static code. The master line and the
+replica are lane.static_slave_line() at their codes: each ladder is cut after the last stage that the
+edge reaches (line_sweep.short_core(), two stages past the segment), and the register is left out with
+its gate load kept (10 fF on open and openb). The master's controls reach its ladder past the register,
+and the replica holds code 0 inside its cut line, as its register does from reset. pd_window is
+complete. dqs comes from a strobe source behind 100 ohm through a ck_buf, the controls are tied to their
+levels, load is held high and upw, dnw and ck_dll carry 1 fF each. rstb starts low and is released at
+100 ps, before the first strobe edge. In these cut lines it reaches only the load gates. Held high,
+load keeps the master's register clock gate switching on every edge, as in the dll_master bench.
 
 The run starts from 0 V on every node with the supply ramped in 50 ps, because the latches have no
 unique operating point. The first strobe edge comes at 150 ps, after the power-up ripple of the cut
@@ -71,7 +72,7 @@ that reference edge falls. The output flip-flops pass these latches to upw and d
 falling edge of ck_dll, which the pd_window bench checks. Reading them there needs no known phase of
 the divider, which the replica's power-up ripple clocks. Both latches set is passed on as it is, and the
 controller reads it as in the window. The first edge through each line is not compared, because it
-differed from the second by up to 0.8 ps at ss.
+differed from the second by up to 0.8 ps at ss on the first cut.
 
 Each run also records the phase of the rising feedback edge nearest the deciding reference edge. One
 period plus that phase is the master's delay above the replica near lock (``slave.master_delay_ps``
@@ -92,13 +93,17 @@ Slave runs
 ----------
 
 The slave line is the same delay_line with its own draws, at a quarter of the locked master code M
-rounded half up, (M + 2) div 4, as code_dec rounds it. The deck holds two static copies of the same
-devices with the same draws, one at that code and one at code 0, each fed from its own strobe source
-and ck_buf and loaded with a ck_split and 1 fF on each of its outputs, as in rx_bit. Six strobe edges
-pass, and the last rising and the last falling one are measured. The n-th output crossing after the
-first input edge belongs to the n-th input edge, which must go the same way. The slave delay of each
-edge is its delay at the quarter code less its delay at code 0, and a slave delay more than 40 ps from
-62.5 ps stops the run as a lost or extra edge.
+rounded half up, (M + 2) div 4, as code_dec rounds it. The code is static, set before the run, as a slave
+holds it between updates. The deck holds two cut copies of the same devices with the same draws, one at
+that code and one at code 0, each fed from its own strobe source and ck_buf and loaded with a ck_split
+and 1 fF on each of its outputs, as in rx_bit. load is held low and rstb is released at 100 ps. Six
+strobe edges pass, and the last rising and the last falling one are measured. The n-th output crossing
+after the first input edge belongs to the n-th input edge, which must go the same way. The slave delay
+of each edge is its delay at the quarter code less its delay at code 0 on the same edge, and a slave
+delay more than 40 ps from 62.5 ps stops the run as a lost or extra edge.
+
+The bench prints the worst distance of each edge alone (``slave.error_rise_ps`` and
+``slave.error_fall_ps``) beside ``slave.error_ps``, which is the larger of the two.
 
 Results
 -------
