@@ -148,7 +148,7 @@ def test_slave_line_passes_the_controls_past_the_register():
     assert core[3:36] == [f"turn{stage}" for stage in range(33)]
     assert core[36:53] == ["fsel"] + [f"f{leg}" for leg in range(16)]
     gate = next(row for row in text.splitlines() if row.split() and row.split()[-1] == "dl_load_gate").split()
-    assert "out" in gate and "load" in gate and "rstb" in gate
+    assert "load" in gate and "rstb" in gate and "open" in gate and "openb" in gate
     loads = [row.split() for row in text.splitlines() if row.startswith("cregister")]
     assert sorted(row[1] for row in loads) == ["open", "openb"]
     assert all(row[3] == lane.REGISTER_LOAD for row in loads)

@@ -264,8 +264,8 @@ def test_lock_code_and_time_step_from_the_table():
     table = np.arange(1024) * 0.6e-12
     assert slave.lock_code(table) == 417
     assert slave.lock_code(table * 1.5) == 278
-    # 19.2 ps a coarse step, a tenth and a half of it rounded down to 0.1 ps
-    assert slave.time_step(table) == pytest.approx(1.8e-12, abs=1e-18)
+    # 19.2 ps a coarse step, a ninth of it rounded down to 0.1 ps
+    assert slave.time_step(table) == pytest.approx(2.1e-12, abs=1e-18)
     with pytest.raises(ValueError):
         slave.lock_code(table[:500])
     bad = table.copy()
