@@ -123,7 +123,7 @@ readings that bound it. The fine step is the average one of the corner, the risi
 line_sweep's timing run over 32. The bench also checks that upw and dnw carry the decision taken on each
 falling edge of ck_dll and hold for 400 ps either side of the rising edge, and that ck_dll runs at 2 ns.
 
-.. list-table:: Dead zone at nominal (``signoff sim signoff/slice.toml pd_window --corner CORNER``, schematic, second-cut line of commit 48da884)
+.. list-table:: Dead zone at nominal (``signoff sim signoff/slice.toml pd_window --corner CORNER``, schematic, branch benches at a664624, final second-cut line da965ff)
    :header-rows: 1
 
    * - Figure
@@ -131,29 +131,29 @@ falling edge of ck_dll and hold for 400 ps either side of the rising edge, and t
      - ss
      - ff
    * - Dead zone, fine codes (limit 1 to 3)
-     - 1.77
-     - 2.02
-     - 1.16
+     - 1.98
+     - 2.43
+     - 1.76
    * - Dead zone, ps
-     - 1.19
-     - 2.14
-     - 0.50
+     - 1.09
+     - 2.08
+     - 0.64
    * - Early edge, ps
-     - -0.32
-     - -0.90
-     - -0.08
+     - -0.37
+     - -0.75
+     - -0.13
    * - Late edge, ps
-     - 0.87
-     - 1.24
-     - 0.42
+     - 0.72
+     - 1.32
+     - 0.50
    * - Centre of the window, ps
-     - 0.27
      - 0.17
-     - 0.17
+     - 0.28
+     - 0.19
    * - Average fine step, ps
-     - 0.671
-     - 1.058
-     - 0.434
+     - 0.551
+     - 0.856
+     - 0.362
    * - Readings with both outputs high
      - 0
      - 0
@@ -163,21 +163,22 @@ falling edge of ck_dll and hold for 400 ps either side of the rising edge, and t
      - 0
      - 0
    * - CPU, s
-     - 35 and 42
-     - 51 and 61
-     - 57 and 58
+     - 61
+     - 60
+     - 60
 
-The figures came out the same in two runs of each corner, and the CPU of the two runs is given. The
-three corners take 2.4 to 2.7 core-minutes against the 2 allotted. The detector deck did not change
-with the second cut, but the line's timing run, which gives the fine step, passes five stages of both
-return chains, and the load gate of each line gained its reset. On the first cut's line the same bench
-took 1.7 core-minutes. A trial with the skew swept over ±3 codes only, to save a quarter of the
-detector's run, moved the dead zone by up to 0.43 code (1.16 to 1.59 codes at ff) and at ss met a
-decision that had not reached a rail, so the sweep keeps ±4 codes.
+The three corners took 3.0 core-minutes against the 2 allotted, on a host shared with four other
+simulation jobs. On the first functional second-cut line (48da884) the same bench took 2.4 to 2.7
+core-minutes in two runs with identical figures (1.77, 2.02 and 1.16 codes), and on the first cut's
+line 1.7. The detector deck did not change with the second cut, but the line's timing run, which
+gives the fine step, passes five stages of both return chains, and each line's load gate gained its
+reset. A trial with the skew swept over ±3 codes only, to save a quarter of the detector's run, moved
+the dead zone by up to 0.43 code at ff and at ss met a decision that had not reached a rail, so the
+sweep keeps ±4 codes.
 
 The window is relatively wider at ss than at ff, because it is set by a current ratio against the
 slope of the edges, which do not scale exactly as the line's step. The positive centre means that the
-loop locks with fb up to 0.3 ps late, under a third of a code at every corner.
+loop locks with fb up to 0.3 ps late, under half a code at every corner.
 
 The fine step near the lock code is not the average one. On the first cut's line the lock code at tt
 was 415, the last code of its segment, and there fb moved by about 1 ps a code.
@@ -185,7 +186,7 @@ was 415, the last code of its segment, and there fb moved by about 1 ps a code.
 Mismatch
 --------
 
-.. list-table:: Dead zone at ff with a delvtrand draw on every device of pd_window (make pd-mismatch, six seeds, schematic as in 42b642b)
+.. list-table:: Dead zone at ff with a delvtrand draw on every device of pd_window (make pd-mismatch, six seeds, schematic, first cut's line at commit 42b642b)
    :header-rows: 1
 
    * - Seed
@@ -221,15 +222,17 @@ Mismatch
      - 0.675
      - 1.77
 
-The edges move by 0.16 ps rms (0.40 of the ff fine step) and by 0.28 ps at most. This is under one
-code but not well under it, and doubling every sampler device moved it only to 0.37 code rms
-(pd_window, mismatch spread). Mismatch was not run at tt or ss. No seed closed the window or set both
+The edges move by 0.16 ps rms (0.40 of the first cut's ff fine step of 0.405 ps, 0.44 of the final
+second cut's 0.362 ps) and by 0.28 ps at most. This is under one code but not well under it, and
+doubling every sampler device moved it only to 0.37 code rms (pd_window, mismatch spread). The
+mismatch run was not repeated on the second cut, whose detector is the same cell, and it was not run
+at tt or ss. No seed closed the window or set both
 outputs high. The lock rule of dll_ctrl holds where no code falls inside the window.
 
 Master DLL at its lock code
 ---------------------------
 
-.. list-table:: dll_master at tt around the lock code of the code table (make dll-master-check, schematic as in 42b642b)
+.. list-table:: dll_master at tt around the lock code of the code table (make dll-master-check, schematic, first cut's line at commit 42b642b)
    :header-rows: 1
 
    * - Master code
@@ -249,12 +252,14 @@ Master DLL at its lock code
      - 2.76
      - 0.468
 
-The run took 199 s of CPU with the code table. It was not run at ss or ff, and the loop was not closed
-around the detector on transistors here.
+The run took 199 s of CPU with the code table. It was not run at ss or ff, and it was not repeated on
+the second cut. The loop is closed around the detector on transistors by the slave bench
+(Master lock and slave delay), and lane6 runs dll_master at its trained master code for the energy row.
 
 Planted fault
 -------------
 
 tests/faults/pd_window_offset_device_wrong_side.patch puts the early sampler's offset device on the fb
 side of its pair. The bench then reads a negative dead zone at every corner (-0.41 codes at tt, -0.84 at
-ss and -0.62 at ff, with 2 to 4 readings of both outputs high), so the row pd_window_dead_zone_min fails.
+ss and -0.62 at ff, with 2 to 4 readings of both outputs high, on the first cut's line), so the row
+pd_window_dead_zone_min fails.

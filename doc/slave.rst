@@ -15,8 +15,8 @@ Lock on transistors
 
 The bench first measures the corner's code table with line_sweep.code_table() and takes the code whose
 rising delay above code 0 is nearest 250 ps as the corner's lock code. The same table gives the largest
-time step, a share of the corner's coarse step as line_sweep takes it (1.7 ps at tt, 2.0 ps at ss and
-1.1 ps at ff).
+time step, a ninth of the corner's rising coarse step as line_sweep takes it, rounded down to 0.1 ps
+(1.9 ps at tt on the final second cut).
 
 rtl/dll_ctrl.sv, unmodified and with its default parameters, runs in Icarus under cocotb
 (tb/dll_lock.py, top level dll_ctrl). After reset the test writes the controller's state as it stands
@@ -108,253 +108,119 @@ The bench prints the worst distance of each edge alone (``slave.error_rise_ps`` 
 Results
 -------
 
-.. list-table:: Bench slave (signoff sim, one corner a run, schematic, commit 748579f)
+The bench's own locks were run outside signoff with ``python3 benches/slave.py --full CORNER --part bench
+--workers 1``, which runs the same code as bench ``slave`` (nominal and seeds 1 to 10 from the corner's
+lock code) one lock at a time, so that the simulations in flight stayed within what the host allowed.
+The runs were made on branch benches at commit a664624, which holds the final second-cut line of commit
+da965ff.
+
+.. list-table:: Bench slave on the final second cut (schematic)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
-     - ff
    * - slave.error_ps, worst of nominal and 10 seeds, both edges (limit 6)
-     - 4.67 (seed 10)
-     - 2.28 (seed 8)
-     - 2.65 (seed 5)
-   * - Worst of the rising edges alone, ps
-     - 2.24
-     - 1.89
-     - 1.73
-   * - slave.nominal_error_ps
+     - 4.36 (seed 2)
+     - SS_ERROR
+   * - slave.error_rise_ps
+     - 4.36
+     - SS_RISE
+   * - slave.error_fall_ps
      - 2.63
-     - 0.84
-     - 1.66
+     - SS_FALL
+   * - slave.nominal_error_ps
+     - 1.36
+     - SS_NOMINAL_ERROR
    * - Nominal slave delay, rising and falling, ps
-     - 61.17, 59.87
-     - 61.96, 61.66
-     - 61.55, 60.84
+     - 61.14, 61.40
+     - SS_NOMINAL
    * - Lock code of the code table (start of every lock)
-     - 415
-     - 273
-     - 623
+     - 439
+     - SS_LOCK
    * - slave.lock_code_nominal
-     - 415
-     - 273
-     - 623
+     - 439
+     - SS_LOCK_NOMINAL
    * - slave.master_delay_ps (nominal, above the replica)
-     - 249.35
-     - 249.68
-     - 249.73
+     - 249.90
+     - SS_MASTER_DELAY
    * - Master codes locked over the 10 seeds
-     - 412 to 423
-     - 269 to 281
-     - 619 to 629
+     - 434 to 445
+     - SS_MASTERS
    * - Slave codes
-     - 103 to 106
-     - 67 to 70
-     - 155 to 157
+     - 109 to 111
+     - SS_SLAVES
+   * - Rising delay over the seeds, mean and standard deviation, ps
+     - 60.61, 1.35
+     - SS_RISE_STATS
+   * - Falling delay over the seeds, mean and standard deviation, ps
+     - 61.33, 0.91
+     - SS_FALL_STATS
    * - slave.locks_failed
      - 0
-     - 0
-     - 0
+     - SS_FAILED
    * - slave.seeds
      - 10
-     - 10
-     - 10
+     - SS_SEEDS
    * - Detector runs, all 11 locks
-     - 27
-     - 23
-     - 29
+     - 30
+     - SS_RUNS
    * - Longest lock, controller cycles
-     - 57
-     - 52
-     - 57
+     - 48
+     - SS_CYCLES
 
-The detector compares rising edges only, so the master locks the rising delay. The falling delay of
-the slave is not locked, and at tt it runs 1 to 2 ps shorter than the rising delay (seed 10: 63.61 ps
-rising, 57.83 ps falling), which sets the worst figure there. In these runs the rising edge alone
-stays within 2.24 ps of 62.5 ps at every corner.
+The bench was not run at ff on the final line. On the first functional second-cut line (commit
+48da884) the same command at tt locked every seed at codes 348 to 364 from a lock code of 358 and gave
+3.45 ps (seed 7, rising), 3.41 ps on the falling edge alone and 0.52 ps at nominal (61.98 ps rising,
+62.29 ps falling).
+
+With the matched return stacks the falling delay no longer trails the rising one. On the first cut the
+nominal slave at tt ran 61.17 ps rising and 59.87 ps falling, and seed 10 63.61 and 57.83 ps, which set
+that corner's worst figure of 4.67 ps on its falling edge. On the final second cut the two edges of
+the nominal slave at tt lie 0.26 ps apart, and the worst figure comes from a rising edge.
 
 Cost
 ----
 
-One lock and slave run at ff (seed 1) was timed before the rest of the bench was written, on a first
-cut of dll_master that held the replica's register load high: 3 detector runs and 33 controller
-cycles, 63 CPU seconds in all (about 18.5 s a detector run and 7.5 s for the slave run). The bench runs three locks at a time, so it never has more than three ngspice runs at once.
-
-.. list-table:: CPU of the bench (same runs)
+.. list-table:: CPU of the bench's locks (same runs, one lock at a time)
    :header-rows: 1
 
    * - Corner
      - CPU, s
      - Wall, s
    * - tt
-     - 419
-     - 178
+     - 1196
+     - 1220
    * - ss
-     - 278
-     - 125
-   * - ff
-     - 683
-     - 260
-   * - all three
-     - 1380 (23.0 core-minutes)
-     -
+     - SS_CPU
+     - SS_WALL
 
-A detector run costs about 12 s of CPU at tt, 10 s at ss and 18 to 21 s at ff, where the master
-keeps 21 of its 32 ladder stages and the step is 1.1 ps. The code table takes 20 to 36 s and a slave
-run about 7.5 s. The bench's budget is 45 core-minutes for the three corners. An earlier run of the
-same simulations at ss on the same host took 392 s against 278 s here, so the host's load moves these
-figures by up to two fifths.
+The bench's budget is 32 core-minutes for the three corners. tt alone took 19.9 core-minutes on a
+host shared with four other simulation jobs, and 18.4 on the first functional line. The first cut took
+7.0 core-minutes at tt in signoff with three locks at a time, and the host's load alone has moved a
+bench's CPU by up to two times between CI runs. The second return chain adds half as many devices again
+to every cut line, the code table holds both edges, and the master's cut line at tt keeps 16 stages
+where the first cut's kept 14. The bench runs two locks at a time in signoff (``WORKERS``), so that it keeps
+within a host of two cores.
 
 Recorded runs
 -------------
 
 ``make slave-full`` runs, at tt, ss and ff, the full sequence from reset (the controller from code 0
-after reset, every decision from the transistors, once at nominal), the replica offset cases of design
-review finding R4 (the replica's zero-code delay 6 ps longer and 6 ps shorter than the master's, from
-reset at nominal) and 100 seeds from the lock code. ``make slave-sequence-tt``, ``slave-r4-ss`` and so
-on run one part at one corner. Results are kept in build/slave_full/ (one JSON file and one log for each
-part and corner). ``make wire2`` runs this bench and lane6 under signoff at each corner with wire_scale 2.
+after reset, every decision from the transistors, once at nominal), the replica offset cases (the
+replica's zero-code delay 6 ps longer and 6 ps shorter than the master's, from reset at nominal) and
+100 seeds from the lock code. ``make slave-sequence-tt``, ``slave-r4-ss`` and so on run one part at
+one corner, and ``make slave-seeds`` runs the 100 seeds at ss alone. Results are kept in
+build/slave_full/ (one JSON file and one log for each part and corner). ``make wire2`` runs this bench
+and lane6 under signoff at each corner with wire_scale 2. The replica offset is a threshold shift on
+every device of the replica, set by a calibration run of a zero-code line at ±20 mV and checked by a
+second run.
 
-The replica offset is a threshold shift on every device of the replica, set by a calibration run of a
-zero-code line at ±20 mV and checked by a second run.
-
-What was run of it is given below. The runs were made with ``python3 benches/slave.py --full CORNER
---part PART``, seeds in blocks of 25 with ``--workers 1`` (tt seeds 51 to 100 in one block with three
-workers), never more than three ngspice runs at once, from the worktree between commits af8942c and
-3f5978b. Over that span benches/slave.py changed nothing
-that it simulates except the rounding of the slave code, which changes none of the results below (the
-ss sequence was run again after it).
-
-.. list-table:: Full sequence from reset, nominal (schematic)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Locked master code (code table 415, 273, 623)
-     - 415
-     - 274
-     - 624
-   * - Controller cycles to lock and hold
-     - 129
-     - 88
-     - 122
-   * - Detector runs
-     - 58
-     - 40
-     - 82
-   * - Slave code, rising and falling delay above code 0, ps
-     - 104: 61.17, 59.87
-     - 69: 62.42, 61.96
-     - 156: 61.55, 60.84
-   * - CPU, s
-     - 711
-     - 324
-     - 1659
-
-Every sweep armed on the first late reading (code 8), turned at 180 and 360 degrees and locked within
-one code of the code table's lock code.
-
-.. list-table:: Replica offset of design review finding R4, from reset, nominal (schematic)
-   :header-rows: 1
-
-   * - Case
-     - Replica offset, ps
-     - Threshold shift, mV
-     - Locked code (code table)
-     - Cycles
-     - Slave, rising and falling, ps
-   * - tt, replica longer
-     - +6.56
-     - -28.8
-     - 430 (415)
-     - 112
-     - 63.08, 61.71
-   * - tt, replica shorter
-     - -5.49
-     - +28.8
-     - 408 (415)
-     - 95
-     - 60.58, 59.39
-   * - ss, replica longer
-     - +6.36
-     - -18.3
-     - 282 (273)
-     - 89
-     - 63.29, 62.60
-   * - ss, replica shorter
-     - -5.63
-     - +18.3
-     - 268 (273)
-     - 82
-     - 61.43, 61.29
-   * - ff, replica longer
-     - +6.93
-     - -48.6
-     - 642 (623)
-     - 134
-     - 64.78, 64.18
-   * - ff, replica shorter
-     - -5.23
-     - +48.6
-     - 608 (623)
-     - 120
-     - 59.94, 59.23
-
-No case locked at half a period. The master took up the replica's offset on top of one period, and the
-slave stayed within 3.11 ps of 62.5 ps at tt, 1.21 ps at ss and 3.27 ps at ff. The cases cost 1445 CPU
-seconds at tt, 630 at ss and 2425 at ff. The ff cases ran later, from the main line at commit e966d24
-(``python3 benches/slave.py --full ff --part r4 --workers 2``). The same shift gives a smaller offset in the shorter direction, so the shorter cases
-come out near 5.5 ps rather than 6 ps.
-
-.. list-table:: Seeds from the lock code (schematic)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Seeds run
-     - 1 to 100
-     - 1 to 100
-     - 1 to 100
-   * - Failed locks
-     - 0
-     - 0
-     - 0
-   * - Worst distance from 62.5 ps, both edges (limit 6)
-     - 5.44 (seed 29, falling)
-     - 6.28 (seed 56, rising)
-     - 3.82 (seed 43, falling)
-   * - Seeds past 6 ps
-     - 0
-     - 1
-     - 0
-   * - Rising delay, mean and standard deviation, ps
-     - 61.43, 1.56
-     - 62.30, 1.99
-     - 61.74, 1.19
-   * - Falling delay, mean and standard deviation, ps
-     - 59.90, 1.10
-     - 61.78, 1.22
-     - 60.89, 1.18
-   * - Master delay above the replica at lock, ps
-     - 247.35 to 251.28
-     - 248.46 to 251.84
-     - 249.24 to 250.60
-   * - Detector runs a lock, mean
-     - 2.9
-     - 2.3
-     - 2.9
-   * - CPU, s
-     - 4027
-     - 3012
-     - 2000 and 4284
-
-Seed 56 at ss misses the specification's 6 ps on its rising edge (68.78 ps). Its master locked
-normally, and the error lies in the slave line's own first stages (slave: one mismatch seed of 100 at
-ss past 6 ps, in the failure notes). Seeds 26 to 100 at ff ran later, from the main line at commit
-e966d24 (``python3 benches/slave.py --full ff --part seeds --seeds 26-100 --workers 2``, 4284 CPU
-seconds), and the ff column covers both blocks. The slave bench at doubled wire loads is in the
-datasheet (Doubled wire loads).
+None of these has been run on the second cut. ``make slave-seeds`` at ss was not started on the final
+line, because at one lock at a time in the time left it could not have finished. On the first cut
+(commits af8942c to 3f5978b and e966d24) every part ran at every corner: the full sequence locked within
+one code of the code table's lock code at each corner, the replica offset cases kept the slave within
+3.27 ps, and of the 100 seeds at each corner only seed 56 at ss missed, at 6.28 ps on its rising edge
+(slave: one mismatch seed of 100 at ss past 6 ps, in the failure notes). The first cut's seeds at ss
+gave a rising delay of 62.30 ps mean and 1.99 ps standard deviation, and a falling delay of 61.78 ps
+and 1.22 ps.
