@@ -16,7 +16,7 @@ Lock on transistors
 The bench first measures the corner's code table with line_sweep.code_table() and takes the code whose
 rising delay above code 0 is nearest 250 ps as the corner's lock code. The same table gives the largest
 time step, a ninth of the corner's rising coarse step as line_sweep takes it, rounded down to 0.1 ps
-(1.9 ps at tt on the final second cut).
+(1.9 ps at tt and 3.0 ps at ss on the final second cut).
 
 rtl/dll_ctrl.sv, unmodified and with its default parameters, runs in Icarus under cocotb
 (tb/dll_lock.py, top level dll_ctrl). After reset the test writes the controller's state as it stands
@@ -122,54 +122,58 @@ da965ff.
      - ss
    * - slave.error_ps, worst of nominal and 10 seeds, both edges (limit 6)
      - 4.36 (seed 2)
-     - SS_ERROR
+     - 7.76 (seed 8)
    * - slave.error_rise_ps
      - 4.36
-     - SS_RISE
+     - 7.76
    * - slave.error_fall_ps
      - 2.63
-     - SS_FALL
+     - 2.88
    * - slave.nominal_error_ps
      - 1.36
-     - SS_NOMINAL_ERROR
+     - 2.80
    * - Nominal slave delay, rising and falling, ps
      - 61.14, 61.40
-     - SS_NOMINAL
+     - 59.70, 61.84
    * - Lock code of the code table (start of every lock)
      - 439
-     - SS_LOCK
+     - 285
    * - slave.lock_code_nominal
      - 439
-     - SS_LOCK_NOMINAL
+     - 285
    * - slave.master_delay_ps (nominal, above the replica)
      - 249.90
-     - SS_MASTER_DELAY
+     - 250.24
    * - Master codes locked over the 10 seeds
      - 434 to 445
-     - SS_MASTERS
+     - 279 to 291
    * - Slave codes
      - 109 to 111
-     - SS_SLAVES
+     - 70 to 73
    * - Rising delay over the seeds, mean and standard deviation, ps
      - 60.61, 1.35
-     - SS_RISE_STATS
+     - 59.42, 2.93
    * - Falling delay over the seeds, mean and standard deviation, ps
      - 61.33, 0.91
-     - SS_FALL_STATS
+     - 62.59, 1.73
    * - slave.locks_failed
      - 0
-     - SS_FAILED
+     - 0
    * - slave.seeds
      - 10
-     - SS_SEEDS
+     - 10
    * - Detector runs, all 11 locks
      - 30
-     - SS_RUNS
+     - 32
    * - Longest lock, controller cycles
      - 48
-     - SS_CYCLES
+     - 48
 
-The bench was not run at ff on the final line. On the first functional second-cut line (commit
+At ss the row fails. Every lock held, but the rising slave delay fell short of 62.5 ps by 2.80 ps at
+nominal and by 7.08 and 7.76 ps for seeds 2 and 8 (55.42 and 54.74 ps, falling 62.76 and 63.32 ps),
+so the falling edge no longer sets the worst figure. The code table at ss puts code 71 2.87 ps short
+of a quarter of the lock code's delay, because the first codes of a segment step by about 0.52 ps on
+the rising edge (slave: the rising edge short at ss on the second cut, in the failure notes). The bench was not run at ff on the final line. On the first functional second-cut line (commit
 48da884) the same command at tt locked every seed at codes 348 to 364 from a lock code of 358 and gave
 3.45 ps (seed 7, rising), 3.41 ps on the falling edge alone and 0.52 ps at nominal (61.98 ps rising,
 62.29 ps falling).
@@ -192,8 +196,8 @@ Cost
      - 1196
      - 1220
    * - ss
-     - SS_CPU
-     - SS_WALL
+     - 678
+     - 670
 
 The bench's budget is 32 core-minutes for the three corners. tt alone took 19.9 core-minutes on a
 host shared with four other simulation jobs, and 18.4 on the first functional line. The first cut took

@@ -15,13 +15,13 @@ cost up to twice what an unloaded host charged, so they are upper figures.
      - 3.0 core-minutes (final line), 2.4 to 2.7 (first functional line)
      - 2
    * - lane6
-     - tt 25.5 core-minutes (final line), tt 22.3 and ss 20.0 (first functional line)
+     - tt 25.5 and ss 20.8 core-minutes (final line), tt 22.3 and ss 20.0 (first functional line)
      - 36 for three corners
    * - model, both wire scales
      - tt 10.5, ss 9.8, ff 17.1 core-minutes (first functional line)
      - 18 for three corners
    * - slave, one lock at a time outside signoff
-     - tt 19.9 core-minutes (final line), tt 18.4 (first functional line)
+     - tt 19.9 and ss 11.3 core-minutes (final line), tt 18.4 (first functional line)
      - 32 for three corners
 
 The cause is the line itself. Every cut line holds a second return chain and a second turn gate a
