@@ -173,15 +173,17 @@ At ss the row fails. Every lock held, but the rising slave delay fell short of 6
 nominal and by 7.08 and 7.76 ps for seeds 2 and 8 (55.42 and 54.74 ps, falling 62.76 and 63.32 ps),
 so the falling edge no longer sets the worst figure. The code table at ss puts code 71 2.87 ps short
 of a quarter of the lock code's delay, because the first codes of a segment step by about 0.52 ps on
-the rising edge (slave: the rising edge short at ss on the second cut, in the failure notes). The bench was not run at ff on the final line. On the first functional second-cut line (commit
+the rising edge (slave: the rising edge short at ss on the second cut, in the failure notes).
+
+The bench was not run at ff on the final line. On the first functional second-cut line (commit
 48da884) the same command at tt locked every seed at codes 348 to 364 from a lock code of 358 and gave
 3.45 ps (seed 7, rising), 3.41 ps on the falling edge alone and 0.52 ps at nominal (61.98 ps rising,
 62.29 ps falling).
 
-With the matched return stacks the falling delay no longer trails the rising one. On the first cut the
-nominal slave at tt ran 61.17 ps rising and 59.87 ps falling, and seed 10 63.61 and 57.83 ps, which set
-that corner's worst figure of 4.67 ps on its falling edge. On the final second cut the two edges of
-the nominal slave at tt lie 0.26 ps apart, and the worst figure comes from a rising edge.
+On the first cut the nominal slave at tt ran 61.17 ps rising and 59.87 ps falling, and seed 10 63.61
+and 57.83 ps, which set that corner's worst figure of 4.67 ps on its falling edge. On the final second
+cut the two edges of the nominal slave lie 0.26 ps apart at tt and 2.14 ps apart at ss, and at both
+corners the worst figure comes from a rising edge, the one that the master locks.
 
 Cost
 ----
