@@ -15,8 +15,8 @@ Lock on transistors
 
 The bench first measures the corner's code table with line_sweep.code_table() and takes the code whose
 rising delay above code 0 is nearest 250 ps as the corner's lock code. The same table gives the largest
-time step, a share of the corner's coarse step as line_sweep takes it (1.7 ps at tt, 2.0 ps at ss and
-1.1 ps at ff).
+time step, a ninth of the corner's rising coarse step as line_sweep takes it, rounded down to 0.1 ps
+(1.9 ps at tt and 3.0 ps at ss on the final second cut).
 
 rtl/dll_ctrl.sv, unmodified and with its default parameters, runs in Icarus under cocotb
 (tb/dll_lock.py, top level dll_ctrl). After reset the test writes the controller's state as it stands
@@ -54,14 +54,15 @@ cycle at that code reads. A cache serves one lock only, because each seed has it
 Detector runs
 -------------
 
-Each detector run holds dll_master (spice/dll_master.sp) at one static code: the master line and the
-replica are lane.static_slave_line() at their codes, each ladder cut after the stage beyond the turning
-one, and the register left out with its gate load kept (10 fF on open and openb). pd_window is complete.
-dqs comes from a strobe source behind 100 ohm through a ck_buf, the controls are tied to their levels,
-load is held high and upw, dnw and ck_dll carry 1 fF each. At ff the deck holds 800 devices. Held high,
-load keeps the master's register clock gate switching on every edge, as in the dll_master bench. With
-load low, as it rests between code updates, the nominal master's delay at the tt lock code was 0.22 ps
-shorter (one run of each), about a third of a fine code.
+Each detector run holds dll_master (spice/dll_master.sp) at one static code. The master line and the
+replica are lane.static_slave_line() at their codes: each ladder is cut after the last stage that the
+edge reaches (line_sweep.short_core(), two stages past the segment), and the register is left out with
+its gate load kept (10 fF on open and openb). The master's controls reach its ladder past the register,
+and the replica holds code 0 inside its cut line, as its register does from reset. pd_window is
+complete. dqs comes from a strobe source behind 100 ohm through a ck_buf, the controls are tied to their
+levels, load is held high and upw, dnw and ck_dll carry 1 fF each. rstb starts low and is released at
+100 ps, before the first strobe edge. In these cut lines it reaches only the load gates. Held high,
+load keeps the master's register clock gate switching on every edge, as in the dll_master bench.
 
 The run starts from 0 V on every node with the supply ramped in 50 ps, because the latches have no
 unique operating point. The first strobe edge comes at 150 ps, after the power-up ripple of the cut
@@ -71,7 +72,7 @@ that reference edge falls. The output flip-flops pass these latches to upw and d
 falling edge of ck_dll, which the pd_window bench checks. Reading them there needs no known phase of
 the divider, which the replica's power-up ripple clocks. Both latches set is passed on as it is, and the
 controller reads it as in the window. The first edge through each line is not compared, because it
-differed from the second by up to 0.8 ps at ss.
+differed from the second by up to 0.8 ps at ss on the first cut.
 
 Each run also records the phase of the rising feedback edge nearest the deciding reference edge. One
 period plus that phase is the master's delay above the replica near lock (``slave.master_delay_ps``
@@ -92,264 +93,140 @@ Slave runs
 ----------
 
 The slave line is the same delay_line with its own draws, at a quarter of the locked master code M
-rounded half up, (M + 2) div 4, as code_dec rounds it. The deck holds two static copies of the same
-devices with the same draws, one at that code and one at code 0, each fed from its own strobe source
-and ck_buf and loaded with a ck_split and 1 fF on each of its outputs, as in rx_bit. Six strobe edges
-pass, and the last rising and the last falling one are measured. The n-th output crossing after the
-first input edge belongs to the n-th input edge, which must go the same way. The slave delay of each
-edge is its delay at the quarter code less its delay at code 0, and a slave delay more than 40 ps from
-62.5 ps stops the run as a lost or extra edge.
+rounded half up, (M + 2) div 4, as code_dec rounds it. The code is static, set before the run, as a slave
+holds it between updates. The deck holds two cut copies of the same devices with the same draws, one at
+that code and one at code 0, each fed from its own strobe source and ck_buf and loaded with a ck_split
+and 1 fF on each of its outputs, as in rx_bit. load is held low and rstb is released at 100 ps. Six
+strobe edges pass, and the last rising and the last falling one are measured. The n-th output crossing
+after the first input edge belongs to the n-th input edge, which must go the same way. The slave delay
+of each edge is its delay at the quarter code less its delay at code 0 on the same edge, and a slave
+delay more than 40 ps from 62.5 ps stops the run as a lost or extra edge.
+
+The bench prints the worst distance of each edge alone (``slave.error_rise_ps`` and
+``slave.error_fall_ps``) beside ``slave.error_ps``, which is the larger of the two.
 
 Results
 -------
 
-.. list-table:: Bench slave (signoff sim, one corner a run, schematic, commit 748579f)
+The bench's own locks were run outside signoff with ``python3 benches/slave.py --full CORNER --part bench
+--workers 1``, which runs the same code as bench ``slave`` (nominal and seeds 1 to 10 from the corner's
+lock code) one lock at a time, so that the simulations in flight stayed within what the host allowed.
+The runs were made on branch benches at commit a664624, which holds the final second-cut line of commit
+da965ff.
+
+.. list-table:: Bench slave on the final second cut (schematic)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
-     - ff
    * - slave.error_ps, worst of nominal and 10 seeds, both edges (limit 6)
-     - 4.67 (seed 10)
-     - 2.28 (seed 8)
-     - 2.65 (seed 5)
-   * - Worst of the rising edges alone, ps
-     - 2.24
-     - 1.89
-     - 1.73
-   * - slave.nominal_error_ps
+     - 4.36 (seed 2)
+     - 7.76 (seed 8)
+   * - slave.error_rise_ps
+     - 4.36
+     - 7.76
+   * - slave.error_fall_ps
      - 2.63
-     - 0.84
-     - 1.66
+     - 2.88
+   * - slave.nominal_error_ps
+     - 1.36
+     - 2.80
    * - Nominal slave delay, rising and falling, ps
-     - 61.17, 59.87
-     - 61.96, 61.66
-     - 61.55, 60.84
+     - 61.14, 61.40
+     - 59.70, 61.84
    * - Lock code of the code table (start of every lock)
-     - 415
-     - 273
-     - 623
+     - 439
+     - 285
    * - slave.lock_code_nominal
-     - 415
-     - 273
-     - 623
+     - 439
+     - 285
    * - slave.master_delay_ps (nominal, above the replica)
-     - 249.35
-     - 249.68
-     - 249.73
+     - 249.90
+     - 250.24
    * - Master codes locked over the 10 seeds
-     - 412 to 423
-     - 269 to 281
-     - 619 to 629
+     - 434 to 445
+     - 279 to 291
    * - Slave codes
-     - 103 to 106
-     - 67 to 70
-     - 155 to 157
+     - 109 to 111
+     - 70 to 73
+   * - Rising delay over the seeds, mean and standard deviation, ps
+     - 60.61, 1.35
+     - 59.42, 2.93
+   * - Falling delay over the seeds, mean and standard deviation, ps
+     - 61.33, 0.91
+     - 62.59, 1.73
    * - slave.locks_failed
-     - 0
      - 0
      - 0
    * - slave.seeds
      - 10
      - 10
-     - 10
    * - Detector runs, all 11 locks
-     - 27
-     - 23
-     - 29
+     - 30
+     - 32
    * - Longest lock, controller cycles
-     - 57
-     - 52
-     - 57
+     - 48
+     - 48
 
-The detector compares rising edges only, so the master locks the rising delay. The falling delay of
-the slave is not locked, and at tt it runs 1 to 2 ps shorter than the rising delay (seed 10: 63.61 ps
-rising, 57.83 ps falling), which sets the worst figure there. In these runs the rising edge alone
-stays within 2.24 ps of 62.5 ps at every corner.
+At ss the row fails. Every lock held, but the rising slave delay fell short of 62.5 ps by 2.80 ps at
+nominal and by 7.08 and 7.76 ps for seeds 2 and 8 (55.42 and 54.74 ps, falling 62.76 and 63.32 ps),
+so the falling edge no longer sets the worst figure. The code table at ss puts code 71 2.87 ps short
+of a quarter of the lock code's delay, because the first codes of a segment step by about 0.52 ps on
+the rising edge (slave: the rising edge short at ss on the second cut, in the failure notes).
+
+The bench was not run at ff on the final line. On the first functional second-cut line (commit
+48da884) the same command at tt locked every seed at codes 348 to 364 from a lock code of 358 and gave
+3.45 ps (seed 7, rising), 3.41 ps on the falling edge alone and 0.52 ps at nominal (61.98 ps rising,
+62.29 ps falling).
+
+On the first cut the nominal slave at tt ran 61.17 ps rising and 59.87 ps falling, and seed 10 63.61
+and 57.83 ps, which set that corner's worst figure of 4.67 ps on its falling edge. On the final second
+cut the two edges of the nominal slave lie 0.26 ps apart at tt and 2.14 ps apart at ss, and at both
+corners the worst figure comes from a rising edge, the one that the master locks.
 
 Cost
 ----
 
-One lock and slave run at ff (seed 1) was timed before the rest of the bench was written, on a first
-cut of dll_master that held the replica's register load high: 3 detector runs and 33 controller
-cycles, 63 CPU seconds in all (about 18.5 s a detector run and 7.5 s for the slave run). The bench runs three locks at a time, so it never has more than three ngspice runs at once.
-
-.. list-table:: CPU of the bench (same runs)
+.. list-table:: CPU of the bench's locks (same runs, one lock at a time)
    :header-rows: 1
 
    * - Corner
      - CPU, s
      - Wall, s
    * - tt
-     - 419
-     - 178
+     - 1196
+     - 1220
    * - ss
-     - 278
-     - 125
-   * - ff
-     - 683
-     - 260
-   * - all three
-     - 1380 (23.0 core-minutes)
-     -
+     - 678
+     - 670
 
-A detector run costs about 12 s of CPU at tt, 10 s at ss and 18 to 21 s at ff, where the master
-keeps 21 of its 32 ladder stages and the step is 1.1 ps. The code table takes 20 to 36 s and a slave
-run about 7.5 s. The bench's budget is 45 core-minutes for the three corners. An earlier run of the
-same simulations at ss on the same host took 392 s against 278 s here, so the host's load moves these
-figures by up to two fifths.
+The bench's budget is 32 core-minutes for the three corners. tt alone took 19.9 core-minutes on a
+host shared with four other simulation jobs, and 18.4 on the first functional line. The first cut took
+7.0 core-minutes at tt in signoff with three locks at a time, and the host's load alone has moved a
+bench's CPU by up to two times between CI runs. The second return chain adds half as many devices again
+to every cut line, the code table holds both edges, and the master's cut line at tt keeps 16 stages
+where the first cut's kept 14. The bench runs two locks at a time in signoff (``WORKERS``), so that it keeps
+within a host of two cores.
 
 Recorded runs
 -------------
 
 ``make slave-full`` runs, at tt, ss and ff, the full sequence from reset (the controller from code 0
-after reset, every decision from the transistors, once at nominal), the replica offset cases of design
-review finding R4 (the replica's zero-code delay 6 ps longer and 6 ps shorter than the master's, from
-reset at nominal) and 100 seeds from the lock code. ``make slave-sequence-tt``, ``slave-r4-ss`` and so
-on run one part at one corner. Results are kept in build/slave_full/ (one JSON file and one log for each
-part and corner). ``make wire2`` runs this bench and lane6 under signoff at each corner with wire_scale 2.
+after reset, every decision from the transistors, once at nominal), the replica offset cases (the
+replica's zero-code delay 6 ps longer and 6 ps shorter than the master's, from reset at nominal) and
+100 seeds from the lock code. ``make slave-sequence-tt``, ``slave-r4-ss`` and so on run one part at
+one corner, and ``make slave-seeds`` runs the 100 seeds at ss alone. Results are kept in
+build/slave_full/ (one JSON file and one log for each part and corner). ``make wire2`` runs this bench
+and lane6 under signoff at each corner with wire_scale 2. The replica offset is a threshold shift on
+every device of the replica, set by a calibration run of a zero-code line at ±20 mV and checked by a
+second run.
 
-The replica offset is a threshold shift on every device of the replica, set by a calibration run of a
-zero-code line at ±20 mV and checked by a second run.
-
-What was run of it is given below. The runs were made with ``python3 benches/slave.py --full CORNER
---part PART``, seeds in blocks of 25 with ``--workers 1`` (tt seeds 51 to 100 in one block with three
-workers), never more than three ngspice runs at once, from the worktree between commits af8942c and
-3f5978b. Over that span benches/slave.py changed nothing
-that it simulates except the rounding of the slave code, which changes none of the results below (the
-ss sequence was run again after it).
-
-.. list-table:: Full sequence from reset, nominal (schematic)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Locked master code (code table 415, 273, 623)
-     - 415
-     - 274
-     - 624
-   * - Controller cycles to lock and hold
-     - 129
-     - 88
-     - 122
-   * - Detector runs
-     - 58
-     - 40
-     - 82
-   * - Slave code, rising and falling delay above code 0, ps
-     - 104: 61.17, 59.87
-     - 69: 62.42, 61.96
-     - 156: 61.55, 60.84
-   * - CPU, s
-     - 711
-     - 324
-     - 1659
-
-Every sweep armed on the first late reading (code 8), turned at 180 and 360 degrees and locked within
-one code of the code table's lock code.
-
-.. list-table:: Replica offset of design review finding R4, from reset, nominal (schematic)
-   :header-rows: 1
-
-   * - Case
-     - Replica offset, ps
-     - Threshold shift, mV
-     - Locked code (code table)
-     - Cycles
-     - Slave, rising and falling, ps
-   * - tt, replica longer
-     - +6.56
-     - -28.8
-     - 430 (415)
-     - 112
-     - 63.08, 61.71
-   * - tt, replica shorter
-     - -5.49
-     - +28.8
-     - 408 (415)
-     - 95
-     - 60.58, 59.39
-   * - ss, replica longer
-     - +6.36
-     - -18.3
-     - 282 (273)
-     - 89
-     - 63.29, 62.60
-   * - ss, replica shorter
-     - -5.63
-     - +18.3
-     - 268 (273)
-     - 82
-     - 61.43, 61.29
-   * - ff, replica longer
-     - +6.93
-     - -48.6
-     - 642 (623)
-     - 134
-     - 64.78, 64.18
-   * - ff, replica shorter
-     - -5.23
-     - +48.6
-     - 608 (623)
-     - 120
-     - 59.94, 59.23
-
-No case locked at half a period. The master took up the replica's offset on top of one period, and the
-slave stayed within 3.11 ps of 62.5 ps at tt, 1.21 ps at ss and 3.27 ps at ff. The cases cost 1445 CPU
-seconds at tt, 630 at ss and 2425 at ff. The ff cases ran later, from the main line at commit e966d24
-(``python3 benches/slave.py --full ff --part r4 --workers 2``). The same shift gives a smaller offset in the shorter direction, so the shorter cases
-come out near 5.5 ps rather than 6 ps.
-
-.. list-table:: Seeds from the lock code (schematic)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Seeds run
-     - 1 to 100
-     - 1 to 100
-     - 1 to 100
-   * - Failed locks
-     - 0
-     - 0
-     - 0
-   * - Worst distance from 62.5 ps, both edges (limit 6)
-     - 5.44 (seed 29, falling)
-     - 6.28 (seed 56, rising)
-     - 3.82 (seed 43, falling)
-   * - Seeds past 6 ps
-     - 0
-     - 1
-     - 0
-   * - Rising delay, mean and standard deviation, ps
-     - 61.43, 1.56
-     - 62.30, 1.99
-     - 61.74, 1.19
-   * - Falling delay, mean and standard deviation, ps
-     - 59.90, 1.10
-     - 61.78, 1.22
-     - 60.89, 1.18
-   * - Master delay above the replica at lock, ps
-     - 247.35 to 251.28
-     - 248.46 to 251.84
-     - 249.24 to 250.60
-   * - Detector runs a lock, mean
-     - 2.9
-     - 2.3
-     - 2.9
-   * - CPU, s
-     - 4027
-     - 3012
-     - 2000 and 4284
-
-Seed 56 at ss misses the specification's 6 ps on its rising edge (68.78 ps). Its master locked
-normally, and the error lies in the slave line's own first stages (slave: one mismatch seed of 100 at
-ss past 6 ps, in the failure notes). Seeds 26 to 100 at ff ran later, from the main line at commit
-e966d24 (``python3 benches/slave.py --full ff --part seeds --seeds 26-100 --workers 2``, 4284 CPU
-seconds), and the ff column covers both blocks. The slave bench at doubled wire loads is in the
-datasheet (Doubled wire loads).
+None of these has been run on the second cut. ``make slave-seeds`` at ss was not started on the final
+line, because at one lock at a time in the time left it could not have finished. On the first cut
+(commits af8942c to 3f5978b and e966d24) every part ran at every corner: the full sequence locked within
+one code of the code table's lock code at each corner, the replica offset cases kept the slave within
+3.27 ps, and of the 100 seeds at each corner only seed 56 at ss missed, at 6.28 ps on its rising edge
+(slave: one mismatch seed of 100 at ss past 6 ps, in the failure notes). The first cut's seeds at ss
+gave a rising delay of 62.30 ps mean and 1.99 ps standard deviation, and a falling delay of 61.78 ps
+and 1.22 ps.
