@@ -202,11 +202,12 @@ built yet, the row names the part that will bring it, and the part stands in sig
        zero-weight switching. The fine code is reflected in odd segments, a boundary step is two loads
        (the last weight wire, then the idle chain's turn), and no load changes a weight wire together
        with a turn or fsel.
-     - Bench code_change and ``make code-change-all`` show the fault on the first cut (see DR3 and R1).
-       Not built: the line with two return chains, a half boundary stepped at 8 phases in code_change
-       beside the coarse boundary at 16, and a logic case that checks the order of loads update by
-       update. The delay line's second cut brings them, judged by code_change_bad_edges (no edge lost,
-       doubled, cut short or moved by more than one code). Pending as review_DR14.
+     - Bench code_change at every corner steps the second cut across a coarse boundary in use at 16
+       load phases and a half boundary at 8, each step as two loads in the logic's order: 0 edges lost,
+       doubled, cut short or moved by more than one code at tt, ss and ff (row code_change_bad_edges,
+       Code change under a running strobe). Logic bench case slave_load_order checks every slave load
+       against the order, with planted slips that fail it (tests/test_logic_faults.py, own row
+       logic_load_order). ``make code-change-all`` on the final line is a recorded run (DR26).
    * - DR15
      - high
      - rx_strobe drives 20 lines (18 slaves, the master and the replica), but every bench loads it with
@@ -230,11 +231,12 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - The return stacks are ordered so that rising and falling steps match. The code table carries
        both edges, the model's duty-cycle item adds the line's own difference between its edges at the
        trained code, and the slave row is judged on both edges.
-     - Bench delay_line measures both edges at every corner, and bench slave judges
-       slave_quarter_period on the worse edge (Master lock and slave delay, Results). Not built: the
-       matched stacks, which the delay line's second cut brings, and the code table on both edges with
-       the model's duty-cycle item, which come with the strobe distribution. ``make slave-seeds-ss``
-       and ``make wire2`` are to be recorded again on the final line (DR26). Pending as review_DR16.
+     - The second cut's stages pair a fall and a rise on either edge (Delay line, Ladder). Bench
+       delay_line judges fine_step, monotonic and delay_range on the worse edge at every corner, the code
+       table carries both edges (table and table_fall), the logic's line model judges a pin on both edges,
+       and bench slave judges slave_quarter_period on the worse edge. Not built: the model's duty-cycle item
+       with the line's own edge difference at the trained code, which comes with the strobe distribution.
+       ``make wire2`` on the final line is a recorded run (DR26). Pending as review_DR16.
    * - DR17
      - medium
      - The return gates have their slow series device at the output on even stages only. At ss the
@@ -243,11 +245,12 @@ built yet, the row names the part that will bring it, and the part stands in sig
        ff, 125 °C and 0.665 V), and the largest step reaches 4.37 ps at ss and -40 °C.
      - The stacks are ordered as in DR16, so that even and odd stages step alike. With the two chains
        of DR14 a coarse boundary step is an ordinary wire step.
-     - Bench delay_line at every corner (rows fine_step and monotonic) and ``make -k crossed`` show the
-       fault on the first cut, and the rows monotonic, crossed_slow_cold_fine_step and
-       crossed_fast_hot_low_monotonic stand in signoff/pending (Crossed corners). Not built: the ordered
-       stacks, which the delay line's second cut brings, with both runs repeated on it. Pending as
-       review_DR17.
+     - Bench delay_line at every corner on the second cut: no reversal at tt, ss or ff and a largest
+       step of 1.28 ps at ss on the falling edge (rows monotonic and fine_step). Static runs of partial code
+       ranges at ss and -40 °C and at ff, 125 °C and 0.665 V found no reversal and a largest step of
+       1.16 ps (Delay line, Measured figures). ``make -k crossed`` is not yet repeated on the second cut,
+       so crossed_slow_cold_fine_step and crossed_fast_hot_low_monotonic stay in signoff/pending (DR26).
+       Pending as review_DR17.
    * - DR18
      - medium
      - No case fails without the rule that declares lock only at a step of one, because the lock state
@@ -310,10 +313,10 @@ built yet, the row names the part that will bring it, and the part stands in sig
        codes at ss, 208 at tt and 310 at ff), so every corner would end in a range failure.
      - code_dec drives the master line in one load for each controller code, because its edges reach
        only pd_window and the filter drops a disturbed decision. Only the slaves are walked.
-     - code_dec loads the master's controls whole on each ck_dll cycle in which the code changes. Logic
-       bench, case dll_dead_zone, locks the master on the ss and ff tables through those controls,
-       which slice_tb decodes for its detector, and passes in 86 to 162 word clocks (Logic of the
-       slice, Verification). The case is to be run again on code_dec's reflected code (DR24).
+     - code_dec loads the master's controls whole on each ck_dll cycle in which the code changes.
+       Logic bench case master_load locks the master through those controls on the ss and ff tables and
+       holds it, checking the line's controls against the controller's code on every cycle, with a planted
+       slip that walks the master and fails it (tests/test_logic_faults.py, own row logic_master_load).
    * - DR23
      - high
      - The register's latches have no reset and reach code 0 only because each settles low as the
@@ -323,9 +326,10 @@ built yet, the row names the part that will bring it, and the part stands in sig
        reset.
      - The register resets asynchronously to code 0 (A at stage 0, B at stage 1, all weight on A) from
        rx_bit's rstb and from a reset input of dll_master.
-     - Not built: the register's reset, and a short bench at every corner that starts from an .ic with
-       the chains far apart and checks full-swing output edges within three periods with code 0 held.
-       The delay line's second cut brings both. Pending as review_DR23.
+     - The register resets asynchronously from rstb (rx_bit) and from dll_master's reset input
+       (Delay line, Register and reset). Bench line_reset at every corner starts the line with chain A at
+       stage 0 and chain B at stage 7 and load low, releases rstb with code 0 held and requires full-swing
+       output edges within three periods that match a line started at code 0 (own rows of line_reset).
    * - DR24
      - medium
      - With 32 stages and the extra late stage removed, the last segment has no later turn, so codes
@@ -335,10 +339,10 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - The line has 33 stages. The middle phase is the shared state at the half boundary, so the fine
        code is also reflected in the upper half of each segment and fsel switches only an input that
        carries no weight.
-     - Bench delay_line measures code 1023 at every corner (row delay_range, on the first cut). Not
-       built: the 33-stage line with two chains, code_dec's reflected code, the half boundary in
-       code_change and the logic's load-order case (DR14). The delay line's second cut brings them.
-       Pending as review_DR24.
+     - Bench delay_line measures code 1023 of the 33-stage line at every corner (row delay_range). The
+       code map reflects the fine code in odd segments and in the upper half (scripts/line_code.py and
+       slice_pkg, checked code by code in tests/test_tb_code_map.py), code_change steps a half boundary at 8
+       phases, and the logic's slave_load_order case checks the loads at every half boundary crossed.
    * - DR25
      - medium
      - The half boundary adds a stepped run and two runs without steps to code_change, and the second
