@@ -222,8 +222,15 @@ and lane6 under signoff at each corner with wire_scale 2. The replica offset is 
 every device of the replica, set by a calibration run of a zero-code line at ±20 mV and checked by a
 second run.
 
-None of these has been run on the second cut. ``make slave-seeds`` at ss was not started on the final
-line, because at one lock at a time in the time left it could not have finished. On the first cut
+``make slave-seeds`` ran the 100 seeds at ss on the final second cut (commit 336ee07, ``python3
+benches/slave.py --full ss --part seeds --workers 2``, 5,716 s of CPU). Every lock held, at master codes
+275 to 297, and the slaves sat at codes 69 to 74. Ten seeds put the slave more than 6 ps from 62.5 ps,
+nine of them on a short rising edge and one on a falling edge 6.07 ps long. The worst, seed 86, ran
+10.44 ps short on its rising edge. The
+rising delay averaged 59.82 ps with a standard deviation of 2.61 ps and the falling delay 62.41 ps and
+2.07 ps, so the rising mean lies 2.7 ps short, where the interpolator steps least at the start of a
+segment (slave: the rising edge short at ss on the second cut, in the failure notes). The other parts
+of ``make slave-full`` have not been run on the second cut. On the first cut
 (commits af8942c to 3f5978b and e966d24) every part ran at every corner: the full sequence locked within
 one code of the code table's lock code at each corner, the replica offset cases kept the slave within
 3.27 ps, and of the 100 seeds at each corner only seed 56 at ss missed, at 6.28 ps on its rising edge

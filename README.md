@@ -4,7 +4,7 @@ tokstrobedeskew
 tokstrobedeskew is the controller-side data-bit slice of an HBM-style PHY on the ASAP7 predictive 7 nm
 FinFET kit. It carries 8 Gb/s a pin, double data rate on a forwarded 4 GHz strobe, over a 1.5 mm route to a
 near DRAM stack and a 6 mm route to a far one, both dense, unterminated and coupled interposer lines. Each
-bit's strobe is deskewed by a master-slave digital DLL built from a ladder-shaped NAND coarse line, a
+bit's strobe is deskewed by a master-slave digital DLL built from a ladder-shaped NAND coarse line with two return chains, a
 partitioned complementary-driving interpolator and a windowed phase detector with a consecutive-decision
 filter, after the technique of "An area-efficient and wide-range digital DLL for per-pin deskew
 applications" (Chung and Yu, Turkish Journal of Electrical Engineering and Computer Sciences, 2017,
@@ -30,11 +30,13 @@ Results
 -------
 
 Every figure in the first table comes from `signoff run signoff/slice.toml` in the CI script on a clean
-clone of commit 37f151b, except the CPU a lane bit, which is that of the run of f327ae5 on an unloaded
-host. That run gave the figures of the earlier runs (8db96ed, da4e17c, f327ae5, 22ba69b) again apart from
-CPU, wall time and the figures that follow the trained codes: the training rows, and lane6's slave codes
-(one or two codes higher) with its figures at the sampling phase, since the logic now trains with one
-sweep.
+clone of commit 336ee07, the first run on the delay line's second cut (two return chains, zero-weight
+switching, a register reset to code 0 and a 33-stage ladder). The delay line, slave, code-change and
+logic rows and the lane's energy come from that line. Against the run of 37f151b on the first cut the
+lane's eyes moved by less than 0.1 ps and 1 mV, and its least sampling margins, which follow the trained
+codes, by 0.2 to 2.3 ps. lane6 at ff ran at its third integration setting, after the first two stopped
+on a time step.
+
 Transistor figures come from ngspice on the xschem schematics with estimated wire loads, model figures
 from the peak-distortion model on block simulations made in the same bench at the same corner, and logic
 figures from the RTL in Icarus. The only layout is the logic's, from the kit's OpenROAD flow, whose
@@ -46,31 +48,31 @@ figures are in the second table and come from make targets outside CI.
 | PRBS7 bits compared | 144 | 144 | 144 | at least 127 | lane6 | transistors |
 | Eye width at the sampler input, 6 mm | 111.7 ps | 91.7 ps | 119.0 ps | at least 62.5 ps at ss | lane6 | transistors |
 | Eye height at the sampler input, 6 mm | 544 mV | 353 mV | 619 mV | at least 180 mV at ss | lane6 | transistors |
-| Least sampling margin, 6 mm | 54.8 ps | 43.6 ps | 56.3 ps | reported | lane6 | transistors |
-| Model against transistors on the sampling margin | 1.2% | 6.8% | 3.0% | at most 20% | lane6 | model and transistors |
-| Energy a bit, with a sixteenth of the strobe and of dll_master | 0.198 pJ | 0.162 pJ | 0.243 pJ | under 1.2 pJ at tt | lane6 | transistors |
-| CPU a lane bit (run of f327ae5) | 2.90 s | 2.64 s | 3.38 s | reported | lane6 | CI host |
+| Least sampling margin, 6 mm | 55.0 ps | 43.4 ps | 58.6 ps | reported | lane6 | transistors |
+| Model against transistors on the sampling margin | 1.3% | 7.4% | 4.2% | at most 20% | lane6 | model and transistors |
+| Energy a bit, with a sixteenth of the strobe and of dll_master | 0.201 pJ | 0.164 pJ | 0.245 pJ | under 1.2 pJ at tt | lane6 | transistors |
 | Overshoot at the 1.5 mm receiver pad | 2.8% | 0.4% | 5.4% | under 15% | lane15 | transistors |
 | Errors / bits over 1.5 mm | 0 / 10^6 | 0 / 10^6 | 0 / 10^6 | 0 in at least 10^6 | model | model |
-| Timing margin after the budget, 6 mm | 0.625 UI | 0.459 UI | 0.673 UI | at least 0 | model | model |
+| Timing margin after the budget, 6 mm | 0.638 UI | 0.454 UI | 0.691 UI | at least 0 | model | model |
 | Voltage margin after the budget, 6 mm | 342 mV | 149 mV | 424 mV | at least 0 | model | model |
-| Timing margin, every wire load doubled | 0.612 UI | 0.428 UI | 0.662 UI | at least 0 | model | model |
+| Timing margin, every wire load doubled | 0.618 UI | 0.407 UI | 0.682 UI | at least 0 | model | model |
 | Voltage margin, every wire load doubled | 341 mV | 148 mV | 424 mV | at least 0 | model | model |
-| Timing margin with bus inversion off (stretch) | 0.625 UI | 0.459 UI | 0.673 UI | at least 0.35 (stretch) | model | model |
-| Training error, worst of 18 pins, skews within 40 ps | 1.99 ps | 4.62 ps | 2.39 ps | at most 6 ps | model | logic on the model |
-| Training time, word clocks (the lock takes about 120 more) | 1019 clocks | 706 clocks | 1373 clocks | at most 5,000 | model | logic on the model |
-| Delay line: largest fine step | 2.02 ps | 3.19 ps | 0.98 ps | at most 4 ps at ss | delay_line | transistors |
-| Delay line: reversals | 0 | 0 | 1 | 0 at every corner | delay_line | transistors |
-| Delay line: range above code 0 | 614 ps | 939 ps | 409 ps | at least 250 ps at ff | delay_line | transistors |
-| Phase detector dead zone, fine codes | 1.77 | 2.43 | 1.36 | 1 to 3 (own rows) | pd_window | transistors |
-| Slave above its zero-code delay, worst distance from 62.5 ps, master locked on transistors | 4.67 ps | 2.28 ps | 2.65 ps | at most 6 ps | slave | transistors |
+| Timing margin with bus inversion off (stretch) | 0.638 UI | 0.454 UI | 0.691 UI | at least 0.35 (stretch) | model | model |
+| Training error, worst of 18 pins, skews within 40 ps | 1.51 ps | 3.85 ps | 1.66 ps | at most 6 ps | model | logic on the model |
+| Training time, word clocks (the lock takes about 120 more) | 1159 clocks | 772 clocks | 1569 clocks | at most 5,000 | model | logic on the model |
+| Delay line: largest fine step, worse edge | 0.84 ps | 1.28 ps | 0.58 ps | at most 4 ps at ss | delay_line | transistors |
+| Delay line: reversals, either edge | 0 | 0 | 0 | 0 at every corner | delay_line | transistors |
+| Delay line: range above code 0, shorter edge | 583 ps | 897 ps | 388 ps | at least 250 ps at ff | delay_line | transistors |
+| Delay line: periods to full swing after reset from chains 7 stages apart, bad edges | 0, 0 | 1, 0 | 0, 0 | at most 3, 0 (own rows) | line_reset | transistors |
+| Phase detector dead zone, fine codes | 1.98 | 2.43 | 1.76 | 1 to 3 (own rows) | pd_window | transistors |
+| Slave above its zero-code delay, worst distance from 62.5 ps on either edge, master locked on transistors | 4.36 ps | **7.76 ps** | 2.89 ps | at most 6 ps | slave | transistors |
 | Mismatch seeds, failed locks | 10, 0 | 10, 0 | 10, 0 | at least 10 seeds | slave | transistors |
-| Code change across a coarse boundary, edge findings in 16 loads | 48 | 108 | 35 | 0 (own row, open) | code_change | transistors |
-| Logic bench: failures / cases | 1 / 11 |  |  | 0 failures, at least 7 cases | logic | RTL in Icarus |
+| Code change across a coarse boundary (16 loads) and a half boundary (8 loads), bad sampler clock edges | 0 | 0 | 0 | 0 (own row) | code_change | transistors |
+| Logic bench: failures / cases | 1 / 13 |  |  | 0 failures, at least 7 cases | logic | RTL in Icarus |
 | Logic bench: calibration failures reported | 2 |  |  | at least 1 | logic | RTL in Icarus |
-| Logic bench: failed DLL controller cases | 0 |  |  | 0 (own row) | logic | RTL in Icarus |
+| Logic bench: failed DLL controller, master load and load-order cases | 0, 0, 0 |  |  | 0 (own rows) | logic | RTL in Icarus |
 | Reset test: unknown output bits | 0 |  |  | 0 | reset | RTL in Icarus |
-| Reset test: output bits checked | 1387 |  |  | at least 64 | reset | RTL in Icarus |
+| Reset test: output bits checked | 1406 |  |  | at least 64 | reset | RTL in Icarus |
 | tx_ser8 reset cases in the wrong phase (of 5) | 0 | 0 | 0 | 0 (own row) | tx_reset | transistors |
 
 The logic's layout comes from the kit's stock OpenROAD flow, run outside CI on four threads by `make
@@ -128,17 +130,18 @@ lane6.cpu_s_per_lane_bit), on a slave line cut after the stage beyond the turn a
 latches left out, as the datasheet describes. delay_line stays over its allotment of 12 core-minutes
 (doc/delay_line_sweep.rst gives what remains).
 
-Open items are listed in signoff/pending, which CI prints. Out of reach after three attempts: one
-reversal of the delay line at ff and the logic bench's drift case. Open with their figures: the slave
-line's register, which gives an edge in flight the old coarse setting with the new fine code at a coarse
-boundary step (code_change), one seed of 100 at ss past 6 ps and the slave at ss with doubled wire
-loads (8.14 ps), and two delay-line figures at crossed corners. The logic goes through the kit's
+Open items are listed in signoff/pending, which CI prints. Out of reach after three attempts: the logic
+bench's drift case, now 7.02 ps on the second cut's ss table against 3 ps. Open with their figures: the
+slave at ss on the second cut, 7.76 ps short of 62.5 ps on two seeds' rising edges, where the
+interpolator's steps are smallest at the start of a segment (first attempt), and the recorded runs that
+are to be repeated on the final line and strobe tree: 100 seeds at ss, the slave at ss with doubled wire
+loads and the crossed corners. The logic goes through the kit's
 OpenROAD flow as `make flow`, but the flow's six rows are out of reach of CI's CPU after three recorded
 attempts: the first logic on one die, the leaner logic on one die, and the leaner logic with its lane
 hardened once and placed 18 times, each stopped after the first pass of detailed routing at 187, 137 and
 110 core-minutes against 48 for the whole flow (Logic of the slice, Layout). The layout fault, a pin plan that counts the analog slices from the right, is
 caught in CI by the flow's pin placement step alone (`make flow-pins`). The datasheet is doc/datasheet.rst, with the model in
-doc/model.rst, the logic in doc/logic.rst, the delay line's sweeps in doc/delay_line_sweep.rst, the phase
+doc/model.rst, the logic in doc/logic.rst, the delay line in doc/delay_line.rst and its sweeps in doc/delay_line_sweep.rst, the phase
 detector and master in doc/pd_window.rst, the master lock and slaves in doc/slave.rst, the code-change
 run in doc/code_change.rst and the crossed corners in doc/crossed_corners.rst. The design review is
 doc/design_review.rst, and notes on design failures are in doc/failures/. Plots: the eyes at tt and ss
@@ -169,7 +172,7 @@ Run the tests (builds first):
 measures all 1024 codes of the delay line at each corner (hours of CPU). The longer runs on transistors
 are make targets whose results the docs record: `make slave-full` (the master locked from reset, the
 replica offsets of design review R4 and 100 mismatch seeds a corner), `make code-change-all` (every
-coarse boundary in use at 16 phases), `make wire2` (lane6 and the slave bench with every wire load
+coarse boundary in use at 16 phases and every half boundary at 8), `make wire2` (lane6 and the slave bench with every wire load
 doubled), `make -k crossed` (each block's shortest bench at the crossed corners) and `make pd-mismatch`.
 `make flow` takes the logic through the kit's stock OpenROAD flow on four threads, the lane as a block
 and then the top with its 18 lanes, and prints the slack, derate, routing violations and pin-plan
@@ -193,7 +196,7 @@ Layout of the repository
 | flow/ | the logic's OpenROAD flow: the script, its configuration and constraints, the pin plan, the post-tree repair and the corner report |
 | tb/ | logic testbenches: the reset test, the cocotb bench and the scenario runner, the table converter, and the dll_ctrl harness that the slave bench closes around the transistor detector |
 | model/ | Python peak-distortion model |
-| benches/ | command benches run by `signoff` (lane6, lane15, tx_reset, model, delay_line, pd_window, slave, code_change, logic, reset), the block simulations, and flow.py, which runs the OpenROAD flow and reads its reports |
+| benches/ | command benches run by `signoff` (lane6, lane15, tx_reset, model, delay_line, line_reset, pd_window, slave, code_change, logic, reset), the block simulations, and flow.py, which runs the OpenROAD flow and reads its reports |
 | measure/ | measurement code of the benches (PRBS, bit comparison, eye, overshoot, energy, clock edges) and the layout's pin-plan check |
 | scripts/ | leaf netlister with wire loads, channel generator, code map, plot scripts, CPU summary |
 | signoff/ | sign-off configuration, locked limits and the pending list |
