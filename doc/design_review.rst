@@ -351,9 +351,10 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - The half boundary runs at 8 phases. code_change and delay_line are allotted 20 and 21
        core-minutes, and lane15, tx_reset and the model are trimmed so that the total stays at 210.
      - CI prints each bench's CPU and wall time and their total (scripts/bench_times.py). In the
-       clean-clone run of f327ae5, on the first cut, code_change took 8.0 and delay_line 14.1
-       core-minutes (README, Results). The figures on the line with two chains come with the delay
-       line's second cut (see DR14).
+       clean-clone CI run of 336ee07 on the second cut, on a host that ran the 100-seed slave run beside it,
+       code_change took 39.7 and delay_line 39.8 core-minutes against 20 and 21, the slave bench 66.1 against
+       32, and the whole run 335.2 against 210 (README, Results). The finding stands, and the cuts of devices
+       and simulated time are still to be made. Pending as review_DR25.
    * - DR26
      - high
      - On the line with two chains the recorded runs of the corners grow to about 930 core-minutes (100

@@ -109,14 +109,16 @@ rows and code_change_bad_edges. monotonic and logic_bench are out of reach after
 attempts, but the locked rows carry no record of those attempts (out_of_reach), which only the locked
 limits can add.
 
-CPU in the CI script's run on a clean clone of 37f151b, as scripts/bench_times.py prints it: 238.3
-core-minutes of bench CPU over 37 runs (signoff run 14,285 s of user time and 43.9 minutes of wall time
-on the host's 8 virtual cores, with a model run for the training plot beside it for its first ten
-minutes). The runs of d91ea23 and 22ba69b took 219.3 and 191.4, and the run of f327ae5 112.0 on an
-unloaded host (lane6 at tt 1,255 s here against 685 s there), so the CPU that a bench is charged moves
-by up to two times between hosts and over time, and on these runs the plan's total of 210 is exceeded
-before the flow is counted. The 37th run is the layout fault's own test, which prints no CPU figure
-and takes a few seconds. The flow is not in these totals, since it is not in CI.
+CPU in the CI script's run on a clean clone of 336ee07, as scripts/bench_times.py prints it: 335.2
+core-minutes of bench CPU over 40 runs (signoff run 20,103 s of user time and 70.7 minutes of wall time
+on the host's 8 virtual cores, with the 100-seed slave run at ss on two more workers beside it). By bench:
+lane6 91.2 (ff 45.4, where the deck ran three integration settings), slave 66.1, model 40.3 and 23.2 for
+its fault's three runs, delay_line 39.8, code_change 39.7, tx_reset 9.3, logic 5.9 and 5.8 for its
+fault, lane15 6.1, pd_window 3.1 and 3.4 for its fault, line_reset 1.3. The same benches took 238.3 in
+the run of 37f151b on the first cut, so the second cut's extra chain and the half boundary, on a host
+that also ran the seeds, exceed the plan's 210 before the flow is counted, and delay_line, code_change,
+slave, lane6 and the model are each over their allotment. The flow is not in these totals, since it is
+not in CI, and the layout fault's own test prints no CPU figure.
 
 CPU in the run of f327ae5, as scripts/bench_times.py prints it: 112.0 core-minutes of bench CPU over 36
 runs (signoff run 6,711 s of user time, 19.2 minutes of wall time on 8 cores), against the 170 that the
@@ -135,7 +137,8 @@ bench's drift case, now 7.02 ps on the second cut's ss table against 3 ps. Open 
 slave at ss on the second cut, 7.76 ps short of 62.5 ps on two seeds' rising edges, where the
 interpolator's steps are smallest at the start of a segment (first attempt), and the recorded runs that
 are to be repeated on the final line and strobe tree: 100 seeds at ss, the slave at ss with doubled wire
-loads and the crossed corners. The logic goes through the kit's
+loads and the crossed corners. CI's CPU exceeds the plan on the second cut (below, and review_DR25 in
+the pending list). The logic goes through the kit's
 OpenROAD flow as `make flow`, but the flow's six rows are out of reach of CI's CPU after three recorded
 attempts: the first logic on one die, the leaner logic on one die, and the leaner logic with its lane
 hardened once and placed 18 times, each stopped after the first pass of detailed routing at 187, 137 and
