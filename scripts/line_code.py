@@ -1,20 +1,9 @@
 """Control lines of delay_line for a 10-bit code.
 
-The line has a forward chain of 33 stages and two return chains: chain A turns the edge back at even
-stages and chain B at odd ones. Code c lies in segment s = c >> 5 with fine code c & 31. In segment s
-one chain turns at stage s and the other at stage s + 1, so the two interpolator inputs are one coarse
-step apart: in an even segment A is early and B late, in an odd one B is early and A late.
-
-The interpolator mixes an outer input X, which fsel sets to chain A (0) or chain B (1), with the middle
-phase, the merge of A and B. Leg i of its 16 legs is on the middle phase when f[i] is 1 and on X when 0.
-In the lower half of a segment X is the early chain and the legs move onto the middle phase as the fine
-code rises; in the upper half X is the late chain and they move back off it, so the fine code is
-reflected in the upper half, and fsel, which follows the early chain, is reflected in odd segments.
-
-At a coarse boundary all the weight is on one chain and at a half boundary all of it is on the middle
-phase. A step across either is two loads: first the last weight wire, then the turn of the chain with
-no weight (two stages on) or fsel. Going down the same two loads come in reverse order. So no load
-changes a weight wire together with a turn or fsel.
+Leg i of the interpolator is on the middle phase when f[i] is high and on the outer input, chain A or B
+as fsel selects, when low. The fine code is reflected in the upper half of each segment and fsel in odd
+segments, so that a step across a half or coarse boundary is two loads: the last weight wire, then fsel
+or the turn of the chain with no weight.
 """
 
 CODES = 1024
