@@ -16,7 +16,20 @@ quarter code sits there, so the interpolator's shape at the start of a segment s
 before mismatch adds to it. Over the ten seeds the rising delay averaged 59.42 ps with a standard
 deviation of 2.93 ps, and the falling delay 62.59 ps and 1.73 ps.
 
+The clean-clone CI run of 336ee07 gave the same 7.76 ps at ss, 4.36 ps at tt and 2.89 ps at ff, and
+``make slave-seeds`` on the same commit put 10 of 100 seeds at ss past 6 ps, the worst 10.44 ps short on
+its rising edge (doc/slave.rst, Recorded runs).
+
+A static run of segment 2 at ss (codes 64 to 96, cut line, 3 ps step, outside the benches) shows the
+shape. Against a straight line through codes 64 and 96 the rising delay sags all through the lower half
+of the segment, by 2.5 ps at code 72 and 2.0 ps at the half boundary (code 80, every leg on the middle
+phase), and the falling delay by 1.1 to 1.3 ps. The middle phase, the merge of the two chains, therefore
+sits early of the midpoint between them, because the earlier chain starts to pull the merged node
+before the later one arrives. A second attempt added 6 fF and 12 fF to the interpolator's mixing node in
+the same run. It moved the rising sag at code 71 from 2.37 ps to 1.93 and 1.76 ps but the falling one
+from 1.10 ps to 1.44 and 1.76 ps, so it was not adopted. A middle phase that waits for the later chain
+(less pull from the earlier one in each leg's middle units) is the next step, and is not built.
+
 Not fixed. The interpolator's steps at the start of a segment belong to the line, and the per-bit
 training centres each bit on its own eye in the slice, but the specification's row is stated for the
-slave itself. The bench was not run at ff on this line, and the 100 seeds at ss (``make
-slave-seeds``) were not run.
+slave itself.
