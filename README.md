@@ -135,7 +135,7 @@ latches left out, as the datasheet describes. delay_line stays over its allotmen
 Open items are listed in signoff/pending, which CI prints. Out of reach after three attempts: the logic
 bench's drift case, now 7.02 ps on the second cut's ss table against 3 ps. Open with their figures: the
 slave at ss on the second cut, 7.76 ps short of 62.5 ps on two seeds' rising edges, where the
-interpolator's steps are smallest at the start of a segment (first attempt), and the recorded runs that
+interpolator's steps are smallest at the start of a segment (two attempts), and the recorded runs that
 are to be repeated on the final line and strobe tree: 100 seeds at ss, the slave at ss with doubled wire
 loads and the crossed corners. CI's CPU exceeds the plan on the second cut (below, and review_DR25 in
 the pending list). The logic goes through the kit's
