@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """delay_line out of reset: from a register state with the chains far apart to clean edges at code 0."""
 
-import os
 import resource
 import sys
 import time
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import spicerun  # noqa: E402
+from benches import line_sweep, spicerun  # noqa: E402
 from measure import waveform  # noqa: E402
 from scripts import line_code  # noqa: E402
 
@@ -41,25 +40,11 @@ REFERENCE_STAGES = 2
 
 
 def cut_core(text, stages, name):
-    """delay_core with stages 0 to stages-1 only, under a new name. The return inputs of the last stage take
-    the levels that the rest of the line holds there when no chain turns beyond it: chain A is high at the
-    return outputs of odd stages, chain B at those of even stages."""
-    core = text[text.index(".subckt delay_core"):text.index(".ends delay_core")].splitlines()
-    last = stages - 1
-    held = {f"reta{last + 1}": "vss" if last % 2 else "vdd", f"retb{last + 1}": "vdd" if last % 2 else "vss"}
-    kept = []
-    for row in core:
-        words = row.split()
-        if row.startswith(".subckt"):
-            words[1] = name
-        elif row.startswith("xstage"):
-            if int(words[0][len("xstage"):]) > last:
-                continue
-            words = [held.get(word, word) for word in words]
-        kept.append(" ".join(words) if words else row)
-    if sum(row.startswith("xstage") for row in kept) != stages:
-        raise ValueError(f"delay_core gave {sum(row.startswith('xstage') for row in kept)} stages for {stages}")
-    return "\n".join(kept + [f".ends {name}", ""])
+    """delay_core with stages 0 to stages-1 only (line_sweep.short_core), under a new name."""
+    core = line_sweep.short_core(stages - 1, text).splitlines()
+    core[0] = core[0].replace(".subckt delay_core ", f".subckt {name} ", 1)
+    core[core.index(".ends delay_core")] = f".ends {name}"
+    return "\n".join(core) + "\n"
 
 
 def cut_line(text, stages, name):
@@ -204,14 +189,9 @@ def judge(t, out, reference, vdd, release=RELEASE, period=PERIOD, tolerance=TOLE
 
 
 def main():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"missing environment: {' '.join(missing)}")
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = spicerun.environment()
+    header, netlist, folder = (corner[key].resolve() for key in ("header", "netlist", "dir"))
+    vdd = corner["vdd"]
     folder.mkdir(parents=True, exist_ok=True)
 
     started = time.time()

@@ -148,8 +148,8 @@ def idle_level(chain, stage):
     return "vdd" if (stage % 2 == 1) == (chain == "a") else "vss"
 
 
-def short_core(last):
-    """delay_core with stages 0 to `last` only, and the same ports.
+def short_core(last, text=None):
+    """delay_core with stages 0 to `last` only, and the same ports, from spice/delay_line.sp or `text`.
 
     Stage `last` keeps its own devices and loads but takes its return inputs from the levels that the
     stages beyond it hold (idle_level()). A code whose later turn is below `last` sees the same devices
@@ -158,7 +158,8 @@ def short_core(last):
     """
     if not 0 < last < STAGES:
         raise ValueError(f"the line needs stages 0 to 1 at least and has {STAGES}, got {last}")
-    text = (ROOT / "spice" / "delay_line.sp").read_text()
+    if text is None:
+        text = (ROOT / "spice" / "delay_line.sp").read_text()
     core = text[text.index(".subckt delay_core"):text.index(".ends delay_core")].splitlines()
     ties = {return_node(chain, last + 1): idle_level(chain, last + 1) for chain in CHAINS}
     kept = []
@@ -172,7 +173,7 @@ def short_core(last):
         kept.append(row)
     stages = sum(row.startswith("xstage") for row in kept)
     if stages != last + 1:
-        raise ValueError(f"delay_core in spice/delay_line.sp gave {stages} stages for {last + 1}")
+        raise ValueError(f"delay_core gave {stages} stages for {last + 1}")
     return "\n".join(kept + [".ends delay_core", ""])
 
 

@@ -174,7 +174,7 @@ def test_bench_fails_on_a_simulation_error(monkeypatch, tmp_path, capsys):
         raise line_reset.spicerun.SimulationError("ngspice exit 1")
 
     for name, value in (("SIGNOFF_HEADER", "header.sp"), ("SIGNOFF_NETLIST", "netlist.sp"),
-                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "0.7")):
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "0.7"), ("SIGNOFF_CORNER", "tt")):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(line_reset.spicerun, "run", failed)
     assert line_reset.main() == 1
