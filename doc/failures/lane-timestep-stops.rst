@@ -104,3 +104,10 @@ as the code table is measured, then under the damped rule, then under the plain 
 prints the setting that ran (lane6.lane_setting). Because the stops follow the code, any newly trained
 code may stop a setting, but most stops came within the first 1.5 ns, where a retry costs under a
 minute.
+
+On the second cut of the line, lane6 at ff (clean-clone CI run of 336ee07, master code 659, slave code
+282) stopped under the plain rule at 0.397 ns, while rstb rose, and under the damped rule at 17.15 ns,
+both with trouble reported at ck4, and ran to the end under the plain rule at 1.5 ps. The two stopped
+settings cost about half of the bench's 2,722 s at ff. A copy of the first deck cut to 0.6 ns stopped
+at the same moment with 5 fF added on ck4 and ck4b and with rshunt set, and ran past it at 1.5 ps, so the
+stop is not at the clock source. Not fixed.
