@@ -110,4 +110,4 @@ On the second cut of the line, lane6 at ff (clean-clone CI run of 336ee07, maste
 both with trouble reported at ck4, and ran to the end under the plain rule at 1.5 ps. The two stopped
 settings cost about half of the bench's 2,722 s at ff. A copy of the first deck cut to 0.6 ns stopped
 at the same moment with 5 fF added on ck4 and ck4b and with rshunt set, and ran past it at 1.5 ps, so the
-stop is not at the clock source. Not fixed.
+stop is not cured at the clock source. Not fixed.
