@@ -109,5 +109,5 @@ On the second cut of the line, lane6 at ff (clean-clone CI run of 336ee07, maste
 282) stopped under the plain rule at 0.397 ns, while rstb rose, and under the damped rule at 17.15 ns,
 both with trouble reported at ck4, and ran to the end under the plain rule at 1.5 ps. The two stopped
 settings cost about half of the bench's 2,722 s at ff. A copy of the first deck cut to 0.6 ns stopped
-at the same moment with 5 fF added on ck4 and ck4b and with rshunt set, and ran past it at 1.5 ps, so the
-stop is not cured at the clock source. Not fixed.
+at the same moment with 5 fF added on ck4 and ck4b, and again in a second copy with rshunt set, while
+the unchanged deck at 1.5 ps ran past it, so the stop is not cured at the clock source. Not fixed.
