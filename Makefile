@@ -172,7 +172,8 @@ plots-tt: all
 		doc/plots/training_tt.png
 
 # logic through the kit's stock OpenROAD flow on 4 threads (FLOW_THREADS), the lane as a block and then the
-# top with 18 lanes, then their figures; results in build/flow/ (about two core-hours)
+# top with 18 lanes, then their figures; results in build/flow/ (about 120 core-minutes, 90 of them in the
+# top's detailed routing)
 .PHONY: flow flow-pins
 
 flow:

@@ -281,8 +281,9 @@ built yet, the row names the part that will bring it, and the part stands in sig
        detailed routing and 128 in its first pass; the leaner logic (35,927 cells, every pin kept) 40
        and 97; the same logic with its lane hardened once as a block and placed 18 times took 13.6 for
        the lane, routed with no violation, and 17.5 and 79 for the top, against 48 for the whole flow.
-       The logic partitioned along the slices (DR27) is a bench of CI, but its flow took about 150
-       core-minutes outside CI, so the finding stands and this row is listed in signoff/pending.
+       The logic partitioned along the slices (DR27) is bench flow of CI and meets its rows, but the
+       flow took 118.0 core-minutes in the CI run of 511cdc1 against 45, so the finding stands and this
+       row is listed in signoff/pending.
    * - DR20
      - low
      - pd_window's divide-by-8 is clocked from ref itself, so the load on ref and its edge alternate
@@ -353,8 +354,10 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - CI prints each bench's CPU and wall time and their total (scripts/bench_times.py). In the
        clean-clone CI run of 336ee07 on the second cut, on a host that ran the 100-seed slave run beside it,
        code_change took 39.7 and delay_line 39.8 core-minutes against 20 and 21, the slave bench 66.1 against
-       32, and the whole run 335.2 against 210 (README, Results). The finding stands, and the cuts of devices
-       and simulated time are still to be made. Pending as review_DR25.
+       32, and the whole run 335.2 against 210. In the clean-clone CI run of 511cdc1, with the flow, the
+       benches took 308.9 core-minutes: code_change 21.9, delay_line 21.1, slave 38.2, lane6 48.5, the
+       model 24.6 and the flow 118.0 (README, Results). The finding stands, and the cuts of devices and
+       simulated time are still to be made. Pending as review_DR25.
    * - DR26
      - high
      - On the line with two chains the recorded runs of the corners grow to about 930 core-minutes (100
@@ -382,9 +385,9 @@ built yet, the row names the part that will bring it, and the part stands in sig
        lane splits its own centre and computes its own goal.
      - Bench flow in CI (rows flow_setup_slow to flow_route) hardens pin_lane, places its 18 copies on the
        40 um pitch and routes the top, and prints the top's routed wire length, its cells and the CPU of
-       every stage. On the partitioned logic the top routed with no violation outside CI, but its slack
-       stayed negative at both corners, so the rows stay in signoff/pending with their figures (README,
-       Layout of the logic).
+       every stage. In the CI run of 511cdc1 the lane and the top route with no violation, and the worst
+       slack is +13.8 ps (setup) and +17.6 ps (hold) at the slow Liberty and +163.9 ps and +3.4 ps at the
+       fast one (Logic of the slice, Layout).
    * - DR28
      - high
      - A bow of 1 ps a segment does not hold the drift case at 3 ps. At ss with k = 2, a 40 ps skew and a
@@ -417,9 +420,12 @@ built yet, the row names the part that will bring it, and the part stands in sig
        mode and the register selects, and each lane runs its own sweep counter and training PRBS. The
        top's wire between the lanes and the shared logic stays under about 60 mm. The partitioned flow is
        measured outside CI before it becomes a bench of CI.
-     - The flow bench prints its CPU and the top's wire length, and CI prints each bench's CPU. Outside CI
-       the partitioned top's global routes came to 145 mm and the flow to about 150 core-minutes on four
-       threads, against about 60 mm and 45 planned, so the finding stands. Pending as review_DR30.
+     - The flow bench prints its CPU and the top's routed wire length, and CI prints each bench's CPU. In
+       the CI run of 511cdc1 the top's routes came to 130.85 mm and the flow to 118.0 core-minutes on four
+       threads, against about 60 mm and 45 planned, so the finding stands. The broadcasts and their
+       stages take about 33 mm and the chains about 7 mm, but the user data between each byte's lanes and
+       its bus-inversion encoder take about 61 mm (design failure note on the flow's CPU). Pending as
+       review_DR30.
    * - DR31
      - medium
      - A request that goes out on a broadcast and is answered on a chain takes 5 to 8 clocks. A register

@@ -804,13 +804,10 @@ reg_write_data are unused (UNUSEDSIGNAL), because no register is wider than ten 
 slice_pkg the marker word is unused (UNUSEDPARAM) when a module that never sends or looks for it is
 linted as top.
 
-A generic synth -flatten of slice_top (Yosys 0.69 with read_slang, on branch decode after the
-second-cut code map) gives 31,393 Yosys cells, 6,326 of them flip-flops. Each pin_lane is 1,280 of
-them with 285 flip-flops (FIFO, both gearboxes, the two-word delay, the slave code with its registered
-controls and the pin's training state), so the 18 lanes hold 73% of the logic. The same synthesis of
-the first cut's map gave 29,596 cells and 6,176 flip-flops, with 1,204 cells and 277 flip-flops a lane.
-The slave's controls grow from 47 registered lines to 50, since the first cut's thermometer never set
-csel31 or f15, and the walk adds between and settling.
+The flow's synthesis at the slow corner (bench flow, CI run of 511cdc1) maps each pin_lane to 3,431 LVT
+cells and the shared logic around the 18 lanes to 5,999, so the lanes hold about 91% of the cells. Before
+the partition, a generic synth -flatten of slice_top gave 31,393 Yosys cells, 6,326 of them flip-flops,
+with 1,280 cells and 285 flip-flops a lane.
 
 Layout
 ------
@@ -818,21 +815,30 @@ Layout
 slice_top goes through the kit's stock OpenROAD flow (ORFS, platform asap7) by flow/run_flow.sh, which
 runs the flow's own Makefile twice. The first run hardens pin_lane as a block (flow/pin_lane/config.mk)
 and writes its abstract, a LEF and a timing model for each corner. The second runs slice_top on
-flow/config.mk with the 18 lanes as macros of that block (BLOCKS = pin_lane), each placed by
-flow/macros.tcl above its analog slice. Every path inside a lane is timed in the lane's own run, and
-every path that crosses a lane's edge is timed at the top on the lane's model. ``make flow`` runs both
-on four threads in build/flow/ and prints what benches/flow.py reads from the reports of both: worst
-setup and hold slack at the slow and fast corners from the extracted routing (6_corner_slack.rpt,
-written by flow/corner_report.tcl), the derate from the final SDC, the violations left by the last pass
-of detailed routing, the instance counts and the pins off the pin plan.
+flow/config.mk with the 18 lanes as macros of that block (BLOCKS = pin_lane). Every path inside a lane is
+timed in the lane's own run, and every path that crosses a lane's edge is timed again at the top on the
+lane's model. Bench flow (benches/flow.py, in CI) and ``make flow`` run both on four threads and print
+what benches/flow.py reads from the reports of both: worst setup and hold slack at the slow and fast
+corners from the extracted routing (6_corner_slack.rpt, written by flow/corner_report.tcl), the derate
+from the final SDC, the violations left by the last pass of detailed routing, the cells after
+synthesis, the routed wire length, the CPU of every stage and the pins off the pin plan.
 
-.. list-table:: Flow set-up (flow/config.mk, flow/pin_lane/config.mk, their SDC files)
+The strip is 720 um by 36.72 um, one 40 um slot a slice. Each lane is 38.88 um by 25.38 um and sits in
+the bottom rows of its slot, above its analog slice, and the shared logic fills the rows above the
+lanes. flow/lane_plan.tcl holds the lane's size, its M5 supply stripes and the places of its slice pins,
+and the lane's own run, the top's macro placement (flow/macros.tcl) and the top's pin plan
+(flow/pins.tcl) all read it, so that every slice wire drops straight down one M5 track from the lane to
+the die's bottom edge. Lanes 9 to 17 are mirrored (MY), because their chains run right to left, towards
+the middle.
+
+.. list-table:: Flow set-up (flow/config.mk, flow/pin_lane/config.mk, flow/common.mk, their SDC files)
    :header-rows: 1
 
    * - Item
      - Setting
    * - Synthesis
-     - Yosys with read_slang, abc at the slow corner (CORNER = WC); the top reads the lane as a black box
+     - Yosys with read_slang, abc at the slow corner (CORNER = WC), no half or full adder cells; the top
+       reads the lane as a black box and keeps each half's broadcast stages (flow/synth_keep.tcl)
    * - Cells
      - the kit's LVT library (ASAP7_USE_VT = LVT)
    * - Timing corners
@@ -841,21 +847,23 @@ of detailed routing, the instance counts and the pins off the pin plan.
      - 5% early and late on cells and nets (set_timing_derate 0.95 and 1.05), in both runs
    * - Uncertainty
      - 20 ps setup, 10 ps hold, every clock
-   * - Hold margin
-     - 5 ps in repair (HOLD_SLACK_MARGIN)
+   * - Repair margins
+     - lane 5 ps hold; top 30 ps setup and 20 ps hold
    * - Clock tree
      - built without the flow's own repair, then the SDC sourced again with propagated clocks and timing
        repaired (POST_CTS_TCL, flow/post_cts.tcl)
+   * - Port budgets
+     - counted from the mean arrival of each clock at the top's registers after the tree
    * - Top floorplan
-     - die 392.4 um x 42 um, core 2 um inside it, the 18 lanes in a row 1.08 um above the core's bottom
-       edge, the shared logic above them
+     - die 720 um x 36.72 um, rows from 2.16 um, lanes placed by flow/macros.tcl, the reset synchronisers
+       and the toggles behind gear_load placed in the middle of the strip (flow/anchors.tcl), fanout at
+       most 24
    * - Lane floorplan
-     - die 19.98 um x 21.06 um, routed on M2 to M5 so that the top can cross it from M6 up, the
-       platform's block supply grid without its ring (flow/pin_lane/pdn.tcl)
+     - die 38.88 um x 25.38 um at a density of 0.5, routed on M2 to M5 so that the top can cross it from
+       M6 up, the platform's block supply grid without its ring (flow/pin_lane/pdn.tcl)
    * - Pins
-     - top: flow/pins.tcl (below), M4 and M5, one track apart at least; lane: flow/pin_lane/pins.tcl,
-       line controls and words at the bottom, clocks and resets placed by hand four M5 tracks apart,
-       every other signal at the top, none under the M5 supply stripes
+     - top: flow/pins.tcl (below); lane: flow/pin_lane/pins.tcl, slice buses at the bottom, broadcasts,
+       words, clocks and resets at the top, chains at the sides where the neighbouring lane is
 
 The clocks are ck1 (1 GHz), ck (500 MHz, declared as generated from ck1 and divided by two, so that the
 core's toggles between them are timed), ck_dll (500 MHz) and wck (1 GHz). ck_dll and wck are asynchronous
@@ -863,89 +871,102 @@ to ck1 and ck, and every path between those groups goes through the Gray and two
 each such path has a maximum delay of one ck1 period that ignores clock latency and no hold check. upw
 and dnw arrive 100 ps after the falling edge of ck_dll, because pd_window's output flip-flops change on
 that edge. Every other input and output of slice_top is given a quarter of its clock's period outside
-the block. The divider that makes ck sits outside the block, so OpenSTA finds no path from ck1 to the ck
-port and says so (STA-1062). The edges of the two ports are then taken as aligned, which is what the
-divider must deliver. The lane's own SDC gives the core's controls 500 ps before the lane and its state
-outputs 600 ps after it, so that a control that passes straight to an output (sweeping to settled)
-keeps 900 ps, and the transmit word 300 ps, since it reaches the serialiser one ck1 period after the
-core edge that launched it.
+the block. The lane's own SDC splits each path that crosses its edge with the top: a broadcast arrives
+from a register up to three lanes away, and a chain passes through three lanes between two registers.
 
-At the slow corner the RVT library missed 500 MHz by up to 0.64 ns after the clock tree (a run with the
-RVT cells, on the first logic): the slave code sum in code_dec, the trainer's split of a centre into k
-and offset, and dll_ctrl's path from the detector's decision to its code. code_dec registers the four
-tracked multiples of the master code, and train registers the split, so that a pin takes its k and
-offset one clock after its turn.
+The pin plan gives each slice's line controls and words (slave_turn, slave_f, slave_fsel, slave_load,
+tx_word, rx_word) the bottom edge straight below its lane, and each data pin's user data (tx_data,
+rx_data) the top edge above its lane. Registers, status, ck1, ck and rst_n leave the top edge above the
+middle, where the shared logic is, and the master DLL's controls, the detector's decisions, ck_dll and
+wck leave the left edge, beside the strobe receiver and dll_master. measure/pin_plan.py checks a placed
+DEF against this plan. ``make flow-pins`` runs the flow's pin placement step alone on slice_top's ports
+and the flow's die, in a few seconds, and checks it, so that a slip in the plan is caught without a run
+of the flow. The layout fault of the sign-off (tests/faults/flow_pins_slices_from_the_right.patch)
+counts the slices from the right, and this check reports all 1,206 slice pins off the plan.
 
-The 18 analog slices lie below the logic, slice 0 at the left, so the pin plan in flow/pins.tcl gives
-each slice's line controls and words (slave_turn, slave_f, slave_fsel, slave_load, tx_word, rx_word) an
-eighteenth of the bottom edge in slice order, under that slice's lane. User data, registers and status
-leave by the top edge, and the master DLL's controls, the detector's decisions, the clocks and reset by
-the left edge. measure/pin_plan.py checks a placed DEF against this plan. ``make flow-pins`` runs the
-flow's pin placement step alone on slice_top's ports and the flow's die, in a few seconds, and checks it,
-so that a slip in the plan is caught without a run of the flow. The layout fault of the sign-off
-(tests/faults/flow_pins_slices_from_the_right.patch) counts the slices from the right, and this check
-reports all 1,206 slice pins off the plan.
+The lane and the top both route with no violation and positive slack at both Liberty corners. The
+figures below come from bench flow in the CI script's run on a clean clone of commit 511cdc1 (four
+threads), and are the smaller of the lane's and the top's where both report the figure.
 
-The flow does not fit the 48 core-minutes that the plan gives it, and it is not in CI. Three set-ups
-were run, each outside CI on four threads (seven for the first) while other work shared the host.
-
-.. list-table:: Flow attempts (CPU in core-minutes)
-   :header-rows: 1
-
-   * - Attempt
-     - Cells after synthesis
-     - To global routing
-     - First pass of detailed routing
-     - Outcome
-   * - the first logic on one 128 um die (flow/config.mk of 22ba69b)
-     - 55,538 LVT, 8,519 flip-flops
-     - 59 (pin access 37)
-     - 128, 14,534 violations left
-     - stopped after the first pass
-   * - the leaner logic on the same die (1df4be0)
-     - 35,927, 6,317 flip-flops
-     - 40 (pin access 27)
-     - 97, 9,266 violations left
-     - stopped after the first pass
-   * - the leaner logic with the lane hardened once and 18 lanes at the top, on the strip
-     - lane 1,543; top 8,886 and 18 lanes
-     - lane 13.6 in all, routed with no violation; top 17.5
-     - top 79, 8,091 violations left
-     - stopped after the first pass; on the global routes -497.0 ps of setup slack at the slow corner
-
-Between the second and third attempts, the lanes were first placed on the 128 um die, 81 um tall and
-six wide, with their signals to the core on their sides. Global routing of that top overflowed by
-104,016 tracks on the vertical layers (M3, M5, M7), because every lane's 200 signals had to climb
-80 um through a one-micron channel or over the lane on M7. On the strip the same routing overflowed by
-80 tracks on the horizontal layers, which its own iterations removed. The lane's own floorplans are in
-the design failure note "flow: the lane's first floorplans did not route".
-
-The lane routes cleanly in about 14 core-minutes with positive slack at both corners (below), so the
-cost lies in the top. Its routing carries about 281 mm of wire: each of about 100 controls is broadcast
-to all 18 lanes along the 388 um strip, and about 80 state bits of each lane return to the shared logic.
-Detailed routing of that top costs more by itself than the whole flow's allotment. Meeting it needs
-either a top with far less wire, which means a narrower interface between the lanes and the shared
-logic (the sweep and window codes, the split and the read-back of each pin's state), or an allotment
-that holds the top's routing, which the plan's CPU table must give.
-
-.. list-table:: The lane's routed figures (flow/pin_lane/config.mk, the third attempt)
+.. list-table:: Routed figures (bench flow, CI run of 511cdc1, layout of the logic)
    :header-rows: 1
 
    * - Figure
      - Slow Liberty
      - Fast Liberty
-   * - Worst setup slack
-     - +171.0 ps
-     - +321.2 ps
-   * - Worst hold slack
-     - +27.5 ps
-     - +9.1 ps
-   * - Violations after detailed routing
-     - 0 (three passes)
+     - Limit
+   * - Worst setup slack, lane and top
+     - +13.8 ps
+     - +163.9 ps
+     - at least 0
+   * - Worst hold slack, lane and top
+     - +17.6 ps
+     - +3.4 ps
+     - at least 0
+   * - Derate, early and late, cells and nets
+     - 5%
+     - 5%
+     - at least 5%
+   * - Violations after detailed routing, lane and top
+     - 0
      -
-   * - Instances (cells, taps and fill)
-     - 4,276
+     - 0
+   * - Cells after synthesis: one lane; the top without its lanes
+     - 3,431; 5,999
      -
-   * - CPU of the lane's flow
-     - 815 s
+     - reported
+   * - Routed wire: one lane; the top without its lanes
+     - 12.75 mm; 130.85 mm
      -
+     - reported
+   * - Ports off the pin plan
+     - 0
+     -
+     - 0 (own check)
+
+Four runs of the partitioned logic were made outside CI on four threads before the bench was added to
+CI, each with the lanes on the slices' pitch. The first three routed with no violation but missed
+timing at the top, and the design failure notes on the flow give each cause and fix.
+
+.. list-table:: Runs of the partitioned flow outside CI (worst slack at the top, slow Liberty)
+   :header-rows: 1
+
+   * - Run
+     - Setup
+     - Hold
+     - Change after it
+   * - first
+     - -501.9 ps
+     - -81.6 ps
+     - a fanout bound of 24, so that the repair builds each reset's buffers as a tree
+   * - second
+     - -169.4 ps
+     - -58.5 ps
+     - reset synchronisers and toggles anchored in the middle of the strip, ck1, ck and rst_n at the
+       middle of the top edge, repair margins of 30 ps (setup) and 20 ps (hold)
+   * - third
+     - +10.3 ps
+     - -34.9 ps (-9.8 ps fast)
+     - the top repairs again on its global routes, where the clock trees are routed
+   * - fourth
+     - +13.8 ps
+     - +17.6 ps
+     - none (every slack positive, +3.4 ps of hold at the fast Liberty in the lane)
+
+The CI run of 1a1438b, on the set-up before the top repaired on its global routes, ended at -19.8 ps of
+hold slack at the slow Liberty, and its flow rows then stood in signoff/pending.
+
+The flow costs more than twice its allotment of 45 core-minutes. The CI run took 118.0 core-minutes,
+of which the top's detailed routing took 91.2, and the fourth run outside CI, on a host that other jobs
+loaded, took 142.5 (design failure note "logic: the OpenROAD flow costs more than twice its CPU
+allotment", with the top's wire broken down by signal). The top's routes carry about 131 mm of wire
+against about 60 mm planned, 61 mm of it the user data and bus inversion between each byte's lanes and
+its encoder, and 33 mm the broadcasts and their stages. The CPU stands in signoff/pending (review_DR19
+and review_DR30) until that wire is shortened.
+
+Before the partition, three set-ups of one logic were run outside CI and each stopped after the first
+pass of detailed routing, at 187, 137 and 110 core-minutes: the first logic on one 128 um die (55,538
+LVT cells, 14,534 violations left), the leaner logic on the same die (35,927 cells, 9,266 violations
+left), and the leaner logic with its lane hardened once and placed 18 times in a 392 um strip (8,091
+violations left). In that strip about 100 controls were broadcast to every lane and about 80 state bits
+of each lane came back to the shared logic, 281 mm of wire in all.

@@ -1,5 +1,5 @@
 delay_line: a fine change just after an output edge moves the falling delay
-=========================================================================
+===========================================================================
 
 On static codes 156 to 171 at ff (cut line, 1 ps step, strobe half period 150 ps, each code held for
 three edges) the falling delay alternated from code to code, with steps of +0.7 to +0.9 ps and -0.2 to

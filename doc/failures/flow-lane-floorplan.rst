@@ -42,3 +42,10 @@ slack at both corners.
 The lane now uses flow/pin_lane/pdn.tcl (the platform's block grid without the ring), keeps its pins
 out of the stripes' spans, places clocks and resets by hand, and sends its signals to the core from its
 top edge.
+
+On the slices' 40 um pitch the lane keeps these rules in a die of 38.88 um (720 sites) by 25.38 um,
+which leaves about 1.1 um between lanes for the halo. Its slice pins lie on the M5 tracks that the top's
+slice pins share, its chains enter and leave at the same heights on its left and right edges, and the
+right half of the strip is mirrored, so that each link to the next lane crosses only the gap. A lane
+19.98 um tall, with 57% of its rows in cells, took 16.0 core-minutes in detailed routing and one 25.38 um
+tall, with 45%, 12.8 (two runs of the same lane outside CI on four threads), so the taller die is used.

@@ -1,5 +1,5 @@
 flow: the first routed tops missed setup on the resets and hold between ck and ck1
-=================================================================================
+==================================================================================
 
 Each synchronised reset (rst_ck1_n, rst_core_n, rst_wck_n) and gear_load reaches all 18 lanes without a
 register between, so from the middle of the strip each must cross 360 um within a ck1 period. The first
@@ -30,3 +30,8 @@ routed tops missed this in three ways (runs of the partitioned flow outside CI, 
        than ck reached toggle beside it, where the repair after the tree had counted on less
      - the top repairs again on its global routes (SKIP_INCREMENTAL_REPAIR = 0), where the trees are
        routed, and detailed routing finds its own pin access
+
+With the repair on the global routes, which added 24 buffers for slew and setup and 15 hold buffers,
+the next run of ``make flow`` met every row: in the top +13.8 ps of setup slack and +17.6 ps of hold
+slack at the slow Liberty and +284.7 and +4.8 ps at the fast one, in the lane +89.1, +22.6, +163.9 and
++3.4 ps, and no routing violation in either.

@@ -30,17 +30,16 @@ Results
 -------
 
 Every figure in the first table comes from `signoff run signoff/slice.toml` in the CI script on a clean
-clone of commit 336ee07, the first run on the delay line's second cut (two return chains, zero-weight
-switching, a register reset to code 0 and a 33-stage ladder). The delay line, slave, code-change and
-logic rows and the lane's energy come from that line. Against the run of 37f151b on the first cut the
-lane's eyes moved by less than 0.1 ps and 1 mV, and its least sampling margins, which follow the trained
-codes, by 0.2 to 2.3 ps. lane6 at ff ran at its third integration setting, after the first two stopped
-on a time step.
+clone of commit 511cdc1, with the logic partitioned along the slices and the flow as a bench of CI. The
+transistor figures equal those of the run of 336ee07, the first on the delay line's second cut (two
+return chains, zero-weight switching, a register reset to code 0 and a 33-stage ladder), since neither
+the line nor the lane has changed. lane6 at ff now starts on the integration setting that completes
+there (setting 3).
 
 Transistor figures come from ngspice on the xschem schematics with estimated wire loads, model figures
 from the peak-distortion model on block simulations made in the same bench at the same corner, and logic
-figures from the RTL in Icarus. The only layout is the logic's, from the kit's OpenROAD flow, whose
-figures are in the second table and come from make targets outside CI.
+figures from the RTL in Icarus. The only layout is the logic's, from the kit's OpenROAD flow in the same
+run, whose figures are in the second table.
 
 | Figure | tt | ss | ff | Specification | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -59,7 +58,7 @@ figures are in the second table and come from make targets outside CI.
 | Voltage margin, every wire load doubled | 341 mV | 148 mV | 424 mV | at least 0 | model | model |
 | Timing margin with bus inversion off (stretch) | 0.638 UI | 0.454 UI | 0.691 UI | at least 0.35 (stretch) | model | model |
 | Training error, worst of 18 pins, skews within 40 ps | 1.51 ps | 3.85 ps | 1.66 ps | at most 6 ps | model | logic on the model |
-| Training time, word clocks (the lock takes about 120 more) | 1159 clocks | 772 clocks | 1569 clocks | at most 5,000 | model | logic on the model |
+| Training time, word clocks (the lock takes about 120 more) | 1167 clocks | 784 clocks | 1577 clocks | at most 5,000 | model | logic on the model |
 | Delay line: largest fine step, worse edge | 0.84 ps | 1.28 ps | 0.58 ps | at most 4 ps at ss | delay_line | transistors |
 | Delay line: reversals, either edge | 0 | 0 | 0 | 0 at every corner | delay_line | transistors |
 | Delay line: range above code 0, shorter edge | 583 ps | 897 ps | 388 ps | at least 250 ps at ff | delay_line | transistors |
@@ -68,33 +67,30 @@ figures are in the second table and come from make targets outside CI.
 | Slave above its zero-code delay, worst distance from 62.5 ps on either edge, master locked on transistors | 4.36 ps | **7.76 ps** | 2.89 ps | at most 6 ps | slave | transistors |
 | Mismatch seeds, failed locks | 10, 0 | 10, 0 | 10, 0 | at least 10 seeds | slave | transistors |
 | Code change across a coarse boundary (16 loads) and a half boundary (8 loads), bad sampler clock edges | 0 | 0 | 0 | 0 (own row) | code_change | transistors |
-| Logic bench: failures / cases | 1 / 13 |  |  | 0 failures, at least 7 cases | logic | RTL in Icarus |
+| Logic bench: failures / cases | 1 / 16 |  |  | 0 failures, at least 7 cases | logic | RTL in Icarus |
 | Logic bench: calibration failures reported | 2 |  |  | at least 1 | logic | RTL in Icarus |
 | Logic bench: failed DLL controller, master load and load-order cases | 0, 0, 0 |  |  | 0 (own rows) | logic | RTL in Icarus |
+| Logic bench: failed round-trip cases (register read, checker moved, late lane failure) | 0 |  |  | 0 (own row) | logic | RTL in Icarus |
 | Reset test: unknown output bits | 0 |  |  | 0 | reset | RTL in Icarus |
 | Reset test: output bits checked | 1406 |  |  | at least 64 | reset | RTL in Icarus |
 | tx_ser8 reset cases in the wrong phase (of 5) | 0 | 0 | 0 | 0 (own row) | tx_reset | transistors |
 
-The logic's layout comes from the kit's stock OpenROAD flow, run outside CI on four threads by `make
-flow`: pin_lane is hardened once as a block and placed above each of the 18 analog slices in a top that
-is a strip along them (flow/config.mk and flow/pin_lane/config.mk of commit 252fc93). The lane routes
-with no violation and positive slack. The top was stopped after the first pass of detailed routing,
-because the flow costs about twice the CPU that the plan allots it (below), so the flow's rows are not
-judged in CI and stand in signoff/pending.
+The logic's layout comes from the kit's stock OpenROAD flow, run by bench flow on four threads:
+pin_lane is hardened once as a block and placed above each of the 18 analog slices on their 40 um pitch,
+in a top that is a 720 um strip along them (flow/config.mk and flow/pin_lane/config.mk). Each slack is
+the smaller of the lane's and the top's.
 
 | Figure | Slow Liberty | Fast Liberty | Specification | Run | Source |
 |---|---|---|---|---|---|
-| Cells after synthesis (LVT): one lane; the top without its lanes | 1,543; 8,886 |  | reported | make flow | layout of the logic |
-| Lane, routed: worst setup slack | +171.0 ps | +321.2 ps | at least 0 | make flow, lane 6_final | layout of the logic |
-| Lane, routed: worst hold slack | +27.5 ps | +9.1 ps | at least 0 | make flow, lane 6_final | layout of the logic |
-| Lane: violations after detailed routing | 0 |  | 0 | make flow, lane 5_2_route | layout of the logic |
-| Top, global routes before repair: worst setup slack | -497.0 ps | +265.1 ps | at least 0 | make flow, top 5_1_grt | layout of the logic |
-| Top, global routes before repair: worst hold slack | -31.3 ps | -12.1 ps | at least 0 | make flow, top 5_1_grt | layout of the logic |
-| Top: violations after detailed routing | 8,091 after the first pass (not finished) |  | 0 | make flow, top 5_2_route | layout of the logic |
-| Derate, early and late, cells and nets | 5% | 5% | at least 5% | flow/constraint.sdc, flow/pin_lane/constraint.sdc | constraints |
-| Ports off the pin plan | 0 |  | 0 (own check) | make flow-pins | pin placement step |
-| Layout fault caught (pin plan counted from the right) | yes, 1,188 pins off the plan |  | caught | signoff run, faults | pin placement step |
-| CPU of the flow | lane 13.6, top 17.5 to global routing and 79 in the first pass |  | 48 core-minutes (plan) | make flow | CPU |
+| Worst setup slack, lane and top | +13.8 ps | +163.9 ps | at least 0 | flow, 6_corner_slack | layout of the logic |
+| Worst hold slack, lane and top | +17.6 ps | +3.4 ps | at least 0 | flow, 6_corner_slack | layout of the logic |
+| Derate, early and late, cells and nets | 5% | 5% | at least 5% | flow, 6_final SDC | layout of the logic |
+| Violations after detailed routing, lane and top | 0 |  | 0 | flow, 5_2_route log | layout of the logic |
+| Cells after synthesis (LVT): one lane; the top without its lanes | 3,431; 5,999 |  | reported | flow, synth_stat | layout of the logic |
+| Routed wire: one lane; the top without its lanes | 12.75 mm; 130.85 mm |  | reported | flow, 5_2_route log | layout of the logic |
+| Ports off the pin plan | 0 |  | 0 (own check) | flow, 6_final DEF | layout of the logic |
+| Layout fault caught (pin plan counted from the right) | yes, 1,206 pins off the plan |  | caught | signoff run, faults | pin placement step |
+| CPU of the flow | 118.0 core-minutes (lane 17.6, top 99.6, 91.2 of it in detailed routing) |  | 45 core-minutes (plan) | flow | CPU |
 
 The lane compares 144 bits of PRBS7 at each corner, a count that proves no low error rate. ngspice adds
 no device noise in transient, so the transistor eye carries no random jitter, and a bit error rate from
@@ -104,53 +100,38 @@ same corner.
 
 `signoff run signoff/slice.toml --release` was tried on a clean clone of commit 1bc4dc7 and ended in
 SIGNOFF FAIL (exit 1): 30 of the 39 rows met and faults 4 of 4 caught, as in CI, and at a release no
-pending row may stand, so the nine open rows failed it. These are monotonic, logic_bench, the six flow
-rows and code_change_bad_edges. monotonic and logic_bench are out of reach after three recorded
-attempts, but the locked rows carry no record of those attempts (out_of_reach), which only the locked
-limits can add.
+pending row may stand, so the nine open rows failed it. It has not been run since. The logic bench's
+drift case, the slave at ss and the rows of signoff/pending that are not yet built would fail it today.
 
-CPU in the CI script's run on a clean clone of 336ee07, as scripts/bench_times.py prints it: 335.2
-core-minutes of bench CPU over 40 runs (signoff run 20,103 s of user time and 70.7 minutes of wall time
-on the host's 8 virtual cores, with the 100-seed slave run at ss on two more workers beside it). By bench:
-lane6 91.2 (ff 45.4, where the deck ran three integration settings), slave 66.1, model 40.3 and 23.2 for
-its fault's three runs, delay_line 39.8, code_change 39.7, tx_reset 9.3, logic 5.9 and 5.8 for its
-fault, lane15 6.1, pd_window 3.1 and 3.4 for its fault, line_reset 1.3. The same benches took 238.3 in
-the run of 37f151b on the first cut, so the second cut's extra chain and the half boundary, on a host
-that also ran the seeds, exceed the plan's 210 before the flow is counted, and delay_line, code_change,
-slave, lane6 and the model are each over their allotment. The flow is not in these totals, since it is
-not in CI, and the layout fault's own test prints no CPU figure.
+CPU in the CI script's run on a clean clone of 511cdc1, as scripts/bench_times.py prints it: 308.9
+core-minutes of bench CPU over 41 runs (signoff run 18,119 s of user time and 65.8 minutes of wall time
+on the host's 8 virtual cores), against the 210 that the plan allots with the flow. By bench: flow 118.0
+(lane 17.6, top 99.6, of which 91.2 in the top's detailed routing), lane6 48.5 (tt 14.8, ss 13.3, ff
+20.5, where the deck now starts on the setting that completes), slave 38.2, model 24.6 and 12.7 for its
+fault's three runs, code_change 21.9, delay_line 21.1, tx_reset 5.1, lane15 4.5, logic 3.8 and 5.0 for
+its fault, pd_window 2.0 and 2.5 for its fault, line_reset 1.0, reset under a second. The layout fault's
+own check prints no CPU figure. Without the flow the benches took 190.9 core-minutes, against 335.2 in
+the run of 336ee07 on a host that also ran the 100-seed slave run. On a two-core machine the run would
+take about 155 minutes, over CI's 120 (review_DR25 and review_DR19 in the pending list). The transistor
+lane deck cost 3.25 CPU seconds a lane bit at tt (lane6.cpu_s_per_lane_bit).
 
-CPU in the run of f327ae5, as scripts/bench_times.py prints it: 112.0 core-minutes of bench CPU over 36
-runs (signoff run 6,711 s of user time, 19.2 minutes of wall time on 8 cores), against the 170 that the
-plan allots after the master DLL. By bench: lane6 32.0 (tt 10.2, ss 9.1, ff 12.6, where the lane ran at
-its second integration setting after a time-step stop), slave 21.8, delay_line 14.1, model 13.9 for six
-runs and 7.3 for its fault's three, code_change 8.0, tx_reset 3.9, lane15 3.1, logic 2.9 and 2.7 for its
-fault, pd_window 1.2 and 1.2 for its fault, reset under a second. The same benches took 130.9
-core-minutes in the run of da4e17c on the same host, which shows how far one host's load moves these
-figures. The transistor lane deck cost 2.55 CPU seconds a lane bit at tt (168 bits simulated,
-lane6.cpu_s_per_lane_bit), on a slave line cut after the stage beyond the turn and with the register's
-latches left out, as the datasheet describes. delay_line stays over its allotment of 12 core-minutes
-(doc/delay_line_sweep.rst gives what remains).
-
-Open items are listed in signoff/pending, which CI prints. Out of reach after three attempts: the logic
-bench's drift case, now 7.02 ps on the second cut's ss table against 3 ps. Open with their figures: the
-slave at ss on the second cut, 7.76 ps short of 62.5 ps on two seeds' rising edges, where the
-interpolator's steps are smallest at the start of a segment (two attempts), and the recorded runs that
-are to be repeated on the final line and strobe tree: 100 seeds at ss, the slave at ss with doubled wire
-loads and the crossed corners. CI's CPU exceeds the plan on the second cut (below, and review_DR25 in
-the pending list). The logic goes through the kit's
-OpenROAD flow as `make flow`, but the flow's six rows are out of reach of CI's CPU after three recorded
-attempts: the first logic on one die, the leaner logic on one die, and the leaner logic with its lane
-hardened once and placed 18 times, each stopped after the first pass of detailed routing at 187, 137 and
-110 core-minutes against 48 for the whole flow (Logic of the slice, Layout). The layout fault, a pin plan that counts the analog slices from the right, is
-caught in CI by the flow's pin placement step alone (`make flow-pins`). The datasheet is doc/datasheet.rst, with the model in
+Open items are listed in signoff/pending, which CI prints. The logic bench's drift case misses (7.02 ps
+on the second cut's ss table against 3 ps), and so does the slave at ss (7.76 ps short of 62.5 ps on a
+seed's rising edge, two attempts), both from the bow of the interpolator's steps, which the
+interpolator's redesign is to hold to 0.5 ps a segment (Design review, DR28 and DR29). The flow meets
+its six rows in CI but costs more than twice its allotment, because the top routes about 131 mm of
+wire against about 60 mm planned (review_DR19 and review_DR30). The strobe distribution, the repairs of
+the corner review and the recorded runs on the final line and tree (100 seeds at ss, the slave at ss with
+doubled wire loads and the crossed corners) are not yet built or made, and CI's CPU exceeds the plan
+(review_DR25). The layout fault, a pin plan that counts the analog slices from the right, is caught by
+the flow's pin placement step alone (`make flow-pins`). The datasheet is doc/datasheet.rst, with the model in
 doc/model.rst, the logic in doc/logic.rst, the delay line in doc/delay_line.rst and its sweeps in doc/delay_line_sweep.rst, the phase
 detector and master in doc/pd_window.rst, the master lock and slaves in doc/slave.rst, the code-change
 run in doc/code_change.rst and the crossed corners in doc/crossed_corners.rst. The design review is
 doc/design_review.rst, and notes on design failures are in doc/failures/. Plots: the eyes at tt and ss
 (doc/plots/eye_6mm_tt.png and eye_6mm_ss.png), the model's eye height against sampling phase at ss
-(margin_scan_6mm_ss.png), the training of all 18 pins at tt (training_tt.png) and the channel loss
-(channel_loss.png).
+(margin_scan_6mm_ss.png), the training of all 18 pins at tt (training_tt.png), the channel loss
+(channel_loss.png) and the routed logic (layout_logic.png).
 
 Set-up and use
 --------------
@@ -179,7 +160,7 @@ coarse boundary in use at 16 phases and every half boundary at 8), `make wire2` 
 doubled), `make -k crossed` (each block's shortest bench at the crossed corners) and `make pd-mismatch`.
 `make flow` takes the logic through the kit's stock OpenROAD flow on four threads, the lane as a block
 and then the top with its 18 lanes, and prints the slack, derate, routing violations and pin-plan
-figures of both (about two core-hours, most of it in the top's detailed routing), and `make flow-pins`
+figures of both (about 120 core-minutes, most of it in the top's detailed routing), and `make flow-pins`
 runs the flow's pin placement step alone and checks it against the pin plan (seconds).
 `make plots` reruns lane6 at ss and the model bench at tt and redraws the ss eye, the margin scan and
 the training trace in doc/plots/ (about 20 CPU minutes). CI runs `.ci/run`, which
