@@ -9,7 +9,7 @@ set site [ord::dbu_to_microns [[[lindex [$block getRows] 0] getSite] getWidth]]
 set anchors {}
 foreach inst [$block getInsts] {
     if {[regexp {^(reset_(ck1|core|wck)\\?\[\d\\?\]|toggle(_seen|_last)?)\$_DFF_[A-Z0-9]+_$} [$inst getName]]} {
-        lappend anchors $inst
+        lappend anchors [$inst getName]
     }
 }
 if {[llength $anchors] != 9} {
@@ -30,8 +30,8 @@ if {$row eq ""} {
 
 lassign [ord::get_die_area] die_left die_bottom die_right die_top
 set x [expr {($die_left + $die_right) / 2 - 8.0}]
-foreach inst [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} $anchors] {
-    place_inst -name [$inst getName] -location [list [format %.3f [expr {round($x / $site) * $site}]] $y] \
+foreach name [lsort $anchors] {
+    place_inst -name $name -location [list [format %.3f [expr {round($x / $site) * $site}]] $y] \
         -orientation [$row getOrient] -status FIRM
-    set x [expr {$x + [ord::dbu_to_microns [[$inst getMaster] getWidth]] + 4 * $site}]
+    set x [expr {$x + [ord::dbu_to_microns [[[$block findInst $name] getMaster] getWidth]] + 4 * $site}]
 }
