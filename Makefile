@@ -61,6 +61,20 @@ $(addprefix sweep-,$(SWEEP_CORNERS)): sweep-%:
 	$(PYTHON) benches/delay_line.py --all $* --top $(SWEEP_TOP) > build/sweep/delay_line_$*.log 2>&1 || (tail -5 build/sweep/delay_line_$*.log; exit 1)
 	tail -20 build/sweep/delay_line_$*.log
 
+# the logic bench's line tables, codes 0 to 191 at each corner, two corners at a time, into tests/cases/.
+# The first segment pair reads apart from the rest on the falling edge, so the table is extended from the
+# pair above it.
+LINE_TABLE_TOP := 191
+
+.PHONY: line-tables $(addprefix line-table-,$(SWEEP_CORNERS))
+
+line-tables: all
+	$(MAKE) -j2 $(addprefix line-table-,$(SWEEP_CORNERS))
+
+$(addprefix line-table-,$(SWEEP_CORNERS)): line-table-%:
+	$(MAKE) sweep-$* SWEEP_TOP=$(LINE_TABLE_TOP)
+	$(PYTHON) tb/measured_table.py build/sweep/delay_line_$*.json tests/cases/delay_line_$*_table.json
+
 # every coarse boundary in use at 16 load phases and every half boundary at 8, each corner, two corners at a time;
 # results in build/code_change/
 CODE_CHANGE_CORNERS := ff tt ss
@@ -126,9 +140,20 @@ SLAVE_PARTS := sequence r4 seeds
 slave-full: all
 	$(MAKE) -k $(foreach part,$(SLAVE_PARTS),$(addprefix slave-$(part)-,$(SLAVE_CORNERS)))
 
-# the 100 seeds at ss alone, the corner where one seed of the first cut missed
+# the 100 seeds at ss alone, the corner where one seed of the first cut missed; the summary ends with the
+# spread of the slave delay over the seeds
 slave-seeds: all
-	$(MAKE) slave-seeds-ss
+	mkdir -p build/slave_full
+	$(PYTHON) benches/slave.py --full ss --part seeds > build/slave_full/seeds-ss.log 2>&1 \
+		|| (tail -20 build/slave_full/seeds-ss.log; exit 1)
+	grep -E '^[a-z_0-9]+ = ' build/slave_full/seeds-ss.log
+
+# where the slave's spread under mismatch comes from at ss: every device of the slave, master and replica
+# shifted alone, and pd_window under seeds; results in build/slave_spread/
+.PHONY: slave-spread
+
+slave-spread: all
+	$(PYTHON) scripts/slave_spread.py ss
 
 $(foreach part,$(SLAVE_PARTS),$(addprefix slave-$(part)-,$(SLAVE_CORNERS))): slave-%:
 	mkdir -p build/slave_full

@@ -452,6 +452,24 @@ def path_line(name, ports, suffix):
     return instance_line(name, "delay_line", ports, nodes)
 
 
+def path_delay(pads, pad, clocks, steady=5e-12, settling=20e-12):
+    """Delay from pad edge `pad` to its sampler clock edge, which may come more than a strobe period
+    later. The n-th clock edge after the first pad edge belongs to the n-th pad edge. The cycle before
+    must give the same delay within `steady` and every earlier cycle within `settling`, so that an extra or
+    lost edge returns None."""
+    clocks = [moment for moment in clocks if moment > pads[0]]
+    index = pads.index(pad)
+    if index < 1 or len(clocks) <= index:
+        return None
+    delays = [clock - edge for clock, edge in zip(clocks[:index + 1], pads[:index + 1])]
+    delay = delays[-1]
+    if delay <= 0 or abs(delay - delays[-2]) > steady:
+        return None
+    if any(abs(delay - earlier) > settling for earlier in delays[:-2]):
+        return None
+    return delay
+
+
 def strobe_path(corner, folder):
     """Pad crossing to the rising and falling sampler clocks at the corner's supply and 15 mV either
     side. Returns delays for each supply and the sampler clock's 20-80% rise time."""
@@ -466,18 +484,20 @@ def strobe_path(corner, folder):
     t = data["time"]
     pad = data["v(dqs_t_0)"] - data["v(dqs_c_0)"]
     # the last whole strobe cycle: rising pad edge, then the falling one half a period later
-    pad_rise = [m for m in crossings(t, pad, 0.0, rising=True) if 0.8e-9 < m < 1.1e-9]
-    pad_fall = [m for m in crossings(t, pad, 0.0, rising=False) if pad_rise and m > pad_rise[0]]
+    pad_rises = crossings(t, pad, 0.0, rising=True)
+    pad_rise = [m for m in pad_rises if 0.8e-9 < m < 1.1e-9]
+    pad_falls = [m for m in crossings(t, pad, 0.0, rising=False) if pad_rise and m > pad_rises[0]]
+    pad_fall = [m for m in pad_falls if m > pad_rise[0]] if pad_rise else []
     if not pad_rise or not pad_fall:
         raise spicerun.SimulationError("no strobe edge at the pads in the strobe-path run")
     result = {"supplies": levels, "rise": [], "fall": []}
     for index, level in enumerate(levels):
-        rise = [m for m in crossings(t, data[f"v(ck_rise_{index})"], level / 2, rising=True) if m > pad_rise[0]]
-        fall = [m for m in crossings(t, data[f"v(ck_fall_{index})"], level / 2, rising=True) if m > pad_fall[0]]
-        if not rise or not fall:
-            raise spicerun.SimulationError(f"no sampler clock edge at {level:.3f} V in the strobe-path run")
-        result["rise"].append(rise[0] - pad_rise[0])
-        result["fall"].append(fall[0] - pad_fall[0])
+        rise = path_delay(pad_rises, pad_rise[0], crossings(t, data[f"v(ck_rise_{index})"], level / 2, rising=True))
+        fall = path_delay(pad_falls, pad_fall[0], crossings(t, data[f"v(ck_fall_{index})"], level / 2, rising=True))
+        if rise is None or fall is None:
+            raise spicerun.SimulationError(f"no steady sampler clock edge at {level:.3f} V in the strobe-path run")
+        result["rise"].append(rise)
+        result["fall"].append(fall)
 
     # 20-80% rise time of the rising sampler clock at the corner's supply
     clock = data["v(ck_rise_1)"]

@@ -63,11 +63,16 @@ LOCK_DELAY = 250e-12
 TIMING_CODE = 4 * SEGMENT
 TIMING_PERIODS = 7
 
-REFERENCE_PERIODS = 3
+# the runs without steps repeat every period within 0.0003 ps once settled
+REFERENCE_PERIODS = 2
 
-# each load runs from rest in a deck of its own, because the logic leaves the line at rest for at least
-# an update before every load and simulating that wait would cost eight periods a load
-LOADS_PER_RUN = 1
+# The logic leaves the line at rest for at least an update (eight periods) before every load, which would
+# cost eight periods a load to simulate. A run takes the loads of a boundary in turn instead, each at its
+# own phase once the load before it has had LOAD_SPAN, the span that a run of its own gives a load. In
+# runs of one load each, every clock edge was back within 0.01 ps of its final time 2.9 periods after the
+# request at the latest, so the next load still finds the line at rest.
+LOAD_SPAN = LOAD_WIDTH + HOLD + TAIL_PERIODS * PERIOD
+LOADS_PER_RUN = 16
 
 CELLS = ["rx_strobe", "dl_coarse_cell", "dl_interp", "dl_latch", "dl_latch_set", "dl_load_gate", "ck_split", "ck_buf",
          "rx_sampler", "des_dff", "clk_div2"]
@@ -538,18 +543,25 @@ def attribute(findings, steps, moments):
     return result
 
 
-def pieces(steps, start, base, size):
+def pieces(steps, start, base, size, spacing=None):
     """The loads in runs of `size`, as (index of the first load, controls at the start, loads).
 
-    A run starts at rest in the state before its first load, which lands at its own phase after base;
-    the loads after it keep their spacing.
+    A run starts at rest in the state before its first load, which lands at its own phase after base.
+    The loads after it keep their spacing, or with `spacing` each comes at its own phase as soon as it
+    is `spacing` after the load before it.
     """
     result = []
     for first in range(0, len(steps), size):
         part = steps[first:first + size]
         before = start if first == 0 else steps[first - 1]["lines"]
         shift = part[0]["request"] - (base + part[0]["phase"] * PERIOD / PHASES)
-        result.append((first, before, [dict(step, request=step["request"] - shift) for step in part]))
+        moved = [dict(step, request=step["request"] - shift) for step in part]
+        if spacing is not None:
+            for earlier, step in zip(moved, moved[1:]):
+                offset = step["phase"] * PERIOD / PHASES
+                periods = int(np.ceil((earlier["request"] + spacing - base - offset) / PERIOD - 1e-9))
+                step["request"] = base + periods * PERIOD + offset
+        result.append((first, before, moved))
     return result
 
 
@@ -569,8 +581,8 @@ def boundary_run(corner, folder, boundary, timing, loads, max_step):
                for moment, kind, size, text in findings]
     moments = []
     farthest = 0.0
-    for first, start, part in pieces(steps, line_code.controls(boundary - 1), base, LOADS_PER_RUN):
-        tstop = part[-1]["request"] + LOAD_WIDTH + HOLD + TAIL_PERIODS * PERIOD
+    for first, start, part in pieces(steps, line_code.controls(boundary - 1), base, LOADS_PER_RUN, LOAD_SPAN):
+        tstop = part[-1]["request"] + LOAD_SPAN
         data = run_line(corner, folder, f"steps_{boundary}_{first}", boundary, start, part, tstop, ports, max_step,
                         ports)
         found = check(data, vdd, references, base, tstop, tolerance)
@@ -632,6 +644,7 @@ def bench(corner, folder):
         "register_rise_ps": register["rise"] * 1e12, "register_fall_ps": register["fall"] * 1e12,
         "one_code_ps": coarse_run["one_code_ps"], "time_step_ps": LARGEST_STEP * 1e12,
         "simulated_ns": sum(RUN_NS.values()),
+        "largest_run_cpu_s": max(RUN_CPU.values()),
     }
     record = {"corner": corner["corner"], "figures": figures, "runs": results, "run_cpu_s": RUN_CPU,
               "run_ns": RUN_NS, "timing": timing.figures, "register": register}

@@ -5,6 +5,7 @@ import argparse
 import json
 import os
 import random
+import re
 import resource
 import sys
 import time
@@ -24,7 +25,11 @@ TRAIN_LIMIT = 5000
 CENTRE_LIMIT = 6.0
 DRIFT_LIMIT = 3.0
 WORKERS = 2
-MEASURED_TABLE = ROOT / "tests" / "cases" / "delay_line_ss_table.json"
+LINE_TABLES = {corner: ROOT / "tests" / "cases" / f"delay_line_{corner}_table.json" for corner in ("tt", "ss", "ff")}
+DRIFT = 1.045
+# growths tried for the largest one that raises no retraining request
+GROWTH_STEP = 0.0001
+GROWTH_LIMIT = 0.1
 
 # corners as the first lane measured them: mean fine step, lock code and fraction, untracked strobe path
 CORNERS = {
@@ -242,27 +247,126 @@ def drift_misses(model, result):
     return misses + step_misses(result)
 
 
-def measured_table():
-    """Scenario fields of the line swept on transistors: its rising table for the master and the slaves,
-    and the slaves' falling table where the sweep holds one."""
-    record = json.loads(MEASURED_TABLE.read_text())
+def followed_misses(model, result):
+    """A growth past the threshold: the request raised, and user data held while the master followed."""
+    misses = training_misses(model, result)
+    stage = result["stages"].get("drift_0")
+    if stage is None:
+        return misses + ["no drift stage"]
+    if "retrain_request" not in stage:
+        misses.append("retrain_request not read after the drift")
+    elif not stage["retrain_request"]:
+        misses.append("no retraining request after the drift")
+    if stage["master_code"] >= result["master_code"]:
+        misses.append("master did not follow the drift")
+    if not all(result.get("aligned_during_drift", [False])):
+        misses.append("user data failed while the master followed the drift")
+    return misses + step_misses(result)
+
+
+def held_misses(trained):
+    """A growth up to the threshold, on a run whose master must train within a code of the one the growth
+    was found from: no request, and every centre within DRIFT_LIMIT of where training put it."""
+    def check(model, result):
+        misses = drift_misses(model, result)
+        if abs(result["master_code"] - trained) > 1:
+            misses.append(f"master trained at code {result['master_code']}, more than a code from {trained}, so "
+                          "the growth is not the threshold's")
+        stage = result["stages"].get("drift_0", {})
+        if "retrain_request" not in stage:
+            misses.append("retrain_request not read after the drift")
+        elif stage["retrain_request"]:
+            misses.append("retraining requested below the threshold")
+        return misses
+    return check
+
+
+def drift_figures(result):
+    """Master codes, request and the largest centre move on each edge of a drift run."""
+    stages = (result or {}).get("stages", {})
+    if "train" not in stages or "drift_0" not in stages:
+        return {"ran": False}
+    figures = {"ran": True, "trained_master": result["master_code"], "drifted_master": stages["drift_0"]["master_code"],
+               "retrain_request": stages["drift_0"].get("retrain_request")}
+    for old, new in zip(stages["train"]["pins"], stages["drift_0"]["pins"]):
+        for edge, error in edge_errors(new).items():
+            move = error - edge_errors(old).get(edge, old["centre_error_ps"])
+            key = f"worst_{edge}_ps"
+            if abs(move) > abs(figures.get(key, 0.0)):
+                figures[key] = round(move, 3)
+    return figures
+
+
+def line_table(corner):
+    """Scenario fields of a corner's line as swept on transistors: its rising table for the master and the
+    slaves, and the slaves' falling table where the sweep holds one."""
+    record = json.loads(LINE_TABLES[corner].read_text())
     fields = {"lines": record["table_ps"]}
     if "table_fall_ps" in record:
         fields["slave_table_fall_ps"] = record["table_fall_ps"]
     return fields
 
 
-def case_drift():
-    # the second table has a quarter of the interpolator bow, which shows how much of a move comes from it.
-    # The ss line as swept on transistors also grows by 2% and 3.4%, which raise no retraining request.
+def relock_code(model, factor=1.0):
+    """Code nearest one period once every delay of a checked scenario has grown by factor."""
+    drifted = line_model.scaled(model, factor)
+    return min(range(line_model.CODES), key=lambda code: abs(line_model.lock_error_ps(drifted, code)))
+
+
+def threshold_growth(model, divisor):
+    """The code nearest one period and the largest growth, in steps of GROWTH_STEP, that raises no
+    retraining request wherever the locks land. The controller locks anywhere in the detector's dead
+    zone, so the trained and the relocked master may each sit a code from the nearest one, and the change
+    is taken two codes larger against a trained code one lower."""
+    checked = line_model.check(model)
+    nearest = relock_code(checked)
+    growth = 1.0
+    for step in range(1, round(GROWTH_LIMIT / GROWTH_STEP) + 1):
+        factor = round(1.0 + step * GROWTH_STEP, 6)
+        if (nearest - relock_code(checked, factor) + 2) * divisor > nearest - 1:
+            return growth, nearest
+        growth = factor
+    raise ValueError(f"no request within {GROWTH_LIMIT:.0%} of growth")
+
+
+def retrain_divisor(rtl):
+    """RETRAIN_DIVISOR of slice_top in an RTL folder."""
+    text = (Path(rtl) / "slice_top.sv").read_text()
+    found = re.search(r"parameter\s+int\s+RETRAIN_DIVISOR\s*=\s*(\d+)\s*[,)]", text)
+    if not found or int(found.group(1)) < 1:
+        raise ValueError("no RETRAIN_DIVISOR in slice_top.sv")
+    return int(found.group(1))
+
+
+def labelled(label, check):
+    def labelled_check(model, result):
+        return [f"{label}: {miss}" for miss in check(model, result)]
+    return labelled_check
+
+
+def case_drift(rtl=run_scenario.RTL):
+    # each corner's line as swept on transistors, grown past the retraining threshold and up to it
     def events(factor):
         return [{"type": "drift", "factor": factor, "settle_ns": 3000}]
-    measured = measured_table()
-    return [(scenario("ss", seed=21, events=events(1.045)), drift_misses),
-            (scenario("ss", seed=21, lines=table("ss", bow=0.02), events=events(1.045)), drift_misses),
-            (scenario("ss", seed=21, events=events(1.045), **measured), drift_misses),
-            (scenario("ss", seed=21, events=events(1.02), **measured), drift_misses),
-            (scenario("ss", seed=21, events=events(1.034), **measured), drift_misses)]
+    runs = []
+    try:
+        divisor = retrain_divisor(rtl)
+    except (OSError, ValueError) as error:
+        return [(None, f"retraining threshold unknown: {error}")]
+    for corner, path in LINE_TABLES.items():
+        try:
+            fields = line_table(corner)
+            growth, trained = threshold_growth(scenario(corner, seed=21, **fields), divisor)
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            reason = error.strerror if isinstance(error, OSError) else f"{type(error).__name__} {error}"
+            runs += [(None, f"{corner} table {os.path.relpath(path, ROOT)} unreadable: {reason}")] * 2
+            continue
+        for factor, check, figures in ((DRIFT, followed_misses, {}),
+                                       (growth, held_misses(trained), {"expected_master": trained})):
+            label = f"{corner} table, {(factor - 1) * 100:.2f}% growth"
+            runs.append((scenario(corner, seed=21, events=events(factor), **fields), labelled(label, check),
+                         {"table": corner, "growth": factor, "divisor": divisor} | figures))
+    return runs
 
 
 def case_word_alignment():
@@ -280,11 +384,12 @@ def case_word_alignment():
 
 def case_retrain_failure():
     model = scenario("ss", seed=41)
-    drifted = line_model.scaled(line_model.check(model), 1.045)
-    relocked = min(range(line_model.CODES), key=lambda code: abs(line_model.lock_error_ps(drifted, code)))
+    checked = line_model.check(model)
+    drifted = line_model.scaled(checked, DRIFT)
+    relocked = relock_code(checked, DRIFT)
     moving = [pin for pin in range(line_model.PINS) if first_eye_moves(drifted, pin, relocked)]
     closed = moving[0] if moving else 0
-    model["events"] = [{"type": "drift", "factor": 1.045, "settle_ns": 3000},
+    model["events"] = [{"type": "drift", "factor": DRIFT, "settle_ns": 3000},
                        {"type": "retrain", "close_pin": closed}]
 
     def restored(model_checked, result):
@@ -492,6 +597,8 @@ CASES = {
     "late_lane_failure": case_late_lane_failure,
 }
 
+# cases built for the RTL under test, from its own parameters
+RTL_CASES = ("drift_after_training",)
 # cases that judge dll_ctrl alone, whose own row stands while a training case fails
 DLL_CASES = ("dll_dead_zone", "calibration_unreachable", "opposite_edge")
 # cases of the round trip between the shared logic and the lanes, with a row of their own likewise
@@ -499,8 +606,11 @@ ROUND_TRIP_CASES = ("register_round_trip", "checker_moves", "late_lane_failure")
 
 
 def run_cases(folder, names=None, rtl=run_scenario.RTL):
-    """Run the named cases (every case by default) on the RTL in rtl. Returns {case: misses} and each
-    scenario's (case, misses)."""
+    """Run the named cases (every case by default) on the RTL in rtl. Returns {case: misses}, each
+    scenario's (case, misses) and {scenario: figures} of the scenarios that carry figures.
+
+    A case gives (scenario, check) pairs, or (scenario, check, figures). A scenario that it could not build
+    is given as (None, reason), which fails the case without a simulation."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     run_scenario.build(folder / "sim", rtl)
@@ -509,25 +619,29 @@ def run_cases(folder, names=None, rtl=run_scenario.RTL):
     for case, make in CASES.items():
         if names is not None and case not in names:
             continue
-        for index, (model, check) in enumerate(make()):
+        for index, (model, check, *given) in enumerate(make(rtl) if case in RTL_CASES else make()):
             name = f"{case}_{index}"
-            path = folder / f"{name}.json"
-            path.write_text(json.dumps(model) + "\n")
-            jobs.append((case, name, path, model, check))
+            if model is not None:
+                (folder / f"{name}.json").write_text(json.dumps(model) + "\n")
+            jobs.append((case, name, model, check, given[0] if given else None))
 
     def simulate(job):
-        case, name, path, model, check = job
-        result = run_scenario.run(folder / "sim", path, folder / f"{name}_result.json", name)
-        return check(line_model.check(model), result)
+        case, name, model, check, _figures = job
+        if model is None:
+            return [check], None
+        result = run_scenario.run(folder / "sim", folder / f"{name}.json", folder / f"{name}_result.json", name)
+        return check(line_model.check(model), result), result
 
     with ThreadPoolExecutor(WORKERS) as pool:
         outcomes = list(pool.map(simulate, jobs))
 
-    verdicts, scenarios = {}, []
-    for (case, name, _path, _model, _check), misses in zip(jobs, outcomes):
+    verdicts, scenarios, figures = {}, [], {}
+    for (case, name, _model, _check, given), (misses, result) in zip(jobs, outcomes):
         verdicts.setdefault(case, []).extend(f"{name}: {miss}" for miss in misses)
         scenarios.append((case, misses))
-    return verdicts, scenarios
+        if given is not None:
+            figures[name] = given | drift_figures(result) | {"misses": len(misses)}
+    return verdicts, scenarios, figures
 
 
 def main(argv=None):
@@ -538,7 +652,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     started = time.time()
-    verdicts, scenarios = run_cases(folder, arguments.case, arguments.rtl.resolve())
+    verdicts, scenarios, drifts = run_cases(folder, arguments.case, arguments.rtl.resolve())
 
     def failed(cases):
         return sum(1 for case in cases if verdicts.get(case, ["case did not run"]))
@@ -549,6 +663,10 @@ def main(argv=None):
         for miss in misses:
             print(f"  {miss}", file=sys.stderr)
     (folder / "cases.json").write_text(json.dumps(verdicts, indent=1) + "\n")
+    if drifts:
+        (folder / "drift.json").write_text(json.dumps(drifts, indent=1) + "\n")
+        for name, entry in drifts.items():
+            print(f"{name}: " + ", ".join(f"{key} {value}" for key, value in entry.items()), file=sys.stderr)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

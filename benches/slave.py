@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import os
 import re
 import sys
 import time
@@ -39,14 +40,15 @@ LOCK_TOLERANCE = 40e-12
 CYCLE_LIMIT = 200
 FULL_CYCLE_LIMIT = 600
 
-# strobe source, through a clock buffer as strong as rx_strobe's output stage
-FIRST_EDGE = 250e-12
+# strobe source, through a clock buffer as strong as rx_strobe's output stage. The first edge of a slave
+# run must reach the line after its power-up ripple, which lasts up to 135 ps at ss.
+FIRST_EDGE = 180e-12
 SOURCE_EDGE = 30e-12
 SOURCE_OHMS = 100
-SUPPLY_RAMP = 50e-12
+SUPPLY_RAMP = 30e-12
 # rstb reaches only the load gates of the cut lines, and is released before the first strobe edge of
 # every deck
-RESET_RELEASE = 100e-12
+RESET_RELEASE = 40e-12
 RESET_EDGE = 20e-12
 RESET_OHMS = 200
 LOAD_CAP = "1f"
@@ -59,20 +61,28 @@ LEVEL_MARGIN = 0.25
 # The decision is read from pd_window's set-reset latches (dec_u, dec_d), which its output flip-flops
 # pass to upw and dnw unchanged at the next falling edge of ck_dll. Reading them there needs no known
 # phase of the divider, which the power-up ripple of ref clocks. Both set is passed on, and the
-# controller reads it as in the window. The first strobe edge comes after the ripple of the cut lines,
-# and the first edge through each line is not compared.
-DECISION_FIRST_EDGE = 150e-12
+# controller reads it as in the window. The first edge through each line is not compared. It may meet
+# the ripple of the cut lines, because the later edges hardly depend on when it comes: starting it at
+# 60 ps instead of 150 ps changed no decision of the bench's locks and moved no phase by as much as 0.003 ps.
+DECISION_FIRST_EDGE = 60e-12
 DECIDING_EDGE = 2
 LATCHES = ("dec_u", "dec_d")
 LATCH_READ = 5e-12
 DECISION_STOP = DECISION_FIRST_EDGE + SOURCE_EDGE + DECIDING_EDGE * PERIOD + 0.3e-9
+# A detector run stops this long after the latest deciding reference fall seen so far at the corner,
+# because nothing after it is read. A run that stops before its own fall is repeated to DECISION_STOP.
+STOP_MARGIN = 10e-12
+STOP_FILE = "decision_stop.json"
 
-# slave runs: edges of the strobe, of which the last rising and falling ones are measured
-SLAVE_EDGES = 6
+# slave runs: edges of the strobe, of which the last rising and falling ones are measured. These are
+# the second of each direction, which the edges after them repeat within 0.0001 ps.
+SLAVE_EDGES = 4
 # the output edge of the last measured input edge comes within this time at every corner
 SLAVE_SPAN = 300e-12
 # a slave delay outside this band about a quarter period is a lost or extra edge
 SLAVE_TOLERANCE = 40e-12
+# the specification's band about a quarter period, which the spread of many seeds counts against
+SPREAD_LIMIT = 6e-12
 
 DLL_FILES = ("delay_line", "dll_master")
 
@@ -394,7 +404,7 @@ def detector_nets(body):
     return found[0][1][0], found[0][1][1]
 
 
-def decision_deck(corner, code, flat, max_step, library):
+def decision_deck(corner, code, flat, max_step, library, stop=DECISION_STOP):
     vdd = corner["vdd"]
     ports, body = library["dll_master"]
     cell = flat.add("master", "dll_master", master_levels(ports, code))
@@ -413,7 +423,7 @@ def decision_deck(corner, code, flat, max_step, library):
     lines += [instance_line("xdll", cell, ports, nodes)]
     lines += [f"c{net} {net} 0 {LOGIC_LOAD}" for net in ("upw", "dnw", "ck_dll")]
     vectors = ["v(dqs)", f"v(xdll.{ref})", f"v(xdll.{fb})"] + [f"v(xdll.{detector}.{net})" for net in LATCHES]
-    lines += transient(vectors, DECISION_STOP, max_step, "decision.txt")
+    lines += transient(vectors, stop, max_step, "decision.txt")
     return "\n".join(lines) + "\n", vectors
 
 
@@ -435,6 +445,10 @@ def decision_from(t, dqs, ref, fb, early, late, vdd, edge=DECIDING_EDGE):
     strobes = crossings_of(t, dqs, vdd, "rise")
     if len(strobes) <= edge:
         raise spicerun.SimulationError(f"{len(strobes)} rising strobe edges for {edge + 1}")
+    # a power-up glitch on dqs would shift every edge index by one
+    if not DECISION_FIRST_EDGE < strobes[0] < DECISION_FIRST_EDGE + HALF:
+        raise spicerun.SimulationError(f"the first rising strobe edge is at {strobes[0] * 1e12:.1f} ps, not the "
+                                       f"source's first edge")
     ups = crossings_of(t, ref, vdd, "rise")
     references = []
     for moment in strobes[:edge + 1]:
@@ -460,7 +474,7 @@ def decision_from(t, dqs, ref, fb, early, late, vdd, edge=DECIDING_EDGE):
         levels.append(int(value > vdd / 2))
     phase = nearest - deciding
     return {"upw": levels[0], "dnw": levels[1], "phase": float(phase), "master_delay": float(PERIOD + phase),
-            "compared": float(deciding)}
+            "compared": float(deciding), "reference_fall": float(downs[0])}
 
 
 class MasterRuns:
@@ -473,10 +487,32 @@ class MasterRuns:
         self.shifts = context.get("shifts", {})
         self.library, self.leaves = load_library(self.corner)
         self.draws = seed_draws(context["seed"], self.library)
+        self.falls = []
+        self.shared = Path(context["stop_file"]) if context.get("stop_file") else None
 
-    def decide(self, code):
+    def latest_fall(self):
+        falls = list(self.falls)
+        if self.shared is not None and self.shared.exists():
+            falls.append(float(json.loads(self.shared.read_text())["reference_fall"]))
+        return max(falls) if falls else None
+
+    def stop(self):
+        """Stop time of the next run: STOP_MARGIN past the latest deciding fall seen, or DECISION_STOP."""
+        latest = self.latest_fall()
+        return DECISION_STOP if latest is None else min(DECISION_STOP, latest + STOP_MARGIN)
+
+    def learn(self, moment):
+        self.falls.append(moment)
+        if self.shared is None:
+            return
+        # locks run in parallel processes, so the file is replaced whole
+        partial = self.shared.with_name(f"{self.shared.name}.{os.getpid()}")
+        partial.write_text(json.dumps({"reference_fall": self.latest_fall()}) + "\n")
+        os.replace(partial, self.shared)
+
+    def run(self, code, stop):
         flat = Flattened(self.library, self.leaves, self.draws, self.shifts)
-        deck, vectors = decision_deck(self.corner, code, flat, self.max_step, self.library)
+        deck, vectors = decision_deck(self.corner, code, flat, self.max_step, self.library, stop)
         name = f"code{code}"
         place = self.folder / name
         place.mkdir(parents=True, exist_ok=True)
@@ -484,6 +520,20 @@ class MasterRuns:
         path = spicerun.run(name, deck, self.folder, minutes=20)
         data = waveform.read_wrdata(path / "decision.txt")
         return decision_from(data["time"], *(data[vector] for vector in vectors), self.corner["vdd"])
+
+    def decide(self, code):
+        before = cpu_seconds()
+        stop = self.stop()
+        repeated = False
+        try:
+            entry = self.run(code, stop)
+        except spicerun.SimulationError:
+            if stop >= DECISION_STOP:
+                raise
+            entry = self.run(code, DECISION_STOP)
+            repeated = True
+        self.learn(entry["reference_fall"])
+        return dict(entry, stop=stop, repeated=repeated, cpu_s=cpu_seconds() - before)
 
 
 # decisions
@@ -630,19 +680,22 @@ def lock_and_slave(corner, folder, build, label, seed, start, table_code, max_st
     # decisions of an earlier run in the same folder are never reused
     (place / "decisions.json").unlink(missing_ok=True)
     context = {"kind": "transistor", "corner": plain(corner), "folder": str(place), "seed": seed,
-               "shifts": shifts or {}, "max_step": max_step, "cache": str(place / "decisions.json")}
+               "shifts": shifts or {}, "max_step": max_step, "cache": str(place / "decisions.json"),
+               "stop_file": str(Path(folder) / STOP_FILE)}
     record = {"label": label, "seed": seed, "start_code": table_code}
     before = cpu_seconds()
     try:
         result = run_lock(build, place, "controller", context, start, cycle_limit)
+        decisions = json.loads((place / "decisions.json").read_text())
         record["cycles"] = len(result["cycles"])
-        record["decision_runs"] = len(json.loads((place / "decisions.json").read_text()))
+        record["decision_runs"] = len(decisions)
+        record["detector_cpu_max_s"] = max(entry["cpu_s"] for entry in decisions.values())
+        record["detector_runs_repeated"] = sum(entry["repeated"] for entry in decisions.values())
         record["master"] = lock_verdict(result, table)
     except LockError as error:
         record["failure"] = str(error)
         record["cpu_s"] = cpu_seconds() - before
         return record
-    decisions = json.loads((place / "decisions.json").read_text())
     record["master_delay"] = decisions[str(record["master"])]["master_delay"]
     # as code_dec rounds, half up
     record["slave_code"] = (record["master"] + 2) // 4
@@ -665,6 +718,7 @@ def bench(corner, folder, seeds=SEEDS):
     folder = Path(folder)
     started = time.time()
     table, start_code, max_step, build = prepare(corner, folder)
+    (folder / STOP_FILE).unlink(missing_ok=True)
 
     jobs = [("nominal", None)] + [(f"seed{seed}", seed) for seed in seeds]
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -700,6 +754,9 @@ def summary(records, start_code, max_step, started, nominal_label="nominal"):
         figures["lock_code_nominal"] = nominal["master"]
         figures["master_delay_ps"] = nominal["master_delay"] * 1e12
     figures["decision_runs"] = sum(record.get("decision_runs", 0) for record in records)
+    detector_cpu = [record["detector_cpu_max_s"] for record in records if "detector_cpu_max_s" in record]
+    if detector_cpu:
+        figures["detector_run_cpu_max_s"] = max(detector_cpu)
     figures["lock_cycles_max"] = max(record.get("cycles", 0) for record in records)
     figures["wall_s"] = time.time() - started
     figures["cpu_s"] = cpu_seconds(own=True)
@@ -784,6 +841,8 @@ def full(name, part, seeds, wire_scale=None, workers=WORKERS):
     else:
         jobs = [(f"seed{seed}", seed, lock_start(start_code), {}) for seed in seeds]
 
+    (folder / part / STOP_FILE).unlink(missing_ok=True)
+
     def one(job):
         label, seed, start, shifts = job
         limit = CYCLE_LIMIT if start else FULL_CYCLE_LIMIT
@@ -795,10 +854,45 @@ def full(name, part, seeds, wire_scale=None, workers=WORKERS):
     figures, failed = summary(records, start_code, max_step, started,
                               nominal_label="nominal" if part == "bench" else None)
     figures.update(extra)
+    problem = None
+    if part == "seeds":
+        try:
+            figures.update(seed_spread(records))
+        except ValueError as error:
+            problem = error
     record = {"corner": name, "part": part, "wire_scale": wire_scale, "figures": figures, "runs": records}
     name = f"{label}_{part}" + (f"_{seeds[0]}-{seeds[-1]}" if part == "seeds" else "")
     (ROOT / "build" / "slave_full" / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
+    if problem is not None:
+        raise problem
     return report(figures, failed)
+
+
+def seed_spread(records, limit=SPREAD_LIMIT):
+    """Slave delay over the locked seeds of `records`, for each edge: mean and sample standard deviation,
+    the seed farthest from a quarter period with its error (delay less 62.5 ps, so short is negative),
+    and the seeds more than `limit` from it. seeds_past_limit counts the seeds with either edge out."""
+    locked = [record for record in records if record["seed"] is not None and "failure" not in record]
+    if len(locked) < 2:
+        raise ValueError(f"{len(locked)} locked seed(s), and a spread needs two")
+    figures = {}
+    beyond = set()
+    for direction in ("rise", "fall"):
+        delays = np.array([record["slave"][direction] for record in locked], dtype=float)
+        if not np.all(np.isfinite(delays)):
+            raise ValueError(f"a {direction} slave delay is not finite")
+        errors = delays - QUARTER
+        worst = int(np.argmax(np.abs(errors)))
+        out = [record["seed"] for record, error in zip(locked, errors) if abs(error) > limit]
+        beyond.update(out)
+        figures[f"{direction}_mean_ps"] = float(np.mean(delays)) * 1e12
+        figures[f"{direction}_sd_ps"] = float(np.std(delays, ddof=1)) * 1e12
+        figures[f"{direction}_worst_seed"] = locked[worst]["seed"]
+        figures[f"{direction}_worst_error_ps"] = float(errors[worst]) * 1e12
+        figures[f"{direction}_seeds_past_limit"] = len(out)
+    figures["seeds_past_limit"] = len(beyond)
+    figures["spread_limit_ps"] = limit * 1e12
+    return figures
 
 
 def report(figures, failed):

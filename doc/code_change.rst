@@ -35,22 +35,32 @@ Loads
      - f15 off
 
 The logic issues at most one load an update of its 500 MHz core clock, and it loads no weight wire
-within two updates of a turn or fsel load. The bench keeps that spacing, so every load comes at least
-2 ns after the one before it and a weight load at least 4 ns after the last turn or fsel load. Load j
-of n is requested (3j mod n)/n of a strobe period after a rising strobe edge at the source. The coarse boundary
-takes 16 loads (four round trips) on all 16 phases, which puts each kind of load on four phases a
-quarter period apart. The half boundary takes 8 loads on every second phase, each kind on two phases
+within two updates of a turn or fsel load. The line therefore rests in each state for at least one
+update (eight strobe periods) before the next load. Load j of n is requested (3j mod n)/n of a strobe
+period after a rising strobe edge at the source. The coarse boundary takes 16 loads (four round trips)
+on all 16 phases, which puts each kind of load on four phases a quarter period apart. The half boundary takes 8 loads on every second phase, each kind on two phases
 half a period apart. The controls move with the request, load stays high for 1 3/16 periods, which
 always holds a whole rising edge of the output, and the controls hold for one period after load falls,
 as the register needs.
 
-The line rests in each state for at least one update (eight strobe periods) before the next load, and
-it settles from its initial state within two periods. Each load therefore runs in a deck of its own
-that starts at rest in the state before the load, and the load is requested at its phase after the
-third rising strobe edge. A run ends two periods after the hold. Simulating the idle updates instead
-would take about 40 ns for the coarse boundary alone. A load counts when every latch that it moves
-crosses mid-rail once, in its own direction, before the run ends. code_change.loads counts the loads
-of the coarse boundary and code_change.half_loads those of the half boundary.
+Simulating the idle updates between loads would take about 40 ns for the coarse boundary alone. The
+bench instead runs all loads of a boundary in one deck, one for the coarse boundary and one for the
+half boundary. The deck starts in the state before the first load, the line settles from its initial
+state within two periods, and the first load is requested at its phase after the third rising strobe
+edge. Each later load is requested at the first moment of its own phase that lies at least 1047 ps
+after the request before it. That span is the load pulse, the hold and two periods, which is what a
+deck of one load gave its load before the deck ended. In the runs of one load each on the line of
+commit 09c256a, every sampler clock edge was back within 0.01 ps of its final time no later than
+2.9 periods after the request, so each load still finds the line at rest. The deck ends 1047 ps after
+its last request. A load counts when every latch that it moves crosses mid-rail once, in its own
+direction, before the next load is requested, or before the deck ends for the last load.
+code_change.loads counts the loads of the coarse boundary and code_change.half_loads those of the half
+boundary.
+
+The combined decks were compared with decks of one load each on the line of commit 09c256a, with
+``signoff sim signoff/slice.toml code_change --corner CORNER`` at tt, ss and ff outside CI. The
+combined decks found no bad edge at any corner, with 16 of 16 loads landed at the coarse boundary and
+8 of 8 at the half, and no figure in picoseconds moved by more than 0.0013 ps.
 
 Testbench
 ---------
@@ -89,9 +99,10 @@ Testbench
 Edge check
 ----------
 
-Runs without steps hold the old code and the new code for three periods each after two periods of
-settling. For each sampler clock (ck_rise and ck_fall) they give the time of one rising and one falling
-crossing and the mean high and low widths. measure/clock_edges.py then reads each stepped run from its
+Runs without steps hold the old code and the new code for two periods each after two periods of
+settling, because once settled they repeat every period within 0.0003 ps. For each sampler clock
+(ck_rise and ck_fall) they give the time of one rising and one falling crossing and the mean high and
+low widths. measure/clock_edges.py then reads each stepped run from its
 third rising strobe edge to half a period before its end.
 
 .. list-table::
@@ -126,7 +137,8 @@ half_largest_distance_ps), and that of the state between two codes from the uppe
 coarse_between_offset_ps and half_between_offset_ps. Each finding is put to the load
 whose update came last before it, and the findings after weight, turn and fsel loads are printed as
 code_change.bad_edges_after_weight, bad_edges_after_turn and bad_edges_after_fsel. A finding before
-the update of its run's load is put to no load.
+the update of the first load in its deck is put to no load, as is a finding of the state between two
+codes.
 
 Boundary choice
 ---------------
@@ -147,7 +159,9 @@ Results in the sign-off
 
 The figures come from `signoff sim signoff/slice.toml code_change --corner CORNER --out FOLDER` on the
 final second cut of the line (line commit da965ff), merged into branch codechange at commit c7f1f13
-with the bench of commit b9ae313, two runs at a time on a shared machine.
+with the bench of commit b9ae313, two runs at a time on a shared machine. That bench ran each load
+in a deck of its own and held the runs without steps for three periods, so its CPU row was measured
+before the runs were combined.
 
 .. list-table:: code_change (signoff run, transistors)
    :header-rows: 1
@@ -225,19 +239,24 @@ Every boundary in use
 `make code-change-all` runs `benches/code_change.py --all CORNER` for ff, tt and ss, two corners at a
 time. At each corner it takes one timing run and then every coarse boundary in use with 16 loads and
 every half boundary in use with 8, each with its runs without steps, as in the sign-off. The results go
-to build/code_change/code_change_CORNER.json boundary by boundary. It has not been run on the second
-cut.
+to build/code_change/code_change_CORNER.json boundary by boundary, and the loads of each boundary
+run in one deck. It has not been run on the second cut.
 
 Time step and CPU
 -----------------
 
 The bench runs at a 2 ps largest step at every corner. An ASAP7 deck of this size costs about 0.025
-CPU seconds a device-nanosecond here, so devices and simulated time were cut before any load. Each load
-runs from rest in a deck of its own, 1.7 to 1.9 ns of simulated time, where the idle updates between
-loads would take about 40 ns for the coarse boundary alone. The held latches keep only their pass
-devices and the deserialiser is replaced by its clock pins, which took a fifth and a third off a run of
-the first functional line. A stepped run at ss holds 588 devices, of which the interpolator is 214, and
-costs 20 to 30 s.
+CPU seconds a device-nanosecond here, so devices and simulated time were cut before any load. The
+stepped deck of the coarse boundary simulates 17.4 ns and that of the half boundary 9.3 ns. Decks of
+one load each took 1.7 to 1.9 ns a load, 28.5 and 14.2 ns in all, because each one settled from rest
+before its load. The runs without steps simulate 1.25 ns each, 1.5 ns before they were cut to two
+periods. The held latches keep only their pass devices and the deserialiser is replaced by its clock
+pins, which took a fifth and a third off a run of the first functional line. A stepped run at ss held
+588 devices, of which the interpolator was 214, and a deck of one load cost 20 to 30 s.
+
+The bench prints the simulated time of all its runs (code_change.simulated_ns) and the CPU of its
+costliest run (code_change.largest_run_cpu_s). The table below was measured before the runs were
+combined, with 24 decks of one load and six runs without steps of three periods at each corner.
 
 .. list-table:: CPU of the signoff runs above (s)
    :header-rows: 1
@@ -267,10 +286,10 @@ costs 20 to 30 s.
      - 763
      - 878
 
-The three corners took 39.6 core-minutes against an allotment of 20, so the bench misses its
-allotment. The 24 loads alone take 10 to 12 core-minutes a corner. The allotment holds only with fewer
-loads, which the row of 16 loads and the half boundary's 8 phases rule out, or with a cheaper deck than
-the line, its register and the samplers as built.
+The three corners took 39.6 core-minutes against an allotment of 20, so the bench missed its
+allotment in those runs. The 24 loads alone took 10 to 12 core-minutes a corner, and the row of 16
+loads and the half boundary's 8 phases leave no load to cut. The combined runs have not yet been
+through CI, and their CPU is not given here.
 
 The first cut
 -------------

@@ -68,19 +68,25 @@ and turn gates, twice the load of a return gate, so it is twice as wide.
 Interpolator
 ------------
 
-dl_interp buffers each chain (ina_b, inb_b) and makes three phases from the buffers: pa from chain A,
-pb from chain B, and x, which is chain A when fsel is low and chain B when it is high. x comes from two
-tri-state inverters with a common output, so that it has the delay of pa and pb on twice their load.
+dl_interp buffers each chain (ina_b, inb_b) and makes four phases from the buffers with one stack design:
+x0 and x1, each chain A when fsel is low and chain B when it is high, and pa and pb, one chain each. A
+stack is the selected half of a tri-state pair. pa and pb hold their enables on and carry the idle half
+as load, so that all four phases leave their stacks together and differ only by the chain they carry.
 
-Each of the 16 legs has two units on x and, for the middle phase, one unit driven by pa and one by pb.
-Leg i is on the middle phase when f[i] is high and on x when it is low. A unit is a pull-up and a
-pull-down of its own, with the phase device at the rail and the select device at mix, so the legs share
-no driver node and each leg weighs the same whatever the others select. The middle phase is therefore
-the merge of both chains in current, at half the weight of each, and the 2 x 16 partition interpolates
-over half a coarse step in each half of a segment.
+Each of the 16 legs has four units: one on x0, one on x1, one on pa and one on pb. Leg i is on the middle
+phase (its units on pa and pb) when f[i] is high and on the outer input (its units on x0 and x1) when it
+is low. A unit is a pull-up and a pull-down of its own, with the phase device at the rail and the select
+device at mix, so no node is shared between units and a leg presents the same nodes to mix whatever it
+selects. The middle phase is therefore the merge of both chains in current at half the weight of each,
+and the 2 x 16 partition interpolates over half a coarse step in each half of a segment.
 
-fsel moves only while x has no weight. Between edges pa and pb rest at the same level, so x does not
-move when fsel switches, and the legs' select devices hold mix off x in any case.
+The chains are a coarse step apart (about 28 ps at ss), so mix is loaded to settle more slowly than that,
+with gate load of both types, and both chains pull it together. A unit's pull-up is twice its pull-down,
+which evens the middle phase's rising and falling edges, and the output inverter's pull-up is four times
+its pull-down, which evens the rising and falling delay on the slow mix.
+
+fsel moves only while x0 and x1 have no weight. Between edges the chains rest at the same level, so the
+phases do not move when fsel switches, and the legs' select devices hold mix off them in any case.
 
 .. list-table:: Devices of dl_interp
    :header-rows: 1
@@ -90,29 +96,33 @@ move when fsel switches, and the legs' select devices hold mix off x in any case
      - nmos fins
      - Reason
    * - ina_b, inb_b
+     - 3
+     - 3
+     - slow edges into the phase stacks, which flattens the steps at tt
+   * - x0, x1, each tri-state half (two in series)
+     - 6
      - 4
+     - rising and falling delay of the line agree at every corner
+   * - pa, pb (the same stack held on, and the idle half held off)
+     - 6
      - 4
-     - balance the line's rising and falling delay between ss and ff
-   * - pa, pb
-     - 2
-     - 2
-     - slow edges on the 32 fins of the middle units
-   * - x, each tri-state half (two in series)
-     - 10
-     - 8
-     - the delay of pa on twice its load
-   * - leg unit on x
-     - 2 and 2 in series
-     - 2 and 2 in series
-     - two units
-   * - leg unit on the middle phase
-     - 1 from pa and 1 from pb, then 2
-     - 1 from pa and 1 from pb, then 2
-     - one unit of each chain
+     - the phases of the middle units leave with x0 and x1
+   * - gate load on pa and pb
+     - 1
+     - 1
+     - delays the middle phase about 0.6 ps to centre it at ss
+   * - leg unit (four a leg), phase and select in series
+     - 2 and 2
+     - 1 and 1
+     - pull-up twice the pull-down
+   * - gate load on mix
+     - 290
+     - 290
+     - mix slower than the chains' step
    * - output inverter
+     - 24
      - 6
-     - 6
-     - drives the register's clock and ck_split
+     - threshold above mid-rail, drives the register's clock and ck_split
 
 Register and reset
 ------------------
@@ -153,10 +163,42 @@ rstb to its slave line.
 Measured figures
 ----------------
 
-One delay_line has 1,168 devices: 528 in the ladder, 214 in the interpolator and 426 in the register.
+One delay_line has 1,290 devices: 528 in the ladder, 336 in the interpolator and 426 in the register.
 
-The figures below were measured while the cells were sized, on static codes, with a testbench kept
-outside the project. It drove delay_core through ck_buf from a source with 30 ps edges behind 100 ohm,
+The interpolator was sized on runs of segments 1 and 2 outside the benches (line_sweep.measure on the cut
+line at the corner's time step, every code of the segment, three edges a code). The table gives the
+largest departure of each edge from the straight line through the segment's coarse codes for the present
+interpolator. The second cut's interpolator gave 2.87 ps rising and 1.26 ps falling at ss in the same runs
+(delay_line: the bow of the second cut's interpolator).
+
+.. list-table:: Bow of segments 1 and 2, present interpolator, runs outside the benches
+   :header-rows: 1
+
+   * - Corner
+     - Segment 1, rising and falling (ps)
+     - Segment 2, rising and falling (ps)
+     - Rising less falling delay at code 64, code 32 at ff (ps)
+   * - tt
+     - not run
+     - -0.59, -0.53
+     - +1.65
+   * - ss
+     - -0.52, -0.51
+     - -0.53, -0.55
+     - -0.22
+   * - ff
+     - -0.62, -0.34
+     - -0.51, -0.36
+     - +2.97
+
+The sweeps of codes 0 to 191 that made the logic bench's line tables (``make line-tables``) read the bow
+over segments 0 to 5 as 0.66 ps at tt (falling, code 138), 0.70 ps at ss (falling, code 71) and
+0.46 ps at ff (code 137). They
+read each code at the second and third edge after a change, which can sit up to 0.12 ps from the
+settled delay at ss (Delay line at every code).
+
+The figures below are those of the second cut's interpolator. They were measured while the cells were
+sized, on static codes, with a testbench kept outside the project. It drove delay_core through ck_buf from a source with 30 ps edges behind 100 ohm,
 loaded out with dl_load_gate (load low) and ck_split with 1 fF on each output, and cut the ladder after
 the last stage that the codes reach, with the return inputs of that stage tied as the rest of the line
 holds them. The controls were ideal levels that stepped one code at a time through the states of

@@ -4,10 +4,10 @@ delay_line: delay at every code
 The delay of delay_core (a forward chain of 33 stages, return chains A and B and the interpolator
 between them) is measured on transistors from the 50% crossing at its input to the 50% crossing at its
 output, for a rising and a falling input edge at every code measured. benches/line_sweep.py runs the
-measurement. The delay_line bench in the sign-off runs it on 127 codes at each corner, code_table()
-runs it for the model's code table, and `make sweep` runs codes 0 to SWEEP_TOP (all 1024 unless set).
-Every figure below comes from ngspice on the xschem schematics with estimated wire loads, with no
-layout.
+measurement. The delay_line bench in the sign-off measures 127 codes at each corner, the coarse codes on
+the line and the fine codes of three segments on the interpolator alone. code_table() runs the line for
+the model's code table, and `make sweep` runs codes 0 to SWEEP_TOP (all 1024 unless set). Every figure
+below comes from ngspice on the xschem schematics with estimated wire loads, with no layout.
 
 Testbench
 ---------
@@ -29,12 +29,15 @@ Testbench
    * - Supply and start
      - supply ramps from zero in 50 ps and the transient starts with uic
    * - Line
-     - delay_core cut after stage t+1, where t is the highest turn of the run (Cut line)
+     - delay_core cut after stage t+1, where t is the highest turn of the run (Cut line), or in the
+       bench's fine codes the interpolator alone, its inputs driven with the chains' waveforms from the
+       line (Fine codes on the interpolator)
    * - Integration
      - trapezoidal rule, largest step a ninth of the corner's coarse step between 1 and 3 ps in the bench
        and the sweep (Accuracy), 2 ps for the code table
    * - Crossings
-     - each input and output crossing placed on the cubic through the two samples either side of it
+     - each input and output crossing placed on the cubic through the two samples either side of it,
+       except the input crossing of a replayed fine code, which is taken from the line
 
 Stepping the code
 -----------------
@@ -85,8 +88,9 @@ The first edge after a change is off its settled delay. Codes 512 to 704 in step
 six edges at ss on the line of commit 48da884, at the 2 ps step. The first edge after the weight
 change and turn move came out 0.28 to 0.43 ps long, the second and third read up to 0.023 ps short of
 the fourth and fifth, and the fourth and the sixth agreed within 0.005 ps. The last edge before the
-next move is therefore not disturbed by it, and the measured edges carry up to about 0.02 ps of
-settling.
+next move is therefore not disturbed by it, and on that line the measured edges carry up to about
+0.02 ps of settling. On the second cut's line the fine codes read up to 0.123 ps off at ss (Fine
+codes on the interpolator).
 
 Every run of an order toggles at the half period that the whole order needs, rounded up to 5 ps, as a
 single run would. A weight change after a code high in the upper half of a segment needs the most,
@@ -171,6 +175,62 @@ with an error that changed from edge to edge, Gear integration at 2 ps read step
 off, and the first edge after a change of the coarse part alone read the falling delay up to 0.9 ps
 long at ss. Every code therefore keeps its settling edge.
 
+Fine codes on the interpolator
+------------------------------
+
+Within a segment only the weights of the interpolator change, so the ladder carries the same edges to
+both chain ends at every code of the segment. The bench therefore runs the fine codes of each swept
+segment on delay_core without its ladder, with the chain ends (reta0 and retb0) driven by the waveforms
+that the line run gave at the segment's lower coarse code. The rest of delay_core must meet the ladder at
+those two nodes alone, or the bench fails before the run. The coarse codes, code 31 and code 1023 stay
+on the line.
+
+The waveforms are one strobe period of both chain ends, taken from the first measured input edge of
+the coarse code in its line run. The period starts 0.4 of a half period before the earlier chain's
+expected edge. Each chain must cross mid-rail exactly once in each direction inside it and end within 1%
+of the supply of the level where it started. A B source on each chain end repeats the period, with the
+time modulo the period as the argument of its pwl() function. A PWL source is not used because it would
+force a time step at each of its points, whereas the B source sets no breakpoints and leaves ngspice's
+own truncation error control as it is.
+
+The line run steps onto every corner of the strobe source, and so does the replay. A sample of a chain
+waveform that falls exactly on one of those corners stopped ngspice with "timestep too small", so such
+samples are dropped from the period. Without the ladder the input node drives no forward stage, and its
+crossing is not that of the line. Each output edge of the replay is therefore timed from its source edge
+plus the delay from the source edge to the input crossing that the line run read on an edge of the same
+direction.
+
+The replay steps through codes 32s to 32s + 31 of segment s in one run, at the half period and the
+largest time step of the bench's line runs. Each code is held for three edges after two warm-up edges
+at code 32s, as on the line, and the weight changes are placed and checked in the same way. Every
+measured edge must give exactly one output edge of its direction near its expected delay.
+
+Code 32s is measured on both. The replay must give it within 0.1 ps of the line on either edge, since a
+period taken at the wrong place moves that code by picoseconds, and the bench prints the largest
+difference over the swept segments as replay_anchor_ps. The coarse code keeps the line's delays, and
+codes 32s + 1 to 32s + 31 take the replay's. The sources leave out the interpolator's pull on the
+chains, which is about 0.01 ps across the half boundary at ff.
+
+The replay also reads closer to the settled delay than the line. On the line of commit 09c256a (the
+second cut's interpolator), runs outside CI compared each method with a run that held every code for
+five edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest difference from the five-edge run, all codes on the line (ps)
+     - Largest difference from the five-edge run, fine codes replayed (ps)
+   * - tt
+     - 0.044
+     - 0.028
+   * - ss
+     - 0.123
+     - 0.041
+   * - ff
+     - 0.063
+     - 0.034
+
 Bench in the sign-off
 ---------------------
 
@@ -179,10 +239,112 @@ in all. The segments are those that hold 62.5 ps (a slave at a quarter of the st
 ps (the upper end of the training range, where a slave sits one UI further) and 250 ps (the master at
 lock) above code 0, chosen from the delays that the timing run predicts at the corner. Code 31 is kept
 because the first coarse boundary is the only one whose turning stage is driven from outside the
-ladder. Each figure is taken on the worse of the two edges. Figures come from `signoff sim
-signoff/slice.toml delay_line --corner CORNER --out /tmp/sweep_signoff_CORNER` on the line of commit
-da965ff, at ss and then ff beside the sweep at ss and at tt beside ff, on one machine beside other
-jobs (load average 5 to 6 on 8 cores).
+ladder. Each figure is taken on the worse of the two edges.
+
+The 34 codes on the line are split into runs as described in Cut line. A run that would start at the
+lower coarse code of a swept segment starts at the coarse code below it, because a run's first code
+still reads about 0.04 ps off from power-up and that code gives the replay its period. The fine codes
+of the three segments are replayed on the interpolator (Fine codes on the interpolator). Every run, on
+the line and on the interpolator, toggles at the half period that all 127 codes would need in one run.
+
+The bow of segment s is the departure of the delay at codes 32s to 32s + 32 from the straight line
+through its coarse codes 32s and 32s + 32, on each edge. Each edge of a segment keeps the departure
+of largest magnitude with its sign, positive where the delay lies above the line. bow_ps is the
+magnitude of the worst departure over the swept segments and both edges. It is printed as a magnitude
+because a row with a lone maximum would pass a sag of any depth. The departures of every swept segment
+are also written to delay_line.json in the bench's folder, under "bow_ps" as [rising, falling] in ps.
+
+.. list-table:: Rows of the bench
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - fine_step
+     - fine_step_ps, largest step between two adjacent codes measured, either edge
+     - at most 4 ps at ss
+   * - monotonic
+     - reversals, codes whose delay on either edge falls below that of the code measured below them
+     - 0 at every corner
+   * - delay_range
+     - range_ps, code 1023 above code 0, shorter edge
+     - at least 250 ps at ff
+   * - delay_line_bow
+     - bow_ps
+     - at most 0.5 ps at every corner
+
+.. list-table:: Figures of the bow and the replay
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - bow_ps
+     - magnitude of the largest departure over the swept segments and both edges (ps)
+   * - bow_rise_ps, bow_fall_ps
+     - largest departure of each edge over the swept segments, with its sign (ps)
+   * - bow_rise_code, bow_fall_code
+     - code of each
+   * - bow_segment, bow_code
+     - segment and code of bow_ps
+   * - bow_rising
+     - 1 when bow_ps is on the rising edge, 0 when it is on the falling edge
+   * - replay_anchor_ps
+     - largest difference between the replay and the line at the lower coarse code of a swept segment,
+       worse edge (ps)
+   * - half_period_ps
+     - half period of the input in every run (ps)
+
+The bench fails when:
+
+- a code from 32s to 32s + 32 of a swept segment is missing, or a code has other than two delays or a
+  delay that is not finite
+- no segment is swept, or a swept segment is segment 31, which has no coarse code above it
+- a check of the replay fails (Fine codes on the interpolator), on the ladder's nodes, the period
+  taken, the input edges, the output edges, the weight changes or the coarse code against the line
+- the delays read again from a line run's waveforms differ from those of the run itself
+
+The replay was measured outside CI with `signoff sim signoff/slice.toml delay_line --corner CORNER` on
+the line of commit 09c256a, once with all 127 codes on the line and once with the fine codes replayed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - CPU, all codes on the line (s)
+     - 263.0
+     - 192.1
+     - 431.0
+   * - CPU, fine codes replayed (s)
+     - 195.4
+     - 143.7
+     - 259.8
+   * - bow_ps, all codes on the line (ps)
+     - 1.789
+     - 2.802
+     - 1.514
+   * - bow_ps, fine codes replayed (ps)
+     - 1.754
+     - 2.801
+     - 1.500
+
+fine_step, monotonic and delay_range were met at every corner in both runs. At ff the replay moved
+fine_step by +0.010 ps, the range by +0.0001 ps and single delays by up to 0.088 ps, mostly because the
+line read each code at the second edge after its change (Fine codes on the interpolator). The bow fails
+its row at every corner on that line (delay_line: the bow of the second cut's interpolator). The three
+corners took 14.8 core-minutes with all codes on the line and 10.0 with the replay, against the 21 that
+the CPU budget allots the bench.
+
+A larger time step and two edges a fine code were also tried outside CI and not kept. The larger step
+moved the range by 0.5 to 0.65 ps, and with two edges a fine code the first edge after a weight change
+read up to 0.18 ps off.
+
+Before the bow and the replay were added, the bench ran every code on the line. It gave the figures
+below with `signoff sim signoff/slice.toml delay_line --corner CORNER --out /tmp/sweep_signoff_CORNER`
+on the line of commit da965ff, at ss and then ff beside the sweep at ss and at tt beside ff, on one
+machine beside other jobs (load average 5 to 6 on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -253,12 +415,11 @@ jobs (load average 5 to 6 on 8 cores).
      - 1179
      -
 
-Every row of the specification is met at every corner. The largest step is the falling step across
+Every row of the specification was met at every corner. The largest step is the falling step across
 the half boundary of a segment at every corner (codes 112, 304 and 176), and the smallest is the first
 step of a segment (codes 417, 289 and 641).
 
-The CPU budget allots 21 core-minutes to the three corners together, and the bench took 41.4, so it
-is over by 20.4 core-minutes. The runs took:
+That bench took 41.4 core-minutes for the three corners, 20.4 over its budget. The runs took:
 
 .. list-table::
    :header-rows: 1
@@ -275,11 +436,11 @@ is over by 20.4 core-minutes. The runs took:
      - 0 to 191 on 8 stages 213, 192 to 511 on 18 stages 373, 512 to 671 on 23 stages 416, 672 to 1023
        on 33 stages 191, timing 13
 
-Most of it goes to the segments at 187.5 and 250 ps, which at ff sit on lines of 18 and 23 stages and
-run at the 1.2 ps step that the corner's coarse step of 11.7 ps gives. On the line of commit 48da884,
+Most of it went to the segments at 187.5 and 250 ps, which at ff sat on lines of 18 and 23 stages and
+ran at the 1.2 ps step that the corner's coarse step of 11.7 ps gives. On the line of commit 48da884,
 where the coarse step at ff was 14.1 ps, the bench took 476, 413 and 722 s at tt, ss and ff (26.9
-core-minutes). A 2 ps step at ff would read steps up to about 0.07 ps off (Accuracy). Neither a larger
-step at ff nor an input that slows only before the first edge of a code has been tried in the bench.
+core-minutes). A 2 ps step at ff would read steps up to about 0.07 ps off (Accuracy). An input that
+slows only before the first edge of a code has not been tried in the bench.
 
 Code table
 ----------
@@ -332,6 +493,10 @@ corners at a time, in runs of at most 160 codes at the bench's step. Each run ad
 build/sweep/delay_line_CORNER.json (the rising and falling delay of every code under "delays_s") as it
 finishes, so a sweep that stops leaves what it measured. tb/measured_table.py builds the logic bench's
 ss table from that record, and it needs every code from 0 up to past the master's lock code.
+
+The sweep measures every code on the line, with no replay, and takes the bow over every segment that
+it holds whole, up to the coarse code above it. --top must therefore be at least 32, which `make
+line-tables` meets with codes 0 to 191 at each corner.
 
 `make sweep-ss SWEEP_TOP=351` was run once on the line of commit da965ff, which measures codes 0 to
 351 at ss (two segments past the lock code) at the 3 ps step, beside the bench at ss and ff and other

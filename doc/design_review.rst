@@ -398,8 +398,12 @@ built yet, the row names the part that will bring it, and the part stands in sig
        drift case runs on the measured table of every corner, and the retraining threshold may be lowered
        until it holds, with the case run at the largest growth that requests no retraining as well as at
        4.5%.
-     - Not built: the bow row of bench delay_line and the drift case on every corner's measured table,
-       which the interpolator's redesign brings. Pending as review_DR28.
+     - Bench delay_line prints the bow (own row delay_line_bow, at most 0.5 ps). The third interpolator
+       brought it from 2.8 ps to 0.69 ps at ss and 0.63 ps at tt in runs of the bench outside CI, so the
+       row is pending as slice:spec:delay_line_bow (Delay line, Measured figures). The logic bench's
+       drift case runs on the tt, ss and ff tables of that line (``make line-tables``) and holds at the
+       threshold of 1/32, with centres moved at most 1.50 ps at the largest growth without a request
+       (Logic of the slice, Drift after training).
    * - DR29
      - medium
      - A slave sigma of 1.5 ps with 1 ps of bow and 1 ps of lock error leaves 4 ps, 2.67 sigma. One seed in

@@ -386,10 +386,13 @@ flagged in its PIN_TRIM and in FAILED, keeps the k, offset and word delay that i
 slip back, and its line walks back to its old code. The last two failures come at the hand-off, in the
 lane's first clock of FINISH, which is why train_done waits a round trip after it.
 
-Retraining is requested (retrain_request) when the master code has moved by more than 1/32 (3.1%) of
-its value at the last training. It starts only when retrain_grant is written. While any training runs,
-rx_valid is low. rx_valid is high after a training in which no pin failed, and stays high after a
-failed retraining, whose pins are back on their old codes.
+Retraining is requested (retrain_request) when the master code has moved by more than
+1/RETRAIN_DIVISOR of its value at the last training, that is when the change times RETRAIN_DIVISOR
+exceeds the trained code. RETRAIN_DIVISOR is a parameter of slice_top. At its default of 32 (3.1%) the
+drift case holds on the line tables of every corner (Drift after training).
+A retraining starts only when retrain_grant is written. While any training runs, rx_valid is low.
+rx_valid is high after a training in which no pin failed, and stays high after a failed retraining,
+whose pins are back on their old codes.
 
 .. list-table:: train parameters
    :header-rows: 1
@@ -404,6 +407,8 @@ failed retraining, whose pins are back on their old codes.
      - 8191 core clocks
    * - MARKER
      - 0xb5a7
+   * - RETRAIN_DIVISOR
+     - 32, slice_top
 
 Training time counts the lock separately (LOCK_CLOCKS and TRAIN_CLOCKS). The specification's 5,000
 word clocks are held against their sum, which was 1,630 at most on the bench (bus_inversion on the ff
@@ -486,16 +491,52 @@ as the model gave with every wire load doubled. The first line is linear, at 291
 138.7 ps untracked (u = 161), and pin 0 has +12.3 ps of skew. That pin failed to train before the
 edge search was changed (design failure note "logic: left edge near code 0 not found").
 
-The measured ss table (tests/cases/delay_line_ss_table.json) holds the rising and falling delays of
-codes 0 to 351 of the second cut, swept by `make sweep` on transistors, both above the rising delay of
-code 0. The codes above 351 repeat the two segments below them, since chains A and B swap roles from
-one segment to the next. It is made by tb/measured_table.py, and the slaves take its falling table.
-Over the measured codes its rising steps run from 0.36 to 1.21 ps. Inside each segment they grow from
-about 0.4 ps after a coarse boundary to about 1.1 ps around the half boundary and fall to 0.56 to
-0.69 ps at the next coarse boundary. The falling delay differs from the rising one by -0.89 to
-+1.91 ps, and one period falls at code 285.0. The first
-cut's table, which the case used before, had steps from 0.42 to 1.47 ps inside a segment and 3.2 ps
-at coarse boundaries.
+The drift case runs on the line as swept on transistors at each corner. Its tables
+(tests/cases/delay_line_tt_table.json, delay_line_ss_table.json and delay_line_ff_table.json) hold the
+rising and falling delays of every code above the rising delay of code 0, and tb/measured_table.py makes
+them from a `make sweep` record, which names its command in the file. The slaves take the falling
+table. Codes above the measured ones repeat the pair of segments below them, raised by the span of the
+pair from code 64 to code 128, since chains A and B swap roles from one segment to the next. `make
+line-tables` sweeps codes 0 to 191 at tt, ss and ff, two corners at a time, and writes all three.
+
+.. list-table:: Line tables, present interpolator
+   :header-rows: 1
+
+   * - Table
+     - Sweep
+     - Rising steps over the measured codes
+     - Falling delay against rising
+     - One period at code
+   * - tt
+     - codes 0 to 191, `make line-tables` (446 s of CPU)
+     - 0.45 to 0.73 ps
+     - -2.14 to -1.32 ps
+     - 439.3
+   * - ss
+     - codes 0 to 191, `make line-tables` (308 s of CPU)
+     - 0.65 to 1.12 ps
+     - -0.23 to +0.96 ps
+     - 285.4
+   * - ff
+     - codes 0 to 191, `make line-tables` (374 s of CPU)
+     - 0.30 to 0.46 ps
+     - -2.87 to -2.00 ps
+     - 659.8
+
+The second cut's interpolator bowed each whole segment, with rising steps from 0.23 to 0.75 ps at tt and
+0.36 to 1.21 ps at ss. The present one keeps them within 0.45 to 0.73 ps and 0.65 to 1.12 ps. Its falling
+delay runs 1.3 to 2.9 ps short of its rising delay at tt and ff (Delay line, Interpolator).
+
+Every code that the logic uses at ff lies above code 191 (slaves from about code 165 to 500, the master
+near code 661), so the tables rely on the line repeating itself every two segments. The ss sweep shows
+that it does. Extended from its codes 0 to 191, the ss table reads codes 192 to 351 within 0.28 ps of
+the sweep on the rising edge and 0.30 ps on the falling edge, with every step within 0.25 ps, and the
+drift case on that table moves every centre within 0.17 ps of the moves on the whole table (the ss
+scenarios of the drift case on the second cut's line). On that line the tt table put code 1023 582.8 ps
+above code 0 on its shorter edge and first reached one period at code 440, where the delay_line bench
+measured 583.3 ps and code 440 (Delay line sweep, Bench in the sign-off). A table extended from codes 0 to 127 would take the span of the first segment pair,
+whose falling delay grows 0.36 to 0.61 ps more than that of the pairs above it at ss, and it reads the
+falling delay of codes 128 to 351 up to 2.07 ps long.
 
 .. list-table:: Logic bench cases (python3 benches/logic.py, RTL in Icarus around the line model)
    :header-rows: 1
@@ -524,14 +565,14 @@ at coarse boundaries.
        eyes
      - as untracked_through_ui
      - pass, worst centre 3.7 ps, 897 to 1,629 word clocks with the lock
-   * - drift_after_training (DR4, DR11)
-     - ss, lines and untracked path grown 4.5% after training, master relocked; the same on a table with
-       a quarter of the bow and on the measured ss table, which also grows by 2% and 3.4%
-     - every centre moves at most 3 ps, master follows, user data error-free while it does, one code an
-       update
-     - fail: 3.48 ps on the ss table; measured table 7.02 ps at 4.5%, 3.67 ps at 2% and 5.27 ps at
-       3.4% on the rising edge (5.84, 2.38 and 3.99 ps on the falling edge); with a quarter of the bow
-       it passes at 1.87 ps
+   * - drift_after_training (DR4, DR11, DR28)
+     - the tt, ss and ff line tables, lines and untracked path grown 4.5% after training, and grown by
+       the largest growth that raises no retraining request at RETRAIN_DIVISOR
+     - at 4.5% a retraining request, the master following, and user data error-free while it does. At
+       the threshold's growth no request, every centre moved at most 3 ps on either edge, and the master
+       trained within a code of the one that the growth was found from. One code an update in both.
+     - pass at RETRAIN_DIVISOR 32, centres moved up to 1.44 ps (tt, 2.82%), 1.50 ps (ss, 2.50%) and
+       1.12 ps (ff, 2.90%) without a request
    * - word_alignment (R2)
      - tt, every word slip from 0 to 15, bus inversion on
      - as untracked_through_ui, with data compared across all pins
@@ -594,12 +635,9 @@ calibration_unreachable and opposite_edge, the cases that judge dll_ctrl alone),
 and load_order_failures (the cases of the same names), cases, unreachable_reported (calibration cases
 that ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its
 folder. ``--case NAME`` runs one case and ``--rtl FOLDER`` runs the bench on another copy of the RTL.
-A run of its 39 scenarios took 287 s of CPU and 145 s of wall time (``signoff sim signoff/slice.toml
-logic reset -j 2`` on branch decode at ec01770, with the rest of the host busy), and 352 s and 192 s
-with the second cut's measured table at 357a459. With the three round-trip cases its 42 scenarios took
-350 s of CPU and 181 s of wall time (``python3 benches/logic.py``, two workers, on the partitioned RTL
-of 82c998a while the OpenROAD flow ran beside it on four threads), with drift_after_training the only
-failing case and its figures unchanged. A case that fails stays in the count.
+A run of its 43 scenarios on the present line's tables with RETRAIN_DIVISOR 32 (``signoff sim
+signoff/slice.toml logic --corner tt``, outside CI) found no failing case. A case that fails stays in
+the count.
 
 Each case below is shown to fail on a copy of rtl/ with a slip planted by a patch in tests/faults/.
 tests/test_logic_faults.py applies each patch to a copy and runs the case there with ``--case`` and
@@ -637,44 +675,94 @@ tests/test_logic_faults.py applies each patch to a copy and runs the case there 
 Drift after training
 --------------------
 
-The drift miss comes from the line's local non-linearity. On the ss table the steps between the two
-master lock points are larger than the mean, so the master moves 10 codes (10.24 in the table) where a
-uniform line would move 12. The tracked part of each slave (1.25 times the master's move for k = 2)
-then falls 2 to 3 codes short of what the slave's own codes need. The master is also an integer code,
-and each code it moves gives the slaves 1.25 codes, so a growth that moves the master by one code
-moves a slave by one or two codes wherever its local step lies. Neither effect depends on k or on
-rounding. They can only be removed with knowledge of the table.
+A growth of every line delay and of the untracked path moves the master to a lower code, and each slave
+follows through its tracked part, round((2k + 1) · M / 4). The centres still move, because the line is
+not linear. Where the steps near the lock point are larger than the mean, the master moves fewer codes
+than the growth asks for (285 to 275 at 4.5% on the second cut's ss table, where a uniform line would move 12), and
+the tracked part of each slave falls short of what its own codes need. The master also moves in whole
+codes, and each of its codes gives a slave 1.25 codes at k = 2, so one code of the master moves a slave
+by one or two codes wherever its local step lies. Neither effect depends on k or on rounding, and the
+logic cannot remove them without knowledge of the table. The moves are bounded instead by the
+retraining request, which must come before a centre has moved 3 ps. The retraining that follows its
+grant puts every centre back (retrain_failure).
 
-Three attempts were made, on the logic before the single sweep, when the same case moved a centre by
-3.87 ps on the ss table. None of them meets 3 ps on every table. With the single sweep the case moves a
-centre by 3.48 ps on the ss table, and by 3.60, 3.23 and 5.78 ps on the first cut's measured table at
-4.5%, 2% and 3.4% (logic bench on commit 7cd2767, the same with the second cut's decode at ec01770).
+drift_after_training runs two scenarios on the line table of each corner, with the skews and slips of
+seed 21.
 
-On the second cut's measured table the same growths move a centre by 7.02, 3.67 and 5.27 ps on the
-rising edge and 5.84, 2.38 and 3.99 ps on the falling edge (``signoff sim signoff/slice.toml logic``
-on branch decode at 357a459). The master relocks from 285 to 275, 280 and 277. The table bows over
-each whole segment, with steps near 0.4 ps after a coarse boundary and near 1.1 ps around the half
-boundary, where the synthetic table bows within each half. Training on it leaves every centre within
-4.01 ps on both edges, and lock and training take 909 word clocks.
-
-.. list-table:: Drift attempts
+.. list-table:: Scenarios of drift_after_training on each table
    :header-rows: 1
 
-   * - Attempt
-     - Figure
-     - Outcome
-   * - The measured ss table as a second drift case beside the synthetic one (logic bench, RTL)
-     - 2.56 ps at 4.5%, but 3.63 ps at 2% and 5.95 ps at 3.4%, where no retraining is requested
-     - kept in the bench, fails
-   * - code_dec scales the whole code, round((c + u) · M / M0) - u, with M0 the master at training,
-       in place of the k split (Python, on the trained codes and relocked master of the bench's RTL run)
-     - 4.05 ps on the ss table against 3.87 ps with the k split, 2.56 ps on the measured table
-     - not built, no better and needs a divider
-   * - Retraining requested once the master has moved by more than M0/128 in place of M0/32 (Python,
-       master at the code nearest one period, growth from 0 to 4.5% in steps of 0.01%)
-     - before a request, 2.53 ps at most on the ss table against 5.08 ps with M0/32; the 4.5% case is
-       unchanged at 3.87 ps because a retraining waits for its grant
-     - not built, it retrains four times as often and leaves the 4.5% case failing
+   * - Growth
+     - Checked
+   * - 4.5%
+     - training as in untracked_through_ui, retrain_request set after the drift, the master at a lower
+       code, user data error-free while it follows, one code an update on every line
+   * - the largest growth that raises no request
+     - the same training and steps, retrain_request clear, every centre within 3 ps of its trained place
+       on either edge, the master at a lower code and trained within a code of the one that the growth
+       was found from
+
+The second growth is found before the run. The bench reads RETRAIN_DIVISOR from slice_top.sv of the
+RTL under test and takes the code nearest one period. It then raises the growth in steps of 0.01%, with
+the relock search of retrain_failure, and runs the last growth below the threshold. The controller locks
+anywhere in the detector's dead zone, so the trained and the relocked master may each land a code from
+the nearest one (the tt and ss masters trained at 440 and 286 against 439 and 285). The threshold is
+therefore taken against a change two codes larger and a trained code one lower, so that no lock inside
+the dead zone raises a request. A table that is missing or cannot
+be read fails the case without a simulation. The bench prints the growth, master codes, request and
+largest centre move on each edge of every drift run, and writes them to drift.json in its folder.
+
+On the present line's tables the case holds at the default of 32 (``signoff sim signoff/slice.toml logic
+--corner tt`` outside CI, RTL in Icarus around the line model):
+
+.. list-table:: Drift case on the present line's tables, RETRAIN_DIVISOR 32
+   :header-rows: 1
+
+   * - Table
+     - 4.5%: master, request, largest move rising and falling
+     - Largest growth without a request: master, largest move rising and falling
+   * - tt
+     - 440 to 421, requested, -2.34 and -2.08 ps
+     - 2.82%, 440 to 428, -1.44 and -1.24 ps
+   * - ss
+     - 286 to 273, requested, -3.63 and -3.80 ps
+     - 2.50%, 286 to 279, -1.41 and -1.50 ps
+   * - ff
+     - 660 to 632, requested, -1.38 and -2.05 ps
+     - 2.90%, 660 to 642, +0.99 and +1.12 ps
+
+A growth of 4.5% still moves a centre 3.8 ps at ss before the retraining that it requests puts it back.
+
+On the second cut's tables (bow of 1.8 ps a segment at tt and 2.8 ps at ss) the case needed a divisor of
+72 at ss, where the master may move 3 codes, and 52 at tt. The same bench on copies of rtl/ with only
+the default changed, with the threshold then taken against the code nearest one period, gave:
+
+.. list-table:: Second cut's tables: largest growth without a request, master after it and largest centre move (rising, falling)
+   :header-rows: 1
+
+   * - RETRAIN_DIVISOR
+     - tt table
+     - ss table
+   * - 32
+     - 3.61%, 427, 3.71 and 3.12 ps
+     - 3.63%, 277, 6.03 and 4.75 ps
+   * - 48
+     - 2.57%, 431, 3.16 and 2.95 ps
+     - 2.23%, 280, 4.44 and 3.14 ps
+   * - 64
+     - 1.73%, 434, 2.29 and 2.09 ps
+     - 1.80%, 281, 3.40 and 2.27 ps
+   * - 72
+     - as 64
+     - 1.37%, 282, 2.91 and 2.28 ps
+   * - 96
+     - 1.17%, 436, 1.26 and 1.23 ps
+     - 0.96%, 283, 2.07 and 1.65 ps
+
+Scaling the whole code, round((c + u) · M / M0) - u with M0 the master at training, in place of the k
+split moved a centre by 4.05 ps against 3.87 ps with the k split on the synthetic ss table at 4.5%
+(Python, on the trained codes and relocked master of an earlier bench run). It was not built, since it
+is no better and needs a divider.
 
 The reset test (benches/reset.py, bench reset) runs slice_top in Icarus with tb/reset_tb.sv. All
 clocks run, reset is asserted for 40 ns and released for 200 ns, and each of the 1,387 output bits is

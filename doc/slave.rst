@@ -61,18 +61,28 @@ its gate load kept (10 fF on open and openb). The master's controls reach its la
 and the replica holds code 0 inside its cut line, as its register does from reset. pd_window is
 complete. dqs comes from a strobe source behind 100 ohm through a ck_buf, the controls are tied to their
 levels, load is held high and upw, dnw and ck_dll carry 1 fF each. rstb starts low and is released at
-100 ps, before the first strobe edge. In these cut lines it reaches only the load gates. Held high,
+40 ps, before the first strobe edge. In these cut lines it reaches only the load gates. Held high,
 load keeps the master's register clock gate switching on every edge, as in the dll_master bench.
 
-The run starts from 0 V on every node with the supply ramped in 50 ps, because the latches have no
-unique operating point. The first strobe edge comes at 150 ps, after the power-up ripple of the cut
-lines, and the run stops 300 ps after the third strobe edge (0.98 ns). Feedback edge 1 meets
-reference edge 2, and the decision is read from pd_window's set-reset latches (dec_u, dec_d) 5 ps before
-that reference edge falls. The output flip-flops pass these latches to upw and dnw unchanged at the next
-falling edge of ck_dll, which the pd_window bench checks. Reading them there needs no known phase of
-the divider, which the replica's power-up ripple clocks. Both latches set is passed on as it is, and the
-controller reads it as in the window. The first edge through each line is not compared, because it
-differed from the second by up to 0.8 ps at ss on the first cut.
+The run starts from 0 V on every node with the supply ramped in 30 ps, because the latches have no
+unique operating point. The first strobe edge comes at 60 ps. Feedback edge 1 meets reference edge 2,
+and the decision is read from pd_window's set-reset latches (dec_u, dec_d) 5 ps before that reference
+edge falls. The output flip-flops pass these latches to upw and dnw unchanged at the next falling edge
+of ck_dll, which the pd_window bench checks. Reading them there needs no known phase of the divider,
+which the replica's power-up ripple clocks. Both latches set is passed on as it is, and the controller
+reads it as in the window. The first edge through each line is not compared, because it differed from
+the second by up to 0.8 ps at ss on the first cut. It may meet the power-up ripple of the cut lines,
+since the later edges hardly depend on when it comes. The first rising crossing of dqs must lie within
+half a period after the source's first edge, because a power-up glitch on dqs would shift the count of
+every later edge by one.
+
+A run stops 10 ps after the latest deciding reference fall seen so far at the corner, because nothing
+after that fall is read. The locks of a bench run share that moment through a small file
+(decision_stop.json in the corner's run folder), which is cleared when the bench starts. A run that
+finds no fall recorded yet stops at the full length, 300 ps after the third strobe edge (0.89 ns). A
+run whose own reference edge does not fall before its stop, or that fails in any other way, is
+repeated at the full length, and only a failure there fails the lock. ``slave.decision_runs`` counts
+the codes run, so a repeated run counts once.
 
 Each run also records the phase of the rising feedback edge nearest the deciding reference edge. One
 period plus that phase is the master's delay above the replica near lock (``slave.master_delay_ps``
@@ -96,14 +106,23 @@ The slave line is the same delay_line with its own draws, at a quarter of the lo
 rounded half up, (M + 2) div 4, as code_dec rounds it. The code is static, set before the run, as a slave
 holds it between updates. The deck holds two cut copies of the same devices with the same draws, one at
 that code and one at code 0, each fed from its own strobe source and ck_buf and loaded with a ck_split
-and 1 fF on each of its outputs, as in rx_bit. load is held low and rstb is released at 100 ps. Six
-strobe edges pass, and the last rising and the last falling one are measured. The n-th output crossing
-after the first input edge belongs to the n-th input edge, which must go the same way. The slave delay
+and 1 fF on each of its outputs, as in rx_bit. load is held low and rstb is released at 40 ps. Four
+strobe edges pass from 180 ps, after the power-up ripple of the lines, which lasts up to 135 ps at ss.
+The second rising and the second falling edge are measured, because the edges after them repeat them
+within 0.0001 ps, and the run stops 300 ps after the fourth edge (0.885 ns). Output crossings before
+the first input edge are the ripple and are left out. After it the n-th output crossing belongs to the
+n-th input edge, which must go the same way. The slave delay
 of each edge is its delay at the quarter code less its delay at code 0 on the same edge, and a slave
 delay more than 40 ps from 62.5 ps stops the run as a lost or extra edge.
 
 The bench prints the worst distance of each edge alone (``slave.error_rise_ps`` and
 ``slave.error_fall_ps``) beside ``slave.error_ps``, which is the larger of the two.
+
+The present detector and slave runs were compared with the longer runs before them on the line of
+commit 09c256a, with ``signoff sim signoff/slice.toml slave --corner CORNER`` at tt, ss and ff outside
+CI. Every lock reached the same master and slave codes in the same number of cycles, the slave delays
+agreed within 0.00001 ps and the master delays within 0.0015 ps, and every printed figure but CPU and
+wall time agreed to the digits printed.
 
 Results
 -------
@@ -112,7 +131,8 @@ The bench's own locks were run outside signoff with ``python3 benches/slave.py -
 --workers 1``, which runs the same code as bench ``slave`` (nominal and seeds 1 to 10 from the corner's
 lock code) one lock at a time, so that the simulations in flight stayed within what the host allowed.
 The runs were made on branch benches at commit a664624, which holds the final second-cut line of commit
-da965ff.
+da965ff. They predate the shorter detector and slave runs described above. A detector run then
+started its strobe at 150 ps and ran to 0.98 ns, and a slave run passed six edges from 250 ps.
 
 .. list-table:: Bench slave on the final second cut (schematic)
    :header-rows: 1
@@ -201,6 +221,10 @@ Cost
      - 678
      - 670
 
+These figures were measured before the detector and slave runs were shortened. The bench also prints
+the CPU of its longest detector run (``slave.detector_run_cpu_max_s``), a repeated run counted together
+with the try before it.
+
 The bench's budget is 32 core-minutes for the three corners. tt alone took 19.9 core-minutes on a
 host shared with four other simulation jobs, and 18.4 on the first functional line. The first cut took
 7.0 core-minutes at tt in signoff with three locks at a time, and the host's load alone has moved a
@@ -216,14 +240,41 @@ Recorded runs
 after reset, every decision from the transistors, once at nominal), the replica offset cases (the
 replica's zero-code delay 6 ps longer and 6 ps shorter than the master's, from reset at nominal) and
 100 seeds from the lock code. ``make slave-sequence-tt``, ``slave-r4-ss`` and so on run one part at
-one corner, and ``make slave-seeds`` runs the 100 seeds at ss alone. Results are kept in
-build/slave_full/ (one JSON file and one log for each part and corner). ``make wire2`` runs this bench
+one corner, and ``make slave-seeds`` runs the 100 seeds at ss alone and prints their summary. Results
+are kept in build/slave_full/ (one JSON file and one log for each part and corner). The detector runs
+of each part share a stop file of their own, as the locks of the bench do. ``make wire2`` runs this bench
 and lane6 under signoff at each corner with wire_scale 2. The replica offset is a threshold shift on
 every device of the replica, set by a calibration run of a zero-code line at ±20 mV and checked by a
 second run.
 
+The seeds part prints the bench's figures and then the spread of the slave delay over the seeds that
+locked, each edge on its own. A seed's error is its slave delay less 62.5 ps, so a short delay gives a
+negative error. The part fails when fewer than two seeds locked or a slave delay is not finite, after
+its JSON file is written.
+
+.. list-table:: Spread figures of the seeds part
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - rise_mean_ps, fall_mean_ps
+     - Mean slave delay
+   * - rise_sd_ps, fall_sd_ps
+     - Sample standard deviation of the slave delay (n - 1 in the divisor)
+   * - rise_worst_seed, fall_worst_seed
+     - Seed whose error is largest in magnitude
+   * - rise_worst_error_ps, fall_worst_error_ps
+     - Signed error of that seed
+   * - rise_seeds_past_limit, fall_seeds_past_limit
+     - Seeds whose error exceeds the limit in magnitude
+   * - seeds_past_limit
+     - Seeds past the limit on either edge, each counted once
+   * - spread_limit_ps
+     - The limit, 6 ps
+
 ``make slave-seeds`` ran the 100 seeds at ss on the final second cut (commit 336ee07, ``python3
-benches/slave.py --full ss --part seeds --workers 2``, 5,716 s of CPU). Every lock held, at master codes
+benches/slave.py --full ss --part seeds --workers 2``, 5,716 s of CPU, before the detector and slave
+runs were shortened and before the part printed its spread). Every lock held, at master codes
 275 to 297, and the slaves sat at codes 69 to 74. Ten seeds put the slave more than 6 ps from 62.5 ps,
 nine of them on a short rising edge and one on a falling edge 6.07 ps long. The worst, seed 86, ran
 10.44 ps short on its rising edge. The

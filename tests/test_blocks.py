@@ -92,3 +92,27 @@ def test_strobe_path_line_sits_at_code_zero_with_reset_released():
     assert row[-1] == "delay_line"
     with pytest.raises(ValueError):
         blocks.path_line("xline_1", ports + ["trim"], "_1")
+
+
+PADS = [0.22e-9, 0.47e-9, 0.72e-9, 0.97e-9, 1.22e-9]
+
+
+def test_path_delay_within_a_period():
+    clocks = [0.38e-9, 0.63e-9, 0.88e-9, 1.13e-9]
+    assert blocks.path_delay(PADS, PADS[3], clocks) == pytest.approx(160e-12)
+
+
+def test_path_delay_beyond_a_period():
+    # an edge before the first pad edge is power-up ripple and is left out
+    clocks = [0.10e-9, 0.48e-9, 0.73e-9, 0.98e-9, 1.23e-9]
+    assert blocks.path_delay(PADS, PADS[3], clocks) == pytest.approx(260e-12)
+
+
+def test_path_delay_extra_edge():
+    clocks = [0.30e-9, 0.48e-9, 0.73e-9, 0.98e-9, 1.23e-9]
+    assert blocks.path_delay(PADS, PADS[3], clocks) is None
+
+
+def test_path_delay_lost_edge():
+    clocks = [0.48e-9, 0.73e-9, 1.23e-9]
+    assert blocks.path_delay(PADS, PADS[3], clocks) is None

@@ -224,6 +224,30 @@ def test_one_piece_keeps_the_whole_schedule():
     assert [step["request"] for step in part] == pytest.approx([step["request"] for step in steps], abs=1e-15)
 
 
+@pytest.mark.parametrize("loads", [16, 8])
+def test_loads_of_one_run_follow_each_other_at_their_phases(loads):
+    steps = code_change.schedule(64, BASE, loads)
+    span = code_change.LOAD_SPAN
+    ((first, start, part),) = code_change.pieces(steps, line_code.controls(63), BASE, loads, span)
+    assert first == 0 and start == line_code.controls(63)
+    assert part[0]["request"] == pytest.approx(BASE, abs=1e-15)
+    for step, moved in zip(steps, part):
+        assert moved["lines"] == step["lines"] and moved["phase"] == step["phase"]
+        offset = (moved["request"] - BASE) % PERIOD
+        assert min(abs(offset - step["phase"] * PERIOD / 16), PERIOD - offset) < 1e-15
+    # each load has the span of a run of its own, and waits less than a period more for its phase
+    for earlier, later in zip(part, part[1:]):
+        gap = later["request"] - earlier["request"]
+        assert span - 1e-15 <= gap < span + PERIOD
+
+
+def test_the_schedule_is_left_as_the_logic_spaces_it():
+    steps = code_change.schedule(64, BASE, 16)
+    requests = [step["request"] for step in steps]
+    code_change.pieces(steps, line_code.controls(63), BASE, 16, code_change.LOAD_SPAN)
+    assert [step["request"] for step in steps] == requests
+
+
 # deck of a run
 def test_only_the_latches_that_move_stay_complete():
     text = code_change.slave_line(8, ["f0", "turn5", "turn7"])

@@ -241,9 +241,109 @@ def test_decision_fails_on_missing_or_garbled_waves():
     with pytest.raises(spicerun.SimulationError):
         slave.decision_from(t, dqs, ref, fb, early, np.full_like(t, VDD / 2), VDD)
     # a run that stops before the deciding reference edge falls
-    short = t < 0.8e-9
+    short = t < slave.DECISION_FIRST_EDGE + 2 * slave.PERIOD + 150e-12
     with pytest.raises(spicerun.SimulationError):
         slave.decision_from(t[short], dqs[short], ref[short], fb[short], early[short], late[short], VDD)
+
+
+def test_decision_gives_the_deciding_fall():
+    t, dqs, ref, fb, early, late = detector_waves(1e-12, 0, 1)
+    entry = slave.decision_from(t, dqs, ref, fb, early, late, VDD)
+    assert entry["reference_fall"] == pytest.approx(entry["compared"] + slave.HALF, abs=1e-15)
+
+
+def test_decision_refuses_a_strobe_edge_before_the_source():
+    t, dqs, ref, fb, early, late = detector_waves(1e-12, 0, 1)
+    glitch = np.where((t > 20e-12) & (t < 40e-12), VDD, dqs)
+    with pytest.raises(spicerun.SimulationError):
+        slave.decision_from(t, glitch, ref, fb, early, late, VDD)
+
+
+def master_runs(tmp_path, falls, shared=True):
+    """MasterRuns without its netlists, whose runs give the deciding reference falls in `falls` in turn
+    and fail when they stop before it. Returns the object and the stops that it ran with."""
+    runs = slave.MasterRuns.__new__(slave.MasterRuns)
+    runs.falls = []
+    runs.shared = tmp_path / slave.STOP_FILE if shared else None
+    stops = []
+    moments = iter(falls)
+
+    def run(code, stop):
+        stops.append(stop)
+        moment = next(moments)
+        if stop < moment:
+            raise spicerun.SimulationError("the deciding reference edge does not fall inside the run")
+        return {"upw": 0, "dnw": 0, "reference_fall": moment}
+
+    runs.run = run
+    return runs, stops
+
+
+def test_detector_runs_stop_after_the_latest_fall(tmp_path):
+    runs, stops = master_runs(tmp_path, [700e-12, 701e-12, 699e-12])
+    first, second, third = (runs.decide(code) for code in (10, 11, 12))
+    margin = slave.STOP_MARGIN
+    assert stops == pytest.approx([slave.DECISION_STOP, 700e-12 + margin, 701e-12 + margin], abs=1e-18)
+    assert not any(entry["repeated"] for entry in (first, second, third))
+
+    # the next lock of the corner starts from the fall that this one saw
+    other, stops = master_runs(tmp_path, [695e-12])
+    other.decide(10)
+    assert stops == pytest.approx([701e-12 + margin], abs=1e-18)
+
+
+def test_a_detector_run_that_stops_short_is_repeated(tmp_path):
+    runs, stops = master_runs(tmp_path, [700e-12, 760e-12, 760e-12])
+    runs.decide(10)
+    entry = runs.decide(11)
+    assert entry["repeated"]
+    assert stops == pytest.approx([slave.DECISION_STOP, 700e-12 + slave.STOP_MARGIN, slave.DECISION_STOP], abs=1e-18)
+    assert entry["reference_fall"] == pytest.approx(760e-12, abs=1e-18)
+
+    # a run that fails at the full stop fails the lock
+    runs, stops = master_runs(tmp_path, [slave.DECISION_STOP + 1e-12], shared=False)
+    with pytest.raises(spicerun.SimulationError):
+        runs.decide(10)
+    assert stops == [slave.DECISION_STOP]
+
+
+def seed_records(rise, fall):
+    records = [{"label": f"seed{seed}", "seed": seed, "slave": {"rise": r * 1e-12, "fall": f * 1e-12}}
+               for seed, (r, f) in enumerate(zip(rise, fall), start=1)]
+    return records
+
+
+def test_seed_spread_of_both_edges():
+    records = seed_records([60.0, 62.0, 55.5, 64.5], [62.5, 69.0, 61.0, 63.5])
+    # a failed lock and the nominal run are left out
+    records += [{"label": "seed5", "seed": 5, "failure": "no lock"},
+                {"label": "nominal", "seed": None, "slave": {"rise": 40e-12, "fall": 40e-12}}]
+    figures = slave.seed_spread(records)
+    assert figures["rise_mean_ps"] == pytest.approx(60.5, abs=1e-9)
+    assert figures["rise_sd_ps"] == pytest.approx(np.sqrt((0.25 + 2.25 + 25 + 16) / 3), abs=1e-9)
+    assert figures["fall_mean_ps"] == pytest.approx(64.0, abs=1e-9)
+    assert figures["fall_sd_ps"] == pytest.approx(np.sqrt((2.25 + 25 + 9 + 0.25) / 3), abs=1e-9)
+    # seed 3 is 7 ps short on its rising edge, seed 2 6.5 ps long on its falling edge
+    assert (figures["rise_worst_seed"], figures["rise_worst_error_ps"]) == (3, pytest.approx(-7.0, abs=1e-9))
+    assert (figures["fall_worst_seed"], figures["fall_worst_error_ps"]) == (2, pytest.approx(6.5, abs=1e-9))
+    assert figures["rise_seeds_past_limit"] == 1 and figures["fall_seeds_past_limit"] == 1
+    assert figures["seeds_past_limit"] == 2 and figures["spread_limit_ps"] == pytest.approx(6.0)
+
+
+def test_seed_spread_counts_a_seed_once_and_only_past_the_limit():
+    # seed 1 is out on both edges, seed 2 is 5.9 ps short and inside the limit
+    records = seed_records([55.0, 56.6, 62.5], [70.0, 62.5, 62.5])
+    figures = slave.seed_spread(records)
+    assert figures["rise_seeds_past_limit"] == 1 and figures["fall_seeds_past_limit"] == 1
+    assert figures["seeds_past_limit"] == 1
+    assert figures["rise_worst_seed"] == 1 and figures["fall_worst_seed"] == 1
+
+
+def test_seed_spread_fails_without_two_locked_seeds():
+    with pytest.raises(ValueError):
+        slave.seed_spread(seed_records([60.0], [61.0]) + [{"label": "seed2", "seed": 2, "failure": "no lock"}])
+    with pytest.raises(ValueError):
+        slave.seed_spread(seed_records([60.0, float("nan")], [61.0, 62.0]))
 
 
 def test_lock_verdict_refuses_the_opposite_edge():
@@ -286,3 +386,30 @@ def test_line_delay_leaves_out_the_power_up_ripple():
     rippled = np.where((t > 40e-12) & (t < 70e-12), VDD, v_out)
     delays = slave.line_delays(t, v_in, rippled, VDD)
     assert delays["rise"] == pytest.approx(90e-12, abs=1e-15)
+
+
+def test_seeds_part_prints_the_spread(monkeypatch, tmp_path, capsys):
+    delays = {1: (60.0, 62.0), 2: (55.0, 63.0), 3: (61.0, 69.5)}
+
+    def lock_and_slave(corner, folder, build, label, seed, start, table_code, max_step, table, shifts, limit):
+        rise, fall = delays[seed]
+        return {"label": label, "seed": seed, "start_code": table_code, "cycles": 30, "decision_runs": 3,
+                "detector_cpu_max_s": 12.0, "master": 285, "master_delay": 250e-12, "slave_code": 71,
+                "slave": {"rise": rise * 1e-12, "fall": fall * 1e-12}}
+
+    monkeypatch.setattr(slave, "ROOT", tmp_path)
+    monkeypatch.setattr(slave, "corner_files", lambda name, folder, wire_scale: {"corner": name})
+    monkeypatch.setattr(slave, "prepare", lambda corner, folder: (None, 285, 3e-12, folder / "controller"))
+    monkeypatch.setattr(slave, "load_library", lambda corner: ({}, {}))
+    monkeypatch.setattr(slave, "lock_and_slave", lock_and_slave)
+    (tmp_path / "build" / "slave_full").mkdir(parents=True)
+    assert slave.full("ss", "seeds", range(1, 4)) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["rise_mean_ps"]) == pytest.approx(58.6667, abs=1e-3)
+    assert printed["rise_worst_seed"] == "2" and float(printed["rise_worst_error_ps"]) == pytest.approx(-7.5)
+    assert printed["fall_worst_seed"] == "3" and printed["seeds_past_limit"] == "2"
+    # the figures that the part printed before stay
+    for name in ("locks_failed", "seeds", "error_ps", "worst_seed", "error_rise_ps", "error_fall_ps",
+                 "decision_runs", "lock_cycles_max"):
+        assert name in printed
+    assert (tmp_path / "build" / "slave_full" / "ss_seeds_1-3.json").exists()
