@@ -330,12 +330,13 @@ def threshold_growth(model, divisor):
 
 
 def retrain_divisor(rtl):
-    """RETRAIN_DIVISOR of slice_top in an RTL folder."""
+    """The retraining threshold of slice_top in an RTL folder as a divisor of the trained master code:
+    2**n for the request's compare of {master_change, n'b0} against the trained code."""
     text = (Path(rtl) / "slice_top.sv").read_text()
-    found = re.search(r"parameter\s+int\s+RETRAIN_DIVISOR\s*=\s*(\d+)\s*[,)]", text)
-    if not found or int(found.group(1)) < 1:
-        raise ValueError("no RETRAIN_DIVISOR in slice_top.sv")
-    return int(found.group(1))
+    found = re.findall(r"\{\s*master_change\s*,\s*(\d+)'b0\s*\}\s*>\s*16'\(master_trained\)", text)
+    if len(found) != 1:
+        raise ValueError("no single compare of master_change against master_trained in slice_top.sv")
+    return 2 ** int(found[0])
 
 
 def labelled(label, check):

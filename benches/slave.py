@@ -266,8 +266,8 @@ def seed_draws(seed, library):
     return draw_table(np.random.default_rng(seed), [("master", "dll_master"), ("slave", "delay_line")], library)
 
 
-def strobe(vdd, name="strobe", node="dqs"):
-    return [f"v{name} {name}_src 0 pulse(0 {vdd} {FIRST_EDGE:.4e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} "
+def strobe(vdd, name="strobe", node="dqs", wait=0.0):
+    return [f"v{name} {name}_src 0 pulse(0 {vdd} {FIRST_EDGE + wait:.4e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} "
             f"{HALF - SOURCE_EDGE:.4e} {PERIOD:.4e})",
             f"r{name} {name}_src {name} {SOURCE_OHMS}",
             f"xdrive_{node} {name} {node} vdd 0 ck_buf"]
@@ -286,26 +286,30 @@ def reset_release(vdd):
             f"{vdd})", f"rrstb rstb_src rstb {RESET_OHMS}"]
 
 
-def line_deck(corner, flat, lines_run, max_step, library, title):
+def line_deck(corner, flat, lines_run, max_step, library, title, edges=SLAVE_EDGES, span=SLAVE_SPAN,
+              load_high=False, wait=0.0):
     """Delay lines at static codes, each fed by its own strobe buffer and loaded as in rx_bit.
-    lines_run is a list of (label, code, path), the path naming the devices whose draws a line takes."""
+    lines_run is a list of (label, code, path), the path naming the devices whose draws a line takes.
+    The strobe has `edges` edges from `wait` after the bench's first one, and load is held low unless
+    load_high is set."""
     vdd = corner["vdd"]
     lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}", ".include cells.sp",
-             f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})", "vload load 0 0"] + reset_release(vdd)
+             f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})"] + ([] if load_high else ["vload load 0 0"])
+    lines += reset_release(vdd)
     ports = library["delay_line"][0]
     vectors = []
     for label, setting, path in lines_run:
         controls = line_code.controls(setting)
         cell = flat.add(path, "delay_line", dict(controls, load=1))
         nodes = {port: ("vdd" if level else "0") for port, level in controls.items()}
-        nodes.update({"in": f"in_{label}", "out": f"out_{label}", "rstb": "rstb", "load": "load", "vdd": "vdd",
-                      "vss": "0"})
-        lines += strobe(vdd, f"strobe_{label}", f"in_{label}")
+        nodes.update({"in": f"in_{label}", "out": f"out_{label}", "rstb": "rstb",
+                      "load": "vdd" if load_high else "load", "vdd": "vdd", "vss": "0"})
+        lines += strobe(vdd, f"strobe_{label}", f"in_{label}", wait)
         lines += [instance_line(f"xline_{label}", cell, ports, nodes),
                   f"xsplit_{label} out_{label} ck_{label} ckb_{label} vdd 0 ck_split",
                   f"cck_{label} ck_{label} 0 {LOAD_CAP}", f"cckb_{label} ckb_{label} 0 {LOAD_CAP}"]
         vectors += [f"v(in_{label})", f"v(out_{label})"]
-    tstop = FIRST_EDGE + (SLAVE_EDGES - 1) * HALF + SOURCE_EDGE + SLAVE_SPAN
+    tstop = FIRST_EDGE + wait + (edges - 1) * HALF + SOURCE_EDGE + span
     lines += transient(vectors, tstop, max_step, "lines.txt")
     return "\n".join(lines) + "\n"
 

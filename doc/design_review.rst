@@ -411,8 +411,10 @@ built yet, the row names the part that will bring it, and the part stands in sig
        half.
      - The slave's sigma under mismatch is held to 1.2 ps on either edge at ss, so that 4 ps is 3.3 sigma
        with the bow at 0.5 ps and 100 seeds pass nine times in ten.
-     - Not built: ``make slave-seeds`` at ss recorded with the sigma of both edges on the redesigned
-       interpolator. On the second cut the 100 seeds gave 2.61 ps rising and 2.07 ps falling (Master lock
+     - ``make slave-seeds`` at ss prints the sigma of both edges. On the third interpolator the 100 seeds
+       gave 2.39 ps rising and 2.31 ps falling (commit c4cad87, outside CI), and 2 seeds missed 6 ps,
+       against 10 on the second cut. ``make slave-spread`` puts the spread in the first stages of the
+       ladder, not in the interpolator, and the wider ladder that it calls for is not built (Master lock
        and slave delay, Recorded runs). Pending as review_DR29.
    * - DR30
      - high

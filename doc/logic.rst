@@ -387,9 +387,9 @@ slip back, and its line walks back to its old code. The last two failures come a
 lane's first clock of FINISH, which is why train_done waits a round trip after it.
 
 Retraining is requested (retrain_request) when the master code has moved by more than
-1/RETRAIN_DIVISOR of its value at the last training, that is when the change times RETRAIN_DIVISOR
-exceeds the trained code. RETRAIN_DIVISOR is a parameter of slice_top. At its default of 32 (3.1%) the
-drift case holds on the line tables of every corner (Drift after training).
+1/32 of its value at the last training (3.1%), that is when the change shifted left by five bits
+exceeds the trained code. At this threshold the drift case holds on the line tables of every corner
+(Drift after training).
 A retraining starts only when retrain_grant is written. While any training runs, rx_valid is low.
 rx_valid is high after a training in which no pin failed, and stays high after a failed retraining,
 whose pins are back on their old codes.
@@ -407,8 +407,6 @@ whose pins are back on their old codes.
      - 8191 core clocks
    * - MARKER
      - 0xb5a7
-   * - RETRAIN_DIVISOR
-     - 32, slice_top
 
 Training time counts the lock separately (LOCK_CLOCKS and TRAIN_CLOCKS). The specification's 5,000
 word clocks are held against their sum, which was 1,630 at most on the bench (bus_inversion on the ff
@@ -567,11 +565,11 @@ falling delay of codes 128 to 351 up to 2.07 ps long.
      - pass, worst centre 3.7 ps, 897 to 1,629 word clocks with the lock
    * - drift_after_training (DR4, DR11, DR28)
      - the tt, ss and ff line tables, lines and untracked path grown 4.5% after training, and grown by
-       the largest growth that raises no retraining request at RETRAIN_DIVISOR
+       the largest growth that raises no retraining request at the threshold of 1/32
      - at 4.5% a retraining request, the master following, and user data error-free while it does. At
        the threshold's growth no request, every centre moved at most 3 ps on either edge, and the master
        trained within a code of the one that the growth was found from. One code an update in both.
-     - pass at RETRAIN_DIVISOR 32, centres moved up to 1.44 ps (tt, 2.82%), 1.50 ps (ss, 2.50%) and
+     - pass, centres moved up to 1.44 ps (tt, 2.82%), 1.50 ps (ss, 2.50%) and
        1.12 ps (ff, 2.90%) without a request
    * - word_alignment (R2)
      - tt, every word slip from 0 to 15, bus inversion on
@@ -635,7 +633,7 @@ calibration_unreachable and opposite_edge, the cases that judge dll_ctrl alone),
 and load_order_failures (the cases of the same names), cases, unreachable_reported (calibration cases
 that ended in lock_failed) and its CPU time, and writes each case's misses to cases.json in its
 folder. ``--case NAME`` runs one case and ``--rtl FOLDER`` runs the bench on another copy of the RTL.
-A run of its 43 scenarios on the present line's tables with RETRAIN_DIVISOR 32 (``signoff sim
+A run of its 43 scenarios on the present line's tables (``signoff sim
 signoff/slice.toml logic --corner tt``, outside CI) found no failing case. A case that fails stays in
 the count.
 
@@ -702,8 +700,9 @@ seed 21.
        on either edge, the master at a lower code and trained within a code of the one that the growth
        was found from
 
-The second growth is found before the run. The bench reads RETRAIN_DIVISOR from slice_top.sv of the
-RTL under test and takes the code nearest one period. It then raises the growth in steps of 0.01%, with
+The second growth is found before the run. The bench reads the threshold from slice_top.sv of the RTL
+under test (2 to the power of the bits that the compare appends to master_change) and takes the code
+nearest one period. It then raises the growth in steps of 0.01%, with
 the relock search of retrain_failure, and runs the last growth below the threshold. The controller locks
 anywhere in the detector's dead zone, so the trained and the relocked master may each land a code from
 the nearest one (the tt and ss masters trained at 440 and 286 against 439 and 285). The threshold is
@@ -712,10 +711,10 @@ the dead zone raises a request. A table that is missing or cannot
 be read fails the case without a simulation. The bench prints the growth, master codes, request and
 largest centre move on each edge of every drift run, and writes them to drift.json in its folder.
 
-On the present line's tables the case holds at the default of 32 (``signoff sim signoff/slice.toml logic
---corner tt`` outside CI, RTL in Icarus around the line model):
+On the present line's tables the case holds at 1/32 (``signoff sim signoff/slice.toml logic --corner tt``
+outside CI, RTL in Icarus around the line model):
 
-.. list-table:: Drift case on the present line's tables, RETRAIN_DIVISOR 32
+.. list-table:: Drift case on the present line's tables, threshold 1/32
    :header-rows: 1
 
    * - Table
@@ -733,14 +732,15 @@ On the present line's tables the case holds at the default of 32 (``signoff sim 
 
 A growth of 4.5% still moves a centre 3.8 ps at ss before the retraining that it requests puts it back.
 
-On the second cut's tables (bow of 1.8 ps a segment at tt and 2.8 ps at ss) the case needed a divisor of
-72 at ss, where the master may move 3 codes, and 52 at tt. The same bench on copies of rtl/ with only
-the default changed, with the threshold then taken against the code nearest one period, gave:
+On the second cut's tables (bow of 1.8 ps a segment at tt and 2.8 ps at ss) the case needed a threshold of
+1/72 at ss, where the master may move 3 codes, and 1/52 at tt. The same bench on copies of rtl/ with the
+threshold written as a product of the change and a divisor, taken against the code nearest one period,
+gave:
 
 .. list-table:: Second cut's tables: largest growth without a request, master after it and largest centre move (rising, falling)
    :header-rows: 1
 
-   * - RETRAIN_DIVISOR
+   * - Divisor
      - tt table
      - ss table
    * - 32

@@ -272,6 +272,41 @@ its JSON file is written.
    * - spread_limit_ps
      - The limit, 6 ps
 
+On the third interpolator (commit c4cad87, ``make slave-seeds`` outside CI, 2,911 s of CPU on two
+workers while CI ran beside it) every lock held at the start code of 286, and two seeds put the slave's
+falling delay more than 6 ps long, the worst seed 83 at 7.41 ps. No rising delay missed.
+
+.. list-table:: 100 seeds at ss, third interpolator (make slave-seeds, schematic)
+   :header-rows: 1
+
+   * - Edge
+     - Mean (ps)
+     - Standard deviation (ps)
+     - Worst seed, error (ps)
+     - Seeds past 6 ps
+   * - rising
+     - 62.34
+     - 2.39
+     - 24, +5.42
+     - 0
+   * - falling
+     - 62.84
+     - 2.31
+     - 83, +7.41
+     - 2
+
+The means now lie within 0.4 ps of 62.5 ps, but the spread is as large as on the second cut, against a
+sigma of 1.2 ps that 100 seeds need to pass nine times in ten (Design review, DR29). ``make
+slave-spread`` (scripts/slave_spread.py) shifts the threshold of every device of the slave and its
+code-0 copy by one sigma alone, of every device of the master line and the replica at the lock, and
+draws seeds on pd_window alone, at ss. On the second cut it gave the slave's own devices 2.26 ps rising
+and 1.60 ps falling, the lock 0.73 and 0.92 ps and the rounding of the slave code about 0.2 ps, 2.39 and
+1.86 ps in all against the 2.61 and 2.07 ps of its 100 seeds. About 95% of the slave's own variance lies in
+the turn and return gates of ladder stages 0 to 2, whose pull-ups have one fin, and about 3% in the
+interpolator. The code-0 copy does not cancel them, because it turns at another stage and the edge passes
+other inputs of the same gates. It has not been run on the third interpolator (slave: a uniformly wider
+ladder changes the line's step and its edge balance, in the failure notes).
+
 ``make slave-seeds`` ran the 100 seeds at ss on the final second cut (commit 336ee07, ``python3
 benches/slave.py --full ss --part seeds --workers 2``, 5,716 s of CPU, before the detector and slave
 runs were shortened and before the part printed its spread). Every lock held, at master codes

@@ -2,8 +2,7 @@ module slice_top
     import slice_pkg::*;
 #(
     parameter logic [9:0] U_RESET = 10'd193,
-    parameter int LOCK_TIMEOUT = 1024,
-    parameter int RETRAIN_DIVISOR = 32
+    parameter int LOCK_TIMEOUT = 1024
 ) (
     input  logic               ck1,
     input  logic               ck,
@@ -176,7 +175,7 @@ module slice_top
         .marker_phase(marker_phase), .phase(train_phase), .reference_valid(reference_valid),
         .reference_phase(reference_phase), .busy(train_busy), .done(train_done), .clocks(train_clocks));
 
-    // retraining is requested once the master has moved more than 1/RETRAIN_DIVISOR of its trained code
+    // retraining is requested once the master has moved more than 1/32 since the last training
     logic [10:0] master_change;
 
     always_ff @(posedge ck or negedge rst_core_n)
@@ -187,8 +186,7 @@ module slice_top
 
     always_ff @(posedge ck or negedge rst_core_n)
         if (!rst_core_n) retrain_request <= 1'b0;
-        else retrain_request <= train_done && !train_busy && master_valid
-                                && 32'(master_change) * 32'(RETRAIN_DIVISOR) > 32'(master_trained);
+        else retrain_request <= train_done && !train_busy && master_valid && {master_change, 5'b0} > 16'(master_trained);
 
     assign status = {5'd0, train_phase, 1'b0, rx_valid, retrain_request, any_failed, train_done, train_busy, lock_failed,
                      locked};

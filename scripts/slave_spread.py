@@ -330,45 +330,8 @@ def seconds(delays):
     return {label: {edge: float(value) for edge, value in edges.items()} for label, edges in delays.items()}
 
 
-def lines_deck(corner, flat, lines_run, max_step, library, title, edges, span, load_high, wait=0.0):
-    """Lines at static codes as in the slave bench's deck, with `edges` strobe edges, the first of them
-    `wait` later than the bench's, and load held high or low."""
-    vdd = corner["vdd"]
-    lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}", ".include cells.sp",
-             f"vdd vdd 0 pwl(0 0 {slave.SUPPLY_RAMP:.4e} {vdd})"] + slave.reset_release(vdd)
-    if not load_high:
-        lines.append("vload load 0 0")
-    ports = library["delay_line"][0]
-    vectors = []
-    for label, setting, path in lines_run:
-        controls = line_code.controls(setting)
-        cell = flat.add(path, "delay_line", dict(controls, load=1))
-        nodes = {port: ("vdd" if level else "0") for port, level in controls.items()}
-        nodes.update({"in": f"in_{label}", "out": f"out_{label}", "rstb": "rstb",
-                      "load": "vdd" if load_high else "load", "vdd": "vdd", "vss": "0"})
-        lines += strobe(vdd, f"strobe_{label}", f"in_{label}", wait)
-        lines += [instance_line(f"xline_{label}", cell, ports, nodes),
-                  f"xsplit_{label} out_{label} ck_{label} ckb_{label} vdd 0 ck_split",
-                  f"cck_{label} ck_{label} 0 {slave.LOAD_CAP}", f"cckb_{label} ckb_{label} 0 {slave.LOAD_CAP}"]
-        vectors += [f"v(in_{label})", f"v(out_{label})"]
-    tstop = slave.FIRST_EDGE + wait + (edges - 1) * slave.HALF + slave.SOURCE_EDGE + span
-    lines += slave.transient(vectors, tstop, max_step, "lines.txt")
-    return "\n".join(lines) + "\n"
-
-
-def strobe(vdd, name, node, wait):
-    """The slave bench's strobe source and buffer, its first edge `wait` later."""
-    if not wait:
-        return slave.strobe(vdd, name, node)
-    edge = slave.SOURCE_EDGE
-    return [f"v{name} {name}_src 0 pulse(0 {vdd} {slave.FIRST_EDGE + wait:.4e} {edge:.4e} {edge:.4e} "
-            f"{slave.HALF - edge:.4e} {slave.PERIOD:.4e})",
-            f"r{name} {name}_src {name} {slave.SOURCE_OHMS}",
-            f"xdrive_{node} {name} {node} vdd 0 ck_buf"]
-
-
 def run_deck(corner, folder, slot, flat, lines_run, max_step, library, title, edges, span, load_high, wait=0.0):
-    deck = lines_deck(corner, flat, lines_run, max_step, library, title, edges, span, load_high, wait)
+    deck = slave.line_deck(corner, flat, lines_run, max_step, library, title, edges, span, load_high, wait)
     place = Path(folder) / slot
     place.mkdir(parents=True, exist_ok=True)
     (place / "cells.sp").write_text("\n".join(flat.text) + "\n")

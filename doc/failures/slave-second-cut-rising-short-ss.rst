@@ -33,3 +33,8 @@ from 1.10 ps to 1.44 and 1.76 ps, so it was not adopted. A middle phase that wai
 Not fixed. The interpolator's steps at the start of a segment belong to the line, and the per-bit
 training centres each bit on its own eye in the slice, but the specification's row is stated for the
 slave itself.
+
+The third interpolator (delay_line: the bow of the second cut's interpolator) removed most of the sag.
+In the clean-clone CI run of c4cad87 the nominal slave at ss sat 0.65 ps from 62.5 ps and the worst of
+its ten seeds 4.70 ps (rising), and ``make slave-seeds`` on the same commit put the rising mean at
+62.34 ps, with no rising delay past 6 ps in 100 seeds.

@@ -30,11 +30,9 @@ Results
 -------
 
 Every figure in the first table comes from `signoff run signoff/slice.toml` in the CI script on a clean
-clone of commit 511cdc1, with the logic partitioned along the slices and the flow as a bench of CI. The
-transistor figures equal those of the run of 336ee07, the first on the delay line's second cut (two
-return chains, zero-weight switching, a register reset to code 0 and a 33-stage ladder), since neither
-the line nor the lane has changed. lane6 at ff now starts on the integration setting that completes
-there (setting 3).
+clone of commit c4cad87, the first on the delay line's third interpolator: four phases from one stack
+design, four units a leg, and a mixing node that settles more slowly than the chains' step, which took
+the bow of each segment from 2.8 ps to 0.69 ps at ss (Delay line, Interpolator).
 
 Transistor figures come from ngspice on the xschem schematics with estimated wire loads, model figures
 from the peak-distortion model on block simulations made in the same bench at the same corner, and logic
@@ -47,27 +45,28 @@ run, whose figures are in the second table.
 | PRBS7 bits compared | 144 | 144 | 144 | at least 127 | lane6 | transistors |
 | Eye width at the sampler input, 6 mm | 111.7 ps | 91.7 ps | 119.0 ps | at least 62.5 ps at ss | lane6 | transistors |
 | Eye height at the sampler input, 6 mm | 544 mV | 353 mV | 619 mV | at least 180 mV at ss | lane6 | transistors |
-| Least sampling margin, 6 mm | 55.0 ps | 43.4 ps | 58.6 ps | reported | lane6 | transistors |
-| Model against transistors on the sampling margin | 1.3% | 7.4% | 4.2% | at most 20% | lane6 | model and transistors |
-| Energy a bit, with a sixteenth of the strobe and of dll_master | 0.201 pJ | 0.164 pJ | 0.245 pJ | under 1.2 pJ at tt | lane6 | transistors |
+| Least sampling margin, 6 mm | 55.8 ps | 44.6 ps | 59.0 ps | reported | lane6 | transistors |
+| Model against transistors on the sampling margin | 1.2% | 4.8% | 1.5% | at most 20% | lane6 | model and transistors |
+| Energy a bit, with a sixteenth of the strobe and of dll_master | 0.214 pJ | 0.172 pJ | 0.257 pJ | under 1.2 pJ at tt | lane6 | transistors |
 | Overshoot at the 1.5 mm receiver pad | 2.8% | 0.4% | 5.4% | under 15% | lane15 | transistors |
 | Errors / bits over 1.5 mm | 0 / 10^6 | 0 / 10^6 | 0 / 10^6 | 0 in at least 10^6 | model | model |
-| Timing margin after the budget, 6 mm | 0.638 UI | 0.454 UI | 0.691 UI | at least 0 | model | model |
+| Timing margin after the budget, 6 mm | 0.620 UI | 0.456 UI | 0.681 UI | at least 0 | model | model |
 | Voltage margin after the budget, 6 mm | 342 mV | 149 mV | 424 mV | at least 0 | model | model |
-| Timing margin, every wire load doubled | 0.618 UI | 0.407 UI | 0.682 UI | at least 0 | model | model |
+| Timing margin, every wire load doubled | 0.594 UI | 0.396 UI | 0.659 UI | at least 0 | model | model |
 | Voltage margin, every wire load doubled | 341 mV | 148 mV | 424 mV | at least 0 | model | model |
-| Timing margin with bus inversion off (stretch) | 0.638 UI | 0.454 UI | 0.691 UI | at least 0.35 (stretch) | model | model |
-| Training error, worst of 18 pins, skews within 40 ps | 1.51 ps | 3.85 ps | 1.66 ps | at most 6 ps | model | logic on the model |
-| Training time, word clocks (the lock takes about 120 more) | 1167 clocks | 784 clocks | 1577 clocks | at most 5,000 | model | logic on the model |
-| Delay line: largest fine step, worse edge | 0.84 ps | 1.28 ps | 0.58 ps | at most 4 ps at ss | delay_line | transistors |
+| Timing margin with bus inversion off (stretch) | 0.620 UI | 0.456 UI | 0.681 UI | at least 0.35 (stretch) | model | model |
+| Training error, worst of 18 pins, skews within 40 ps | 1.42 ps | 2.15 ps | 1.08 ps | at most 6 ps | model | logic on the model |
+| Training time, word clocks (the lock takes about 120 more) | 1179 clocks | 832 clocks | 1606 clocks | at most 5,000 | model | logic on the model |
+| Delay line: largest fine step, worse edge | 0.72 ps | 1.13 ps | 0.47 ps | at most 4 ps at ss | delay_line | transistors |
 | Delay line: reversals, either edge | 0 | 0 | 0 | 0 at every corner | delay_line | transistors |
 | Delay line: range above code 0, shorter edge | 583 ps | 897 ps | 388 ps | at least 250 ps at ff | delay_line | transistors |
-| Delay line: periods to full swing after reset from chains 7 stages apart, bad edges | 0, 0 | 1, 0 | 0, 0 | at most 3, 0 (own rows) | line_reset | transistors |
+| Delay line: bow, largest departure from each swept segment's chord, worse edge | **0.63 ps** | **0.69 ps** | 0.45 ps | at most 0.5 ps (own row) | delay_line | transistors |
+| Delay line: periods to full swing after reset from chains 7 stages apart, bad edges | 1, 0 | 1, 0 | 0, 0 | at most 3, 0 (own rows) | line_reset | transistors |
 | Phase detector dead zone, fine codes | 1.98 | 2.43 | 1.76 | 1 to 3 (own rows) | pd_window | transistors |
-| Slave above its zero-code delay, worst distance from 62.5 ps on either edge, master locked on transistors | 4.36 ps | **7.76 ps** | 2.89 ps | at most 6 ps | slave | transistors |
+| Slave above its zero-code delay, worst distance from 62.5 ps on either edge, master locked on transistors | 3.27 ps | 4.70 ps | 1.89 ps | at most 6 ps | slave | transistors |
 | Mismatch seeds, failed locks | 10, 0 | 10, 0 | 10, 0 | at least 10 seeds | slave | transistors |
 | Code change across a coarse boundary (16 loads) and a half boundary (8 loads), bad sampler clock edges | 0 | 0 | 0 | 0 (own row) | code_change | transistors |
-| Logic bench: failures / cases | 1 / 16 |  |  | 0 failures, at least 7 cases | logic | RTL in Icarus |
+| Logic bench: failures / cases | 0 / 16 |  |  | 0 failures, at least 7 cases | logic | RTL in Icarus |
 | Logic bench: calibration failures reported | 2 |  |  | at least 1 | logic | RTL in Icarus |
 | Logic bench: failed DLL controller, master load and load-order cases | 0, 0, 0 |  |  | 0 (own rows) | logic | RTL in Icarus |
 | Logic bench: failed round-trip cases (register read, checker moved, late lane failure) | 0 |  |  | 0 (own row) | logic | RTL in Icarus |
@@ -100,8 +99,8 @@ same corner.
 
 `signoff run signoff/slice.toml --release` was tried on a clean clone of commit 1bc4dc7 and ended in
 SIGNOFF FAIL (exit 1): 30 of the 39 rows met and faults 4 of 4 caught, as in CI, and at a release no
-pending row may stand, so the nine open rows failed it. It has not been run since. The logic bench's
-drift case, the slave at ss and the rows of signoff/pending that are not yet built would fail it today.
+pending row may stand, so the nine open rows failed it. It has not been run since. The bow row and the
+rows of signoff/pending that are not yet built would fail it today.
 
 CPU in the CI script's run on a clean clone of 511cdc1, as scripts/bench_times.py prints it: 308.9
 core-minutes of bench CPU over 41 runs (signoff run 18,119 s of user time and 65.8 minutes of wall time
@@ -115,16 +114,18 @@ the run of 336ee07 on a host that also ran the 100-seed slave run. On a two-core
 take about 155 minutes, over CI's 120 (review_DR25 and review_DR19 in the pending list). The transistor
 lane deck cost 3.25 CPU seconds a lane bit at tt (lane6.cpu_s_per_lane_bit).
 
-Open items are listed in signoff/pending, which CI prints. The logic bench's drift case misses (7.02 ps
-on the second cut's ss table against 3 ps), and so does the slave at ss (7.76 ps short of 62.5 ps on a
-seed's rising edge, two attempts), both from the bow of the interpolator's steps, which the
-interpolator's redesign is to hold to 0.5 ps a segment (Design review, DR28 and DR29). The flow meets
-its six rows in CI but costs more than twice its allotment, because the top routes about 131 mm of
-wire against about 60 mm planned (review_DR19 and review_DR30). The strobe distribution, the repairs of
-the corner review and the recorded runs on the final line and tree (100 seeds at ss, the slave at ss with
-doubled wire loads and the crossed corners) are not yet built or made, and CI's CPU exceeds the plan
-(review_DR25). The layout fault, a pin plan that counts the analog slices from the right, is caught by
-the flow's pin placement step alone (`make flow-pins`). The datasheet is doc/datasheet.rst, with the model in
+Open items are listed in signoff/pending, which CI prints. The third interpolator took the slave at ss
+within 6 ps (4.70 ps) and lets the logic bench's drift case hold on the swept tables of every corner at
+the threshold of 1/32, but its bow misses the 0.5 ps row at tt and ss (0.63 and 0.69 ps, first attempt),
+because the first codes of each segment still sag about 0.5 ps where the early chain holds most of the
+weight. The slave's spread under mismatch is 2.39 ps rising and 2.31 ps falling over 100 seeds at ss
+against 1.2 ps, and it lies in the first stages of the ladder, whose wider gates are not yet built
+(Design review, DR28 and DR29). The flow meets its six rows in CI but costs more than twice its
+allotment, because the top routes about 131 mm of wire against about 60 mm planned (review_DR19 and
+review_DR30). The strobe distribution, the repairs of the corner review and the recorded runs on the
+final line and tree (the slave at ss with doubled wire loads and the crossed corners) are not yet built
+or made, and CI's CPU exceeds the plan (review_DR25). The layout fault, a pin plan that counts the
+analog slices from the right, is caught by the flow's pin placement step alone (`make flow-pins`). The datasheet is doc/datasheet.rst, with the model in
 doc/model.rst, the logic in doc/logic.rst, the delay line in doc/delay_line.rst and its sweeps in doc/delay_line_sweep.rst, the phase
 detector and master in doc/pd_window.rst, the master lock and slaves in doc/slave.rst, the code-change
 run in doc/code_change.rst and the crossed corners in doc/crossed_corners.rst. The design review is
