@@ -356,8 +356,11 @@ built yet, the row names the part that will bring it, and the part stands in sig
        code_change took 39.7 and delay_line 39.8 core-minutes against 20 and 21, the slave bench 66.1 against
        32, and the whole run 335.2 against 210. In the clean-clone CI run of 511cdc1, with the flow, the
        benches took 308.9 core-minutes: code_change 21.9, delay_line 21.1, slave 38.2, lane6 48.5, the
-       model 24.6 and the flow 118.0 (README, Results). The finding stands, and the cuts of devices and
-       simulated time are still to be made. Pending as review_DR25.
+       model 24.6 and the flow 118.0 (README, Results). With the line's fine codes replayed on the
+       interpolator, the slave's detector runs stopped after their last reading and code_change's loads
+       in one deck a boundary, the clean-clone CI run of e2386a7 took 230.6: delay_line 15.3, code_change
+       13.6, slave 32.2, lane6 37.0, the model 17.3 and the flow 90.3. The finding stands for the flow, the
+       lane and the slave. Pending as review_DR25.
    * - DR26
      - high
      - On the line with two chains the recorded runs of the corners grow to about 930 core-minutes (100

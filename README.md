@@ -30,9 +30,12 @@ Results
 -------
 
 Every figure in the first table comes from `signoff run signoff/slice.toml` in the CI script on a clean
-clone of commit c4cad87, the first on the delay line's third interpolator: four phases from one stack
-design, four units a leg, and a mixing node that settles more slowly than the chains' step, which took
-the bow of each segment from 2.8 ps to 0.69 ps at ss (Delay line, Interpolator).
+clone of commit e2386a7, on the delay line's third interpolator: four phases from one stack design, four
+units a leg, and a mixing node that settles more slowly than the chains' step, which took the bow of each
+segment from 2.8 ps to 0.69 ps at ss (Delay line, Interpolator). The run of c4cad87, the first on that
+line, gave the same figures but for the flow's, since its retraining compare, written as a product,
+changed the top's netlist and left the fast hold 5.1 ps short (flow: fast hold missed after the
+retraining compare was rewritten, in the failure notes).
 
 Transistor figures come from ngspice on the xschem schematics with estimated wire loads, model figures
 from the peak-distortion model on block simulations made in the same bench at the same corner, and logic
@@ -89,7 +92,7 @@ the smaller of the lane's and the top's.
 | Routed wire: one lane; the top without its lanes | 12.75 mm; 130.85 mm |  | reported | flow, 5_2_route log | layout of the logic |
 | Ports off the pin plan | 0 |  | 0 (own check) | flow, 6_final DEF | layout of the logic |
 | Layout fault caught (pin plan counted from the right) | yes, 1,206 pins off the plan |  | caught | signoff run, faults | pin placement step |
-| CPU of the flow | 118.0 core-minutes (lane 17.6, top 99.6, 91.2 of it in detailed routing) |  | 45 core-minutes (plan) | flow | CPU |
+| CPU of the flow | 90.3 core-minutes (lane 13.5, top 76.1, 69.4 of it in detailed routing) |  | 45 core-minutes (plan) | flow | CPU |
 
 The lane compares 144 bits of PRBS7 at each corner, a count that proves no low error rate. ngspice adds
 no device noise in transient, so the transistor eye carries no random jitter, and a bit error rate from
@@ -102,17 +105,19 @@ SIGNOFF FAIL (exit 1): 30 of the 39 rows met and faults 4 of 4 caught, as in CI,
 pending row may stand, so the nine open rows failed it. It has not been run since. The bow row and the
 rows of signoff/pending that are not yet built would fail it today.
 
-CPU in the CI script's run on a clean clone of 511cdc1, as scripts/bench_times.py prints it: 308.9
-core-minutes of bench CPU over 41 runs (signoff run 18,119 s of user time and 65.8 minutes of wall time
-on the host's 8 virtual cores), against the 210 that the plan allots with the flow. By bench: flow 118.0
-(lane 17.6, top 99.6, of which 91.2 in the top's detailed routing), lane6 48.5 (tt 14.8, ss 13.3, ff
-20.5, where the deck now starts on the setting that completes), slave 38.2, model 24.6 and 12.7 for its
-fault's three runs, code_change 21.9, delay_line 21.1, tx_reset 5.1, lane15 4.5, logic 3.8 and 5.0 for
-its fault, pd_window 2.0 and 2.5 for its fault, line_reset 1.0, reset under a second. The layout fault's
-own check prints no CPU figure. Without the flow the benches took 190.9 core-minutes, against 335.2 in
-the run of 336ee07 on a host that also ran the 100-seed slave run. On a two-core machine the run would
-take about 155 minutes, over CI's 120 (review_DR25 and review_DR19 in the pending list). The transistor
-lane deck cost 3.25 CPU seconds a lane bit at tt (lane6.cpu_s_per_lane_bit).
+CPU in the CI script's run on a clean clone of e2386a7, as scripts/bench_times.py prints it: 230.6
+core-minutes of bench CPU over 41 runs (signoff run 13,493 s of user time and 49.9 minutes of wall time
+on the host's 8 virtual cores), against the 210 that the plan allots with the flow. By bench: flow 90.3
+(lane 13.5, top 76.1, of which 69.4 in the top's detailed routing), lane6 37.0, slave 32.2, model 17.3
+and 9.3 for its fault's three runs, delay_line 15.3, code_change 13.6, tx_reset 3.7, logic 3.0 and 3.0
+for its fault, lane15 2.6, pd_window 1.4 and 1.2 for its fault, line_reset 0.8, reset under a second.
+The layout fault's own check prints no CPU figure. The run of c4cad87 on the same host took 213.2
+core-minutes, with the flow at 78.0 and the slave at 30.5. The line's benches came back within their
+allotments (delay_line 21, slave 32, code_change 20) but for the slave, 0.2 over in this run, because
+their fine codes run on the interpolator alone, the slave's detector runs stop after their last reading
+and code_change runs the loads of a boundary in one deck. On a two-core machine the run would take
+about 120 minutes, at CI's limit (review_DR25 and review_DR19 in the pending list). The transistor lane
+deck cost 2.73 CPU seconds a lane bit at tt (lane6.cpu_s_per_lane_bit).
 
 Open items are listed in signoff/pending, which CI prints. The third interpolator took the slave at ss
 within 6 ps (4.70 ps) and lets the logic bench's drift case hold on the swept tables of every corner at
