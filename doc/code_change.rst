@@ -157,6 +157,14 @@ the nearest one is taken, and the figures are then negative.
 Results in the sign-off
 -----------------------
 
+On the third interpolator, in the clean-clone CI run of e2386a7 with the loads of a boundary in one
+deck, the bench found no bad edge at any corner and every load landed. The largest distance of a clock
+edge from the nearer code was 0.19, 0.60 and 0.28 ps at the coarse boundary (codes 384, 128 and 128 at
+tt, ss and ff) and 0.21, 0.20 and 0.20 ps at the half boundary, against one code of 0.57, 0.88 and
+0.38 ps. The bench took 295, 255 and 265 s of CPU, its largest single run 161 s. The coarse boundary at
+ss leaves the least margin, after the leg's select inverter was widened (code_change: an edge moved past
+one code under the slow mixing node, in the failure notes). The table below is the second cut's.
+
 The figures come from `signoff sim signoff/slice.toml code_change --corner CORNER --out FOLDER` on the
 final second cut of the line (line commit da965ff), merged into branch codechange at commit c7f1f13
 with the bench of commit b9ae313, two runs at a time on a shared machine. That bench ran each load

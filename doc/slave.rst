@@ -127,6 +127,12 @@ wall time agreed to the digits printed.
 Results
 -------
 
+On the third interpolator, in the clean-clone CI run of e2386a7, every lock of the bench held at each
+corner. The nominal master locked at codes 439, 286 and 659 at tt, ss and ff, and the worst distance
+of the slave from 62.5 ps over the nominal run and seeds 1 to 10 was 3.27, 4.70 and 1.89 ps (seeds 5,
+10 and 5), the nominal slave's 0.31, 0.65 and 0.47 ps. The bench took 576, 349 and 1,008 s of CPU, and
+its largest detector run 23 s at ff. The rest of this section gives the second cut's runs.
+
 The bench's own locks were run outside signoff with ``python3 benches/slave.py --full CORNER --part bench
 --workers 1``, which runs the same code as bench ``slave`` (nominal and seeds 1 to 10 from the corner's
 lock code) one lock at a time, so that the simulations in flight stayed within what the host allowed.
