@@ -240,28 +240,36 @@ def drift_misses(model, result):
             move = error - edge_errors(old).get(edge, old["centre_error_ps"])
             if abs(move) > DRIFT_LIMIT:
                 misses.append(f"pin {pin} centre moved {move:.2f} ps on the {edge} edge")
+    return misses + follow_misses(result) + step_misses(result)
+
+
+def follow_misses(result):
+    """The master at a lower code after the drift, and user data held while it moved there."""
+    misses = []
     if result["stages"]["drift_0"]["master_code"] >= result["master_code"]:
         misses.append("master did not follow the drift")
     if not all(result.get("aligned_during_drift", [False])):
         misses.append("user data failed while the master followed the drift")
-    return misses + step_misses(result)
+    return misses
+
+
+def request_misses(result, wanted):
+    stage = result["stages"]["drift_0"]
+    if "retrain_request" not in stage:
+        return ["retrain_request not read after the drift"]
+    if stage["retrain_request"] and not wanted:
+        return ["retraining requested below the threshold"]
+    if wanted and not stage["retrain_request"]:
+        return ["no retraining request after the drift"]
+    return []
 
 
 def followed_misses(model, result):
     """A growth past the threshold: the request raised, and user data held while the master followed."""
     misses = training_misses(model, result)
-    stage = result["stages"].get("drift_0")
-    if stage is None:
+    if "drift_0" not in result["stages"]:
         return misses + ["no drift stage"]
-    if "retrain_request" not in stage:
-        misses.append("retrain_request not read after the drift")
-    elif not stage["retrain_request"]:
-        misses.append("no retraining request after the drift")
-    if stage["master_code"] >= result["master_code"]:
-        misses.append("master did not follow the drift")
-    if not all(result.get("aligned_during_drift", [False])):
-        misses.append("user data failed while the master followed the drift")
-    return misses + step_misses(result)
+    return misses + request_misses(result, True) + follow_misses(result) + step_misses(result)
 
 
 def held_misses(trained):
@@ -269,15 +277,12 @@ def held_misses(trained):
     was found from: no request, and every centre within DRIFT_LIMIT of where training put it."""
     def check(model, result):
         misses = drift_misses(model, result)
+        if "drift_0" not in result["stages"]:
+            return misses
         if abs(result["master_code"] - trained) > 1:
             misses.append(f"master trained at code {result['master_code']}, more than a code from {trained}, so "
                           "the growth is not the threshold's")
-        stage = result["stages"].get("drift_0", {})
-        if "retrain_request" not in stage:
-            misses.append("retrain_request not read after the drift")
-        elif stage["retrain_request"]:
-            misses.append("retraining requested below the threshold")
-        return misses
+        return misses + request_misses(result, False)
     return check
 
 

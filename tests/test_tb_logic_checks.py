@@ -245,3 +245,33 @@ def test_late_pin_copies_the_reference_and_lags_two_words():
     for code in (0, 100, 200):
         assert line_model.pin_state(checked, logic.LATE_PIN, code)[1] == (
             line_model.pin_state(checked, logic.REFERENCE_PIN, code)[1] + 32)
+
+
+def requested(request, master_trained=None, **changes):
+    result = drifted([1.0] * 18, [1.0] * 18, **changes)
+    if request is not None:
+        result["stages"]["drift_0"]["retrain_request"] = request
+    if master_trained is not None:
+        result["master_code"] = master_trained
+    return result
+
+
+def test_growth_past_the_threshold_needs_the_request():
+    model = linear()
+    assert logic.followed_misses(model, requested(True)) == []
+    assert logic.followed_misses(model, requested(False)) == ["no retraining request after the drift"]
+    assert logic.followed_misses(model, requested(None)) == ["retrain_request not read after the drift"]
+    assert logic.followed_misses(model, requested(True, master_after=250)) != []
+    assert logic.followed_misses(model, trained([0.0] * 18)) == ["no drift stage"]
+
+
+def test_growth_up_to_the_threshold_needs_no_request_and_its_trained_code():
+    model = linear()
+    code = trained([0.0] * 18)["master_code"]
+    check = logic.held_misses(code)
+    assert check(model, requested(False)) == []
+    assert logic.held_misses(code - 1)(model, requested(False)) == []
+    assert check(model, requested(True)) == ["retraining requested below the threshold"]
+    assert check(model, requested(None)) == ["retrain_request not read after the drift"]
+    assert logic.held_misses(code - 2)(model, requested(False)) != []
+    assert check(model, drifted([1.0] * 18, [4.1] + [1.0] * 17) | {}) != []
