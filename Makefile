@@ -20,8 +20,11 @@ build/spice/chan_6mm.sp build/spice/chan_1p5mm.sp &: scripts/channel.py
 build/xschem/%.spice: cells/%.sch scripts/leaf_netlist.py xschemrc $(wildcard sym/*.sym)
 	$(PYTHON) scripts/leaf_netlist.py $< build/xschem
 
+# lane6 at tt, with the bench's stage lines shown from its log while it runs and signoff's summary after
+LANE_LOG := build/signoff/slice.sim.lane6/spec/lane6/tt/command.log
+
 lane: all
-	signoff sim signoff/slice.toml lane6 --corner tt
+	$(PYTHON) scripts/follow_stages.py $(LANE_LOG) -- signoff sim signoff/slice.toml lane6 --corner tt
 
 test: all
 	$(PYTHON) -m pytest -q tests

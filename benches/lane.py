@@ -61,6 +61,40 @@ SUPPLY_RAMP = 50e-12
 FIRST_CK1_GUESS = 690e-12
 FIRST_CK1_TOLERANCE = 200e-12
 
+STAGE_NAME = re.compile(r"[a-z][a-z ,]*[a-z]")
+
+
+class Stages:
+    """Stage lines such as `stage transistor lane: started at 312 s` on stdout, which signoff keeps in the
+    bench's command.log. Each is flushed at once, so that the log can be followed while the bench runs."""
+
+    def __init__(self, stream=None, clock=time.monotonic):
+        self.stream = stream
+        self.clock = clock
+        self.origin = clock()
+        self.current = None
+
+    def begin(self, name):
+        # lower-case words and commas only, so that no stage line can read as `name = number`
+        if not STAGE_NAME.fullmatch(name):
+            raise ValueError(f"stage name {name!r} is not lower-case words")
+        self.end()
+        self.current = name, self.clock()
+        self.write(f"stage {name}: started at {self.current[1] - self.origin:.0f} s")
+
+    def end(self, event="ended"):
+        """Ends the open stage, if any. event is `ended`, or `stopped` when the bench fails within it."""
+        if event not in ("ended", "stopped"):
+            raise ValueError(f"no stage event {event!r}")
+        if self.current is None:
+            return
+        name, begun = self.current
+        self.current = None
+        self.write(f"stage {name}: {event} after {self.clock() - begun:.0f} s")
+
+    def write(self, line):
+        print(line, file=self.stream or sys.stdout, flush=True)
+
 
 def cpu_seconds(own=False):
     """CPU of the simulators and other child processes, and of this process too if own is set."""
@@ -369,18 +403,21 @@ def clock_error(predicted, measured):
     return max(distances, key=abs)
 
 
-def lane6(corner, folder):
+def lane6(corner, folder, stages):
     # the model bench and dll_master build their decks from this module's sources, so they are imported here
     from benches import dll_master
     from benches import model as model_bench
 
     vdd = corner["vdd"]
+    # the model bench runs its block simulations, the model and the training in one call
+    stages.begin("block simulations, model and training")
     model_figures, context = model_bench.run(corner, folder)
     timing = context["timing"]
     trained = context["training"]
     code = trained["victim_code"]
     first_ck1, period = timing["first_ck1"], timing["ck1_period"]
 
+    stages.begin("transistor lane")
     preamble = [0, 1] * (4 * PREAMBLE_WORDS)
     victim = preamble + prbs.prbs(7, PRBS_BITS)
     victim += [0] * (-len(victim) % 8) + [0] * 8
@@ -411,6 +448,7 @@ def lane6(corner, folder):
     started = time.time()
     before = cpu_seconds()
     path, attempt = run_lane(deck, vectors, tstop, folder, corner["corner"])
+    stages.begin("figures")
     lane_cpu = cpu_seconds() - before
     data = waveform.read_wrdata(path / "lane.txt")
     t = data["time"]
@@ -454,6 +492,7 @@ def lane6(corner, folder):
     strobe_share = (shares["stb"] + shares["rxs"]) / 16
 
     # one master serves sixteen data bits, run at the master code that the logic locked on the model
+    stages.begin("master energy")
     master = dll_master.run(corner, folder, trained["master_code"], periods=1, name="lane6_master")
     master_share = master["energy_j"] / (master["periods"] * dll_master.CK_DLL_PERIOD / UI) / 16
 
@@ -479,6 +518,7 @@ def lane6(corner, folder):
                     if not name.startswith("cpu_") and name != "wall_s"})
     for name in SUPPLIES:
         figures[f"energy_{name}_pj_per_bit"] = shares[name] * 1e12
+    stages.end()
     return figures
 
 
@@ -521,7 +561,12 @@ def main():
     bench = sys.argv[1]
     corner = spicerun.environment()
     started = time.time()
-    figures = (lane6 if bench == "lane6" else lane15)(corner, corner["dir"])
+    stages = Stages()
+    try:
+        figures = lane6(corner, corner["dir"], stages) if bench == "lane6" else lane15(corner, corner["dir"])
+    except BaseException:
+        stages.end("stopped")
+        raise
     # lane6 runs the model in this process, so its own CPU counts too
     figures["cpu_s"] = cpu_seconds(own=True)
     figures["wall_s"] = time.time() - started

@@ -376,8 +376,12 @@ def case_drift(rtl=run_scenario.RTL):
 
 
 def case_word_alignment():
-    slips = [(pin * 7) % 16 for pin in range(line_model.PINS)]
-    slips[16], slips[17] = 0, 15
+    # every slip from 0 to 15 on the data pins, and the two ends of the range on the inversion slices
+    slips = [0] * line_model.PINS
+    for pin in range(8 * line_model.BYTES):
+        slips[line_model.data_slice(pin)] = (pin * 7) % 16
+    for inversion, slip in zip(line_model.BUS_INVERSION_PINS, (0, 15)):
+        slips[inversion] = slip
 
     def aligned(model, result):
         misses = training_misses(model, result)

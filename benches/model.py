@@ -74,8 +74,8 @@ def run_training(table, untracked, eye_width, folder, first_skew, detector, seed
         "replica_mismatch_ps": detector["offset_ps"], "dead_zone_ps": detector["width_ps"],
         "untracked_ps": untracked * 1e12, "u_codes": line.untracked_codes(table, untracked),
         "strobe_running": True,
-        "pins": [{"skew_ps": float(skew), "eye_width_ps": eye_width * 1e12, "word_slip": 0, "dbi": index >= 16}
-                 for index, skew in enumerate(skews * 1e12)],
+        # the scenario's check marks the bus-inversion slices
+        "pins": [{"skew_ps": float(skew), "eye_width_ps": eye_width * 1e12, "word_slip": 0} for skew in skews * 1e12],
     }
     work = Path(folder) / "training"
     work.mkdir(parents=True, exist_ok=True)

@@ -69,9 +69,29 @@ domains.
 Ports
 -----
 
-Words are sent and received with bit 0 first. A 16-bit word of pin p sits at bits 16p to 16p+15 of a
-wide port, and an 8-bit word at bits 8p to 8p+7. Pins 16 and 17 are the bus-inversion pins of bytes 0
-(pins 0 to 7) and 1 (pins 8 to 15).
+Words are sent and received with bit 0 first. The ports of the slices (slave_turn, slave_fsel, slave_f,
+slave_load, tx_word, rx_word) are indexed by slice, so an 8-bit word of slice s sits at bits 8s to 8s+7.
+User data (tx_data, rx_data) is indexed by data pin, with the 16-bit word of data pin p at bits 16p to
+16p+15. Each byte takes nine neighbouring slices with its bus-inversion pin on the middle one, so that its
+encoder and decoder, placed above that slice, are within four slices of every pin that they serve. Data
+pin p is on slice 9·(p div 8) + (p mod 8), plus one when p mod 8 is 4 or more (data_slice in slice_pkg).
+Lane indices, check_pin and read_select count slices.
+
+.. list-table:: Slices of each byte
+   :header-rows: 1
+
+   * - Byte
+     - Data pins
+     - Slices of the data pins
+     - Bus-inversion slice
+   * - 0
+     - 0 to 7
+     - 0 to 3, 5 to 8
+     - 4
+   * - 1
+     - 8 to 15
+     - 9 to 12, 14 to 17
+     - 13
 
 .. list-table:: slice_top
    :header-rows: 1
@@ -572,7 +592,8 @@ falling delay of codes 128 to 351 up to 2.07 ps long.
      - pass, centres moved up to 1.44 ps (tt, 2.82%), 1.50 ps (ss, 2.50%) and
        1.12 ps (ff, 2.90%) without a request
    * - word_alignment (R2)
-     - tt, every word slip from 0 to 15, bus inversion on
+     - tt, every word slip from 0 to 15 on the data pins, slips 0 and 15 on the inversion slices, bus
+       inversion on
      - as untracked_through_ui, with data compared across all pins
      - pass
    * - retrain_failure (R3, DR10, R5)
@@ -822,8 +843,8 @@ rising edge of the core clock from the end of reset, and the result is the same 
      - false stops ck_dll
    * - pins
      - 18 objects: skew_ps, eye_width_ps (0 or less is shut), word_slip (0 to 15), word_lag (0 to 2
-       whole words of extra stream delay, optional, default 0), dbi (true for pins 16 and 17 only,
-       optional)
+       whole words of extra stream delay, optional, default 0), dbi (true for the bus-inversion slices 4
+       and 13 only, optional)
    * - train
      - optional, default true; false locks and holds for hold_ns
    * - dbi, prbs

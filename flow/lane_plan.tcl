@@ -80,6 +80,24 @@ namespace eval lane_plan {
         return $places
     }
 
+    # each byte's eight data pins and its bus-inversion pin on nine neighbouring slices, the inversion
+    # slice in the middle (slice_pkg's data_slice and inversion_slice)
+    variable byte_slices    9
+    variable inversion_slot 4
+
+    proc data_slice {pin} {
+        variable byte_slices
+        variable inversion_slot
+        set slot [expr {$pin % 8}]
+        return [expr {$byte_slices * ($pin / 8) + $slot + ($slot >= $inversion_slot ? 1 : 0)}]
+    }
+
+    proc inversion_slice {byte} {
+        variable byte_slices
+        variable inversion_slot
+        return [expr {$byte_slices * $byte + $inversion_slot}]
+    }
+
     proc mirrored {slice} {
         variable mirrored_from
         return [expr {$slice >= $mirrored_from}]

@@ -15,9 +15,10 @@ add_pdn_connect -grid {top} -layers {M1 M2}
 add_pdn_connect -grid {top} -layers {M2 M5}
 add_pdn_connect -grid {top} -layers {M5 M6}
 
-# the lanes' grid keeps a halo above and below them only, and two M5 stripes run down the gaps beside
-# lanes 5 and 15. With a halo at the lanes' sides, or the stripes farther apart, the kit's power check
-# takes every row above the lanes for unconnected (PSM-0069), though each rail has its vias.
-set halo $::env(MACRO_ROWS_HALO_Y)
+# the lanes' grid keeps a halo of two rows above and below them only, and two M5 stripes run down the gaps
+# beside lanes 5 and 15. With a halo at the lanes' sides, or the stripes farther apart, the kit's power
+# check takes every row above the lanes for unconnected (PSM-0069), though each rail has its vias. The
+# routing channel above the lanes has no rows, and the top's stripes cross it.
+set halo 0.54
 define_pdn_grid -macro -cells {pin_lane} -halo "0 $halo 0 $halo" -voltage_domains {CORE} -name {lanes}
 add_pdn_connect -grid {lanes} -layers {M5 M6}

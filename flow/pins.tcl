@@ -15,13 +15,13 @@ for {set slice 0} {$slice < $lane_plan::slices} {incr slice} {
     }
 }
 
-# each data pin's user words above its lane
+# each data pin's user words above its own slice's lane
 for {set pin 0} {$pin < 16} {incr pin} {
     set names {}
     for {set bit [expr {16 * $pin}]} {$bit < 16 * $pin + 16} {incr bit} {
         lappend names "tx_data\[$bit\]" "rx_data\[$bit\]"
     }
-    set left [expr {$die_left + $pin * $lane_plan::pitch}]
+    set left [expr {$die_left + [lane_plan::data_slice $pin] * $lane_plan::pitch}]
     set_io_pin_constraint -pin_names $names -region [format "top:%.3f-%.3f" [expr {$left + 1}] \
         [expr {$left + $lane_plan::pitch - 1}]]
 }

@@ -6,9 +6,17 @@ from pathlib import Path
 
 SLICES = 18
 SLICE_BUSES = {"slave_turn": 33, "slave_f": 16, "slave_fsel": 1, "slave_load": 1, "tx_word": 8, "rx_word": 8}
-# user words of the 16 data pins, 16 bits a pin, each above its own slice
+# user words of the 16 data pins, 16 bits a pin, each above its own slice. A byte's eight data pins and
+# its bus-inversion pin take nine neighbouring slices with the inversion slice in the middle.
 DATA_BUSES = {"tx_data": 16, "rx_data": 16}
 DATA_PINS = 16
+BYTE_SLICES = 9
+INVERSION_SLOT = 4
+
+
+def data_slice(pin):
+    slot = pin % 8
+    return BYTE_SLICES * (pin // 8) + slot + (1 if slot >= INVERSION_SLOT else 0)
 TOP = ("rx_valid", "reg_address", "reg_write_data", "reg_write", "reg_read_data", "locked", "lock_failed",
        "train_done", "retrain_request", "ck1", "ck", "rst_n")
 LEFT = ("master_turn", "master_fsel", "master_f", "master_load", "upw", "dnw", "ck_dll", "wck")
@@ -82,7 +90,7 @@ def misplaced(placement):
                                     else (DATA_BUSES[bus], DATA_PINS, "top"))
             if bit is None or bit >= count * width:
                 raise PinError(f"pin {name} is outside the {bus} bus")
-            slice_index = bit // width
+            slice_index = bit // width if bus in SLICE_BUSES else data_slice(bit // width)
             low, high = left + slice_index * span, left + (slice_index + 1) * span
             if edge != wanted:
                 found.append((name, f"on the {edge} edge, not the {wanted}"))

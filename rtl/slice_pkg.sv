@@ -21,6 +21,23 @@ package slice_pkg;
     localparam int READ_LATENCY = ROUND_TRIP;
     /* verilator lint_on UNUSEDPARAM */
 
+    // each byte's eight data pins and its bus-inversion pin sit on nine neighbouring slices, the inversion
+    // slice in the middle, so that the byte's encoder and decoder above it are within four slices of every
+    // pin that they serve
+    /* verilator lint_off UNUSEDPARAM */
+    localparam int BYTES          = 2;
+    localparam int BYTE_SLICES    = PINS / BYTES;
+    localparam int INVERSION_SLOT = 4;
+    /* verilator lint_on UNUSEDPARAM */
+
+    function automatic int data_slice(input int pin);
+        return BYTE_SLICES * (pin / 8) + pin % 8 + (pin % 8 >= INVERSION_SLOT ? 1 : 0);
+    endfunction
+
+    function automatic int inversion_slice(input int byte_index);
+        return BYTE_SLICES * byte_index + INVERSION_SLOT;
+    endfunction
+
     // the delay line's code map, the same for the master and every slave
     localparam int STAGES = 33;
     localparam int LEGS   = 16;

@@ -191,10 +191,25 @@ module slice_top
     assign status = {5'd0, train_phase, 1'b0, rx_valid, retrain_request, any_failed, train_done, train_busy, lock_failed,
                      locked};
 
-    // transmit words
-    logic [287:0] encoded;
+    // bus inversion, one encoder and decoder a byte above its inversion slice
+    logic [16*PINS-1:0] encoded, aligned_flat;
+    logic [255:0]       decoded;
 
-    dbi_enc encoder (.ck(ck), .rst_n(rst_core_n), .enable(dbi_enable), .data(tx_data), .pins(encoded));
+    for (genvar byte_index = 0; byte_index < BYTES; byte_index++) begin : coding
+        logic [143:0] byte_encoded, byte_aligned;
+
+        dbi_enc encoder (.ck(ck), .rst_n(rst_core_n), .enable(dbi_enable), .data(tx_data[128 * byte_index +: 128]),
+                         .pins(byte_encoded));
+        dbi_dec decoder (.enable(dbi_enable), .pins(byte_aligned), .data(decoded[128 * byte_index +: 128]));
+
+        for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : data_pin
+            localparam int SLICE = data_slice(8 * byte_index + bit_index);
+            assign encoded[16 * SLICE +: 16]         = byte_encoded[16 * bit_index +: 16];
+            assign byte_aligned[16 * bit_index +: 16] = aligned_flat[16 * SLICE +: 16];
+        end
+        assign encoded[16 * inversion_slice(byte_index) +: 16] = byte_encoded[128 +: 16];
+        assign byte_aligned[128 +: 16]                          = aligned_flat[16 * inversion_slice(byte_index) +: 16];
+    end
 
     // ck1 edges that coincide with a core edge
     logic toggle, toggle_seen, toggle_last, gear_load;
@@ -276,8 +291,6 @@ module slice_top
     assign lane_read    = left[31:16] | right[31:16];
 
     // each pin
-    logic [287:0] aligned_flat;
-
     for (genvar pin = 0; pin < PINS; pin++) begin : lane
         localparam int SIDE     = pin < HALF ? 0 : 1;
         localparam int GROUP_OF = (SIDE == 0 ? HALF - 1 - pin : pin - HALF) / GROUP;
@@ -323,11 +336,6 @@ module slice_top
         .ck(ck), .rst_n(rst_core_n), .sel(prbs_select), .word(left[15:0] | right[15:0]), .clear(error_clear),
         .resync(resync || train_busy || check_pin != check_last || check_hold != 4'd0), .locked(checker_locked),
         .errors(errors));
-
-    // received data
-    logic [255:0] decoded;
-
-    dbi_dec decoder_dbi (.enable(dbi_enable), .pins(aligned_flat), .data(decoded));
 
     // data stay valid after a failed retraining, whose pins are back on their old codes
     logic trained;

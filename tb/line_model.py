@@ -4,7 +4,9 @@ import math
 
 CODES = 1024
 PINS = 18
-BUS_INVERSION_PINS = (16, 17)
+BYTES = 2
+BYTE_SLICES = PINS // BYTES
+INVERSION_SLOT = 4
 # stream delay, in bits, of a pin sampled in the UI of its own eye; leaves room for UI moves both ways
 BASE_DELAY_BITS = 16
 WORD_BITS = 16
@@ -12,6 +14,26 @@ MAX_WORD_LAG = 2
 MAX_DELAY_BITS = 88
 
 UP, DOWN, WINDOW = 2, 1, 0
+
+
+# pin placement as in slice_pkg
+def data_slice(pin):
+    """Slice of data pin `pin`, whose user bits are tx_data[16 pin +: 16]. Each byte takes nine
+    neighbouring slices with its inversion slice in the middle."""
+    if isinstance(pin, bool) or not isinstance(pin, int) or not 0 <= pin < 8 * BYTES:
+        raise ValueError(f"no data pin {pin!r}")
+    byte, bit = divmod(pin, 8)
+    return BYTE_SLICES * byte + bit + (1 if bit >= INVERSION_SLOT else 0)
+
+
+def inversion_slice(byte):
+    if isinstance(byte, bool) or not isinstance(byte, int) or not 0 <= byte < BYTES:
+        raise ValueError(f"no byte {byte!r}")
+    return BYTE_SLICES * byte + INVERSION_SLOT
+
+
+BUS_INVERSION_PINS = tuple(inversion_slice(byte) for byte in range(BYTES))
+DATA_BITS = WORD_BITS * 8 * BYTES
 
 
 class ScenarioError(ValueError):
@@ -77,7 +99,8 @@ def check(scenario):
             raise ScenarioError(f"pins[{index}].word_lag must be an integer from 0 to {MAX_WORD_LAG}")
         inversion = pin.get("dbi", index in BUS_INVERSION_PINS)
         if inversion != (index in BUS_INVERSION_PINS):
-            raise ScenarioError(f"pins[{index}].dbi must be true exactly for pins 16 and 17")
+            raise ScenarioError(f"pins[{index}].dbi must be true exactly for the bus-inversion slices "
+                                f"{' and '.join(map(str, BUS_INVERSION_PINS))}")
         result["pins"].append({"skew_ps": _number(pin.get("skew_ps"), f"pins[{index}].skew_ps"),
                                "eye_width_ps": _number(pin.get("eye_width_ps"), f"pins[{index}].eye_width_ps"),
                                "word_slip": slip, "word_lag": lag, "dbi": inversion})
@@ -214,27 +237,40 @@ def line_table(mean_step_ps, lock_code=None, lock_fraction=0.0, period_ps=250.0,
     return table
 
 
-def _byte(word, lane, ui):
-    return sum(((word >> (16 * (8 * lane + bit) + ui)) & 1) << bit for bit in range(8))
+def _data_byte(word, byte, ui):
+    return sum(((word >> (WORD_BITS * (8 * byte + bit) + ui)) & 1) << bit for bit in range(8))
+
+
+def _wire_byte(word, byte, ui):
+    return sum(((word >> (WORD_BITS * data_slice(8 * byte + bit) + ui)) & 1) << bit for bit in range(8))
+
+
+def _flag(word, byte, ui):
+    return (word >> (WORD_BITS * inversion_slice(byte) + ui)) & 1
 
 
 def inversion_faults(sent_data, encoded, enabled):
     """UIs where the encoder's choice is not the one with fewest transitions on the nine wires of a byte.
 
-    sent_data and encoded hold one 256-bit data word and its 288-bit pin word a core clock. The first
-    word only gives the wires that the second is judged against.
+    sent_data holds one 256-bit data word a core clock, indexed by data pin, and encoded the 288-bit word
+    that the lanes took in the same clock, indexed by slice. The first word only gives the wires that the
+    second is judged against.
     """
     if len(sent_data) != len(encoded) or len(encoded) < 2:
         raise ValueError("inversion check needs equal lists of at least two words")
+    for words, bits, name in ((sent_data, DATA_BITS, "data"), (encoded, WORD_BITS * PINS, "slice")):
+        if any(isinstance(word, bool) or not isinstance(word, int) or not 0 <= word < 1 << bits for word in words):
+            raise ValueError(f"inversion check needs {name} words of {bits} bits")
     faults = 0
-    previous = [(_byte(encoded[0], lane, 15), (encoded[0] >> (16 * (16 + lane) + 15)) & 1) for lane in range(2)]
+    last = WORD_BITS - 1
+    previous = [(_wire_byte(encoded[0], byte, last), _flag(encoded[0], byte, last)) for byte in range(BYTES)]
     for data, pins in zip(sent_data[1:], encoded[1:]):
-        for ui in range(16):
-            for lane in range(2):
-                raw = _byte(data, lane, ui)
-                wires = _byte(pins, lane, ui)
-                flag = (pins >> (16 * (16 + lane) + ui)) & 1
-                last_wires, last_flag = previous[lane]
+        for ui in range(WORD_BITS):
+            for byte in range(BYTES):
+                raw = _data_byte(data, byte, ui)
+                wires = _wire_byte(pins, byte, ui)
+                flag = _flag(pins, byte, ui)
+                last_wires, last_flag = previous[byte]
                 best = 0
                 if enabled:
                     keep = bin(raw ^ last_wires).count("1") + (last_flag != 0)
@@ -242,5 +278,5 @@ def inversion_faults(sent_data, encoded, enabled):
                     best = 1 if invert < keep else 0
                 if flag != best or wires != raw ^ (0xff * best):
                     faults += 1
-                previous[lane] = (wires, flag)
+                previous[byte] = (wires, flag)
     return faults

@@ -72,6 +72,17 @@ def test_data_pin_above_another_slice_is_found():
     assert "slice 1" in found[0][1]
 
 
+def test_data_pins_skip_the_inversion_slices():
+    # data pin 4 (tx_data[70]) sits on slice 5, past byte 0's inversion slice 4, and data pin 12
+    # (tx_data[200]) on slice 14, past byte 1's inversion slice 13
+    assert [pin_plan.data_slice(pin) for pin in range(16)] == [0, 1, 2, 3, 5, 6, 7, 8, 9, 10, 11, 12, 14, 15, 16, 17]
+    for name, inside, outside in (("tx_data[70]", 55000, 45000), ("tx_data[200]", 145000, 135000)):
+        def moved(data_x):
+            return pin_plan.read_def(text(data_x=data_x).replace("tx_data[19]", name))
+        assert pin_plan.misplaced(moved(inside)) == []
+        assert [found for found, _ in pin_plan.misplaced(moved(outside))] == [name]
+
+
 def test_pin_on_the_wrong_edge_is_found():
     found = pin_plan.misplaced(placement(clock_x=180000))
     assert found == [("wck", "on the right edge, not the left")]

@@ -11,7 +11,7 @@ LINEAR = [float(code) for code in range(line_model.CODES)]
 
 
 def scenario(**changes):
-    pins = [{"skew_ps": 0.0, "eye_width_ps": 60.0, "word_slip": 0, "dbi": pin in (16, 17)} for pin in range(18)]
+    pins = [{"skew_ps": 0.0, "eye_width_ps": 60.0, "word_slip": 0, "dbi": pin in (4, 13)} for pin in range(18)]
     result = {"period_ps": 250.0, "ui_ps": 125.0, "master_table_ps": LINEAR, "replica_mismatch_ps": 0.0,
               "dead_zone_ps": 1.0, "untracked_ps": 100.0, "u_codes": 100, "strobe_running": True, "pins": pins}
     result.update(changes)
@@ -129,10 +129,11 @@ def test_missing_field_and_bad_pins_are_refused():
         lagged["pins"][2]["word_lag"] = lag
         with pytest.raises(line_model.ScenarioError, match="word_lag"):
             line_model.check(lagged)
-    swapped = scenario()
-    swapped["pins"][15]["dbi"] = True
-    with pytest.raises(line_model.ScenarioError):
-        line_model.check(swapped)
+    for index, inversion in ((15, True), (16, True), (17, True), (4, False), (13, False)):
+        swapped = scenario()
+        swapped["pins"][index]["dbi"] = inversion
+        with pytest.raises(line_model.ScenarioError, match="slices 4 and 13"):
+            line_model.check(swapped)
 
 
 def test_line_table_places_the_lock_point_and_the_step():
@@ -153,22 +154,23 @@ def random_words(count, seed):
 
 
 def encode(words, enabled):
-    """A plain greedy encoder: fewest toggles on the nine wires of each byte against the previous UI."""
+    """A plain greedy encoder: fewest toggles on the nine wires of each byte against the previous UI,
+    placed on the slices as slice_top places them."""
     encoded, previous = [], [(0, 0), (0, 0)]
     for word in words:
         pins = 0
         for ui in range(16):
-            for lane in range(2):
-                raw = line_model._byte(word, lane, ui)
-                wires, flag = previous[lane]
+            for byte in range(2):
+                raw = sum(((word >> (16 * (8 * byte + bit) + ui)) & 1) << bit for bit in range(8))
+                wires, flag = previous[byte]
                 keep = bin(raw ^ wires).count("1") + flag
                 invert = bin(raw ^ 0xff ^ wires).count("1") + (1 - flag)
                 choice = int(enabled and invert < keep)
                 sent = raw ^ (0xff * choice)
                 for bit in range(8):
-                    pins |= ((sent >> bit) & 1) << (16 * (8 * lane + bit) + ui)
-                pins |= choice << (16 * (16 + lane) + ui)
-                previous[lane] = (sent, choice)
+                    pins |= ((sent >> bit) & 1) << (16 * line_model.data_slice(8 * byte + bit) + ui)
+                pins |= choice << (16 * line_model.inversion_slice(byte) + ui)
+                previous[byte] = (sent, choice)
         encoded.append(pins)
     return encoded
 
@@ -182,11 +184,15 @@ def test_inversion_check_passes_a_minimal_encoder(enabled):
 def test_inversion_check_catches_a_flipped_choice_and_a_wrong_mode():
     words = random_words(12, 4)
     encoded = encode(words, True)
-    # flip the inversion of one byte in word 5 at UI 7, lane 1
+    # flip the inversion of byte 1 in word 5 at UI 7: its flag on slice 13, its data on 9 to 12 and 14 to 17
     flipped = list(encoded)
-    flipped[5] ^= 1 << (16 * 17 + 7)
-    for bit in range(8):
-        flipped[5] ^= 1 << (16 * (8 + bit) + 7)
+    for index in (9, 10, 11, 12, 13, 14, 15, 16, 17):
+        flipped[5] ^= 1 << (16 * index + 7)
+    assert line_model.inversion_faults(words, flipped, True) >= 1
+    # the same flip on the slices of byte 0
+    flipped = list(encoded)
+    for index in range(9):
+        flipped[5] ^= 1 << (16 * index + 7)
     assert line_model.inversion_faults(words, flipped, True) >= 1
     assert line_model.inversion_faults(words, encoded, False) > 0
     assert line_model.inversion_faults(words, encode(words, False), True) > 0
@@ -197,6 +203,11 @@ def test_inversion_check_refuses_short_or_unequal_input():
         line_model.inversion_faults([1], [1], True)
     with pytest.raises(ValueError):
         line_model.inversion_faults([1, 2, 3], [1, 2], True)
+    for garbled in (-1, 1 << 288, None, 1.0):
+        with pytest.raises(ValueError, match="slice words"):
+            line_model.inversion_faults([0, 0], [0, garbled], True)
+    with pytest.raises(ValueError, match="data words"):
+        line_model.inversion_faults([0, 1 << 256], [0, 0], True)
 
 
 def test_falling_edge_takes_its_own_table():

@@ -6,7 +6,7 @@ import line_model
 
 
 def linear(**changes):
-    pins = [{"skew_ps": 0.0, "eye_width_ps": 60.0, "word_slip": 0, "dbi": pin in (16, 17)} for pin in range(18)]
+    pins = [{"skew_ps": 0.0, "eye_width_ps": 60.0, "word_slip": 0, "dbi": pin in (4, 13)} for pin in range(18)]
     model = {"period_ps": 250.0, "ui_ps": 125.0, "master_table_ps": [float(code) for code in range(1024)],
              "replica_mismatch_ps": 0.0, "dead_zone_ps": 1.0, "untracked_ps": 100.0, "u_codes": 100,
              "strobe_running": True, "pins": pins}
@@ -127,6 +127,23 @@ def test_skew_sweep_covers_both_ends_in_small_steps():
     assert min(untracked) == 80.0 and max(untracked) == 210.0
     first = line_model.check(runs[0][0])
     assert 12.3 in [pin["skew_ps"] for pin in first["pins"]] and first["u_codes"] == 161
+
+
+def test_word_alignment_slips_every_data_pin_and_both_ends_on_the_inversion_slices():
+    [(model, _check)] = logic.case_word_alignment()
+    checked = line_model.check(model)
+    slips = [pin["word_slip"] for pin in checked["pins"]]
+    data = [0, 1, 2, 3, 5, 6, 7, 8, 9, 10, 11, 12, 14, 15, 16, 17]
+    assert sorted(slips[index] for index in data) == list(range(16))
+    assert (slips[4], slips[13]) == (0, 15)
+    assert [index for index, pin in enumerate(checked["pins"]) if pin["dbi"]] == [4, 13]
+
+
+def test_every_scenario_marks_inversion_on_slices_4_and_13():
+    models = [model for make in logic.CASES.values() for model, *_rest in make()]
+    assert len(models) > 30 and None not in models
+    for model in models:
+        assert [index for index, pin in enumerate(model["pins"]) if pin["dbi"]] == [4, 13]
 
 
 def with_loads(**counts):
