@@ -83,7 +83,8 @@ built yet, the row names the part that will bring it, and the part stands in sig
      - The driver has four legs set per route, and the near route uses an impedance between the odd-
        and even-mode impedance.
      - Bench lane15 at every corner, with the victim and both neighbours rising together after a long
-       run of zeros: 2.9% at tt, 0.4% at ss and 5.5% at ff with the near-route legs (58.8 ohm at tt).
+       run of zeros, the neighbours from PWL sources behind 59 ohm (review_DR21): 2.8% at tt, 0.4% at ss
+       and 5.4% at ff with the near-route legs (58.8 ohm at tt), CI run of e2386a7.
    * - DR8
      - low
      - The energy budget charged the victim line on half the bits instead of a quarter.

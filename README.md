@@ -51,7 +51,7 @@ run, whose figures are in the second table.
 | Least sampling margin, 6 mm | 55.8 ps | 44.6 ps | 59.0 ps | reported | lane6 | transistors |
 | Model against transistors on the sampling margin | 1.2% | 4.8% | 1.5% | at most 20% | lane6 | model and transistors |
 | Energy a bit, with a sixteenth of the strobe and of dll_master | 0.214 pJ | 0.172 pJ | 0.257 pJ | under 1.2 pJ at tt | lane6 | transistors |
-| Overshoot at the 1.5 mm receiver pad | 2.8% | 0.4% | 5.4% | under 15% | lane15 | transistors |
+| Overshoot at the 1.5 mm receiver pad, both neighbours from PWL sources behind 59 ohm (the driver's tt impedance) at every corner | 2.8% | 0.4% | 5.4% | under 15% | lane15 | transistors |
 | Errors / bits over 1.5 mm | 0 / 10^6 | 0 / 10^6 | 0 / 10^6 | 0 in at least 10^6 | model | model |
 | Timing margin after the budget, 6 mm | 0.620 UI | 0.456 UI | 0.681 UI | at least 0 | model | model |
 | Voltage margin after the budget, 6 mm | 342 mV | 149 mV | 424 mV | at least 0 | model | model |
@@ -120,8 +120,9 @@ about 120 minutes, at CI's limit (review_DR25 and review_DR19 in the pending lis
 deck cost 2.73 CPU seconds a lane bit at tt (lane6.cpu_s_per_lane_bit).
 
 Open items are listed in signoff/pending, which CI prints. The third interpolator took the slave at ss
-within 6 ps (4.70 ps) and lets the logic bench's drift case hold on the swept tables of every corner at
-the threshold of 1/32, but its bow misses the 0.5 ps row at tt and ss (0.63 and 0.69 ps, first attempt),
+within 6 ps (4.70 ps) on CI's ten seeds, while 2 of the 100 seeds of `make slave-seeds` at ss miss it
+on the falling edge (seed 83, 7.41 ps). It lets the logic bench's drift case hold on the swept tables
+of every corner at the threshold of 1/32, but its bow misses the 0.5 ps row at tt and ss (0.63 and 0.69 ps, first attempt),
 because the first codes of each segment still sag about 0.5 ps where the early chain holds most of the
 weight. The slave's spread under mismatch is 2.39 ps rising and 2.31 ps falling over 100 seeds at ss
 against 1.2 ps, and it lies in the first stages of the ladder, whose wider gates are not yet built
